@@ -1,0 +1,64 @@
+.subckt bbpd ref fb clk_ret up vdd vss
+
+* ARBITER LATCH
+* Each side pulls up only while both clocks are low, so a decision holds until both
+* inputs have fallen and the latch never passes through the opposite state.
+Xmn_ref q ref nq vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68u ps=2.68u ; input pair, width for matching
+Xmn_cq nq qb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68u ps=2.68u ; cross-coupled pair, width for matching
+Xmp_fbq pq fb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=1.7e-13 as=1.7e-13 pd=1.68u ps=1.68u ; reset stack, speed uncritical
+Xmp_refq q ref pq vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=1.7e-13 as=1.7e-13 pd=1.68u ps=1.68u ; reset stack, speed uncritical
+Xmp_cq q qb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=1.7e-13 as=1.7e-13 pd=1.68u ps=1.68u ; holds the losing side high
+Xmn_fb qb fb nqb vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68u ps=2.68u ; input pair, width for matching
+Xmn_cqb nqb q vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68u ps=2.68u ; cross-coupled pair, width for matching
+Xmp_refqb pqb ref vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=1.7e-13 as=1.7e-13 pd=1.68u ps=1.68u ; reset stack, speed uncritical
+Xmp_fbqb qb fb pqb vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=1.7e-13 as=1.7e-13 pd=1.68u ps=1.68u ; reset stack, speed uncritical
+Xmp_cqb qb q vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=1.7e-13 as=1.7e-13 pd=1.68u ps=1.68u ; holds the losing side high
+
+* LATCH BUFFERS
+* Inverters isolate the arbiter from the hold latch, whose input load would otherwise
+* depend on the previous decision and give the detector a memory.
+Xmn_iq qi q vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=1.02e-13 as=1.02e-13 pd=1.28u ps=1.28u ; small, equal load on q and qb
+Xmp_iq qi q vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=1.53e-13 as=1.53e-13 pd=1.58u ps=1.58u ; small, equal load on q and qb
+Xmn_iqb qbi qb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=1.02e-13 as=1.02e-13 pd=1.28u ps=1.28u ; small, equal load on q and qb
+Xmp_iqb qbi qb vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=1.53e-13 as=1.53e-13 pd=1.58u ps=1.58u ; small, equal load on q and qb
+
+* HOLD LATCH
+* NOR latch, idle while both buffers are low. It keeps the decision through the
+* arbiter's reset, so the retiming edge half a period later never meets a reset.
+Xmn_hu1 u qi vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=1.36e-13 as=1.36e-13 pd=1.48u ps=1.48u
+Xmn_hu2 u ub vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=1.36e-13 as=1.36e-13 pd=1.48u ps=1.48u
+Xmp_hu1 pu ub vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=2.04e-13 as=2.04e-13 pd=1.88u ps=1.88u
+Xmp_hu2 u qi pu vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=2.04e-13 as=2.04e-13 pd=1.88u ps=1.88u
+Xmn_hb1 ub qbi vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=1.36e-13 as=1.36e-13 pd=1.48u ps=1.48u
+Xmn_hb2 ub u vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=1.36e-13 as=1.36e-13 pd=1.48u ps=1.48u
+Xmp_hb1 pub u vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=2.04e-13 as=2.04e-13 pd=1.88u ps=1.88u
+Xmp_hb2 ub qbi pub vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=2.04e-13 as=2.04e-13 pd=1.88u ps=1.88u
+
+* DUMMY FLOP INPUT ON UB
+Xmp_dummy vdd ub vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=1.36e-13 as=1.36e-13 pd=1.48u ps=1.48u ; matches the retiming flop input on u
+Xmn_dummy vss ub vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=1.02e-13 as=1.02e-13 pd=1.28u ps=1.28u ; matches the retiming flop input on u
+
+* RETIMING FLOP ON CLK_RET
+Xmp_s1a s1a u vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=1.36e-13 as=1.36e-13 pd=1.48u ps=1.48u
+Xmp_s1b x clk_ret s1a vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=1.36e-13 as=1.36e-13 pd=1.48u ps=1.48u
+Xmn_s1 x u vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=1.02e-13 as=1.02e-13 pd=1.28u ps=1.28u
+Xmp_s2 y clk_ret vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=1.36e-13 as=1.36e-13 pd=1.48u ps=1.48u
+Xmn_s2a y x s2b vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=1.36e-13 as=1.36e-13 pd=1.48u ps=1.48u
+Xmn_s2b s2b clk_ret vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=1.36e-13 as=1.36e-13 pd=1.48u ps=1.48u
+Xmp_s3 o y vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=1.7e-13 as=1.7e-13 pd=1.68u ps=1.68u
+Xmn_s3a o clk_ret s3b vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=1.7e-13 as=1.7e-13 pd=1.68u ps=1.68u
+Xmn_s3b s3b y vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=1.7e-13 as=1.7e-13 pd=1.68u ps=1.68u
+Xmp_out up o vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=2.04e-13 as=2.04e-13 pd=1.88u ps=1.88u ; drives the controller input
+Xmn_out up o vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=1.36e-13 as=1.36e-13 pd=1.48u ps=1.48u ; drives the controller input
+* Weak feedback keeps o static when clk_ret stops.
+Xmp_keep o up vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 ad=5.1e-14 as=5.1e-14 pd=0.98u ps=0.98u ; weak keeper, stage 3 overrides it
+Xmn_keep o up vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 ad=5.1e-14 as=5.1e-14 pd=0.98u ps=0.98u ; weak keeper, stage 3 overrides it
+
+* ESTIMATED WIRE LOADS
+Cw_q q vss 0.3f ; estimated wire load
+Cw_qb qb vss 0.3f ; estimated wire load
+Cw_qi qi vss 0.3f ; estimated wire load
+Cw_qbi qbi vss 0.3f ; estimated wire load
+Cw_u u vss 0.3f ; estimated wire load
+Cw_ub ub vss 0.3f ; estimated wire load
+.ends bbpd

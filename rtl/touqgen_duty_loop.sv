@@ -1,0 +1,231 @@
+// Duty-cycle loop: chopped signed search of the receiver code, then slow tracking.
+module touqgen_duty_loop #(
+    // Waits in controller cycles before a decision, set for a three-section averager of
+    // about 40 ns at the slow corner and 150 MHz, plus three cycles of comparator and
+    // decision pipeline.
+    parameter int WAIT_64   = 21,
+    parameter int WAIT_32   = 19,
+    parameter int WAIT_16   = 17,
+    parameter int WAIT_8    = 15,
+    parameter int WAIT_4    = 13,
+    parameter int WAIT_2    = 11,
+    parameter int WAIT_1    = 9,
+    parameter int WAIT_CHOP = 4
+) (
+    input  logic             clk,
+    input  logic             rst_n,
+    input  logic             search_start,
+    input  logic             preset,
+    input  logic signed [7:0] preset_code,
+    input  logic [7:0]       track_period,
+    input  logic             duty_hi,
+    output logic signed [7:0] code,
+    output logic [6:0]       dcc_pu,
+    output logic [6:0]       dcc_pd,
+    output logic             chop,
+    output logic             fault,
+    output logic             done
+);
+
+    typedef enum logic [1:0] {
+        IDLE,
+        SEARCH,
+        TRACK
+    } mode_t;
+
+    localparam logic signed [8:0] TOP    = 9'sd127;
+    localparam logic signed [8:0] BOTTOM = -9'sd127;
+
+    mode_t             mode;
+    logic [3:0]        step_index;
+    logic [4:0]        wait_count;
+    logic signed [7:0] first_code;     // flip code found with chop low
+    logic              first_fault;
+    logic [7:0]        track_count;
+    logic              track_high;     // decision taken with chop low
+
+    logic signed [7:0] code_next;
+    logic              chop_next;
+    logic              fault_next;
+    logic              done_next;
+    mode_t             mode_next;
+    logic [3:0]        step_index_next;
+    logic [4:0]        wait_next;
+    logic signed [7:0] first_code_next;
+    logic              first_fault_next;
+    logic [7:0]        track_count_next;
+    logic              track_high_next;
+
+    // STEP SCHEDULE
+    // Steps 0 to 7 are the search with chop low (one redundant step of 4), step 8 rounds it.
+    // Steps 9 to 11 search again with chop high from that code, step 12 rounds, and the mean
+    // of the two flip codes is applied.
+    logic [6:0] step_size;
+    logic [4:0] step_wait;
+    always_comb begin
+        case (step_index)
+            4'd0:    step_size = 7'd64;
+            4'd1:    step_size = 7'd32;
+            4'd2:    step_size = 7'd16;
+            4'd3:    step_size = 7'd8;
+            4'd4:    step_size = 7'd4;
+            4'd5:    step_size = 7'd4;
+            4'd6:    step_size = 7'd2;
+            4'd7:    step_size = 7'd1;
+            4'd9:    step_size = 7'd4;
+            4'd10:   step_size = 7'd2;
+            4'd11:   step_size = 7'd1;
+            default: step_size = 7'd0;
+        endcase
+
+        case (step_size)
+            7'd64:   step_wait = 5'(WAIT_64);
+            7'd32:   step_wait = 5'(WAIT_32);
+            7'd16:   step_wait = 5'(WAIT_16);
+            7'd8:    step_wait = 5'(WAIT_8);
+            7'd4:    step_wait = 5'(WAIT_4);
+            7'd2:    step_wait = 5'(WAIT_2);
+            default: step_wait = 5'(WAIT_1);
+        endcase
+    end
+
+    // Periods under 16 cycles are widened so that both chop decisions fit.
+    logic [7:0] period;
+    assign period = (track_period < 8'd16) ? 8'd16 : track_period;
+
+    // CODE ARITHMETIC
+    logic signed [8:0] wide;
+    logic signed [8:0] stepped;
+    logic signed [8:0] rounded;
+    logic signed [8:0] sum;
+    logic signed [7:0] mean;
+    logic              at_top;
+    logic              at_bottom;
+    always_comb begin
+        wide      = 9'(code);
+        stepped   = duty_hi ? wide - $signed({2'b0, step_size}) : wide + $signed({2'b0, step_size});
+        if (stepped > TOP) begin
+            stepped = TOP;
+        end else if (stepped < BOTTOM) begin
+            stepped = BOTTOM;
+        end
+        at_top    = (wide == TOP);
+        at_bottom = (wide == BOTTOM);
+        rounded   = (duty_hi || at_top) ? wide : wide + 9'sd1;
+        sum       = 9'(first_code) + rounded + 9'sd1;
+        mean      = 8'(sum >>> 1);
+    end
+
+    // SEQUENCE
+    always_comb begin
+        mode_next        = mode;
+        code_next        = code;
+        chop_next        = chop;
+        fault_next       = fault;
+        done_next        = done;
+        step_index_next  = step_index;
+        wait_next        = wait_count;
+        first_code_next  = first_code;
+        first_fault_next = first_fault;
+        track_count_next = track_count;
+        track_high_next  = track_high;
+
+        if (preset) begin
+            mode_next        = TRACK;
+            code_next        = (preset_code == -8'sd128) ? -8'sd127 : preset_code;
+            chop_next        = 1'b0;
+            fault_next       = 1'b0;
+            done_next        = 1'b1;
+            track_count_next = '0;
+        end else if (search_start) begin
+            mode_next        = SEARCH;
+            code_next        = '0;
+            chop_next        = 1'b0;
+            fault_next       = 1'b0;
+            done_next        = 1'b0;
+            step_index_next  = '0;
+            wait_next        = 5'(WAIT_64);
+            first_fault_next = 1'b0;
+        end else if (mode == SEARCH) begin
+            if (wait_count != 5'd0) begin
+                wait_next = wait_count - 5'd1;
+            end else if (step_index == 4'd8) begin
+                // A code held at an end with the comparator on the same side is a fault.
+                first_code_next  = 8'(rounded);
+                first_fault_next = (at_top && !duty_hi) || (at_bottom && duty_hi);
+                code_next        = 8'(rounded);
+                chop_next        = 1'b1;
+                step_index_next  = 4'd9;
+                wait_next        = 5'(WAIT_CHOP);
+            end else if (step_index == 4'd12) begin
+                mode_next        = TRACK;
+                code_next        = mean;
+                chop_next        = 1'b0;
+                fault_next       = first_fault || (at_top && !duty_hi) || (at_bottom && duty_hi);
+                done_next        = 1'b1;
+                track_count_next = '0;
+            end else begin
+                code_next       = 8'(stepped);
+                step_index_next = step_index + 4'd1;
+                wait_next       = step_wait;
+            end
+        end else if (mode == TRACK) begin
+            // One step at most per period, taken only when both chop states agree.
+            track_count_next = (track_count >= period - 8'd1) ? 8'd0 : track_count + 8'd1;
+            if (track_count == 8'd0) begin
+                chop_next = 1'b0;
+            end else if (track_count == 8'(WAIT_CHOP)) begin
+                track_high_next = duty_hi;
+                chop_next       = 1'b1;
+            end else if (track_count == 8'(2 * WAIT_CHOP)) begin
+                chop_next = 1'b0;
+                if (track_high && duty_hi) begin
+                    fault_next = at_bottom;
+                    if (!at_bottom) begin
+                        code_next = code - 8'sd1;
+                    end
+                end else if (!track_high && !duty_hi) begin
+                    fault_next = at_top;
+                    if (!at_top) begin
+                        code_next = code + 8'sd1;
+                    end
+                end else begin
+                    fault_next = 1'b0;
+                end
+            end
+        end
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            mode        <= IDLE;
+            code        <= '0;
+            dcc_pu      <= '0;
+            dcc_pd      <= '0;
+            chop        <= 1'b0;
+            fault       <= 1'b0;
+            done        <= 1'b0;
+            step_index  <= '0;
+            wait_count  <= '0;
+            first_code  <= '0;
+            first_fault <= 1'b0;
+            track_count <= '0;
+            track_high  <= 1'b0;
+        end else begin
+            mode        <= mode_next;
+            code        <= code_next;
+            dcc_pu      <= (code_next > 8'sd0) ? code_next[6:0] : 7'd0;
+            dcc_pd      <= (code_next < 8'sd0) ? 7'(-code_next) : 7'd0;
+            chop        <= chop_next;
+            fault       <= fault_next;
+            done        <= done_next;
+            step_index  <= step_index_next;
+            wait_count  <= wait_next;
+            first_code  <= first_code_next;
+            first_fault <= first_fault_next;
+            track_count <= track_count_next;
+            track_high  <= track_high_next;
+        end
+    end
+
+endmodule

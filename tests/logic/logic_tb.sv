@@ -1,0 +1,556 @@
+`timescale 1ps / 1fs
+
+// Self-checking testbench of touqgen_ctrl closed around the behavioural analog model.
+module logic_tb;
+
+    // DUT AND MODEL
+    logic        rst_n = 1'b0;
+    logic        clk_ctl;
+    logic        up, active, duty_hi, lost;
+    logic [2:0]  rise, fall;
+    logic [3:0]  reg_addr = 4'h0;
+    logic        reg_wr = 1'b0;
+    logic [15:0] reg_wdata = 16'h0;
+    logic [4:0]  coarse;
+    logic [7:0]  fine;
+    logic [6:0]  dcc_pu, dcc_pd;
+    logic        lost_clear, chop, locked, duty_fault;
+    logic [15:0] reg_rdata;
+
+    touqgen_ctrl dut (
+        .clk_ctl    (clk_ctl),
+        .rst_n      (rst_n),
+        .up         (up),
+        .rise       (rise),
+        .fall       (fall),
+        .active     (active),
+        .duty_hi    (duty_hi),
+        .lost       (lost),
+        .reg_addr   (reg_addr),
+        .reg_wr     (reg_wr),
+        .reg_wdata  (reg_wdata),
+        .coarse     (coarse),
+        .fine       (fine),
+        .dcc_pu     (dcc_pu),
+        .dcc_pd     (dcc_pd),
+        .lost_clear (lost_clear),
+        .chop       (chop),
+        .reg_rdata  (reg_rdata),
+        .locked     (locked),
+        .duty_fault (duty_fault)
+    );
+
+    touqgen_analog_model model (
+        .rst_n      (rst_n),
+        .coarse     (coarse),
+        .fine       (fine),
+        .dcc_pu     (dcc_pu),
+        .dcc_pd     (dcc_pd),
+        .lost_clear (lost_clear),
+        .chop       (chop),
+        .clk_ctl    (clk_ctl),
+        .up         (up),
+        .rise       (rise),
+        .fall       (fall),
+        .active     (active),
+        .duty_hi    (duty_hi),
+        .lost       (lost)
+    );
+
+    // STATE CODES
+    localparam int COARSE = 1;
+    localparam int TRACK  = 5;
+    localparam int CENTER = 6;
+    localparam int CHECK  = 7;
+    localparam int REFINE = 8;
+
+    // RESULTS
+    integer failures = 0;
+    integer checks = 0;
+    string  missed[$];
+    string  case_name = "";
+
+    task automatic check(input string name, input bit pass, input string detail = "");
+        checks = checks + 1;
+        if (!pass) begin
+            failures = failures + 1;
+            if (detail == "") begin
+                missed.push_back({case_name, ".", name});
+            end else begin
+                missed.push_back({case_name, ".", name, " (", detail, ")"});
+            end
+        end
+        $display("%s %s.%s %s", pass ? "pass" : "MISS", case_name, name, detail);
+    endtask
+
+    // OBSERVERS
+    longint cycles = 0;
+    logic [15:0] states_seen = '0;
+    logic        locked_dropped = 1'b0;
+    longint      fine_changes = 0;
+    longint      fine_last_change = 0;
+    longint      fine_min_interval = 1000000;
+    logic [7:0]  fine_previous = 8'd128;
+    logic        watch_rate = 1'b0;
+
+    always @(posedge clk_ctl) begin
+        cycles <= cycles + 1;
+        states_seen[dut.state] <= 1'b1;
+        if (watch_rate && fine !== fine_previous) begin
+            fine_changes = fine_changes + 1;
+            if (cycles - fine_last_change < fine_min_interval) begin
+                fine_min_interval = cycles - fine_last_change;
+            end
+            fine_last_change = cycles;
+        end
+        fine_previous = fine;
+    end
+
+    always @(negedge locked) begin
+        if (rst_n) locked_dropped = 1'b1;
+    end
+
+    // HELPERS
+    function automatic real line_error();
+        return 4.0 * model.stage_delay - model.period;
+    endfunction
+
+    function automatic real duty_error();
+        return 100.0 * (model.high_width / model.period - 0.5);
+    endfunction
+
+    function automatic string fmt(input real value);
+        return $sformatf("%0.2f", value);
+    endfunction
+
+    task automatic cycles_wait(input integer count);
+        repeat (count) @(posedge clk_ctl);
+    endtask
+
+    task automatic time_wait(input real ns);
+        #(ns * 1000.0);
+    endtask
+
+    task automatic reg_write(input logic [3:0] address, input logic [15:0] data);
+        @(negedge clk_ctl);
+        reg_addr  = address;
+        reg_wdata = data;
+        reg_wr    = 1'b1;
+        @(negedge clk_ctl);
+        reg_wr    = 1'b0;
+    endtask
+
+    task automatic reg_read(input logic [3:0] address, output logic [15:0] data);
+        @(negedge clk_ctl);
+        reg_addr = address;
+        #1;
+        data = reg_rdata;
+    endtask
+
+    // Waits for lock and returns the time taken in ns, or a negative value.
+    task automatic lock_wait(input real limit_ns, output real taken_ns);
+        real start;
+        start = $realtime;
+        taken_ns = -1.0;
+        while ($realtime - start < limit_ns * 1000.0) begin
+            #1000;
+            if (locked === 1'b1) begin
+                taken_ns = ($realtime - start) / 1000.0;
+                break;
+            end
+        end
+    endtask
+
+    task automatic setup(input string name, input real fin_mhz, input real duty);
+        case_name            = name;
+        model.gate           = 1'b1;
+        model.period         = 1.0e6 / fin_mhz;
+        model.duty_in        = duty;
+        model.stage_drift    = 0.0;
+        model.cmp_offset     = 0.004;
+        model.pd_offset      = 0.0;
+        reg_addr             = 4'h0;
+        reg_wr               = 1'b0;
+        rst_n                = 1'b0;
+        time_wait(50.0);
+        rst_n                = 1'b1;
+        states_seen          = '0;
+        locked_dropped       = 1'b0;
+        $display("-- %s at %0.0f MHz, %0.0f %% input duty", name, fin_mhz, 100.0 * duty);
+    endtask
+
+    // Codes that put the line at ratio periods; the fine code is chosen near fine_target.
+    task automatic preset_line(input real ratio, input integer fine_target, input integer step);
+        real    codes;
+        integer coarse_code, fine_code;
+        codes       = (ratio * model.period / 4.0 - model.stage_base - model.stage_drift) / model.fine_step;
+        coarse_code = $rtoi((codes - fine_target) / (model.coarse_step / model.fine_step) + 0.5);
+        if (coarse_code < 0) coarse_code = 0;
+        if (coarse_code > 31) coarse_code = 31;
+        fine_code   = $rtoi(codes - coarse_code * model.coarse_step / model.fine_step + 0.5);
+        if (fine_code < 0) fine_code = 0;
+        if (fine_code > 255) fine_code = 255;
+        cycles_wait(8);
+        reg_write(4'h3, 16'(coarse_code));
+        reg_write(4'h4, 16'(fine_code));
+        reg_write(4'h5, 16'(step));
+        reg_write(4'h6, 16'h0000);
+        reg_write(4'h0, 16'h0001);
+        states_seen    = '0;
+        locked_dropped = 1'b0;
+    endtask
+
+    task automatic check_lock_quality(input bit duty_too);
+        check("locked", locked === 1'b1);
+        check("line_error", line_error() > -5.0 && line_error() < 5.0, {fmt(line_error()), " ps"});
+        if (duty_too) begin
+            check("duty_error", duty_error() > -0.3 && duty_error() < 0.3, {fmt(duty_error()), " %"});
+        end
+    endtask
+
+    task automatic stop_input(input real ns);
+        model.gate = 1'b0;
+        time_wait(ns);
+        model.gate = 1'b1;
+    endtask
+
+    // COLD LOCK
+    task automatic case_cold(input real fin_mhz);
+        real taken;
+        setup($sformatf("cold_%0.0f", fin_mhz), fin_mhz, 0.5);
+        lock_wait(5000.0, taken);
+        check("lock_time", taken > 0.0, {fmt(taken), " ns"});
+        check("calibrated", dut.calibrated === 1'b1);
+        check("coarse_step", dut.coarse_step >= 8'd79 && dut.coarse_step <= 8'd83, $sformatf("N = %0d", dut.coarse_step));
+        check("no_duty_fault", duty_fault === 1'b0);
+        time_wait(2000.0);
+        check_lock_quality(1'b1);
+        check("lock_held", !locked_dropped);
+    endtask
+
+    // DUTY OUT OF RANGE
+    task automatic case_duty35();
+        real taken;
+        setup("duty35", 450.0, 0.35);
+        lock_wait(5000.0, taken);
+        check("lock_time", taken > 0.0, {fmt(taken), " ns"});
+        time_wait(1000.0);
+        check("duty_fault", duty_fault === 1'b1);
+        check("duty_code_top", dcc_pu == 7'd127 && dcc_pd == 7'd0, $sformatf("pu %0d pd %0d", dcc_pu, dcc_pd));
+        check_lock_quality(1'b0);
+    endtask
+
+    // START BEYOND TWO PERIODS
+    task automatic case_beyond(input real duty, input real ratio);
+        real taken;
+        setup($sformatf("beyond_%0.0f_%0.2fT", 100.0 * duty, ratio), 600.0, duty);
+        time_wait(4000.0);
+        preset_line(ratio, 128, 81);
+        lock_wait(5000.0, taken);
+        check("restarted", states_seen[COARSE]);
+        check("lock_time", taken > 0.0, {fmt(taken), " ns"});
+        time_wait(1500.0);
+        check_lock_quality(1'b1);
+    endtask
+
+    // STOPPED TAP 4
+    task automatic case_stopped();
+        real taken;
+        setup("stopped_tap4", 600.0, 0.45);
+        time_wait(4000.0);
+        preset_line(2.45, 200, 81);
+        cycles_wait(6);
+        check("tap4_stopped", active === 1'b0);
+        lock_wait(5000.0, taken);
+        check("restarted", states_seen[COARSE]);
+        time_wait(1500.0);
+        check_lock_quality(1'b1);
+    endtask
+
+    // LOSS BEFORE THE FIRST LOCK
+    task automatic case_early_loss(input integer at_cycle);
+        real    taken;
+        longint start;
+        setup($sformatf("loss_at_%0d", at_cycle), 450.0, 0.45);
+        start = cycles;
+        while (cycles - start < at_cycle) @(posedge clk_ctl);
+        stop_input(1000.0);
+        states_seen = '0;
+        lock_wait(5000.0, taken);
+        check("cold_after_loss", states_seen[COARSE] && !states_seen[CENTER] && !states_seen[CHECK]);
+        check("lock_time", taken > 0.0, {fmt(taken), " ns"});
+        time_wait(1000.0);
+        check("lost_cleared", lost === 1'b0);
+        check("calibrated", dut.calibrated === 1'b1);
+        check_lock_quality(1'b1);
+    endtask
+
+    // RESET RELEASED WHILE STOPPED
+    task automatic case_reset_stopped();
+        real taken;
+        case_name   = "reset_while_stopped";
+        $display("-- %s", case_name);
+        model.gate  = 1'b0;
+        model.period = 1.0e6 / 450.0;
+        model.duty_in = 0.55;
+        rst_n       = 1'b0;
+        time_wait(200.0);
+        rst_n       = 1'b1;
+        time_wait(500.0);
+        check("outputs_known", !$isunknown({coarse, fine, dcc_pu, dcc_pd, lost_clear, chop, locked, duty_fault}));
+        check("reset_codes", coarse == 5'd0 && fine == 8'd128 && dcc_pu == 7'd0 && dcc_pd == 7'd0);
+        states_seen = '0;
+        model.gate  = 1'b1;
+        lock_wait(5000.0, taken);
+        check("lock_time", taken > 0.0, {fmt(taken), " ns"});
+        check("cold_sequence", states_seen[COARSE] && !states_seen[CHECK]);
+        time_wait(1000.0);
+        check("lost_cleared", lost === 1'b0);
+        check_lock_quality(1'b1);
+    endtask
+
+    // RELOCK AFTER DRIFT
+    task automatic case_relock(input real drift_ps);
+        real         taken;
+        real         stop_time;
+        logic [4:0]  coarse_kept;
+        logic [7:0]  fine_kept;
+        logic [6:0]  pu_kept, pd_kept;
+        setup($sformatf("relock_drift_%0.0fps", drift_ps), 450.0, 0.5);
+        lock_wait(5000.0, taken);
+        time_wait(500.0);
+        model.gate  = 1'b0;
+        stop_time   = $realtime;
+        time_wait(80.0);
+        check("locked_cleared_at_once", locked === 1'b0);
+        coarse_kept = coarse;
+        fine_kept   = fine;
+        pu_kept     = dcc_pu;
+        pd_kept     = dcc_pd;
+        model.stage_drift = drift_ps / 4.0;
+        time_wait(2000.0);
+        check("codes_kept", coarse == coarse_kept && fine == fine_kept && dcc_pu == pu_kept && dcc_pd == pd_kept);
+        states_seen = '0;
+        model.gate  = 1'b1;
+        lock_wait(3000.0, taken);
+        check("relock_time", taken > 0.0 && taken < 2000.0, {fmt(taken), " ns"});
+        check("relock_path", states_seen[CHECK] && states_seen[REFINE] && !states_seen[COARSE]);
+        time_wait(1000.0);
+        check_lock_quality(1'b1);
+    endtask
+
+    // COARSE CARRY
+    real        line_previous = 0.0;
+    real        carry_jump = 0.0;
+    logic [4:0] coarse_previous = 5'd0;
+    always @(posedge clk_ctl) begin
+        #1;
+        if (coarse != coarse_previous) begin
+            carry_jump = 4.0 * model.stage_delay - line_previous;
+        end
+        line_previous   = 4.0 * model.stage_delay;
+        coarse_previous = coarse;
+    end
+
+    task automatic case_carry();
+        real        taken;
+        logic [4:0] coarse_start;
+        setup("coarse_carry", 450.0, 0.5);
+        time_wait(4000.0);
+        preset_line(1.0, 245, 81);
+        cycles_wait(2);
+        coarse_start = coarse;
+        lock_wait(3000.0, taken);
+        // Slow line drift that pushes the fine code to its top end.
+        repeat (300) begin
+            model.stage_drift = model.stage_drift - 0.1;
+            cycles_wait(4);
+            if (coarse != coarse_start) break;
+        end
+        cycles_wait(1);
+        check("carried", coarse == coarse_start + 5'd1, $sformatf("coarse %0d to %0d, fine %0d", coarse_start, coarse, fine));
+        check("carry_step", carry_jump < 2.0 && carry_jump > -2.0, {fmt(carry_jump), " ps"});
+        time_wait(1000.0);
+        check_lock_quality(1'b0);
+        check("lock_held", !locked_dropped);
+    endtask
+
+    // STEP RATE IN LOCK
+    task automatic case_rate();
+        real        taken;
+        logic [7:0] low, high;
+        setup("lock_step_rate", 600.0, 0.5);
+        lock_wait(5000.0, taken);
+        time_wait(300.0);
+        low  = fine;
+        high = fine;
+        fine_changes      = 0;
+        fine_min_interval = 1000000;
+        fine_last_change  = cycles;
+        watch_rate        = 1'b1;
+        repeat (400) begin
+            @(posedge clk_ctl);
+            if (fine < low) low = fine;
+            if (fine > high) high = fine;
+        end
+        watch_rate = 1'b0;
+        check("steps_taken", fine_changes > 0, $sformatf("%0d steps", fine_changes));
+        check("one_per_four", fine_min_interval >= 4, $sformatf("shortest interval %0d cycles", fine_min_interval));
+        check("dither", high - low <= 8'd3, $sformatf("fine %0d to %0d", low, high));
+        check("lock_held", !locked_dropped);
+    endtask
+
+    // DUTY DRIFT WHILE LOCKED
+    task automatic case_duty_drift();
+        real taken;
+        setup("duty_drift", 600.0, 0.5);
+        lock_wait(5000.0, taken);
+        repeat (100) begin
+            model.duty_in = model.duty_in + 0.0002;
+            time_wait(20.0);
+        end
+        time_wait(3000.0);
+        check("follows_in_lock", duty_error() > -0.3 && duty_error() < 0.3, {fmt(duty_error()), " %"});
+        check("lock_held", !locked_dropped);
+        stop_input(500.0);
+        lock_wait(3000.0, taken);
+        repeat (100) begin
+            model.duty_in = model.duty_in - 0.0002;
+            time_wait(20.0);
+        end
+        time_wait(3000.0);
+        check("follows_after_relock", duty_error() > -0.3 && duty_error() < 0.3, {fmt(duty_error()), " %"});
+        check_lock_quality(1'b1);
+    endtask
+
+    // CHOPPED OFFSET
+    task automatic case_chop(input real offset);
+        real taken;
+        setup($sformatf("chop_offset_%0.1fpct", 100.0 * offset), 450.0, 0.5);
+        model.cmp_offset = offset;
+        rst_n = 1'b0;
+        time_wait(50.0);
+        rst_n = 1'b1;
+        lock_wait(5000.0, taken);
+        time_wait(1500.0);
+        check("offset_cancelled", duty_error() > -0.2 && duty_error() < 0.2, {fmt(duty_error()), " %"});
+        check_lock_quality(1'b1);
+    endtask
+
+    // INTERRUPTED RECALIBRATION
+    task automatic case_interrupted();
+        real    taken;
+        longint start;
+        setup("interrupted_recalibration", 450.0, 0.5);
+        lock_wait(5000.0, taken);
+        time_wait(300.0);
+        reg_write(4'h0, 16'h0002);
+        start = cycles;
+        while (cycles - start < 50) @(posedge clk_ctl);
+        check("calibration_cleared", dut.calibrated === 1'b0);
+        stop_input(1000.0);
+        states_seen = '0;
+        lock_wait(5000.0, taken);
+        check("cold_after_gap", states_seen[COARSE] && !states_seen[CHECK]);
+        check("lock_time", taken > 0.0, {fmt(taken), " ns"});
+        time_wait(1000.0);
+        check("calibrated", dut.calibrated === 1'b1);
+        check_lock_quality(1'b1);
+    endtask
+
+    // RELOCK CENTRING WITH N
+    logic [4:0] centered_coarse;
+    logic [7:0] centered_fine;
+    always @(posedge clk_ctl) begin
+        if (dut.state == CENTER && dut.convert_done) begin
+            centered_coarse <= coarse;
+            centered_fine   <= fine;
+        end
+    end
+
+    task automatic case_centering();
+        real        taken;
+        logic [4:0] coarse_kept;
+        logic [7:0] fine_kept;
+        integer     expected;
+        setup("relock_centering", 450.0, 0.5);
+        time_wait(4000.0);
+        preset_line(1.0, 225, 81);
+        lock_wait(3000.0, taken);
+        time_wait(300.0);
+        model.gate = 1'b0;
+        time_wait(200.0);
+        coarse_kept = coarse;
+        fine_kept   = fine;
+        centered_coarse = 5'd0;
+        centered_fine   = 8'd0;
+        states_seen = '0;
+        time_wait(500.0);
+        model.gate = 1'b1;
+        lock_wait(3000.0, taken);
+        expected = fine_kept - dut.coarse_step;
+        check("centred_codes", centered_coarse == coarse_kept + 5'd1 && centered_fine == 8'(expected),
+              $sformatf("kept %0d/%0d, centred %0d/%0d", coarse_kept, fine_kept, centered_coarse, centered_fine));
+        check("relock_time", taken > 0.0 && taken < 2000.0, {fmt(taken), " ns"});
+        check("relock_path", states_seen[CHECK] && !states_seen[COARSE]);
+        time_wait(1000.0);
+        check_lock_quality(1'b1);
+    endtask
+
+    // SHORT GAPS IN LOCK
+    task automatic case_gaps();
+        real taken;
+        setup("short_gaps", 450.0, 0.5);
+        lock_wait(5000.0, taken);
+        time_wait(500.0);
+        states_seen    = '0;
+        locked_dropped = 1'b0;
+        for (int position = 0; position < 4; position++) begin
+            @(posedge model.tap0);
+            while (model.count != 2'(position)) @(posedge model.tap0);
+            #(0.6 * model.period);
+            stop_input(10.0);
+            time_wait(1500.0);
+        end
+        check("lock_held", !locked_dropped);
+        check("no_restart", !states_seen[COARSE] && !states_seen[CENTER]);
+        check("calibrated", dut.calibrated === 1'b1);
+        check_lock_quality(1'b1);
+    endtask
+
+    // RUN
+    initial begin
+        time_wait(100.0);
+        case_cold(450.0);
+        case_cold(600.0);
+        case_duty35();
+        case_beyond(0.45, 2.00);
+        case_beyond(0.45, 2.03);
+        case_beyond(0.45, 2.07);
+        case_beyond(0.55, 2.00);
+        case_beyond(0.55, 2.03);
+        case_beyond(0.55, 2.07);
+        case_stopped();
+        case_early_loss(40);
+        case_early_loss(60);
+        case_early_loss(120);
+        case_reset_stopped();
+        case_relock(100.0);
+        case_relock(-100.0);
+        case_carry();
+        case_rate();
+        case_duty_drift();
+        case_chop(0.01);
+        case_interrupted();
+        case_centering();
+        case_gaps();
+
+        $display("checks = %0d", checks);
+        $display("failures = %0d", failures);
+        foreach (missed[i]) begin
+            $display("failed: %s", missed[i]);
+        end
+        $finish;
+    end
+
+endmodule
