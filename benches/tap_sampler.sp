@@ -84,7 +84,7 @@ Xload_long_fall_2 long_fall_2 vdd vss ctl_input
 Xload_long_active long_active vdd vss ctl_input
 
 * DEAD LINE
-* tap1 runs, taps 2 to 4 have stopped low.
+* tap1 runs, taps 2 to 4 have stopped high.
 Vdead_tap1 dead_src1 0 PULSE(0 {vdd} 1.41667n 0.04n 0.04n 0.79333n 1.66667n)
 Xdrv_dead1 dead_src1 dead_tap1 vdd vss tap_driver
 Vdead_tap2 dead_src2 0 {vdd}
@@ -102,65 +102,65 @@ Xload_dead_fall_1 dead_fall_1 vdd vss ctl_input
 Xload_dead_fall_2 dead_fall_2 vdd vss ctl_input
 Xload_dead_active dead_active vdd vss ctl_input
 
-.tran 1p 34.533n 0 10p
+.tran 10p 19.533n 0 10p
 
 * BITS
 * Read as logic levels late in the last controller cycle.
-.meas tran short_rise_0_v find v(short_rise_0) at=33.7500n
+.meas tran short_rise_0_v find v(short_rise_0) at=18.7500n
 .meas tran short_rise_0 param='short_rise_0_v > vdd/2 ? 1 : 0'
-.meas tran short_rise_1_v find v(short_rise_1) at=33.7500n
+.meas tran short_rise_1_v find v(short_rise_1) at=18.7500n
 .meas tran short_rise_1 param='short_rise_1_v > vdd/2 ? 1 : 0'
-.meas tran short_rise_2_v find v(short_rise_2) at=33.7500n
+.meas tran short_rise_2_v find v(short_rise_2) at=18.7500n
 .meas tran short_rise_2 param='short_rise_2_v > vdd/2 ? 1 : 0'
-.meas tran short_fall_0_v find v(short_fall_0) at=33.7500n
+.meas tran short_fall_0_v find v(short_fall_0) at=18.7500n
 .meas tran short_fall_0 param='short_fall_0_v > vdd/2 ? 1 : 0'
-.meas tran short_fall_1_v find v(short_fall_1) at=33.7500n
+.meas tran short_fall_1_v find v(short_fall_1) at=18.7500n
 .meas tran short_fall_1 param='short_fall_1_v > vdd/2 ? 1 : 0'
-.meas tran short_fall_2_v find v(short_fall_2) at=33.7500n
+.meas tran short_fall_2_v find v(short_fall_2) at=18.7500n
 .meas tran short_fall_2 param='short_fall_2_v > vdd/2 ? 1 : 0'
-.meas tran short_active_v find v(short_active) at=33.7500n
+.meas tran short_active_v find v(short_active) at=18.7500n
 .meas tran short_active param='short_active_v > vdd/2 ? 1 : 0'
-.meas tran inrange_rise_0_v find v(inrange_rise_0) at=33.7500n
+.meas tran inrange_rise_0_v find v(inrange_rise_0) at=18.7500n
 .meas tran inrange_rise_0 param='inrange_rise_0_v > vdd/2 ? 1 : 0'
-.meas tran inrange_rise_1_v find v(inrange_rise_1) at=33.7500n
+.meas tran inrange_rise_1_v find v(inrange_rise_1) at=18.7500n
 .meas tran inrange_rise_1 param='inrange_rise_1_v > vdd/2 ? 1 : 0'
-.meas tran inrange_rise_2_v find v(inrange_rise_2) at=33.7500n
+.meas tran inrange_rise_2_v find v(inrange_rise_2) at=18.7500n
 .meas tran inrange_rise_2 param='inrange_rise_2_v > vdd/2 ? 1 : 0'
-.meas tran inrange_fall_0_v find v(inrange_fall_0) at=33.7500n
+.meas tran inrange_fall_0_v find v(inrange_fall_0) at=18.7500n
 .meas tran inrange_fall_0 param='inrange_fall_0_v > vdd/2 ? 1 : 0'
-.meas tran inrange_fall_1_v find v(inrange_fall_1) at=33.7500n
+.meas tran inrange_fall_1_v find v(inrange_fall_1) at=18.7500n
 .meas tran inrange_fall_1 param='inrange_fall_1_v > vdd/2 ? 1 : 0'
-.meas tran inrange_fall_2_v find v(inrange_fall_2) at=33.7500n
+.meas tran inrange_fall_2_v find v(inrange_fall_2) at=18.7500n
 .meas tran inrange_fall_2 param='inrange_fall_2_v > vdd/2 ? 1 : 0'
-.meas tran inrange_active_v find v(inrange_active) at=33.7500n
+.meas tran inrange_active_v find v(inrange_active) at=18.7500n
 .meas tran inrange_active param='inrange_active_v > vdd/2 ? 1 : 0'
-.meas tran long_rise_0_v find v(long_rise_0) at=33.7500n
+.meas tran long_rise_0_v find v(long_rise_0) at=18.7500n
 .meas tran long_rise_0 param='long_rise_0_v > vdd/2 ? 1 : 0'
-.meas tran long_rise_1_v find v(long_rise_1) at=33.7500n
+.meas tran long_rise_1_v find v(long_rise_1) at=18.7500n
 .meas tran long_rise_1 param='long_rise_1_v > vdd/2 ? 1 : 0'
-.meas tran long_rise_2_v find v(long_rise_2) at=33.7500n
+.meas tran long_rise_2_v find v(long_rise_2) at=18.7500n
 .meas tran long_rise_2 param='long_rise_2_v > vdd/2 ? 1 : 0'
-.meas tran long_fall_0_v find v(long_fall_0) at=33.7500n
+.meas tran long_fall_0_v find v(long_fall_0) at=18.7500n
 .meas tran long_fall_0 param='long_fall_0_v > vdd/2 ? 1 : 0'
-.meas tran long_fall_1_v find v(long_fall_1) at=33.7500n
+.meas tran long_fall_1_v find v(long_fall_1) at=18.7500n
 .meas tran long_fall_1 param='long_fall_1_v > vdd/2 ? 1 : 0'
-.meas tran long_fall_2_v find v(long_fall_2) at=33.7500n
+.meas tran long_fall_2_v find v(long_fall_2) at=18.7500n
 .meas tran long_fall_2 param='long_fall_2_v > vdd/2 ? 1 : 0'
-.meas tran long_active_v find v(long_active) at=33.7500n
+.meas tran long_active_v find v(long_active) at=18.7500n
 .meas tran long_active param='long_active_v > vdd/2 ? 1 : 0'
-.meas tran dead_rise_0_v find v(dead_rise_0) at=33.7500n
+.meas tran dead_rise_0_v find v(dead_rise_0) at=18.7500n
 .meas tran dead_rise_0 param='dead_rise_0_v > vdd/2 ? 1 : 0'
-.meas tran dead_rise_1_v find v(dead_rise_1) at=33.7500n
+.meas tran dead_rise_1_v find v(dead_rise_1) at=18.7500n
 .meas tran dead_rise_1 param='dead_rise_1_v > vdd/2 ? 1 : 0'
-.meas tran dead_rise_2_v find v(dead_rise_2) at=33.7500n
+.meas tran dead_rise_2_v find v(dead_rise_2) at=18.7500n
 .meas tran dead_rise_2 param='dead_rise_2_v > vdd/2 ? 1 : 0'
-.meas tran dead_fall_0_v find v(dead_fall_0) at=33.7500n
+.meas tran dead_fall_0_v find v(dead_fall_0) at=18.7500n
 .meas tran dead_fall_0 param='dead_fall_0_v > vdd/2 ? 1 : 0'
-.meas tran dead_fall_1_v find v(dead_fall_1) at=33.7500n
+.meas tran dead_fall_1_v find v(dead_fall_1) at=18.7500n
 .meas tran dead_fall_1 param='dead_fall_1_v > vdd/2 ? 1 : 0'
-.meas tran dead_fall_2_v find v(dead_fall_2) at=33.7500n
+.meas tran dead_fall_2_v find v(dead_fall_2) at=18.7500n
 .meas tran dead_fall_2 param='dead_fall_2_v > vdd/2 ? 1 : 0'
-.meas tran dead_active_v find v(dead_active) at=33.7500n
+.meas tran dead_active_v find v(dead_active) at=18.7500n
 .meas tran dead_active param='dead_active_v > vdd/2 ? 1 : 0'
 
 .end

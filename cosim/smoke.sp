@@ -13,9 +13,10 @@ alo lo low
 .model low d_pulldown
 
 * CONTROLLER
-* Presets are coarse 12 (01100), fine 140 (10001100) and duty -3 (111101), with up held high,
-* so the fine code must climb by one a cycle from 140 once the host has issued its command.
-actrl [hi hi hi hi lo hi  hi lo lo lo hi hi lo lo  lo hi hi lo lo  lo lo lo lo hi lo lo lo lo lo hi drst dclk]
+* Presets are coarse 12 (01100), fine 140 (10001100) and duty -3 (111101). The taps read in
+* range (rise 100, fall 011, active) and up is held high, so the fine code must climb by one
+* a cycle from 140 once the host has issued its command.
+actrl [hi hi hi hi lo hi  hi lo lo lo hi hi lo lo  lo hi hi lo lo  lo lo lo hi  lo hi hi  hi lo lo  hi drst dclk]
 + [done fault locked chop lclr pd6 pd5 pd4 pd3 pd2 pd1 pd0 pu6 pu5 pu4 pu3 pu2 pu1 pu0
 +  f7 f6 f5 f4 f3 f2 f1 f0 c4 c3 c2 c1 c0] ctrl
 .model ctrl d_cosim simulation="build/cosim/touqgen_cosim.so" delay=50p

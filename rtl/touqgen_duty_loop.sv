@@ -12,19 +12,19 @@ module touqgen_duty_loop #(
     parameter int WAIT_1    = 9,
     parameter int WAIT_CHOP = 4
 ) (
-    input  logic             clk,
-    input  logic             rst_n,
-    input  logic             search_start,
-    input  logic             preset,
+    input  logic              clk,
+    input  logic              rst_n,
+    input  logic              search_start,
+    input  logic              preset,
     input  logic signed [7:0] preset_code,
-    input  logic [7:0]       track_period,
-    input  logic             duty_hi,
+    input  logic [7:0]        track_period,
+    input  logic              duty_hi,
     output logic signed [7:0] code,
-    output logic [6:0]       dcc_pu,
-    output logic [6:0]       dcc_pd,
-    output logic             chop,
-    output logic             fault,
-    output logic             done
+    output logic [6:0]        dcc_pu,
+    output logic [6:0]        dcc_pd,
+    output logic              chop,
+    output logic              fault,
+    output logic              done
 );
 
     typedef enum logic [1:0] {
@@ -43,6 +43,9 @@ module touqgen_duty_loop #(
     logic              first_fault;
     logic [7:0]        track_count;
     logic              track_high;     // decision taken with chop low
+    logic signed [8:0] target;         // code that tracking walks to
+    logic [7:0]        band;           // half the distance of the two flip codes
+    logic [1:0]        agreed;         // last period: both chop states agreed, and their reading
 
     logic signed [7:0] code_next;
     logic              chop_next;
@@ -55,11 +58,15 @@ module touqgen_duty_loop #(
     logic              first_fault_next;
     logic [7:0]        track_count_next;
     logic              track_high_next;
+    logic signed [8:0] target_next;
+    logic [7:0]        band_next;
+    logic [1:0]        agreed_next;
 
     // STEP SCHEDULE
     // Steps 0 to 7 are the search with chop low (one redundant step of 4), step 8 rounds it.
-    // Steps 9 to 11 search again with chop high from that code, step 12 rounds, and the mean
-    // of the two flip codes is applied.
+    // Steps 9 to 13 search again with chop high from that code, step 14 rounds, and the mean
+    // of the two flip codes is applied. A one-bit comparator keeps its offset under chopping,
+    // so only the mean of the two flip codes cancels it.
     logic [6:0] step_size;
     logic [4:0] step_wait;
     always_comb begin
@@ -72,9 +79,11 @@ module touqgen_duty_loop #(
             4'd5:    step_size = 7'd4;
             4'd6:    step_size = 7'd2;
             4'd7:    step_size = 7'd1;
-            4'd9:    step_size = 7'd4;
-            4'd10:   step_size = 7'd2;
-            4'd11:   step_size = 7'd1;
+            4'd9:    step_size = 7'd16;
+            4'd10:   step_size = 7'd8;
+            4'd11:   step_size = 7'd4;
+            4'd12:   step_size = 7'd2;
+            4'd13:   step_size = 7'd1;
             default: step_size = 7'd0;
         endcase
 
@@ -99,6 +108,9 @@ module touqgen_duty_loop #(
     logic signed [8:0] rounded;
     logic signed [8:0] sum;
     logic signed [7:0] mean;
+    logic signed [8:0] spread;
+    logic signed [8:0] retarget_low;
+    logic signed [8:0] retarget_high;
     logic              at_top;
     logic              at_bottom;
     always_comb begin
@@ -114,6 +126,18 @@ module touqgen_duty_loop #(
         rounded   = (duty_hi || at_top) ? wide : wide + 9'sd1;
         sum       = 9'(first_code) + rounded + 9'sd1;
         mean      = 8'(sum >>> 1);
+        spread    = rounded - 9'(first_code);
+        if (spread < 9'sd0) begin
+            spread = -spread;
+        end
+        retarget_low  = wide - 9'sd1 - $signed({1'b0, band});
+        retarget_high = wide + 9'sd1 + $signed({1'b0, band});
+        if (retarget_low < BOTTOM) begin
+            retarget_low = BOTTOM;
+        end
+        if (retarget_high > TOP) begin
+            retarget_high = TOP;
+        end
     end
 
     // SEQUENCE
@@ -129,6 +153,9 @@ module touqgen_duty_loop #(
         first_fault_next = first_fault;
         track_count_next = track_count;
         track_high_next  = track_high;
+        target_next      = target;
+        band_next        = band;
+        agreed_next      = agreed;
 
         if (preset) begin
             mode_next        = TRACK;
@@ -137,6 +164,9 @@ module touqgen_duty_loop #(
             fault_next       = 1'b0;
             done_next        = 1'b1;
             track_count_next = '0;
+            target_next      = (preset_code == -8'sd128) ? BOTTOM : 9'(preset_code);
+            band_next        = '0;
+            agreed_next      = '0;
         end else if (search_start) begin
             mode_next        = SEARCH;
             code_next        = '0;
@@ -157,9 +187,12 @@ module touqgen_duty_loop #(
                 chop_next        = 1'b1;
                 step_index_next  = 4'd9;
                 wait_next        = 5'(WAIT_CHOP);
-            end else if (step_index == 4'd12) begin
+            end else if (step_index == 4'd14) begin
                 mode_next        = TRACK;
                 code_next        = mean;
+                target_next      = 9'(mean);
+                band_next        = 8'(spread >>> 1);
+                agreed_next      = '0;
                 chop_next        = 1'b0;
                 fault_next       = first_fault || (at_top && !duty_hi) || (at_bottom && duty_hi);
                 done_next        = 1'b1;
@@ -170,7 +203,12 @@ module touqgen_duty_loop #(
                 wait_next       = step_wait;
             end
         end else if (mode == TRACK) begin
-            // One step at most per period, taken only when both chop states agree.
+            // TRACKING
+            // When both chop states agree in two periods running, the code has left the band
+            // between the two flip codes, so the target moves past it by the band's half width,
+            // which puts the code back near the mean. A single period is not trusted because a
+            // short input gap upsets the averager for several cycles. The code walks one step a
+            // period towards the target.
             track_count_next = (track_count >= period - 8'd1) ? 8'd0 : track_count + 8'd1;
             if (track_count == 8'd0) begin
                 chop_next = 1'b0;
@@ -179,18 +217,20 @@ module touqgen_duty_loop #(
                 chop_next       = 1'b1;
             end else if (track_count == 8'(2 * WAIT_CHOP)) begin
                 chop_next = 1'b0;
-                if (track_high && duty_hi) begin
-                    fault_next = at_bottom;
-                    if (!at_bottom) begin
-                        code_next = code - 8'sd1;
-                    end
-                end else if (!track_high && !duty_hi) begin
-                    fault_next = at_top;
-                    if (!at_top) begin
-                        code_next = code + 8'sd1;
-                    end
-                end else begin
+                agreed_next = {track_high == duty_hi, duty_hi};
+                if (track_high && duty_hi && agreed == 2'b11) begin
+                    target_next = retarget_low;
+                    fault_next  = at_bottom;
+                end else if (!track_high && !duty_hi && agreed == 2'b10) begin
+                    target_next = retarget_high;
+                    fault_next  = at_top;
+                end else if (track_high != duty_hi) begin
                     fault_next = 1'b0;
+                end
+                if (target_next < wide) begin
+                    code_next = code - 8'sd1;
+                end else if (target_next > wide) begin
+                    code_next = code + 8'sd1;
                 end
             end
         end
@@ -211,6 +251,9 @@ module touqgen_duty_loop #(
             first_fault <= 1'b0;
             track_count <= '0;
             track_high  <= 1'b0;
+            target      <= '0;
+            band        <= '0;
+            agreed      <= '0;
         end else begin
             mode        <= mode_next;
             code        <= code_next;
@@ -225,6 +268,9 @@ module touqgen_duty_loop #(
             first_fault <= first_fault_next;
             track_count <= track_count_next;
             track_high  <= track_high_next;
+            target      <= target_next;
+            band        <= band_next;
+            agreed      <= agreed_next;
         end
     end
 

@@ -23,7 +23,7 @@ module touqgen_analog_model (
     real    period         = 2222.2;
     real    duty_in        = 0.50;
     logic   gate           = 1'b1;
-    real    rx_delay       = 120.0;
+    real    rx_delay       = 300.0;    // above the largest edge shift, so every delay stays positive
     real    dcc_step       = 2.0;      // edge shift per duty code
     real    stage_base     = 300.0;    // stage delay at coarse 0, fine 0
     real    coarse_step    = 20.3;     // per stage, 81.2 fine steps

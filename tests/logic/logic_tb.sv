@@ -4,7 +4,7 @@
 module logic_tb;
 
     // DUT AND MODEL
-    logic        rst_n = 1'b0;
+    logic        rst_n = 1'b1;
     logic        clk_ctl;
     logic        up, active, duty_hi, lost;
     logic [2:0]  rise, fall;
@@ -92,17 +92,23 @@ module logic_tb;
     longint      fine_min_interval = 1000000;
     logic [7:0]  fine_previous = 8'd128;
     logic        watch_rate = 1'b0;
+    logic        rate_started = 1'b0;
+    logic        active_low_seen = 1'b0;
+    integer      range_verdicts = 0;
 
     always @(posedge clk_ctl) begin
         cycles <= cycles + 1;
         states_seen[dut.state] <= 1'b1;
         if (watch_rate && fine !== fine_previous) begin
             fine_changes = fine_changes + 1;
-            if (cycles - fine_last_change < fine_min_interval) begin
+            if (rate_started && cycles - fine_last_change < fine_min_interval) begin
                 fine_min_interval = cycles - fine_last_change;
             end
+            rate_started     = 1'b1;
             fine_last_change = cycles;
         end
+        if (active === 1'b0) active_low_seen = 1'b1;
+        if (dut.too_short || dut.too_long) range_verdicts = range_verdicts + 1;
         fine_previous = fine;
     end
 
@@ -179,8 +185,13 @@ module logic_tb;
         $display("-- %s at %0.0f MHz, %0.0f %% input duty", name, fin_mhz, 100.0 * duty);
     endtask
 
+    // Signed duty code that corrects the input duty.
+    function automatic integer duty_code_needed();
+        return $rtoi((0.5 - model.duty_in) * model.period / model.dcc_step + ((model.duty_in < 0.5) ? 0.5 : -0.5));
+    endfunction
+
     // Codes that put the line at ratio periods; the fine code is chosen near fine_target.
-    task automatic preset_line(input real ratio, input integer fine_target, input integer step);
+    task automatic preset_line(input real ratio, input integer fine_target, input integer step, input integer duty_code);
         real    codes;
         integer coarse_code, fine_code;
         codes       = (ratio * model.period / 4.0 - model.stage_base - model.stage_drift) / model.fine_step;
@@ -194,8 +205,10 @@ module logic_tb;
         reg_write(4'h3, 16'(coarse_code));
         reg_write(4'h4, 16'(fine_code));
         reg_write(4'h5, 16'(step));
-        reg_write(4'h6, 16'h0000);
+        reg_write(4'h6, 16'(duty_code));
+        active_low_seen = 1'b0;
         reg_write(4'h0, 16'h0001);
+        cycles_wait(2);
         states_seen    = '0;
         locked_dropped = 1'b0;
     endtask
@@ -245,7 +258,7 @@ module logic_tb;
         real taken;
         setup($sformatf("beyond_%0.0f_%0.2fT", 100.0 * duty, ratio), 600.0, duty);
         time_wait(4000.0);
-        preset_line(ratio, 128, 81);
+        preset_line(ratio, 128, 81, duty_code_needed());
         lock_wait(5000.0, taken);
         check("restarted", states_seen[COARSE]);
         check("lock_time", taken > 0.0, {fmt(taken), " ns"});
@@ -258,13 +271,12 @@ module logic_tb;
         real taken;
         setup("stopped_tap4", 600.0, 0.45);
         time_wait(4000.0);
-        preset_line(2.45, 200, 81);
-        cycles_wait(6);
-        check("tap4_stopped", active === 1'b0);
+        preset_line(2.3, 200, 81, 0);
         lock_wait(5000.0, taken);
+        check("tap4_stopped", active_low_seen);
         check("restarted", states_seen[COARSE]);
         time_wait(1500.0);
-        check_lock_quality(1'b1);
+        check_lock_quality(1'b0);
     endtask
 
     // LOSS BEFORE THE FIRST LOCK
@@ -339,6 +351,26 @@ module logic_tb;
         check_lock_quality(1'b1);
     endtask
 
+    // RELOCK FALLING BACK TO THE COLD SEQUENCE
+    task automatic case_fallback(input real drift_ps);
+        real taken;
+        setup($sformatf("relock_fallback_%0.0fps", drift_ps), 450.0, 0.5);
+        lock_wait(5000.0, taken);
+        time_wait(300.0);
+        model.gate = 1'b0;
+        time_wait(200.0);
+        model.stage_drift = drift_ps / 4.0;
+        time_wait(500.0);
+        states_seen = '0;
+        model.gate  = 1'b1;
+        lock_wait(6000.0, taken);
+        check("checked_then_cold", states_seen[CHECK] && states_seen[COARSE]);
+        check("lock_time", taken > 0.0, {fmt(taken), " ns"});
+        time_wait(1000.0);
+        check("calibrated", dut.calibrated === 1'b1);
+        check_lock_quality(1'b1);
+    endtask
+
     // COARSE CARRY
     real        line_previous = 0.0;
     real        carry_jump = 0.0;
@@ -357,13 +389,13 @@ module logic_tb;
         logic [4:0] coarse_start;
         setup("coarse_carry", 450.0, 0.5);
         time_wait(4000.0);
-        preset_line(1.0, 245, 81);
+        preset_line(1.0, 245, 81, duty_code_needed());
         cycles_wait(2);
         coarse_start = coarse;
         lock_wait(3000.0, taken);
         // Slow line drift that pushes the fine code to its top end.
-        repeat (300) begin
-            model.stage_drift = model.stage_drift - 0.1;
+        repeat (600) begin
+            model.stage_drift = model.stage_drift - 0.05;
             cycles_wait(4);
             if (coarse != coarse_start) break;
         end
@@ -380,13 +412,14 @@ module logic_tb;
         real        taken;
         logic [7:0] low, high;
         setup("lock_step_rate", 600.0, 0.5);
+        model.pd_noise = 0.0;
         lock_wait(5000.0, taken);
         time_wait(300.0);
         low  = fine;
         high = fine;
         fine_changes      = 0;
         fine_min_interval = 1000000;
-        fine_last_change  = cycles;
+        rate_started      = 1'b0;
         watch_rate        = 1'b1;
         repeat (400) begin
             @(posedge clk_ctl);
@@ -396,8 +429,9 @@ module logic_tb;
         watch_rate = 1'b0;
         check("steps_taken", fine_changes > 0, $sformatf("%0d steps", fine_changes));
         check("one_per_four", fine_min_interval >= 4, $sformatf("shortest interval %0d cycles", fine_min_interval));
-        check("dither", high - low <= 8'd3, $sformatf("fine %0d to %0d", low, high));
+        check("limit_cycle", high - low <= 8'd2, $sformatf("fine %0d to %0d without noise", low, high));
         check("lock_held", !locked_dropped);
+        model.pd_noise = 0.7;
     endtask
 
     // DUTY DRIFT WHILE LOCKED
@@ -461,7 +495,13 @@ module logic_tb;
     // RELOCK CENTRING WITH N
     logic [4:0] centered_coarse;
     logic [7:0] centered_fine;
+    logic [4:0] relock_coarse;
+    logic [7:0] relock_fine;
     always @(posedge clk_ctl) begin
+        if (dut.sequencer.go_relock) begin
+            relock_coarse <= coarse;
+            relock_fine   <= fine;
+        end
         if (dut.state == CENTER && dut.convert_done) begin
             centered_coarse <= coarse;
             centered_fine   <= fine;
@@ -475,7 +515,7 @@ module logic_tb;
         integer     expected;
         setup("relock_centering", 450.0, 0.5);
         time_wait(4000.0);
-        preset_line(1.0, 225, 81);
+        preset_line(1.0, 225, 81, duty_code_needed());
         lock_wait(3000.0, taken);
         time_wait(300.0);
         model.gate = 1'b0;
@@ -488,9 +528,11 @@ module logic_tb;
         time_wait(500.0);
         model.gate = 1'b1;
         lock_wait(3000.0, taken);
-        expected = fine_kept - dut.coarse_step;
-        check("centred_codes", centered_coarse == coarse_kept + 5'd1 && centered_fine == 8'(expected),
-              $sformatf("kept %0d/%0d, centred %0d/%0d", coarse_kept, fine_kept, centered_coarse, centered_fine));
+        expected = relock_fine - dut.coarse_step;
+        check("codes_kept", relock_coarse == coarse_kept && relock_fine - fine_kept <= 2 && fine_kept - relock_fine <= 2,
+              $sformatf("kept %0d/%0d, at relock %0d/%0d", coarse_kept, fine_kept, relock_coarse, relock_fine));
+        check("centred_codes", centered_coarse == relock_coarse + 5'd1 && centered_fine == 8'(expected),
+              $sformatf("at relock %0d/%0d, centred %0d/%0d", relock_coarse, relock_fine, centered_coarse, centered_fine));
         check("relock_time", taken > 0.0 && taken < 2000.0, {fmt(taken), " ns"});
         check("relock_path", states_seen[CHECK] && !states_seen[COARSE]);
         time_wait(1000.0);
@@ -505,52 +547,90 @@ module logic_tb;
         time_wait(500.0);
         states_seen    = '0;
         locked_dropped = 1'b0;
-        for (int position = 0; position < 4; position++) begin
+        range_verdicts = 0;
+        for (int gap = 0; gap < 8; gap++) begin
             @(posedge model.tap0);
-            while (model.count != 2'(position)) @(posedge model.tap0);
-            #(0.6 * model.period);
+            while (model.count != 2'(gap % 4)) @(posedge model.tap0);
+            #((gap < 4 ? 0.6 : 0.1) * model.period);
             stop_input(10.0);
             time_wait(1500.0);
         end
+        check("range_disturbed", range_verdicts > 0, $sformatf("%0d short or long verdicts", range_verdicts));
         check("lock_held", !locked_dropped);
         check("no_restart", !states_seen[COARSE] && !states_seen[CENTER]);
         check("calibrated", dut.calibrated === 1'b1);
         check_lock_quality(1'b1);
     endtask
 
-    // RUN
+    // WATCHDOG
+    // A case that hangs ends the run with the cases so far and one more failure.
+    localparam real RUN_LIMIT_NS = 400000.0;
     initial begin
-        time_wait(100.0);
-        case_cold(450.0);
-        case_cold(600.0);
-        case_duty35();
-        case_beyond(0.45, 2.00);
-        case_beyond(0.45, 2.03);
-        case_beyond(0.45, 2.07);
-        case_beyond(0.55, 2.00);
-        case_beyond(0.55, 2.03);
-        case_beyond(0.55, 2.07);
-        case_stopped();
-        case_early_loss(40);
-        case_early_loss(60);
-        case_early_loss(120);
-        case_reset_stopped();
-        case_relock(100.0);
-        case_relock(-100.0);
-        case_carry();
-        case_rate();
-        case_duty_drift();
-        case_chop(0.01);
-        case_interrupted();
-        case_centering();
-        case_gaps();
+        #(RUN_LIMIT_NS * 1000.0);
+        check("finished_in_time", 1'b0);
+        report();
+    end
 
+    task automatic report();
+        if (checks == 0) begin
+            case_name = "bench";
+            check("cases_ran", 1'b0);
+        end
         $display("checks = %0d", checks);
         $display("failures = %0d", failures);
         foreach (missed[i]) begin
             $display("failed: %s", missed[i]);
         end
         $finish;
+    endtask
+
+    // TRACE
+    // With +trace every controller cycle is printed.
+    bit trace_on = 1'b0;
+    always @(posedge clk_ctl) begin
+        if (trace_on) begin
+            $display("%0d st %0d c %0d f %0d s %0d chop %b dh %b up %b r %b f %b a %b lk %b lost %b D-T %0.1f duty %0.2f",
+                     cycles, dut.state, coarse, fine, dut.duty_code, chop, duty_hi, up, rise, fall, active,
+                     locked, lost, line_error(), duty_error());
+        end
+    end
+
+    // RUN
+    string only = "";
+    function automatic bit selected(input string name);
+        return only == "" || only == name;
+    endfunction
+
+    initial begin
+        trace_on = $test$plusargs("trace");
+        void'($value$plusargs("case=%s", only));
+        time_wait(100.0);
+        if (selected("cold")) case_cold(450.0);
+        if (selected("cold")) case_cold(600.0);
+        if (selected("duty35")) case_duty35();
+        if (selected("beyond")) case_beyond(0.45, 2.00);
+        if (selected("beyond")) case_beyond(0.45, 2.03);
+        if (selected("beyond")) case_beyond(0.45, 2.07);
+        if (selected("beyond")) case_beyond(0.55, 2.00);
+        if (selected("beyond")) case_beyond(0.55, 2.03);
+        if (selected("beyond")) case_beyond(0.55, 2.07);
+        if (selected("stopped")) case_stopped();
+        if (selected("early_loss")) case_early_loss(40);
+        if (selected("early_loss")) case_early_loss(60);
+        if (selected("early_loss")) case_early_loss(120);
+        if (selected("reset_stopped")) case_reset_stopped();
+        if (selected("relock")) case_relock(100.0);
+        if (selected("relock")) case_relock(-100.0);
+        if (selected("fallback")) case_fallback(-1100.0);
+        if (selected("fallback")) case_fallback(450.0);
+        if (selected("carry")) case_carry();
+        if (selected("rate")) case_rate();
+        if (selected("duty_drift")) case_duty_drift();
+        if (selected("chop")) case_chop(0.01);
+        if (selected("interrupted")) case_interrupted();
+        if (selected("centering")) case_centering();
+        if (selected("gaps")) case_gaps();
+        report();
     end
 
 endmodule

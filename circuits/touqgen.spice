@@ -1,0 +1,47 @@
+.subckt touqgen clk_in rst_n clk_0 clk_90 clk_180 clk_270 clk_ctl up rise_0 rise_1 rise_2 fall_0 fall_1 fall_2 active duty_hi lost lost_clear chop en coarse_0 coarse_1 coarse_2 coarse_3 coarse_4 fine_0 fine_1 fine_2 fine_3 fine_4 fine_5 fine_6 fine_7 dcc_pu_0 dcc_pu_1 dcc_pu_2 dcc_pu_3 dcc_pu_4 dcc_pu_5 dcc_pu_6 dcc_pd_0 dcc_pd_1 dcc_pd_2 dcc_pd_3 dcc_pd_4 dcc_pd_5 dcc_pd_6 vdd vss
+
+* RECEIVER AND LINE
+xreceiver clk_in rx_out dcc_pu_0 dcc_pu_1 dcc_pu_2 dcc_pu_3 dcc_pu_4 dcc_pu_5 dcc_pu_6 dcc_pd_0 dcc_pd_1 dcc_pd_2 dcc_pd_3 dcc_pd_4 dcc_pd_5 dcc_pd_6 vdd vss rx_dcc
+xline rx_out tap0 tap1 tap2 tap3 tap4 coarse_0 coarse_1 coarse_2 coarse_3 coarse_4 fine_0 fine_1 fine_2 fine_3 fine_4 fine_5 fine_6 fine_7 vdd vss delay_line
+
+* OUTPUT BUFFERS
+xout0 tap0 clk_0 vdd vss out_buffer
+xout1 tap1 clk_90 vdd vss out_buffer
+xout2 tap2 clk_180 vdd vss out_buffer
+xout3 tap3 clk_270 vdd vss out_buffer
+xout4 tap4 out_dummy vdd vss out_buffer
+Cload_dummy out_dummy vss 40f ; matched dummy load, the 40 fF that each serializer input presents
+
+* SENSE BUFFERS
+xsense0 tap0 sense0 vdd vss sense_buffer
+xsense1 tap1 sense1 vdd vss sense_buffer
+xsense2 tap2 sense2 vdd vss sense_buffer
+xsense3 tap3 sense3 vdd vss sense_buffer
+xsense4 tap4 sense4 vdd vss sense_buffer
+
+* DETECTORS
+xphase tap0 tap4 tap2 up vdd vss bbpd
+xsampler tap0 tap1 tap2 tap3 tap4 clk_ctl rise_0 rise_1 rise_2 fall_0 fall_1 fall_2 active vdd vss tap_sampler
+xdivider tap0 rst_n idle clk_ctl vdd vss div4
+xloss rx_out lost_clear idle lost vdd vss loss_detector
+xduty sense0 clk_ctl chop en duty_hi vdd vss duty_detector
+
+* SENSE BUFFER DUMMY LOADS
+* Each of sense1 to sense4 carries an averager like the one that sense0 drives.
+xaverage1 sense1 average_dummy1 vdd vss averager
+xaverage2 sense2 average_dummy2 vdd vss averager
+xaverage3 sense3 average_dummy3 vdd vss averager
+xaverage4 sense4 average_dummy4 vdd vss averager
+
+* TAP DUMMY LOADS
+* Gate-only devices bring the detector input load of taps 1 to 4 up to that of tap0
+* (phase detector ref, six sampler clocks and the divider clock), in equal gate area.
+xdn1 vss tap1 vss vss sg13_lv_nmos w=5.25u l=0.13u ng=1 ad=1.785p as=1.785p pd=11.18u ps=11.18u ; tap0 nmos gate width less the sampler data inputs
+xdp1 vdd tap1 vdd vdd sg13_lv_pmos w=5.85u l=0.13u ng=1 ad=1.989p as=1.989p pd=12.38u ps=12.38u ; tap0 pmos gate width less the sampler data inputs
+xdn2 vss tap2 vss vss sg13_lv_nmos w=4.35u l=0.13u ng=1 ad=1.479p as=1.479p pd=9.38u ps=9.38u ; as tap1, less the retiming clock of the phase detector too
+xdp2 vdd tap2 vdd vdd sg13_lv_pmos w=5.05u l=0.13u ng=1 ad=1.717p as=1.717p pd=10.78u ps=10.78u ; as tap1, less the retiming clock of the phase detector too
+xdn3 vss tap3 vss vss sg13_lv_nmos w=5.25u l=0.13u ng=1 ad=1.785p as=1.785p pd=11.18u ps=11.18u ; as tap1
+xdp3 vdd tap3 vdd vdd sg13_lv_pmos w=5.85u l=0.13u ng=1 ad=1.989p as=1.989p pd=12.38u ps=12.38u ; as tap1
+xdn4 vss tap4 vss vss sg13_lv_nmos w=4.55u l=0.13u ng=1 ad=1.547p as=1.547p pd=9.78u ps=9.78u ; tap0 nmos gate width less phase detector fb and activity flop
+xdp4 vdd tap4 vdd vdd sg13_lv_pmos w=5.35u l=0.13u ng=1 ad=1.819p as=1.819p pd=11.38u ps=11.38u ; tap0 pmos gate width less phase detector fb and activity flop
+.ends touqgen

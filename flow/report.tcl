@@ -1,0 +1,89 @@
+# Final figures from the routed database, read with the source SDC at the slow and fast corners.
+set results $::env(RESULTS_DIR)
+set corners {slow fast}
+
+# DATABASE AND LIBRARIES
+read_db $results/6_final.odb
+define_corners {*}$corners
+foreach corner $corners {
+  set key "[string toupper $corner]_LIB_FILES"
+  foreach lib $::env($key) {
+    read_liberty -corner $corner $lib
+  }
+}
+read_sdc $::env(SDC_FILE)
+read_spef $results/6_final.spef
+set_propagated_clock [all_clocks]
+
+proc captured { command } {
+  sta::redirect_string_begin
+  eval $command
+  return [sta::redirect_string_end]
+}
+
+proc require_number { name value } {
+  if { ![string is double -strict $value] || abs($value) > 1e6 } {
+    error "$name could not be read (got '$value')"
+  }
+  return $value
+}
+
+# TIMING
+set worst_setup {}
+set worst_hold {}
+foreach corner $corners {
+  set setup [require_number "setup slack at $corner" \
+    [sta::worst_slack -max -corner $corner]]
+  set hold [require_number "hold slack at $corner" \
+    [sta::worst_slack -min -corner $corner]]
+  puts [format "corner %s: setup slack %.4f ns, hold slack %.4f ns" $corner $setup $hold]
+  lappend worst_setup $setup
+  lappend worst_hold $hold
+  report_checks -path_delay max -corner $corner -format full_clock_expanded \
+    -fields {slew cap fanout} -digits 3 > $::env(REPORTS_DIR)/final_setup_$corner.rpt
+  report_checks -path_delay min -corner $corner -format full_clock_expanded \
+    -fields {slew cap fanout} -digits 3 > $::env(REPORTS_DIR)/final_hold_$corner.rpt
+}
+set unconstrained [captured {report_check_types -violators -max_slew -max_capacitance -max_fanout}]
+puts "electrical violators: [string trim $unconstrained]"
+
+# ROUTING CHECK
+set drc_file $::env(REPORTS_DIR)/final_drc.rpt
+drt::check_drc -output_file $drc_file
+set violations 0
+set handle [open $drc_file r]
+while { [gets $handle line] >= 0 } {
+  if { [string match "violation type:*" [string trim $line]] } {
+    incr violations
+  }
+}
+close $handle
+
+# CELLS AND AREA
+set cells 0
+set area 0.0
+set block [ord::get_db_block]
+foreach instance [$block getInsts] {
+  set master [$instance getMaster]
+  if { [$master isFiller] } {
+    continue
+  }
+  incr cells
+  set area [expr { $area + [ord::dbu_to_microns [$master getWidth]] \
+    * [ord::dbu_to_microns [$master getHeight]] }]
+}
+
+# POWER
+set power_report [captured {report_power -corner slow}]
+if { ![regexp -line {^Total\s+\S+\s+\S+\s+\S+\s+(\S+)} $power_report -> power_w] } {
+  error "no total in the power report"
+}
+require_number "power" $power_w
+
+# FIGURES
+puts "route_violations = $violations"
+puts [format "setup_slack_ns = %.4f" [tcl::mathfunc::min {*}$worst_setup]]
+puts [format "hold_slack_ns = %.4f" [tcl::mathfunc::min {*}$worst_hold]]
+puts "cells = $cells"
+puts [format "area_um2 = %.1f" $area]
+puts [format "power_mw = %.4f" [expr { $power_w * 1e3 }]]
