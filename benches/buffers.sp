@@ -59,6 +59,11 @@ csense sense 0 30f ; averager input, estimated
 .meas tran sense_edge_ps param='max(sense_edge_rise,sense_edge_fall)*1e12'
 .meas tran sense_skew_ps param='(sense_rise-sense_fall)*1e12'
 
+* OUTPUT AGAINST SENSE
+* The duty loop sets the sense buffer's output to 50 %, so only this difference reaches the clocks.
+.meas tran duty_skew_ps param='out_skew_ps-sense_skew_ps'
+.meas tran duty_error_pct param='(out_skew_ps-sense_skew_ps)/1666.7*100'
+
 * POWER AT 600 MHZ
 .meas tran out_current avg i(vout_supply) from={4*period} to={6*period}
 .meas tran out_power_uw param='-out_current*vdd*1e6'

@@ -3,13 +3,14 @@ loss_detector timeout, release on the first edge and the sticky lost flag
 .option method=trap
 
 * DRIVER
-* Two kit inverters and a receiver-like load give clk and clear realistic edges.
-.subckt edge_driver in out vdd vss
+* Two kit inverters and a load give clk and clear real edges. clk gets 60 fF, an edge
+* of about 200 ps (10 to 90%) at typical, as slow as the receiver output.
+.subckt edge_driver in out vdd vss cl=15f
 Xn1 mid in vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=2.516e-13 as=2.516e-13 pd=2.16u ps=2.16u
 Xp1 mid in vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 ad=3.808e-13 as=3.808e-13 pd=2.92u ps=2.92u
 Xn2 out mid vss vss sg13_lv_nmos w=1.48u l=0.13u ng=1 ad=5.032e-13 as=5.032e-13 pd=3.64u ps=3.64u
 Xp2 out mid vdd vdd sg13_lv_pmos w=2.24u l=0.13u ng=1 ad=7.616e-13 as=7.616e-13 pd=5.16u ps=5.16u
-Cload out vss 15f
+Cload out vss {cl}
 .ends edge_driver
 
 * NEXT-STAGE INPUT
@@ -48,7 +49,7 @@ Vclk clk_src 0 PWL(
 + 215.04000n {vdd} 215.83333n {vdd} 215.87333n 0 216.66667n 0 216.70667n {vdd} 217.50000n {vdd}
 + 217.54000n 0 218.33333n 0 218.37333n {vdd} 219.16667n {vdd} 219.20667n 0
 + )
-Xdrv_clk clk_src clk vdd vss edge_driver
+Xdrv_clk clk_src clk vdd vss edge_driver cl=60f
 Vclear clear_src 0 PWL(0 0 80.0n 0 80.040n {vdd} 86.667n {vdd} 86.707n 0 110.0n 0 110.040n {vdd} 116.667n {vdd} 116.707n 0)
 Xdrv_clear clear_src clear vdd vss edge_driver
 

@@ -96,7 +96,7 @@ Xmp_gc2 clk_div clk_div_b vdd vdd sg13_lv_pmos w=0.9u l=0.13u ng=1 ad=3.06e-13 a
 * pulse instead of cutting it. The release is fast.
 Xmn_hold hold grant_stop vss vss sg13_lv_nmos w=0.15u l=6u ng=1 ad=5.1e-14 as=5.1e-14 pd=0.98u ps=0.98u ; weak pull-down, sets the hold-off
 Xmp_hold hold grant_stop vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=2.04e-13 as=2.04e-13 pd=1.88u ps=1.88u ; fast release
-Xc_hold hold vss cap_cmim w=5u l=5u ; hold-off capacitor
+Xc_hold hold vss cap_cmim w=5u l=6.5u ; hold-off capacitor, about 50 fF
 Xmn_rs rst hold vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=1.02e-13 as=1.02e-13 pd=1.28u ps=1.28u ; min inverter on the slow hold node
 Xmp_rs rst hold vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=1.53e-13 as=1.53e-13 pd=1.58u ps=1.58u ; min inverter on the slow hold node
 

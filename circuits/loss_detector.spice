@@ -23,8 +23,8 @@ Xmn_t2 idle idle_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=1.7e-13 as=1.7e-1
 Xmp_t2 idle idle_b vdd vdd sg13_lv_pmos w=0.75u l=0.13u ng=1 ad=2.55e-13 as=2.55e-13 pd=2.18u ps=2.18u ; drives the divider stop input
 
 * LOST LATCH
-* Set while idle is high. Cleared only by clear while idle is low, so a loss that
-* the controller has not yet seen cannot be cleared by it.
+* Set while idle is high and cleared by clear only while idle is low, so a clear
+* that overlaps a loss leaves lost set.
 Xmn_k1 kept idle vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=1.02e-13 as=1.02e-13 pd=1.28u ps=1.28u ; NOR, kept = not lost
 Xmn_k2 kept lost vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=1.02e-13 as=1.02e-13 pd=1.28u ps=1.28u ; min size
 Xmp_k1 kept_p idle vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=2.04e-13 as=2.04e-13 pd=1.88u ps=1.88u ; series stack, wider

@@ -1,8 +1,8 @@
 .subckt sense_buffer in out vdd vss
-xn1 mid in vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=0.2516p as=0.2516p pd=2.16u ps=2.16u ; kit inverter size, least load on the tap
-xp1 mid in vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 ad=0.3808p as=0.3808p pd=2.92u ps=2.92u ; kit inverter size
-xn2 out mid vss vss sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u ; drives the 30 fF averager input with sharp edges
-xp2 out mid vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 ad=0.57p as=1.02p pd=3.76u ps=7.36u ; balanced edges with xn2
+xn1 mid in vss vss sg13_lv_nmos w=1.535u l=0.13u ng=1 ad=0.5219p as=0.5219p pd=3.75u ps=3.75u ; out_buffer scaled by 33/43 to its load, so its switching point tracks
+xp1 mid in vdd vdd sg13_lv_pmos w=2.494u l=0.13u ng=1 ad=0.848p as=0.848p pd=5.668u ps=5.668u ; out_buffer scaled by 33/43
+xn2 out mid vss vss sg13_lv_nmos w=6.14u l=0.13u ng=2 ad=1.167p as=2.088p pd=6.9u ps=13.64u ; out_buffer scaled by 33/43
+xp2 out mid vdd vdd sg13_lv_pmos w=12u l=0.13u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u ; trimmed so both buffers shift the duty alike at every corner
 Cw_mid mid vss 1f ; estimated wire load
 Cw_out out vss 3f ; estimated wire load
 .ends sense_buffer

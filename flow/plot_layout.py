@@ -44,10 +44,10 @@ for layer in view.each_layer():
 # TITLE
 # A ruler without ticks carries the label above the die, in screen pixels at any zoom.
 box = view.active_cellview().cell.dbbox()
-margin = 0.12 * box.height()
+margin = 0.16 * box.height()
 title = pya.Annotation()
-title.p1 = pya.DPoint(box.left, box.top + 0.6 * margin)
-title.p2 = pya.DPoint(box.right, box.top + 0.6 * margin)
+title.p1 = pya.DPoint(box.left, box.top + 0.3 * margin)
+title.p2 = pya.DPoint(box.right, box.top + 0.3 * margin)
 title.style = pya.Annotation.StyleLine
 title.fmt = label
 title.outline = pya.Annotation.OutlineDiag

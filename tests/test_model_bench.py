@@ -3,7 +3,7 @@ import pytest
 from scipy.special import gammaincc
 
 from touqgen import model, model_bench
-from touqgen.model import Line, ModelError
+from touqgen.model import ModelError
 
 VDD = 1.2
 
@@ -59,14 +59,13 @@ def test_garbled_table_raises(kind):
         model_bench.fit_line(*garble(kind))
 
 
-@pytest.mark.parametrize("delta", [40.0, -40.0])
-def test_drift_tempco_both_ways(delta):
-    nominal = Line(1100.0, 48.0, 0.55)
-    per_k = 1.2e-3 if delta > 0 else 0.9e-3
-    drifted = Line(1100.0 * (1 + per_k * delta), 48.0 * (1 + per_k * delta), 0.55 * (1 + per_k * delta))
-    assert model_bench.drift_tempco(nominal, drifted, delta, 2222.2) == pytest.approx(per_k)
+def test_tempco_both_ways():
+    assert model_bench.tempco(2000.0, 2096.0, 40.0) == pytest.approx(1.2e-3)
+    assert model_bench.tempco(2000.0, 1928.0, -40.0) == pytest.approx(0.9e-3)
     with pytest.raises(ModelError):
-        model_bench.drift_tempco(nominal, drifted, 0.0, 2222.2)
+        model_bench.tempco(2000.0, 2096.0, 0.0)
+    with pytest.raises(ModelError):
+        model_bench.tempco(2000.0, np.nan, 40.0)
 
 
 # RECEIVER

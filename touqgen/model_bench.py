@@ -67,12 +67,13 @@ def fit_line(coarse, fine, delay_ps, tempco_per_k=0.0):
     return line, float(np.max(np.abs(residual)))
 
 
-def drift_tempco(nominal, drifted, delta_k, target_ps):
-    """Relative delay change per kelvin at the codes that set the nominal line to target_ps."""
+def tempco(base_ps, drifted_ps, delta_k):
+    """Relative line delay change per kelvin between two runs at the same codes."""
     if delta_k == 0:
         raise ModelError("drift needs a temperature step")
-    codes = nominal.codes_for(target_ps)
-    return (drifted.delay_ps(*codes) / nominal.delay_ps(*codes) - 1.0) / delta_k
+    if not (base_ps > 0 and drifted_ps > 0):
+        raise ModelError(f"line delays {base_ps} and {drifted_ps} ps are not both positive")
+    return (drifted_ps / base_ps - 1.0) / delta_k
 
 
 # RECEIVER FIT
@@ -367,10 +368,10 @@ def measure_line(corner, frequency_hz=FREQUENCY_HZ, drift_k=DRIFT_K):
 
     # lock codes at the corner temperature, then both drifts
     base = _sweep(corner, [lock], "line_lock")[lock]
-    tempco, drift = {}, {}
+    per_k, drift = {}, {}
     for sign, name in ((+1, "hot"), (-1, "cold")):
         found = _sweep(corner, [lock], f"line_{name}", corner.temp + sign * drift_k)[lock]
-        tempco[sign] = (found / base - 1.0) / (sign * drift_k)
+        per_k[sign] = tempco(base, found, sign * drift_k)
         drift[sign] = found - base
 
     figures = {
@@ -387,12 +388,12 @@ def measure_line(corner, frequency_hz=FREQUENCY_HZ, drift_k=DRIFT_K):
         "drift_coarse_steps": max(abs(value) for value in drift.values()) / nominal.coarse_step_ps,
         "drift_limit_coarse_steps": 1 + 0.5 * model.FINE_TOP / nominal.coarse_in_fine,
     }
-    return nominal, tempco, figures
+    return nominal, per_k, figures
 
 
 # LOOP MODEL
 
-def lock_times(parameters, tempco, frequency_hz=FREQUENCY_HZ, duties=DUTIES_IN, drift_k=DRIFT_K):
+def lock_times(parameters, per_k, frequency_hz=FREQUENCY_HZ, duties=DUTIES_IN, drift_k=DRIFT_K):
     """Worst cold lock over the input duties, worst relock over both drifts and duties, and any duty fault."""
     cold, faults = [], []
     for duty in duties:
@@ -401,8 +402,8 @@ def lock_times(parameters, tempco, frequency_hz=FREQUENCY_HZ, duties=DUTIES_IN, 
         faults.append(loop.controller.duty_fault)
 
     relock = []
-    for sign, per_k in tempco.items():
-        drifting = replace(parameters, line=replace(parameters.line, tempco_per_k=per_k))
+    for sign, value in per_k.items():
+        drifting = replace(parameters, line=replace(parameters.line, tempco_per_k=value))
         for duty in duties:
             time_us, loop = model.relock(drifting, frequency_hz, sign * drift_k, duty)
             relock.append(time_us)
@@ -418,15 +419,15 @@ def run(corner=None):
     """Measure the blocks at the signoff corner, fit the loop model and return its figures."""
     corner = corner or spice.corner_from_env(cells=CELLS)
 
-    line, tempco, figures = measure_line(corner)
+    line, per_k, figures = measure_line(corner)
     receiver, found = measure_receiver(corner)
     figures.update(found)
     averager, comparator, found = measure_detector(corner)
     figures.update(found)
-    figures["tempco_hot_ppm_per_k"] = tempco[+1] * 1e6
-    figures["tempco_cold_ppm_per_k"] = tempco[-1] * 1e6
+    figures["tempco_hot_ppm_per_k"] = per_k[+1] * 1e6
+    figures["tempco_cold_ppm_per_k"] = per_k[-1] * 1e6
 
     parameters = LoopParameters(line=line, receiver=receiver, averager=averager, comparator=comparator,
                                 vdd=corner.vdd)
-    figures.update(lock_times(parameters, tempco))
+    figures.update(lock_times(parameters, per_k))
     return figures

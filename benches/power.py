@@ -1,0 +1,218 @@
+#!/usr/bin/env python3
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from loop import initial_conditions  # noqa: E402
+from touqgen import measure  # noqa: E402
+from touqgen.line import LineError, find_codes, stdcell_library  # noqa: E402
+from touqgen.spice import ROOT, SimulationError, corner_from_env, figures_from_log, read_wrdata, run_deck  # noqa: E402
+
+CELLS = ["rx_dcc", "delay_stage", "out_buffer", "sense_buffer", "bbpd", "tap_sampler", "averager",
+         "comparator", "bias", "div4", "loss_detector"]
+PARENTS = ["delay_line", "duty_detector", "touqgen"]
+WAVES = [f"v(xtop.tap{k})" for k in range(5)] + ["v(clk_ctl)"]
+DECISIONS = ["up", "rise_0", "rise_1", "rise_2", "fall_0", "fall_1", "fall_2", "active", "duty_hi", "lost"]
+
+SETTLE_CYCLES = 24          # input cycles before the window
+WINDOW_CYCLES = 48          # a multiple of four, so whole clk_ctl cycles too
+STEPS_PER_CYCLE = 64
+EDGE_PS = 50
+SOURCE_OHMS = 50
+
+CONTROLLER_MHZ = 150
+# Every net but the clock makes 0.1 transitions a clock cycle, a generous figure for a
+# controller that mostly holds its codes in lock.
+ACTIVITY = 0.1
+LIBERTY = "sg13g2_stdcell_typ_1p20V_25C.lib"
+LIBERTY_VDD = 1.2
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# ANALOG DECK
+def deck(corner, fin_mhz, coarse, fine):
+    period = 1e-6 / fin_mhz
+    edge = EDGE_PS * 1e-12
+    start = SETTLE_CYCLES * period
+    stop = start + WINDOW_CYCLES * period
+    codes = {f"coarse_{k}": (coarse >> k) & 1 for k in range(5)}
+    codes.update({f"fine_{k}": (fine >> k) & 1 for k in range(8)})
+    codes.update({f"dcc_pu_{k}": 0 for k in range(7)})
+    codes.update({f"dcc_pd_{k}": 0 for k in range(7)})
+    controls = {"rst_n": 1, "en": 1, "chop": 0, "lost_clear": 0}
+    levels = dict(controls, **codes)
+    top_ports = ("clk_in rst_n clk_0 clk_90 clk_180 clk_270 clk_ctl " + " ".join(DECISIONS[:-1])
+                 + " lost lost_clear chop en " + " ".join(codes) + " vdd 0")
+    sources = "\n".join(f"v{name} {name} 0 {'{vdd}' if level else 0}" for name, level in levels.items())
+    loads = "\n".join(f"xload_{name} load_{name} {name} vcontroller 0 sg13g2_buf_1" for name in DECISIONS)
+    includes = "\n".join(f".include {ROOT / 'circuits' / f'{name}.spice'}" for name in PARENTS)
+    conditions = "\n".join(initial_conditions(corner.vdd))
+
+    return f"""touqgen supply power at the lock codes, {corner.name}, {fin_mhz:g} MHz
+.include {corner.header}
+.include {corner.netlist}
+{includes}
+.include {stdcell_library()}
+
+* SUPPLIES
+* The controller's input buffers have their own supply, so vsupply carries the analog IP alone.
+vsupply vdd 0 {{vdd}}
+vcontroller vcontroller 0 {{vdd}}
+
+* INPUT CLOCK
+vclock source 0 pulse(0 {{vdd}} 0 {edge:.4g} {edge:.4g} {period / 2 - edge:.6g} {period:.6g})
+rsource source clk_in {SOURCE_OHMS}
+
+* STATIC CODES AND CONTROLS
+{sources}
+
+* DESIGN AND LOADS
+xtop {top_ports} touqgen
+cload0 clk_0 0 40f
+cload90 clk_90 0 40f
+cload180 clk_180 0 40f
+cload270 clk_270 0 40f
+{loads}
+xload_clk_ctl load_clk_ctl clk_ctl vcontroller 0 sg13g2_buf_4 ; clock tree root
+
+* PRESET AVERAGERS
+{conditions}
+
+.option method=trap
+.save i(vsupply) {" ".join(WAVES)}
+.tran {period / STEPS_PER_CYCLE:.4g} {stop:.6g} 0 {period / STEPS_PER_CYCLE:.4g}
+.meas tran supply_current avg i(vsupply) from={start:.6g} to={stop:.6g}
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata power.txt {" ".join(WAVES)}
+.endc
+.end
+"""
+
+
+def analog_power(corner, fin_mhz, coarse, fine):
+    log = run_deck(deck(corner, fin_mhz, coarse, fine), corner.folder, "power")
+    current = figures_from_log(log).get("supply_current")
+    if current is None:
+        raise BenchError(f"no supply current in {log}")
+
+    # A dead divider or a line off its lock would still give a power figure, so both are checked.
+    period = 1e-6 / fin_mhz
+    waves = read_wrdata(corner.folder / "power.txt", required=["time"] + WAVES)
+    late = SETTLE_CYCLES * period
+    rises = []
+    for wave in WAVES:
+        edges = measure.edge_times(waves["time"], waves[wave], corner.vdd / 2, "rise", 0.1 * corner.vdd)
+        rises.append(edges[edges > late])
+    ratio = measure.period(rises[-1]) / (4 * period)
+    if abs(ratio - 1) > 0.01:
+        raise BenchError(f"clk_ctl runs at {ratio:.3f} of a quarter of the input, see {log}")
+
+    # Each stage is near a quarter period, so its edges pair up without doubt.
+    line_delay = sum(float(np.mean(measure.phase_errors(rises[k], rises[k + 1])[1])) for k in range(4))
+    if abs(line_delay - period) > period / 8:
+        raise BenchError(f"line delay {line_delay * 1e12:.1f} ps is far from the period at the lock codes")
+    return dict(analog_mw=-current * corner.vdd * 1e3, line_error_ps=(line_delay - period) * 1e12)
+
+
+# CONTROLLER
+# The controller figure is an estimate: Yosys maps the RTL to the typical Liberty and
+# OpenSTA reports power at 150 MHz with a default activity. There is no routed netlist,
+# so wires and the clock tree are missing. The clock pins' own load is added as C V^2 f.
+def controller_power(folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    liberty = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lib" / LIBERTY
+    sources = " ".join(str(path) for path in sorted((ROOT / "rtl").glob("*.sv")))
+    if not sources:
+        raise BenchError("no RTL in rtl/")
+    netlist = folder / "touqgen_ctrl.v"
+
+    (folder / "synth.ys").write_text(f"""read_slang {sources} --top touqgen_ctrl
+hierarchy -check -top touqgen_ctrl
+synth -flatten -top touqgen_ctrl
+dfflibmap -liberty {liberty}
+abc -liberty {liberty}
+setundef -zero
+opt_clean -purge
+hilomap -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO
+stat -liberty {liberty}
+write_verilog -noattr -noexpr -nohex -nodec {netlist}
+""")
+    run_tool(["yosys", "-q", "-l", "synth.log", "synth.ys"], folder, "yosys")
+
+    clock_ns = 1e3 / CONTROLLER_MHZ
+    (folder / "power.tcl").write_text(f"""read_liberty {liberty}
+read_verilog {netlist}
+link_design touqgen_ctrl
+create_clock -name clk_ctl -period {clock_ns:.4f} [get_ports clk_ctl]
+set_driving_cell -lib_cell sg13g2_buf_1 -pin X [all_inputs]
+set_load 0.005 [all_outputs]
+set_power_activity -global -activity {ACTIVITY} -duty 0.5
+report_power -digits 6
+report_net -digits 6 clk_ctl
+""")
+    text = run_tool(["sta", "-no_init", "-exit", "power.tcl"], folder, "sta")
+
+    return controller_figures(text)
+
+
+def controller_figures(report):
+    """Controller power in mW from OpenSTA's report_power and report_net of the clock."""
+    number = r"[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?"
+    total = re.search(rf"^Total(?:\s+{number}){{3}}\s+({number})\s", report, re.M)
+    clock = re.search(rf"^\s*Total capacitance:\s*({number})(?:-({number}))?\s*$", report, re.M)
+    if not total or not clock:
+        raise BenchError("no total power or clock capacitance in the OpenSTA report")
+    cells_w = float(total.group(1))
+    clock_pf = float(clock.group(2) or clock.group(1))
+    clock_mw = clock_pf * 1e-12 * LIBERTY_VDD ** 2 * CONTROLLER_MHZ * 1e6 * 1e3
+    return dict(controller_mw=cells_w * 1e3 + clock_mw, controller_clock_mw=clock_mw)
+
+
+def run_tool(command, folder, name):
+    result = subprocess.run(command, cwd=folder, capture_output=True, text=True,
+                            env=dict(os.environ, TMPDIR="/tmp"))
+    text = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(text)
+    if result.returncode != 0:
+        raise BenchError(f"{name} failed, see {folder / f'{name}.log'}")
+    return text
+
+
+def main():
+    corner = corner_from_env(cells=CELLS)
+    fin_mhz = float(os.environ.get("SIGNOFF_FIN_MHZ", "600"))
+    start = resource.getrusage(resource.RUSAGE_CHILDREN)
+    try:
+        coarse, fine = find_codes(1e6 / fin_mhz, corner=corner, name="power_codes")[:2]
+        print(f"lock codes at {fin_mhz:g} MHz: coarse {coarse}, fine {fine}")
+        figures = analog_power(corner, fin_mhz, coarse, fine)
+        figures.update(controller_power(corner.folder / "controller"))
+    except (SimulationError, LineError, BenchError, measure.MeasurementError, OSError) as error:
+        print(f"power bench failed: {error}", file=sys.stderr)
+        return 1
+
+    figures["total_mw"] = figures["analog_mw"] + figures["controller_mw"]
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = used.ru_utime + used.ru_stime - start.ru_utime - start.ru_stime
+    print(f"cpu time {cpu:.0f} s at {corner.name}", file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
