@@ -5,13 +5,13 @@
 * inputs have fallen and the latch never passes through the opposite state.
 Xmn_in q ref nq vss sg13_lv_nmos w=6u l=0.25u ng=1 ad=2.04e-12 as=2.04e-12 pd=12.68u ps=12.68u ; input device, area for matching on slow tap edges
 Xmn_cross nq qb vss vss sg13_lv_nmos w=3u l=0.25u ng=1 ad=1.02e-12 as=1.02e-12 pd=6.68u ps=6.68u ; cross-coupled, half the input width
-Xmp_reset1 pq fb vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 ad=1.7e-13 as=1.7e-13 pd=1.68u ps=1.68u ; weak reset stack, little pull against the input device
-Xmp_reset2 q ref pq vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 ad=1.7e-13 as=1.7e-13 pd=1.68u ps=1.68u ; weak reset stack
+Xmp_reset1 pq fb vdd vdd sg13_lv_pmos w=1.5u l=0.2u ng=1 ad=5.1e-13 as=5.1e-13 pd=3.68u ps=3.68u ; reset stack, recharges q within the low phase
+Xmp_reset2 q ref pq vdd sg13_lv_pmos w=1.5u l=0.2u ng=1 ad=5.1e-13 as=5.1e-13 pd=3.68u ps=3.68u ; reset stack
 Xmp_cross q qb vdd vdd sg13_lv_pmos w=1u l=0.25u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68u ps=2.68u ; holds the losing side high
 Xmn_inb qb fb nqb vss sg13_lv_nmos w=6u l=0.25u ng=1 ad=2.04e-12 as=2.04e-12 pd=12.68u ps=12.68u ; as mn_in
 Xmn_crossb nqb q vss vss sg13_lv_nmos w=3u l=0.25u ng=1 ad=1.02e-12 as=1.02e-12 pd=6.68u ps=6.68u ; as mn_cross
-Xmp_resetb1 pqb ref vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 ad=1.7e-13 as=1.7e-13 pd=1.68u ps=1.68u ; as mp_reset1
-Xmp_resetb2 qb fb pqb vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 ad=1.7e-13 as=1.7e-13 pd=1.68u ps=1.68u ; as mp_reset2
+Xmp_resetb1 pqb ref vdd vdd sg13_lv_pmos w=1.5u l=0.2u ng=1 ad=5.1e-13 as=5.1e-13 pd=3.68u ps=3.68u ; as mp_reset1
+Xmp_resetb2 qb fb pqb vdd sg13_lv_pmos w=1.5u l=0.2u ng=1 ad=5.1e-13 as=5.1e-13 pd=3.68u ps=3.68u ; as mp_reset2
 Xmp_crossb qb q vdd vdd sg13_lv_pmos w=1u l=0.25u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68u ps=2.68u ; as mp_cross
 
 * LATCH BUFFERS

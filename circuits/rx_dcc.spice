@@ -49,13 +49,18 @@ Xmp_add_za za ppu vdd vdd sg13_lv_pmos w=0.7u l=0.5u ng=1 ad=2.38e-13 as=2.38e-1
 Xmn_za za za vss vss sg13_lv_nmos w=1u l=0.5u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68u ps=2.68u ; diode of the rising-path starving mirror
 Xmp_cpy_pd npd ppd vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68u ps=2.68u ; copy of the pd DAC current
 Xmn_cpy_pd npd npd vss vss sg13_lv_nmos w=1u l=0.5u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68u ps=2.68u ; diode for the steal mirror
-Xmn_steal_za za npd vss vss sg13_lv_nmos w=0.435u l=0.5u ng=1 ad=1.479e-13 as=1.479e-13 pd=1.55u ps=1.55u ; takes 0.435 of the pd DAC current
+Xmn_steal_za za npd vss vss sg13_lv_nmos w=0.36u l=0.5u ng=1 ad=1.224e-13 as=1.224e-13 pd=1.4u ps=1.4u ; takes 0.36 of the pd DAC current
 Xmp_base_zb zb vss vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1 ad=1.7e-13 as=1.7e-13 pd=1.68u ps=1.68u ; base current, about 8 uA at typ
 Xmp_add_zb zb ppd vdd vdd sg13_lv_pmos w=0.78u l=0.5u ng=1 ad=2.652e-13 as=2.652e-13 pd=2.24u ps=2.24u ; adds 0.78 of the pd DAC current
 Xmn_zb zb zb vss vss sg13_lv_nmos w=1u l=0.5u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68u ps=2.68u ; diode of the falling-path starving mirror
 Xmp_cpy_pu npu ppu vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68u ps=2.68u ; copy of the pu DAC current
 Xmn_cpy_pu npu npu vss vss sg13_lv_nmos w=1u l=0.5u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68u ps=2.68u ; diode for the steal mirror
 Xmn_steal_zb zb npu vss vss sg13_lv_nmos w=0.45u l=0.5u ng=1 ad=1.53e-13 as=1.53e-13 pd=1.58u ps=1.58u ; takes 0.45 of the pu DAC current
+
+* BIAS DECOUPLING
+* The starving gates take a kick through Cgd on every edge, so za and zb are held by capacitors.
+Xc_za za vss cap_cmim w=12u l=12u ; keeps the kick on za under a few millivolts
+Xc_zb zb vss cap_cmim w=12u l=12u ; keeps the kick on zb under a few millivolts
 
 * RISING PATH
 Xmp_a a clk_in vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 ad=5.1e-13 as=5.1e-13 pd=4.02u ps=4.02u ; restores a within 60 ps at slow

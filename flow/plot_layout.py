@@ -1,4 +1,3 @@
-# Run as: klayout -zz -r flow/plot_layout.py [-rd gds=FILE] [-rd out=FILE]
 import datetime
 import os
 import re
@@ -13,6 +12,7 @@ LAYER_PROPERTIES = os.path.join(FLOW_HOME, "platforms", "ihp-sg13g2", "sg13g2.ly
 SHOWN = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
 PIXELS = 720
 
+# klayout -rd gds=FILE -rd out=FILE overrides these
 gds = globals().get("gds") or os.path.join(RESULTS, "6_final.gds")
 out = globals().get("out") or os.path.join(ROOT, "doc", "plots", "controller_layout.png")
 

@@ -1,4 +1,3 @@
-# Final figures from the routed database, read with the source SDC at the slow and fast corners.
 set results $::env(RESULTS_DIR)
 set corners {slow fast}
 
@@ -44,8 +43,8 @@ foreach corner $corners {
   report_checks -path_delay min -corner $corner -format full_clock_expanded \
     -fields {slew cap fanout} -digits 3 > $::env(REPORTS_DIR)/final_hold_$corner.rpt
 }
-set unconstrained [captured {report_check_types -violators -max_slew -max_capacitance -max_fanout}]
-puts "electrical violators: [string trim $unconstrained]"
+set electrical [captured {report_check_types -violators -max_slew -max_capacitance -max_fanout}]
+puts "electrical violators: [string trim $electrical]"
 
 # ROUTING CHECK
 set drc_file $::env(REPORTS_DIR)/final_drc.rpt

@@ -1,5 +1,4 @@
 #!/usr/bin/env bash
-# Runs the controller through the stock OpenROAD flow and prints the final figures.
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
@@ -13,7 +12,6 @@ cd "$work"
 
 # yosys-abc can hang under a long TMPDIR.
 export TMPDIR=/tmp
-export NUM_CORES=2
 make_flow=(make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$config" WORK_HOME="$work" NUM_CORES=2)
 
 # FLOW

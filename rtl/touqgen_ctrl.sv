@@ -102,7 +102,7 @@ module touqgen_ctrl (
         .reg_wr        (reg_wr),
         .reg_wdata     (reg_wdata),
         .reg_rdata     (reg_rdata),
-        .locked        (locked),
+        .locked        (locked_q && !lost_s), // the raw lost gates the pin alone
         .duty_fault    (duty_fault),
         .calibrated    (calibrated),
         .lost          (lost_s),
