@@ -30,7 +30,7 @@ xbottom clock 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd chain ; (0, 0)
 xtop clock vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd chain ; (31, 255)
 xmid clock 0 0 0 0 vdd 0 0 0 0 0 0 0 0 vdd chain ; (16, 0)
 xmid_top clock 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd chain ; (16, 255)
-xnext clock vdd 0 0 0 vdd 0 0 0 0 0 0 0 0 vdd chain ; (17, 0)
+xabove clock vdd 0 0 0 vdd 0 0 0 0 0 0 0 0 vdd chain ; (17, 0)
 xbelow clock vdd vdd vdd vdd 0 vdd vdd vdd vdd vdd vdd vdd vdd vdd chain ; (15, 255)
 xmid_127 clock 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd 0 vdd chain ; (16, 127)
 xmid_128 clock 0 0 0 0 vdd 0 0 0 0 0 0 0 vdd vdd chain ; (16, 128)
@@ -47,8 +47,8 @@ xmid_128 clock 0 0 0 0 vdd 0 0 0 0 0 0 0 vdd vdd chain ; (16, 128)
 .meas tran fall_mid trig v(xmid.stage_in) val={half} fall=1 td={1n+2*width} targ v(xmid.tap) val={half} fall=1 td={1n+2*width}
 .meas tran rise_mid_top trig v(xmid_top.stage_in) val={half} rise=1 td={1n+width} targ v(xmid_top.tap) val={half} rise=1 td={1n+width}
 .meas tran fall_mid_top trig v(xmid_top.stage_in) val={half} fall=1 td={1n+2*width} targ v(xmid_top.tap) val={half} fall=1 td={1n+2*width}
-.meas tran rise_next trig v(xnext.stage_in) val={half} rise=1 td={1n+width} targ v(xnext.tap) val={half} rise=1 td={1n+width}
-.meas tran fall_next trig v(xnext.stage_in) val={half} fall=1 td={1n+2*width} targ v(xnext.tap) val={half} fall=1 td={1n+2*width}
+.meas tran rise_above trig v(xabove.stage_in) val={half} rise=1 td={1n+width} targ v(xabove.tap) val={half} rise=1 td={1n+width}
+.meas tran fall_above trig v(xabove.stage_in) val={half} fall=1 td={1n+2*width} targ v(xabove.tap) val={half} fall=1 td={1n+2*width}
 .meas tran rise_below trig v(xbelow.stage_in) val={half} rise=1 td={1n+width} targ v(xbelow.tap) val={half} rise=1 td={1n+width}
 .meas tran fall_below trig v(xbelow.stage_in) val={half} fall=1 td={1n+2*width} targ v(xbelow.tap) val={half} fall=1 td={1n+2*width}
 .meas tran rise_mid_127 trig v(xmid_127.stage_in) val={half} rise=1 td={1n+width} targ v(xmid_127.tap) val={half} rise=1 td={1n+width}
@@ -61,11 +61,11 @@ xmid_128 clock 0 0 0 0 vdd 0 0 0 0 0 0 0 vdd vdd chain ; (16, 128)
 .meas tran delay_top_ps param='(rise_top+fall_top)/2*1e12'
 .meas tran fine_step_ps param='((rise_mid_top+fall_mid_top)/2-(rise_mid+fall_mid)/2)/255*1e12'
 .meas tran fine_msb_step_ps param='((rise_mid_128+fall_mid_128)/2-(rise_mid_127+fall_mid_127)/2)*1e12'
-.meas tran coarse_step_ps param='((rise_next+fall_next)/2-(rise_mid+fall_mid)/2)*1e12'
-.meas tran fine_range_steps param='((rise_mid_top+fall_mid_top)/2-(rise_mid+fall_mid)/2)/((rise_next+fall_next)/2-(rise_mid+fall_mid)/2)'
+.meas tran coarse_step_ps param='((rise_above+fall_above)/2-(rise_mid+fall_mid)/2)*1e12'
+.meas tran fine_range_steps param='((rise_mid_top+fall_mid_top)/2-(rise_mid+fall_mid)/2)/((rise_above+fall_above)/2-(rise_mid+fall_mid)/2)'
 .meas tran msb_overlap_ps param='((rise_below+fall_below)/2-(rise_mid+fall_mid)/2)*1e12'
 * duty distortion against the 600 MHz period, the shortest in use
-.meas tran duty_distortion_pct param='max(max(max(max(max(max(max(abs(rise_bottom-fall_bottom),abs(rise_top-fall_top)),abs(rise_mid-fall_mid)),abs(rise_mid_top-fall_mid_top)),abs(rise_next-fall_next)),abs(rise_below-fall_below)),abs(rise_mid_127-fall_mid_127)),abs(rise_mid_128-fall_mid_128))/1.6667n*100'
+.meas tran duty_distortion_pct param='max(max(max(max(max(max(max(abs(rise_bottom-fall_bottom),abs(rise_top-fall_top)),abs(rise_mid-fall_mid)),abs(rise_mid_top-fall_mid_top)),abs(rise_above-fall_above)),abs(rise_below-fall_below)),abs(rise_mid_127-fall_mid_127)),abs(rise_mid_128-fall_mid_128))/1.6667n*100'
 
 * PEAK CURRENT PER HALF
 * the smaller of the pull-up and pull-down peaks of each half, at (16, 128)

@@ -1,18 +1,27 @@
 .subckt bbpd ref fb clk_ret up vdd vss
 
+* RESET
+* One shared signal resets both sides while ref and fb are both low. A decision then
+* holds until both inputs have fallen, and the arbiter never passes through the
+* opposite state. Being common to both sides, the reset adds no offset.
+Xmn_bl1 both_low ref vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=1.7e-13 as=1.7e-13 pd=1.68u ps=1.68u ; NOR, equal load on ref and fb
+Xmn_bl2 both_low fb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=1.7e-13 as=1.7e-13 pd=1.68u ps=1.68u ; NOR, equal load on ref and fb
+Xmp_bl1 bl_p ref vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68u ps=2.68u ; NOR series pair
+Xmp_bl2 both_low fb bl_p vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68u ps=2.68u ; NOR series pair
+Xmp_bl3 bl_p2 fb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68u ps=2.68u ; mirror pair, ref and fb see the same stack
+Xmp_bl4 both_low ref bl_p2 vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68u ps=2.68u ; mirror pair, ref and fb see the same stack
+Xmn_ah any_high both_low vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68u ps=2.68u ; drives both reset devices
+Xmp_ah any_high both_low vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=6.8e-13 as=6.8e-13 pd=4.68u ps=4.68u ; drives both reset devices
+
 * ARBITER LATCH
-* Each side pulls up only while both clocks are low, so a decision holds until both
-* inputs have fallen and the latch never passes through the opposite state.
-Xmn_in q ref nq vss sg13_lv_nmos w=6u l=0.25u ng=1 ad=2.04e-12 as=2.04e-12 pd=12.68u ps=12.68u ; input device, area for matching on slow tap edges
-Xmn_cross nq qb vss vss sg13_lv_nmos w=3u l=0.25u ng=1 ad=1.02e-12 as=1.02e-12 pd=6.68u ps=6.68u ; cross-coupled, half the input width
-Xmp_reset1 pq fb vdd vdd sg13_lv_pmos w=1.5u l=0.2u ng=1 ad=5.1e-13 as=5.1e-13 pd=3.68u ps=3.68u ; reset stack, recharges q within the low phase
-Xmp_reset2 q ref pq vdd sg13_lv_pmos w=1.5u l=0.2u ng=1 ad=5.1e-13 as=5.1e-13 pd=3.68u ps=3.68u ; reset stack
-Xmp_cross q qb vdd vdd sg13_lv_pmos w=1u l=0.25u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68u ps=2.68u ; holds the losing side high
-Xmn_inb qb fb nqb vss sg13_lv_nmos w=6u l=0.25u ng=1 ad=2.04e-12 as=2.04e-12 pd=12.68u ps=12.68u ; as mn_in
-Xmn_crossb nqb q vss vss sg13_lv_nmos w=3u l=0.25u ng=1 ad=1.02e-12 as=1.02e-12 pd=6.68u ps=6.68u ; as mn_cross
-Xmp_resetb1 pqb ref vdd vdd sg13_lv_pmos w=1.5u l=0.2u ng=1 ad=5.1e-13 as=5.1e-13 pd=3.68u ps=3.68u ; as mp_reset1
-Xmp_resetb2 qb fb pqb vdd sg13_lv_pmos w=1.5u l=0.2u ng=1 ad=5.1e-13 as=5.1e-13 pd=3.68u ps=3.68u ; as mp_reset2
-Xmp_crossb qb q vdd vdd sg13_lv_pmos w=1u l=0.25u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68u ps=2.68u ; as mp_cross
+Xmn_in q ref nq vss sg13_lv_nmos w=6u l=0.25u ng=4 ad=1.275e-12 as=1.275e-12 pd=9.2u ps=9.2u ; input device, area for matching on slow tap edges
+Xmn_cross nq qb vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36e-12 as=1.36e-12 pd=8.68u ps=8.68u ; cross-coupled, fast regeneration
+Xmp_reset q any_high vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=6.8e-13 as=6.8e-13 pd=4.68u ps=4.68u ; recharges q within the low phase at slow
+Xmp_cross q qb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=6.8e-13 as=6.8e-13 pd=4.68u ps=4.68u ; holds the losing side high
+Xmn_inb qb fb nqb vss sg13_lv_nmos w=6u l=0.25u ng=4 ad=1.275e-12 as=1.275e-12 pd=9.2u ps=9.2u ; as mn_in
+Xmn_crossb nqb q vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36e-12 as=1.36e-12 pd=8.68u ps=8.68u ; as mn_cross
+Xmp_resetb qb any_high vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=6.8e-13 as=6.8e-13 pd=4.68u ps=4.68u ; as mp_reset
+Xmp_crossb qb q vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=6.8e-13 as=6.8e-13 pd=4.68u ps=4.68u ; as mp_cross
 
 * LATCH BUFFERS
 * Inverters isolate the arbiter from the hold latch, whose input load would otherwise
@@ -61,4 +70,5 @@ Cw_qi qi vss 0.3f ; estimated wire load
 Cw_qbi qbi vss 0.3f ; estimated wire load
 Cw_u u vss 0.3f ; estimated wire load
 Cw_ub ub vss 0.3f ; estimated wire load
+Cw_any_high any_high vss 0.3f ; estimated wire load
 .ends bbpd
