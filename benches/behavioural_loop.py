@@ -155,6 +155,8 @@ acodes [{" ".join(code_bits)}] [{" ".join(code_nodes)}] code_dac
 .save v(average)
 .tran 1n {stop:.6g} 0 {max_step:.6g}
 .control
+* ngspice lowers trtol to 1 once XSPICE devices are present; the 1 ps maximum step rules here.
+set xtrtol=7
 run
 eprvcd {" ".join(recorded)} > loop.vcd
 .endc
@@ -259,7 +261,7 @@ def main() -> int:
             stop = 1.6e-6
         elif case == "cold":
             pins = cosim.preset_pins(0, 128, cold=True)
-            stop = 6e-6
+            stop = 0.1e-6 + 500 * 4 * period
         else:
             raise SystemExit(f"unknown case {case}")
         folder = args.out / f"{case}_{args.fin_mhz:g}"

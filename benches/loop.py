@@ -17,8 +17,8 @@ CELLS = ["rx_dcc", "delay_stage", "out_buffer", "sense_buffer", "bbpd", "tap_sam
          "comparator", "bias", "div4", "loss_detector"]
 PARENTS = ["delay_line", "duty_detector", "touqgen"]
 
-OFFSET_STEPS = -12          # preset fine code against the lock code, so the line starts short
-CYCLES = {600: 140, 450: 105}  # controller cycles a run, within the simulation budget
+OFFSET_STEPS = 12          # preset fine code above the lock code, so the line starts long
+CYCLES = 88                # controller cycles a run: lock after about 73, then held
 RESET_NS = 2.0
 SETTLED_CYCLES = 32         # input cycles over which the settled phase error is averaged
 
@@ -65,7 +65,10 @@ def initial_conditions(vdd: float) -> list[str]:
     """Averagers and the comparator reference start at mid-supply, their value at 50 % duty."""
     lines = []
     inner = averager_nodes()
-    paths = [f"xtop.{name}" for name, _ in instances_of("touqgen", "averager")]
+    paths = []
+    for name, nodes in instances_of("touqgen", "averager"):
+        paths.append(f"xtop.{name}")
+        lines.append(f".ic v(xtop.{nodes[1]})={vdd / 2:.4g}")
     for detector, _ in instances_of("touqgen", "duty_detector"):
         for name, nodes in instances_of("duty_detector", "averager"):
             paths.append(f"xtop.{detector}.{name}")
@@ -130,6 +133,9 @@ adrivers [{" ".join("d_" + pin for pin in analog)}] [{" ".join(analog)}] driver
 .save v(xtop.tap0) v(xtop.tap4) v(clk_0) v(clk_90) v(clk_180) v(clk_270)
 .tran {period / 50:.4g} {stop:.6g} 0 {period / 50:.4g}
 .control
+* ngspice lowers trtol from 7 to 1 for the whole circuit once an XSPICE device is present,
+* which more than doubles the time points. xtrtol keeps the analog benches' default.
+set xtrtol=7
 run
 set wr_singlescale
 set wr_vecnames
@@ -138,6 +144,81 @@ eprvcd {" ".join(recorded)} > {vcd}
 .endc
 .end
 """
+
+
+# PRESET CODES ON THE TOP LEVEL
+def top_level_deck(corner, fin_mhz: float, coarse: int, fines: list[int]) -> str:
+    """Line delay of the whole top level, codes held by sources, at each of the given fine codes."""
+    vdd = corner.vdd
+    period = 1e-6 / fin_mhz
+    edge = 40e-12
+    codes = ([f"coarse_{k}" for k in range(5)] + [f"fine_{k}" for k in range(8)]
+             + [f"dcc_pu_{k}" for k in range(7)] + [f"dcc_pd_{k}" for k in range(7)])
+    decisions = ["up"] + [f"rise_{k}" for k in range(3)] + [f"fall_{k}" for k in range(3)] + ["active", "duty_hi"]
+    top_ports = ("clk_in vdd clk_0 clk_90 clk_180 clk_270 clk_ctl " + " ".join(decisions)
+                 + " lost 0 0 vdd " + " ".join(codes) + " vdd 0")
+    netlist = f".include {corner.netlist}" if corner.netlist else ""
+    includes = "\n".join(f".include {ROOT / 'circuits' / f'{name}.spice'}" for name in PARENTS)
+    sources = "\n".join(f"v{pin} {pin} 0 0" for pin in codes)
+    steps = []
+    for index, fine in enumerate(fines):
+        levels = [(coarse >> k) & 1 for k in range(5)] + [(fine >> k) & 1 for k in range(8)]
+        steps += [f"alter v{pin} dc = {vdd * level:g}" for pin, level in zip(codes, levels)]
+        steps += [f"tran {period / 50:.4g} {12 * period:.6g} 0 {period / 50:.4g}",
+                  f"meas tran line{index} trig v(xtop.tap0) val={vdd / 2:g} rise=8 "
+                  f"targ v(xtop.tap4) val={vdd / 2:g} rise=8",
+                  f"echo TOP_LINE {fine} $&line{index}",
+                  "destroy all"]
+    return f"""touqgen top level with fixed codes, {corner.name}, {fin_mhz:g} MHz
+.include {corner.header}
+{netlist}
+{includes}
+vsupply vdd 0 {{vdd}}
+vclock source 0 pulse(0 {{vdd}} 0 {edge} {edge} {period / 2 - edge:.6g} {period:.6g})
+rsource source clk_in 50
+{sources}
+xtop {top_ports} touqgen
+cload0 clk_0 0 40f
+cload90 clk_90 0 40f
+cload180 clk_180 0 40f
+cload270 clk_270 0 40f
+{chr(10).join(initial_conditions(vdd))}
+.option method=trap
+.control
+{chr(10).join(steps)}
+.endc
+.end
+"""
+
+
+def lock_code(corner, fin_mhz: float, coarse: int, fine: int) -> tuple[int, int]:
+    """The line bench's code refined on the top level, whose taps carry more load than that bench's.
+
+    Two fine codes are simulated at a coarse code and the lock code is interpolated; a result
+    near either end of the fine range moves the coarse code by one and tries again.
+    """
+    target = 1e-6 / fin_mhz
+    for attempt in range(3):
+        fines = [max(0, fine - 64), min(255, fine + 16)]
+        log = run_deck(top_level_deck(corner, fin_mhz, coarse, fines), corner.folder, f"top_codes{attempt}")
+        found = dict(re.findall(r"^TOP_LINE (\d+) (\S+)\s*$", log.read_text(errors="replace"), re.M))
+        if len(found) != 2:
+            raise SimulationError(f"top-level line delay not measured at coarse {coarse}; see {log}")
+        (low, low_delay), (high, high_delay) = sorted((int(f), float(d)) for f, d in found.items())
+        if not high_delay > low_delay:
+            raise SimulationError(f"fine code does not lengthen the top-level line at coarse {coarse}")
+        fine = round(low + (target - low_delay) * (high - low) / (high_delay - low_delay))
+        print(f"top level at coarse {coarse}: line {low_delay * 1e12:.1f} ps at fine {low}, "
+              f"{high_delay * 1e12:.1f} ps at fine {high}, lock near fine {fine}")
+        if fine < 24:
+            coarse, fine = coarse - 1, 160
+        elif fine > 231:
+            coarse, fine = coarse + 1, 96
+        else:
+            return coarse, fine
+        if not 0 <= coarse <= 31:
+            break
+    raise SimulationError(f"no top-level lock code found near coarse {coarse}")
 
 
 # FIGURES
@@ -210,14 +291,16 @@ def main() -> int:
     folder = corner.folder
     fin_mhz = float(os.environ.get("SIGNOFF_FIN_MHZ", "600"))
     period = 1e-6 / fin_mhz
-    cycles = CYCLES.get(round(fin_mhz), round(140 * fin_mhz / 600))
+    cycles = CYCLES
     print(f"corner {corner.name}, {fin_mhz:g} MHz, {cycles} controller cycles")
 
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
-        coarse, fine = find_codes(period * 1e12, corner=corner)
+        coarse, fine, _ = find_codes(period * 1e12, corner=corner)
+        print(f"line bench codes coarse {coarse} fine {fine}")
+        coarse, fine = lock_code(corner, fin_mhz, coarse, fine)
         preset = fine + OFFSET_STEPS
-        print(f"lock codes coarse {coarse} fine {fine}, preset fine {preset}")
+        print(f"preset coarse {coarse} fine {preset}")
         stop = RESET_NS * 1e-9 + cycles * 4 * period
         run_deck(deck(corner, fin_mhz, coarse, preset, stop, "loop.vcd", "loop.txt"), folder, "loop")
     except SimulationError as error:

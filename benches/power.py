@@ -45,6 +45,7 @@ def deck(corner, fin_mhz, coarse, fine):
     period = 1e-6 / fin_mhz
     edge = EDGE_PS * 1e-12
     start = SETTLE_CYCLES * period
+    middle = start + WINDOW_CYCLES // 2 * period
     stop = start + WINDOW_CYCLES * period
     codes = {f"coarse_{k}": (coarse >> k) & 1 for k in range(5)}
     codes.update({f"fine_{k}": (fine >> k) & 1 for k in range(8)})
@@ -93,6 +94,8 @@ xload_clk_ctl load_clk_ctl clk_ctl vcontroller 0 sg13g2_buf_4 ; clock tree root
 .save i(vsupply) {" ".join(WAVES)}
 .tran {period / STEPS_PER_CYCLE:.4g} {stop:.6g} 0 {period / STEPS_PER_CYCLE:.4g}
 .meas tran supply_current avg i(vsupply) from={start:.6g} to={stop:.6g}
+.meas tran first_half avg i(vsupply) from={start:.6g} to={middle:.6g}
+.meas tran second_half avg i(vsupply) from={middle:.6g} to={stop:.6g}
 .control
 run
 set wr_singlescale
@@ -105,9 +108,11 @@ wrdata power.txt {" ".join(WAVES)}
 
 def analog_power(corner, fin_mhz, coarse, fine):
     log = run_deck(deck(corner, fin_mhz, coarse, fine), corner.folder, "power")
-    current = figures_from_log(log).get("supply_current")
-    if current is None:
-        raise BenchError(f"no supply current in {log}")
+    found = figures_from_log(log)
+    missing = [name for name in ("supply_current", "first_half", "second_half") if name not in found]
+    if missing:
+        raise BenchError(f"no {', '.join(missing)} in {log}")
+    current = found["supply_current"]
 
     # A dead divider or a line off its lock would still give a power figure, so both are checked.
     period = 1e-6 / fin_mhz
@@ -125,7 +130,9 @@ def analog_power(corner, fin_mhz, coarse, fine):
     line_delay = sum(float(np.mean(measure.phase_errors(rises[k], rises[k + 1])[1])) for k in range(4))
     if abs(line_delay - period) > period / 8:
         raise BenchError(f"line delay {line_delay * 1e12:.1f} ps is far from the period at the lock codes")
-    return dict(analog_mw=-current * corner.vdd * 1e3, line_error_ps=(line_delay - period) * 1e12)
+    drift = (found["second_half"] - found["first_half"]) / current * 100
+    return dict(analog_mw=-current * corner.vdd * 1e3, line_error_ps=(line_delay - period) * 1e12,
+                window_drift_pct=drift)
 
 
 # CONTROLLER

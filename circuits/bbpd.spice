@@ -10,18 +10,18 @@ Xmp_bl1 bl_p ref vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=3.4e-13 as=3.4e-13 pd
 Xmp_bl2 both_low fb bl_p vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68u ps=2.68u ; NOR series pair
 Xmp_bl3 bl_p2 fb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68u ps=2.68u ; mirror pair, ref and fb see the same stack
 Xmp_bl4 both_low ref bl_p2 vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68u ps=2.68u ; mirror pair, ref and fb see the same stack
-Xmn_ah any_high both_low vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68u ps=2.68u ; drives both reset devices
-Xmp_ah any_high both_low vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=6.8e-13 as=6.8e-13 pd=4.68u ps=4.68u ; drives both reset devices
+Xmn_ah any_high both_low vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=6.8e-13 as=6.8e-13 pd=4.68u ps=4.68u ; drives both reset devices
+Xmp_ah any_high both_low vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36e-12 as=1.36e-12 pd=8.68u ps=8.68u ; drives both reset devices
 
 * ARBITER LATCH
-Xmn_in q ref nq vss sg13_lv_nmos w=6u l=0.25u ng=4 ad=1.275e-12 as=1.275e-12 pd=9.2u ps=9.2u ; input device, area for matching on slow tap edges
-Xmn_cross nq qb vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36e-12 as=1.36e-12 pd=8.68u ps=8.68u ; cross-coupled, fast regeneration
-Xmp_reset q any_high vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=6.8e-13 as=6.8e-13 pd=4.68u ps=4.68u ; recharges q within the low phase at slow
-Xmp_cross q qb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=6.8e-13 as=6.8e-13 pd=4.68u ps=4.68u ; holds the losing side high
-Xmn_inb qb fb nqb vss sg13_lv_nmos w=6u l=0.25u ng=4 ad=1.275e-12 as=1.275e-12 pd=9.2u ps=9.2u ; as mn_in
-Xmn_crossb nqb q vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36e-12 as=1.36e-12 pd=8.68u ps=8.68u ; as mn_cross
-Xmp_resetb qb any_high vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=6.8e-13 as=6.8e-13 pd=4.68u ps=4.68u ; as mp_reset
-Xmp_crossb qb q vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=6.8e-13 as=6.8e-13 pd=4.68u ps=4.68u ; as mp_cross
+Xmn_in q ref nq vss sg13_lv_nmos w=12u l=0.3u ng=6 ad=2.38e-12 as=2.38e-12 pd=16.38u ps=16.38u ; input device, area for matching on slow tap edges
+Xmn_cross nq qb vss vss sg13_lv_nmos w=12u l=0.25u ng=4 ad=2.55e-12 as=2.55e-12 pd=16.7u ps=16.7u ; cross-coupled, fast regeneration
+Xmp_reset q any_high vdd vdd sg13_lv_pmos w=6u l=0.2u ng=2 ad=1.53e-12 as=1.53e-12 pd=10.02u ps=10.02u ; recharges q within the low phase at slow
+Xmp_cross q qb vdd vdd sg13_lv_pmos w=6u l=0.25u ng=2 ad=1.53e-12 as=1.53e-12 pd=10.02u ps=10.02u ; holds the losing side high
+Xmn_inb qb fb nqb vss sg13_lv_nmos w=12u l=0.3u ng=6 ad=2.38e-12 as=2.38e-12 pd=16.38u ps=16.38u ; as mn_in
+Xmn_crossb nqb q vss vss sg13_lv_nmos w=12u l=0.25u ng=4 ad=2.55e-12 as=2.55e-12 pd=16.7u ps=16.7u ; as mn_cross
+Xmp_resetb qb any_high vdd vdd sg13_lv_pmos w=6u l=0.2u ng=2 ad=1.53e-12 as=1.53e-12 pd=10.02u ps=10.02u ; as mp_reset
+Xmp_crossb qb q vdd vdd sg13_lv_pmos w=6u l=0.25u ng=2 ad=1.53e-12 as=1.53e-12 pd=10.02u ps=10.02u ; as mp_cross
 
 * LATCH BUFFERS
 * Inverters isolate the arbiter from the hold latch, whose input load would otherwise

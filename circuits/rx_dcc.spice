@@ -1,8 +1,8 @@
 .subckt rx_dcc clk_in out dcc_pu_0 dcc_pu_1 dcc_pu_2 dcc_pu_3 dcc_pu_4 dcc_pu_5 dcc_pu_6 dcc_pd_0 dcc_pd_1 dcc_pd_2 dcc_pd_3 dcc_pd_4 dcc_pd_5 dcc_pd_6 vdd vss
 
 * REFERENCE
-Xmp_ref vbn vss vdd vdd sg13_lv_pmos w=0.2u l=2u ng=1 ad=6.8e-14 as=6.8e-14 pd=1.08u ps=1.08u ; long channel, sets about 3.7 uA at typ
-Xmn_ref vbn vbn vss vss sg13_lv_nmos w=9u l=2.4u ng=60 ad=1.555e-12 as=1.555e-12 pd=29.89u ps=29.89u ; sixty unit fingers, so each leg mirrors it by finger count
+Xmp_ref vbn vss vdd vdd sg13_lv_pmos w=0.94u l=2u ng=1 ad=3.196e-13 as=3.196e-13 pd=2.56u ps=2.56u ; long channel, sets about 15 uA at typ
+Xmn_ref vbn vbn vss vss sg13_lv_nmos w=36u l=2.4u ng=240 ad=6.145e-12 as=6.145e-12 pd=118.09u ps=118.09u ; unit fingers, so each leg mirrors it by finger count; its gm lets vbn recover from code changes in a few ns
 
 * PU CURRENT DAC
 Xmn_pu0 ppu dcc_pu_0 spu0 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=5.1e-14 as=5.1e-14 pd=0.98u ps=0.98u ; switch, fingers match its leg
@@ -49,9 +49,9 @@ Xmp_add_za za ppu vdd vdd sg13_lv_pmos w=0.7u l=0.5u ng=1 ad=2.38e-13 as=2.38e-1
 Xmn_za za za vss vss sg13_lv_nmos w=1u l=0.5u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68u ps=2.68u ; diode of the rising-path starving mirror
 Xmp_cpy_pd npd ppd vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68u ps=2.68u ; copy of the pd DAC current
 Xmn_cpy_pd npd npd vss vss sg13_lv_nmos w=1u l=0.5u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68u ps=2.68u ; diode for the steal mirror
-Xmn_steal_za za npd vss vss sg13_lv_nmos w=0.36u l=0.5u ng=1 ad=1.224e-13 as=1.224e-13 pd=1.4u ps=1.4u ; takes 0.36 of the pd DAC current
+Xmn_steal_za za npd vss vss sg13_lv_nmos w=0.39u l=0.5u ng=1 ad=1.326e-13 as=1.326e-13 pd=1.46u ps=1.46u ; takes 0.39 of the pd DAC current
 Xmp_base_zb zb vss vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1 ad=1.7e-13 as=1.7e-13 pd=1.68u ps=1.68u ; base current, about 8 uA at typ
-Xmp_add_zb zb ppd vdd vdd sg13_lv_pmos w=0.78u l=0.5u ng=1 ad=2.652e-13 as=2.652e-13 pd=2.24u ps=2.24u ; adds 0.78 of the pd DAC current
+Xmp_add_zb zb ppd vdd vdd sg13_lv_pmos w=0.85u l=0.5u ng=1 ad=2.89e-13 as=2.89e-13 pd=2.38u ps=2.38u ; adds 0.85 of the pd DAC current
 Xmn_zb zb zb vss vss sg13_lv_nmos w=1u l=0.5u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68u ps=2.68u ; diode of the falling-path starving mirror
 Xmp_cpy_pu npu ppu vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68u ps=2.68u ; copy of the pu DAC current
 Xmn_cpy_pu npu npu vss vss sg13_lv_nmos w=1u l=0.5u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68u ps=2.68u ; diode for the steal mirror
@@ -76,12 +76,17 @@ Xmc_b vss b vss vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36e-12 as=1.36e-12 pd=8.68u
 
 * OUTPUT
 Xmp_c c b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=4 ad=8.5e-13 as=8.5e-13 pd=6.7u ps=6.7u ; strong, so c rises once b is a PMOS threshold below vdd
-Xmn_c c b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=1.7e-13 as=1.7e-13 pd=1.68u ps=1.68u ; weak, limits crowbar while b ramps and centres the duty at code 0
-Xmp_d out c vdd vdd sg13_lv_pmos w=4u l=0.13u ng=4 ad=8.5e-13 as=8.5e-13 pd=6.7u ps=6.7u ; drives one delay stage input
-Xmn_d out c vss vss sg13_lv_nmos w=2u l=0.13u ng=2 ad=5.1e-13 as=5.1e-13 pd=4.02u ps=4.02u ; drives one delay stage input
+Xmn_c c b vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=2.04e-13 as=2.04e-13 pd=1.88u ps=1.88u ; weak, limits crowbar while b ramps and centres the duty at code 0
+Xmp_d d c vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 ad=7.65e-13 as=7.65e-13 pd=5.52u ps=5.52u ; taper of about three to the delay stage input
+Xmn_d d c vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=5.1e-13 as=5.1e-13 pd=3.68u ps=3.68u
+Xmp_e e d vdd vdd sg13_lv_pmos w=10u l=0.13u ng=4 ad=2.125e-12 as=2.125e-12 pd=14.2u ps=14.2u
+Xmn_e e d vss vss sg13_lv_nmos w=5u l=0.13u ng=2 ad=1.275e-12 as=1.275e-12 pd=8.52u ps=8.52u
+Xmp_f out e vdd vdd sg13_lv_pmos w=32u l=0.13u ng=16 ad=5.78e-12 as=5.78e-12 pd=39.78u ps=39.78u ; drives the 0.3 pF delay stage input with 50 ps edges
+Xmn_f out e vss vss sg13_lv_nmos w=16u l=0.13u ng=8 ad=3.06e-12 as=3.06e-12 pd=21.06u ps=21.06u
 
 * WIRES
 Cw_a a vss 2f ; estimated wire load
 Cw_b b vss 2f ; estimated wire load
 Cw_c c vss 1f ; estimated wire load
+Cw_e e vss 2f ; estimated wire load
 .ends rx_dcc

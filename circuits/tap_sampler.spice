@@ -1,69 +1,63 @@
 .subckt tap_sampler clk tap1 tap2 tap3 tap4 clk_ctl rise_0 rise_1 rise_2 fall_0 fall_1 fall_2 active vdd vss
 
-* CLOCK BUFFER
-* Six flop clocks would load tap0 with eight times a tap's input. The buffer delays
-* both samples alike by about 30 ps, far inside the range check's margins.
-Xmn_cb1 clk_b clk vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=1.36e-13 as=1.36e-13 pd=1.48u ps=1.48u ; small load on tap0
-Xmp_cb1 clk_b clk vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=2.04e-13 as=2.04e-13 pd=1.88u ps=1.88u ; small load on tap0
-Xmn_cb2 clk_s clk_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68u ps=2.68u ; drives six flop clocks
-Xmp_cb2 clk_s clk_b vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=5.1e-13 as=5.1e-13 pd=3.68u ps=3.68u ; drives six flop clocks
-
 * RISING-EDGE SAMPLES
+* tap0 clocks the six sample flops directly. A clock buffer would delay the samples
+* against the taps and move the range boundaries by several times its delay.
 Xmp_r01a r0_a tap1 vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=1.36e-13 as=1.36e-13 pd=1.48u ps=1.48u ; small, it loads the tap
-Xmp_r01b r0_x clk_s r0_a vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=1.36e-13 as=1.36e-13 pd=1.48u ps=1.48u ; TSPC input stage
+Xmp_r01b r0_x clk r0_a vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=1.36e-13 as=1.36e-13 pd=1.48u ps=1.48u ; TSPC input stage
 Xmn_r01 r0_x tap1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=1.02e-13 as=1.02e-13 pd=1.28u ps=1.28u ; TSPC input stage
-Xmp_r02 r0_y clk_s vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=1.02e-13 as=1.02e-13 pd=1.28u ps=1.28u ; precharge
+Xmp_r02 r0_y clk vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=1.02e-13 as=1.02e-13 pd=1.28u ps=1.28u ; precharge
 Xmn_r02a r0_y r0_x r0_b vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=1.02e-13 as=1.02e-13 pd=1.28u ps=1.28u ; evaluate stack
-Xmn_r02b r0_b clk_s vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=1.02e-13 as=1.02e-13 pd=1.28u ps=1.28u ; evaluate stack
+Xmn_r02b r0_b clk vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=1.02e-13 as=1.02e-13 pd=1.28u ps=1.28u ; evaluate stack
 Xmp_r03 rs0 r0_y vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=1.36e-13 as=1.36e-13 pd=1.48u ps=1.48u ; output stage
-Xmn_r03a rs0 clk_s r0_c vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=1.02e-13 as=1.02e-13 pd=1.28u ps=1.28u ; output stack
+Xmn_r03a rs0 clk r0_c vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=1.02e-13 as=1.02e-13 pd=1.28u ps=1.28u ; output stack
 Xmn_r03b r0_c r0_y vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=1.02e-13 as=1.02e-13 pd=1.28u ps=1.28u ; output stack
 Xmp_r11a r1_a tap2 vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=1.36e-13 as=1.36e-13 pd=1.48u ps=1.48u ; TSPC input stage
-Xmp_r11b r1_x clk_s r1_a vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=1.36e-13 as=1.36e-13 pd=1.48u ps=1.48u ; TSPC input stage
+Xmp_r11b r1_x clk r1_a vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=1.36e-13 as=1.36e-13 pd=1.48u ps=1.48u ; TSPC input stage
 Xmn_r11 r1_x tap2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=1.02e-13 as=1.02e-13 pd=1.28u ps=1.28u ; TSPC input stage
-Xmp_r12 r1_y clk_s vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=1.02e-13 as=1.02e-13 pd=1.28u ps=1.28u ; precharge
+Xmp_r12 r1_y clk vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=1.02e-13 as=1.02e-13 pd=1.28u ps=1.28u ; precharge
 Xmn_r12a r1_y r1_x r1_b vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=1.02e-13 as=1.02e-13 pd=1.28u ps=1.28u ; evaluate stack
-Xmn_r12b r1_b clk_s vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=1.02e-13 as=1.02e-13 pd=1.28u ps=1.28u ; evaluate stack
+Xmn_r12b r1_b clk vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=1.02e-13 as=1.02e-13 pd=1.28u ps=1.28u ; evaluate stack
 Xmp_r13 rs1 r1_y vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=1.36e-13 as=1.36e-13 pd=1.48u ps=1.48u ; output stage
-Xmn_r13a rs1 clk_s r1_c vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=1.02e-13 as=1.02e-13 pd=1.28u ps=1.28u ; output stack
+Xmn_r13a rs1 clk r1_c vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=1.02e-13 as=1.02e-13 pd=1.28u ps=1.28u ; output stack
 Xmn_r13b r1_c r1_y vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=1.02e-13 as=1.02e-13 pd=1.28u ps=1.28u ; output stack
 Xmp_r21a r2_a tap3 vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=1.36e-13 as=1.36e-13 pd=1.48u ps=1.48u ; TSPC input stage
-Xmp_r21b r2_x clk_s r2_a vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=1.36e-13 as=1.36e-13 pd=1.48u ps=1.48u ; TSPC input stage
+Xmp_r21b r2_x clk r2_a vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=1.36e-13 as=1.36e-13 pd=1.48u ps=1.48u ; TSPC input stage
 Xmn_r21 r2_x tap3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=1.02e-13 as=1.02e-13 pd=1.28u ps=1.28u ; TSPC input stage
-Xmp_r22 r2_y clk_s vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=1.02e-13 as=1.02e-13 pd=1.28u ps=1.28u ; precharge
+Xmp_r22 r2_y clk vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=1.02e-13 as=1.02e-13 pd=1.28u ps=1.28u ; precharge
 Xmn_r22a r2_y r2_x r2_b vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=1.02e-13 as=1.02e-13 pd=1.28u ps=1.28u ; evaluate stack
-Xmn_r22b r2_b clk_s vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=1.02e-13 as=1.02e-13 pd=1.28u ps=1.28u ; evaluate stack
+Xmn_r22b r2_b clk vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=1.02e-13 as=1.02e-13 pd=1.28u ps=1.28u ; evaluate stack
 Xmp_r23 rs2 r2_y vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=1.36e-13 as=1.36e-13 pd=1.48u ps=1.48u ; output stage
-Xmn_r23a rs2 clk_s r2_c vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=1.02e-13 as=1.02e-13 pd=1.28u ps=1.28u ; output stack
+Xmn_r23a rs2 clk r2_c vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=1.02e-13 as=1.02e-13 pd=1.28u ps=1.28u ; output stack
 Xmn_r23b r2_c r2_y vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=1.02e-13 as=1.02e-13 pd=1.28u ps=1.28u ; output stack
 
 * FALLING-EDGE SAMPLES
 Xmn_f01a f0_a tap1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=1.02e-13 as=1.02e-13 pd=1.28u ps=1.28u ; small, it loads the tap
-Xmn_f01b f0_x clk_s f0_a vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=1.02e-13 as=1.02e-13 pd=1.28u ps=1.28u ; TSPC input stage
+Xmn_f01b f0_x clk f0_a vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=1.02e-13 as=1.02e-13 pd=1.28u ps=1.28u ; TSPC input stage
 Xmp_f01 f0_x tap1 vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=1.36e-13 as=1.36e-13 pd=1.48u ps=1.48u ; TSPC input stage
-Xmn_f02 f0_y clk_s vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=1.02e-13 as=1.02e-13 pd=1.28u ps=1.28u ; predischarge
+Xmn_f02 f0_y clk vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=1.02e-13 as=1.02e-13 pd=1.28u ps=1.28u ; predischarge
 Xmp_f02a f0_y f0_x f0_b vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=1.36e-13 as=1.36e-13 pd=1.48u ps=1.48u ; evaluate stack
-Xmp_f02b f0_b clk_s vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=1.36e-13 as=1.36e-13 pd=1.48u ps=1.48u ; evaluate stack
+Xmp_f02b f0_b clk vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=1.36e-13 as=1.36e-13 pd=1.48u ps=1.48u ; evaluate stack
 Xmn_f03 fs0 f0_y vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=1.02e-13 as=1.02e-13 pd=1.28u ps=1.28u ; output stage
-Xmp_f03a fs0 clk_s f0_c vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=1.36e-13 as=1.36e-13 pd=1.48u ps=1.48u ; output stack
+Xmp_f03a fs0 clk f0_c vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=1.36e-13 as=1.36e-13 pd=1.48u ps=1.48u ; output stack
 Xmp_f03b f0_c f0_y vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=1.36e-13 as=1.36e-13 pd=1.48u ps=1.48u ; output stack
 Xmn_f11a f1_a tap2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=1.02e-13 as=1.02e-13 pd=1.28u ps=1.28u ; TSPC input stage
-Xmn_f11b f1_x clk_s f1_a vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=1.02e-13 as=1.02e-13 pd=1.28u ps=1.28u ; TSPC input stage
+Xmn_f11b f1_x clk f1_a vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=1.02e-13 as=1.02e-13 pd=1.28u ps=1.28u ; TSPC input stage
 Xmp_f11 f1_x tap2 vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=1.36e-13 as=1.36e-13 pd=1.48u ps=1.48u ; TSPC input stage
-Xmn_f12 f1_y clk_s vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=1.02e-13 as=1.02e-13 pd=1.28u ps=1.28u ; predischarge
+Xmn_f12 f1_y clk vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=1.02e-13 as=1.02e-13 pd=1.28u ps=1.28u ; predischarge
 Xmp_f12a f1_y f1_x f1_b vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=1.36e-13 as=1.36e-13 pd=1.48u ps=1.48u ; evaluate stack
-Xmp_f12b f1_b clk_s vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=1.36e-13 as=1.36e-13 pd=1.48u ps=1.48u ; evaluate stack
+Xmp_f12b f1_b clk vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=1.36e-13 as=1.36e-13 pd=1.48u ps=1.48u ; evaluate stack
 Xmn_f13 fs1 f1_y vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=1.02e-13 as=1.02e-13 pd=1.28u ps=1.28u ; output stage
-Xmp_f13a fs1 clk_s f1_c vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=1.36e-13 as=1.36e-13 pd=1.48u ps=1.48u ; output stack
+Xmp_f13a fs1 clk f1_c vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=1.36e-13 as=1.36e-13 pd=1.48u ps=1.48u ; output stack
 Xmp_f13b f1_c f1_y vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=1.36e-13 as=1.36e-13 pd=1.48u ps=1.48u ; output stack
 Xmn_f21a f2_a tap3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=1.02e-13 as=1.02e-13 pd=1.28u ps=1.28u ; TSPC input stage
-Xmn_f21b f2_x clk_s f2_a vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=1.02e-13 as=1.02e-13 pd=1.28u ps=1.28u ; TSPC input stage
+Xmn_f21b f2_x clk f2_a vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=1.02e-13 as=1.02e-13 pd=1.28u ps=1.28u ; TSPC input stage
 Xmp_f21 f2_x tap3 vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=1.36e-13 as=1.36e-13 pd=1.48u ps=1.48u ; TSPC input stage
-Xmn_f22 f2_y clk_s vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=1.02e-13 as=1.02e-13 pd=1.28u ps=1.28u ; predischarge
+Xmn_f22 f2_y clk vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=1.02e-13 as=1.02e-13 pd=1.28u ps=1.28u ; predischarge
 Xmp_f22a f2_y f2_x f2_b vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=1.36e-13 as=1.36e-13 pd=1.48u ps=1.48u ; evaluate stack
-Xmp_f22b f2_b clk_s vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=1.36e-13 as=1.36e-13 pd=1.48u ps=1.48u ; evaluate stack
+Xmp_f22b f2_b clk vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=1.36e-13 as=1.36e-13 pd=1.48u ps=1.48u ; evaluate stack
 Xmn_f23 fs2 f2_y vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=1.02e-13 as=1.02e-13 pd=1.28u ps=1.28u ; output stage
-Xmp_f23a fs2 clk_s f2_c vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=1.36e-13 as=1.36e-13 pd=1.48u ps=1.48u ; output stack
+Xmp_f23a fs2 clk f2_c vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=1.36e-13 as=1.36e-13 pd=1.48u ps=1.48u ; output stack
 Xmp_f23b f2_c f2_y vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=1.36e-13 as=1.36e-13 pd=1.48u ps=1.48u ; output stack
 
 * RETIMING TO CLK_CTL
@@ -196,7 +190,7 @@ Xmp_ack2 active ac_k vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 ad=5.1e-14 as=5.1e
 Xmn_ack2 active ac_k vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 ad=5.1e-14 as=5.1e-14 pd=0.98u ps=0.98u ; weak keeper, stage 3 overrides it
 
 * ESTIMATED WIRE LOADS
-Cw_clk_s clk_s vss 2f ; estimated wire load
+Cw_clk clk vss 2f ; estimated wire load
 Cw_clk_ctl clk_ctl vss 2f ; estimated wire load
 Cw_rs0 rs0 vss 0.5f ; estimated wire load
 Cw_rs1 rs1 vss 0.5f ; estimated wire load

@@ -40,12 +40,12 @@ module touqgen_cosim #(
 
   // BENCH HOST
   // The controller holds its registers in reset for two cycles after rst_n rises,
-  // so the host waits four cycles before its first write.
+  // so the host's first write goes out on the third edge.
   reg  [3:0]  step;
   reg  [3:0]  reg_addr;
   reg         reg_wr;
   reg  [15:0] reg_wdata;
-  wire        preset_done = (step == 4'd10);
+  wire        preset_done = (step == 4'd8);
 
   always @(posedge clk_ctl or negedge rst_n) begin
     if (!rst_n) begin
@@ -57,13 +57,13 @@ module touqgen_cosim #(
       reg_wr <= 1'b0;
     end else begin
       step <= step + 4'd1;
-      reg_wr <= (step >= 4'd4) && (step <= 4'd8);
+      reg_wr <= (step >= 4'd2) && (step <= 4'd6);
       case (step)
-        4'd4: begin reg_addr <= ADDR_COARSE;  reg_wdata <= {11'd0, preset_coarse}; end
-        4'd5: begin reg_addr <= ADDR_FINE;    reg_wdata <= {8'd0, preset_fine}; end
-        4'd6: begin reg_addr <= ADDR_N;       reg_wdata <= {8'd0, PRESET_N}; end
-        4'd7: begin reg_addr <= ADDR_DUTY;    reg_wdata <= {{10{preset_duty[5]}}, preset_duty}; end
-        4'd8: begin reg_addr <= ADDR_COMMAND; reg_wdata <= TRACK_FROM_PRESET; end
+        4'd2: begin reg_addr <= ADDR_COARSE;  reg_wdata <= {11'd0, preset_coarse}; end
+        4'd3: begin reg_addr <= ADDR_FINE;    reg_wdata <= {8'd0, preset_fine}; end
+        4'd4: begin reg_addr <= ADDR_N;       reg_wdata <= {8'd0, PRESET_N}; end
+        4'd5: begin reg_addr <= ADDR_DUTY;    reg_wdata <= {{10{preset_duty[5]}}, preset_duty}; end
+        4'd6: begin reg_addr <= ADDR_COMMAND; reg_wdata <= TRACK_FROM_PRESET; end
         default: begin reg_addr <= 4'd0; reg_wdata <= 16'd0; end
       endcase
     end

@@ -68,6 +68,14 @@ def test_tempco_both_ways():
         model_bench.tempco(2000.0, np.nan, 40.0)
 
 
+def test_drift_stays_inside_the_temperature_range():
+    assert model_bench.drift_temperatures(25.0) == [(+1, "hot", 65.0), (-1, "cold", -15.0)]
+    assert model_bench.drift_temperatures(-40.0) == [(+1, "hot", 0.0)]
+    assert model_bench.drift_temperatures(125.0) == [(-1, "cold", 85.0)]
+    with pytest.raises(ModelError):
+        model_bench.drift_temperatures(25.0, 200.0)
+
+
 # RECEIVER
 
 def receiver_table(up=2.5, down=1.5, zero=1105.0):
@@ -103,6 +111,26 @@ def test_garbled_receiver_table_raises(kind):
         codes, high = codes[codes >= 0], high[codes >= 0]
     with pytest.raises(ModelError):
         model_bench.fit_receiver(codes, high, 1111.1, 2222.2)
+
+
+def clock(high, period=2222.2e-12, cycles=6, edge=40e-12):
+    time = np.arange(0, cycles * period, 2e-12)
+    phase = time % period
+    rise = np.clip(phase / edge, 0, 1)
+    fall = np.clip((phase - high) / edge, 0, 1)
+    return time, VDD * (rise - fall)
+
+
+@pytest.mark.parametrize("high", [1000e-12, 1200e-12])
+def test_high_time_of_known_clock(high):
+    time, wave = clock(high)
+    assert model_bench.high_time_ps(time, wave, VDD, 1e-9) == pytest.approx(high * 1e12, abs=0.05)
+
+
+def test_high_time_raises_on_a_stopped_clock():
+    time, wave = clock(1000e-12)
+    with pytest.raises(ModelError):
+        model_bench.high_time_ps(time, np.where(time < 4e-9, wave, 0.0), VDD, 4e-9)
 
 
 # AVERAGER

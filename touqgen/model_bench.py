@@ -11,6 +11,7 @@ CELLS = ["rx_dcc", "delay_stage", "out_buffer", "sense_buffer", "averager", "com
 FREQUENCY_HZ = 450e6
 DUTIES_IN = (0.50, 0.45, 0.55)
 DRIFT_K = 40.0
+TEMP_RANGE_C = (-40.0, 125.0)
 
 # A line transient costs several seconds, so the table is a coarse grid at both fine
 # ends with a fine sweep at mid coarse, and the drift runs take only the lock codes.
@@ -246,9 +247,10 @@ def receiver_deck(corner, frequency_hz=FREQUENCY_HZ, codes=RX_CODES, cycles=6):
 def detector_deck(corner, ramp_v=COMPARATOR_RAMP_V, decisions=COMPARATOR_DECISIONS, clock_hz=CLK_CTL_HZ):
     """Averager step response and comparator triangles in both chop states, in one netlist.
 
-    The averager under test is fed by a sense buffer from a step and loaded by a
-    comparator input. The comparator under test sees a triangle through one averager on
-    each input, so its kickback meets the source impedance that it has in the loop.
+    The averager under test is fed by a sense buffer from a step and loaded by an estimated
+    comparator input. A comparator there would start with its input at 0 V, where the operating
+    point fails on a singular matrix. The comparator under test sees a triangle through one
+    averager on each input, so its kickback meets the source impedance that it has in the loop.
     """
     period = 1 / clock_hz
     peak = (decisions + 1) * period
@@ -267,8 +269,7 @@ def detector_deck(corner, ramp_v=COMPARATOR_RAMP_V, decisions=COMPARATOR_DECISIO
         "Rstep step_src step 50\n"
         "Xsense step sensed vdd vss sense_buffer\n"
         "Xaverager sensed averaged vdd vss averager\n"
-        "Xload vss vss averaged mid load_out vdd vss comparator\n"
-        "Cload load_out vss 5f\n"
+        "Cload averaged vss 10f ; comparator input pair, estimated\n"
 
         # comparator triangle on inp
         f"Vramp ramp_src 0 PWL(0 {low} {period} {low} {peak} {high} {stop} {low})\n"
@@ -290,16 +291,15 @@ def detector_deck(corner, ramp_v=COMPARATOR_RAMP_V, decisions=COMPARATOR_DECISIO
 
 # MEASUREMENTS
 
-def _high_time_ps(table, name, vdd, skip_s):
+def high_time_ps(time, wave, vdd, skip_s):
     """Mean high time of a clock over its whole cycles after skip_s."""
-    time = table["time"]
-    rising, falling = measure.clock_edges(time, table[name], vdd / 2, vdd / 10)
-    rising = rising[rising > skip_s]
-    falling = falling[falling > rising[0]] if rising.size else falling
     try:
+        rising, falling = measure.clock_edges(time, wave, vdd / 2, vdd / 10)
+        rising = rising[rising > skip_s]
+        falling = falling[falling > rising[0]] if rising.size else falling
         return 1e12 * measure.period(rising) * measure.duty_pct(rising, falling) / 100
     except measure.MeasurementError as error:
-        raise ModelError(f"{name}: {error}") from None
+        raise ModelError(f"clock high time: {error}") from None
 
 
 def measure_receiver(corner, frequency_hz=FREQUENCY_HZ, codes=RX_CODES):
@@ -309,8 +309,8 @@ def measure_receiver(corner, frequency_hz=FREQUENCY_HZ, codes=RX_CODES):
     reference, high = [], []
     for index in range(len(codes)):
         table = spice.read_wrdata(folder / f"rx_{index:02d}.dat", ("time", "v(clk_in)", "v(out)"))
-        reference.append(_high_time_ps(table, "v(clk_in)", corner.vdd, skip))
-        high.append(_high_time_ps(table, "v(out)", corner.vdd, skip))
+        reference.append(high_time_ps(table["time"], table["v(clk_in)"], corner.vdd, skip))
+        high.append(high_time_ps(table["time"], table["v(out)"], corner.vdd, skip))
     receiver = fit_receiver(codes, high, float(np.mean(reference)), 1e12 / frequency_hz)
     steps = {code: value for code, value in zip(codes, high)}
     return receiver, {
@@ -359,22 +359,37 @@ def _sweep(corner, points, name, temp=None):
     return {(point.coarse, point.fine): delay * 1e12 for point, delay in found.items()}
 
 
+def drift_temperatures(temp, drift_k=DRIFT_K):
+    """(sign, name, temperature) of each drift that stays within the temperature range.
+
+    At the ends of the range the corner is already as hot or as cold as the specification
+    allows, so the die can drift only one way there.
+    """
+    found = [(sign, name, temp + sign * drift_k) for sign, name in ((+1, "hot"), (-1, "cold"))
+             if TEMP_RANGE_C[0] <= temp + sign * drift_k <= TEMP_RANGE_C[1]]
+    if not found:
+        raise ModelError(f"no drift of {drift_k:g} K from {temp:g} C stays within the temperature range")
+    return found
+
+
 def measure_line(corner, frequency_hz=FREQUENCY_HZ, drift_k=DRIFT_K):
-    """Nominal line fit, and the relative drift per kelvin at the lock codes for a step of +drift_k and -drift_k."""
+    """Nominal line fit, and the relative drift per kelvin at the lock codes for each step of drift_k either way."""
     table = _sweep(corner, NOMINAL_POINTS, "line_nominal")
     coarse, fine, delay = (np.array(column) for column in zip(*[(c, f, d) for (c, f), d in table.items()]))
     nominal, residual = fit_line(coarse, fine, delay)
     lock = nominal.codes_for(1e12 / frequency_hz)
 
-    # lock codes at the corner temperature, then both drifts
     base = _sweep(corner, [lock], "line_lock")[lock]
-    per_k, drift = {}, {}
-    for sign, name in ((+1, "hot"), (-1, "cold")):
-        found = _sweep(corner, [lock], f"line_{name}", corner.temp + sign * drift_k)[lock]
+    per_k, drift, figures = {}, {}, {}
+    for sign, name, temp in drift_temperatures(corner.temp, drift_k):
+        found = _sweep(corner, [lock], f"line_{name}", temp)[lock]
         per_k[sign] = tempco(base, found, sign * drift_k)
         drift[sign] = found - base
+        figures[f"drift_{name}_ps"] = drift[sign]
+        figures[f"tempco_{name}_ppm_per_k"] = per_k[sign] * 1e6
+    worst = max(abs(value) for value in drift.values())
 
-    figures = {
+    figures.update({
         "line_offset_ps": nominal.offset_ps,
         "coarse_step_ps": nominal.coarse_step_ps,
         "fine_step_ps": nominal.fine_step_ps,
@@ -383,18 +398,16 @@ def measure_line(corner, frequency_hz=FREQUENCY_HZ, drift_k=DRIFT_K):
         "lock_coarse": lock[0],
         "lock_fine": lock[1],
         "lock_delay_ps": base,
-        "drift_hot_ps": drift[+1],
-        "drift_cold_ps": drift[-1],
-        "drift_coarse_steps": max(abs(value) for value in drift.values()) / nominal.coarse_step_ps,
+        "drift_coarse_steps": worst / nominal.coarse_step_ps,
         "drift_limit_coarse_steps": 1 + 0.5 * model.FINE_TOP / nominal.coarse_in_fine,
-    }
+    })
     return nominal, per_k, figures
 
 
 # LOOP MODEL
 
 def lock_times(parameters, per_k, frequency_hz=FREQUENCY_HZ, duties=DUTIES_IN, drift_k=DRIFT_K):
-    """Worst cold lock over the input duties, worst relock over both drifts and duties, and any duty fault."""
+    """Worst cold lock over the input duties, worst relock over the drifts given and the duties, and any duty fault."""
     cold, faults = [], []
     for duty in duties:
         time_us, loop = model.cold_lock(parameters, frequency_hz, duty)
@@ -424,8 +437,6 @@ def run(corner=None):
     figures.update(found)
     averager, comparator, found = measure_detector(corner)
     figures.update(found)
-    figures["tempco_hot_ppm_per_k"] = per_k[+1] * 1e6
-    figures["tempco_cold_ppm_per_k"] = per_k[-1] * 1e6
 
     parameters = LoopParameters(line=line, receiver=receiver, averager=averager, comparator=comparator,
                                 vdd=corner.vdd)
