@@ -2,7 +2,11 @@
 # Every figure here is an estimate from device noise. ngspice devices are silent in a
 # transient, so the edges of a noiseless run carry no random jitter. The edge sensitivity
 # comes from small charge kicks in one transient, and the noise from .noise at bias points
-# taken from a clean run with every path node held at its value.
+# of a clean cycle of the same run, with every node held at its value of that instant.
+# The loop is taken to remove none of it. The phase detector compares tap 4 with tap 0, so
+# receiver and stage 0 noise is outside the loop, and the bang-bang controller moves at
+# most one fine step every four controller cycles, far slower than the 10 kHz band edge
+# for noise of a fraction of a step. The input clock is taken as noiseless.
 import csv
 import json
 import os
@@ -35,20 +39,21 @@ NOISE_SWEEP = "dec 4 1k 30g"
 
 # PATH TO THE WORST PHASE
 # clk_270 comes from tap 3, so it carries the receiver and four stages. Names are as
-# instantiated below and in line.loaded_line; the charge of each node's kick is sized
-# for a step of 10 to 20 mV on its estimated capacitance.
+# instantiated below and in line.loaded_line. Each kick's charge moves the output edge by
+# about 1 ps at its peak. Larger kicks on the receiver disturb its starving bias, which
+# shifts the next cycles' edges and spoils the clean reference.
 PATH = [
     ("clk_in", "input", 0),
-    ("xrx.a", "receiver", 1.0e-15),
-    ("xrx.b", "receiver", 1.0e-15),
-    ("xrx.c", "receiver", 0.4e-15),
-    ("in", "receiver", 4.0e-15),
+    ("xrx.a", "receiver", 0.1e-15),
+    ("xrx.b", "receiver", 0.1e-15),
+    ("xrx.c", "receiver", 0.1e-15),
+    ("in", "receiver", 3.0e-15),
 ] + [
     item
     for stage in range(4)
-    for item in ((f"xline.xstage{stage}.mid", "line", 4.0e-15), (f"tap{stage}", "line", 4.0e-15))
+    for item in ((f"xline.xstage{stage}.mid", "line", 2.0e-15), (f"tap{stage}", "line", 2.0e-15))
 ] + [
-    ("xout3.mid", "buffer", 0.5e-15),
+    ("xout3.mid", "buffer", 0.3e-15),
     ("clock_out3", "buffer", 1.0e-15),
 ]
 NODES = [node for node, _, _ in PATH]

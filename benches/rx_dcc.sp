@@ -4,6 +4,7 @@ rx_dcc duty range and step at 600 MHz
 
 * SUPPLY
 Vdd vdd 0 {vdd}
+Vdd_rx vdd_rx 0 {vdd}
 Vss vss 0 0
 
 * INPUT CLOCK
@@ -80,7 +81,7 @@ Vpd6 dcc_pd_6 0 PWL(
 + )
 
 * RECEIVER
-Xrx clk_in out dcc_pu_0 dcc_pu_1 dcc_pu_2 dcc_pu_3 dcc_pu_4 dcc_pu_5 dcc_pu_6 dcc_pd_0 dcc_pd_1 dcc_pd_2 dcc_pd_3 dcc_pd_4 dcc_pd_5 dcc_pd_6 vdd vss rx_dcc
+Xrx clk_in out dcc_pu_0 dcc_pu_1 dcc_pu_2 dcc_pu_3 dcc_pu_4 dcc_pu_5 dcc_pu_6 dcc_pd_0 dcc_pd_1 dcc_pd_2 dcc_pd_3 dcc_pd_4 dcc_pd_5 dcc_pd_6 vdd_rx vss rx_dcc
 
 * LOAD
 * Stage 0 of the line at coarse 0 and fine 128, its output loaded like a tap.
@@ -119,6 +120,9 @@ Cw_out out vss 5f ; estimated wire load
 .meas tran duty_pu127_pct param='hi_pu127/1.666667e-09*100'
 .meas tran duty_pd127_pct param='hi_pd127/1.666667e-09*100'
 .meas tran shift_pu_ps param='(hi_pu127-hi_0)*1e12'
+* receiver supply alone, over the last eight cycles at code 0; it includes driving the stage input
+.meas tran i_rx avg i(Vdd_rx) from=33.3333n to=46.6667n
+.meas tran power_mw param='-i_rx*vdd*1e3'
 .meas tran shift_pd_ps param='(hi_pd127-hi_0_pd)*1e12'
 .meas tran step_ps param='max(max(max(max(max(max(max(max(max(abs(hi_pu1-hi_0),
 + abs(hi_pu16-hi_pu15)),

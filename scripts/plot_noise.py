@@ -15,7 +15,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from touqgen.jitter import phase_noise_dbc  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-RUN = ROOT / "build" / "signoff" / "touqgen.sim.jitter" / "spec" / "jitter" / "slow"
+RUN = ROOT / "build" / "signoff" / "touqgen.sim.jitter" / "spec" / "jitter"
 OUTPUT = ROOT / "doc" / "plots" / "phase_noise_by_source.png"
 SOURCES = ["receiver", "line", "buffer"]
 COLOURS = {"receiver": "tab:blue", "line": "tab:orange", "buffer": "tab:green"}
