@@ -3,10 +3,10 @@
 # transient, so the edges of a noiseless run carry no random jitter. The edge sensitivity
 # comes from small charge kicks in one transient, and the noise from .noise at bias points
 # of a clean cycle of the same run, with every node held at its value of that instant.
-# The loop is taken to remove none of it. The phase detector compares tap 4 with tap 0, so
-# receiver and stage 0 noise is outside the loop, and the bang-bang controller moves at
-# most one fine step every four controller cycles, far slower than the 10 kHz band edge
-# for noise of a fraction of a step. The input clock is taken as noiseless.
+# The loop is taken to remove none of it, which is the pessimistic choice. The phase
+# detector compares tap 4 with tap 0, so receiver and stage 0 noise is outside the loop,
+# and the line's own wander is far below one fine step, which the bang-bang controller
+# does not follow in a linear way. The input clock is taken as noiseless.
 import csv
 import json
 import os

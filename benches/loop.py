@@ -19,6 +19,7 @@ PARENTS = ["delay_line", "duty_detector", "touqgen"]
 
 OFFSET_STEPS = 12          # preset fine code above the lock code, so the line starts long
 CYCLES = 88                # controller cycles a run: lock after about 73, then held
+TOP_CYCLES = 8             # input cycles of each fixed-code run
 RESET_NS = 2.0
 SETTLED_CYCLES = 32         # input cycles over which the settled phase error is averaged
 
@@ -164,10 +165,8 @@ def top_level_deck(corner, fin_mhz: float, coarse: int, fines: list[int]) -> str
     for index, fine in enumerate(fines):
         levels = [(coarse >> k) & 1 for k in range(5)] + [(fine >> k) & 1 for k in range(8)]
         steps += [f"alter v{pin} dc = {vdd * level:g}" for pin, level in zip(codes, levels)]
-        steps += [f"tran {period / 50:.4g} {12 * period:.6g} 0 {period / 50:.4g}",
-                  f"meas tran line{index} trig v(xtop.tap0) val={vdd / 2:g} rise=8 "
-                  f"targ v(xtop.tap4) val={vdd / 2:g} rise=8",
-                  f"echo TOP_LINE {fine} $&line{index}",
+        steps += [f"tran {period / 50:.4g} {TOP_CYCLES * period:.6g} 0 {period / 50:.4g}",
+                  f"wrdata top_line{index}.txt v(xtop.tap0) v(xtop.tap4)",
                   "destroy all"]
     return f"""touqgen top level with fixed codes, {corner.name}, {fin_mhz:g} MHz
 .include {corner.header}
@@ -185,10 +184,21 @@ cload270 clk_270 0 40f
 {chr(10).join(initial_conditions(vdd))}
 .option method=trap
 .control
+set wr_singlescale
+set wr_vecnames
 {chr(10).join(steps)}
 .endc
 .end
 """
+
+
+def settled_error(path: Path, vdd: float) -> float:
+    """Mean tap4 less tap0 rising-edge error over the last three cycles of a fixed-code run."""
+    table = measure.read_wrdata(path, required=("time", "v(xtop.tap0)", "v(xtop.tap4)"))
+    tap0 = measure.edge_times(table["time"], table["v(xtop.tap0)"], vdd / 2, "rise", hysteresis=0.1 * vdd)
+    tap4 = measure.edge_times(table["time"], table["v(xtop.tap4)"], vdd / 2, "rise", hysteresis=0.1 * vdd)
+    _, errors = measure.phase_errors(tap0, tap4[-3:])
+    return float(np.mean(errors))
 
 
 def lock_code(corner, fin_mhz: float, coarse: int, fine: int) -> tuple[int, int]:
@@ -200,11 +210,10 @@ def lock_code(corner, fin_mhz: float, coarse: int, fine: int) -> tuple[int, int]
     target = 1e-6 / fin_mhz
     for attempt in range(3):
         fines = [max(0, fine - 64), min(255, fine + 16)]
-        log = run_deck(top_level_deck(corner, fin_mhz, coarse, fines), corner.folder, f"top_codes{attempt}")
-        found = dict(re.findall(r"^TOP_LINE (\d+) (\S+)\s*$", log.read_text(errors="replace"), re.M))
-        if len(found) != 2:
-            raise SimulationError(f"top-level line delay not measured at coarse {coarse}; see {log}")
-        (low, low_delay), (high, high_delay) = sorted((int(f), float(d)) for f, d in found.items())
+        run_deck(top_level_deck(corner, fin_mhz, coarse, fines), corner.folder, f"top_codes{attempt}")
+        delays = [target + settled_error(corner.folder / f"top_line{index}.txt", corner.vdd)
+                  for index in range(len(fines))]
+        (low, low_delay), (high, high_delay) = zip(fines, delays)
         if not high_delay > low_delay:
             raise SimulationError(f"fine code does not lengthen the top-level line at coarse {coarse}")
         fine = round(low + (target - low_delay) * (high - low) / (high_delay - low_delay))

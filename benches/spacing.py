@@ -31,7 +31,7 @@ OUTPUT_LOAD = "40f"
 # top level. The bench has no sampler or divider, so their input devices come in as gate-only
 # copies, read from the cells themselves, next to the top level's own dummy gates.
 GATE_LOADS = {
-    "touqgen": {"tap1": "tap1", "tap2": "tap2", "tap3": "tap3", "tap4": "tap4"},
+    "touqgen": {"tap0": "tap0", "tap1": "tap1", "tap2": "tap2", "tap3": "tap3", "tap4": "tap4"},
     "tap_sampler": {"clk": "tap0", "tap1": "tap1", "tap2": "tap2", "tap3": "tap3", "tap4": "tap4"},
     "div4": {"clk": "tap0"},
     "loss_detector": {"clk": "rx_out"},
@@ -266,6 +266,8 @@ def measure_run(log, corner):
 def main():
     corner = spice.corner_from_env(cells=CELLS)
     try:
+        # The code table comes from decks of its own, which draw other mismatch than this
+        # deck, so its codes only start the search.
         coarse, fine = line.find_codes(PERIOD * 1e12, corner, "spacing_codes")
         log = spice.run_deck(build_deck(corner, coarse, fine), corner.folder, "spacing")
         lock_fine, result = measure_run(log, corner)
