@@ -294,7 +294,7 @@ def main() -> int:
         print("bench model is not built yet", file=sys.stderr)
         return 1
 
-    from touqgen.line import find_codes
+    from touqgen.line import LineError, find_codes
 
     corner = corner_from_env(cells=CELLS)
     folder = corner.folder
@@ -305,14 +305,14 @@ def main() -> int:
 
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
-        coarse, fine, _ = find_codes(period * 1e12, corner=corner)
+        coarse, fine = find_codes(period * 1e12, corner=corner)[:2]
         print(f"line bench codes coarse {coarse} fine {fine}")
         coarse, fine = lock_code(corner, fin_mhz, coarse, fine)
         preset = fine + OFFSET_STEPS
         print(f"preset coarse {coarse} fine {preset}")
         stop = RESET_NS * 1e-9 + cycles * 4 * period
         run_deck(deck(corner, fin_mhz, coarse, preset, stop, "loop.vcd", "loop.txt"), folder, "loop")
-    except SimulationError as error:
+    except (SimulationError, LineError) as error:
         print(f"simulation failed: {error}", file=sys.stderr)
         return 1
     used = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -2,7 +2,7 @@
 
 * REFERENCE
 Xmp_ref vbn vss vdd vdd sg13_lv_pmos w=0.94u l=2u ng=1 ad=3.196e-13 as=3.196e-13 pd=2.56u ps=2.56u ; long channel, sets about 15 uA at typ
-Xmn_ref vbn vbn vss vss sg13_lv_nmos w=36u l=2.4u ng=240 ad=6.145e-12 as=6.145e-12 pd=118.09u ps=118.09u ; unit fingers, so each leg mirrors it by finger count; its gm lets vbn recover from code changes in a few ns
+Xmn_ref vbn vbn vss vss sg13_lv_nmos w=36u l=2.4u ng=240 ad=6.145e-12 as=6.145e-12 pd=118.09u ps=118.09u ; 240 unit fingers, so each leg mirrors it by finger count and vbn recovers from a code change in a few ns
 
 * PU CURRENT DAC
 Xmn_pu0 ppu dcc_pu_0 spu0 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=5.1e-14 as=5.1e-14 pd=0.98u ps=0.98u ; switch, fingers match its leg
@@ -49,9 +49,9 @@ Xmp_add_za za ppu vdd vdd sg13_lv_pmos w=0.7u l=0.5u ng=1 ad=2.38e-13 as=2.38e-1
 Xmn_za za za vss vss sg13_lv_nmos w=1u l=0.5u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68u ps=2.68u ; diode of the rising-path starving mirror
 Xmp_cpy_pd npd ppd vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68u ps=2.68u ; copy of the pd DAC current
 Xmn_cpy_pd npd npd vss vss sg13_lv_nmos w=1u l=0.5u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68u ps=2.68u ; diode for the steal mirror
-Xmn_steal_za za npd vss vss sg13_lv_nmos w=0.39u l=0.5u ng=1 ad=1.326e-13 as=1.326e-13 pd=1.46u ps=1.46u ; takes 0.39 of the pd DAC current
+Xmn_steal_za za npd vss vss sg13_lv_nmos w=0.35u l=0.5u ng=1 ad=1.19e-13 as=1.19e-13 pd=1.38u ps=1.38u ; takes 0.35 of the pd DAC current
 Xmp_base_zb zb vss vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1 ad=1.7e-13 as=1.7e-13 pd=1.68u ps=1.68u ; base current, about 8 uA at typ
-Xmp_add_zb zb ppd vdd vdd sg13_lv_pmos w=0.85u l=0.5u ng=1 ad=2.89e-13 as=2.89e-13 pd=2.38u ps=2.38u ; adds 0.85 of the pd DAC current
+Xmp_add_zb zb ppd vdd vdd sg13_lv_pmos w=0.92u l=0.5u ng=1 ad=3.128e-13 as=3.128e-13 pd=2.52u ps=2.52u ; adds 0.92 of the pd DAC current
 Xmn_zb zb zb vss vss sg13_lv_nmos w=1u l=0.5u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68u ps=2.68u ; diode of the falling-path starving mirror
 Xmp_cpy_pu npu ppu vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68u ps=2.68u ; copy of the pu DAC current
 Xmn_cpy_pu npu npu vss vss sg13_lv_nmos w=1u l=0.5u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68u ps=2.68u ; diode for the steal mirror
@@ -59,20 +59,22 @@ Xmn_steal_zb zb npu vss vss sg13_lv_nmos w=0.45u l=0.5u ng=1 ad=1.53e-13 as=1.53
 
 * BIAS DECOUPLING
 * The starving gates take a kick through Cgd on every edge, so za and zb are held by capacitors.
-Xc_za za vss cap_cmim w=12u l=12u ; keeps the kick on za under a few millivolts
-Xc_zb zb vss cap_cmim w=12u l=12u ; keeps the kick on zb under a few millivolts
+Xc_za za vss cap_cmim w=12u l=12u ; cuts the kick on za from about 100 mV to 25 mV
+Xc_zb zb vss cap_cmim w=12u l=12u ; cuts the kick on zb from about 100 mV to 25 mV
 
 * RISING PATH
-Xmp_a a clk_in vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 ad=5.1e-13 as=5.1e-13 pd=4.02u ps=4.02u ; restores a within 60 ps at slow
+* The pull-down of a is starved, so the ramp on a sets when out rises.
+Xmp_a a clk_in vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 ad=5.1e-13 as=5.1e-13 pd=4.02u ps=4.02u ; restores a quickly before the next ramp
 Xmn_a a clk_in ta vss sg13_lv_nmos w=2u l=0.13u ng=2 ad=5.1e-13 as=5.1e-13 pd=4.02u ps=4.02u ; switch only, the current is set below it
-Xmn_sa ta za vss vss sg13_lv_nmos w=16u l=0.5u ng=16 ad=2.89e-12 as=2.89e-12 pd=22.78u ps=22.78u ; x16 of the za diode, a ramps in about 230 ps at typ
-Xmc_a vss a vss vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36e-12 as=1.36e-12 pd=8.68u ps=8.68u ; gate capacitor, tracks the gate load better than cap_cmim over corners
+Xmn_sa ta za vss vss sg13_lv_nmos w=16u l=0.5u ng=16 ad=2.89e-12 as=2.89e-12 pd=22.78u ps=22.78u ; x16 of the za diode
+Xmc_a vss a vss vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36e-12 as=1.36e-12 pd=8.68u ps=8.68u ; gate capacitor, spreads less over corners than cap_cmim
 
 * FALLING PATH
+* The pull-down of b is starved, so the ramp on b sets when out falls.
 Xmp_b b a vdd vdd sg13_lv_pmos w=4u l=0.13u ng=4 ad=8.5e-13 as=8.5e-13 pd=6.7u ps=6.7u ; strong, so b rises once a is a PMOS threshold below vdd
 Xmn_b b a tb vss sg13_lv_nmos w=2u l=0.13u ng=2 ad=5.1e-13 as=5.1e-13 pd=4.02u ps=4.02u ; switch only, the current is set below it
 Xmn_sb tb zb vss vss sg13_lv_nmos w=13u l=0.5u ng=13 ad=2.38e-12 as=2.38e-12 pd=18.76u ps=18.76u ; x13 of the zb diode
-Xmc_b vss b vss vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36e-12 as=1.36e-12 pd=8.68u ps=8.68u ; gate capacitor, tracks the gate load better than cap_cmim over corners
+Xmc_b vss b vss vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36e-12 as=1.36e-12 pd=8.68u ps=8.68u ; gate capacitor, spreads less over corners than cap_cmim
 
 * OUTPUT
 Xmp_c c b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=4 ad=8.5e-13 as=8.5e-13 pd=6.7u ps=6.7u ; strong, so c rises once b is a PMOS threshold below vdd

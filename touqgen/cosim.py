@@ -92,11 +92,16 @@ def read_vcd(path: str | Path) -> dict[str, tuple[np.ndarray, np.ndarray]]:
                 codes[code] = name
                 events[name] = []
             elif word == "$enddefinitions":
+                if scale is None or not codes:
+                    raise SimulationError(f"{path}: no timescale or no wires")
                 in_header = False
             index += 1
             continue
         if word.startswith("#"):
-            now = int(word[1:]) * scale
+            try:
+                now = int(word[1:]) * scale
+            except ValueError:
+                raise SimulationError(f"{path}: bad time stamp {word!r}") from None
         elif word[0] in "01xXzZ" and word[1:] in codes:
             value = float(word[0]) if word[0] in "01" else np.nan
             events[codes[word[1:]]].append((now, value))
@@ -105,8 +110,8 @@ def read_vcd(path: str | Path) -> dict[str, tuple[np.ndarray, np.ndarray]]:
         else:
             raise SimulationError(f"{path}: cannot read {word!r}")
         index += 1
-    if scale is None or not codes:
-        raise SimulationError(f"{path}: no timescale or no wires")
+    if in_header:
+        raise SimulationError(f"{path}: the header never ends")
     return {name: (np.array([t for t, _ in rows]), np.array([v for _, v in rows]))
             for name, rows in events.items()}
 
