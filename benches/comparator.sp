@@ -98,9 +98,9 @@ Xp2 out mid vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 ad=3.808e-13 as=3.808e-13 
 * Each ramp moves the input 0.1026 mV a cycle. The trip point is taken halfway between
 * the last input decided low and the first decided high.
 .meas tran t_chop0 when v(out)={vdd/2} rise=1 td=61.0000n
-.meas tran offset_chop0_mv param='-2.051282+0.102564*floor((t_chop0-61.0000e-9)/6.66667e-9)'
+.meas tran offset_chop0_mv param='-2+4/39*(floor((t_chop0-61.0000e-9)/6.66667e-9)-0.5)'
 .meas tran t_chop1 when v(out)={vdd/2} rise=1 td=341.0000n
-.meas tran offset_chop1_mv param='-2.051282+0.102564*floor((t_chop1-341.0000e-9)/6.66667e-9)'
+.meas tran offset_chop1_mv param='-2+4/39*(floor((t_chop1-341.0000e-9)/6.66667e-9)-0.5)'
 .meas tran offset_mv param='(offset_chop0_mv+offset_chop1_mv)/2'
 
 .end

@@ -49,9 +49,9 @@ Xmp_add_za za ppu vdd vdd sg13_lv_pmos w=0.7u l=0.5u ng=1 ad=2.38e-13 as=2.38e-1
 Xmn_za za za vss vss sg13_lv_nmos w=1u l=0.5u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68u ps=2.68u ; diode of the rising-path starving mirror
 Xmp_cpy_pd npd ppd vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68u ps=2.68u ; copy of the pd DAC current
 Xmn_cpy_pd npd npd vss vss sg13_lv_nmos w=1u l=0.5u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68u ps=2.68u ; diode for the steal mirror
-Xmn_steal_za za npd vss vss sg13_lv_nmos w=0.35u l=0.5u ng=1 ad=1.19e-13 as=1.19e-13 pd=1.38u ps=1.38u ; takes 0.35 of the pd DAC current
+Xmn_steal_za za npd vss vss sg13_lv_nmos w=0.38u l=0.5u ng=1 ad=1.292e-13 as=1.292e-13 pd=1.44u ps=1.44u ; takes 0.38 of the pd DAC current
 Xmp_base_zb zb vss vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1 ad=1.7e-13 as=1.7e-13 pd=1.68u ps=1.68u ; base current, about 8 uA at typ
-Xmp_add_zb zb ppd vdd vdd sg13_lv_pmos w=0.92u l=0.5u ng=1 ad=3.128e-13 as=3.128e-13 pd=2.52u ps=2.52u ; adds 0.92 of the pd DAC current
+Xmp_add_zb zb ppd vdd vdd sg13_lv_pmos w=0.9u l=0.5u ng=1 ad=3.06e-13 as=3.06e-13 pd=2.48u ps=2.48u ; adds 0.9 of the pd DAC current
 Xmn_zb zb zb vss vss sg13_lv_nmos w=1u l=0.5u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68u ps=2.68u ; diode of the falling-path starving mirror
 Xmp_cpy_pu npu ppu vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68u ps=2.68u ; copy of the pu DAC current
 Xmn_cpy_pu npu npu vss vss sg13_lv_nmos w=1u l=0.5u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68u ps=2.68u ; diode for the steal mirror

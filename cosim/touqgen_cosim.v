@@ -90,6 +90,6 @@ module touqgen_cosim #(
   // OUTPUTS
   assign out_vec = {preset_done, duty_fault, locked, chop, lost_clear, dcc_pd, dcc_pu, fine, coarse};
 
-  wire unused = ^reg_rdata;
+  wire unused = ^reg_rdata;  // read-back stays inside
 
 endmodule

@@ -9,7 +9,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-RUN = ROOT / "build" / "signoff" / "touqgen.sim.loop" / "spec" / "loop" / "typ"
+RUN = ROOT / "build" / "signoff" / "touqgen.sim.loop" / "spec" / "loop" / "typ_fin_mhz_600.0"
 
 
 def columns(path: Path) -> dict[str, list[float]]:

@@ -1,5 +1,3 @@
-"""The Verilated controller in ngspice decks: d_cosim instance lines and the VCD it leaves."""
-
 from pathlib import Path
 
 import numpy as np

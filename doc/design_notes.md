@@ -1,0 +1,68 @@
+# Design notes
+
+Each note is a design failure that we met on the way, with its cause and the fix now in the tree. Figures are from schematic runs at the typical corner unless a corner is named.
+
+## Delay stage and line
+
+- **Off coarse caps read slow after a DC start.** An operating point at full supply leaves the drain of every off switch at vss. The first falling edge pulls that node about 0.6 V below vss, the off switch clamps it, and the plate creeps back over microseconds. The first edges read up to 32 ps slow at codes (0, 0). Every transient that measures the line now starts from a supply ramping up from zero, and the line sweep lets the input fall once before the measured edge. Against ten running cycles this agrees within 0.1 ps.
+- **Warm-up pulses died in the line.** A 0.54 ns low pulse at codes (0, 0) was swallowed by tap 3. The warm-up pulse is now 2.8 times the expected stage delay.
+- **Edge delay depends on the previous edge.** At (16, 128) a 2.5 ns clock reads 7 ps shorter than an isolated edge. The code table holds isolated edges, and the loop benches find their own lock codes.
+- **Bottom delay too low with L = 0.26 µm.** The code range is capped by the fine step and by a fine range of three coarse steps, so the top code reaches the fast-corner target only if the bottom delay sits near its slow-corner limit. The inverters now use L = 0.34 µm, which also lowers flicker noise.
+- **Fine range in coarse steps follows the corner** (3.2 typical, 2.6 slow, 4.0 fast), because the MIM coarse bank follows the cap corner and the MOS fine bank does not. Three steps at slow would force a 17 ps coarse step at typical and push the top code at fast below the 450 MHz row. We kept the range row. The 2.6 at slow is listed as a missed budget.
+- **Top stage delay at fast is 596 ps against the 620 ps budget.** With a 5-bit coarse bank, an 8-bit fine bank, a fine step of at most 1.0 ps and a fine range of three coarse steps, the top at typical is about 250 + 31·20 + 62 ps, and fast runs at 0.66 of typical. The range row itself (450 MHz) is met with 418 MHz.
+- **Output and sense buffers shifted duty differently.** A tap edge is slow, so each buffer's skew follows its first inverter's switching point, and a half-size sense buffer differed from the output buffer by 7 ps (0.43 % at 600 MHz). The sense buffer is now the output buffer scaled by 33/43, and the two differ by 0.14 ps (typical), -0.65 ps (slow) and 0.24 ps (fast).
+- **Line drift over 40 °C at fast is too large for relock.** At the fast corner the line at its 450 MHz lock codes moves by 201 ps when warmed by 40 °C, 4.2 coarse steps of 47 ps, while one coarse code either side plus half the fine range covers 3.0. The model's relock then falls back to the cold sequence (4.7 µs). With the fine step held to 1 ps at typical by the dither budget, an 8-bit fine bank spans about 191 ps at fast, and the relock can absorb at most about a third plus a half of that, 160 ps. The line's tempco at fast (0.23 %/K) must come down by about a fifth. This is open.
+
+## Receiver and duty detector
+
+RX_NOTES
+
+## Phase detector, sampler, divider and loss detector
+
+- **Plain NAND latch flips when the earlier clock falls.** With the clocks as latch inputs, the latch shows the opposite decision after the earlier clock falls, which at 50 % duty is where tap 2 retimes it. Each NAND now pulls up through a series pair gated by both clocks, so the decision holds until both clocks are low, and a NOR hold latch behind it keeps the decision through the reset.
+- **Hold latch load depended on the decision.** The stack node of the hold latch was grounded on one side and floating on the other, which gave -1.1 ps of memory offset with alternating decisions. Two small inverters now isolate the arbiter.
+- **Minimum-length arbiter devices stalled at 1.7 ps mismatch sigma** whatever their width, because the kit's length mismatch does not shrink with area. The arbiter uses longer channels, and 10 samples gave 0.97 ps against 1.0 ps. That is a hand run outside CI with too few samples to show margin.
+- **A stopped tap 4 read active half the time.** Comparing a per-cycle toggle with its copy matched on every other cycle for a dead line. The activity flop is now an edge-capture node armed while tap 4 is low and cleared after each `clk_ctl` edge, so a tap 4 stuck at either level reads inactive.
+- **Activity clear pulse too short.** Three minimum gates gave 30 ps, too short to overwrite the keeper. Long-channel delay stages now give about 150 ps.
+- **An arbiter alone could still cut a `clk_ctl` pulse short.** A stop request just after an edge that raised `clk_ctl` would reset the divider half a period later. The reset is now held off for longer than a 450 MHz high phase while the clock stays blocked, so a stop stretches the pulse instead of cutting it (shortest pulse 3.29 ns at 600 MHz, typical).
+- **A clock stopped high would hold the arbiter's grant.** The clock request is now a short pulse from each rising edge.
+- **Loss timer spread too wide with a MIM timer.** The timeout spread from 23 ns (fast) to 72 ns (slow), 3.1:1 against the 20 to 60 ns window. The timer capacitor is now an inverted nmos, which gives 23 to 58 ns over the corners.
+
+## Controller
+
+- **The chopped duty search could not reach a large offset.** Its second search started from the first flip code with steps 4, 2, 1, a reach of 7 codes, so a 1 % offset left 0.63 % of error. It now uses steps 16, 8, 4, 2, 1 and a rounding step.
+- **Duty tracking stopped at the edge of the offset band.** A one-bit chopped comparator only speaks when both chop states agree, so a drifted code stayed up to one offset from the mean. The target now moves past the band by half its measured width, one step per tracking period.
+- **A 10 ns input gap moved the duty target.** One disturbed period was enough to retarget and left 0.45 % of error. The target now moves only after two periods that agree.
+- **An asynchronous input reached the read data.** The status register read the `locked` pin, which is gated by the raw `lost`. The register now reads the lock flag gated by the synchronized `lost`, and the raw gating stays on the pin, where the controller clock may already have stopped.
+- **Open:** after a carry the controller keeps the N of the cold sequence or the preset and does not correct it.
+
+## Co-simulation and behavioural loop
+
+- **Wide d_cosim ports lose bits.** ngspice's Verilator shim builds each port bit with `1 << i` on an int and orders ports by width class. The wrapper has exactly one 32-bit input vector and one 32-bit output vector.
+- **Bench register writes were lost in the controller's reset release.** The bench host now waits four cycles before it writes the presets and the track command.
+- **ngspice lowers trtol to 1 for the whole circuit when any XSPICE device is present**, which doubled the time points of the transistor loop. The decks set `xtrtol=7` before `run`, which restores the analog benches' default.
+- **The ramp stage ran 6.9 % fast**, because the smooth threshold band starts each ramp before the input reaches mid-swing. The slope is scaled by the measured ratio, and the delay matches within 0.4 % from 1.14 to 1.2 V.
+- **The ramp stage's operating point was singular** with the threshold saturated. A 1 µS conductance toward the target fixes it.
+- **adc_bridge passes an edge at the time point after the crossing**, so the behavioural phase detector has up to one step of error. The behavioural deck runs with a 1 ps maximum step.
+- **The line bench's tap loads are lighter than the top level's**, so its lock code sits above the top level's (22 to 44 ps of line delay at 600 MHz, typical). The loop bench presets its start on the long side of the searched code, which puts the true start at least twelve fine steps from lock.
+
+LOOP_NOTES
+
+## Model and measurements
+
+- **Chopped decision pairs were misread.** The model's comparator returned numpy booleans, and their sum is a logical OR, so an agreeing pair counted as split and the duty search fell into a unit walk. Decisions are now counted as integers.
+- **The averager ladder settles slower in its tail than an unloaded ladder of the same time constant.** The model bench fits the time constant at four settling levels and keeps the largest, so the model never settles faster than the circuit.
+- **A comparator with hysteresis reads as an offset common to both chop states** on a rising ramp alone. The model bench ramps up and down in each chop state and reports offset, residual and hysteresis apart.
+
+## Jitter estimate
+
+- **Kicks read at the next node lost part of their effect**, because a kick also pulls the node before it through the gate-drain capacitance of the large stage devices. Each kick is read two nodes downstream, less the shift two nodes upstream.
+- **Windows cut at a node's own transition lost sensitivity**, because a weakly held node still sets the drive of the next ramp. Each window now runs from the upstream node's 10 % point to the downstream node's 90 % point.
+- **Every `.noise` point went through gmin stepping** while stages off the path sat in their high-gain region. Every node is now held at its value of the same instant.
+- **The receiver dominates the added jitter** (1.0 to 1.1 ps of the 1.05 to 1.11 ps total at slow, against its 0.8 ps share). Its starved ramps are ten to twenty times as sensitive as the line's nodes, and the starving mirrors copy their bias noise into the ramp current.
+
+## Power
+
+- **The line is 1.5 mW a stage against the plan's 1.0 mW.** A peak current of 2 mA a half at slow sets the inverter size, and the lock delay sets the switched charge. The total (14.0 mW at typical, 600 MHz) still meets the 15 mW row, with little margin.
+- **The controller estimate is 2.8 mW against the plan's 1.5 mW.** Of it, 2.1 mW is the clock pins of 270 flops at 150 MHz and stays at any data activity. Clock gating of idle registers is the way down.
+- **The circuit fault on a coarse bit weight turned into a crash** once the line bench began to reject a coarse code that does not raise the delay, and a crash is no catch. The planted fault is now an oversized MSB capacitor, which keeps the codes monotonic and breaks the overlap row.
