@@ -238,7 +238,7 @@ def main() -> int:
     parser.add_argument("--duty", type=float, default=50)
     parser.add_argument("--code-table", type=Path, default=LINE_TABLE)
     parser.add_argument("--cases", default="preset,cold")
-    parser.add_argument("--offset", type=int, default=-12, help="fine steps from the lock code")
+    parser.add_argument("--offset", type=int, default=12, help="preset fine code less the lock code")
     parser.add_argument("--max-step", type=float, default=1e-12)
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "behavioural")
     args = parser.parse_args()
@@ -258,7 +258,7 @@ def main() -> int:
     for case in args.cases.split(","):
         if case == "preset":
             pins = cosim.preset_pins(coarse, fine + args.offset)
-            stop = 1.6e-6
+            stop = 0.1e-6 + 200 * 4 * period
         elif case == "cold":
             pins = cosim.preset_pins(0, 128, cold=True)
             stop = 0.1e-6 + 500 * 4 * period

@@ -1,8 +1,8 @@
 .subckt averager in out vdd vss
 
 * FIRST SECTION
-Xr1 in n1 vss rsil w=0.5u l=71.4u b=9 ; 10 kohm keeps the sense buffer load near 36 uW
-Xc1 n1 vss cap_cmim w=21.6u l=21.6u ; 0.7 pF, 7 ns with r1 at typ
+Xr1 in n1 vss rsil w=0.5u l=71.4u b=9 ; about 10 kohm, so the sense buffer load stays near 40 uW
+Xc1 n1 vss cap_cmim w=21.6u l=21.6u ; 0.7 pF, about 7 ns with r1 at typ
 
 * SECOND SECTION
 Xr2 n1 n2 vss rsil w=0.5u l=71.4u b=9 ; equal sections, so the ripple term is (w R C)^3

@@ -5,11 +5,11 @@ Xmp_inv enb en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=1.7e-13 as=1.7e-13 pd
 Xmn_inv enb en vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=1.02e-13 as=1.02e-13 pd=1.28u ps=1.28u
 
 * DIVIDER
-* Both switches are sized to about 40 ohm, so their corner spread moves vmid by well under 1 mV.
-Xmp_top top enb vdd vdd sg13_lv_pmos w=24u l=0.13u ng=8 ad=4.59e-12 as=4.59e-12 pd=30.24u ps=30.24u ; on-resistance under 0.3% of the upper leg
+* Both switches are wide, so vmid stays within 0.4 mV of vdd/2 at every corner.
+Xmp_top top enb vdd vdd sg13_lv_pmos w=24u l=0.13u ng=8 ad=4.59e-12 as=4.59e-12 pd=30.24u ps=30.24u ; its drop is small beside 16 kohm
 Xr_top top vmid vss rsil w=0.5u l=114.3u b=9 ; 16 kohm, about 39 uA through the divider at typ
 Xr_bottom vmid bottom vss rsil w=0.5u l=114.3u b=9 ; equal to the upper leg
-Xmn_bottom bottom en vss vss sg13_lv_nmos w=10u l=0.13u ng=4 ad=2.125e-12 as=2.125e-12 pd=15.36u ps=15.36u ; on-resistance matched to the PMOS switch
+Xmn_bottom bottom en vss vss sg13_lv_nmos w=10u l=0.13u ng=4 ad=2.125e-12 as=2.125e-12 pd=15.36u ps=15.36u ; drop about equal to the PMOS switch
 
 * FILTER
 * Split between the rails so that vmid follows vdd/2 through supply noise, as the averager does.

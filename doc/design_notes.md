@@ -15,7 +15,16 @@ Each note is a design failure that we met on the way, with its cause and the fix
 
 ## Receiver and duty detector
 
-RX_NOTES
+- **Strength legs alone cannot meet range and step together.** Binary legs that add drive to one edge give a shift of the form τx/(1+x). With the node delay about 2.1 times longer at slow than at fast, 180 ps of range at fast with a 4 ps step at slow needs a node delay above half a period. A first cut gave 204 ps for the first step. The legs became a static binary current DAC that sets the current of two starved pull-downs. A code adds current to one edge and takes a smaller share from the other, so the compressive and expansive halves cancel to first order.
+- **Narrow legs mirrored from a wide diode tracked badly over corners.** The reference diode is now made of the same 0.15 µm unit fingers as the legs.
+- **A large starving device kicked its own bias** by 96 mV on every edge through its gate-drain capacitance. A 0.22 pF cap_cmim on each starving gate brings the kick to about 25 mV, steady from cycle to cycle.
+- **Code changes settled slowly.** The DAC diode carried nothing at code 0. A bleed leg keeps each DAC diode biased and a wider reference diode recovers in a few ns. What is left is a time constant of about 3.4 input cycles at slow and a one-cycle kick of up to 36 ps on the 63 to 64 carry, which the duty search's averager wait covers.
+- **The rising path runs near half a period at slow**, which limits the pull-down range. The steal and add shares were set so that the pull-down side just meets both budgets (181 ps at fast, 3.92 ps a step at slow). Any gain on one costs the other, so there is no margin.
+- **Hand runs from an operating point overstated the step margin** (3.4 ps against 4.4 ps with settled codes), because the bias kick needs about ten cycles to reach its periodic state. The final tuning was done on the bench.
+- **The receiver output was first sized for an inverter load.** A stage input is about 0.3 pF, and a three-stage taper now drives it.
+- **The comparator favoured its previous decision** by more than 2 mV, because its NAND latch loaded the StrongARM outputs with a state-dependent capacitance. Equal inverters now buffer both outputs.
+- **Kickback through unequal source impedances became an offset that chopping cannot remove.** The averager output has 0.7 pF and the first bias filter 1.9 pF. The bias filter is now 0.7 pF behind 8 kΩ.
+- **Open:** a 35 % input is within the receiver's range at typical and slow (about 280 and 410 ps against the 250 ps it needs at 600 MHz), so there only the controller's end-of-code check can flag it, and only at fast is it out of range.
 
 ## Phase detector, sampler, divider and loss detector
 
