@@ -202,7 +202,8 @@ def plot(data: dict[str, np.ndarray], title: str, path: Path) -> None:
     axes[1].set_ylabel("fine")
     axes[2].plot(data["edge_time"] * micro, data["error"] * 1e12, ".", markersize=1)
     axes[2].set_ylabel("tap4 - tap0 (ps)")
-    axes[2].set_ylim(-200, 200)
+    settled = np.abs(data["error"][data["edge_time"] > data["edge_time"][-1] / 2]) * 1e12
+    axes[2].set_ylim(-max(20, 3 * settled.max()), max(20, 3 * settled.max()))
     axes[3].step(data["time"] * micro, data["locked"], where="post", label="locked")
     axes[3].step(data["time"] * micro, data["dcc"] / 128, where="post", label="duty code / 128")
     axes[3].legend(loc="lower right")

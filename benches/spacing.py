@@ -20,7 +20,8 @@ EDGE = 70e-12
 RAMP = 0.2e-9
 CLOCK_START = 0.5e-9
 START_CYCLES = 6  # input cycles before the first decision
-SEGMENT_CYCLES = 6  # input cycles at each later fine code
+SEGMENT_CYCLES = 6  # input cycles at a fine code more than two steps from the last
+NEAR_CYCLES = 4  # input cycles at a fine code one or two steps from the last
 MEASURED_CYCLES = 2.5  # last input cycles of a segment that give its figures
 MAX_STEP = 5e-12
 MAX_TRIALS = 12
@@ -73,8 +74,9 @@ def search_control(fine, vdd):
     """Control block that steps the fine code until the detector's decision flips.
 
     The transient runs on through the whole search. It pauses at the end of each segment of
-    SEGMENT_CYCLES input cycles, reads the detector, sets the next fine code and resumes, so
-    only the first segment pays for the start-up. The next code is where the measured line
+    SEGMENT_CYCLES input cycles (NEAR_CYCLES after a step of one or two codes), reads the
+    detector, sets the next fine code and resumes, so only the first segment pays for the
+    start-up. The next code is where the measured line
     delay would reach one period, from the delay that a fine step adds (a secant through
     earlier segments), kept strictly between the codes already known to read short and long.
     The interval shrinks with every segment, so the search ends.
@@ -163,7 +165,11 @@ def search_control(fine, vdd):
             f"alter @vfine_{bit}[pwl] = [ 0 0 {RAMP:.4g} $&level ]",
         ]
     lines += [
+        "let jump = abs(next - code)",
         f"let after = $boundary + {SEGMENT_CYCLES * PERIOD:.6g}",
+        "if jump <= 2",
+        f"let after = $boundary + {NEAR_CYCLES * PERIOD:.6g}",
+        "end",
         "set boundary = \"$&after\"",
         "delete all",
         "stop when time > $boundary",
@@ -280,6 +286,8 @@ def main():
     print(f"dither_allowance_deg = {result['dither_allowance_deg']:.4f}")
     print(f"worst_gap_ps = {result['worst_gap_ps']:.3f}")
     print(f"worst_gap_index = {result['worst_gap_index']}")
+    for index, gap in enumerate(result["gaps_ps"]):
+        print(f"gap_{index}_ps = {gap:.3f}")
     print(f"lock_coarse = {coarse}")
     print(f"lock_fine = {lock_fine}")
     print(f"detector_offset_ps = {result['detector_offset_ps']:.3f}")

@@ -139,6 +139,7 @@ def test_figures_at_the_balance_between_two_codes():
     assert result["dither_allowance_deg"] == pytest.approx(0.75 * PS / PERIOD * 360, rel=1e-9)
     assert result["error_deg"] == pytest.approx(result["static_error_deg"] + result["dither_allowance_deg"])
     assert result["detector_offset_ps"] == pytest.approx(0.1)
+    assert result["gaps_ps"] == pytest.approx([1.0, 2.0, -4.0, 1.0], abs=1e-6)
 
 
 def test_worst_gap_found_in_either_order():

@@ -134,6 +134,7 @@ def figures(phases_low, phases_high, offset_low_ps, offset_high_ps, step_ps, per
 
     period_ps = period * 1e12
     static_deg = spacing.error_deg
+    gaps_ps = (np.mean(spacing.gaps_deg, axis=0) - 90.0) / 360.0 * period_ps
     dither_deg = DITHER_SHARE * (DITHER_STEPS_PP / 2) * step_ps / period_ps * 360.0
     return {
         "error_deg": static_deg + dither_deg,
@@ -141,6 +142,7 @@ def figures(phases_low, phases_high, offset_low_ps, offset_high_ps, step_ps, per
         "dither_allowance_deg": dither_deg,
         "worst_gap_ps": spacing.worst_error_deg / 360.0 * period_ps,
         "worst_gap_index": spacing.worst_gap,
+        "gaps_ps": [float(gap) for gap in gaps_ps],
         "detector_offset_ps": (offset_low_ps + offset_high_ps) / 2,
         "fine_step_ps": step_ps,
     }
