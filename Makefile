@@ -5,12 +5,32 @@ CONFIG := signoff/touqgen.toml
 CORNER ?= typ
 FIN ?= 600
 
-.PHONY: all build test pytest signoff pending loop line clean
+RTL := $(sort $(wildcard rtl/*.sv))
+MODELS := $(patsubst models/%.va,build/models/%.osdi,$(wildcard models/*.va))
+COSIM := build/cosim/touqgen_cosim.so
+
+.PHONY: all setup build test pytest signoff pending loop line behavioural-loop \
+        reset logic flow jitter spacing power model plots clean
 
 all: build
 
+setup:
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+
 # BUILD
-build:
+build: $(COSIM) $(MODELS)
+
+# ngspice's vlnggen names the library after the first .v file and builds in the current folder.
+$(COSIM): cosim/touqgen_cosim.v $(RTL)
+	mkdir -p build/cosim
+	cd build/cosim && rm -rf touqgen_cosim_obj_dir && \
+	  ngspice vlnggen $(abspath cosim/touqgen_cosim.v) $(abspath $(RTL)) > vlnggen.log 2>&1 || \
+	  { tail -20 vlnggen.log; exit 1; }
+	test -f $@
+
+build/models/%.osdi: models/%.va
+	mkdir -p build/models
+	openvaf -o $@ $<
 
 # TESTS
 test: build pytest pending signoff
@@ -18,19 +38,53 @@ test: build pytest pending signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
-	$(SIGNOFF) run $(CONFIG)
-
 pending:
 	@echo "signoff/pending:"
-	@cat signoff/pending
+	@grep -v '^#' signoff/pending
+
+signoff:
+	$(SIGNOFF) run $(CONFIG)
 
 # MAIN JOB
 loop: build
 	$(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER) --at fin_mhz=$(FIN)
+	$(PYTHON) scripts/plot_lock.py build/signoff/touqgen.sim.loop/spec/loop/$(CORNER)_fin_mhz_$(FIN).0 \
+	  --title "transistor loop, $(CORNER), $(FIN) MHz" --out build/lock_transient_$(CORNER)_$(FIN).png
 
+behavioural-loop: build
+	$(PYTHON) benches/behavioural_loop.py --fin-mhz $(FIN)
+
+# BENCHES
 line:
 	$(SIGNOFF) sim $(CONFIG) line --corner $(CORNER)
+
+spacing:
+	$(SIGNOFF) sim $(CONFIG) spacing --corner $(CORNER) --samples 0
+
+jitter:
+	$(SIGNOFF) sim $(CONFIG) jitter --corner slow --at fin_mhz=$(FIN)
+
+power:
+	$(SIGNOFF) sim $(CONFIG) power --corner typ --at fin_mhz=600
+
+model:
+	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER)
+
+reset:
+	$(PYTHON) tests/logic/run.py reset
+
+logic:
+	$(PYTHON) tests/logic/run.py logic
+
+flow:
+	bash flow/run.sh
+	klayout -zz -r flow/plot_layout.py
+
+# PLOTS
+# Each plot is made from the run folder of the bench that it names.
+plots:
+	$(PYTHON) scripts/plot_tuning.py build/signoff/touqgen.sim.line/spec/line/typ/code_table.csv
+	$(PYTHON) scripts/plot_noise.py build/signoff/touqgen.sim.jitter/spec/jitter --fin-mhz 600
 
 clean:
 	rm -rf build

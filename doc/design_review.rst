@@ -22,80 +22,80 @@ Findings of the first review
      - Slow corner, 585 to 600 MHz, 45 % input duty, duty code 0 during the coarse MSB trial. Sampling taps on the rising edge alone reads 000 (short) for a line delay of 2.0T to 2.07T, and the loop locks at two periods with phases at 0, 180, 0 and 180 degrees.
      - blocker
      - Taps 1 to 3 are sampled on both edges of tap 0 (six flops). The decode gives short only below 0.94T, long only above 1.2T, in range from 2T/3 to 4T/3, for every duty from 30 to 70 % and every delay below 4T. The range check stays armed in every state.
-     - Decode test over duty 30 to 70 % and delay 0 to 4T (``tests/test_range_decode.py``); logic-bench starts at 2.0 to 2.07T with 45 % and 55 % duty; the model's cold lock at slow, 600 MHz, 45 % duty.
-     - see table below
+     - Decode sweep over duty 30 to 70 % and delay 0 to 4T (``tests/test_model.py``); logic-bench starts at 2.0 to 2.07T with 45 % and 55 % duty; the model's cold lock at slow, 600 MHz, 45 % duty.
+     - below
    * - R2
      - Slow corner, 600 MHz, 45 % duty. A trial near 2T puts about 0.87 ns in each stage, longer than the 0.75 ns high pulse, so taps 2 to 4 stop, read as short, and the search climbs further into the dead zone.
      - blocker
      - A tap 4 activity flop reads long when no edge came in a controller cycle. A stopped line (000/000 or 111/111) decodes as long. The top code at slow is budgeted under 3.5T at 600 MHz.
      - Line bench figure ``top_delay_t600`` at each corner; logic-bench and model cases with a stopped tap 4; a cold start at slow, 600 MHz, 45 % and 35 % duty in the model.
-     - see table below
+     - below
    * - R3
      - Locked at 450 MHz, input gated for 1 ms with 40 °C drift. ``lost`` rises after ``clk_ctl`` has stopped and is missed, ``locked`` stays high. TSPC nodes leak in standby at slow, 125 °C and clock the controller with slow ramps.
      - blocker
      - ``lost`` is sticky in ``loss_detector`` until the controller clears it and clears ``locked`` at once. A separate ``idle`` holds div4 in reset, released through a static synchronizer on tap 0.
      - div4 bench with the input stopped for 10 µs at slow and at the fast-hot crossing; logic-bench cases with ``clk_ctl`` from the gated input.
-     - see table below
+     - below
    * - R4
      - Fast corner, 450 MHz, burst ends at cycle 45, before the first lock. Relock keeps unfinished codes and walks about ten coarse steps with 45 % duty on every phase.
      - major
      - A ``calibrated`` bit, set only after a complete cold sequence. Without it a restart runs the cold sequence. Relock falls back to the cold sequence when no checked code reads in range or no lock comes in 200 cycles. Neighbour codes clamp at 0 and 31.
      - Logic-bench cases with the input stopped at cycles 40, 60 and 120, and with reset released while the input is stopped.
-     - see table below
+     - below
    * - R5
      - Typical, 600 MHz. Sense loads on the serializer outputs (averager, monitor XOR) make clk_180 about 84 ps late.
      - blocker
      - An identical sense buffer on each of taps 0 to 4, the detectors on the sense buffers, each with the same load. The 40 fF outputs carry nothing else.
      - Spacing bench with the sense buffers and their loads in place; the line bench and the loop deck load every tap alike.
-     - see table below
+     - below
    * - R6
      - Tap 0's slew follows the process corner while the stage outputs follow the period, adding 6 to 17 ps to the last gap and up to 9 ps of detector offset.
      - major
      - A replica stage 0 on the same codes drives tap 0.
      - Spacing bench at all three corners; bbpd bench with real tap 0 and tap 4 edges.
-     - see table below
+     - below
    * - R7
      - Slow, 600 MHz. The averager settles too slowly for 20-cycle steps and the binary legs compress, so the duty search ends 0.8 to 1.0 % off and the range at fast is short.
      - major
      - Three-section averager, waits graded by step size and set at slow, one redundant step and a final rounding step, 7-bit magnitude code with at least ±180 ps at fast and at most 4 ps a step at slow.
      - rx_dcc bench (range and step at each corner); the duty rows; the model's duty search time at slow.
-     - see table below
+     - below
    * - R8
      - Fast, 450 MHz. 40 °C of drift is 2.6 to 3.7 coarse steps, so a relock that checks one coarse code either side needs a long fine walk and misses 2 µs.
      - major
      - Fine range of at least three coarse steps (8-bit fine bank). After the coarse check the fine code is found by successive approximation. The 40 °C drift must stay within one coarse step plus half the fine range.
      - Line bench drift figure at each corner; the relock row in the model.
-     - see table below
+     - below
    * - R9
      - The loop delay is three cycles, so one fine step a cycle gives a five-step limit cycle, 4 to 5 ps on the line.
      - major
      - Once locked, one fine step per four cycles on a four-decision vote, which keeps the limit cycle within two steps.
      - Dither row from the loop bench; logic-bench check of the step rate in lock.
-     - see table below
+     - below
    * - R10
      - A coarse carry in lock with a fixed N jumps the last gap by 5 to 10 ps, and binary coarse bits switching with skew move an edge in flight by about 11 ps.
      - major
      - N is measured after the coarse search by fine successive approximations at coarse and coarse + 1, kept through standby. Carries in lock are rare because the fine range is three coarse steps.
      - Line bench carry disturbance; logic-bench carry case.
-     - see table below
+     - below
    * - R11
      - The whole transistor deck at 150 controller cycles takes 12 to 40 minutes a run, and closed-loop mismatch samples would take 18 to 60 CPU hours.
      - major
      - Loop runs start from preset codes with a small phase error. Spacing samples are composed from open-loop transients at the lock codes. Duty runs start a few steps from the final code.
      - Measured run times below and in the CI log.
-     - see table below
+     - below
    * - R12
      - A comparator offset sigma of 2 mV leaves the duty and monitor budgets short.
      - minor
      - The comparator is chopped, and the monitor's threshold step is at most 0.5 pp.
      - Spacing and monitor mismatch rows; comparator bench.
-     - see table below
+     - below
    * - R13
      - The plan's note on how far duty moves the range boundaries was wrong.
      - minor
      - Replaced by the both-edge decode table.
      - The decode test of R1.
-     - see table below
+     - below
 
 Cases of the second reading
 ---------------------------
@@ -115,34 +115,104 @@ Cases of the second reading
      - major
      - After the search the duty loop keeps stepping the duty code by one, slowly, during tracking and after each relock.
      - Logic-bench case with duty drift after lock.
-     - see table below
+     - below
    * - S2
      - A comparator offset of 12 mV (1.0 % duty) puts a window around 50 % in which the two chop polarities disagree, so a chopped one-bit search can stop anywhere in it.
      - major
      - The duty search finds the code at which the decision flips for each chop polarity and applies their mean.
      - Logic-bench case with a comparator offset; comparator bench under mismatch.
-     - see table below
+     - below
    * - S3
      - A cold sequence interrupted by a gated input after its coarse and fine searches but during the duty search leaves ``calibrated`` set from the earlier sequence, so the next start relocks with a trial duty code.
      - major
      - ``calibrated`` is cleared whenever a cold sequence starts and set only when the coarse, fine, N and duty searches have all finished.
      - Logic-bench interruption case.
-     - see table below
+     - below
    * - S4
      - Standby at coarse k, fine 250, then cooling that needs 200 more fine steps. Relock reaches only k + 1, fine 255, the 200-cycle limit expires and the cold sequence runs, about 4.9 µs.
      - major
      - At relock the kept codes are first converted with N so that the fine code lies within half a coarse step of 128.
      - Logic-bench relock case from a fine code near an end; the relock row in the model.
-     - see table below
+     - below
    * - S5
      - A 10 ns input gap, under the loss detector's timeout, empties the line, so the sampler reads short at the first edge and the controller discards a correct lock.
      - major
      - During tracking and lock the coarse search restarts only after the same short or long verdict in four consecutive controller cycles.
      - Logic-bench case with 10 ns gaps at all four divider positions.
-     - see table below
+     - below
    * - S6
      - An input gap just as long as the loss timeout lets ``idle`` reset div4 about 100 ps after the returning edge has raised ``clk_ctl``, cutting a controller clock pulse short.
      - major
      - A mutual-exclusion element between ``idle`` and tap 0 ahead of div4 passes each edge whole or blocks it until the synchronized release.
      - div4 bench case with ``idle`` rising as tap 0 returns (shortest ``clk_ctl`` pulse).
-     - see table below
+     - below
+
+Status of the covering tests
+----------------------------
+
+The status below is for this tree, from the runs named in the README's results table. Items that are still to come stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 60 32
+
+   * - Id
+     - Covering test or run in this tree
+     - Status
+   * - R1
+     - ``tests/test_model.py`` sweeps the decode over duty 30 to 70 % and delay up to 4T against the table; the logic bench case ``beyond`` starts at 2.00, 2.03 and 2.07T with 45 % and 55 % duty.
+     - passes; the model's cold start at slow, 600 MHz, 45 % duty is to come
+   * - R2
+     - Line bench figure ``top_delay_t600`` (3.40 at slow, under 3.5); tap_sampler bench dead-line case (reads inactive at every corner); logic-bench case ``stopped``.
+     - passes; model cold starts at 35 % duty at slow are to come
+   * - R3
+     - div4 bench restart after idle; a 10 µs standby at slow and at fast, 125 °C, 1.14 V was run by hand outside CI; logic-bench cases with ``clk_ctl`` from the gated input.
+     - passes; the standby case is not a CI bench yet
+   * - R4
+     - Logic-bench cases ``early_loss`` (input stopped at cycles 40, 60 and 120) and ``reset_stopped``.
+     - passes
+   * - R5
+     - Spacing bench with the sense buffers and their averager loads on every tap.
+     - passes at every corner
+   * - R6
+     - Spacing bench at all three corners; the replica stage 0 is in the line.
+     - passes; a bbpd run with the real line taps is to come
+   * - R7
+     - rx_dcc bench: range and step at each corner; the averager bench's time constant; the model bench's cold lock with duty correction.
+     - range and step met with no margin (181 ps at fast, 3.92 ps at slow); duty rows to come
+   * - R8
+     - Model bench drift in coarse steps at each corner and the relock row.
+     - missed at fast (4.2 coarse steps, relock 4.7 µs); listed
+   * - R9
+     - Loop bench ``dither_pp_ps``; logic-bench case ``rate``.
+     - step rate passes; the transistor loop's dither is above the 3 ps stretch goal
+   * - R10
+     - Logic-bench case ``carry`` (1.0 ps jump in the model).
+     - passes; the line bench's carry disturbance on transistors is to come
+   * - R11
+     - Measured CPU times, listed in the README.
+     - recorded
+   * - R12
+     - Comparator bench (offset in both chop states); spacing mismatch row.
+     - comparator passes without mismatch; spacing mismatch missed; monitor to come
+   * - R13
+     - The decode test of R1.
+     - passes
+   * - S1
+     - Logic-bench case ``duty_drift``.
+     - passes
+   * - S2
+     - Logic-bench case ``chop`` with a 1 % comparator offset.
+     - passes; the comparator under mismatch is to come
+   * - S3
+     - Logic-bench case ``interrupted``.
+     - passes
+   * - S4
+     - Logic-bench case ``centering``.
+     - passes
+   * - S5
+     - Logic-bench case ``gaps`` (10 ns gaps at all four divider positions).
+     - passes
+   * - S6
+     - div4 bench: shortest ``clk_ctl`` high pulse with ``idle`` rising from 200 ps before to 200 ps after the returning edge.
+     - passes (3.27 ns at slow against 3.33 ns nominal)
