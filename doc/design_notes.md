@@ -57,6 +57,17 @@ Each note is a design failure that we met on the way, with its cause and the fix
 
 LOOP_NOTES
 
+## Output and sense buffers under mismatch
+
+- **Spacing under mismatch missed the row with 3.17 degrees** (30 samples at typical, mean plus three sigma). In the worst sample the taps were within -2.2 to +1.6 ps of a quarter period, but the outputs were up to 8.2 ps off. The buffers' first inverter (2/0.13 µm nmos) sees tap edges of about 330 ps, so its threshold mismatch becomes picoseconds. The first nmos is now 6/0.39 µm (nine times the area) and the pmos 10.5/0.13 µm, with the sense buffer scaled alike. Ten samples then gave 1.80 degrees. A longer pmos as well split the rise and fall delays by 60 ps, so the pmos keeps the short channel.
+- **The heavier taps make the reset code long at slow.** Each tap now carries about 6.5 µm² of buffer gate instead of 1.2 µm². At slow, 600 MHz, the lock moves from (0, 131) to (0, 67), so the reset code (0, 128) is about 80 ps longer than one period and the stage bottom delay is above its 370 ps budget. The coarse search does not rely on a short start, and the range row at slow is still met, but the margin to 600 MHz at slow is now about 5 %. This is open.
+- **The detector offset sigma is 1.5 to 1.9 ps against its 1.0 ps budget** in the spacing samples, with real tap edges. Its own bench gave 0.97 ps with 200 ps edges. This is open.
+
+## Corner crossings
+
+- **The fine range is 2.43 coarse steps at ss, 1.14 V, -40 °C** against at least three, because the MOS fine bank loses capacitance at cold while the MIM coarse step does not. The codes still overlap, but relock absorbs less drift there. Listed.
+- **The phase detector needs 828 ps to resolve a 0.05 ps skew at ss, cold**, against 833 ps to the retiming edge at 600 MHz. This is met with almost no margin. The corner crossings note gives every figure.
+
 ## Model and measurements
 
 - **Chopped decision pairs were misread.** The model's comparator returned numpy booleans, and their sum is a logical OR, so an agreeing pair counted as split and the duty search fell into a unit walk. Decisions are now counted as integers.
