@@ -18,7 +18,7 @@ CELLS = ["rx_dcc", "delay_stage", "out_buffer", "sense_buffer", "bbpd", "tap_sam
 PARENTS = ["delay_line", "duty_detector", "touqgen"]
 
 OFFSET_STEPS = 12          # preset fine code above the lock code, so the line starts long
-CYCLES = 84                # controller cycles a run: lock after about 73, then held
+CYCLES = 92                # controller cycles a run: lock after about 75, then held for 16 or more
 TOP_CYCLES = 6             # input cycles of each fixed-code run, settled after three
 RESET_NS = 2.0
 SETTLED_CYCLES = 32         # input cycles over which the settled phase error is averaged

@@ -34,15 +34,17 @@ xaverage3 sense3 average_dummy3 vdd vss averager
 xaverage4 sense4 average_dummy4 vdd vss averager
 
 * TAP DUMMY LOADS
-* Gate-only devices bring the detector input load of taps 1 to 4 up to that of tap0
-* (phase detector ref, six sampler clocks and the divider clock), in equal gate area.
-* Tap0 carries 4.30 um2 of nmos and 1.00 um2 of pmos gate, most of it the phase detector's ref input.
-xdn1 vss tap1 vss vss sg13_lv_nmos w=32.4u l=0.13u ng=8 ad=6.2p as=7.0p pd=40u ps=45u ; 4.22 um2, tap0 nmos gate area less the sampler data inputs
-xdp1 vdd tap1 vdd vdd sg13_lv_pmos w=6.9u l=0.13u ng=2 ad=1.3p as=2.3p pd=8.6u ps=13.6u ; 0.90 um2, tap0 pmos gate area less the sampler data inputs
-xdn2 vss tap2 vss vss sg13_lv_nmos w=31.6u l=0.13u ng=8 ad=6.0p as=6.8p pd=39u ps=44u ; 4.10 um2, as tap1, less the retiming clock of the phase detector too
-xdp2 vdd tap2 vdd vdd sg13_lv_pmos w=6.1u l=0.13u ng=2 ad=1.2p as=2.1p pd=7.8u ps=12.2u ; 0.79 um2, as tap1, less the retiming clock of the phase detector too
-xdn3 vss tap3 vss vss sg13_lv_nmos w=32.4u l=0.13u ng=8 ad=6.2p as=7.0p pd=40u ps=45u ; as tap1
-xdp3 vdd tap3 vdd vdd sg13_lv_pmos w=6.9u l=0.13u ng=2 ad=1.3p as=2.3p pd=8.6u ps=13.6u ; as tap1
-xdn4 vss tap4 vss vss sg13_lv_nmos w=4.6u l=0.13u ng=1 ad=1.56p as=1.56p pd=9.9u ps=9.9u ; 0.60 um2, tap0 nmos gate area less phase detector fb and activity flop
-xdp4 vdd tap4 vdd vdd sg13_lv_pmos w=5.4u l=0.13u ng=1 ad=1.84p as=1.84p pd=11.5u ps=11.5u ; 0.70 um2, tap0 pmos gate area less phase detector fb and activity flop
+* Gate-only devices give taps 1 to 4 the detector input gates of tap0 (phase detector ref,
+* six sampler clocks, divider clock), in equal gate area for each device type and length.
+xdin1 vss tap1 vss vss sg13_lv_nmos w=12u l=0.3u ng=6 ad=4.08p as=4.08p pd=28.08u ps=28.08u ; copy of the phase detector input device
+xdn1 vss tap1 vss vss sg13_lv_nmos w=4.75u l=0.13u ng=1 ad=1.615p as=1.615p pd=10.18u ps=10.18u ; tap0 nmos gates less the sampler data inputs
+xdp1 vdd tap1 vdd vdd sg13_lv_pmos w=6.85u l=0.13u ng=2 ad=2.329p as=2.329p pd=15.06u ps=15.06u ; tap0 pmos gates less the sampler data inputs
+xdin2 vss tap2 vss vss sg13_lv_nmos w=12u l=0.3u ng=6 ad=4.08p as=4.08p pd=28.08u ps=28.08u ; copy of the phase detector input device
+xdn2 vss tap2 vss vss sg13_lv_nmos w=3.85u l=0.13u ng=1 ad=1.309p as=1.309p pd=8.38u ps=8.38u ; as tap1, less the retiming clock of the phase detector too
+xdp2 vdd tap2 vdd vdd sg13_lv_pmos w=6.05u l=0.13u ng=2 ad=2.057p as=2.057p pd=13.46u ps=13.46u ; as tap1, less the retiming clock of the phase detector too
+xdin3 vss tap3 vss vss sg13_lv_nmos w=12u l=0.3u ng=6 ad=4.08p as=4.08p pd=28.08u ps=28.08u ; copy of the phase detector input device
+xdn3 vss tap3 vss vss sg13_lv_nmos w=4.75u l=0.13u ng=1 ad=1.615p as=1.615p pd=10.18u ps=10.18u ; as tap1
+xdp3 vdd tap3 vdd vdd sg13_lv_pmos w=6.85u l=0.13u ng=2 ad=2.329p as=2.329p pd=15.06u ps=15.06u ; as tap1
+xdn4 vss tap4 vss vss sg13_lv_nmos w=4.55u l=0.13u ng=1 ad=1.547p as=1.547p pd=9.78u ps=9.78u ; tap0 nmos gates less the phase detector fb and activity flop
+xdp4 vdd tap4 vdd vdd sg13_lv_pmos w=5.35u l=0.13u ng=2 ad=1.819p as=1.819p pd=12.06u ps=12.06u ; tap0 pmos gates less the phase detector fb and activity flop
 .ends touqgen

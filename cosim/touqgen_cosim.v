@@ -1,8 +1,9 @@
 // Co-simulation wrapper: the controller and a bench host that loads preset codes after reset.
 
-// ngspice's Verilator shim reorders ports by width, so everything goes through one
-// 32-bit input vector and one 32-bit output vector. A d_cosim node list names the
-// bits most significant first, so an instance lists in_vec[31] first and in_vec[0] last.
+// ngspice's Verilator shim reorders ports by width and handles at most 32 bits a port,
+// so everything goes through one 32-bit input vector and one 32-bit output vector.
+// A d_cosim node list names the bits most significant first, so an instance lists
+// in_vec[31] first and in_vec[0] last.
 //
 //   in_vec   0 clk_ctl  1 rst_n  2 up  5:3 rise  8:6 fall  9 active  10 duty_hi  11 lost
 //            12 cold  17:13 preset coarse  25:18 preset fine  31:26 preset duty (signed)
