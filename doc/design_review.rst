@@ -144,7 +144,7 @@ Cases of the second reading
      - An input gap just as long as the loss timeout lets ``idle`` reset div4 about 100 ps after the returning edge has raised ``clk_ctl``, cutting a controller clock pulse short.
      - major
      - A mutual-exclusion element between ``idle`` and tap 0 ahead of div4 passes each edge whole or blocks it until the synchronized release.
-     - div4 bench case with ``idle`` rising as tap 0 returns (shortest ``clk_ctl`` pulse).
+     - Row ``clock_restart_pulse`` of the project's configuration: the div4 bench's shortest ``clk_ctl`` high pulse with ``idle`` rising as tap 0 returns.
      - below
 
 Status of the covering tests
@@ -214,5 +214,47 @@ The status below is for this tree, from the runs named in the README's results t
      - Logic-bench case ``gaps`` (10 ns gaps at all four divider positions).
      - passes
    * - S6
-     - div4 bench: shortest ``clk_ctl`` high pulse with ``idle`` rising from 200 ps before to 200 ps after the returning edge.
+     - Row ``clock_restart_pulse`` (div4 bench, every corner): shortest ``clk_ctl`` high pulse with ``idle`` rising from 200 ps before to 200 ps after the returning edge.
      - passes (3.27 ns at slow against 3.33 ns nominal)
+
+Measured run times
+------------------
+
+CPU time of one run on one core, schematic, as measured while the blocks were built (the machine was shared, so these are upper figures). The CI log gives the times of the sign-off run itself.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Bench
+     - Runs in a sign-off
+     - CPU time a run
+   * - loop (transistors, Verilated controller)
+     - 6 (3 corners, 450 and 600 MHz)
+     - 23 to 24 minutes at typical (about 80 controller cycles)
+   * - line
+     - 3, and 3 more for a planted fault
+     - 2.5 to 4.0 minutes
+   * - model
+     - 3
+     - 2.0 to 2.5 minutes
+   * - spacing
+     - 3, and 30 mismatch samples
+     - 1.2 to 3.3 minutes a run or sample
+   * - jitter
+     - 2 (slow corner)
+     - about 5 minutes
+   * - power
+     - 1
+     - about 10 minutes
+   * - flow
+     - 1
+     - 28 minutes of CPU on 2 cores (18 minutes wall)
+   * - logic, reset
+     - 1 each, and 1 more for a planted fault
+     - 4.5 s and 0.3 s
+   * - block benches (rx_dcc, tap_sampler, div4, bbpd, comparator, averager, delay_stage, loss_detector, buffers)
+     - outside the sign-off, except div4
+     - 8 minutes (rx_dcc) down to 4 s (buffers)
+
+The transistor loop is the longest run and stays under the 50-minute time-out that its bench sets, but above the plan's 20-minute target. It is the reason the loop starts from preset codes and stops a few cycles after lock is declared.
