@@ -182,7 +182,7 @@ The status below is for this tree, from the runs named in the README's results t
      - range and step met with no margin (181 ps at fast, 3.92 ps at slow); duty rows to come
    * - R8
      - Model bench drift in coarse steps at each corner and the relock row.
-     - missed at fast (4.2 coarse steps, relock 4.7 µs); listed
+     - drift budget missed at fast (4.2 coarse steps against 3.0); the relock row is met (1.69 µs) at the sign-off run's lock codes, but an earlier run fell back to the cold sequence (4.71 µs)
    * - R9
      - Loop bench ``dither_pp_ps``; logic-bench case ``rate``.
      - step rate passes; the transistor loop's dither is above the 3 ps stretch goal
@@ -194,7 +194,7 @@ The status below is for this tree, from the runs named in the README's results t
      - recorded
    * - R12
      - Comparator bench (offset in both chop states); spacing mismatch row.
-     - comparator passes without mismatch; spacing mismatch missed; monitor to come
+     - comparator passes without mismatch; spacing under mismatch met (1.71 degrees); monitor to come
    * - R13
      - The decode test of R1.
      - passes

@@ -24,9 +24,11 @@ RESULTS_TABLE
 
 ## Commands
 
-The main job sets up and runs the closed transistor loop at the typical corner, 600 MHz, and plots its lock transient:
+The main job sets up, builds the Verilated controller and runs the closed transistor loop at the typical corner, 600 MHz, then plots its lock transient into `build/`:
 
     make setup loop
+
+`make loop FIN=450` runs it at 450 MHz, and `make behavioural-loop` runs the same controller around Verilog-A ramp-and-threshold stages fitted to the line bench's code table.
 
 The tests, as CI runs them (build, unit tests, the pending list and the whole sign-off):
 

@@ -11,7 +11,7 @@ Each note is a design failure that we met on the way, with its cause and the fix
 - **Fine range in coarse steps follows the corner** (3.2 typical, 2.6 slow, 4.0 fast), because the MIM coarse bank follows the cap corner and the MOS fine bank does not. Three steps at slow would force a 17 ps coarse step at typical and push the top code at fast below the 450 MHz row. We kept the range row. The 2.6 at slow is listed as a missed budget.
 - **Top stage delay at fast is 596 ps against the 620 ps budget.** With a 5-bit coarse bank, an 8-bit fine bank, a fine step of at most 1.0 ps and a fine range of three coarse steps, the top at typical is about 250 + 31·20 + 62 ps, and fast runs at 0.66 of typical. The range row itself (450 MHz) is met with 418 MHz.
 - **Output and sense buffers shifted duty differently.** A tap edge is slow, so each buffer's skew follows its first inverter's switching point, and a half-size sense buffer differed from the output buffer by 7 ps (0.43 % at 600 MHz). The sense buffer is now the output buffer scaled by 33/43, and the two differ by 0.14 ps (typical), -0.65 ps (slow) and 0.24 ps (fast).
-- **Line drift over 40 °C at fast is too large for relock.** At the fast corner the line at its 450 MHz lock codes moves by 201 ps when warmed by 40 °C, 4.2 coarse steps of 47 ps, while one coarse code either side plus half the fine range covers 3.0. The model's relock then falls back to the cold sequence (4.7 µs). With the fine step held to 1 ps at typical by the dither budget, an 8-bit fine bank spans about 191 ps at fast, and the relock can absorb at most about a third plus a half of that, 160 ps. The line's tempco at fast (0.23 %/K) must come down by about a fifth. This is open.
+- **Line drift over 40 °C at fast is beyond its budget.** At the fast corner the line at its 450 MHz lock codes moves by about 200 ps when warmed by 40 °C, 4.2 coarse steps of 47.5 ps, while one coarse code either side plus half the fine range covers 3.0. With the fine step held to 1 ps at typical by the dither budget, an 8-bit fine bank spans about 191 ps at fast, and the relock can absorb at most about a third plus a half of that, 160 ps. The model's relock meets 2 µs at every corner in the sign-off run (1.69 µs with the lock at coarse 28, fine 156), but an earlier model run with the fast lock at coarse 30, fine 96 fell back to the cold sequence and took 4.71 µs. So relock at fast depends on where the fine code sits, and the line's tempco at fast (0.22 %/K) must come down by about a fifth to give it margin. This is open.
 
 ## Receiver and duty detector
 
@@ -55,12 +55,13 @@ Each note is a design failure that we met on the way, with its cause and the fix
 - **adc_bridge passes an edge at the time point after the crossing**, so the behavioural phase detector has up to one step of error. The behavioural deck runs with a 1 ps maximum step.
 - **The line bench's tap loads are lighter than the top level's**, so its lock code sits above the top level's (22 to 44 ps of line delay at 600 MHz, typical). The loop bench presets its start on the long side of the searched code, which puts the true start at least twelve fine steps from lock.
 
-LOOP_NOTES
+- **The loop bench's preset search gave up at slow, 600 MHz.** It moves to the next lower coarse code when the top level's lock code lies below fine 24, and at coarse 0 there is none, although the top level locks near fine 17 there. The run stops before the loop is simulated. The search must accept a lock code near an end of the fine range at coarse 0 and 31. This is open, and the lock row at every corner is listed for it.
+- **Dither above the 3 ps stretch goal.** The locked fine code still moves by up to two steps, but at 450 MHz the phase error moves by up to 2 ps from cycle to cycle for a few cycles after each fine-code step, which gives 8.4 ps (typical) and 11.4 ps (fast) peak to peak. The cause is not understood yet. The switched MOS capacitors of the fine bank recharge through their code line, which is a suspect.
 
 ## Output and sense buffers under mismatch
 
-- **Spacing under mismatch missed the row with 3.17 degrees** (30 samples at typical, mean plus three sigma). In the worst sample the taps were within -2.2 to +1.6 ps of a quarter period, but the outputs were up to 8.2 ps off. The buffers' first inverter (2/0.13 µm nmos) sees tap edges of about 330 ps, so its threshold mismatch becomes picoseconds. The first nmos is now 6/0.39 µm (nine times the area) and the pmos 10.5/0.13 µm, with the sense buffer scaled alike. Ten samples then gave 1.80 degrees. A longer pmos as well split the rise and fall delays by 60 ps, so the pmos keeps the short channel.
-- **The heavier taps make the reset code long at slow.** Each tap now carries about 6.5 µm² of buffer gate instead of 1.2 µm². At slow, 600 MHz, the lock moves from (0, 131) to (0, 67), so the reset code (0, 128) is about 80 ps longer than one period and the stage bottom delay is above its 370 ps budget. The coarse search does not rely on a short start, and the range row at slow is still met, but the margin to 600 MHz at slow is now about 5 %. This is open.
+- **Spacing under mismatch missed the row with 3.17 degrees** (30 samples at typical, mean plus three sigma). In the worst sample the taps were within -2.2 to +1.6 ps of a quarter period, but the outputs were up to 8.2 ps off. The buffers' first inverter (2/0.13 µm nmos) sees tap edges of about 330 ps, so its threshold mismatch becomes picoseconds. The first nmos is now 6/0.39 µm (nine times the area) and the pmos 10.5/0.13 µm, with the sense buffer scaled alike. The sign-off run's 30 samples then gave 1.71 degrees (mean 0.81, sigma 0.30). A longer pmos as well split the rise and fall delays by 60 ps, so the pmos keeps the short channel.
+- **The heavier taps make the reset code long at slow.** Each tap now carries about 6.5 µm² of buffer gate instead of 1.2 µm². At slow, 600 MHz, the line bench's lock moves from (0, 131) to (0, 67), so the reset code (0, 128) is about 80 ps longer than one period and the stage bottom delay is above its 370 ps budget. The whole top level carries more tap load than the line bench, and at slow it reaches a 600 MHz period only near fine code 17 of coarse 0, about 1 % of margin, while the line bench reports 656 MHz. The coarse search does not rely on a short start, but the range margin at slow is gone, and the line bench's tap loads must follow the top level's. This is open.
 - **The detector offset sigma is 1.5 to 1.9 ps against its 1.0 ps budget** in the spacing samples, with real tap edges. Its own bench gave 0.97 ps with 200 ps edges. This is open.
 
 ## Corner crossings
