@@ -20,7 +20,33 @@ Stage 0 is a replica outside the loop, so tap 0 has the same slew and load as ta
 
 ## Results
 
-RESULTS_TABLE
+Figures are from the sign-off run of this tree (`signoff run signoff/touqgen.toml`, run once on a clean clone as CI runs it). "Schematic" means transistor-level SPICE with junction areas and estimated wire loads; no block is drawn or extracted yet. "Model" means the Python loop model fitted to the block benches of the same corner. Random jitter is an estimate from device noise, not the jitter of a noiseless run.
+
+| Row | Limit | Figure (typical / slow / fast) | Run | Status |
+|---|---|---|---|---|
+| lock_typical | locked at 450 and 600 MHz | locked at both, 65 controller cycles after the preset | loop, schematic with the Verilated controller | met |
+| lock_corners | locked at every corner | locked at typical and fast at both ends, at slow at 450 MHz; slow, 600 MHz did not run | loop, schematic | pending |
+| range_high | at least 600 MHz | 943 / 656 / 1287 MHz | line, schematic | met |
+| range_low | at most 450 MHz | 272 / 173 / 410 MHz | line, schematic | met |
+| coarse_overlap | at least 0 ps | 167 / 203 / 143 ps | line, schematic | met |
+| spacing | at most 2.0° at 600 MHz | 0.32 / 0.47 / 0.34° | spacing, schematic, open loop at the detector's balance | met |
+| spacing_mismatch | at most 2.0°, 3σ of 30 samples | 1.71° (mean 0.81°, σ 0.30°) | spacing, schematic, typical | met |
+| duty_low, duty_high | 48.5 to 51.5 % | not built | duty | pending |
+| jitter | at most 2.0 ps rms at slow | 1.06 ps (450 MHz), 1.09 ps (600 MHz) | jitter, estimate from device noise, schematic | met |
+| jitter_stretch | at most 1.5 ps rms | 1.06 / 1.09 ps | jitter, estimate from device noise | met (stretch) |
+| cold_lock | at most 5 µs at 450 MHz | 2.93 / 2.93 / 2.93 µs | model, fitted to the corner's block benches | met |
+| relock | at most 2 µs after 40 °C | 1.70 / 1.69 / 1.69 µs | model, fitted to the corner's block benches | met |
+| model_agreement | within 20 % | not built | loop | pending |
+| dither | at most 3 ps peak to peak (stretch) | 3.2 ps (600 MHz) and 8.4 ps (450 MHz) at typical | loop, schematic | missed (stretch) |
+| monitor_duty, monitor_duty_mismatch | within 1.0 pp | not built | monitor | pending |
+| power | at most 15 mW at 600 MHz | 14.08 mW (analog 11.2 mW, controller estimate 2.8 mW) | power, schematic plus a synthesis estimate for the controller | met |
+| logic_bench | 0 failures | 0 of 150 checks failed | logic, Icarus around a behavioural model | met |
+| logic_reset | 0 unknown outputs | 0 | reset, Icarus | met |
+| logic_routed | 0 violations | 0 | flow, OpenROAD | met |
+| logic_setup_slack, logic_hold_slack | at least 0 ns, slow and fast, 5 % derate | setup +0.326 ns (slow), hold +0.063 ns (fast), 3726 cells | flow, OpenROAD | met |
+| clock_restart_pulse (own) | at least 3.0 ns | 3.29 ns at typical (added after the run) | div4, schematic | met at typical |
+
+Every unmet row, and every block, bench and fault not built yet, is listed with its reason in `signoff/pending`. The design notes (`doc/design_notes.md`) keep each design failure met on the way, the design review table (`doc/design_review.rst`) keeps the review's findings with their covering tests, and `doc/corner_crossings.md` gives the block benches at the corner crossings. The line's tuning curves, the typical lock transient, the jitter estimate by source and the controller's routed layout are in `doc/plots/`, each titled with the run that made it.
 
 ## Commands
 
