@@ -46,7 +46,7 @@ Figures are from the sign-off run of this tree (`signoff run signoff/touqgen.tom
 | logic_setup_slack, logic_hold_slack | at least 0 ns, slow and fast, 5 % derate | setup +0.326 ns (slow), hold +0.063 ns (fast), 3726 cells | flow, OpenROAD | met |
 | clock_restart_pulse (own) | at least 3.0 ns | 3.29 ns at typical (added after the run) | div4, schematic | met at typical |
 
-Every unmet row, and every block, bench and fault not built yet, is listed with its reason in `signoff/pending`. The design notes (`doc/design_notes.md`) keep each design failure met on the way, the design review table (`doc/design_review.rst`) keeps the review's findings with their covering tests, and `doc/corner_crossings.md` gives the block benches at the corner crossings. The line's tuning curves, the typical lock transient, the jitter estimate by source and the controller's routed layout are in `doc/plots/`, each titled with the run that made it.
+Every unmet row, and every block, bench and fault not built yet, is listed with its reason in `signoff/pending`. The design notes (`doc/design_notes.md`) keep each design failure met on the way, the design review table (`doc/design_review.rst`) keeps the review's findings with their covering tests, and `doc/corner_crossings.md` gives the block benches at the corner crossings. The line's tuning curves, the typical lock transient, the jitter estimate by source and the controller's routed layout are in `doc/plots/`, each titled with the run that made it. They come from bench runs made while the blocks were designed, before the last change to the output and sense buffers, and CI does not remake them.
 
 ## Commands
 
