@@ -2,6 +2,7 @@ SHELL := /bin/bash
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/touqgen.toml
+DETECTOR_CONFIG := signoff/touqgen_bbpd.toml
 CORNER ?= typ
 FIN ?= 600
 
@@ -44,6 +45,7 @@ pending:
 
 signoff:
 	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run $(DETECTOR_CONFIG)
 
 # MAIN JOB
 loop: build
