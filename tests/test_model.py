@@ -2,11 +2,7 @@ import numpy as np
 import pytest
 
 from touqgen import model
-from touqgen.model import IN_RANGE, LONG, SHORT, Line, LoopParameters
-
-# Line of 1000 ps at codes 0, 50 ps a coarse step and 0.5 ps a fine step, so N = 100. At 450 MHz
-# (2222.2 ps) the coarse search ends at 23 with the fine code at 144.4.
-KNOWN_LINE = LoopParameters(line=Line(1000.0, 50.0, 0.5))
+from touqgen.model import IN_RANGE, LONG, SHORT, Averager, Line
 
 
 # LINE FIT
@@ -68,82 +64,13 @@ def test_stopped_line_reads_long():
     assert model.range_verdict((0, 0, 1), (1, 1, 0), active=False) == LONG
 
 
-# LOCK
+# AVERAGER
 
-def test_known_line_locks_at_expected_code():
-    time_us, loop = model.cold_lock(KNOWN_LINE, 450e6)
-    controller = loop.controller
-    assert controller.coarse == 23
-    assert controller.fine == pytest.approx(144.4, abs=2.5)
-    assert controller.coarse_step == pytest.approx(100, abs=1)
-    assert controller.calibrated and not controller.duty_fault
-    assert abs(loop.trace.error_ps[-1]) <= 2.5 * 0.5
-    assert 2.0 < time_us < 5.0
-
-
-@pytest.mark.parametrize("steps", [10, -10])
-def test_step_response_settles(steps):
-    cycles, error = model.step_response(KNOWN_LINE, 450e6, steps=steps, cycles=150)
-    start = error[0]
-    assert start == pytest.approx(steps * 0.5, abs=0.5)
-
-    # three cycles of loop delay, then one fine step a cycle toward zero
-    assert error[1] == error[2] == start
-    assert error[3] - error[2] == pytest.approx(-np.sign(steps) * 0.5)
-    assert np.all(np.abs(error[-50:]) <= 2.5 * 0.5)
-    assert model.settling_cycles(error, 3 * 0.5) < 100
-
-
-@pytest.mark.parametrize("duty_in, code_sign", [(0.45, +1), (0.55, -1)])
-def test_duty_search_corrects_input(duty_in, code_sign):
-    _, loop = model.cold_lock(KNOWN_LINE, 450e6, duty_in)
-    assert not loop.controller.duty_fault
-    assert np.sign(loop.controller.duty_code) == code_sign
-    assert loop.trace.duty_pct[-1] == pytest.approx(50.0, abs=0.15)
-
-
-def test_duty_35_pct_raises_fault_and_still_locks():
-    _, loop = model.cold_lock(KNOWN_LINE, 450e6, 0.35)
-    assert loop.controller.duty_fault
-    assert loop.controller.duty_code == model.DUTY_TOP
-    assert loop.controller.locked
-
-
-def test_relock_after_drift_within_budget():
-    # 89 ps over 40 K, inside one coarse step plus half the fine range (114 ps)
-    parameters = LoopParameters(line=Line(1000.0, 50.0, 0.5, tempco_per_k=1.0e-3))
-    for delta in (40.0, -40.0):
-        time_us, loop = model.relock(parameters, 450e6, delta)
-        assert time_us < 2.0
-        assert loop.controller.fallbacks == 0
-        assert abs(loop.trace.error_ps[-1]) <= 2.5 * 0.5
-
-
-def test_relock_beyond_reach_falls_back_to_cold():
-    time_us, loop = model.relock(KNOWN_LINE, 450e6, 200.0)
-    assert loop.controller.fallbacks == 1
-    assert loop.controller.locked
-    assert time_us > 2.0
-
-
-def test_frequency_jump_out_of_range_restarts_search():
-    _, loop = model.cold_lock(KNOWN_LINE, 450e6)
-    loop.analog.set_frequency(650e6)
-    cycles = loop.run_until_locked(1500)
-    states = loop.trace.state[-cycles - 128:]
-    assert "coarse search" in states
-    assert abs(loop.trace.error_ps[-1]) <= 2.5 * 0.5
-
-
-def test_settling_cycles():
-    error = np.array([5.0, 3.0, -2.5, 0.5, -0.4, 0.3])
-    assert model.settling_cycles(error, 1.0) == 3
-    assert model.settling_cycles(-error, 1.0) == 3
-    with pytest.raises(model.ModelError):
-        model.settling_cycles(error[::-1], 1.0)
-
-
-def test_duty_waits_grow_with_step():
-    settings = model.ControllerSettings()
-    waits = [settings.duty_wait(step) for step in (1, 2, 4, 8, 16, 32, 64, 128)]
-    assert waits == sorted(waits) and waits[0] < waits[-1]
+@pytest.mark.parametrize("interval", [2e-9, 8.9e-9])
+def test_averager_transition_matches_settling(interval):
+    averager = Averager(40e-9)
+    phi, gamma = averager.transition(interval)
+    state = np.zeros(3)
+    for _ in range(10):
+        state = phi @ state + gamma * 1.0
+    assert 1.0 - state[-1] == pytest.approx(averager.settling_error(10 * interval), rel=1e-6)

@@ -216,36 +216,101 @@ def test_comparator_fit_splits_offset_residual_and_hysteresis():
     assert swapped.offset_v == pytest.approx(-1.0e-3)
 
 
+# KEPT CODES
+
+def test_line_scale_uses_each_side():
+    per_k = {+1: 1.5e-3, -1: 0.8e-3}
+    assert model_bench.line_scale(per_k, 10.0) == pytest.approx(1.015)
+    assert model_bench.line_scale(per_k, -10.0) == pytest.approx(0.992)
+    assert model_bench.line_scale(per_k, 0.0) == 1.0
+    assert model_bench.line_scale({-1: 0.8e-3}, 10.0) == pytest.approx(1.008)
+
+
+LINE = model.Line(1100.0, 60.0, 0.8)
+PERIOD_PS = 1e12 / 450e6
+
+
+@pytest.mark.parametrize("temp, signs", [(25.0, [+1, -1]), (125.0, [-1]), (-40.0, [+1])])
+def test_relock_cases_lock_before_standby(temp, signs):
+    per_k = {sign: 1.5e-3 for sign in signs}
+    cases = model_bench.relock_cases(LINE, per_k, temp, PERIOD_PS)
+    assert sorted({case.sign for case in cases}) == sorted(signs)
+    assert {case.position for case in cases} == set(model_bench.POSITIONS)
+    for case in cases:
+        assert LINE.delay_ps(case.coarse, case.fine) * case.scale_before == pytest.approx(PERIOD_PS, abs=0.5)
+        assert case.scale_after - case.scale_before == pytest.approx(case.sign * 40 * 1.5e-3)
+        assert -40.0 <= temp + case.offset_k <= 125.0
+        assert -40.0 <= temp + case.offset_k + case.sign * 40.0 <= 125.0
+        assert 2 <= case.fine <= 253
+
+    # the fine code sits near both ends and the middle
+    fines = [case.fine for case in cases]
+    assert min(fines) < 40 and max(fines) > 215 and any(abs(fine - 128) < 5 for fine in fines)
+
+
+def test_relock_cases_put_the_centre_where_asked():
+    cases = model_bench.relock_cases(LINE, {+1: 1.5e-3, -1: 1.5e-3}, 25.0, PERIOD_PS)
+    step = LINE.coarse_in_fine
+    for case in cases:
+        centred = (case.fine - 128 + step / 2) % step - step / 2
+        assert centred == pytest.approx(case.position * step, abs=0.6)
+
+
+def test_relock_cases_refuse_a_corner_outside_the_range():
+    with pytest.raises(ModelError):
+        model_bench.relock_cases(LINE, {}, 25.0, PERIOD_PS)
+
+
 # LOCK TIMES
 
-def test_lock_times_take_the_worst(monkeypatch):
-    class Loop:
-        def __init__(self, fault):
-            self.controller = type("Controller", (), {"duty_fault": fault})()
-
-    cold = {0.50: 3.0, 0.45: 3.4, 0.55: 3.2}
-    relock = {(+40.0, 0.50): 1.1, (+40.0, 0.45): 1.3, (+40.0, 0.55): 1.2,
-              (-40.0, 0.50): 1.6, (-40.0, 0.45): 1.0, (-40.0, 0.55): 1.05}
-    monkeypatch.setattr(model, "cold_lock", lambda p, f, duty: (cold[duty], Loop(False)))
-    monkeypatch.setattr(model, "relock", lambda p, f, delta, duty: (relock[(delta, duty)], Loop(delta < 0 and duty == 0.45)))
-
-    figures = model_bench.lock_times(model.LoopParameters(), {+1: 1e-3, -1: 1e-3})
-    assert figures == {"cold_lock_us": 3.4, "relock_us": 1.6, "duty_fault": 1}
-
-    # the same with the worst cases moved
-    cold = {0.50: 3.6, 0.45: 3.4, 0.55: 3.2}
-    relock = {key: (2.0 if key == (+40.0, 0.55) else 1.0) for key in relock}
-    figures = model_bench.lock_times(model.LoopParameters(), {+1: 1e-3, -1: 1e-3})
-    assert figures["cold_lock_us"] == 3.6 and figures["relock_us"] == 2.0
+def cold_figures(ns, duty_code=0, fault=0):
+    return {"lock_ns": ns, "lock_cycles": ns / 8.9, "lock_step": 75.0, "lock_duty_code": duty_code,
+            "lock_duty_pct": 50.1, "lock_duty_fault": fault}
 
 
-def test_lock_times_drift_each_way_with_its_own_tempco(monkeypatch):
-    seen = []
+def relock_figures(ns, states=0b111100000, fault=0):
+    return {"relock_ns": ns, "relock_cycles": ns / 8.9, "relock_states": states, "relock_coarse": 16.0,
+            "kept_coarse": 17.0, "relock_duty_fault": fault}
 
-    def relock(parameters, frequency, delta, duty):
-        seen.append((delta, parameters.line.tempco_per_k))
-        return 1.0, type("Loop", (), {"controller": type("C", (), {"duty_fault": False})()})()
 
-    monkeypatch.setattr(model, "relock", relock)
-    model_bench.lock_times(model.LoopParameters(), {+1: 1.5e-3, -1: 0.8e-3}, duties=(0.5,))
-    assert sorted(seen) == [(-40.0, 0.8e-3), (40.0, 1.5e-3)]
+@pytest.mark.parametrize("order", [0, 1])
+def test_lock_times_take_the_worst(monkeypatch, order):
+    cold = {0.50: 3000.0, 0.45: 3400.0, 0.55: 3200.0}
+    if order:
+        cold = {0.50: 3600.0, 0.45: 3400.0, 0.55: 3200.0}
+    worst_relock = ("relock_45_03" if order else "relock_55_10")
+    calls = []
+
+    def relock(loop, parameters, frequency, duty, preset, before, after, name):
+        calls.append((duty, preset, before, after))
+        return relock_figures(1900.0 if name == worst_relock else 1000.0 + len(calls),
+                              states=0b10 if name == "relock_50_00" else 0b111100000)
+
+    monkeypatch.setattr(model_bench.rtl_loop, "cold_lock",
+                        lambda loop, parameters, frequency, duty, name: cold_figures(cold[duty], round(100 * (0.5 - duty))))
+    monkeypatch.setattr(model_bench.rtl_loop, "relock", relock)
+
+    figures = model_bench.lock_times(None, model.LoopParameters(), {+1: 1.5e-3, -1: 1.5e-3}, 25.0)
+    cases = model_bench.relock_cases(model.LoopParameters().line, {+1: 1.5e-3, -1: 1.5e-3}, 25.0, PERIOD_PS)
+    index = int(worst_relock[-2:])
+    assert figures["cold_lock_us"] == pytest.approx(max(cold.values()) / 1e3)
+    assert figures["cold_lock_duty_in_pct"] == pytest.approx(50.0 if order else 45.0)
+    assert figures["relock_us"] == pytest.approx(1.9)
+    assert figures["relock_duty_in_pct"] == pytest.approx(45.0 if order else 55.0)
+    assert (figures["relock_kept_coarse"], figures["relock_kept_fine"]) == (cases[index].coarse, cases[index].fine)
+    assert figures["relock_drift_k"] == cases[index].sign * 40.0
+    assert figures["relock_cases"] == 3 * len(cases)
+    assert figures["relock_fallbacks"] == 1
+
+    # each relock starts from its own duty's cold-lock code
+    assert {(duty, preset[3]) for duty, preset, _, _ in calls} == {(0.5, 0), (0.45, 5), (0.55, -5)}
+
+
+def test_lock_times_report_any_duty_fault(monkeypatch):
+    monkeypatch.setattr(model_bench.rtl_loop, "cold_lock",
+                        lambda loop, parameters, frequency, duty, name: cold_figures(3000.0))
+    faults = iter([0] * 10 + [1] + [0] * 1000)
+    monkeypatch.setattr(model_bench.rtl_loop, "relock",
+                        lambda *args: relock_figures(1000.0, fault=next(faults)))
+    figures = model_bench.lock_times(None, model.LoopParameters(), {+1: 1.5e-3}, -40.0)
+    assert figures["duty_fault"] == 1

@@ -1,10 +1,10 @@
-from dataclasses import replace
+from dataclasses import dataclass, replace
 
 import numpy as np
 from scipy.special import gammainccinv
 
 from touqgen import line as line_bench
-from touqgen import measure, model, spice
+from touqgen import measure, model, rtl_loop, spice
 from touqgen.model import Averager, Comparator, Line, LoopParameters, ModelError, Receiver
 
 CELLS = ["rx_dcc", "delay_stage", "out_buffer", "sense_buffer", "averager", "comparator"]
@@ -24,6 +24,7 @@ RX_CODES = (0, 1, 16, 64, 127, -1, -16, -64, -127)
 CLK_CTL_HZ = 150e6
 COMPARATOR_RAMP_V = 10e-3  # either side of vmid
 COMPARATOR_DECISIONS = 50  # each way
+COARSE_STATE = 1  # sequencer state of the coarse search
 
 
 # CODE TABLE FIT
@@ -194,7 +195,7 @@ def fit_comparator(chop0, chop1):
     offset = 0.5 * (centre0 - centre1)
     residual = 0.5 * (centre0 + centre1)
     hysteresis = 0.25 * ((chop0[0] - chop0[1]) + (chop1[0] - chop1[1]))
-    return Comparator(float(offset)), float(residual), float(hysteresis)
+    return Comparator(float(offset), float(residual), float(hysteresis)), float(residual), float(hysteresis)
 
 
 # DECKS
@@ -404,41 +405,127 @@ def measure_line(corner, frequency_hz=FREQUENCY_HZ, drift_k=DRIFT_K):
     return nominal, per_k, figures
 
 
-# LOOP MODEL
+# KEPT CODES AFTER STANDBY
+# The die can sit at any temperature before standby, so the kept codes can sit anywhere on the
+# code grid. Each case puts the centred fine code at 128 + position * N by a small temperature
+# offset before standby, keeps the same delay at every coarse code whose fine code lies inside the
+# range, and drifts 40 K from there.
 
-def lock_times(parameters, per_k, frequency_hz=FREQUENCY_HZ, duties=DUTIES_IN, drift_k=DRIFT_K):
-    """Worst cold lock over the input duties, worst relock over the drifts given and the duties, and any duty fault."""
-    cold, faults = [], []
+POSITIONS = (-0.4, 0.0, 0.4)
+FINE_MARGIN = 2  # kept fine codes stay this far inside the range
+
+
+@dataclass(frozen=True)
+class RelockCase:
+    sign: int  # drift direction
+    position: float
+    coarse: int  # kept codes
+    fine: int
+    offset_k: float  # die temperature before standby, from the corner's
+    scale_before: float
+    scale_after: float
+
+
+def line_scale(per_k, offset_k):
+    """Line delay at a temperature offset from the corner, relative to the corner's, linear on each side."""
+    if offset_k == 0:
+        return 1.0
+    side = 1 if offset_k > 0 else -1
+    tempco = per_k[side] if side in per_k else per_k[-side]
+    return 1.0 + tempco * offset_k
+
+
+def standby_offset(line, per_k, temp, period_ps, coarse, fine, sign, drift_k=DRIFT_K):
+    """Temperature offset at which (coarse, fine) is the lock code, or None when it or the drift leaves the range."""
+    ratio = period_ps / line.delay_ps(coarse, fine) - 1.0
+    for side in (1, -1):
+        tempco = per_k[side] if side in per_k else per_k[-side]
+        offset = ratio / tempco
+        if offset * side >= 0:
+            break
+    else:
+        return None
+    low, high = TEMP_RANGE_C
+    if not (low <= temp + offset <= high and low <= temp + offset + sign * drift_k <= high):
+        return None
+    return offset
+
+
+def relock_cases(line, per_k, temp, period_ps, drift_k=DRIFT_K, positions=POSITIONS):
+    """Kept codes and line scales before and after standby for each drift direction and position."""
+    if not per_k:
+        raise ModelError("no drift measured")
+    centre = line.codes_for(period_ps)[0]
+    step = line.coarse_in_fine
+    cases = []
+    for sign in sorted(per_k, reverse=True):
+        for position in positions:
+            fine = model.FINE_RESET + position * step
+            found = [(abs(offset), coarse, offset) for coarse in range(centre - 2, centre + 3)
+                     if 0 <= coarse <= model.COARSE_TOP
+                     and (offset := standby_offset(line, per_k, temp, period_ps, coarse, fine, sign, drift_k)) is not None]
+            if not found:
+                raise ModelError(f"no temperature puts the lock at fine {fine:.0f} with {sign * drift_k:+g} K of drift")
+            _, coarse, offset = min(found)
+            before, after = line_scale(per_k, offset), line_scale(per_k, offset + sign * drift_k)
+            for k in range(-3, 4):
+                kept = round(fine - k * step)
+                if 0 <= coarse + k <= model.COARSE_TOP and FINE_MARGIN <= kept <= model.FINE_TOP - FINE_MARGIN:
+                    cases.append(RelockCase(sign, position, coarse + k, kept, offset, before, after))
+    return cases
+
+
+# LOCK TIMES FROM THE RTL
+
+def lock_times(loop, parameters, per_k, temp, frequency_hz=FREQUENCY_HZ, duties=DUTIES_IN, drift_k=DRIFT_K):
+    """Worst cold lock over the input duties and worst relock over duties, drifts and kept codes, from the RTL loop."""
+    period_ps = 1e12 / frequency_hz
+    cold = {duty: rtl_loop.cold_lock(loop, parameters, frequency_hz, duty, f"cold_{duty * 100:.0f}")
+            for duty in duties}
+    cases = relock_cases(parameters.line, per_k, temp, period_ps, drift_k)
+
+    relocks = []
     for duty in duties:
-        time_us, loop = model.cold_lock(parameters, frequency_hz, duty)
-        cold.append(time_us)
-        faults.append(loop.controller.duty_fault)
+        preset = (int(cold[duty]["lock_step"]), int(cold[duty]["lock_duty_code"]))
+        for index, case in enumerate(cases):
+            found = rtl_loop.relock(loop, parameters, frequency_hz, duty, (case.coarse, case.fine) + preset,
+                                    case.scale_before, case.scale_after, f"relock_{duty * 100:.0f}_{index:02d}")
+            relocks.append((found["relock_ns"], duty, case, found))
 
-    relock = []
-    for sign, value in per_k.items():
-        drifting = replace(parameters, line=replace(parameters.line, tempco_per_k=value))
-        for duty in duties:
-            time_us, loop = model.relock(drifting, frequency_hz, sign * drift_k, duty)
-            relock.append(time_us)
-            faults.append(loop.controller.duty_fault)
+    worst_cold = max(duties, key=lambda duty: cold[duty]["lock_ns"])
+    relock_ns, relock_duty, case, found = max(relocks, key=lambda item: item[0])
+    faults = [cold[duty]["lock_duty_fault"] for duty in duties] + [item[3]["relock_duty_fault"] for item in relocks]
+    fallbacks = [item for item in relocks if int(item[3]["relock_states"]) & (1 << COARSE_STATE)]
     return {
-        "cold_lock_us": max(cold),
-        "relock_us": max(relock),
+        "cold_lock_us": cold[worst_cold]["lock_ns"] / 1e3,
+        "cold_lock_cycles": cold[worst_cold]["lock_cycles"],
+        "cold_lock_duty_in_pct": 100 * worst_cold,
+        "lock_duty_error_pct": max(abs(cold[duty]["lock_duty_pct"] - 50.0) for duty in duties),
+        "coarse_step_n": cold[worst_cold]["lock_step"],
+        "relock_us": relock_ns / 1e3,
+        "relock_cycles": found["relock_cycles"],
+        "relock_drift_k": case.sign * drift_k,
+        "relock_offset_k": case.offset_k,
+        "relock_kept_coarse": case.coarse,
+        "relock_kept_fine": case.fine,
+        "relock_coarse_moved": found["relock_coarse"] - found["kept_coarse"],
+        "relock_duty_in_pct": 100 * relock_duty,
+        "relock_cases": len(relocks),
+        "relock_fallbacks": len(fallbacks),
         "duty_fault": int(any(faults)),
     }
 
 
-def run(corner=None):
-    """Measure the blocks at the signoff corner, fit the loop model and return its figures."""
-    corner = corner or spice.corner_from_env(cells=CELLS)
+# BENCH
 
+def fit_blocks(corner):
+    """Measure the blocks at a corner in its run folder: fitted loop parameters, drift per kelvin each way, figures."""
     line, per_k, figures = measure_line(corner)
     receiver, found = measure_receiver(corner)
     figures.update(found)
     averager, comparator, found = measure_detector(corner)
     figures.update(found)
-
     parameters = LoopParameters(line=line, receiver=receiver, averager=averager, comparator=comparator,
                                 vdd=corner.vdd)
-    figures.update(lock_times(parameters, per_k))
-    return figures
+    return parameters, per_k, figures
+

@@ -1,0 +1,138 @@
+import subprocess
+
+import numpy as np
+import pytest
+
+from touqgen import rtl_loop
+from touqgen.model import Comparator, Line, LoopParameters, ModelError, Receiver
+
+# Line of 1000 ps at codes 0, 50 ps a coarse step and 0.5 ps a fine step, so N = 100. At 450 MHz
+# (2222.2 ps) it locks at coarse 23 near fine 144, where the line reads 0.222 ps short.
+KNOWN = LoopParameters(line=Line(1000.0, 50.0, 0.5), receiver=Receiver(2.5, 1.5, 0.0))
+PERIOD_PS = 1e12 / 450e6
+
+
+@pytest.fixture(scope="module")
+def loop(tmp_path_factory):
+    return rtl_loop.RtlLoop(tmp_path_factory.mktemp("rtl_loop"))
+
+
+def known_delay(coarse, fine, scale=1.0):
+    return (1000.0 + 50.0 * coarse + 0.5 * fine) * scale
+
+
+# PARAMETER PASSING
+
+def test_preset_error_and_first_steps(loop):
+    times, error = rtl_loop.phase_step(KNOWN, 450e6, 23, 164, 100, 0, 40, folder=loop.folder)
+    assert times[:3] == pytest.approx([0.0, 4 / 450e6, 8 / 450e6])
+    assert error[0] == pytest.approx((known_delay(23, 164) - PERIOD_PS) * 1e-12, abs=1e-15)
+
+    # A long line walks down one fine step a cycle once the stale decisions have passed.
+    steps = np.diff(error[4:20]) * 1e12
+    assert steps == pytest.approx(np.full(steps.size, -0.5), abs=1e-3)
+    assert abs(error[-1]) < 1.5e-12
+
+
+def test_short_preset_walks_up(loop):
+    _, error = rtl_loop.phase_step(KNOWN, 450e6, 23, 124, 100, 0, 30, folder=loop.folder)
+    assert error[0] == pytest.approx((known_delay(23, 124) - PERIOD_PS) * 1e-12, abs=1e-15)
+    assert np.all(np.diff(error[4:20]) > 0)
+
+
+@pytest.mark.parametrize("code, shift", [(20, 20 * 2.5), (-20, -20 * 1.5)])
+def test_duty_code_shifts_tap0(loop, code, shift):
+    settings = (rtl_loop.analog_settings(KNOWN, 450e6, 0.5) | rtl_loop.scenario_settings()
+                | rtl_loop.preset_settings(23, 144, 100, code) | {"step_cycles": 4})
+    _, trace = loop.run("duty_shift", "step", settings)
+    assert trace["duty_pct"][-1] == pytest.approx(100 * (0.5 + shift / PERIOD_PS), abs=1e-3)
+
+
+def test_cold_lock_codes(loop):
+    figures = rtl_loop.cold_lock(loop, KNOWN, 450e6, 0.5)
+    assert figures["lock_coarse"] == 23
+    assert abs(figures["lock_fine"] - 144.4) <= 3
+    assert abs(figures["lock_step"] - 100) <= 2
+    assert abs(figures["lock_error_ps"]) <= 1.5
+    assert figures["lock_cycles"] == pytest.approx(figures["lock_ns"] * 1e3 / (4 * PERIOD_PS), abs=0.5)
+
+
+@pytest.mark.parametrize("duty_in, sign", [(0.45, +1), (0.55, -1)])
+def test_cold_lock_corrects_duty(loop, duty_in, sign):
+    figures = rtl_loop.cold_lock(loop, KNOWN, 450e6, duty_in)
+    assert np.sign(figures["lock_duty_code"]) == sign
+    assert figures["lock_duty_pct"] == pytest.approx(50.0, abs=0.2)
+    assert figures["lock_duty_fault"] == 0
+
+
+@pytest.mark.parametrize("residual", [10e-3, -10e-3])
+def test_comparator_residual_moves_duty(loop, residual):
+    # An error common to both chop states is not cancelled: the duty settles residual/vdd away.
+    parameters = LoopParameters(line=KNOWN.line, receiver=KNOWN.receiver, comparator=Comparator(5e-3, residual, 0.5e-3))
+    figures = rtl_loop.cold_lock(loop, parameters, 450e6, 0.5)
+    assert figures["lock_duty_pct"] == pytest.approx(50.0 + 100 * residual / 1.2, abs=0.25)
+
+
+@pytest.mark.parametrize("scale", [1.05, 0.95])
+def test_relock_follows_line_scale(loop, scale):
+    figures = rtl_loop.relock(loop, KNOWN, 450e6, 0.5, (23, 144, 100, 0), 1.0, scale)
+    assert figures["kept_coarse"] == 23
+    delay = known_delay(figures["relock_coarse"], figures["relock_fine"], scale)
+    assert abs(delay - PERIOD_PS) <= 1.5
+    assert figures["relock_error_ps"] == pytest.approx(delay - PERIOD_PS, abs=1e-3)
+    assert np.sign(figures["relock_coarse"] - 23) == -np.sign(scale - 1.0)
+
+
+# GARBLED INPUT
+
+def full_settings():
+    return (rtl_loop.analog_settings(KNOWN, 450e6, 0.5) | rtl_loop.scenario_settings()
+            | rtl_loop.preset_settings(23, 144, 100, 0) | {"step_cycles": 4})
+
+
+@pytest.mark.parametrize("change", ["missing", "unknown", "preset missing"])
+def test_run_fails_on_bad_parameters(loop, change):
+    settings = full_settings()
+    if change == "missing":
+        del settings["fine_step_ps"]
+    elif change == "unknown":
+        settings["fine_stepps"] = 0.5
+    else:
+        del settings["preset_step"]
+    with pytest.raises(ModelError):
+        loop.run("bad", "step", settings)
+
+
+def test_run_fails_on_garbled_file(loop):
+    path = loop.folder / "garbled.par"
+    rtl_loop.write_parameters(path, "step", full_settings())
+    path.write_text(path.read_text().replace("fine_step_ps 0.5", "fine_step_ps half"))
+    result = subprocess.run(["vvp", "-n", str(loop.image), f"+parameters={path}"], capture_output=True, text=True)
+    assert result.returncode != 0
+
+
+def test_parameter_file_refuses_bad_values(tmp_path):
+    with pytest.raises(ModelError):
+        rtl_loop.write_parameters(tmp_path / "a.par", "step", {"vdd": float("nan")})
+    with pytest.raises(ModelError):
+        rtl_loop.write_parameters(tmp_path / "a.par", "warm", {"vdd": 1.2})
+    with pytest.raises(ModelError):
+        rtl_loop.preset_settings(32, 0, 100, 0)
+    with pytest.raises(ModelError):
+        rtl_loop.analog_settings(KNOWN, 450e6, 50.0)
+
+
+def test_trace_reader(tmp_path):
+    path = tmp_path / "trace.csv"
+    header = ",".join(rtl_loop.TRACE_COLUMNS)
+    path.write_text(f"{header}\n1e-9,3,100,-2,1,0.5,50.1,0,5\n2e-9,3,101,-2,0,1.0,50.1,1,5\n")
+    trace = rtl_loop.read_trace(path)
+    assert trace["fine"].tolist() == [100, 101] and trace["duty_code"][0] == -2
+    path.write_text(f"{header}\n1e-9,3,100,-2,1,x,50.1,0,5\n")
+    with pytest.raises(ModelError):
+        rtl_loop.read_trace(path)
+    path.write_text(f"{header}\n")
+    with pytest.raises(ModelError):
+        rtl_loop.read_trace(path)
+    with pytest.raises(ModelError):
+        rtl_loop.read_trace(tmp_path / "none.csv")

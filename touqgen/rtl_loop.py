@@ -1,0 +1,190 @@
+import re
+import shutil
+import subprocess
+import tempfile
+from pathlib import Path
+
+import numpy as np
+
+from touqgen.model import DUTY_TOP, COARSE_TOP, FINE_TOP, LoopParameters, ModelError
+from touqgen.spice import ROOT
+
+BENCH = ROOT / "benches" / "rtl_loop"
+SOURCES = (BENCH / "rtl_loop_tb.sv", BENCH / "cycle_model.sv")
+SCENARIOS = ("cold", "relock", "step")
+TRACE_COLUMNS = ("time_s", "coarse", "fine", "duty_code", "chop", "error_ps", "duty_pct", "locked", "state")
+
+LIMIT_CYCLES = 3000
+HOLD_CYCLES = 128  # two lock windows
+RESTART_PERIODS = 4.0  # divider release synchronizer and first count, from the input's first edge
+STANDBY_NS = 1000.0
+FIGURE = re.compile(r"^(\w+) = (-?[0-9.]+(?:[eE][-+]?[0-9]+)?)$")
+
+
+# PARAMETER FILE
+
+def analog_settings(parameters: LoopParameters, fin_hz: float, duty_in: float, line_scale: float = 1.0) -> dict:
+    """Settings of the cycle model for one input frequency and duty."""
+    if not 0.0 < duty_in < 1.0:
+        raise ModelError(f"input duty {duty_in} is not a share between 0 and 1")
+    if parameters.averager.sections != 3:
+        raise ModelError(f"the cycle model has three averager sections, not {parameters.averager.sections}")
+    phi, gamma = parameters.averager.transition(4.0 / fin_hz)
+    line, receiver, comparator, detector = (parameters.line, parameters.receiver, parameters.comparator,
+                                            parameters.detector)
+    settings = {
+        "period_ps": 1e12 / fin_hz,
+        "duty_in": duty_in,
+        "line_offset_ps": line.offset_ps,
+        "coarse_step_ps": line.coarse_step_ps,
+        "fine_step_ps": line.fine_step_ps,
+        "line_scale": line_scale,
+        "rx_shift_up_ps": receiver.shift_up_ps,
+        "rx_shift_down_ps": receiver.shift_down_ps,
+        "rx_skew_ps": receiver.skew_ps,
+        "vdd": parameters.vdd,
+        "cmp_offset_v": comparator.offset_v,
+        "cmp_residual_v": comparator.residual_v,
+        "cmp_hysteresis_v": comparator.hysteresis_v,
+        "pd_offset_ps": detector.offset_ps,
+        "pd_noise_ps": detector.noise_ps,
+        "swallow_ratio": parameters.swallow_ratio,
+        "seed": parameters.seed,
+    }
+    for i in range(3):
+        settings[f"gamma_{i}"] = gamma[i]
+        for j in range(3):
+            settings[f"phi_{i}{j}"] = phi[i, j]
+    return settings
+
+
+def write_parameters(path: Path, scenario: str, settings: dict) -> None:
+    if scenario not in SCENARIOS:
+        raise ModelError(f"unknown scenario {scenario}")
+    lines = [f"scenario {scenario}"]
+    for name, value in settings.items():
+        value = float(value)
+        if not np.isfinite(value):
+            raise ModelError(f"parameter {name} is not finite")
+        lines.append(f"{name} {value:.12g}")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read_figures(text: str) -> dict:
+    return {match[1]: float(match[2]) for match in map(FIGURE.match, text.splitlines()) if match}
+
+
+def read_trace(path: Path) -> dict:
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"no trace {path}")
+    lines = path.read_text().splitlines()
+    if not lines or tuple(lines[0].split(",")) != TRACE_COLUMNS:
+        raise ModelError(f"trace {path} has no header {','.join(TRACE_COLUMNS)}")
+    try:
+        rows = np.array([[float(word) for word in line.split(",")] for line in lines[1:]], ndmin=2)
+    except ValueError as error:
+        raise ModelError(f"garbled trace {path}: {error}") from None
+    if rows.size == 0:
+        raise ModelError(f"trace {path} holds no cycles")
+    if rows.shape[1] != len(TRACE_COLUMNS):
+        raise ModelError(f"trace {path} rows have {rows.shape[1]} columns")
+    return {name: rows[:, k] for k, name in enumerate(TRACE_COLUMNS)}
+
+
+# SIMULATION
+
+class RtlLoop:
+    """The controller in rtl/ built once in Icarus with the cycle model, run once a scenario."""
+
+    def __init__(self, folder: Path, rtl: Path = ROOT / "rtl"):
+        for tool in ("iverilog", "vvp"):
+            if shutil.which(tool) is None:
+                raise ModelError(f"{tool} not found")
+        self.folder = Path(folder).resolve()
+        self.folder.mkdir(parents=True, exist_ok=True)
+        rtl = sorted(Path(rtl).glob("*.sv"))
+        if not rtl:
+            raise ModelError(f"no RTL in {rtl}")
+        self.image = self.folder / "rtl_loop.vvp"
+        build = subprocess.run(["iverilog", "-g2012", "-o", str(self.image)] + [str(path) for path in SOURCES + tuple(rtl)],
+                               capture_output=True, text=True)
+        if build.returncode != 0:
+            raise ModelError(f"iverilog failed:\n{build.stderr[-2000:]}")
+
+    def run(self, name: str, scenario: str, settings: dict) -> tuple[dict, dict]:
+        """Figures printed by the run and its trace, one row a controller cycle."""
+        parameters = self.folder / f"{name}.par"
+        trace = self.folder / f"{name}.csv"
+        trace.unlink(missing_ok=True)
+        write_parameters(parameters, scenario, settings)
+        run = subprocess.run(["vvp", "-n", str(self.image), f"+parameters={parameters}", f"+trace={trace}"],
+                             capture_output=True, text=True, cwd=self.folder)
+        output = run.stdout + run.stderr
+        (self.folder / f"{name}.log").write_text(output)
+        if run.returncode != 0 or "FATAL" in output:
+            tail = "\n".join(output.splitlines()[-6:])
+            raise ModelError(f"RTL loop run {name} failed:\n{tail}")
+        figures = read_figures(run.stdout)
+        if figures.get("finished") != 1:
+            raise ModelError(f"RTL loop run {name} did not finish")
+        return figures, read_trace(trace)
+
+
+def scenario_settings(limit_cycles: int = LIMIT_CYCLES, hold_cycles: int = HOLD_CYCLES) -> dict:
+    return {"limit_cycles": limit_cycles, "hold_cycles": hold_cycles, "restart_periods": RESTART_PERIODS}
+
+
+def preset_settings(coarse: int, fine: int, step_n: int, duty_code: int) -> dict:
+    if not (0 <= coarse <= COARSE_TOP and 0 <= fine <= FINE_TOP and 1 <= step_n <= 255
+            and -DUTY_TOP <= duty_code <= DUTY_TOP):
+        raise ModelError(f"preset out of range: coarse {coarse}, fine {fine}, N {step_n}, duty {duty_code}")
+    return {"preset_coarse": coarse, "preset_fine": fine, "preset_step": step_n, "preset_duty": duty_code}
+
+
+# SCENARIOS
+
+def cold_lock(loop: RtlLoop, parameters: LoopParameters, fin_hz: float, duty_in: float, name: str = "cold") -> dict:
+    """Cold lock from reset: lock_ns, lock_cycles and the codes at lock (lock_coarse, lock_step, ...)."""
+    settings = analog_settings(parameters, fin_hz, duty_in) | scenario_settings()
+    figures, _ = loop.run(name, "cold", settings)
+    return figures
+
+
+def relock(loop: RtlLoop, parameters: LoopParameters, fin_hz: float, duty_in: float, preset: tuple,
+           scale_before: float, scale_after: float, name: str = "relock") -> dict:
+    """Lock from a preset with the line at scale_before, standby, and relock with it at scale_after.
+
+    The preset is (coarse, fine, N, duty code). The figures include relock_ns, relock_cycles,
+    the kept codes (kept_coarse, kept_fine) and the states visited during the relock.
+    """
+    settings = (analog_settings(parameters, fin_hz, duty_in, scale_before) | scenario_settings()
+                | preset_settings(*preset) | {"standby_ns": STANDBY_NS, "scale_after": scale_after})
+    figures, _ = loop.run(name, "relock", settings)
+    return figures
+
+
+def phase_step(parameters: LoopParameters, fin_hz: float, coarse: int, fine: int, step_n: int, duty_code: int,
+               cycles: int, folder: Path | None = None, duty_in: float = 0.5) -> tuple[np.ndarray, np.ndarray]:
+    """Phase error of tap 4 against the next tap 0 edge, in s, each controller cycle after a preset.
+
+    The controller loads the preset through track_from_preset at time 0; row k holds the start of
+    controller cycle k and the error with the codes live during it, tap 4 late positive.
+    """
+    if cycles < 1:
+        raise ModelError("phase step needs at least one cycle")
+    settings = (analog_settings(parameters, fin_hz, duty_in) | scenario_settings()
+                | preset_settings(coarse, fine, step_n, duty_code) | {"step_cycles": cycles})
+    with tempfile.TemporaryDirectory(prefix="touqgen_rtl_loop_") as scratch:
+        loop = RtlLoop(folder or scratch)
+        figures, trace = loop.run("phase_step", "step", settings)
+    if "origin_s" not in figures:
+        raise ModelError("phase step run gave no origin")
+
+    # Rows are matched to cycles by their start time, to a small share of a cycle.
+    cycle_s = 4.0 / fin_hz
+    index = np.round((trace["time_s"] - figures["origin_s"]) / cycle_s)
+    chosen = (index >= 0) & (index < cycles)
+    if np.count_nonzero(chosen) != cycles or np.any(np.diff(index[chosen]) != 1):
+        raise ModelError(f"phase step trace holds {np.count_nonzero(chosen)} of {cycles} cycles")
+    return index[chosen] * cycle_s, trace["error_ps"][chosen] * 1e-12
