@@ -18,8 +18,11 @@ set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_load 0.010 [all_outputs]
 
 # SYNCHRONOUS INPUTS
-# The tap sampler, phase detector and duty comparator retime on clk_ctl at its source, and the
-# register port is written from the same clock.
+# The tap sampler and duty comparator retime on clk_ctl at its source, and the register port is
+# written from the same clock. The phase detector is the exception. It retimes up on tap 2, so up
+# changes four times a controller cycle at no fixed phase to clk_ctl, and it is safe only because
+# the controller takes it through two flops (up_q, then up_d) before any logic reads it. The input
+# delay below still applies to up and bounds its path into the first flop.
 set decision_inputs [get_ports {up rise[*] fall[*] active duty_hi}]
 set register_inputs [get_ports {reg_addr[*] reg_wr reg_wdata[*]}]
 set_input_delay -clock clk_ctl -max [expr 0.30 * $clk_period] $decision_inputs

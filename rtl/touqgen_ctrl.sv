@@ -87,10 +87,13 @@ module touqgen_ctrl (
     logic [7:0] preset_duty;
     logic [9:0] relock_limit;
     logic [7:0] duty_period;
+    logic [4:0] walk_limit;
     logic       cmd_preset;
     logic       cmd_cold;
     logic [3:0] state;
     logic       calibrated;
+    logic       codes_valid;
+    logic       step_kept;
     logic       locked_q;
     logic [7:0] coarse_step;
     logic signed [7:0] duty_code;
@@ -105,6 +108,8 @@ module touqgen_ctrl (
         .locked        (locked_q && !lost_s), // the raw lost gates the pin alone
         .duty_fault    (duty_fault),
         .calibrated    (calibrated),
+        .codes_valid   (codes_valid),
+        .step_kept     (step_kept),
         .lost          (lost_s),
         .state         (state),
         .coarse        (coarse),
@@ -118,6 +123,7 @@ module touqgen_ctrl (
         .preset_duty   (preset_duty),
         .relock_limit  (relock_limit),
         .duty_period   (duty_period),
+        .walk_limit    (walk_limit),
         .cmd_preset    (cmd_preset),
         .cmd_cold      (cmd_cold)
     );
@@ -125,13 +131,13 @@ module touqgen_ctrl (
     // SEQUENCER
     logic       coarse_sar_start, coarse_check_start, coarse_load, coarse_up, coarse_down;
     logic [4:0] coarse_load_value;
-    logic       fine_sar_start, fine_center, fine_load, step_load;
+    logic       fine_sar_start, fine_sar_short, fine_center, fine_load, step_load;
     logic [7:0] fine_load_value, step_value;
     logic       convert, track, trial_abort;
-    logic       duty_search_start, duty_preset, duty_done;
-    logic       lock_enable;
-    logic       coarse_done, check_fail;
-    logic       fine_done, convert_done;
+    logic       duty_search_start, duty_rerun_start, duty_rerun_settle, duty_preset, duty_done;
+    logic       lock_enable, lock_dropped;
+    logic       coarse_done, coarse_picked_more, walk_start, walk_step, check_fail;
+    logic       fine_done, convert_done, step_corrected;
     logic [7:0] fine_result;
 
     touqgen_sequencer sequencer (
@@ -148,15 +154,21 @@ module touqgen_ctrl (
         .too_long           (too_long),
         .coarse             (coarse),
         .coarse_done        (coarse_done),
+        .walk_start         (walk_start),
+        .walk_step          (walk_step),
         .check_fail         (check_fail),
-        .fine               (fine),
+        .coarse_step        (coarse_step),
+        .step_corrected     (step_corrected),
         .fine_done          (fine_done),
         .fine_result        (fine_result),
         .convert_done       (convert_done),
         .locked             (locked_q),
+        .lock_dropped       (lock_dropped),
         .duty_done          (duty_done),
         .state              (state),
         .calibrated         (calibrated),
+        .codes_valid        (codes_valid),
+        .step_kept          (step_kept),
         .lost_clear         (lost_clear),
         .coarse_sar_start   (coarse_sar_start),
         .coarse_check_start (coarse_check_start),
@@ -165,6 +177,7 @@ module touqgen_ctrl (
         .coarse_up          (coarse_up),
         .coarse_down        (coarse_down),
         .fine_sar_start     (fine_sar_start),
+        .fine_sar_short     (fine_sar_short),
         .fine_center        (fine_center),
         .fine_load          (fine_load),
         .fine_load_value    (fine_load_value),
@@ -174,19 +187,23 @@ module touqgen_ctrl (
         .track              (track),
         .trial_abort        (trial_abort),
         .duty_search_start  (duty_search_start),
+        .duty_rerun_start   (duty_rerun_start),
+        .duty_rerun_settle  (duty_rerun_settle),
         .duty_preset        (duty_preset),
         .lock_enable        (lock_enable)
     );
 
     // SHARED TRIAL
-    logic trial_start, trial_done, trial_more, trial_in_range;
-    logic coarse_trial_start, fine_trial_start;
+    logic trial_start, trial_brief, trial_done, trial_more, trial_in_range;
+    logic coarse_trial_start, coarse_trial_brief, fine_trial_start;
     assign trial_start = coarse_trial_start || fine_trial_start;
+    assign trial_brief = coarse_trial_brief;
 
     touqgen_trial trial (
         .clk          (clk_ctl),
         .rst_n        (reset_n),
         .start        (trial_start),
+        .brief        (trial_brief),
         .abort        (trial_abort),
         .up           (up_d),
         .in_range     (in_range),
@@ -210,12 +227,17 @@ module touqgen_ctrl (
         .load_value     (coarse_load_value),
         .step_up        (coarse_up || carry_up),
         .step_down      (coarse_down || carry_down),
+        .walk_limit     (walk_limit),
         .trial_done     (trial_done),
         .trial_more     (trial_more),
         .trial_in_range (trial_in_range),
         .trial_start    (coarse_trial_start),
+        .trial_brief    (coarse_trial_brief),
         .coarse         (coarse),
         .done           (coarse_done),
+        .picked_more    (coarse_picked_more),
+        .walk_start     (walk_start),
+        .walk_step      (walk_step),
         .check_fail     (check_fail)
     );
 
@@ -223,6 +245,8 @@ module touqgen_ctrl (
         .clk             (clk_ctl),
         .rst_n           (reset_n),
         .sar_start       (fine_sar_start),
+        .sar_short       (fine_sar_short),
+        .sar_top         (coarse_picked_more),
         .center          (fine_center),
         .abort           (trial_abort),
         .load            (fine_load),
@@ -244,7 +268,8 @@ module touqgen_ctrl (
         .sar_value       (fine_result),
         .convert_done    (convert_done),
         .carry_up        (carry_up),
-        .carry_down      (carry_down)
+        .carry_down      (carry_down),
+        .step_corrected  (step_corrected)
     );
 
     // DUTY LOOP
@@ -252,6 +277,8 @@ module touqgen_ctrl (
         .clk          (clk_ctl),
         .rst_n        (reset_n),
         .search_start (duty_search_start),
+        .rerun_start  (duty_rerun_start),
+        .rerun_settle (duty_rerun_settle),
         .preset       (duty_preset),
         .preset_code  (preset_duty),
         .track_period (duty_period),
@@ -266,12 +293,13 @@ module touqgen_ctrl (
 
     // LOCK
     touqgen_lock_detect lock_detect (
-        .clk    (clk_ctl),
-        .rst_n  (reset_n),
-        .enable (lock_enable),
-        .up     (up_d),
-        .window (window),
-        .locked (locked_q)
+        .clk     (clk_ctl),
+        .rst_n   (reset_n),
+        .enable  (lock_enable),
+        .up      (up_d),
+        .window  (window),
+        .locked  (locked_q),
+        .dropped (lock_dropped)
     );
 
     // The pin drops as soon as the loss detector flags a gap, because the controller clock

@@ -1,20 +1,25 @@
 // Duty-cycle loop: chopped signed search of the receiver code, then slow tracking.
 module touqgen_duty_loop #(
-    // Waits in controller cycles before a decision, set for a three-section averager of
-    // about 40 ns at the slow corner and 150 MHz, plus three cycles of comparator and
-    // decision pipeline.
-    parameter int WAIT_64   = 21,
-    parameter int WAIT_32   = 19,
-    parameter int WAIT_16   = 17,
-    parameter int WAIT_8    = 15,
-    parameter int WAIT_4    = 13,
-    parameter int WAIT_2    = 11,
-    parameter int WAIT_1    = 9,
-    parameter int WAIT_CHOP = 4
+    // Waits in controller cycles before a decision, at 150 MHz. The averager's slowest time
+    // constant at the slow corner is 61.1 ns, and its step response reaches 1 % in 294 ns, so a
+    // step of s codes settles to half a code after 61.1 ns times ln(2.46 s). Each wait adds
+    // three cycles of comparator and decision pipeline. The start wait settles a 50-point duty
+    // error, about 210 codes at 4 ps a code and 600 MHz.
+    parameter int WAIT_START = 61,
+    parameter int WAIT_64    = 50,
+    parameter int WAIT_32    = 44,
+    parameter int WAIT_16    = 37,
+    parameter int WAIT_8     = 31,
+    parameter int WAIT_4     = 24,
+    parameter int WAIT_2     = 18,
+    parameter int WAIT_1     = 12,
+    parameter int WAIT_CHOP  = 4
 ) (
     input  logic              clk,
     input  logic              rst_n,
-    input  logic              search_start,
+    input  logic              search_start,   // from code 0
+    input  logic              rerun_start,    // from the kept code
+    input  logic              rerun_settle,   // the averager was disturbed, so the rerun waits as long as a search
     input  logic              preset,
     input  logic signed [7:0] preset_code,
     input  logic [7:0]        track_period,
@@ -38,7 +43,7 @@ module touqgen_duty_loop #(
 
     mode_t             mode;
     logic [3:0]        step_index;
-    logic [4:0]        wait_count;
+    logic [6:0]        wait_count;
     logic signed [7:0] first_code;     // flip code found with chop low
     logic              first_fault;
     logic [7:0]        track_count;
@@ -53,7 +58,7 @@ module touqgen_duty_loop #(
     logic              done_next;
     mode_t             mode_next;
     logic [3:0]        step_index_next;
-    logic [4:0]        wait_next;
+    logic [6:0]        wait_next;
     logic signed [7:0] first_code_next;
     logic              first_fault_next;
     logic [7:0]        track_count_next;
@@ -66,9 +71,10 @@ module touqgen_duty_loop #(
     // Steps 0 to 7 are the search with chop low (one redundant step of 4), step 8 rounds it.
     // Steps 9 to 13 search again with chop high from that code, step 14 rounds, and the mean
     // of the two flip codes is applied. A one-bit comparator keeps its offset under chopping,
-    // so only the mean of the two flip codes cancels it.
+    // so only the mean of the two flip codes cancels it. A rerun from the kept code starts at
+    // step 1, which reaches 67 codes either way.
     logic [6:0] step_size;
-    logic [4:0] step_wait;
+    logic [6:0] step_wait;
     always_comb begin
         case (step_index)
             4'd0:    step_size = 7'd64;
@@ -88,13 +94,13 @@ module touqgen_duty_loop #(
         endcase
 
         case (step_size)
-            7'd64:   step_wait = 5'(WAIT_64);
-            7'd32:   step_wait = 5'(WAIT_32);
-            7'd16:   step_wait = 5'(WAIT_16);
-            7'd8:    step_wait = 5'(WAIT_8);
-            7'd4:    step_wait = 5'(WAIT_4);
-            7'd2:    step_wait = 5'(WAIT_2);
-            default: step_wait = 5'(WAIT_1);
+            7'd64:   step_wait = 7'(WAIT_64);
+            7'd32:   step_wait = 7'(WAIT_32);
+            7'd16:   step_wait = 7'(WAIT_16);
+            7'd8:    step_wait = 7'(WAIT_8);
+            7'd4:    step_wait = 7'(WAIT_4);
+            7'd2:    step_wait = 7'(WAIT_2);
+            default: step_wait = 7'(WAIT_1);
         endcase
     end
 
@@ -124,7 +130,10 @@ module touqgen_duty_loop #(
         at_top    = (wide == TOP);
         at_bottom = (wide == BOTTOM);
         rounded   = (duty_hi || at_top) ? wide : wide + 9'sd1;
-        sum       = 9'(first_code) + rounded + 9'sd1;
+
+        // Each flip code is the lowest code that reads high, half a code above its threshold on
+        // average, so the mean is rounded down.
+        sum       = 9'(first_code) + rounded;
         mean      = 8'(sum >>> 1);
         spread    = rounded - 9'(first_code);
         if (spread < 9'sd0) begin
@@ -174,11 +183,19 @@ module touqgen_duty_loop #(
             fault_next       = 1'b0;
             done_next        = 1'b0;
             step_index_next  = '0;
-            wait_next        = 5'(WAIT_64);
+            wait_next        = 7'(WAIT_START);
+            first_fault_next = 1'b0;
+        end else if (rerun_start) begin
+            mode_next        = SEARCH;
+            chop_next        = 1'b0;
+            fault_next       = 1'b0;
+            done_next        = 1'b0;
+            step_index_next  = 4'd1;
+            wait_next        = rerun_settle ? 7'(WAIT_START) : 7'(WAIT_1);
             first_fault_next = 1'b0;
         end else if (mode == SEARCH) begin
-            if (wait_count != 5'd0) begin
-                wait_next = wait_count - 5'd1;
+            if (wait_count != 7'd0) begin
+                wait_next = wait_count - 7'd1;
             end else if (step_index == 4'd8) begin
                 // A code held at an end with the comparator on the same side is a fault.
                 first_code_next  = 8'(rounded);
@@ -186,7 +203,7 @@ module touqgen_duty_loop #(
                 code_next        = 8'(rounded);
                 chop_next        = 1'b1;
                 step_index_next  = 4'd9;
-                wait_next        = 5'(WAIT_CHOP);
+                wait_next        = (rounded != wide) ? 7'(WAIT_1) : 7'(WAIT_CHOP);
             end else if (step_index == 4'd14) begin
                 mode_next        = TRACK;
                 code_next        = mean;

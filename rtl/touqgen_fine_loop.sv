@@ -1,8 +1,10 @@
-// Fine code and coarse-step register with the fine search, tracking, carries and relock centring.
+// Fine code and coarse-step register with the fine search, tracking, carries, N correction and relock centring.
 module touqgen_fine_loop (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       sar_start,
+    input  logic       sar_short,       // relock search with the top bit already known
+    input  logic       sar_top,         // that top bit
     input  logic       center,
     input  logic       abort,
     input  logic       load,
@@ -24,17 +26,20 @@ module touqgen_fine_loop (
     output logic [7:0] sar_value,     // result written as the search ends
     output logic       convert_done,
     output logic       carry_up,
-    output logic       carry_down
+    output logic       carry_down,
+    output logic       step_corrected
 );
 
     logic       searching;
     logic [2:0] bit_index;
+    logic [2:0] last_bit;
     logic [1:0] phase;          // position in the four-cycle vote
     logic [1:0] votes;
 
     logic       sar_next;
     logic       sar_end;
     logic [7:0] cleared;
+    logic [7:0] kept;
     logic [2:0] vote_total;
     logic       step_valid;
     logic       step_more;
@@ -42,12 +47,14 @@ module touqgen_fine_loop (
     logic       convert_down;
     logic       convert_up;
 
+    // A short search stops one bit early and takes the middle of the two codes left.
     assign sar_next    = searching && trial_done;
-    assign sar_end     = sar_next && (bit_index == 3'd0);
+    assign sar_end     = sar_next && (bit_index == last_bit);
     assign sar_done    = sar_end;
-    assign sar_value   = trial_more ? fine : cleared;
     assign cleared     = fine & ~(8'd1 << bit_index);
-    assign trial_start = sar_start || (sar_next && !sar_end);
+    assign kept        = trial_more ? fine : cleared;
+    assign sar_value   = (last_bit == 3'd0) ? kept : (kept | 8'd1);
+    assign trial_start = sar_start || sar_short || (sar_next && !sar_end);
 
     // TRACKING STEP
     // Once locked, one step is taken per four cycles on a vote of four, and a tie holds the code.
@@ -84,17 +91,121 @@ module touqgen_fine_loop (
         end
     end
 
+    // N AFTER A CARRY
+    // A carry in lock stands for one fine step past the end, so the settled fine code after it gives
+    // N directly: 255.5 less the code after a carry up, the code plus 0.5 after a carry down. The
+    // code is first let walk until it turns back, then averaged over 64 cycles, and the average is
+    // taken only when the code stayed within four steps, which puts N within half a code.
+    typedef enum logic [1:0] {
+        MEASURE_IDLE,
+        MEASURE_SETTLE,
+        MEASURE_AVERAGE
+    } measure_t;
+
+    logic        tracking_carry;
+    logic        fine_step_up;
+    logic        fine_step_down;
+    measure_t    measure;
+    logic        measure_after_up;     // the carry moved the coarse code up
+    logic        walk_known;
+    logic        walk_rising;
+    logic [7:0]  settle_count;
+    logic [5:0]  average_count;
+    logic [13:0] fine_sum;
+    logic [7:0]  fine_low;
+    logic [7:0]  fine_high;
+    logic [7:0]  low_total;
+    logic [7:0]  high_total;
+    logic        measure_abort;
+    logic        turned_back;
+    logic        settle_over;
+    logic        average_end;
+    logic [13:0] sum_total;
+    logic [8:0]  step_new;
+    logic        average_tight;
+
+    assign tracking_carry = step_valid && !convert && (carry_up || carry_down) && slow;
+    assign fine_step_up   = step_valid && !carry_up && !carry_down && step_more && fine != 8'd255;
+    assign fine_step_down = step_valid && !carry_up && !carry_down && !step_more && fine != 8'd0;
+    assign measure_abort  = !track || !slow || searching || load || sar_start || sar_short || center;
+    assign turned_back    = walk_known && (walk_rising ? fine_step_down : fine_step_up);
+    assign settle_over    = turned_back || (settle_count == 8'd255);
+    assign average_end    = (measure == MEASURE_AVERAGE) && (average_count == 6'd63);
+    assign sum_total      = fine_sum + {6'd0, fine};
+    assign step_new       = measure_after_up ? 9'((15'd16384 - {1'b0, sum_total}) >> 6) :
+                                               9'(({1'b0, sum_total} + 15'd64) >> 6);
+    assign low_total      = (fine < fine_low) ? fine : fine_low;
+    assign high_total     = (fine > fine_high) ? fine : fine_high;
+    assign average_tight  = (high_total - low_total <= 8'd4);
+    assign step_corrected = average_end && !measure_abort && average_tight && !tracking_carry &&
+                            (step_new != 9'd0) && !step_new[8];
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            measure          <= MEASURE_IDLE;
+            measure_after_up <= 1'b0;
+            walk_known       <= 1'b0;
+            walk_rising      <= 1'b0;
+            settle_count     <= '0;
+            average_count    <= '0;
+            fine_sum         <= '0;
+            fine_low         <= '0;
+            fine_high        <= '0;
+        end else if (tracking_carry) begin
+            measure          <= MEASURE_SETTLE;
+            measure_after_up <= carry_up;
+            walk_known       <= 1'b0;
+            settle_count     <= '0;
+        end else if (measure_abort) begin
+            measure <= MEASURE_IDLE;
+        end else if (measure == MEASURE_SETTLE) begin
+            settle_count <= settle_count + 8'd1;
+            if (!walk_known && (fine_step_up || fine_step_down)) begin
+                walk_known  <= 1'b1;
+                walk_rising <= fine_step_up;
+            end
+            if (settle_over) begin
+                measure       <= MEASURE_AVERAGE;
+                average_count <= '0;
+                fine_sum      <= '0;
+                fine_low      <= fine;
+                fine_high     <= fine;
+            end
+        end else if (measure == MEASURE_AVERAGE) begin
+            // A spread wider than the limit cycle starts the average again.
+            if (average_end) begin
+                if (average_tight) begin
+                    measure <= MEASURE_IDLE;
+                end else begin
+                    average_count <= '0;
+                    fine_sum      <= '0;
+                    fine_low      <= fine;
+                    fine_high     <= fine;
+                end
+            end else begin
+                average_count <= average_count + 6'd1;
+                fine_sum      <= sum_total;
+                fine_low      <= low_total;
+                fine_high     <= high_total;
+            end
+        end
+    end
+
+    // CODES
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             fine        <= 8'd128;
             coarse_step <= 8'd80;
             searching   <= 1'b0;
             bit_index   <= '0;
+            last_bit    <= '0;
             phase       <= '0;
             votes       <= '0;
         end else begin
             if (load_step) begin
                 coarse_step <= load_step_value;
+            end else if (step_corrected) begin
+                coarse_step <= step_new[7:0];
             end
 
             if (load) begin
@@ -104,6 +215,12 @@ module touqgen_fine_loop (
                 searching <= 1'b1;
                 fine      <= 8'd128;
                 bit_index <= 3'd7;
+                last_bit  <= 3'd0;
+            end else if (sar_short) begin
+                searching <= 1'b1;
+                fine      <= {sar_top, 7'b1000000};
+                bit_index <= 3'd6;
+                last_bit  <= 3'd1;
             end else if (center) begin
                 searching <= 1'b0;
                 fine      <= 8'd128;
@@ -114,7 +231,7 @@ module touqgen_fine_loop (
                     searching <= 1'b0;
                     fine      <= sar_value;
                 end else begin
-                    fine      <= (trial_more ? fine : cleared) | (8'd1 << (bit_index - 3'd1));
+                    fine      <= kept | (8'd1 << (bit_index - 3'd1));
                     bit_index <= bit_index - 3'd1;
                 end
             end else if (convert) begin
@@ -129,9 +246,9 @@ module touqgen_fine_loop (
                     fine <= 8'd0 - coarse_step;
                 end else if (carry_down) begin
                     fine <= coarse_step - 8'd1;
-                end else if (step_more && fine != 8'd255) begin
+                end else if (fine_step_up) begin
                     fine <= fine + 8'd1;
-                end else if (!step_more && fine != 8'd0) begin
+                end else if (fine_step_down) begin
                     fine <= fine - 8'd1;
                 end
             end

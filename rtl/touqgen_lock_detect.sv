@@ -5,7 +5,8 @@ module touqgen_lock_detect (
     input  logic       enable,
     input  logic       up,
     input  logic [9:0] window,
-    output logic       locked
+    output logic       locked,
+    output logic       dropped      // lock lost at this window's end
 );
 
     logic [9:0]  length;
@@ -31,6 +32,7 @@ module touqgen_lock_detect (
                             (ones_scaled <= 15'd17 * length_scaled);
     assign outside_hold   = (ones_scaled < length_scaled) ||
                             (ones_scaled > 15'd19 * length_scaled);
+    assign dropped        = window_end && locked && outside_hold;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin

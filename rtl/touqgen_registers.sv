@@ -14,6 +14,8 @@ module touqgen_registers (
     input  logic        locked,
     input  logic        duty_fault,
     input  logic        calibrated,
+    input  logic        codes_valid,
+    input  logic        step_kept,
     input  logic        lost,
     input  logic [3:0]  state,
     input  logic [4:0]  coarse,
@@ -29,6 +31,7 @@ module touqgen_registers (
     output logic [7:0]  preset_duty,
     output logic [9:0]  relock_limit,
     output logic [7:0]  duty_period,
+    output logic [4:0]  walk_limit,
     output logic        cmd_preset,
     output logic        cmd_cold
 );
@@ -45,6 +48,7 @@ module touqgen_registers (
     localparam logic [3:0] ADDR_LIVE_DUTY     = 4'h8;
     localparam logic [3:0] ADDR_RELOCK_LIMIT  = 4'h9;
     localparam logic [3:0] ADDR_DUTY_PERIOD   = 4'hA;
+    localparam logic [3:0] ADDR_WALK_LIMIT    = 4'hB;
 
     // WRITES
     always_ff @(posedge clk or negedge rst_n) begin
@@ -56,6 +60,7 @@ module touqgen_registers (
             preset_duty   <= 8'd0;
             relock_limit  <= 10'd200;
             duty_period   <= 8'd32;
+            walk_limit    <= 5'd31;
             cmd_preset    <= 1'b0;
             cmd_cold      <= 1'b0;
         end else begin
@@ -70,6 +75,7 @@ module touqgen_registers (
                     ADDR_PRESET_DUTY:   preset_duty   <= reg_wdata[7:0];
                     ADDR_RELOCK_LIMIT:  relock_limit  <= reg_wdata[9:0];
                     ADDR_DUTY_PERIOD:   duty_period   <= reg_wdata[7:0];
+                    ADDR_WALK_LIMIT:    walk_limit    <= reg_wdata[4:0];
                     default: ;
                 endcase
             end
@@ -79,7 +85,7 @@ module touqgen_registers (
     // READS
     always_comb begin
         case (reg_addr)
-            ADDR_STATUS:        reg_rdata = {8'd0, state, lost, calibrated, duty_fault, locked};
+            ADDR_STATUS:        reg_rdata = {6'd0, step_kept, codes_valid, state, lost, calibrated, duty_fault, locked};
             ADDR_WINDOW:        reg_rdata = {6'd0, window};
             ADDR_PRESET_COARSE: reg_rdata = {11'd0, preset_coarse};
             ADDR_PRESET_FINE:   reg_rdata = {8'd0, preset_fine};
@@ -89,6 +95,7 @@ module touqgen_registers (
             ADDR_LIVE_DUTY:     reg_rdata = {duty_code, coarse_step};
             ADDR_RELOCK_LIMIT:  reg_rdata = {6'd0, relock_limit};
             ADDR_DUTY_PERIOD:   reg_rdata = {8'd0, duty_period};
+            ADDR_WALK_LIMIT:    reg_rdata = {11'd0, walk_limit};
             default:            reg_rdata = 16'd0;
         endcase
     end

@@ -1,4 +1,4 @@
-// One search trial: waits out the loop delay, then votes over eight decisions.
+// One search trial: waits out the loop delay, then votes over eight decisions, or two in a brief trial.
 module touqgen_trial #(
     parameter int WAIT    = 3,
     parameter int SAMPLES = 8
@@ -6,6 +6,7 @@ module touqgen_trial #(
     input  logic clk,
     input  logic rst_n,
     input  logic start,
+    input  logic brief,         // two decisions, for codes far from lock
     input  logic abort,
     input  logic up,
     input  logic in_range,
@@ -16,11 +17,13 @@ module touqgen_trial #(
     output logic all_in_range   // every sample read in range
 );
 
-    localparam int LAST = WAIT + SAMPLES - 1;
+    localparam int LAST       = WAIT + SAMPLES - 1;
+    localparam int BRIEF_LAST = WAIT + 1;
     localparam int CW = $clog2(LAST + 1);
     localparam int VW = $clog2(SAMPLES + 1);
 
     logic          busy;
+    logic          short_trial;
     logic [CW-1:0] count;
     logic [VW-1:0] ups;
     logic          seen_short;
@@ -33,7 +36,7 @@ module touqgen_trial #(
     logic          any_long;
 
     assign sampling  = busy && (count >= CW'(WAIT));
-    assign done      = busy && (count == CW'(LAST));
+    assign done      = busy && (count == (short_trial ? CW'(BRIEF_LAST) : CW'(LAST)));
     assign ups_total = ups + VW'(up);
     assign any_short = seen_short || too_short;
     assign any_long  = seen_long || too_long;
@@ -46,7 +49,7 @@ module touqgen_trial #(
         end else if (any_short) begin
             more = 1'b1;
         end else begin
-            more = (ups_total > VW'(SAMPLES / 2));
+            more = (ups_total > (short_trial ? VW'(1) : VW'(SAMPLES / 2)));
         end
     end
 
@@ -55,28 +58,30 @@ module touqgen_trial #(
     // COUNTERS
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            busy       <= 1'b0;
-            count      <= '0;
-            ups        <= '0;
-            seen_short <= 1'b0;
-            seen_long  <= 1'b0;
-            seen_other <= 1'b0;
+            busy        <= 1'b0;
+            short_trial <= 1'b0;
+            count       <= '0;
+            ups         <= '0;
+            seen_short  <= 1'b0;
+            seen_long   <= 1'b0;
+            seen_other  <= 1'b0;
         end else if (start) begin
-            busy       <= 1'b1;
-            count      <= '0;
-            ups        <= '0;
-            seen_short <= 1'b0;
-            seen_long  <= 1'b0;
-            seen_other <= 1'b0;
+            busy        <= 1'b1;
+            short_trial <= brief;
+            count       <= '0;
+            ups         <= '0;
+            seen_short  <= 1'b0;
+            seen_long   <= 1'b0;
+            seen_other  <= 1'b0;
         end else if (abort || done) begin
             busy <= 1'b0;
         end else if (busy) begin
             count <= count + 1'b1;
             if (sampling) begin
-                ups        <= ups_total;
-                seen_short <= any_short;
-                seen_long  <= any_long;
-                seen_other <= seen_other || !in_range;
+                ups         <= ups_total;
+                seen_short  <= any_short;
+                seen_long   <= any_long;
+                seen_other  <= seen_other || !in_range;
             end
         end
     end

@@ -32,7 +32,9 @@ module touqgen_analog_model (
     real    swallow_ratio  = 1.2;      // a stage drops pulses narrower than its delay over this
     real    pd_noise       = 0.7;      // rms phase detector noise
     real    pd_offset      = 0.0;
-    real    section_tau    = 13333.0;  // three sections, about 40 ns in all
+    real    average_tau1   = 61100.0;  // averager poles at the slow corner, the slowest as measured
+    real    average_tau2   = 7800.0;
+    real    average_tau3   = 3700.0;
     real    cmp_offset     = 0.004;    // comparator offset as a share of duty
     real    idle_time      = 30000.0;
     integer seed           = 7;
@@ -168,15 +170,14 @@ module touqgen_analog_model (
     real average1 = 0.0, average2 = 0.0, average3 = 0.0;
     always @(negedge tap0) tap0_high = $realtime - tap0_rise;
     always @(posedge tap0) begin : average
-        real span, share, weight;
+        real span, share;
         span = $realtime - tap0_rise;
         if (tap0_rise > 0.0 && span > 0.0) begin
             share    = tap0_high / span;
             if (share > 1.0) share = 1.0;
-            weight   = 1.0 - $exp(-span / section_tau);
-            average1 = average1 + (share - average1) * weight;
-            average2 = average2 + (average1 - average2) * weight;
-            average3 = average3 + (average2 - average3) * weight;
+            average1 = average1 + (share - average1) * (1.0 - $exp(-span / average_tau1));
+            average2 = average2 + (average1 - average2) * (1.0 - $exp(-span / average_tau2));
+            average3 = average3 + (average2 - average3) * (1.0 - $exp(-span / average_tau3));
         end
         tap0_rise = $realtime;
     end

@@ -63,6 +63,7 @@ module logic_tb;
     localparam int CENTER = 6;
     localparam int CHECK  = 7;
     localparam int REFINE = 8;
+    localparam int WALK   = 9;
 
     // RESULTS
     integer failures = 0;
@@ -116,6 +117,15 @@ module logic_tb;
         if (rst_n) locked_dropped = 1'b1;
     end
 
+    logic calibrated_dropped = 1'b0;
+    logic duty_rerun_seen = 1'b0;
+    always @(negedge dut.calibrated) begin
+        if (rst_n) calibrated_dropped = 1'b1;
+    end
+    always @(negedge dut.duty_done) begin
+        if (rst_n) duty_rerun_seen = 1'b1;
+    end
+
     // HELPERS
     function automatic real line_error();
         return 4.0 * model.stage_delay - model.period;
@@ -167,23 +177,42 @@ module logic_tb;
         end
     endtask
 
-    task automatic setup(input string name, input real fin_mhz, input real duty);
+    // Model figures back to their defaults, without a reset.
+    task automatic prepare(input string name, input real fin_mhz, input real duty);
         case_name            = name;
         model.gate           = 1'b1;
         model.period         = 1.0e6 / fin_mhz;
         model.duty_in        = duty;
         model.stage_drift    = 0.0;
+        model.stage_base     = 300.0;
+        model.coarse_step    = 20.3;
+        model.fine_step      = 0.25;
         model.cmp_offset     = 0.004;
         model.pd_offset      = 0.0;
         reg_addr             = 4'h0;
         reg_wr               = 1'b0;
+        $display("-- %s at %0.0f MHz, %0.0f %% input duty", name, fin_mhz, 100.0 * duty);
+    endtask
+
+    task automatic restart();
         rst_n                = 1'b0;
         time_wait(50.0);
         rst_n                = 1'b1;
         states_seen          = '0;
         locked_dropped       = 1'b0;
-        $display("-- %s at %0.0f MHz, %0.0f %% input duty", name, fin_mhz, 100.0 * duty);
+        calibrated_dropped   = 1'b0;
+        duty_rerun_seen      = 1'b0;
     endtask
+
+    task automatic setup(input string name, input real fin_mhz, input real duty);
+        prepare(name, fin_mhz, duty);
+        restart();
+    endtask
+
+    // Fine codes in a coarse step, as the model's line has them.
+    function automatic real step_truth();
+        return model.coarse_step / model.fine_step;
+    endfunction
 
     // Signed duty code that corrects the input duty.
     function automatic integer duty_code_needed();
@@ -351,20 +380,23 @@ module logic_tb;
         check_lock_quality(1'b1);
     endtask
 
-    // RELOCK FALLING BACK TO THE COLD SEQUENCE
+    // RELOCK FALLING BACK TO THE WARM SEARCH
+    // The walk limit of two codes makes the relock fail, as a broken walk would.
     task automatic case_fallback(input real drift_ps);
         real taken;
         setup($sformatf("relock_fallback_%0.0fps", drift_ps), 450.0, 0.5);
         lock_wait(5000.0, taken);
+        reg_write(4'hB, 16'd2);
         time_wait(300.0);
         model.gate = 1'b0;
         time_wait(200.0);
         model.stage_drift = drift_ps / 4.0;
         time_wait(500.0);
         states_seen = '0;
+        calibrated_dropped = 1'b0;
         model.gate  = 1'b1;
-        lock_wait(6000.0, taken);
-        check("checked_then_cold", states_seen[CHECK] && states_seen[COARSE]);
+        lock_wait(5000.0, taken);
+        check("checked_then_warm", states_seen[CHECK] && states_seen[COARSE] && !calibrated_dropped);
         check("lock_time", taken > 0.0, {fmt(taken), " ns"});
         time_wait(1000.0);
         check("calibrated", dut.calibrated === 1'b1);
@@ -562,9 +594,184 @@ module logic_tb;
         check_lock_quality(1'b1);
     endtask
 
+    // LOCK AT AN END OF THE CODE RANGE
+    // No neighbour keeps both fine codes in range, so the search must keep the previous N and
+    // flag it rather than take a clamped fine code as N.
+    task automatic case_range_end(input integer coarse_code, input integer fine_code, input real fin_mhz,
+                                  input real coarse_ps, input real fine_ps);
+        real         taken;
+        logic [15:0] status;
+        prepare($sformatf("lock_end_c%0d_f%0d", coarse_code, fine_code), fin_mhz, 0.5);
+        model.coarse_step = coarse_ps;
+        model.fine_step   = fine_ps;
+        model.stage_base  = model.period / 4.0 - coarse_code * coarse_ps - fine_code * fine_ps;
+        restart();
+        lock_wait(5000.0, taken);
+        check("lock_time", taken > 0.0, {fmt(taken), " ns"});
+        time_wait(1000.0);
+        reg_read(4'h1, status);
+        check("codes", coarse == 5'(coarse_code) && fine + 8'd3 >= 8'(fine_code) && fine <= 8'(fine_code) + 8'd3,
+              $sformatf("coarse %0d fine %0d", coarse, fine));
+        check("step_kept", dut.coarse_step == 8'd80 && status[9] === 1'b1,
+              $sformatf("N = %0d, status bit %b, true N %0.1f", dut.coarse_step, status[9], step_truth()));
+        check_lock_quality(1'b1);
+    endtask
+
+    // DUTY SEARCH SETTLING
+    // The slow corner's averager and duty step are in the model, so a wait that is too short shows
+    // as a wrong flip code. The sweep of input duty puts the thresholds at many places between codes.
+    real duty_done_code = 0.0;
+    always @(posedge dut.duty_done) duty_done_code = $itor(dut.duty_code);
+
+    task automatic case_duty_settling(input real fin_mhz, input real duty);
+        real start;
+        real needed;
+        prepare($sformatf("duty_settling_%0.0f_%0.1f", fin_mhz, 100.0 * duty), fin_mhz, duty);
+        model.dcc_step = 4.0;
+        restart();
+        start = $realtime;
+        while ($realtime - start < 5000000.0 && dut.duty_done !== 1'b1) @(posedge clk_ctl);
+        needed = (0.5 - duty) * model.period / model.dcc_step;
+        check("search_time", dut.duty_done === 1'b1, {fmt(($realtime - start) / 1000.0), " ns"});
+        check("search_code", duty_done_code - needed < 1.0 && needed - duty_done_code < 1.0,
+              $sformatf("code %0.0f against %0.2f", duty_done_code, needed));
+        model.dcc_step = 2.0;
+    endtask
+
+    // RETUNE WITHOUT A GAP
+    task automatic case_retune(input real from_mhz, input real to_mhz, input real duty);
+        real    taken;
+        real    start;
+        logic   fell;
+        setup($sformatf("retune_%0.0f_to_%0.0f_%0.0f", from_mhz, to_mhz, 100.0 * duty), from_mhz, duty);
+        lock_wait(5000.0, taken);
+        time_wait(1000.0);
+        states_seen        = '0;
+        locked_dropped     = 1'b0;
+        calibrated_dropped = 1'b0;
+        duty_rerun_seen    = 1'b0;
+        start              = $realtime;
+        model.period       = 1.0e6 / to_mhz;
+        fell = 1'b0;
+        while ($realtime - start < 3000000.0 && !fell) begin
+            #1000;
+            fell = (locked === 1'b0);
+        end
+        check("lock_dropped", fell);
+        lock_wait(5000.0 - ($realtime - start) / 1000.0, taken);
+        taken = (locked === 1'b1) ? ($realtime - start) / 1000.0 : -1.0;
+        check("lock_time", taken > 0.0 && taken < 5000.0, {fmt(taken), " ns from the retune"});
+        check("warm_search", states_seen[COARSE] && !states_seen[CENTER] && !states_seen[CHECK] && !calibrated_dropped);
+        check("duty_rerun", duty_rerun_seen);
+        check("step_measured", $itor(dut.coarse_step) > step_truth() - 1.5 && $itor(dut.coarse_step) < step_truth() + 1.5,
+              $sformatf("N = %0d, true %0.1f", dut.coarse_step, step_truth()));
+        check("duty_at_lock", duty_error() > -0.3 && duty_error() < 0.3, {fmt(duty_error()), " %"});
+        time_wait(1000.0);
+        check_lock_quality(1'b1);
+        check("lock_held", locked === 1'b1 && !calibrated_dropped);
+    endtask
+
+    // GAP DURING A WARM SEARCH
+    task automatic case_warm_gap();
+        real taken;
+        real start;
+        setup("warm_search_gap", 600.0, 0.45);
+        lock_wait(5000.0, taken);
+        time_wait(1000.0);
+        model.period = 1.0e6 / 450.0;
+        start = $realtime;
+        while ($realtime - start < 3000000.0 && dut.state != COARSE) @(posedge clk_ctl);
+        check("warm_started", dut.state == COARSE);
+        cycles_wait(40);
+        calibrated_dropped = 1'b0;
+        stop_input(1000.0);
+        states_seen = '0;
+        lock_wait(5000.0, taken);
+        check("warm_after_gap", states_seen[COARSE] && !states_seen[CENTER] && !states_seen[CHECK] && !calibrated_dropped);
+        check("lock_time", taken > 0.0, {fmt(taken), " ns after the gap"});
+        check("duty_at_lock", duty_error() > -0.3 && duty_error() < 0.3, {fmt(duty_error()), " %"});
+        time_wait(1000.0);
+        check("lost_cleared", lost === 1'b0);
+        check_lock_quality(1'b1);
+    endtask
+
+    // RELOCK BEYOND ONE COARSE CODE
+    // Fast-corner line at 450 MHz, 12 ps a stage a coarse step and 81 fine steps to it. The kept
+    // fine code sits at the far edge of the centring band, so 4.2 coarse steps of drift put the
+    // lock 4.7 codes away.
+    task automatic case_relock_walk(input real steps);
+        real        taken;
+        integer     fine_target;
+        prepare($sformatf("relock_walk_%0.1f_steps", steps), 450.0, 0.5);
+        model.coarse_step = 12.0;
+        model.fine_step   = 0.148;
+        model.stage_base  = 356.6;
+        restart();
+        lock_wait(5000.0, taken);
+        fine_target = (steps > 0.0) ? 166 : 90;
+        preset_line(1.0, fine_target, 81, duty_code_needed());
+        lock_wait(3000.0, taken);
+        time_wait(500.0);
+        model.gate = 1'b0;
+        time_wait(200.0);
+        model.stage_drift = steps * model.coarse_step;
+        time_wait(800.0);
+        states_seen = '0;
+        calibrated_dropped = 1'b0;
+        model.gate  = 1'b1;
+        lock_wait(3000.0, taken);
+        check("relock_time", taken > 0.0 && taken < 2000.0, {fmt(taken), " ns"});
+        check("relock_path", states_seen[CHECK] && states_seen[WALK] && states_seen[REFINE] && !states_seen[COARSE]);
+        time_wait(1000.0);
+        check_lock_quality(1'b1);
+    endtask
+
+    // N OFF AFTER LOCK, THEN CARRIES
+    // The fine step shrinks by a sixth after lock, so N grows by 20 % while the line stays put.
+    // The first carry then jumps, N must follow, and the next carry must land within 2 ps.
+    task automatic case_step_error();
+        real        taken;
+        real        old_step;
+        logic [4:0] coarse_start;
+        setup("step_error_carry", 450.0, 0.5);
+        time_wait(4000.0);
+        preset_line(1.0, 240, 81, duty_code_needed());
+        lock_wait(3000.0, taken);
+        time_wait(500.0);
+        old_step = model.fine_step;
+        model.fine_step  = old_step / 1.2;
+        model.stage_base = model.stage_base + $itor(fine) * (old_step - model.fine_step);
+        coarse_start = coarse;
+        repeat (600) begin
+            model.stage_drift = model.stage_drift - 0.05;
+            cycles_wait(4);
+            if (coarse != coarse_start) break;
+        end
+        cycles_wait(1);
+        check("first_carry", coarse == coarse_start + 5'd1,
+              $sformatf("coarse %0d to %0d, jump %0.2f ps with the stale N", coarse_start, coarse, carry_jump));
+        time_wait(5000.0);
+        check("step_followed", $itor(dut.coarse_step) > step_truth() - 1.5 && $itor(dut.coarse_step) < step_truth() + 1.5,
+              $sformatf("N = %0d, true %0.1f", dut.coarse_step, step_truth()));
+        check("locked_again", locked === 1'b1);
+        coarse_start   = coarse;
+        locked_dropped = 1'b0;
+        repeat (1500) begin
+            model.stage_drift = model.stage_drift - 0.05;
+            cycles_wait(4);
+            if (coarse != coarse_start) break;
+        end
+        cycles_wait(1);
+        check("second_carry", coarse == coarse_start + 5'd1, $sformatf("coarse %0d to %0d, fine %0d", coarse_start, coarse, fine));
+        check("carry_step", carry_jump < 2.0 && carry_jump > -2.0, {fmt(carry_jump), " ps"});
+        time_wait(1000.0);
+        check_lock_quality(1'b0);
+        check("lock_held", !locked_dropped);
+    endtask
+
     // WATCHDOG
     // A case that hangs ends the run with the cases so far and one more failure.
-    localparam real RUN_LIMIT_NS = 400000.0;
+    localparam real RUN_LIMIT_NS = 600000.0;
     initial begin
         #(RUN_LIMIT_NS * 1000.0);
         check("finished_in_time", 1'b0);
@@ -630,6 +837,19 @@ module logic_tb;
         if (selected("interrupted")) case_interrupted();
         if (selected("centering")) case_centering();
         if (selected("gaps")) case_gaps();
+        if (selected("range_end")) case_range_end(0, 17, 600.0, 24.5, 0.25);
+        if (selected("range_end")) case_range_end(31, 240, 450.0, 8.1, 0.1);
+        for (int step = 0; step <= 10; step++) begin
+            if (selected("duty_settling")) case_duty_settling(600.0, 0.45 + 0.01 * step);
+        end
+        if (selected("retune")) case_retune(600.0, 450.0, 0.45);
+        if (selected("retune")) case_retune(600.0, 450.0, 0.55);
+        if (selected("retune")) case_retune(450.0, 600.0, 0.45);
+        if (selected("retune")) case_retune(450.0, 600.0, 0.55);
+        if (selected("warm_gap")) case_warm_gap();
+        if (selected("relock_walk")) case_relock_walk(4.2);
+        if (selected("relock_walk")) case_relock_walk(-4.2);
+        if (selected("step_error")) case_step_error();
         report();
     end
 
