@@ -26,18 +26,6 @@ def test_line_fit_rejects_bad_table(coarse, fine, delay):
         Line.fit(coarse, fine, delay)
 
 
-def test_code_table_file(tmp_path):
-    path = tmp_path / "code_table.csv"
-    path.write_text("coarse,fine,delay_ps\n0,0,1000\n0,255,1127.5\n31,0,2550\n31,255,2677.5\n")
-    line = Line.fit(*model.read_code_table(path))
-    assert line.coarse_step_ps == pytest.approx(50.0)
-    assert line.fine_step_ps == pytest.approx(0.5)
-
-    path.write_text("coarse,fine,delay\n0,0,1000\n")
-    with pytest.raises(model.ModelError):
-        model.read_code_table(path)
-
-
 # RANGE DECODE
 
 def test_range_decode_bounds_over_duty_and_delay():

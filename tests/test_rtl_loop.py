@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from touqgen import rtl_loop
-from touqgen.model import Comparator, Line, LoopParameters, ModelError, Receiver
+from touqgen.model import Comparator, Line, LoopParameters, ModelError, Receiver, wrapped_error_ps
 
 # Line of 1000 ps at codes 0, 50 ps a coarse step and 0.5 ps a fine step, so N = 100. At 450 MHz
 # (2222.2 ps) it locks at coarse 23 near fine 144, where the line reads 0.222 ps short.
@@ -28,8 +28,12 @@ def test_preset_error_and_first_steps(loop):
     assert times[:3] == pytest.approx([0.0, 4 / 450e6, 8 / 450e6])
     assert error[0] == pytest.approx((known_delay(23, 164) - PERIOD_PS) * 1e-12, abs=1e-15)
 
-    # A long line walks down one fine step a cycle once the stale decisions have passed.
-    steps = np.diff(error[4:20]) * 1e12
+    # Cycles 1 and 2 still act on decisions from before the preset; the preset's own first
+    # decision moves the code three cycles after it went live.
+    assert (error[3] - error[2]) * 1e12 == pytest.approx(-0.5, abs=1e-3)
+
+    # A long line walks down one fine step a cycle.
+    steps = np.diff(error[2:20]) * 1e12
     assert steps == pytest.approx(np.full(steps.size, -0.5), abs=1e-3)
     assert abs(error[-1]) < 1.5e-12
 
@@ -46,6 +50,22 @@ def test_duty_code_shifts_tap0(loop, code, shift):
                 | rtl_loop.preset_settings(23, 144, 100, code) | {"step_cycles": 4})
     _, trace = loop.run("duty_shift", "step", settings)
     assert trace["duty_pct"][-1] == pytest.approx(100 * (0.5 + shift / PERIOD_PS), abs=1e-3)
+    assert trace["duty_pct"][-1] == pytest.approx(100 * KNOWN.receiver.duty(0.5, code, PERIOD_PS), abs=1e-3)
+
+
+@pytest.mark.parametrize("coarse_step, coarse", [(50.0, 0), (80.0, 31)])
+def test_preset_out_of_range_restarts_the_search(loop, coarse_step, coarse):
+    # The first preset is under 0.5 periods (short), the second 1.57 periods (long).
+    parameters = LoopParameters(line=Line(1000.0, coarse_step, 0.5), receiver=KNOWN.receiver)
+    delay = 1000.0 + coarse_step * coarse + 0.5 * 128
+    assert not 0.5 < delay / PERIOD_PS < 1.5
+    settings = (rtl_loop.analog_settings(parameters, 450e6, 0.5) | rtl_loop.scenario_settings()
+                | rtl_loop.preset_settings(coarse, 128, 100, 0) | {"step_cycles": 400})
+    figures, trace = loop.run(f"restart_{coarse}", "step", settings)
+    after = trace["time_s"] > figures["origin_s"] + 1e-9
+    assert trace["coarse"][after][0] == coarse
+    assert 1 in trace["state"][after]
+    assert abs(trace["error_ps"][-1]) <= 1.5
 
 
 def test_cold_lock_codes(loop):

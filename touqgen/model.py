@@ -1,6 +1,4 @@
-import csv
 from dataclasses import dataclass
-from pathlib import Path
 
 import numpy as np
 from scipy.linalg import expm
@@ -60,21 +58,6 @@ class Line:
         if coarse_step <= 0 or fine_step <= 0:
             raise ModelError(f"fitted steps not positive (coarse {coarse_step:.3g} ps, fine {fine_step:.3g} ps)")
         return cls(float(offset), float(coarse_step), float(fine_step), tempco_per_k)
-
-
-def read_code_table(path):
-    """Columns coarse, fine and delay_ps of a code table in CSV."""
-    path = Path(path)
-    if not path.is_file():
-        raise FileNotFoundError(f"code table {path} does not exist")
-    with open(path, newline="") as stream:
-        rows = list(csv.DictReader(stream))
-    if not rows:
-        raise ModelError(f"code table {path} holds no rows")
-    try:
-        return tuple(np.array([float(row[name]) for row in rows]) for name in ("coarse", "fine", "delay_ps"))
-    except (KeyError, TypeError, ValueError) as error:
-        raise ModelError(f"code table {path} is not coarse, fine, delay_ps: {error}") from None
 
 
 # RECEIVER AND DUTY DETECTOR

@@ -411,7 +411,7 @@ def measure_line(corner, frequency_hz=FREQUENCY_HZ, drift_k=DRIFT_K):
 # offset before standby, keeps the same delay at every coarse code whose fine code lies inside the
 # range, and drifts 40 K from there.
 
-POSITIONS = (-0.4, 0.0, 0.4)
+POSITIONS = (-0.45, -0.225, 0.0, 0.225, 0.45)
 FINE_MARGIN = 2  # kept fine codes stay this far inside the range
 
 
