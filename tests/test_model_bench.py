@@ -216,29 +216,70 @@ def test_comparator_fit_splits_offset_residual_and_hysteresis():
     assert swapped.offset_v == pytest.approx(-1.0e-3)
 
 
-# KEPT CODES
-
-def test_line_scale_uses_each_side():
-    per_k = {+1: 1.5e-3, -1: 0.8e-3}
-    assert model_bench.line_scale(per_k, 10.0) == pytest.approx(1.015)
-    assert model_bench.line_scale(per_k, -10.0) == pytest.approx(0.992)
-    assert model_bench.line_scale(per_k, 0.0) == 1.0
-    assert model_bench.line_scale({-1: 0.8e-3}, 10.0) == pytest.approx(1.008)
-
+# DRIFTED LINE
 
 LINE = model.Line(1100.0, 60.0, 0.8)
 PERIOD_PS = 1e12 / 450e6
 
 
+def scaled(line, offset=1.0, coarse=1.0, fine=1.0):
+    return model.Line(line.offset_ps * offset, line.coarse_step_ps * coarse, line.fine_step_ps * fine)
+
+
+def probe_delays(line, probe):
+    return {point: line.delay_ps(*point) for point in probe}
+
+
+def test_drifted_line_recovers_known_steps():
+    probe = model_bench.probe_points((17, 128))
+    assert probe == [(17, 128), (17, 64), (18, 128)]
+    hot = scaled(LINE, 1.05, 1.08, 1.02)
+    found = model_bench.drifted_line(LINE, probe, probe_delays(LINE, probe), probe_delays(hot, probe))
+    assert found.fine_step_ps == pytest.approx(hot.fine_step_ps)
+    assert found.coarse_step_ps == pytest.approx(hot.coarse_step_ps)
+    assert found.offset_ps == pytest.approx(hot.offset_ps)
+
+
+def test_drifted_line_refuses_a_falling_step():
+    probe = model_bench.probe_points((31, 100))
+    assert probe == [(31, 100), (31, 164), (30, 100)]
+    base = probe_delays(LINE, probe)
+    found = dict(base)
+    found[(30, 100)] = found[(31, 100)] + 1.0
+    with pytest.raises(ModelError):
+        model_bench.drifted_line(LINE, probe, base, found)
+
+
+def test_line_at_each_side():
+    hot, cold = scaled(LINE, 1.06, 1.06, 1.1), scaled(LINE, 0.95, 0.95, 0.9)
+    drifted = {+1: hot, -1: cold}
+    assert model_bench.line_at(LINE, drifted, 20.0).fine_step_ps == pytest.approx(0.8 * 1.05)
+    assert model_bench.line_at(LINE, drifted, -20.0).fine_step_ps == pytest.approx(0.8 * 0.95)
+    assert model_bench.line_at(LINE, drifted, 40.0) == pytest.approx(hot)
+    assert model_bench.line_at(LINE, drifted, 0.0) == LINE
+
+    # a side without its own drift takes the other side's slope
+    assert model_bench.line_at(LINE, {-1: cold}, 20.0).fine_step_ps == pytest.approx(0.8 * 1.05)
+    assert model_bench.line_at(LINE, {+1: hot}, -40.0).offset_ps == pytest.approx(1100.0 * 0.94)
+
+
+# KEPT CODES
+
+def drifted_lines(signs, hot=1.06):
+    return {sign: scaled(LINE, hot ** sign, hot ** sign, (hot + 0.02) ** sign) for sign in signs}
+
+
 @pytest.mark.parametrize("temp, signs", [(25.0, [+1, -1]), (125.0, [-1]), (-40.0, [+1])])
 def test_relock_cases_lock_before_standby(temp, signs):
-    per_k = {sign: 1.5e-3 for sign in signs}
-    cases = model_bench.relock_cases(LINE, per_k, temp, PERIOD_PS)
+    drifted = drifted_lines(signs)
+    cases = model_bench.relock_cases(LINE, drifted, temp, PERIOD_PS)
     assert sorted({case.sign for case in cases}) == sorted(signs)
     assert {case.position for case in cases} == set(model_bench.POSITIONS)
     for case in cases:
-        assert LINE.delay_ps(case.coarse, case.fine) * case.scale_before == pytest.approx(PERIOD_PS, abs=0.5)
-        assert case.scale_after - case.scale_before == pytest.approx(case.sign * 40 * 1.5e-3)
+        assert case.before.delay_ps(case.coarse, case.fine) == pytest.approx(PERIOD_PS, abs=0.5)
+        assert case.before == model_bench.line_at(LINE, drifted, case.offset_k)
+        assert case.after == model_bench.line_at(LINE, drifted, case.offset_k + case.sign * 40.0)
+        assert np.sign(case.after.delay_ps(16, 128) - case.before.delay_ps(16, 128)) == case.sign
         assert -40.0 <= temp + case.offset_k <= 125.0
         assert -40.0 <= temp + case.offset_k + case.sign * 40.0 <= 125.0
         assert 2 <= case.fine <= 253
@@ -249,14 +290,14 @@ def test_relock_cases_lock_before_standby(temp, signs):
 
 
 def test_relock_cases_put_the_centre_where_asked():
-    cases = model_bench.relock_cases(LINE, {+1: 1.5e-3, -1: 1.5e-3}, 25.0, PERIOD_PS)
-    step = LINE.coarse_in_fine
+    cases = model_bench.relock_cases(LINE, drifted_lines([+1, -1]), 25.0, PERIOD_PS)
     for case in cases:
+        step = case.before.coarse_in_fine
         centred = (case.fine - 128 + step / 2) % step - step / 2
-        assert centred == pytest.approx(case.position * step, abs=0.6)
+        assert centred == pytest.approx(case.position * LINE.coarse_in_fine, abs=2.0)
 
 
-def test_relock_cases_refuse_a_corner_outside_the_range():
+def test_relock_cases_need_a_drift():
     with pytest.raises(ModelError):
         model_bench.relock_cases(LINE, {}, 25.0, PERIOD_PS)
 
@@ -278,21 +319,22 @@ def test_lock_times_take_the_worst(monkeypatch, order):
     cold = {0.50: 3000.0, 0.45: 3400.0, 0.55: 3200.0}
     if order:
         cold = {0.50: 3600.0, 0.45: 3400.0, 0.55: 3200.0}
-    worst_relock = ("relock_45_03" if order else "relock_55_10")
+    worst_relock = ("relock_45_003" if order else "relock_55_010")
     calls = []
 
     def relock(loop, parameters, frequency, duty, preset, before, after, name):
         calls.append((duty, preset, before, after))
         return relock_figures(1900.0 if name == worst_relock else 1000.0 + len(calls),
-                              states=0b10 if name == "relock_50_00" else 0b111100000)
+                              states=0b10 if name == "relock_50_000" else 0b111100000)
 
     monkeypatch.setattr(model_bench.rtl_loop, "cold_lock",
                         lambda loop, parameters, frequency, duty, name: cold_figures(cold[duty], round(100 * (0.5 - duty))))
     monkeypatch.setattr(model_bench.rtl_loop, "relock", relock)
 
-    figures = model_bench.lock_times(None, model.LoopParameters(), {+1: 1.5e-3, -1: 1.5e-3}, 25.0)
-    cases = model_bench.relock_cases(model.LoopParameters().line, {+1: 1.5e-3, -1: 1.5e-3}, 25.0, PERIOD_PS)
-    index = int(worst_relock[-2:])
+    drifted = drifted_lines([+1, -1])
+    figures = model_bench.lock_times(None, model.LoopParameters(), drifted, 25.0)
+    cases = model_bench.relock_cases(model.LoopParameters().line, drifted, 25.0, PERIOD_PS)
+    index = int(worst_relock[-3:])
     assert figures["cold_lock_us"] == pytest.approx(max(cold.values()) / 1e3)
     assert figures["cold_lock_duty_in_pct"] == pytest.approx(50.0 if order else 45.0)
     assert figures["relock_us"] == pytest.approx(1.9)
@@ -312,5 +354,5 @@ def test_lock_times_report_any_duty_fault(monkeypatch):
     faults = iter([0] * 10 + [1] + [0] * 1000)
     monkeypatch.setattr(model_bench.rtl_loop, "relock",
                         lambda *args: relock_figures(1000.0, fault=next(faults)))
-    figures = model_bench.lock_times(None, model.LoopParameters(), {+1: 1.5e-3}, -40.0)
+    figures = model_bench.lock_times(None, model.LoopParameters(), drifted_lines([+1]), -40.0)
     assert figures["duty_fault"] == 1

@@ -94,8 +94,9 @@ def test_comparator_residual_moves_duty(loop, residual):
 
 
 @pytest.mark.parametrize("scale", [1.05, 0.95])
-def test_relock_follows_line_scale(loop, scale):
-    figures = rtl_loop.relock(loop, KNOWN, 450e6, 0.5, (23, 144, 100, 0), 1.0, scale)
+def test_relock_follows_the_line_after_standby(loop, scale):
+    after = Line(1000.0 * scale, 50.0 * scale, 0.5 * scale)
+    figures = rtl_loop.relock(loop, KNOWN, 450e6, 0.5, (23, 144, 100, 0), KNOWN.line, after)
     assert figures["kept_coarse"] == 23
     delay = known_delay(figures["relock_coarse"], figures["relock_fine"], scale)
     assert abs(delay - PERIOD_PS) <= 1.5

@@ -22,11 +22,9 @@ class Line:
     offset_ps: float  # D0, both codes 0
     coarse_step_ps: float  # Dc
     fine_step_ps: float  # Df
-    tempco_per_k: float = 1.5e-3  # estimate until the line bench measures drift
 
-    def delay_ps(self, coarse, fine, delta_temp_k=0.0):
-        nominal = self.offset_ps + coarse * self.coarse_step_ps + fine * self.fine_step_ps
-        return nominal * (1.0 + self.tempco_per_k * delta_temp_k)
+    def delay_ps(self, coarse, fine):
+        return self.offset_ps + coarse * self.coarse_step_ps + fine * self.fine_step_ps
 
     @property
     def coarse_in_fine(self):
@@ -41,7 +39,7 @@ class Line:
         return coarse, fine
 
     @classmethod
-    def fit(cls, coarse, fine, delay_ps, tempco_per_k=1.5e-3):
+    def fit(cls, coarse, fine, delay_ps):
         """Least-squares fit of D0, Dc and Df to a code table."""
         coarse = np.asarray(coarse, dtype=float)
         fine = np.asarray(fine, dtype=float)
@@ -57,7 +55,7 @@ class Line:
         (offset, coarse_step, fine_step), *_ = np.linalg.lstsq(basis, delay_ps, rcond=None)
         if coarse_step <= 0 or fine_step <= 0:
             raise ModelError(f"fitted steps not positive (coarse {coarse_step:.3g} ps, fine {fine_step:.3g} ps)")
-        return cls(float(offset), float(coarse_step), float(fine_step), tempco_per_k)
+        return cls(float(offset), float(coarse_step), float(fine_step))
 
 
 # RECEIVER AND DUTY DETECTOR

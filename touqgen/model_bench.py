@@ -61,10 +61,10 @@ def check_code_table(coarse, fine, delay_ps):
     return coarse, fine, delay_ps
 
 
-def fit_line(coarse, fine, delay_ps, tempco_per_k=0.0):
+def fit_line(coarse, fine, delay_ps):
     """Linear line model of a code table and its worst residual in ps."""
     coarse, fine, delay_ps = check_code_table(coarse, fine, delay_ps)
-    line = Line.fit(coarse, fine, delay_ps, tempco_per_k)
+    line = Line.fit(coarse, fine, delay_ps)
     residual = delay_ps - np.array([line.delay_ps(c, f) for c, f in zip(coarse, fine)])
     return line, float(np.max(np.abs(residual)))
 
@@ -373,21 +373,49 @@ def drift_temperatures(temp, drift_k=DRIFT_K):
     return found
 
 
+def probe_points(lock):
+    """The lock codes, a fine code 64 away and the neighbouring coarse code, for the steps at each temperature."""
+    coarse, fine = lock
+    return [lock, (coarse, fine - 64 if fine >= 128 else fine + 64),
+            (coarse - 1 if coarse == model.COARSE_TOP else coarse + 1, fine)]
+
+
+def drifted_line(nominal, probe, base, found):
+    """The nominal line with its steps and its delay at the lock codes moved as the probe points moved.
+
+    The fine and coarse steps scale with their local slopes between the two temperatures, and the
+    offset is set so that the lock codes drift by the measured share.
+    """
+    lock, fine_probe, coarse_probe = probe
+    slopes = []
+    for other in (fine_probe, coarse_probe):
+        before, after = base[other] - base[lock], found[other] - found[lock]
+        if not (before * (other[0] - lock[0] + other[1] - lock[1]) > 0 and after * before > 0):
+            raise ModelError(f"line delay does not rise from {lock} to {other} at both temperatures")
+        slopes.append(after / before)
+    fine_step = nominal.fine_step_ps * slopes[0]
+    coarse_step = nominal.coarse_step_ps * slopes[1]
+    at_lock = nominal.delay_ps(*lock) * found[lock] / base[lock]
+    return Line(at_lock - lock[0] * coarse_step - lock[1] * fine_step, coarse_step, fine_step)
+
+
 def measure_line(corner, frequency_hz=FREQUENCY_HZ, drift_k=DRIFT_K):
-    """Nominal line fit, and the relative drift per kelvin at the lock codes for each step of drift_k either way."""
+    """Nominal line fit, and the line after a step of drift_k each way that the temperature range allows."""
     table = _sweep(corner, NOMINAL_POINTS, "line_nominal")
     coarse, fine, delay = (np.array(column) for column in zip(*[(c, f, d) for (c, f), d in table.items()]))
     nominal, residual = fit_line(coarse, fine, delay)
     lock = nominal.codes_for(1e12 / frequency_hz)
+    probe = probe_points(lock)
 
-    base = _sweep(corner, [lock], "line_lock")[lock]
-    per_k, drift, figures = {}, {}, {}
+    base = _sweep(corner, probe, "line_lock")
+    drifted, drift, figures = {}, {}, {}
     for sign, name, temp in drift_temperatures(corner.temp, drift_k):
-        found = _sweep(corner, [lock], f"line_{name}", temp)[lock]
-        per_k[sign] = tempco(base, found, sign * drift_k)
-        drift[sign] = found - base
+        found = _sweep(corner, probe, f"line_{name}", temp)
+        drifted[sign] = drifted_line(nominal, probe, base, found)
+        drift[sign] = found[lock] - base[lock]
         figures[f"drift_{name}_ps"] = drift[sign]
-        figures[f"tempco_{name}_ppm_per_k"] = per_k[sign] * 1e6
+        figures[f"tempco_{name}_ppm_per_k"] = tempco(base[lock], found[lock], sign * drift_k) * 1e6
+        figures[f"coarse_in_fine_{name}"] = drifted[sign].coarse_in_fine
     worst = max(abs(value) for value in drift.values())
 
     figures.update({
@@ -398,18 +426,19 @@ def measure_line(corner, frequency_hz=FREQUENCY_HZ, drift_k=DRIFT_K):
         "line_fit_error_ps": residual,
         "lock_coarse": lock[0],
         "lock_fine": lock[1],
-        "lock_delay_ps": base,
+        "lock_delay_ps": base[lock],
         "drift_coarse_steps": worst / nominal.coarse_step_ps,
         "drift_limit_coarse_steps": 1 + 0.5 * model.FINE_TOP / nominal.coarse_in_fine,
     })
-    return nominal, per_k, figures
+    return nominal, drifted, figures
 
 
 # KEPT CODES AFTER STANDBY
 # The die can sit at any temperature before standby, so the kept codes can sit anywhere on the
 # code grid. Each case puts the centred fine code at 128 + position * N by a small temperature
 # offset before standby, keeps the same delay at every coarse code whose fine code lies inside the
-# range, and drifts 40 K from there.
+# range, and drifts 40 K from there. The line's offset and steps are taken linear in temperature
+# on each side of the corner, between the nominal fit and the drifted lines.
 
 POSITIONS = (-0.45, -0.225, 0.0, 0.225, 0.45)
 FINE_MARGIN = 2  # kept fine codes stay this far inside the range
@@ -422,25 +451,27 @@ class RelockCase:
     coarse: int  # kept codes
     fine: int
     offset_k: float  # die temperature before standby, from the corner's
-    scale_before: float
-    scale_after: float
+    before: Line
+    after: Line
 
 
-def line_scale(per_k, offset_k):
-    """Line delay at a temperature offset from the corner, relative to the corner's, linear on each side."""
+def line_at(nominal, drifted, offset_k, drift_k=DRIFT_K):
+    """The line at a temperature offset from the corner; a side without its own drift uses the other's slope."""
     if offset_k == 0:
-        return 1.0
+        return nominal
     side = 1 if offset_k > 0 else -1
-    tempco = per_k[side] if side in per_k else per_k[-side]
-    return 1.0 + tempco * offset_k
+    end = side if side in drifted else -side
+    share = offset_k / (end * drift_k)
+    return Line(*(value + share * (far - value) for value, far in
+                  ((nominal.offset_ps, drifted[end].offset_ps), (nominal.coarse_step_ps, drifted[end].coarse_step_ps),
+                   (nominal.fine_step_ps, drifted[end].fine_step_ps))))
 
 
-def standby_offset(line, per_k, temp, period_ps, coarse, fine, sign, drift_k=DRIFT_K):
+def standby_offset(nominal, drifted, temp, period_ps, coarse, fine, sign, drift_k=DRIFT_K):
     """Temperature offset at which (coarse, fine) is the lock code, or None when it or the drift leaves the range."""
-    ratio = period_ps / line.delay_ps(coarse, fine) - 1.0
     for side in (1, -1):
-        tempco = per_k[side] if side in per_k else per_k[-side]
-        offset = ratio / tempco
+        slope = (line_at(nominal, drifted, side, drift_k).delay_ps(coarse, fine) - nominal.delay_ps(coarse, fine)) * side
+        offset = (period_ps - nominal.delay_ps(coarse, fine)) / slope
         if offset * side >= 0:
             break
     else:
@@ -451,45 +482,50 @@ def standby_offset(line, per_k, temp, period_ps, coarse, fine, sign, drift_k=DRI
     return offset
 
 
-def relock_cases(line, per_k, temp, period_ps, drift_k=DRIFT_K, positions=POSITIONS):
-    """Kept codes and line scales before and after standby for each drift direction and position."""
-    if not per_k:
+def relock_cases(nominal, drifted, temp, period_ps, drift_k=DRIFT_K, positions=POSITIONS):
+    """Kept codes and the lines before and after standby for each drift direction and position."""
+    if not drifted:
         raise ModelError("no drift measured")
-    centre = line.codes_for(period_ps)[0]
-    step = line.coarse_in_fine
+    centre = nominal.codes_for(period_ps)[0]
     cases = []
-    for sign in sorted(per_k, reverse=True):
+    for sign in sorted(drifted, reverse=True):
         for position in positions:
-            fine = model.FINE_RESET + position * step
-            found = [(abs(offset), coarse, offset) for coarse in range(centre - 2, centre + 3)
-                     if 0 <= coarse <= model.COARSE_TOP
-                     and (offset := standby_offset(line, per_k, temp, period_ps, coarse, fine, sign, drift_k)) is not None]
+            found = []
+            for coarse in range(max(centre - 2, 0), min(centre + 2, model.COARSE_TOP) + 1):
+                fine = model.FINE_RESET + position * nominal.coarse_in_fine
+                offset = standby_offset(nominal, drifted, temp, period_ps, coarse, fine, sign, drift_k)
+                if offset is not None:
+                    found.append((abs(offset), coarse, offset))
             if not found:
-                raise ModelError(f"no temperature puts the lock at fine {fine:.0f} with {sign * drift_k:+g} K of drift")
+                raise ModelError(f"no temperature puts the lock at position {position:g} with {sign * drift_k:+g} K of drift")
             _, coarse, offset = min(found)
-            before, after = line_scale(per_k, offset), line_scale(per_k, offset + sign * drift_k)
-            for k in range(-3, 4):
-                kept = round(fine - k * step)
-                if 0 <= coarse + k <= model.COARSE_TOP and FINE_MARGIN <= kept <= model.FINE_TOP - FINE_MARGIN:
-                    cases.append(RelockCase(sign, position, coarse + k, kept, offset, before, after))
+            before = line_at(nominal, drifted, offset, drift_k)
+            after = line_at(nominal, drifted, offset + sign * drift_k, drift_k)
+
+            # the same delay at every coarse code that leaves the fine code in range
+            delay = before.delay_ps(coarse, model.FINE_RESET + position * nominal.coarse_in_fine)
+            for kept_coarse in range(model.COARSE_TOP + 1):
+                kept = round((delay - before.offset_ps - kept_coarse * before.coarse_step_ps) / before.fine_step_ps)
+                if FINE_MARGIN <= kept <= model.FINE_TOP - FINE_MARGIN:
+                    cases.append(RelockCase(sign, position, kept_coarse, kept, offset, before, after))
     return cases
 
 
 # LOCK TIMES FROM THE RTL
 
-def lock_times(loop, parameters, per_k, temp, frequency_hz=FREQUENCY_HZ, duties=DUTIES_IN, drift_k=DRIFT_K):
+def lock_times(loop, parameters, drifted, temp, frequency_hz=FREQUENCY_HZ, duties=DUTIES_IN, drift_k=DRIFT_K):
     """Worst cold lock over the input duties and worst relock over duties, drifts and kept codes, from the RTL loop."""
     period_ps = 1e12 / frequency_hz
     cold = {duty: rtl_loop.cold_lock(loop, parameters, frequency_hz, duty, f"cold_{duty * 100:.0f}")
             for duty in duties}
-    cases = relock_cases(parameters.line, per_k, temp, period_ps, drift_k)
+    cases = relock_cases(parameters.line, drifted, temp, period_ps, drift_k)
 
     relocks = []
     for duty in duties:
         preset = (int(cold[duty]["lock_step"]), int(cold[duty]["lock_duty_code"]))
         for index, case in enumerate(cases):
             found = rtl_loop.relock(loop, parameters, frequency_hz, duty, (case.coarse, case.fine) + preset,
-                                    case.scale_before, case.scale_after, f"relock_{duty * 100:.0f}_{index:02d}")
+                                    case.before, case.after, f"relock_{duty * 100:.0f}_{index:03d}")
             relocks.append((found["relock_ns"], duty, case, found))
 
     worst_cold = max(duties, key=lambda duty: cold[duty]["lock_ns"])
@@ -519,13 +555,13 @@ def lock_times(loop, parameters, per_k, temp, frequency_hz=FREQUENCY_HZ, duties=
 # BENCH
 
 def fit_blocks(corner):
-    """Measure the blocks at a corner in its run folder: fitted loop parameters, drift per kelvin each way, figures."""
-    line, per_k, figures = measure_line(corner)
+    """Measure the blocks at a corner in its run folder: fitted loop parameters, drifted lines each way, figures."""
+    line, drifted, figures = measure_line(corner)
     receiver, found = measure_receiver(corner)
     figures.update(found)
     averager, comparator, found = measure_detector(corner)
     figures.update(found)
     parameters = LoopParameters(line=line, receiver=receiver, averager=averager, comparator=comparator,
                                 vdd=corner.vdd)
-    return parameters, per_k, figures
+    return parameters, drifted, figures
 

@@ -2,11 +2,12 @@ import re
 import shutil
 import subprocess
 import tempfile
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
 
-from touqgen.model import DUTY_TOP, COARSE_TOP, FINE_TOP, LoopParameters, ModelError
+from touqgen.model import COARSE_TOP, DUTY_TOP, FINE_TOP, Line, LoopParameters, ModelError
 from touqgen.spice import ROOT
 
 BENCH = ROOT / "benches" / "rtl_loop"
@@ -23,7 +24,7 @@ FIGURE = re.compile(r"^(\w+) = (-?[0-9.]+(?:[eE][-+]?[0-9]+)?)$")
 
 # PARAMETER FILE
 
-def analog_settings(parameters: LoopParameters, fin_hz: float, duty_in: float, line_scale: float = 1.0) -> dict:
+def analog_settings(parameters: LoopParameters, fin_hz: float, duty_in: float) -> dict:
     """Settings of the cycle model for one input frequency and duty."""
     if not 0.0 < duty_in < 1.0:
         raise ModelError(f"input duty {duty_in} is not a share between 0 and 1")
@@ -38,7 +39,6 @@ def analog_settings(parameters: LoopParameters, fin_hz: float, duty_in: float, l
         "line_offset_ps": line.offset_ps,
         "coarse_step_ps": line.coarse_step_ps,
         "fine_step_ps": line.fine_step_ps,
-        "line_scale": line_scale,
         "rx_shift_up_ps": receiver.shift_up_ps,
         "rx_shift_down_ps": receiver.shift_down_ps,
         "rx_skew_ps": receiver.skew_ps,
@@ -152,14 +152,16 @@ def cold_lock(loop: RtlLoop, parameters: LoopParameters, fin_hz: float, duty_in:
 
 
 def relock(loop: RtlLoop, parameters: LoopParameters, fin_hz: float, duty_in: float, preset: tuple,
-           scale_before: float, scale_after: float, name: str = "relock") -> dict:
-    """Lock from a preset with the line at scale_before, standby, and relock with it at scale_after.
+           before: Line, after: Line, name: str = "relock") -> dict:
+    """Lock from a preset with the line `before`, standby, and relock with the line `after`.
 
     The preset is (coarse, fine, N, duty code). The figures include relock_ns, relock_cycles,
     the kept codes (kept_coarse, kept_fine) and the states visited during the relock.
     """
-    settings = (analog_settings(parameters, fin_hz, duty_in, scale_before) | scenario_settings()
-                | preset_settings(*preset) | {"standby_ns": STANDBY_NS, "scale_after": scale_after})
+    settings = (analog_settings(replace(parameters, line=before), fin_hz, duty_in) | scenario_settings()
+                | preset_settings(*preset)
+                | {"standby_ns": STANDBY_NS, "offset_after_ps": after.offset_ps,
+                   "coarse_step_after_ps": after.coarse_step_ps, "fine_step_after_ps": after.fine_step_ps})
     figures, _ = loop.run(name, "relock", settings)
     return figures
 

@@ -25,7 +25,6 @@ module touqgen_cycle_model (
     real    line_offset_ps;
     real    coarse_step_ps;
     real    fine_step_ps;
-    real    line_scale = 1.0;      // temperature drift of the whole line
     real    rx_shift_up_ps;
     real    rx_shift_down_ps;
     real    rx_skew_ps;
@@ -47,7 +46,6 @@ module touqgen_cycle_model (
         else if (name == "line_offset_ps") line_offset_ps = value;
         else if (name == "coarse_step_ps") coarse_step_ps = value;
         else if (name == "fine_step_ps") fine_step_ps = value;
-        else if (name == "line_scale") line_scale = value;
         else if (name == "rx_shift_up_ps") rx_shift_up_ps = value;
         else if (name == "rx_shift_down_ps") rx_shift_down_ps = value;
         else if (name == "rx_skew_ps") rx_skew_ps = value;
@@ -86,7 +84,7 @@ module touqgen_cycle_model (
     endfunction
 
     function automatic real line_delay(input logic [4:0] c, input logic [7:0] f);
-        return (line_offset_ps + $itor(c) * coarse_step_ps + $itor(f) * fine_step_ps) * line_scale;
+        return line_offset_ps + $itor(c) * coarse_step_ps + $itor(f) * fine_step_ps;
     endfunction
 
     // Tap 4 rising edge less the nearest tap 0 rising edge, late positive.

@@ -65,14 +65,16 @@ module rtl_loop_tb;
     integer step_cycles;         // cycles traced after the preset loads
     real    restart_periods;     // input periods from the input's return to the first clk_ctl edge
     real    standby_ns;
-    real    scale_after;         // line scale after standby
+    real    offset_after_ps;     // line after standby
+    real    coarse_step_after_ps;
+    real    fine_step_after_ps;
     integer preset_coarse;
     integer preset_fine;
     integer preset_step;
     integer preset_duty;
 
     string  required [$] = '{"period_ps", "duty_in", "line_offset_ps", "coarse_step_ps", "fine_step_ps",
-                             "line_scale", "rx_shift_up_ps", "rx_shift_down_ps", "rx_skew_ps",
+                             "rx_shift_up_ps", "rx_shift_down_ps", "rx_skew_ps",
                              "phi_00", "phi_01", "phi_02", "phi_10", "phi_11", "phi_12",
                              "phi_20", "phi_21", "phi_22", "gamma_0", "gamma_1", "gamma_2", "vdd",
                              "cmp_offset_v", "cmp_residual_v", "cmp_hysteresis_v", "pd_offset_ps",
@@ -87,7 +89,9 @@ module rtl_loop_tb;
         else if (name == "step_cycles") step_cycles = $rtoi(value);
         else if (name == "restart_periods") restart_periods = value;
         else if (name == "standby_ns") standby_ns = value;
-        else if (name == "scale_after") scale_after = value;
+        else if (name == "offset_after_ps") offset_after_ps = value;
+        else if (name == "coarse_step_after_ps") coarse_step_after_ps = value;
+        else if (name == "fine_step_after_ps") fine_step_after_ps = value;
         else if (name == "preset_coarse") preset_coarse = $rtoi(value);
         else if (name == "preset_fine") preset_fine = $rtoi(value);
         else if (name == "preset_step") preset_step = $rtoi(value);
@@ -125,7 +129,9 @@ module rtl_loop_tb;
         foreach (required[i]) need(required[i]);
         if (scenario == "relock") begin
             need("standby_ns");
-            need("scale_after");
+            need("offset_after_ps");
+            need("coarse_step_after_ps");
+            need("fine_step_after_ps");
         end
         if (scenario == "relock" || scenario == "step") begin
             need("preset_coarse");
@@ -317,7 +323,9 @@ module rtl_loop_tb;
         // standby with drift
         stop_clock();
         input_on = 1'b0;
-        model.line_scale = scale_after;
+        model.line_offset_ps = offset_after_ps;
+        model.coarse_step_ps = coarse_step_after_ps;
+        model.fine_step_ps   = fine_step_after_ps;
         #(standby_ns * 1000.0);
         input_on    = 1'b1;
         back        = $realtime;
