@@ -34,7 +34,7 @@ cout40 out40 0 40f
 xout41 tap out41 vdd 0 out_buffer
 cout41 out41 0 41f
 xsense tap sense vdd_sense 0 sense_buffer
-csense sense 0 30f ; averager input, estimated
+xaverage sense average vdd 0 averager
 
 .tran 2p 12n 0 5p
 

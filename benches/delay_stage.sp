@@ -14,9 +14,12 @@ xnext tap next_out coarse_0 coarse_1 coarse_2 coarse_3 coarse_4 fine_0 fine_1 fi
 xout tap clock_out vdd 0 out_buffer
 cout clock_out 0 40f
 xsense tap sense_out vdd 0 sense_buffer
-csense sense_out 0 30f ; averager input, estimated
-* phase detector and tap sampler inputs, estimated as one kit inverter
-xdetector detector_out tap vdd 0 sg13g2_inv_1
+xaverage sense_out average vdd 0 averager
+* detector, sampler and divider inputs, as the top level's dummies on tap 1
+xdetector_in 0 tap 0 0 sg13_lv_nmos w=12u l=0.3u ng=6 ad=4.08p as=4.08p pd=28.08u ps=28.08u
+xdetector_n 0 tap 0 0 sg13_lv_nmos w=5.35u l=0.13u ng=1 ad=1.819p as=1.819p pd=11.38u ps=11.38u
+xdetector_p vdd tap vdd vdd sg13_lv_pmos w=7.65u l=0.13u ng=2 ad=2.601p as=2.601p pd=16.66u ps=16.66u
+cdetector_wire tap 0 3f
 .ends chain
 
 * SUPPLY AND INPUT

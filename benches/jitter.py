@@ -20,7 +20,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from touqgen import jitter, line, measure, spice  # noqa: E402
 
-CELLS = ["rx_dcc", "delay_stage", "out_buffer", "sense_buffer"]
+CELLS = ["rx_dcc", "delay_stage", "out_buffer", "sense_buffer", "averager"]
 
 SOURCE_OHMS = 50
 EDGE_PS = 60
@@ -54,16 +54,17 @@ PATH = [
     for item in ((f"xline.xstage{stage}.mid", "line", 2.0e-15), (f"tap{stage}", "line", 2.0e-15))
 ] + [
     ("xout3.mid", "buffer", 0.3e-15),
-    ("clock_out3", "buffer", 1.0e-15),
+    ("clk_270", "buffer", 1.0e-15),
 ]
 NODES = [node for node, _, _ in PATH]
 # Loads off the path are held too, so no high-gain stage is left free and each bias
 # point's operating point converges at once.
+OUTPUTS = ["clk_0", "clk_90", "clk_180", "clk_270", "out_dummy"]
 HELD = ["xline.xstage4.mid", "tap4", "xline.xdummy.mid", "xline.dummy_out"] + [
     node
     for tap in range(5)
-    for node in (f"xout{tap}.mid", f"clock_out{tap}", f"xsense{tap}.mid", f"sense_out{tap}", f"detector_out{tap}")
-    if node not in ("xout3.mid", "clock_out3")
+    for node in (f"xout{tap}.mid", OUTPUTS[tap], f"xsense{tap}.mid", f"sense{tap}")
+    if node not in ("xout3.mid", "clk_270")
 ]
 LAST = len(PATH) - 1
 SOURCES = ["receiver", "line", "buffer"]

@@ -5,9 +5,9 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from touqgen import line, spice  # noqa: E402
+from touqgen import line, measure, spice  # noqa: E402
 
-CELLS = ["delay_stage", "out_buffer", "sense_buffer"]
+CELLS = ["delay_stage", "out_buffer", "sense_buffer", "averager"]
 
 
 def main():
@@ -16,7 +16,14 @@ def main():
     try:
         table = line.sweep(points, corner, "line")
         figures = line.line_figures(table)
-    except (spice.SimulationError, line.LineError) as error:
+
+        # duty through each stage near the 600 MHz lock
+        lock = line.lock_point(table, 1e-6 / line.DUTY_MHZ)
+        changes, figures["stage_duty_distortion_pct"] = line.duty_distortion(corner, lock, "line_duty")
+        figures["duty_coarse"], figures["duty_fine"] = lock.coarse, lock.fine
+        for stage, change in enumerate(changes, 1):
+            figures[f"stage{stage}_duty_change_pct"] = change
+    except (spice.SimulationError, line.LineError, measure.MeasurementError, OSError) as error:
         print(f"line bench failed: {error}", file=sys.stderr)
         return 1
 

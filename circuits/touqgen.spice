@@ -47,4 +47,8 @@ xdn3 vss tap3 vss vss sg13_lv_nmos w=4.75u l=0.13u ng=1 ad=1.615p as=1.615p pd=1
 xdp3 vdd tap3 vdd vdd sg13_lv_pmos w=6.85u l=0.13u ng=2 ad=2.329p as=2.329p pd=15.06u ps=15.06u ; as tap1
 xdn4 vss tap4 vss vss sg13_lv_nmos w=4.55u l=0.13u ng=1 ad=1.547p as=1.547p pd=9.78u ps=9.78u ; tap0 nmos gates less the phase detector fb and activity flop
 xdp4 vdd tap4 vdd vdd sg13_lv_pmos w=5.35u l=0.13u ng=2 ad=1.819p as=1.819p pd=12.06u ps=12.06u ; tap0 pmos gates less the phase detector fb and activity flop
+Cw_dummy1 tap1 vss 3f ; sampler and divider clock wires of tap0
+Cw_dummy2 tap2 vss 3f ; as tap1
+Cw_dummy3 tap3 vss 3f ; as tap1
+Cw_dummy4 tap4 vss 3f ; as tap1
 .ends touqgen

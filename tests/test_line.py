@@ -1,5 +1,6 @@
 from types import SimpleNamespace
 
+import numpy as np
 import pytest
 
 from touqgen import line
@@ -140,3 +141,121 @@ def test_find_codes_refuses_a_target_out_of_range(tmp_path, monkeypatch):
         line.find_codes(900.0, fake_corner(tmp_path))
     with pytest.raises(line.LineError):
         line.find_codes(4000.0, fake_corner(tmp_path))
+
+
+# LOCK-LIKE CODE
+
+def test_lock_point_takes_fine_near_mid_range():
+    # straight line: 1667 ps lies in coarse codes 6 and 7; code 7 puts fine nearer mid-range
+    point = line.lock_point(full_table(), 1667e-12)
+    assert point == line.Point(7, 107)
+
+
+def test_lock_point_outside_the_range_gives_the_end_code():
+    assert line.lock_point(full_table(), 900e-12) == line.Point(0, 0)
+    assert line.lock_point(full_table(), 5000e-12) == line.Point(31, 255)
+
+
+def test_lock_point_fails_on_a_short_table():
+    table = full_table()
+    del table[line.Point(20, 0)]
+    with pytest.raises(line.LineError):
+        line.lock_point(table, 1667e-12)
+
+
+# DUTY DISTORTION
+
+PERIOD = 1 / 600e6
+
+
+def square(time, delay, duty, vdd=1.2, edge=40e-12):
+    """A clock of PERIOD with linear edges, rising at delay, high for duty of the period."""
+    phase = np.mod(time - delay, PERIOD)
+    high = duty * PERIOD
+    rise = np.clip(phase / edge, 0, 1)
+    fall = np.clip((phase - high) / edge, 0, 1)
+    return vdd * (rise - fall)
+
+
+def tap_table(duties):
+    time = np.arange(0, 12 * PERIOD, 1e-12)
+    table = {"time": time}
+    for k, duty in enumerate(duties):
+        table[f"v(tap{k})"] = square(time, 0.2e-9 + k * PERIOD / 4, duty)
+    return table
+
+
+def test_tap_duties_read_the_high_share():
+    duties = line.tap_duties(tap_table([0.50, 0.45, 0.52, 0.40, 0.50]), 1.2)
+    assert duties == pytest.approx([50, 45, 52, 40, 50], abs=0.01)
+
+
+def test_stage_distortion_of_known_duties():
+    changes, worst = line.stage_distortion([50.0, 50.1, 49.9, 50.0, 50.05])
+    assert changes == pytest.approx([0.1, -0.2, 0.1, 0.05])
+    assert worst == pytest.approx(0.2)
+
+
+@pytest.mark.parametrize("duties, worst", [
+    ([50.0, 50.4, 50.5, 50.6, 50.7], 0.4),
+    ([50.0, 50.1, 50.2, 50.3, 49.7], 0.6),
+])
+def test_stage_distortion_takes_the_worst_stage_first_or_last(duties, worst):
+    assert line.stage_distortion(duties)[1] == pytest.approx(worst)
+
+
+def test_stage_distortion_needs_every_tap():
+    with pytest.raises(line.LineError):
+        line.stage_distortion([50.0, 50.1, 50.2, 50.3])
+
+
+def test_a_stopped_tap_fails_the_duty():
+    table = tap_table([0.5] * 5)
+    table["v(tap3)"] = np.zeros_like(table["time"])
+    with pytest.raises((line.LineError, line.measure.MeasurementError)):
+        line.tap_duties(table, 1.2)
+
+
+def write_waves(path, table, columns):
+    names = ["time", *columns]
+    rows = np.column_stack([table[name] for name in names])
+    with open(path, "w") as stream:
+        stream.write(" ".join(names) + "\n")
+        np.savetxt(stream, rows, fmt="%.9e")
+
+
+def test_duty_distortion_reads_the_run(tmp_path, monkeypatch):
+    def run_deck(text, folder, name):
+        write_waves(folder / "duty_waves", tap_table([0.50, 0.503, 0.503, 0.499, 0.501]), [f"v(tap{k})" for k in range(5)])
+        return folder / f"{name}.log"
+
+    monkeypatch.setattr(line.spice, "run_deck", run_deck)
+    changes, worst = line.duty_distortion(fake_corner(tmp_path), line.Point(7, 107))
+    assert worst == pytest.approx(0.4, abs=0.01)
+    assert changes[0] == pytest.approx(0.3, abs=0.01)
+
+
+def test_duty_distortion_fails_on_a_missing_tap(tmp_path, monkeypatch):
+    def run_deck(text, folder, name):
+        write_waves(folder / "duty_waves", tap_table([0.5] * 5), [f"v(tap{k})" for k in range(4)])
+        return folder / f"{name}.log"
+
+    monkeypatch.setattr(line.spice, "run_deck", run_deck)
+    with pytest.raises(line.measure.MeasurementError):
+        line.duty_distortion(fake_corner(tmp_path), line.Point(7, 107))
+
+
+def test_duty_deck_runs_the_code_at_600_mhz(tmp_path):
+    deck = line.duty_deck(fake_corner(tmp_path), line.Point(16, 128))
+    assert "pulse(1.2 0 0.5n 30p 30p 0.803333n 1.66667n)" in deck
+    assert "vfine_7 fine_7 0 pwl(0 0 0.2n 1.2)" in deck
+    assert "vfine_6 fine_6 0 pwl(0 0 0.2n 0)" in deck
+    assert "wrdata duty_waves v(tap0) v(tap1) v(tap2) v(tap3) v(tap4)" in deck
+
+
+def test_a_corner_moved_off_its_supply_takes_the_slow_guess():
+    fast = SimpleNamespace(name="fast", vdd=1.26, temp=-40)
+    hot = SimpleNamespace(name="fast", vdd=1.14, temp=125)
+    point = line.Point(31, 255)
+    assert line.stage_guess_ns(point, fast) == pytest.approx(line.DELAY_GUESS_NS["fast"][1])
+    assert line.stage_guess_ns(point, hot) == pytest.approx(line.DELAY_GUESS_NS["slow"][1])

@@ -3,7 +3,7 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from touqgen import spice
+from touqgen import measure, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 COARSE_BITS = 5
@@ -14,7 +14,7 @@ CODE_PORTS = [f"coarse_{k}" for k in range(COARSE_BITS)] + [f"fine_{k}" for k in
 
 # Stage delay guesses in ns (bottom, top) that size each transient. A guess that is
 # too short makes the tap4 measure fail, which fails the run instead of reading a wrong edge.
-DELAY_GUESS_NS = {"typ": (0.25, 0.9), "slow": (0.36, 1.45), "fast": (0.18, 0.6)}
+DELAY_GUESS_NS = {"typ": (0.28, 0.95), "slow": (0.42, 1.55), "fast": (0.22, 0.66)}
 GUESS_MARGIN = 1.15
 RAMP_NS = 0.2
 MAX_STEP_PS = 20
@@ -40,8 +40,13 @@ def bits(point):
     return [(point.coarse >> k) & 1 for k in range(COARSE_BITS)] + [(point.fine >> k) & 1 for k in range(FINE_BITS)]
 
 
-def stage_guess_ns(point, corner_name):
-    bottom, top = DELAY_GUESS_NS.get(corner_name, DELAY_GUESS_NS["slow"])
+def stage_guess_ns(point, corner):
+    """Stage delay guess at a point. A corner moved off its own supply or temperature takes the slow guess."""
+    own = spice.CORNERS.get(corner.name)
+    if own and corner.name in DELAY_GUESS_NS and (own["vdd"], own["temp"]) == (corner.vdd, getattr(corner, "temp", None)):
+        bottom, top = DELAY_GUESS_NS[corner.name]
+    else:
+        bottom, top = DELAY_GUESS_NS["slow"]
     share = (point.coarse * 85 + point.fine) / (COARSE_TOP * 85 + FINE_TOP)
     return bottom + (top - bottom) * share
 
@@ -50,22 +55,155 @@ def stdcell_library():
     return Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
 
 
+# TAP LOADS OF THE TOP LEVEL
+
+KIT_MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
+TOP_LEVEL = "touqgen"
+TAPS = [f"tap{k}" for k in range(5)]
+KIT_PASSIVES = ("cap_cmim", "rsil")
+WHOLE_CELLS = ("out_buffer", "sense_buffer", "averager")
+LINE_CELL = "delay_line"
+SERIALIZER_LOAD = "40f"  # each clock output's serializer input
+
+
+def subckt(name):
+    """Ports and element lines (as word lists, comments dropped) of circuits/NAME.spice."""
+    path = ROOT / "circuits" / f"{name}.spice"
+    if not path.is_file():
+        raise LineError(f"{path} is missing, so the tap loads of the top level cannot be copied")
+    text = re.sub(r"\n\+", " ", path.read_text())
+    ports, elements, inside = None, [], False
+    for text_line in text.splitlines():
+        words = text_line.split(";")[0].split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == name:
+            ports, inside = words[2:], True
+        elif words[0].lower().startswith(".ends"):
+            inside = False
+        elif inside:
+            elements.append(words)
+    if ports is None:
+        raise LineError(f"{path} holds no subcircuit {name}")
+    return ports, elements
+
+
+def nodes_and_cell(words):
+    """Nodes of an instance line and its cell, leaving out parameters."""
+    positional = [word for word in words[1:] if "=" not in word]
+    return positional[:-1], positional[-1]
+
+
+def is_mos(words):
+    return len(words) > 5 and words[5] in KIT_MOS
+
+
+def is_capacitor(words):
+    return words[0][0].lower() == "c"
+
+
+def gate_copies(cell, port, net, name, rename):
+    """Gate-only copies of the devices and wire loads that cell hangs on port, tied to net."""
+    ports, elements = subckt(cell)
+    if port not in ports:
+        raise LineError(f"{cell} has no port {port}")
+    lines = []
+    for words in elements:
+        label = f"{name}_{words[0][1:]}"
+        if is_mos(words):
+            if words[2] != port:
+                continue
+            rail = rename("vss") if words[5] == "sg13_lv_nmos" else rename("vdd")
+            lines.append(f"x{label} {rail} {net} {rail} {rail} " + " ".join(words[5:]))
+        elif is_capacitor(words):
+            if port in words[1:3]:
+                other = words[2] if words[1] == port else words[1]
+                lines.append(f"c{label} {net} {rename(other)} {words[3]}")
+        elif words[0][0].lower() == "x":
+            nodes, child = nodes_and_cell(words)
+            if child in KIT_PASSIVES:
+                if port in nodes:
+                    inner = [net if n == port else rename(n) if n in ("vdd", "vss") else f"{label}_{n}" for n in nodes]
+                    lines.append(" ".join([f"x{label}", *inner, *words[len(nodes) + 1:]]))
+                continue
+            for child_port, node in zip(subckt(child)[0], nodes):
+                if node != port:
+                    continue
+                if child in WHOLE_CELLS:
+                    inner = [net if n == port else rename(n) if n in ("vdd", "vss") else f"{label}_{n}" for n in nodes]
+                    lines.append(f"x{label} {' '.join(inner)} {child}")
+                else:
+                    lines += gate_copies(child, child_port, net, label, rename)
+    return lines
+
+
+def top_level_loads(vdd_node="vdd", prefix=""):
+    """Netlist lines that load the taps exactly as the top level does, less the line itself.
+
+    Output and sense buffers, and the averagers and capacitors behind them, are copied whole.
+    Every other block on a tap (phase detector, tap sampler, divider) enters as gate-only
+    copies of its devices on that port, with its wire load there, which is how the top
+    level's own dummies stand for them on the other taps. Serializer inputs get SERIALIZER_LOAD.
+    """
+    top_ports, elements = subckt(TOP_LEVEL)
+
+    def rename(net):
+        return {"vss": "0", "vdd": vdd_node}.get(net, f"{prefix}{net}")
+
+    # nets reached through whole cells
+    followed = set(TAPS)
+    growing = True
+    while growing:
+        growing = False
+        for words in elements:
+            if words[0][0].lower() != "x" or is_mos(words):
+                continue
+            nodes, cell = nodes_and_cell(words)
+            if cell in WHOLE_CELLS and followed & set(nodes):
+                fresh = set(nodes) - followed - {"vdd", "vss"}
+                followed |= fresh
+                growing = growing or bool(fresh)
+
+    lines = []
+    for words in elements:
+        name = f"{words[0][0]}{prefix}{words[0][1:]}"
+        if is_mos(words):
+            if words[2] in followed:
+                lines.append(" ".join([name, *map(rename, words[1:5]), *words[5:]]))
+        elif is_capacitor(words):
+            if followed & set(words[1:3]):
+                lines.append(" ".join([name, *map(rename, words[1:3]), *words[3:]]))
+        elif words[0][0].lower() == "x":
+            nodes, cell = nodes_and_cell(words)
+            if cell == LINE_CELL or not followed & set(nodes):
+                continue
+            if cell in KIT_PASSIVES:
+                lines.append(" ".join([name, *map(rename, nodes), *words[len(nodes) + 1:]]))
+                continue
+            if cell in WHOLE_CELLS:
+                lines.append(" ".join([name, *map(rename, nodes), cell]))
+                continue
+            for port, node in zip(subckt(cell)[0], nodes):
+                if node in followed:
+                    lines += gate_copies(cell, port, rename(node), f"{prefix}{words[0][1:]}", rename)
+        else:
+            raise LineError(f"the top level's element {words[0]} is of a kind that the line bench cannot copy")
+
+    loaded_ports = sorted(followed & set(top_ports))
+    lines += [f"c{prefix}serializer_{net} {rename(net)} 0 {SERIALIZER_LOAD}" for net in loaded_ports]
+    if not lines:
+        raise LineError("the top level hangs nothing on its taps")
+    return lines
+
+
 # NETLIST
 
 def loaded_line(vdd_node="vdd", prefix=""):
     """The line with every tap loaded as in the top level; `in` and the code nets come from outside."""
     codes = " ".join(CODE_PORTS)
-    lines = [f"x{prefix}line {prefix}in " + " ".join(f"{prefix}tap{k}" for k in range(5)) + f" {codes} {vdd_node} 0 delay_line"]
-    lines.append("* sense loads estimated as the averager input, phase detector and tap sampler inputs as one kit inverter")
-    for k in range(5):
-        tap = f"{prefix}tap{k}"
-        lines += [
-            f"x{prefix}out{k} {tap} {prefix}clock_out{k} {vdd_node} 0 out_buffer",
-            f"c{prefix}out{k} {prefix}clock_out{k} 0 40f",
-            f"x{prefix}sense{k} {tap} {prefix}sense_out{k} {vdd_node} 0 sense_buffer",
-            f"c{prefix}sense{k} {prefix}sense_out{k} 0 30f",
-            f"x{prefix}detector{k} {prefix}detector_out{k} {tap} {vdd_node} 0 sg13g2_inv_1",
-        ]
+    lines = [f"x{prefix}line {prefix}in " + " ".join(f"{prefix}tap{k}" for k in range(5)) + f" {codes} {vdd_node} 0 {LINE_CELL}"]
+    lines.append("* TAP LOADS")
+    lines += top_level_loads(vdd_node, prefix)
     return "\n".join(lines)
 
 
@@ -95,7 +233,7 @@ def sweep_deck(corner, points, title="delay line code sweep"):
     lines += [f"v{port} {port} 0 pwl(0 0 {RAMP_NS}n 0)" for port in CODE_PORTS]
     lines += [loaded_line(), "", ".control", "set noaskquit"]
     for index, point in enumerate(points):
-        guess = stage_guess_ns(point, corner.name)
+        guess = stage_guess_ns(point, corner)
         start = RAMP_NS + max(0.3, guess)
         width = max(0.5, WIDTH_RATIO * guess)
         stop = start + width + 0.1 + 5.5 * GUESS_MARGIN * guess
@@ -171,6 +309,78 @@ def line_figures(table):
     }
 
 
+# DUTY DISTORTION
+
+DUTY_MHZ = 600
+DUTY_CYCLES = 12  # input cycles in the transient
+DUTY_MEASURED = 4  # last whole cycles at each tap that give its duty
+DUTY_MAX_STEP_PS = 2
+DUTY_EDGE_PS = 30
+
+
+def duty_deck(corner, point, fin_mhz=DUTY_MHZ, title="duty through the loaded line"):
+    """A deck that runs the loaded line at one code on a 50 % clock and writes the taps' waves."""
+    period = 1e3 / fin_mhz
+    high = period / 2 - DUTY_EDGE_PS * 1e-3
+    start = RAMP_NS + 0.3
+    stop = start + DUTY_CYCLES * period
+    lines = [
+        f"* {title}",
+        f".include {corner.header}",
+        f".include {corner.netlist}",
+        f".include {ROOT / 'circuits' / 'delay_line.spice'}",
+        f".include {stdcell_library()}",
+        ".option method=trap",
+        "",
+        f"vsupply vdd 0 pwl(0 0 {RAMP_NS}n {{vdd}})",
+        f"vclock clock 0 pulse({corner.vdd:g} 0 {start:.4g}n {DUTY_EDGE_PS}p {DUTY_EDGE_PS}p {high:.6g}n {period:.6g}n)",
+        "xinv1 clock_b clock vdd 0 sg13g2_inv_4",
+        "xinv2 in clock_b vdd 0 sg13g2_inv_8",
+    ]
+    lines += [f"v{port} {port} 0 pwl(0 0 {RAMP_NS}n {corner.vdd * level:g})" for port, level in zip(CODE_PORTS, bits(point))]
+    lines += [
+        loaded_line(),
+        "",
+        ".control",
+        "set noaskquit",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"tran 2p {stop:.6g}n 0 {DUTY_MAX_STEP_PS}p",
+        "wrdata duty_waves " + " ".join(f"v({tap})" for tap in TAPS),
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def tap_duties(table, vdd, cycles=DUTY_MEASURED):
+    """Duty in % of each tap over its last `cycles` whole cycles, from a wrdata table."""
+    duties = []
+    for tap in TAPS:
+        rising, falling = measure.clock_edges(table["time"], table[f"v({tap})"], vdd / 2, 0.2 * vdd)
+        if rising.size < cycles + 1:
+            raise LineError(f"{tap} has {rising.size} rising edges, {cycles + 1} needed")
+        last = rising[-(cycles + 1):]
+        duties.append(measure.duty_pct(last, falling[(falling > last[0]) & (falling < last[-1])]))
+    return duties
+
+
+def stage_distortion(duties):
+    """Change of duty across each of stages 1 to 4 from the duties of taps 0 to 4, and the worst size."""
+    if len(duties) != len(TAPS):
+        raise LineError(f"{len(duties)} tap duties given, {len(TAPS)} needed")
+    changes = [duties[k] - duties[k - 1] for k in range(1, len(TAPS))]
+    return changes, max(abs(change) for change in changes)
+
+
+def duty_distortion(corner, point, name="line_duty"):
+    """Per-stage duty changes in % at DUTY_MHZ and code point, from one ngspice run."""
+    spice.run_deck(duty_deck(corner, point), corner.folder, name)
+    table = spice.read_wrdata(corner.folder / "duty_waves", [f"v({tap})" for tap in TAPS])
+    return stage_distortion(tap_duties(table, corner.vdd))
+
+
 # PRESET SEARCH
 
 def _interpolate(x, xs, ys):
@@ -184,6 +394,38 @@ def _interpolate(x, xs, ys):
 def _fine_for(target, bottom, top):
     """Fine code that puts a straight line between bottom and top nearest the target."""
     return min(FINE_TOP, max(0, round((target - bottom) / (top - bottom) * FINE_TOP)))
+
+
+def _choose(target, ends):
+    """(coarse, fine) for a target delay from each coarse code's (bottom, top) delays.
+
+    Of the coarse codes that reach the target within 2 %, the one whose fine code lies
+    nearest mid-range wins.
+    """
+    choices = []
+    for coarse, (bottom, top) in enumerate(ends):
+        fine = _fine_for(target, bottom, top)
+        miss = abs(bottom + (top - bottom) * fine / FINE_TOP - target)
+        choices.append((miss > 0.02 * target, abs(fine - FINE_TOP / 2), coarse, fine))
+    _, _, coarse, fine = min(choices)
+    return coarse, fine
+
+
+def lock_point(table, period):
+    """Code of a full table (every coarse code at both fine ends) nearest a line delay of one period.
+
+    A period outside the line's range gives the nearest end code, which the range rows then fail.
+    """
+    ends = []
+    for coarse in range(COARSE_TOP + 1):
+        if Point(coarse, 0) not in table or Point(coarse, FINE_TOP) not in table:
+            raise LineError(f"the table lacks coarse code {coarse} at a fine end")
+        ends.append((table[Point(coarse, 0)], table[Point(coarse, FINE_TOP)]))
+    if period <= ends[0][0]:
+        return Point(0, 0)
+    if period >= ends[-1][1]:
+        return Point(COARSE_TOP, FINE_TOP)
+    return Point(*_choose(period, ends))
 
 
 def find_codes(target_ps, corner, name="line_find"):
@@ -201,13 +443,7 @@ def find_codes(target_ps, corner, name="line_find"):
     if not lows[0] <= target <= highs[-1]:
         raise LineError(f"{target_ps:.1f} ps is outside the line's range {lows[0] * 1e12:.1f} to {highs[-1] * 1e12:.1f} ps")
 
-    choices = []
-    for coarse in range(COARSE_TOP + 1):
-        bottom, top = _interpolate(coarse, grid, lows), _interpolate(coarse, grid, highs)
-        fine = _fine_for(target, bottom, top)
-        miss = abs(bottom + (top - bottom) * fine / FINE_TOP - target)
-        choices.append((miss > 0.02 * target, abs(fine - FINE_TOP / 2), coarse, fine))
-    _, _, coarse, fine = min(choices)
+    coarse, fine = _choose(target, [(_interpolate(c, grid, lows), _interpolate(c, grid, highs)) for c in range(COARSE_TOP + 1)])
 
     trial = sorted({max(0, fine - 16), fine, min(FINE_TOP, fine + 16)})
     second = sweep([Point(coarse, f) for f in trial], corner, name + "_refine")
