@@ -68,6 +68,15 @@ def test_preset_out_of_range_restarts_the_search(loop, coarse_step, coarse):
     assert abs(trace["error_ps"][-1]) <= 1.5
 
 
+@pytest.mark.parametrize("window", [16, 64])
+def test_lock_window_from_the_host(loop, window):
+    settings = (rtl_loop.analog_settings(KNOWN, 450e6, 0.5) | rtl_loop.scenario_settings()
+                | rtl_loop.preset_settings(23, 144, 100, 0, window) | {"step_cycles": 100})
+    figures, trace = loop.run(f"window_{window}", "step", settings)
+    cycle = np.round((trace["time_s"] - figures["origin_s"]) * 450e6 / 4)
+    assert cycle[(cycle >= 0) & (trace["locked"] == 1)][0] == pytest.approx(window, abs=1)
+
+
 def test_cold_lock_codes(loop):
     figures = rtl_loop.cold_lock(loop, KNOWN, 450e6, 0.5)
     assert figures["lock_coarse"] == 23

@@ -19,6 +19,7 @@ LIMIT_CYCLES = 3000
 HOLD_CYCLES = 128  # two lock windows
 RESTART_PERIODS = 4.0  # divider release synchronizer and first count, from the input's first edge
 STANDBY_NS = 1000.0
+WINDOW = 64  # lock window register at reset
 FIGURE = re.compile(r"^(\w+) = (-?[0-9.]+(?:[eE][-+]?[0-9]+)?)$")
 
 
@@ -135,11 +136,13 @@ def scenario_settings(limit_cycles: int = LIMIT_CYCLES, hold_cycles: int = HOLD_
     return {"limit_cycles": limit_cycles, "hold_cycles": hold_cycles, "restart_periods": RESTART_PERIODS}
 
 
-def preset_settings(coarse: int, fine: int, step_n: int, duty_code: int) -> dict:
+def preset_settings(coarse: int, fine: int, step_n: int, duty_code: int, window: int = WINDOW) -> dict:
     if not (0 <= coarse <= COARSE_TOP and 0 <= fine <= FINE_TOP and 1 <= step_n <= 255
-            and -DUTY_TOP <= duty_code <= DUTY_TOP):
-        raise ModelError(f"preset out of range: coarse {coarse}, fine {fine}, N {step_n}, duty {duty_code}")
-    return {"preset_coarse": coarse, "preset_fine": fine, "preset_step": step_n, "preset_duty": duty_code}
+            and -DUTY_TOP <= duty_code <= DUTY_TOP and 8 <= window <= 1023):
+        raise ModelError(f"preset out of range: coarse {coarse}, fine {fine}, N {step_n}, duty {duty_code}, "
+                         f"window {window}")
+    return {"preset_coarse": coarse, "preset_fine": fine, "preset_step": step_n, "preset_duty": duty_code,
+            "lock_window": window}
 
 
 # SCENARIOS
@@ -167,16 +170,18 @@ def relock(loop: RtlLoop, parameters: LoopParameters, fin_hz: float, duty_in: fl
 
 
 def phase_step(parameters: LoopParameters, fin_hz: float, coarse: int, fine: int, step_n: int, duty_code: int,
-               cycles: int, folder: Path | None = None, duty_in: float = 0.5) -> tuple[np.ndarray, np.ndarray]:
+               cycles: int, folder: Path | None = None, duty_in: float = 0.5,
+               window: int = WINDOW) -> tuple[np.ndarray, np.ndarray]:
     """Phase error of tap 4 against the next tap 0 edge, in s, each controller cycle after a preset.
 
-    The controller loads the preset through track_from_preset at time 0; row k holds the start of
+    The host writes the presets, the lock window and track_from_preset on the co-simulation
+    wrapper's cycles. The controller loads the preset at time 0; row k holds the start of
     controller cycle k and the error with the codes live during it, tap 4 late positive.
     """
     if cycles < 1:
         raise ModelError("phase step needs at least one cycle")
     settings = (analog_settings(parameters, fin_hz, duty_in) | scenario_settings()
-                | preset_settings(coarse, fine, step_n, duty_code) | {"step_cycles": cycles})
+                | preset_settings(coarse, fine, step_n, duty_code, window) | {"step_cycles": cycles})
     with tempfile.TemporaryDirectory(prefix="touqgen_rtl_loop_") as scratch:
         loop = RtlLoop(folder or scratch)
         figures, trace = loop.run("phase_step", "step", settings)

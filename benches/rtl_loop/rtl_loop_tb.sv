@@ -72,6 +72,7 @@ module rtl_loop_tb;
     integer preset_fine;
     integer preset_step;
     integer preset_duty;
+    integer lock_window = 64;    // the register's reset value unless given
 
     string  required [$] = '{"period_ps", "duty_in", "line_offset_ps", "coarse_step_ps", "fine_step_ps",
                              "rx_shift_up_ps", "rx_shift_down_ps", "rx_skew_ps",
@@ -96,6 +97,7 @@ module rtl_loop_tb;
         else if (name == "preset_fine") preset_fine = $rtoi(value);
         else if (name == "preset_step") preset_step = $rtoi(value);
         else if (name == "preset_duty") preset_duty = $rtoi(value);
+        else if (name == "lock_window") lock_window = $rtoi(value);
         else model.set(name, value, found);
     endtask
 
@@ -173,6 +175,7 @@ module rtl_loop_tb;
     // Writes the presets and track_from_preset on the same cycles as the co-simulation wrapper.
     localparam logic [3:0] ADDR_COMMAND = 4'h0;
     localparam logic [3:0] ADDR_STATUS  = 4'h1;
+    localparam logic [3:0] ADDR_WINDOW  = 4'h2;
     localparam logic [3:0] ADDR_COARSE  = 4'h3;
     localparam logic [3:0] ADDR_FINE    = 4'h4;
     localparam logic [3:0] ADDR_N       = 4'h5;
@@ -184,7 +187,7 @@ module rtl_loop_tb;
     logic [3:0] host_step;
     logic       host_read = 1'b0;
     logic [3:0] read_addr = ADDR_STATUS;
-    wire        preset_done = host_on && (host_step == 4'd8);
+    wire        preset_done = host_on && (host_step == 4'd9);
 
     always @(posedge clk_ctl or negedge rst_n) begin
         if (!rst_n) begin
@@ -197,13 +200,14 @@ module rtl_loop_tb;
             reg_wr   <= 1'b0;
         end else begin
             host_step <= host_step + 4'd1;
-            reg_wr    <= (host_step >= 4'd2) && (host_step <= 4'd6);
+            reg_wr    <= (host_step >= 4'd2) && (host_step <= 4'd7);
             case (host_step)
                 4'd2: begin reg_addr <= ADDR_COARSE;  reg_wdata <= 16'(preset_coarse); end
                 4'd3: begin reg_addr <= ADDR_FINE;    reg_wdata <= 16'(preset_fine); end
                 4'd4: begin reg_addr <= ADDR_N;       reg_wdata <= 16'(preset_step); end
                 4'd5: begin reg_addr <= ADDR_DUTY;    reg_wdata <= 16'(preset_duty); end
-                4'd6: begin reg_addr <= ADDR_COMMAND; reg_wdata <= 16'h0001; end
+                4'd6: begin reg_addr <= ADDR_WINDOW;  reg_wdata <= 16'(lock_window); end
+                4'd7: begin reg_addr <= ADDR_COMMAND; reg_wdata <= 16'h0001; end
                 default: begin reg_addr <= ADDR_STATUS; reg_wdata <= 16'd0; end
             endcase
         end
