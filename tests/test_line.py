@@ -259,3 +259,22 @@ def test_a_corner_moved_off_its_supply_takes_the_slow_guess():
     point = line.Point(31, 255)
     assert line.stage_guess_ns(point, fast) == pytest.approx(line.DELAY_GUESS_NS["fast"][1])
     assert line.stage_guess_ns(point, hot) == pytest.approx(line.DELAY_GUESS_NS["slow"][1])
+
+
+# TAP LOADS
+
+def test_loaded_line_names_every_element_once():
+    names = [text.split()[0].lower() for text in line.loaded_line(prefix="p_").splitlines() if not text.startswith("*")]
+    assert len(names) == len(set(names)) > 40
+    nodes = {word for text in line.loaded_line(prefix="p_").splitlines() for word in text.split()[1:]}
+    assert not {f"tap{k}" for k in range(5)} & nodes
+    assert {f"p_tap{k}" for k in range(5)} <= nodes
+
+
+def test_spice_numbers_and_a_garbled_one():
+    assert line.spice_number("2.04p") == pytest.approx(2.04e-12)
+    assert line.spice_number("0.3u") == pytest.approx(0.3e-6)
+    assert line.spice_number("1.7e-13") == pytest.approx(1.7e-13)
+    assert line.spice_number("6") == 6
+    with pytest.raises(line.LineError):
+        line.spice_number("two")

@@ -66,6 +66,18 @@ LINE_CELL = "delay_line"
 SERIALIZER_LOAD = "40f"  # each clock output's serializer input
 
 
+GATE_SUMS = ("w", "ng", "ad", "as", "pd", "ps")
+SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
+
+
+def spice_number(text):
+    """Value of a SPICE number such as 2.04p, 0.3u, 1.7e-13 or 6."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumk])?[a-zA-Z]*", text.strip().lower())
+    if not match:
+        raise LineError(f"{text!r} is not a SPICE number")
+    return float(match[1]) * SCALES.get(match[2], 1.0)
+
+
 def subckt(name):
     """Ports and element lines (as word lists, comments dropped) of circuits/NAME.spice."""
     path = ROOT / "circuits" / f"{name}.spice"
@@ -107,14 +119,16 @@ def gate_copies(cell, port, net, name, rename):
     ports, elements = subckt(cell)
     if port not in ports:
         raise LineError(f"{cell} has no port {port}")
-    lines = []
+    lines, gates = [], {}
     for words in elements:
         label = f"{name}_{words[0][1:]}"
         if is_mos(words):
             if words[2] != port:
                 continue
-            rail = rename("vss") if words[5] == "sg13_lv_nmos" else rename("vdd")
-            lines.append(f"x{label} {rail} {net} {rail} {rail} " + " ".join(words[5:]))
+            values = dict(word.split("=", 1) for word in words[6:] if "=" in word)
+            total = gates.setdefault((words[5], values["l"]), dict.fromkeys(GATE_SUMS, 0.0))
+            for key in GATE_SUMS:
+                total[key] += spice_number(values[key])
         elif is_capacitor(words):
             if port in words[1:3]:
                 other = words[2] if words[1] == port else words[1]
@@ -134,6 +148,15 @@ def gate_copies(cell, port, net, name, rename):
                     lines.append(f"x{label} {' '.join(inner)} {child}")
                 else:
                     lines += gate_copies(child, child_port, net, label, rename)
+
+    # one device for each type and length, since the copies only add gate capacitance
+    for (model, length), total in sorted(gates.items()):
+        rail = rename("vss") if model == "sg13_lv_nmos" else rename("vdd")
+        kind = model.split("_")[-1]
+        lines.append(
+            f"x{name}_{port}_{kind}_{length.replace('.', 'p')} {rail} {net} {rail} {rail} {model} "
+            f"w={total['w'] * 1e6:.6g}u l={length} ng={total['ng']:.0f} ad={total['ad'] * 1e12:.6g}p "
+            f"as={total['as'] * 1e12:.6g}p pd={total['pd'] * 1e6:.6g}u ps={total['ps'] * 1e6:.6g}u")
     return lines
 
 
