@@ -356,3 +356,14 @@ def test_lock_times_report_any_duty_fault(monkeypatch):
                         lambda *args: relock_figures(1000.0, fault=next(faults)))
     figures = model_bench.lock_times(None, model.LoopParameters(), drifted_lines([+1]), -40.0)
     assert figures["duty_fault"] == 1
+
+
+def test_fast_starts_report_each_start(monkeypatch):
+    found = {(600e6, 0.45): (3100.0, 1.01, 0), (600e6, 0.35): (3300.0, 0.99, 1)}
+    monkeypatch.setattr(model_bench.rtl_loop, "cold_lock", lambda loop, parameters, frequency, duty, name: {
+        "lock_ns": found[(frequency, duty)][0], "lock_line_periods": found[(frequency, duty)][1],
+        "lock_duty_pct": 49.0 + duty, "lock_duty_fault": found[(frequency, duty)][2]})
+    figures = model_bench.fast_starts(None, model.LoopParameters())
+    assert figures["cold_600_45_us"] == pytest.approx(3.1) and figures["cold_600_35_us"] == pytest.approx(3.3)
+    assert figures["cold_600_45_line_periods"] == 1.01 and figures["cold_600_35_duty_fault"] == 1
+    assert figures["cold_600_35_duty_pct"] == pytest.approx(49.35)

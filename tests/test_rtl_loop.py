@@ -83,6 +83,7 @@ def test_cold_lock_codes(loop):
     assert abs(figures["lock_fine"] - 144.4) <= 3
     assert abs(figures["lock_step"] - 100) <= 2
     assert abs(figures["lock_error_ps"]) <= 1.5
+    assert figures["lock_line_periods"] == pytest.approx(1.0 + figures["lock_error_ps"] / PERIOD_PS, abs=1e-4)
     assert figures["lock_cycles"] == pytest.approx(figures["lock_ns"] * 1e3 / (4 * PERIOD_PS), abs=0.5)
 
 

@@ -10,6 +10,7 @@ from touqgen.model import Averager, Comparator, Line, LoopParameters, ModelError
 CELLS = ["rx_dcc", "delay_stage", "out_buffer", "sense_buffer", "averager", "comparator"]
 FREQUENCY_HZ = 450e6
 DUTIES_IN = (0.50, 0.45, 0.55)
+FAST_STARTS = ((600e6, 0.45), (600e6, 0.35))  # top of the input range, with a short high pulse
 DRIFT_K = 40.0
 TEMP_RANGE_C = (-40.0, 125.0)
 
@@ -550,6 +551,19 @@ def lock_times(loop, parameters, drifted, temp, frequency_hz=FREQUENCY_HZ, dutie
         "relock_fallbacks": len(fallbacks),
         "duty_fault": int(any(faults)),
     }
+
+
+def fast_starts(loop, parameters, starts=FAST_STARTS):
+    """Cold lock at 600 MHz with a narrow high pulse, which a line locked at two periods or a stopped tap 4 would show."""
+    figures = {}
+    for frequency_hz, duty in starts:
+        prefix = f"cold_{frequency_hz / 1e6:.0f}_{duty * 100:.0f}"
+        found = rtl_loop.cold_lock(loop, parameters, frequency_hz, duty, prefix)
+        figures[f"{prefix}_us"] = found["lock_ns"] / 1e3
+        figures[f"{prefix}_line_periods"] = found["lock_line_periods"]
+        figures[f"{prefix}_duty_pct"] = found["lock_duty_pct"]
+        figures[f"{prefix}_duty_fault"] = found["lock_duty_fault"]
+    return figures
 
 
 # BENCH

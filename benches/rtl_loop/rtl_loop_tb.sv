@@ -284,6 +284,7 @@ module rtl_loop_tb;
         $display("%s_duty_code = %0d", prefix, $signed(live_word[15:8]));
         $display("%s_duty_pct = %.4f", prefix, 100.0 * model.live_duty());
         $display("%s_error_ps = %.4f", prefix, model.live_error());
+        $display("%s_line_periods = %.4f", prefix, model.line_delay(coarse, fine) / model.period_ps);
         $display("%s_duty_fault = %0d", prefix, duty_fault);
     endtask
 
