@@ -142,6 +142,11 @@ def test_run_fails_on_garbled_file(loop):
     assert result.returncode != 0
 
 
+def test_build_fails_without_rtl(tmp_path):
+    with pytest.raises(ModelError, match="no RTL"):
+        rtl_loop.RtlLoop(tmp_path / "run", tmp_path / "empty")
+
+
 def test_parameter_file_refuses_bad_values(tmp_path):
     with pytest.raises(ModelError):
         rtl_loop.write_parameters(tmp_path / "a.par", "step", {"vdd": float("nan")})

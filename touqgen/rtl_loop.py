@@ -104,11 +104,11 @@ class RtlLoop:
                 raise ModelError(f"{tool} not found")
         self.folder = Path(folder).resolve()
         self.folder.mkdir(parents=True, exist_ok=True)
-        rtl = sorted(Path(rtl).glob("*.sv"))
-        if not rtl:
+        sources = sorted(Path(rtl).glob("*.sv"))
+        if not sources:
             raise ModelError(f"no RTL in {rtl}")
         self.image = self.folder / "rtl_loop.vvp"
-        build = subprocess.run(["iverilog", "-g2012", "-o", str(self.image)] + [str(path) for path in SOURCES + tuple(rtl)],
+        build = subprocess.run(["iverilog", "-g2012", "-o", str(self.image)] + [str(path) for path in SOURCES + tuple(sources)],
                                capture_output=True, text=True)
         if build.returncode != 0:
             raise ModelError(f"iverilog failed:\n{build.stderr[-2000:]}")
