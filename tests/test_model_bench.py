@@ -341,6 +341,7 @@ def test_lock_times_take_the_worst(monkeypatch, order):
     assert figures["relock_duty_in_pct"] == pytest.approx(45.0 if order else 55.0)
     assert (figures["relock_kept_coarse"], figures["relock_kept_fine"]) == (cases[index].coarse, cases[index].fine)
     assert figures["relock_drift_k"] == cases[index].sign * 40.0
+    assert figures["relock_position"] == cases[index].position
     assert figures["relock_cases"] == 3 * len(cases)
     assert figures["relock_fallbacks"] == 1
 
