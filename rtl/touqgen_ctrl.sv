@@ -129,7 +129,7 @@ module touqgen_ctrl (
     );
 
     // SEQUENCER
-    logic       coarse_sar_start, coarse_check_start, coarse_load, coarse_up, coarse_down;
+    logic       coarse_sar_start, coarse_check_start, coarse_load;
     logic [4:0] coarse_load_value;
     logic       fine_sar_start, fine_sar_short, fine_center, fine_load, step_load;
     logic [7:0] fine_load_value, step_value;
@@ -174,8 +174,6 @@ module touqgen_ctrl (
         .coarse_check_start (coarse_check_start),
         .coarse_load        (coarse_load),
         .coarse_load_value  (coarse_load_value),
-        .coarse_up          (coarse_up),
-        .coarse_down        (coarse_down),
         .fine_sar_start     (fine_sar_start),
         .fine_sar_short     (fine_sar_short),
         .fine_center        (fine_center),
@@ -225,8 +223,8 @@ module touqgen_ctrl (
         .abort          (trial_abort),
         .load           (coarse_load),
         .load_value     (coarse_load_value),
-        .step_up        (coarse_up || carry_up),
-        .step_down      (coarse_down || carry_down),
+        .step_up        (carry_up),
+        .step_down      (carry_down),
         .walk_limit     (walk_limit),
         .trial_done     (trial_done),
         .trial_more     (trial_more),

@@ -33,8 +33,6 @@ module touqgen_sequencer (
     output logic       coarse_check_start,
     output logic       coarse_load,
     output logic [4:0] coarse_load_value,
-    output logic       coarse_up,
-    output logic       coarse_down,
     output logic       fine_sar_start,
     output logic       fine_sar_short,
     output logic       fine_center,
@@ -85,9 +83,8 @@ module touqgen_sequencer (
     logic       range_restart;
     logic       relock_timeout;
     logic       relock_progress;
-    logic       first_at_end;
+    logic       result_at_end;
     logic       first_below;
-    logic       second_at_end;
     logic       retry_possible;
     logic [8:0] step_diff;
     logic [8:0] first_offset;
@@ -117,9 +114,8 @@ module touqgen_sequencer (
     // N is measured on the side where both fine codes stay in range, and a search that ends at
     // either end of the fine range gives none. The pair whose fine code lies nearer mid-range is
     // kept, so both carries have room.
-    assign first_at_end   = (fine_result == 8'd0) || (fine_result == 8'd255);
+    assign result_at_end  = (fine_result == 8'd0) || (fine_result == 8'd255);
     assign first_below    = (coarse == 5'd31) || ((coarse != 5'd0) && (fine_result < coarse_step));
-    assign second_at_end  = (fine_result == 8'd0) || (fine_result == 8'd255);
     assign retry_possible = !step_retried && (step_below ? (search_coarse != 5'd31) : (search_coarse != 5'd0));
     assign step_diff      = step_below ? {1'b0, second_fine} - {1'b0, first_fine} : {1'b0, first_fine} - {1'b0, second_fine};
     assign first_offset   = (first_fine >= 8'd128) ? {1'b0, first_fine} - 9'd128 : 9'd128 - {1'b0, first_fine};
@@ -133,8 +129,6 @@ module touqgen_sequencer (
         coarse_check_start = 1'b0;
         coarse_load        = 1'b0;
         coarse_load_value  = preset_coarse;
-        coarse_up          = 1'b0;
-        coarse_down        = 1'b0;
         fine_sar_start     = 1'b0;
         fine_sar_short     = 1'b0;
         fine_center        = 1'b0;
@@ -175,14 +169,14 @@ module touqgen_sequencer (
                     end
                 end
                 FINE: begin
-                    if (fine_done && !first_at_end) begin
+                    if (fine_done && !result_at_end) begin
                         coarse_load       = 1'b1;
                         coarse_load_value = first_below ? coarse - 5'd1 : coarse + 5'd1;
                         fine_sar_start    = 1'b1;
                     end
                 end
                 STEP: begin
-                    if (fine_done && second_at_end && retry_possible) begin
+                    if (fine_done && result_at_end && retry_possible) begin
                         coarse_load       = 1'b1;
                         coarse_load_value = step_below ? search_coarse + 5'd1 : search_coarse - 5'd1;
                         fine_sar_start    = 1'b1;
@@ -314,13 +308,13 @@ module touqgen_sequencer (
                             step_below    <= first_below;
                             step_retried  <= 1'b0;
                             step_found    <= 1'b0;
-                            state         <= first_at_end ? PICK : STEP;
+                            state         <= result_at_end ? PICK : STEP;
                         end
                     end
                     STEP: begin
                         if (fine_done) begin
                             second_fine <= fine_result;
-                            if (!second_at_end) begin
+                            if (!result_at_end) begin
                                 step_found <= 1'b1;
                                 state      <= PICK;
                             end else if (retry_possible) begin

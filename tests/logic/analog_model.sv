@@ -39,6 +39,9 @@ module touqgen_analog_model (
     real    idle_time      = 30000.0;
     integer seed           = 7;
 
+    // A run may set another fixed seed with +seed=N.
+    initial void'($value$plusargs("seed=%d", seed));
+
     // INPUT AND RECEIVER
     logic clk_in = 1'b0;
     logic rx_out = 1'b0;
