@@ -89,7 +89,8 @@ module touqgen_coarse_search (
     assign trial_brief = walk_start || walk_step;
 
     // CHOICE AFTER THE CHECK
-    // The highest code that still wants more delay is taken first, so the fine search climbs from its centre.
+    // The highest code that still wants more delay is taken first. Its balance then lies above fine
+    // code 128, so the short fine search starts with the top bit set.
     always_comb begin
         done        = search_end;
         check_fail  = 1'b0;
