@@ -1,0 +1,314 @@
+import itertools
+
+import numpy as np
+import pytest
+from scipy.integrate import solve_ivp
+
+from touqgen import duty
+from touqgen.duty import DutyError
+
+VDD = 1.2
+PERIOD = 1 / 600e6
+PS = 1e-12
+
+
+def clock_edges(cycles, duty_share, start=0.2 * PERIOD, period=PERIOD):
+    rising = start + period * np.arange(cycles)
+    return rising, rising + duty_share * period
+
+
+def trapezoid(time, rising, falling, ramp=40 * PS):
+    """Clock that crosses VDD/2 exactly at the given edges."""
+    points = [(time[0] - 1.0, 0.0)]
+    for rise, fall in zip(rising, falling):
+        points += [(rise - ramp / 2, 0.0), (rise + ramp / 2, VDD), (fall - ramp / 2, VDD), (fall + ramp / 2, 0.0)]
+    points.append((time[-1] + 1.0, 0.0))
+    knots, levels = zip(*points)
+    return np.interp(time, knots, levels)
+
+
+# CODES
+
+def test_duty_levels_split_the_signed_code():
+    levels = duty.duty_levels(5)
+    assert [levels[f"dcc_pu_{k}"] for k in range(7)] == [1, 0, 1, 0, 0, 0, 0]
+    assert all(levels[f"dcc_pd_{k}"] == 0 for k in range(7))
+    levels = duty.duty_levels(-96)
+    assert [levels[f"dcc_pd_{k}"] for k in range(7)] == [0, 0, 0, 0, 0, 1, 1]
+    assert all(levels[f"dcc_pu_{k}"] == 0 for k in range(7))
+
+
+@pytest.mark.parametrize("code", [128, -128, 1.5])
+def test_duty_levels_refuse_codes_outside_the_range(code):
+    with pytest.raises(DutyError):
+        duty.duty_levels(code)
+
+
+# PHASE DUTY
+
+def test_phase_duty_known_answer():
+    rising, falling = clock_edges(12, 0.4731)
+    assert duty.window_duty_pct(rising, falling, 0, 1) == pytest.approx(47.31, abs=1e-6)
+
+
+def test_swapped_edges_give_the_complement():
+    rising, falling = clock_edges(12, 0.4731)
+    assert duty.window_duty_pct(falling, rising[1:], 0, 1) == pytest.approx(52.69, abs=1e-6)
+
+
+def test_window_keeps_only_its_cycles():
+    rising, falling = clock_edges(12, 0.45)
+    falling[:6] = rising[:6] + 0.30 * PERIOD
+    start = rising[6] - PERIOD / 10
+    assert duty.window_duty_pct(rising, falling, start, 1) == pytest.approx(45.0, abs=1e-6)
+    with pytest.raises(DutyError):
+        duty.window_duty_pct(rising, falling, rising[-2], 1)
+
+
+def test_phase_duties_and_extremes_both_orders():
+    edges = {name: clock_edges(8, share) for name, share in zip(duty.PHASES, (0.495, 0.503, 0.489, 0.51))}
+    found = duty.phase_duties(edges, 0, 1)
+    assert duty.extremes(found) == (("clk_180", pytest.approx(48.9)), ("clk_270", pytest.approx(51.0)))
+    reversed_order = dict(reversed(list(found.items())))
+    assert duty.extremes(reversed_order) == duty.extremes(found)
+    swapped = dict(found, clk_0=found["clk_270"], clk_270=found["clk_0"])
+    assert duty.extremes(swapped) == (("clk_180", pytest.approx(48.9)), ("clk_0", pytest.approx(51.0)))
+
+
+def test_missing_phase_and_garbled_duty_fail():
+    edges = {name: clock_edges(8, 0.5) for name in duty.PHASES[:3]}
+    with pytest.raises(DutyError):
+        duty.phase_duties(edges, 0, 1)
+    with pytest.raises(DutyError):
+        duty.extremes({"clk_0": 50.0, "clk_90": float("nan")})
+    with pytest.raises(DutyError):
+        duty.extremes({})
+
+
+def test_mean_level_of_a_clock_is_its_duty_share():
+    rising, falling = clock_edges(10, 0.3)
+    time = np.arange(0, 11 * PERIOD, 1.3 * PS)
+    wave = trapezoid(time, rising, falling)
+    level = duty.mean_level(time, wave, rising, rising[2], rising[8])
+    assert level == pytest.approx(0.3 * VDD, rel=1e-4)
+    with pytest.raises(DutyError):
+        duty.mean_level(time, wave, rising, rising[2], rising[2] + PERIOD / 2)
+
+
+# DECISIONS
+
+def decision_waves(highs, ctl_period=4 * PERIOD, step=5 * PS):
+    """clk_ctl, a chop register toggling on each rising edge, and duty_hi that shows each
+    decision from shortly after the edge that took it."""
+    count = len(highs) + 2
+    time = np.arange(0, count * ctl_period, step)
+    edges = ctl_period * (np.arange(count) + 0.5)
+    clock = trapezoid(time, edges, edges + ctl_period / 2)
+    chop_changes = edges + 0.2e-9
+    chop = np.zeros_like(time)
+    out = np.zeros_like(time)
+    for k in range(count):
+        chop[time >= chop_changes[k]] = VDD * ((k + 1) % 2)
+    for k, high in enumerate(highs):
+        out[time >= edges[k + 1] + 0.3e-9] = VDD * high
+    return time, clock, chop, out
+
+
+def test_decisions_carry_the_chop_used_before_their_edge():
+    highs = [1, 0, 1, 1, 0, 0]
+    time, clock, chop, out = decision_waves(highs)
+    found = duty.read_decisions(time, clock, chop, out, VDD)
+    assert list(found.high.astype(int)) == highs
+    # the chop register is 1 after the first edge, so the decision at the second edge used chop 1
+    assert list(found.chop) == [1, 0, 1, 0, 1, 0]
+
+
+def test_settled_decisions():
+    record = duty.Decisions(np.arange(8.0), np.array([0, 1] * 4), np.array([0, 0, 1, 0, 1, 0, 1, 0], dtype=bool))
+    assert record.settled(0, 2) is True
+    assert record.settled(1, 4) is False
+    assert record.settled(0, 4) is None
+    with pytest.raises(DutyError):
+        record.settled(0, 5)
+
+
+def test_decisions_between_levels_or_without_clock_fail():
+    time, clock, chop, out = decision_waves([1, 0, 1, 1])
+    with pytest.raises(DutyError):
+        duty.read_decisions(time, clock, chop, np.full_like(out, VDD / 2), VDD)
+    with pytest.raises(Exception):
+        duty.read_decisions(time, np.zeros_like(clock), chop, out, VDD)
+
+
+# FLIP-CODE SEARCH AND BRACKET
+
+@pytest.mark.parametrize("flip", [-127, -100, -1, 0, 1, 37, 64, 127])
+def test_search_ends_at_the_flip_code(flip):
+    assert duty.flip_search(lambda code: code >= flip, 0, duty.SEARCH_STEPS) == flip
+
+
+def test_search_applies_the_rounded_up_mean_of_both_flip_codes():
+    result = duty.rtl_search(lambda code: code >= 30, lambda code: code >= 25)
+    assert (result.first, result.second, result.code, result.fault) == (30, 25, 28, False)
+    result = duty.rtl_search(lambda code: code >= -7, lambda code: code >= -2)
+    assert (result.first, result.second, result.code) == (-7, -2, -4)
+
+
+def test_search_flags_a_range_end():
+    assert duty.rtl_search(lambda code: False, lambda code: False).fault
+    assert duty.rtl_search(lambda code: True, lambda code: True).fault
+
+
+def decisions_around(trial, first, second):
+    return (trial - 1 >= first, trial - 1 >= second), (trial >= first, trial >= second)
+
+
+def test_bracket_holds_at_the_searched_code():
+    for first, second in itertools.product(range(-6, 7), repeat=2):
+        code = duty.rtl_search(lambda c: c >= first, lambda c: c >= second).code
+        assert duty.brackets(*decisions_around(code, first, second)), (first, second)
+
+
+def test_bracket_fails_two_codes_away_when_the_flip_codes_are_neighbours():
+    for first in range(-6, 7):
+        for second in (first - 1, first, first + 1):
+            code = duty.rtl_search(lambda c: c >= first, lambda c: c >= second).code
+            for trial in (code - 3, code - 2, code + 2, code + 3):
+                assert not duty.brackets(*decisions_around(trial, first, second)), (first, second, trial)
+
+
+def test_bracket_is_exact_when_both_flip_codes_agree():
+    for flip in range(-4, 5):
+        for trial in range(-6, 7):
+            assert duty.brackets(*decisions_around(trial, flip, flip)) == (trial == flip)
+
+
+def test_bracket_refuses_mixed_or_reversed_decisions():
+    assert not duty.brackets((None, False), (True, True))
+    assert not duty.brackets((True, False), (False, True))
+    assert duty.brackets((False, False), (True, True))
+    assert duty.brackets((True, True), (True, True)) is False
+    assert duty.brackets((False, False), (False, False)) is False
+    assert duty.brackets((True, False), (True, False))
+    assert duty.brackets((False, True), (False, True))
+
+
+# SENSE PATH
+
+def test_sense_path_interpolates_and_extends():
+    path = duty.SensePath.fit([48, 24, 80], [0.49, 0.48, 0.505])
+    assert path.share(36) == pytest.approx(0.485)
+    assert path.share(12) == pytest.approx(0.475)
+    assert path.share(96) == pytest.approx(0.5125)
+    chop0, chop1 = duty.model_decisions(path, VDD, VDD / 2, 0.6e-3)
+    assert chop0(71) and not chop0(70)
+    assert chop1(69) and not chop1(68)
+
+
+@pytest.mark.parametrize("codes, shares", [([24, 48], [0.5, 0.49]), ([24, 24], [0.48, 0.49]),
+                                           ([24], [0.48]), ([24, 48], [0.48, float("nan")])])
+def test_garbled_sense_path_fails(codes, shares):
+    with pytest.raises(DutyError):
+        duty.SensePath.fit(codes, shares)
+
+
+# AVERAGER PRESET
+
+def ladder_run(rc, start, source, stop, points=4000):
+    matrix = duty.ladder_matrix(len(start))
+
+    def slope(t, v):
+        drive = matrix @ v
+        drive[0] += source(t)
+        return drive / rc
+
+    time = np.linspace(0, stop, points)
+    solution = solve_ivp(slope, (0, stop), start, t_eval=time, rtol=1e-9, atol=1e-12, max_step=PERIOD / 40)
+    return solution.t, solution.y
+
+
+def square(t):
+    return VDD * (((t / PERIOD) % 1.0) < 0.45)
+
+
+def test_section_time_constant_known_answer():
+    time, nodes = ladder_run(7e-9, [0.6, 0.6, 0.6], square, 20 * PERIOD)
+    rc = duty.fit_section_rc(time, square(time), nodes)
+    assert rc == pytest.approx(7e-9, rel=0.02)
+
+
+def test_preset_reaches_the_target():
+    start = np.array([0.6, 0.6, 0.6])
+    elapsed = 2.2 * PERIOD
+    time, nodes = ladder_run(7e-9, start, square, elapsed, points=2)
+    target = np.array([0.54, 0.541, 0.542])
+    preset = duty.preset_values(start, nodes[:, -1], target, 7e-9, elapsed)
+    _, again = ladder_run(7e-9, preset, square, elapsed, points=2)
+    assert again[:, -1] == pytest.approx(target, abs=1e-6)
+
+
+def test_preset_refuses_bad_inputs():
+    with pytest.raises(DutyError):
+        duty.preset_values([0.6, 0.6], [0.6, 0.6, 0.6], [0.6, 0.6, 0.6], 7e-9, 1e-9)
+    with pytest.raises(DutyError):
+        duty.preset_values([0.6] * 3, [0.6] * 3, [0.6] * 3, -7e-9, 1e-9)
+    with pytest.raises(DutyError):
+        duty.fit_section_rc(np.arange(10.0), np.zeros(10), np.zeros((3, 10)))
+
+
+# DETECTOR RAMP
+
+def ramp_record(up, down, offset=0.1, lag=0.2, span=(49.4, 50.6), cycles=400):
+    """Decisions of a detector with a known balance, chop offset and lag on a duty ramp."""
+    duties = duty.ramp_duties(cycles, span[0], span[1], 40, 160)
+    centre = np.arange(cycles) * PERIOD
+    times = centre[1::2]
+    chops = np.arange(times.size) % 2
+    seen = np.interp(times - lag / 100 * 4000 * PERIOD, centre, duties, left=duties[0])
+    rising = np.concatenate(([False], np.diff(np.interp(times, centre, duties)) >= 0))
+    threshold = np.where(chops == 0, 50 + offset, 50 - offset) + np.where(rising, up, down)
+    return duty.Decisions(times, chops, seen > threshold), centre, duties
+
+
+def test_ramp_thresholds_known_balance():
+    record, centre, duties = ramp_record(0.07, 0.07)
+    found = duty.ramp_thresholds(record, centre, duties)
+    assert found.balance_pct == pytest.approx(50.07, abs=0.02)
+    assert found.offset_pct == pytest.approx(0.1, abs=0.02)
+    assert found.lag_pct > 0
+
+
+def test_ramp_thresholds_sign_of_the_error():
+    record, centre, duties = ramp_record(-0.15, -0.15)
+    assert duty.ramp_thresholds(record, centre, duties).balance_pct == pytest.approx(49.85, abs=0.02)
+
+
+def test_ramp_without_a_crossing_fails():
+    record, centre, duties = ramp_record(0.9, 0.9)
+    with pytest.raises(DutyError):
+        duty.ramp_thresholds(record, centre, duties)
+
+
+def test_cycle_duty_and_ramp_shape():
+    duties = duty.ramp_duties(10, 49.0, 51.0, 2, 4)
+    assert duties.tolist() == pytest.approx([49.0, 49.0, 49.0, 49.5, 50.0, 50.5, 51.0, 50.5, 50.0, 49.5])
+    rising, falling = clock_edges(6, 0.47)
+    middle, found = duty.cycle_duty(rising, falling)
+    assert found == pytest.approx([47.0] * 5)
+    assert middle[0] == pytest.approx(rising[0] + PERIOD / 2)
+    with pytest.raises(DutyError):
+        duty.ramp_duties(10, 51.0, 49.0, 2, 4)
+
+
+def test_sampled_offset_of_a_sawtooth_known_answer():
+    cycle = 4 * PERIOD
+    time = np.arange(0, 10 * cycle, 2 * PS)
+    edges = cycle * (np.arange(10) + 0.5)
+    # falls by 2 mV at each edge and climbs back over the cycle, plus a slow drift
+    phase = ((time - edges[0]) % cycle) / cycle
+    wave = 2e-3 * (phase - 0.5) + 1e-3 * time / time[-1]
+    found = duty.sampled_offset(time, wave, edges)
+    assert found == pytest.approx(1e-3, abs=0.05e-3)
+    assert duty.sampled_offset(time, -wave, edges) == pytest.approx(-1e-3, abs=0.05e-3)
+    with pytest.raises(DutyError):
+        duty.sampled_offset(time, wave, edges[:2])

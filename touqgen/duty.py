@@ -1,0 +1,444 @@
+from dataclasses import dataclass
+
+import numpy as np
+
+from touqgen import measure
+from touqgen.measure import MeasurementError
+
+PHASES = ("clk_0", "clk_90", "clk_180", "clk_270")
+DUTY_TOP = 127
+DUTY_BITS = 7
+
+# RTL SEARCH SCHEDULE
+# The duty loop's step sizes, first with chop low (one redundant step of 4), then with chop
+# high from the first flip code. Each search ends with a rounding step.
+SEARCH_STEPS = (64, 32, 16, 8, 4, 4, 2, 1)
+CHOP_STEPS = (16, 8, 4, 2, 1)
+
+
+class DutyError(MeasurementError):
+    """A duty figure or decision record that cannot be read."""
+
+
+# CODES
+
+def duty_levels(code):
+    """Levels (0 or 1) of dcc_pu_0..6 and dcc_pd_0..6 for a signed duty code."""
+    if int(code) != code or not -DUTY_TOP <= code <= DUTY_TOP:
+        raise DutyError(f"duty code {code} is not a whole number within +-{DUTY_TOP}")
+    code = int(code)
+    up, down = max(code, 0), max(-code, 0)
+    levels = {f"dcc_pu_{k}": (up >> k) & 1 for k in range(DUTY_BITS)}
+    levels.update({f"dcc_pd_{k}": (down >> k) & 1 for k in range(DUTY_BITS)})
+    return levels
+
+
+# PHASE DUTY
+
+def window_duty_pct(rising, falling, start, stop):
+    """Mean duty of the whole cycles whose rising edges lie within start to stop."""
+    rising = np.asarray(rising, dtype=float)
+    chosen = rising[(rising >= start) & (rising <= stop)]
+    if chosen.size < 3:
+        raise DutyError(f"{chosen.size} rising edges from {start:.4e} to {stop:.4e} s, at least 3 needed")
+    return measure.duty_pct(chosen, falling)
+
+
+def phase_duties(edges, start, stop, names=PHASES):
+    """Duty in % of each named phase from {name: (rising, falling)} over one window."""
+    missing = [name for name in names if name not in edges]
+    if missing:
+        raise DutyError(f"no edges of {', '.join(missing)}")
+    return {name: window_duty_pct(*edges[name], start, stop) for name in names}
+
+
+def extremes(duties):
+    """(name, duty) of the lowest and of the highest duty."""
+    if not duties:
+        raise DutyError("no phase duties to compare")
+    values = {name: float(value) for name, value in duties.items()}
+    if not all(np.isfinite(value) and 0 < value < 100 for value in values.values()):
+        raise DutyError(f"phase duty outside 0 to 100 %: {values}")
+    low = min(values, key=values.get)
+    high = max(values, key=values.get)
+    return (low, values[low]), (high, values[high])
+
+
+def mean_level(time, wave, rising, start, stop):
+    """Mean of wave over the whole cycles between the first and last rising edge within start to stop."""
+    time, wave = np.asarray(time, dtype=float), np.asarray(wave, dtype=float)
+    if time.shape != wave.shape or time.ndim != 1 or time.size < 2:
+        raise DutyError("time and wave must be 1-D of equal length")
+    rising = np.asarray(rising, dtype=float)
+    chosen = rising[(rising >= start) & (rising <= stop)]
+    if chosen.size < 2:
+        raise DutyError(f"{chosen.size} rising edges from {start:.4e} to {stop:.4e} s, at least 2 needed")
+    first, last = chosen[0], chosen[-1]
+    if first < time[0] or last > time[-1]:
+        raise DutyError("the averaging window reaches outside the record")
+    inside = (time > first) & (time < last)
+    knots = np.concatenate(([first], time[inside], [last]))
+    values = np.interp(knots, time, wave)
+    return float(np.trapezoid(values, knots) / (last - first))
+
+
+# COMPARATOR DECISIONS
+
+@dataclass(frozen=True)
+class Decisions:
+    time: np.ndarray  # clock edge that took each decision
+    chop: np.ndarray  # chop state that the comparator used, 0 or 1
+    high: np.ndarray  # duty_hi as the controller registers it at the next edge
+
+    def settled(self, chop, count):
+        """True or False when the last `count` decisions of a chop state agree, None when they differ."""
+        chosen = self.high[self.chop == chop][-count:]
+        if chosen.size < count:
+            raise DutyError(f"{chosen.size} decisions with chop {chop}, {count} needed")
+        if np.all(chosen):
+            return True
+        if not np.any(chosen):
+            return False
+        return None
+
+
+def read_decisions(time, clock, chop, out, vdd, after=0.0):
+    """Chopped comparator decisions, one a clock cycle, from the clock, chop and duty_hi waveforms.
+
+    The comparator takes chop while its clock is low, so the chop state of the decision at a
+    rising edge is read a quarter cycle before that edge. The decision is read just before
+    the next rising edge, where the controller registers it.
+    """
+    time = np.asarray(time, dtype=float)
+    edges = measure.edge_times(time, clock, vdd / 2, "rise", 0.2 * vdd)
+    edges = edges[edges >= after]
+    if edges.size < 3:
+        raise DutyError(f"the comparator clock has {edges.size} rising edges in the window, at least 3 needed")
+    cycle = np.diff(edges)
+    taken = edges[1:-1]
+    chop_level = np.interp(taken - cycle[:-1] / 4, time, chop)
+    out_level = np.interp(edges[2:] - cycle[1:] / 10, time, out)
+    for name, level in (("chop", chop_level), ("duty_hi", out_level)):
+        unclear = np.flatnonzero((level > 0.2 * vdd) & (level < 0.8 * vdd))
+        if unclear.size:
+            raise DutyError(f"{name} is at {level[unclear[0]]:.3f} V, between levels, at {taken[unclear[0]]:.4e} s")
+    return Decisions(taken, (chop_level > vdd / 2).astype(int), out_level > vdd / 2)
+
+
+# BRACKET
+
+def _side(below, at):
+    """Where one chop state's flip code lies against the code: under, at, over, or None."""
+    if below is None or at is None:
+        return None
+    if below and at:
+        return "under"
+    if not below and at:
+        return "at"
+    if not below and not at:
+        return "over"
+    return None  # high below the code and low at it: not monotonic
+
+
+BRACKETING = {("at", "at"), ("at", "under"), ("under", "at"), ("under", "over"), ("over", "under")}
+
+
+def brackets(below, at):
+    """Whether the flip-code search could end at a code, from decisions there and one code below.
+
+    `below` and `at` are (chop 0, chop 1) decisions, True for duty_hi and None where a chop state
+    gave mixed decisions. The search sets the mean of the two flip codes (the lowest code that
+    reads high in each chop state), rounded up. With f0 and f1 known from these four decisions
+    only as at the code, under it or over it, the code is reachable when some pair in those
+    sets has (f0 + f1 + 1) // 2 equal to it.
+    """
+    sides = tuple(_side(b, a) for b, a in zip(below, at))
+    if len(sides) != 2:
+        raise DutyError("bracket check needs decisions of both chop states")
+    return sides in BRACKETING
+
+
+# FLIP-CODE SEARCH
+
+def _clip(code):
+    return int(min(max(code, -DUTY_TOP), DUTY_TOP))
+
+
+def flip_search(decide, start, steps):
+    """Code at which the controller's successive approximation and rounding step end.
+
+    decide(code) is duty_hi at that code. A code at the top that still reads low stays there,
+    as the rounding in the duty loop does.
+    """
+    code = start
+    for step in steps:
+        code = _clip(code - step if decide(code) else code + step)
+    if decide(code) or code == DUTY_TOP:
+        return code
+    return code + 1
+
+
+@dataclass(frozen=True)
+class SearchResult:
+    first: int  # flip code with chop low
+    second: int  # flip code with chop high
+    code: int  # code applied
+    fault: bool  # a search ended at a range end with the comparator on the same side
+
+
+def rtl_search(decide_chop0, decide_chop1):
+    """Flip codes of both chop states and the mean that the duty loop applies."""
+    first = flip_search(decide_chop0, 0, SEARCH_STEPS)
+    second = flip_search(decide_chop1, first, CHOP_STEPS)
+    fault = any((code == DUTY_TOP and not decide(code)) or (code == -DUTY_TOP and decide(code))
+                for code, decide in ((first, decide_chop0), (second, decide_chop1)))
+    return SearchResult(first, second, (first + second + 1) // 2, fault)
+
+
+# RECEIVER PATH FIT
+
+@dataclass(frozen=True)
+class SensePath:
+    """Mean level of the detector's sense buffer output against the duty code, as a share of vdd.
+
+    Piecewise linear through the measured codes, extended at both ends along the end segments.
+    """
+
+    codes: tuple
+    shares: tuple
+
+    @classmethod
+    def fit(cls, codes, shares):
+        codes = np.asarray(codes, dtype=float)
+        shares = np.asarray(shares, dtype=float)
+        if codes.ndim != 1 or codes.shape != shares.shape or codes.size < 2:
+            raise DutyError("sense path fit needs at least two codes with one level each")
+        if not (np.all(np.isfinite(codes)) and np.all(np.isfinite(shares))):
+            raise DutyError("sense path table holds NaN or infinite entries")
+        order = np.argsort(codes)
+        codes, shares = codes[order], shares[order]
+        if np.any(np.diff(codes) == 0):
+            raise DutyError("sense path table lists a code twice")
+        if np.any(np.diff(shares) <= 0):
+            raise DutyError("sense level does not rise with the duty code")
+        return cls(tuple(codes.tolist()), tuple(shares.tolist()))
+
+    def share(self, code):
+        codes, shares = np.array(self.codes), np.array(self.shares)
+        if code < codes[0]:
+            slope = (shares[1] - shares[0]) / (codes[1] - codes[0])
+            return float(shares[0] + slope * (code - codes[0]))
+        if code > codes[-1]:
+            slope = (shares[-1] - shares[-2]) / (codes[-1] - codes[-2])
+            return float(shares[-1] + slope * (code - codes[-1]))
+        return float(np.interp(code, codes, shares))
+
+
+def model_decisions(path, vdd, vmid, offset_v):
+    """duty_hi of the fitted path and comparator in each chop state, as the loop model decides it."""
+    def chop0(code):
+        return path.share(code) * vdd - vmid > offset_v
+
+    def chop1(code):
+        return path.share(code) * vdd - vmid > -offset_v
+
+    return chop0, chop1
+
+
+# AVERAGER PRESET
+# The averager is a ladder of equal rsil and cap_cmim sections. A transistor run starts the
+# receiver and line from an operating point, so the first cycles of the sense buffer output
+# are wrong and charge the ladder away from its settled value. The ladder is linear, so a
+# first run gives the start values that put it on its settled value once those cycles are over.
+
+def ladder_matrix(sections):
+    """M of RC dv/dt = M v + e1 u for a ladder of equal sections with an open end."""
+    if sections < 1:
+        raise DutyError("a ladder needs at least one section")
+    matrix = -2.0 * np.eye(sections) + np.eye(sections, k=1) + np.eye(sections, k=-1)
+    matrix[-1, -1] = -1.0
+    return matrix
+
+
+def fit_section_rc(time, source, nodes):
+    """Time constant R C of one section, by least squares on the ladder's node equations.
+
+    nodes holds the node voltages from the input end, one row each. The last node carries the
+    comparator's input and kickback, so only the inner equations are used.
+    """
+    time = np.asarray(time, dtype=float)
+    nodes = np.atleast_2d(np.asarray(nodes, dtype=float))
+    source = np.asarray(source, dtype=float)
+    if nodes.shape[1] != time.size or source.shape != time.shape or nodes.shape[0] < 2:
+        raise DutyError("ladder fit needs the source and at least two nodes on the time grid")
+    full = np.vstack([source, nodes])
+    slopes, drives = [], []
+    for k in range(1, nodes.shape[0]):
+        slopes.append(np.gradient(full[k], time))
+        drives.append(full[k - 1] - 2 * full[k] + full[k + 1])
+    slopes, drives = np.concatenate(slopes), np.concatenate(drives)
+    scale = float(np.dot(slopes, slopes))
+    if not scale > 0:
+        raise DutyError("the ladder nodes do not move, so no time constant can be fitted")
+    rc = float(np.dot(slopes, drives) / scale)
+    if not rc > 0:
+        raise DutyError(f"fitted section time constant {rc:.3g} s is not positive")
+    return rc
+
+
+def preset_values(start, reached, target, rc, elapsed):
+    """Start values that reach `target` after `elapsed` where `start` reached `reached`.
+
+    Follows from v(t) = Phi(t) v(0) + forced response, with the same input in both runs.
+    """
+    from scipy.linalg import expm
+
+    start, reached, target = (np.asarray(values, dtype=float) for values in (start, reached, target))
+    if not start.shape == reached.shape == target.shape or start.ndim != 1:
+        raise DutyError("start, reached and target values differ in length")
+    if not (rc > 0 and elapsed >= 0):
+        raise DutyError("section time constant must be positive and elapsed time not negative")
+    transition = expm(ladder_matrix(start.size) * elapsed / rc)
+    return start + np.linalg.solve(transition, target - reached)
+
+
+# IDEAL LADDER
+# The same ladder as a linear model, driven by the recorded sense buffer output. It tells how
+# far a run's averager still is from its settled value when the comparator decides.
+
+@dataclass(frozen=True)
+class Ladder:
+    rc: float  # one section, s
+    sections: int = 3
+
+    def modes(self):
+        """Rates (1/s, negative), mode shapes (columns) and input weights of the ladder."""
+        rates, shapes = np.linalg.eig(ladder_matrix(self.sections))
+        order = np.argsort(-rates.real)  # slowest first
+        rates, shapes = rates.real[order], shapes.real[:, order]
+        drive = np.linalg.solve(shapes, np.eye(self.sections)[0])
+        return rates / self.rc, shapes, drive / self.rc
+
+    def response(self, time, source, start):
+        """Node voltages at each time, from start, with the source linear between samples."""
+        time, source = np.asarray(time, dtype=float), np.asarray(source, dtype=float)
+        if time.ndim != 1 or source.shape != time.shape or np.any(np.diff(time) < 0):
+            raise DutyError("ladder input must be a source on a rising time grid")
+        rates, shapes, drive = self.modes()
+        state = np.linalg.solve(shapes, np.asarray(start, dtype=float))
+        found = np.empty((time.size, self.sections))
+        found[0] = shapes @ state
+        for k in range(1, time.size):
+            h = time[k] - time[k - 1]
+            decay = np.exp(rates * h)
+            whole = (decay - 1) / rates
+            ramp = (decay - 1 - rates * h) / rates ** 2 / h if h > 0 else np.zeros_like(rates)
+            state = decay * state + drive * (whole * source[k - 1] + ramp * (source[k] - source[k - 1]))
+            found[k] = shapes @ state
+        return found
+
+    def periodic(self, time, source, start_time, period):
+        """Node voltages of the settled ladder from start_time on, for the input of the cycle after it repeated."""
+        time, source = np.asarray(time, dtype=float), np.asarray(source, dtype=float)
+        if start_time + period > time[-1]:
+            raise DutyError("the record ends before one whole cycle after the settled start")
+        rates, shapes, _ = self.modes()
+        inside = (time > start_time) & (time < start_time + period)
+        cycle_time = np.concatenate(([start_time], time[inside], [start_time + period]))
+        cycle_source = np.interp(cycle_time, time, source)
+        forced = np.linalg.solve(shapes, self.response(cycle_time, cycle_source, np.zeros(self.sections))[-1])
+        settled = forced / (1 - np.exp(rates * period))
+        after = time >= start_time
+        later = np.concatenate(([start_time], time[after]))
+        return later[1:], self.response(later, np.interp(later, time, source), shapes @ settled)[1:]
+
+    def slow_correction(self, residual, elapsed):
+        """Change of the start values that removes the slowest mode of a residual seen after elapsed."""
+        rates, shapes, _ = self.modes()
+        modal = np.linalg.solve(shapes, np.asarray(residual, dtype=float))
+        return -shapes[:, 0] * modal[0] * np.exp(-rates[0] * elapsed)
+
+
+# DETECTOR ON A DUTY RAMP
+
+@dataclass(frozen=True)
+class RampThresholds:
+    up: tuple  # (chop 0, chop 1) duty at which the decisions turn high on the rising ramp, %
+    down: tuple  # the same where they turn low on the falling ramp
+
+    @property
+    def balance_pct(self):
+        """Duty at which the chopped detector balances: lag and comparator offset cancel in the mean."""
+        return float(np.mean(self.up + self.down))
+
+    @property
+    def offset_pct(self):
+        """Half the difference of the two chop states, the comparator offset in duty."""
+        return float(0.25 * ((self.up[0] + self.down[0]) - (self.up[1] + self.down[1])))
+
+    @property
+    def lag_pct(self):
+        return float(0.25 * (sum(self.up) - sum(self.down)))
+
+
+def cycle_duty(rising, falling):
+    """Middle times and duty in % of each whole cycle of a clock."""
+    rising = np.asarray(rising, dtype=float)
+    duties = measure.duty_cycles_pct(rising, falling)
+    return 0.5 * (rising[:-1] + rising[1:]), duties
+
+
+def ramp_thresholds(decisions, duty_time, duty_pct):
+    """Thresholds of each chop state from decisions taken on a rising then falling duty ramp.
+
+    Each chop state must read low, then high, then low again, with exactly two changes.
+    A crossing lies midway between the last decision before it and the first after it, and
+    its duty is that of the waveform there.
+    """
+    up, down = [], []
+    for chop in (0, 1):
+        chosen = decisions.chop == chop
+        times, highs = decisions.time[chosen], decisions.high[chosen].astype(int)
+        changes = np.flatnonzero(np.diff(highs))
+        if changes.size != 2 or highs[0] != 0:
+            raise DutyError(f"chop {chop} decisions {highs.tolist()} do not go low, high, low once each")
+        for change, found in zip(changes, (up, down)):
+            middle = 0.5 * (times[change] + times[change + 1])
+            if not duty_time[0] <= middle <= duty_time[-1]:
+                raise DutyError(f"a crossing of chop {chop} lies outside the measured cycles")
+            found.append(float(np.interp(middle, duty_time, duty_pct)))
+    return RampThresholds(tuple(up), tuple(down))
+
+
+def ramp_duties(cycles, low_pct, high_pct, hold, ramp):
+    """Duty in % of each input cycle: hold at low, rise to high and fall back over `ramp` cycles each."""
+    if not (0 < low_pct < high_pct < 100 and hold >= 0 and ramp > 0):
+        raise DutyError("ramp needs 0 < low < high < 100, a hold and a ramp length")
+    k = np.arange(cycles, dtype=float) - hold
+    rise = np.clip(k / ramp, 0, 1)
+    fall = np.clip((k - ramp) / ramp, 0, 1)
+    return low_pct + (high_pct - low_pct) * (rise - fall)
+
+
+def sampled_offset(time, difference, edges, lead=20e-12):
+    """Mean of a difference just before each clock edge less its mean over the clock cycle centred there.
+
+    The comparator's kickback leaves a sawtooth on the averager and on vmid, so the difference
+    that the comparator samples is not that of the mean levels. The centred window removes a
+    slow drift. Edges without a whole cycle either side are left out.
+    """
+    time, difference = np.asarray(time, dtype=float), np.asarray(difference, dtype=float)
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < 3:
+        raise DutyError(f"{edges.size} clock edges, at least 3 needed for a sampled offset")
+    cycle = float(np.median(np.diff(edges)))
+    chosen = edges[(edges - cycle / 2 >= time[0]) & (edges + cycle / 2 <= time[-1])]
+    if chosen.size == 0:
+        raise DutyError("no clock edge has a whole cycle of record around it")
+    offsets = []
+    for edge in chosen:
+        inside = (time > edge - cycle / 2) & (time < edge + cycle / 2)
+        knots = np.concatenate(([edge - cycle / 2], time[inside], [edge + cycle / 2]))
+        mean = np.trapezoid(np.interp(knots, time, difference), knots) / cycle
+        offsets.append(float(np.interp(edge - lead, time, difference)) - mean)
+    return float(np.mean(offsets))
