@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from touqgen import rtl_loop
-from touqgen.model import Comparator, Line, LoopParameters, ModelError, Receiver, wrapped_error_ps
+from touqgen.model import Comparator, Line, LoopParameters, ModelError, PhaseDetector, Receiver
 
 # Line of 1000 ps at codes 0, 50 ps a coarse step and 0.5 ps a fine step, so N = 100. At 450 MHz
 # (2222.2 ps) it locks at coarse 23 near fine 144, where the line reads 0.222 ps short.
@@ -28,14 +28,23 @@ def test_preset_error_and_first_steps(loop):
     assert times[:3] == pytest.approx([0.0, 4 / 450e6, 8 / 450e6])
     assert error[0] == pytest.approx((known_delay(23, 164) - PERIOD_PS) * 1e-12, abs=1e-15)
 
-    # Cycles 1 and 2 still act on decisions from before the preset; the preset's own first
-    # decision moves the code three cycles after it went live.
-    assert (error[3] - error[2]) * 1e12 == pytest.approx(-0.5, abs=1e-3)
-
     # A long line walks down one fine step a cycle.
-    steps = np.diff(error[2:20]) * 1e12
+    steps = np.diff(error[:20]) * 1e12
     assert steps == pytest.approx(np.full(steps.size, -0.5), abs=1e-3)
     assert abs(error[-1]) < 1.5e-12
+
+
+def test_loop_delay_is_three_cycles(loop):
+    # Without detector noise the walk turns three cycles after the first early decision, so it
+    # overshoots zero by two more steps.
+    quiet = LoopParameters(line=KNOWN.line, receiver=KNOWN.receiver, detector=PhaseDetector(noise_ps=0.0))
+    _, error = rtl_loop.phase_step(quiet, 450e6, 23, 164, 100, 0, 40, folder=loop.folder)
+    error = error * 1e12
+    first = int(np.argmax(error < 0))
+    assert error[first] == pytest.approx(-0.2222, abs=1e-3)
+    assert error[first + 2] == pytest.approx(error[first] - 1.0, abs=1e-3)
+    assert error.min() == pytest.approx(error[first + 2], abs=1e-3)
+    assert error[first + 3] == pytest.approx(error[first + 2] + 0.5, abs=1e-3)
 
 
 def test_short_preset_walks_up(loop):

@@ -172,7 +172,10 @@ module rtl_loop_tb;
     endtask
 
     // BENCH HOST
-    // Writes the presets and track_from_preset on the same cycles as the co-simulation wrapper.
+    // Writes the presets, the lock window and track_from_preset on the same cycles as the
+    // co-simulation wrapper. The command is written twice, so that the decisions in the
+    // controller's pipeline at the second load come from the preset codes, not from the
+    // cold search that runs before the first.
     localparam logic [3:0] ADDR_COMMAND = 4'h0;
     localparam logic [3:0] ADDR_STATUS  = 4'h1;
     localparam logic [3:0] ADDR_WINDOW  = 4'h2;
@@ -185,9 +188,8 @@ module rtl_loop_tb;
 
     logic       host_on = 1'b0;
     logic [3:0] host_step;
-    logic       host_read = 1'b0;
     logic [3:0] read_addr = ADDR_STATUS;
-    wire        preset_done = host_on && (host_step == 4'd9);
+    wire        preset_done = host_on && (host_step == 4'd12);
 
     always @(posedge clk_ctl or negedge rst_n) begin
         if (!rst_n) begin
@@ -200,7 +202,7 @@ module rtl_loop_tb;
             reg_wr   <= 1'b0;
         end else begin
             host_step <= host_step + 4'd1;
-            reg_wr    <= (host_step >= 4'd2) && (host_step <= 4'd7);
+            reg_wr    <= ((host_step >= 4'd2) && (host_step <= 4'd7)) || (host_step == 4'd11);
             case (host_step)
                 4'd2: begin reg_addr <= ADDR_COARSE;  reg_wdata <= 16'(preset_coarse); end
                 4'd3: begin reg_addr <= ADDR_FINE;    reg_wdata <= 16'(preset_fine); end
@@ -208,6 +210,7 @@ module rtl_loop_tb;
                 4'd5: begin reg_addr <= ADDR_DUTY;    reg_wdata <= 16'(preset_duty); end
                 4'd6: begin reg_addr <= ADDR_WINDOW;  reg_wdata <= 16'(lock_window); end
                 4'd7: begin reg_addr <= ADDR_COMMAND; reg_wdata <= 16'h0001; end
+                4'd11: begin reg_addr <= ADDR_COMMAND; reg_wdata <= 16'h0001; end
                 default: begin reg_addr <= ADDR_STATUS; reg_wdata <= 16'd0; end
             endcase
         end
@@ -309,8 +312,10 @@ module rtl_loop_tb;
         host_on = 1'b1;
         rst_n   = 1'b1;
         start_clock();
+        // The second command is on the bus as preset_done rises, reaches the command register
+        // at the next edge and loads the codes at the one after.
         wait (preset_done);
-        @(posedge clk_ctl);
+        repeat (2) @(posedge clk_ctl);
         origin = $realtime;
         @(negedge clk_ctl);
         if (coarse != preset_coarse || fine != preset_fine) begin
