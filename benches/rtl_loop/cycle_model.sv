@@ -19,7 +19,7 @@ module touqgen_cycle_model (
 );
 
     // SETTINGS
-    // Loaded by set() from the parameter file; times in ps, voltages in V.
+    // Loaded by set() from the parameter file, times in ps and voltages in V.
     real    period_ps;
     real    duty_in;
     real    line_offset_ps;
@@ -141,7 +141,7 @@ module touqgen_cycle_model (
         end
         for (int i = 0; i < 3; i++) average[i] = next[i];
 
-        // Chopping swaps the inputs, so the offset changes sign; the residual and the
+        // Chopping swaps the inputs, so the offset changes sign. The residual and the
         // hysteresis around the last decision do not.
         threshold = cmp_residual_v + (chop ? -cmp_offset_v : cmp_offset_v)
                     + (decision ? -cmp_hysteresis_v : cmp_hysteresis_v);

@@ -148,7 +148,7 @@ module rtl_loop_tb;
     endtask
 
     // CLOCK
-    // clk_ctl is tap 0 divided by four; it stops with the input and restarts a few input
+    // clk_ctl is tap 0 divided by four. It stops with the input and restarts a few input
     // periods after it returns, as the divider's release synchronizer allows.
     logic clock_run = 1'b0;
     real  last_edge = 0.0;
@@ -243,7 +243,7 @@ module rtl_loop_tb;
     end
 
     // LOCK WAIT
-    // Counts from `origin` until `locked` has held for hold_cycles; the lock time is the
+    // Counts from `origin` until `locked` has held for hold_cycles. The lock time is the
     // clk_ctl edge at which it last rose.
     task automatic lock_wait(input string what, input real origin, output real taken_ps);
         integer run, held;
