@@ -457,7 +457,7 @@ class RelockCase:
 
 
 def line_at(nominal, drifted, offset_k, drift_k=DRIFT_K):
-    """The line at a temperature offset from the corner; a side without its own drift uses the other's slope."""
+    """The line at a temperature offset from the corner, where a side without its own drift uses the other's slope."""
     if offset_k == 0:
         return nominal
     side = 1 if offset_k > 0 else -1
