@@ -3,7 +3,7 @@ import subprocess
 import numpy as np
 import pytest
 
-from touqgen import rtl_loop
+from touqgen import model, rtl_loop
 from touqgen.model import Comparator, Line, LoopParameters, ModelError, PhaseDetector, Receiver
 
 # Line of 1000 ps at codes 0, 50 ps a coarse step and 0.5 ps a fine step, so N = 100. At 450 MHz
@@ -123,6 +123,39 @@ def test_relock_follows_the_line_after_standby(loop, scale):
     assert np.sign(figures["relock_coarse"] - 23) == -np.sign(scale - 1.0)
 
 
+# DECISIONS
+
+def test_recorded_decisions_follow_the_decode(loop):
+    # A preset far too long restarts the search, which visits short, long and in-range codes.
+    # Each edge's sampler bits come from the codes of the cycle before the one that it ends,
+    # and up from the cycle that it ends.
+    line = Line(1000.0, 80.0, 0.5)
+    parameters = LoopParameters(line=line, receiver=KNOWN.receiver, detector=PhaseDetector(noise_ps=0.0))
+    settings = (rtl_loop.analog_settings(parameters, 450e6, 0.45) | rtl_loop.scenario_settings()
+                | rtl_loop.preset_settings(31, 128, 100, 0) | {"step_cycles": 300})
+    loop.run("decisions", "step", settings, decisions=True)
+    trace = rtl_loop.read_trace(loop.folder / "decisions.csv")
+    record = rtl_loop.read_decisions(loop.folder / "decisions.decisions.csv")
+    cycle_s = 4 / 450e6
+    edge = {round(time / cycle_s): k for k, time in enumerate(record["time_s"])}
+
+    verdicts = set()
+    for row in range(1, trace["time_s"].size - 1):
+        delay = line.delay_ps(trace["coarse"][row], trace["fine"][row])
+        duty = trace["duty_pct"][row] / 100
+        end = edge[round(trace["time_s"][row] / cycle_s) + 1]
+        assert record["up"][end] == (model.wrapped_error_ps(delay, PERIOD_PS) < 0)
+
+        rise, fall = model.tap_samples(delay, PERIOD_PS, duty)
+        later = end + 1
+        assert record["rise"][later] == sum(bit << k for k, bit in enumerate(rise))
+        assert record["fall"][later] == sum(bit << k for k, bit in enumerate(fall))
+        active = delay / 4 < min(duty, 1 - duty) * PERIOD_PS
+        assert record["active"][later] == active
+        verdicts.add(model.range_verdict(rise, fall, active))
+    assert verdicts == {model.IN_RANGE, model.SHORT, model.LONG}
+
+
 # GARBLED INPUT
 
 def full_settings():
@@ -165,6 +198,15 @@ def test_parameter_file_refuses_bad_values(tmp_path):
         rtl_loop.preset_settings(32, 0, 100, 0)
     with pytest.raises(ModelError):
         rtl_loop.analog_settings(KNOWN, 450e6, 50.0)
+
+
+def test_decision_reader(tmp_path):
+    path = tmp_path / "decisions.csv"
+    path.write_text("time_s,up,rise,fall,active,duty_hi\n1e-9,1,4,3,1,0\n")
+    assert rtl_loop.read_decisions(path)["rise"].tolist() == [4]
+    path.write_text("time_s,up,rise,fall,active\n1e-9,1,4,3,1\n")
+    with pytest.raises(ModelError):
+        rtl_loop.read_decisions(path)
 
 
 def test_trace_reader(tmp_path):

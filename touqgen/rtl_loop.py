@@ -14,6 +14,7 @@ BENCH = ROOT / "benches" / "rtl_loop"
 SOURCES = (BENCH / "rtl_loop_tb.sv", BENCH / "cycle_model.sv")
 SCENARIOS = ("cold", "relock", "step")
 TRACE_COLUMNS = ("time_s", "coarse", "fine", "duty_code", "chop", "error_ps", "duty_pct", "locked", "state")
+DECISION_COLUMNS = ("time_s", "up", "rise", "fall", "active", "duty_hi")
 
 LIMIT_CYCLES = 3000
 HOLD_CYCLES = 128  # two lock windows
@@ -75,22 +76,32 @@ def read_figures(text: str) -> dict:
     return {match[1]: float(match[2]) for match in map(FIGURE.match, text.splitlines()) if match}
 
 
-def read_trace(path: Path) -> dict:
+def read_table(path: Path, columns: tuple) -> dict:
     path = Path(path)
     if not path.is_file():
-        raise ModelError(f"no trace {path}")
+        raise ModelError(f"no table {path}")
     lines = path.read_text().splitlines()
-    if not lines or tuple(lines[0].split(",")) != TRACE_COLUMNS:
-        raise ModelError(f"trace {path} has no header {','.join(TRACE_COLUMNS)}")
+    if not lines or tuple(lines[0].split(",")) != columns:
+        raise ModelError(f"table {path} has no header {','.join(columns)}")
     try:
         rows = np.array([[float(word) for word in line.split(",")] for line in lines[1:]], ndmin=2)
     except ValueError as error:
-        raise ModelError(f"garbled trace {path}: {error}") from None
+        raise ModelError(f"garbled table {path}: {error}") from None
     if rows.size == 0:
-        raise ModelError(f"trace {path} holds no cycles")
-    if rows.shape[1] != len(TRACE_COLUMNS):
-        raise ModelError(f"trace {path} rows have {rows.shape[1]} columns")
-    return {name: rows[:, k] for k, name in enumerate(TRACE_COLUMNS)}
+        raise ModelError(f"table {path} holds no cycles")
+    if rows.shape[1] != len(columns):
+        raise ModelError(f"table {path} rows have {rows.shape[1]} columns")
+    return {name: rows[:, k] for k, name in enumerate(columns)}
+
+
+def read_trace(path: Path) -> dict:
+    """Codes, error and duty live during each controller cycle, from the cycle's start."""
+    return read_table(path, TRACE_COLUMNS)
+
+
+def read_decisions(path: Path) -> dict:
+    """Decisions at each clk_ctl edge, as the controller's input flops take them (rise and fall as 3-bit words, r1 in bit 0)."""
+    return read_table(path, DECISION_COLUMNS)
 
 
 # SIMULATION
@@ -113,14 +124,21 @@ class RtlLoop:
         if build.returncode != 0:
             raise ModelError(f"iverilog failed:\n{build.stderr[-2000:]}")
 
-    def run(self, name: str, scenario: str, settings: dict) -> tuple[dict, dict]:
-        """Figures printed by the run and its trace, one row a controller cycle."""
+    def run(self, name: str, scenario: str, settings: dict, decisions: bool = False) -> tuple[dict, dict]:
+        """Figures printed by the run and its trace, one row a controller cycle.
+
+        With `decisions`, the decisions at each edge are also written to NAME.decisions.csv.
+        """
         parameters = self.folder / f"{name}.par"
         trace = self.folder / f"{name}.csv"
-        trace.unlink(missing_ok=True)
+        record = self.folder / f"{name}.decisions.csv"
+        for path in (trace, record):
+            path.unlink(missing_ok=True)
         write_parameters(parameters, scenario, settings)
-        run = subprocess.run(["vvp", "-n", str(self.image), f"+parameters={parameters}", f"+trace={trace}"],
-                             capture_output=True, text=True, cwd=self.folder)
+        command = ["vvp", "-n", str(self.image), f"+parameters={parameters}", f"+trace={trace}"]
+        if decisions:
+            command.append(f"+decisions={record}")
+        run = subprocess.run(command, capture_output=True, text=True, cwd=self.folder)
         output = run.stdout + run.stderr
         (self.folder / f"{name}.log").write_text(output)
         if run.returncode != 0 or "FATAL" in output:

@@ -222,6 +222,7 @@ module rtl_loop_tb;
     integer state = 0;
     integer states_seen = 0;
     integer trace_fd = 0;
+    integer decisions_fd = 0;
     real    cycle_start = 0.0;
 
     always @(posedge clk_ctl) begin
@@ -230,6 +231,10 @@ module rtl_loop_tb;
             $fdisplay(trace_fd, "%.6e,%0d,%0d,%0d,%0d,%.4f,%.4f,%0d,%0d", cycle_start * 1e-12, coarse, fine,
                       $signed({1'b0, dcc_pu}) - $signed({1'b0, dcc_pd}), chop, model.live_error(),
                       100.0 * model.live_duty(), locked, state);
+        end
+        // the decisions that the controller's input flops take at this edge
+        if (decisions_fd != 0) begin
+            $fdisplay(decisions_fd, "%.6e,%0d,%0d,%0d,%0d,%0d", $realtime * 1e-12, up, rise, fall, active, duty_hi);
         end
         cycle       = cycle + 1;
         cycle_start = $realtime;
@@ -356,13 +361,18 @@ module rtl_loop_tb;
 
     // MAIN
     initial begin : main
-        string path, trace;
+        string path, trace, decisions;
         if (!$value$plusargs("parameters=%s", path)) $fatal(1, "no +parameters=FILE");
         read_parameters(path);
         if ($value$plusargs("trace=%s", trace)) begin
             trace_fd = $fopen(trace, "w");
             if (trace_fd == 0) $fatal(1, "cannot write trace %s", trace);
             $fdisplay(trace_fd, "time_s,coarse,fine,duty_code,chop,error_ps,duty_pct,locked,state");
+        end
+        if ($value$plusargs("decisions=%s", decisions)) begin
+            decisions_fd = $fopen(decisions, "w");
+            if (decisions_fd == 0) $fatal(1, "cannot write decisions %s", decisions);
+            $fdisplay(decisions_fd, "time_s,up,rise,fall,active,duty_hi");
         end
 
         // The reset falls after time 0 so that every asynchronous reset sees its edge.
@@ -374,6 +384,7 @@ module rtl_loop_tb;
         else step();
 
         if (trace_fd != 0) $fclose(trace_fd);
+        if (decisions_fd != 0) $fclose(decisions_fd);
         $display("finished = 1");
         $finish;
     end
