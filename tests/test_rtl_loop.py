@@ -156,6 +156,31 @@ def test_recorded_decisions_follow_the_decode(loop):
     assert verdicts == {model.IN_RANGE, model.SHORT, model.LONG}
 
 
+def test_recorded_duty_decisions_follow_the_averager(loop):
+    # The first edge updates the averager with the reset codes before the first traced cycle.
+    # Each comparator decision reaches the controller's flops at the edge after it was taken.
+    comparator = Comparator(3e-3, 1e-3, 0.5e-3)
+    parameters = LoopParameters(line=KNOWN.line, receiver=KNOWN.receiver, comparator=comparator)
+    loop.run("duty_decisions", "cold", rtl_loop.analog_settings(parameters, 450e6, 0.45)
+             | rtl_loop.scenario_settings(), decisions=True)
+    trace = rtl_loop.read_trace(loop.folder / "duty_decisions.csv")
+    record = rtl_loop.read_decisions(loop.folder / "duty_decisions.decisions.csv")
+    phi, gamma = parameters.averager.transition(4 / 450e6)
+
+    state, last, expected = np.zeros(3), False, []
+    rows = [0] + list(range(trace["time_s"].size))
+    for row in rows:
+        duty = KNOWN.receiver.duty(0.45, int(trace["duty_code"][row]), PERIOD_PS)
+        state = phi @ state + gamma * 1.2 * duty
+        offset = comparator.offset_v if trace["chop"][row] == 0 else -comparator.offset_v
+        threshold = comparator.residual_v + offset + (-comparator.hysteresis_v if last else comparator.hysteresis_v)
+        last = bool(state[-1] - 0.6 > threshold)
+        expected.append(last)
+    found = record["duty_hi"][1:len(rows) + 1].astype(bool)
+    assert np.array_equal(found, np.array(expected[:found.size]))
+    assert 0.2 < np.mean(found[100:]) < 0.8
+
+
 # GARBLED INPUT
 
 def full_settings():
