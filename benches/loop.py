@@ -4,24 +4,31 @@ import os
 import re
 import resource
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from touqgen import cosim, measure  # noqa: E402
+from touqgen import cosim, loop_step, measure, model_bench, rtl_loop  # noqa: E402
+from touqgen import line as line_bench  # noqa: E402
+from touqgen.line import FINE_TOP, LineError  # noqa: E402
+from touqgen.measure import MeasurementError  # noqa: E402
+from touqgen.model import Line, LoopParameters, ModelError  # noqa: E402
 from touqgen.spice import ROOT, SimulationError, corner_from_env, run_deck  # noqa: E402
 
-CELLS = ["rx_dcc", "delay_stage", "out_buffer", "sense_buffer", "bbpd", "tap_sampler", "averager",
+CELLS = ["rx_dcc", "delay_stage", "code_driver", "code_enable", "coarse_register", "fine_register", "out_buffer", "sense_buffer", "bbpd", "tap_sampler", "averager",
          "comparator", "bias", "div4", "loss_detector"]
 PARENTS = ["delay_line", "duty_detector", "touqgen"]
 
-OFFSET_STEPS = 12          # preset fine code above the lock code, so the line starts long
-CYCLES = 92                # controller cycles a run: lock after about 75, then held for 16 or more
-TOP_CYCLES = 6             # input cycles of each fixed-code run, settled after three
+MINIMUM_STEPS = 10         # initial phase error the run must carry, in top-level fine steps
+MAX_CYCLES = 110           # controller cycles at most; a run stops once lock has been held
+TOP_CYCLES = 7             # input cycles of each fixed-code run, settled after four
+TOP_SPAN = 48              # fine codes between the two fixed-code runs
 RESET_NS = 2.0
-SETTLED_CYCLES = 32         # input cycles over which the settled phase error is averaged
+MODEL_CYCLES = 80          # controller cycles of the modelled step
+EDGE_SKIP = 1.25           # input periods left out after each code update
 
 
 # HIERARCHY FOR .IC
@@ -83,6 +90,7 @@ def initial_conditions(vdd: float) -> list[str]:
 
 # DECK
 def deck(corner, fin_mhz: float, coarse: int, fine: int, stop: float, vcd: str, data: str) -> str:
+    """The closed loop from preset codes, stopped once the wrapper reports lock held."""
     vdd = corner.vdd
     period = 1e-6 / fin_mhz
     edge = 40e-12
@@ -95,9 +103,9 @@ def deck(corner, fin_mhz: float, coarse: int, fine: int, stop: float, vcd: str, 
 
     inputs = dict(cosim.preset_pins(coarse, fine), clk_ctl="d_clk_ctl", rst_n="d_rst_n")
     inputs.update({pin: f"d_{pin}" for pin in decisions})
-    outputs = {pin: f"d_{pin}" for pin in codes + ["lost_clear", "chop", "locked", "duty_fault", "preset_done"]}
+    outputs = {pin: f"d_{pin}" for pin in codes + ["lost_clear", "chop", "locked", "held", "preset_done"]}
     analog = codes + ["lost_clear", "chop"]
-    recorded = ["d_clk_ctl", "d_up", "d_locked", "d_preset_done", "d_duty_fault"] \
+    recorded = ["d_clk_ctl", "d_rst_n", "d_up", "d_locked", "d_preset_done", "d_held"] \
         + [f"d_{pin}" for pin in codes]
     includes = "\n".join(f".include {ROOT / 'circuits' / f'{name}.spice'}" for name in PARENTS)
     netlist = f".include {corner.netlist}" if corner.netlist else ""
@@ -126,17 +134,19 @@ cload270 clk_270 0 40f
 adecisions [clk_ctl rst_n {" ".join(decisions)}] [d_clk_ctl d_rst_n {" ".join("d_" + pin for pin in decisions)}] decision
 {cosim.controller_lines(inputs, outputs, delay="100p")}
 adrivers [{" ".join("d_" + pin for pin in analog)}] [{" ".join(analog)}] driver
+aheld [d_held] [held] driver
 
 * PRESET AVERAGERS
 {chr(10).join(initial_conditions(vdd))}
 
 .option method=trap
-.save v(xtop.tap0) v(xtop.tap4) v(clk_0) v(clk_90) v(clk_180) v(clk_270)
+.save v(xtop.tap0) v(xtop.tap4) v(clk_0) v(clk_90) v(clk_180) v(clk_270) v(held)
 .tran {period / 50:.4g} {stop:.6g} 0 {period / 50:.4g}
 .control
 * ngspice lowers trtol from 7 to 1 for the whole circuit once an XSPICE device is present,
 * which more than doubles the time points. xtrtol keeps the analog benches' default.
 set xtrtol=7
+stop when v(held) > {vdd / 2:.4g}
 run
 set wr_singlescale
 set wr_vecnames
@@ -201,79 +211,154 @@ def settled_error(path: Path, vdd: float) -> float:
     return float(np.mean(errors))
 
 
-def lock_code(corner, fin_mhz: float, coarse: int, fine: int) -> tuple[int, int]:
-    """The line bench's code refined on the top level, whose taps carry more load than that bench's.
+def fine_pair(fine: int) -> list[int]:
+    """Two fine codes TOP_SPAN apart around a guess, kept inside the fine range."""
+    low = min(max(0, fine - TOP_SPAN // 2), FINE_TOP - TOP_SPAN)
+    return [low, low + TOP_SPAN]
 
-    Two fine codes are simulated at a coarse code and the lock code is interpolated; a result
-    near either end of the fine range moves the coarse code by one and tries again.
+
+def lock_code(corner, fin_mhz: float, coarse: int, fine: int, coarse_in_fine: float) -> tuple[int, int, float]:
+    """The top level's lock code and its fine step in s, refined from a guess by fixed-code runs.
+
+    The top level's taps carry more load than the line bench's, so the guess is refined on the
+    whole top level. Two fine codes are simulated at a coarse code and the lock code is
+    interpolated between them.
     """
     target = 1e-6 / fin_mhz
-    for attempt in range(3):
-        fines = [max(0, fine - 64), min(255, fine + 16)]
+    for attempt in range(4):
+        fines = fine_pair(fine)
         run_deck(top_level_deck(corner, fin_mhz, coarse, fines), corner.folder, f"top_codes{attempt}")
         delays = [target + settled_error(corner.folder / f"top_line{index}.txt", corner.vdd)
                   for index in range(len(fines))]
         (low, low_delay), (high, high_delay) = zip(fines, delays)
         if not high_delay > low_delay:
             raise SimulationError(f"fine code does not lengthen the top-level line at coarse {coarse}")
-        fine = round(low + (target - low_delay) * (high - low) / (high_delay - low_delay))
+        step = (high_delay - low_delay) / (high - low)
+        found = low + (target - low_delay) / step
         print(f"top level at coarse {coarse}: line {low_delay * 1e12:.1f} ps at fine {low}, "
-              f"{high_delay * 1e12:.1f} ps at fine {high}, lock near fine {fine}")
-        if fine < 24:
-            coarse, fine = coarse - 1, 160
-        elif fine > 231:
-            coarse, fine = coarse + 1, 96
-        else:
-            return coarse, fine
-        if not 0 <= coarse <= 31:
-            break
-    raise SimulationError(f"no top-level lock code found near coarse {coarse}")
+              f"{high_delay * 1e12:.1f} ps at fine {high}, lock near fine {found:.1f}")
+        done, coarse, fine = loop_step.next_trial(coarse, found, low, high, coarse_in_fine)
+        if done:
+            return coarse, fine, step
+    raise SimulationError(f"no top-level lock code found in four tries, last near coarse {coarse}, fine {fine}")
+
+
+# MODEL
+def corner_line(corner, period: float):
+    """The model's line fitted to the line bench at this corner, as the model bench fits it."""
+    table = line_bench.sweep(model_bench.NOMINAL_POINTS, corner, "line_nominal")
+    coarse, fine, delay = (np.array(column, dtype=float) for column in
+                           zip(*[(point.coarse, point.fine, value * 1e12) for point, value in table.items()]))
+    fitted, residual = model_bench.fit_line(coarse, fine, delay)
+    print(f"line fit: {fitted.offset_ps:.1f} ps + {fitted.coarse_step_ps:.2f} ps a coarse code "
+          f"+ {fitted.fine_step_ps:.3f} ps a fine code, worst residual {residual:.1f} ps (schematic)")
+    return fitted
+
+
+def anchored(fitted: Line, coarse: int, fine: float, period: float) -> Line:
+    """The fitted line moved so that the given (possibly fractional) code gives one period.
+
+    The fitted steps are kept.
+    """
+    shift = period * 1e12 - fitted.delay_ps(coarse, fine)
+    print(f"model line offset moved by {shift:+.1f} ps to lock at coarse {coarse}, fine {fine:.2f}")
+    return replace(fitted, offset_ps=fitted.offset_ps + shift)
+
+
+def modelled_step(fitted: Line, fin_mhz: float, coarse: int, fine: int, vdd: float, folder: Path) -> np.ndarray:
+    """Phase error in s a controller cycle of the RTL closed around the loop model, cycle 0 first.
+
+    Only the line and the phase detector act on a phase step, so the receiver, averager and
+    comparator keep the model's defaults.
+    """
+    parameters = LoopParameters(line=fitted, vdd=vdd)
+    _, error = rtl_loop.phase_step(parameters, fin_mhz * 1e6, coarse, fine, cosim.wrapper_parameter("PRESET_N"),
+                                   0, MODEL_CYCLES, folder=folder)
+    return error
 
 
 # FIGURES
-def lock_transient(folder: Path, vdd: float, period: float) -> tuple[dict, dict]:
+def preset_start(wires: dict, ctl: np.ndarray, coarse: int, fine: int, period: float) -> int:
+    """Index of the clk_ctl edge that loads the preset codes for the step, the first after the host's last command."""
+    command = cosim.edges(wires["preset_done"])
+    if command.size == 0:
+        raise SimulationError("the bench host never issued track-from-preset")
+    after = np.flatnonzero(ctl > command[0])
+    if after.size == 0:
+        raise SimulationError("the run ends at the track command")
+    start = int(after[0])
+    live = ctl[start:start + 1] + 2 * period
+    found = (int(cosim.code_at(wires, "coarse", 5, live)[0]), int(cosim.code_at(wires, "fine", 8, live)[0]))
+    if found != (coarse, fine):
+        raise SimulationError(f"the preset codes ({coarse}, {fine}) were not loaded; the line held {found}")
+    return start
+
+
+def lock_transient(folder: Path, vdd: float, period: float, coarse: int, fine: int) -> tuple[dict, dict]:
     wires = {name.removeprefix("d_"): wire for name, wire in cosim.read_vcd(folder / "loop.vcd").items()}
     ctl = cosim.edges(wires["clk_ctl"])
     if ctl.size < 10:
         raise SimulationError(f"clk_ctl has {ctl.size} rising edges; the divider did not run")
+    live = ctl + 2 * period
+    start = preset_start(wires, ctl, coarse, fine, period)
     codes = dict(
-        time=ctl,
-        coarse=cosim.code_at(wires, "coarse", 5, ctl),
-        fine=cosim.code_at(wires, "fine", 8, ctl),
-        duty=cosim.code_at(wires, "dcc_pu", 7, ctl) - cosim.code_at(wires, "dcc_pd", 7, ctl),
-        locked=cosim.level_at(wires["locked"], ctl),
-        done=cosim.level_at(wires["preset_done"], ctl),
+        time=ctl[start:],
+        coarse=cosim.code_at(wires, "coarse", 5, live[start:]),
+        fine=cosim.code_at(wires, "fine", 8, live[start:]),
+        duty=cosim.code_at(wires, "dcc_pu", 7, live[start:]) - cosim.code_at(wires, "dcc_pd", 7, live[start:]),
+        locked=cosim.level_at(wires["locked"], live[start:]),
+        held=cosim.level_at(wires["held"], live[start:]),
     )
 
     table = measure.read_wrdata(folder / "loop.txt", required=("time", "v(xtop.tap0)", "v(xtop.tap4)"))
     time = table["time"]
     tap0 = measure.edge_times(time, table["v(xtop.tap0)"], vdd / 2, "rise", hysteresis=0.1 * vdd)
     tap4 = measure.edge_times(time, table["v(xtop.tap4)"], vdd / 2, "rise", hysteresis=0.1 * vdd)
-
-    # The cold sequence runs until the host's command, so errors count from two cycles after it.
-    started = np.flatnonzero(codes["done"] == 1)
-    if started.size == 0:
-        raise SimulationError("the bench host never issued track-from-preset")
-    start = codes["time"][started[0]] + 2 * 4 * period
-    times, errors = measure.phase_errors(tap0[tap0 > start - period], tap4[tap4 > start])
+    times, errors = measure.phase_errors(tap0[tap0 > ctl[start] - period], tap4[tap4 > ctl[start]])
     return codes, dict(time=times, error=errors)
 
 
-def figures(codes: dict, errors: dict, period: float) -> dict[str, float]:
+def lock_index(codes: dict) -> int | None:
+    """Cycle from the preset at which `locked` last rose, or None."""
     locked = codes["locked"] == 1
-    started = codes["time"][np.flatnonzero(codes["done"] == 1)[0]]
-    result = dict(locked=float(locked[-1]))
-    result["phase_error_ps"] = float(np.mean(errors["error"][-SETTLED_CYCLES:]) * 1e12)
     rises = np.flatnonzero(locked & ~np.concatenate(([False], locked[:-1])))
-    if rises.size:
-        first = codes["time"][rises[-1]]
-        result["lock_cycles"] = float(round((first - started) / (4 * period)))
-        if errors["time"][-1] > first + 8 * period:
-            result["dither_pp_ps"] = measure.dither_pp(errors["time"], errors["error"], start=first) * 1e12
+    return int(rises[-1]) if rises.size else None
+
+
+def equilibrium_code(codes: dict, simulated: np.ndarray, fine_step: float) -> float:
+    """Fine code at which the transistor loop's phase error is zero, from its locked hold.
+
+    The mean code over the hold is corrected by the mean error over the same cycles, with the
+    fine step in s.
+    """
+    first = lock_index(codes)
+    if first is None:
+        raise MeasurementError("the loop never locked, so it has no equilibrium code")
+    count = min(simulated.size, codes["fine"].size)
+    if count - first < 4:
+        raise MeasurementError(f"the locked hold holds {count - first} cycles, at least 4 needed")
+    hold = slice(first, count)
+    return float(np.mean(codes["fine"][hold]) - np.mean(simulated[hold]) / fine_step)
+
+
+def figures(codes: dict, errors: dict, simulated: np.ndarray, modelled: np.ndarray, fine_step: float) -> dict[str, float]:
+    """Figures of a transistor run from its preset, with the model's step beside it."""
+    result = dict(locked=float(bool(np.any(codes["held"] == 1)) and bool(codes["locked"][-1] == 1)))
+    result["initial_error_steps"] = simulated[0] / fine_step
+    result["model_error_pct"], compared = loop_step.model_error_pct(simulated, modelled)
+    result["model_compared_cycles"] = compared + 1
+    first = lock_index(codes)
+    if first is not None:
+        result["lock_cycles"] = float(first)
+        start = codes["time"][first]
+        held = errors["time"] > start
+        if held.sum() >= 8:
+            result["phase_error_ps"] = float(np.mean(errors["error"][held]) * 1e12)
+            result["dither_pp_ps"] = measure.dither_pp(errors["time"], errors["error"], start=start) * 1e12
     return result
 
 
-def save(folder: Path, codes: dict, errors: dict) -> None:
+def save(folder: Path, codes: dict, errors: dict, simulated: np.ndarray, modelled: np.ndarray) -> None:
     with (folder / "lock_codes.csv").open("w", newline="") as stream:
         writer = csv.writer(stream)
         writer.writerow(["time_s", "coarse", "fine", "duty", "locked"])
@@ -284,6 +369,16 @@ def save(folder: Path, codes: dict, errors: dict) -> None:
         writer.writerow(["time_s", "error_ps"])
         for time, error in zip(errors["time"], errors["error"]):
             writer.writerow([f"{time:.6e}", f"{error * 1e12:.4f}"])
+    with (folder / "step_response.csv").open("w", newline="") as stream:
+        writer = csv.writer(stream)
+        writer.writerow(["cycle", "schematic_ps", "model_ps"])
+        for cycle in range(min(simulated.size, modelled.size)):
+            writer.writerow([cycle, f"{simulated[cycle] * 1e12:.4f}", f"{modelled[cycle] * 1e12:.4f}"])
+
+
+def cpu_minutes(before) -> float:
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (used.ru_utime + used.ru_stime - before.ru_utime - before.ru_stime) / 60
 
 
 def main() -> int:
@@ -291,37 +386,62 @@ def main() -> int:
         print("usage: loop.py loop|model", file=sys.stderr)
         return 2
     if sys.argv[1] == "model":
-        print("bench model is not built yet", file=sys.stderr)
+        print("bench model is benches/model.py", file=sys.stderr)
         return 1
-
-    from touqgen.line import LineError, find_codes
 
     corner = corner_from_env(cells=CELLS)
     folder = corner.folder
     fin_mhz = float(os.environ.get("SIGNOFF_FIN_MHZ", "600"))
     period = 1e-6 / fin_mhz
-    cycles = CYCLES
-    print(f"corner {corner.name}, {fin_mhz:g} MHz, {cycles} controller cycles")
+    window = cosim.wrapper_parameter("LOCK_WINDOW")
+    hold = cosim.wrapper_parameter("HOLD_CYCLES")
+    print(f"corner {corner.name}, {fin_mhz:g} MHz, schematic")
+    print(f"bench host writes a lock window of {window} decisions (reset value 64); "
+          f"the run stops once lock has been held for {hold} controller cycles, at most {MAX_CYCLES} cycles")
 
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    start = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
-        coarse, fine = find_codes(period * 1e12, corner=corner)[:2]
-        print(f"line bench codes coarse {coarse} fine {fine}")
-        coarse, fine = lock_code(corner, fin_mhz, coarse, fine)
-        preset = fine + OFFSET_STEPS
-        print(f"preset coarse {coarse} fine {preset}")
-        stop = RESET_NS * 1e-9 + cycles * 4 * period
+        fitted = corner_line(corner, period)
+        coarse, fine = fitted.codes_for(period * 1e12)
+        print(f"model line codes coarse {coarse} fine {fine}")
+        coarse, fine, fine_step = lock_code(corner, fin_mhz, coarse, fine, fitted.coarse_in_fine)
+        preset = loop_step.preset_fine(fine)
+        print(f"top-level lock code coarse {coarse} fine {fine}, {fine_step * 1e12:.3f} ps a fine code; "
+              f"preset coarse {coarse} fine {preset}")
+        searched = cpu_minutes(start)
+
+        stop = RESET_NS * 1e-9 + MAX_CYCLES * 4 * period
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
         run_deck(deck(corner, fin_mhz, coarse, preset, stop, "loop.vcd", "loop.txt"), folder, "loop")
-    except (SimulationError, LineError) as error:
+        loop_minutes = cpu_minutes(before)
+    except (SimulationError, LineError, ModelError, MeasurementError) as error:
         print(f"simulation failed: {error}", file=sys.stderr)
         return 1
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_minutes = {(used.ru_utime + used.ru_stime - cpu.ru_utime - cpu.ru_stime) / 60:.2f}")
+    print(f"cpu_minutes = {cpu_minutes(start):.2f}")
+    print(f"loop_cpu_minutes = {loop_minutes:.2f}")
+    print(f"search_cpu_minutes = {searched:.2f}")
 
-    codes, errors = lock_transient(folder, corner.vdd, period)
-    save(folder, codes, errors)
-    for name, value in figures(codes, errors, period).items():
+    try:
+        codes, errors = lock_transient(folder, corner.vdd, period, coarse, preset)
+        simulated = loop_step.cycle_errors(codes["time"], errors["time"], errors["error"], period, EDGE_SKIP)
+        settled = equilibrium_code(codes, simulated, fitted.fine_step_ps * 1e-12)
+        modelled = modelled_step(anchored(fitted, coarse, settled, period), fin_mhz, coarse, preset, corner.vdd,
+                                 folder / "rtl_loop")
+        found = figures(codes, errors, simulated, modelled, fine_step)
+        save(folder, codes, errors, simulated, modelled)
+    except (SimulationError, ModelError, MeasurementError) as error:
+        print(f"measurement failed: {error}", file=sys.stderr)
+        return 1
+    found["run_cycles"] = float(codes["time"].size)
+    for name, value in found.items():
         print(f"{name} = {value:.6g}")
+    print("locked, lock_cycles, phase_error_ps, dither_pp_ps and initial_error_steps come from this transistor run "
+          "(schematic); model_error_pct compares its phase step with the RTL closed around the loop model "
+          "fitted at this corner, whose lock code is set to this run's equilibrium code")
+    if found["initial_error_steps"] < MINIMUM_STEPS:
+        print(f"the preset carried {found['initial_error_steps']:.1f} fine steps of phase error, "
+              f"fewer than {MINIMUM_STEPS}", file=sys.stderr)
+        return 1
     return 0
 
 

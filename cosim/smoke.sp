@@ -17,7 +17,7 @@ alo lo low
 * range (rise 100, fall 011, active) and up is held high, so the fine code must climb by one
 * a cycle from 140 once the host has issued its command.
 actrl [hi hi hi hi lo hi  hi lo lo lo hi hi lo lo  lo hi hi lo lo  lo lo lo hi  lo hi hi  hi lo lo  hi drst dclk]
-+ [done fault locked chop lclr pd6 pd5 pd4 pd3 pd2 pd1 pd0 pu6 pu5 pu4 pu3 pu2 pu1 pu0
++ [done held locked chop lclr pd6 pd5 pd4 pd3 pd2 pd1 pd0 pu6 pu5 pu4 pu3 pu2 pu1 pu0
 +  f7 f6 f5 f4 f3 f2 f1 f0 c4 c3 c2 c1 c0] ctrl
 .model ctrl d_cosim simulation="build/cosim/touqgen_cosim.so" delay=50p
 

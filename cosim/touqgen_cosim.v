@@ -8,10 +8,20 @@
 //   in_vec   0 clk_ctl  1 rst_n  2 up  5:3 rise  8:6 fall  9 active  10 duty_hi  11 lost
 //            12 cold  17:13 preset coarse  25:18 preset fine  31:26 preset duty (signed)
 //   out_vec  4:0 coarse  12:5 fine  19:13 dcc_pu  26:20 dcc_pd  27 lost_clear  28 chop
-//            29 locked  30 duty_fault  31 preset_done
+//            29 locked  30 held  31 preset_done
+//
+// The host writes a lock window of LOCK_WINDOW decisions, not the reset value of 64, to
+// shorten the transistor runs. The lock criterion itself is the controller's own.
+// The track command is issued twice, four cycles apart. The second one starts the phase
+// step with the decision pipeline full of decisions taken at the preset side, not of
+// stale ones from the cold search that runs until the first command.
+// held rises once locked has stayed high for HOLD_CYCLES controller cycles after the
+// second command, and the bench stops its transient there.
 
 module touqgen_cosim #(
-  parameter [7:0] PRESET_N = 8'd80  // coarse step in fine steps, written with the presets
+  parameter [7:0] PRESET_N    = 8'd80,  // coarse step in fine steps, written with the presets
+  parameter [9:0] LOCK_WINDOW = 10'd40, // decisions
+  parameter [7:0] HOLD_CYCLES = 8'd16
 ) (
   input  wire [31:0] in_vec,
   output wire [31:0] out_vec
@@ -33,6 +43,7 @@ module touqgen_cosim #(
 
   // REGISTER MAP
   localparam [3:0]  ADDR_COMMAND = 4'h0;
+  localparam [3:0]  ADDR_WINDOW  = 4'h2;
   localparam [3:0]  ADDR_COARSE  = 4'h3;
   localparam [3:0]  ADDR_FINE    = 4'h4;
   localparam [3:0]  ADDR_N       = 4'h5;
@@ -46,7 +57,7 @@ module touqgen_cosim #(
   reg  [3:0]  reg_addr;
   reg         reg_wr;
   reg  [15:0] reg_wdata;
-  wire        preset_done = (step == 4'd8);
+  wire        preset_done = (step == 4'd13);
 
   always @(posedge clk_ctl or negedge rst_n) begin
     if (!rst_n) begin
@@ -58,13 +69,15 @@ module touqgen_cosim #(
       reg_wr <= 1'b0;
     end else begin
       step <= step + 4'd1;
-      reg_wr <= (step >= 4'd2) && (step <= 4'd6);
+      reg_wr <= ((step >= 4'd2) && (step <= 4'd7)) || (step == 4'd11);
       case (step)
         4'd2: begin reg_addr <= ADDR_COARSE;  reg_wdata <= {11'd0, preset_coarse}; end
         4'd3: begin reg_addr <= ADDR_FINE;    reg_wdata <= {8'd0, preset_fine}; end
         4'd4: begin reg_addr <= ADDR_N;       reg_wdata <= {8'd0, PRESET_N}; end
         4'd5: begin reg_addr <= ADDR_DUTY;    reg_wdata <= {{10{preset_duty[5]}}, preset_duty}; end
-        4'd6: begin reg_addr <= ADDR_COMMAND; reg_wdata <= TRACK_FROM_PRESET; end
+        4'd6: begin reg_addr <= ADDR_WINDOW;  reg_wdata <= {6'd0, LOCK_WINDOW}; end
+        4'd7: begin reg_addr <= ADDR_COMMAND; reg_wdata <= TRACK_FROM_PRESET; end
+        4'd11: begin reg_addr <= ADDR_COMMAND; reg_wdata <= TRACK_FROM_PRESET; end
         default: begin reg_addr <= 4'd0; reg_wdata <= 16'd0; end
       endcase
     end
@@ -88,9 +101,23 @@ module touqgen_cosim #(
     .chop(chop), .reg_rdata(reg_rdata), .locked(locked), .duty_fault(duty_fault)
   );
 
-  // OUTPUTS
-  assign out_vec = {preset_done, duty_fault, locked, chop, lost_clear, dcc_pd, dcc_pu, fine, coarse};
+  // HOLD COUNT
+  reg  [7:0]  locked_cycles;
+  wire        held = (locked_cycles == HOLD_CYCLES);
 
-  wire unused = ^reg_rdata;  // read-back stays inside
+  always @(posedge clk_ctl or negedge rst_n) begin
+    if (!rst_n) begin
+      locked_cycles <= 8'd0;
+    end else if (!preset_done || !locked) begin
+      locked_cycles <= 8'd0;
+    end else if (!held) begin
+      locked_cycles <= locked_cycles + 8'd1;
+    end
+  end
+
+  // OUTPUTS
+  assign out_vec = {preset_done, held, locked, chop, lost_clear, dcc_pd, dcc_pu, fine, coarse};
+
+  wire unused = ^{reg_rdata, duty_fault};  // read-back and duty fault stay inside
 
 endmodule

@@ -23,16 +23,19 @@ def columns(path: Path) -> dict[str, list[float]]:
 def main() -> None:
     parser = argparse.ArgumentParser()
     parser.add_argument("folder", type=Path, nargs="?", default=RUN,
-                        help="run folder of the loop bench, holding lock_codes.csv and lock_error.csv")
+                        help="run folder of the loop bench, holding lock_codes.csv, lock_error.csv and step_response.csv")
     parser.add_argument("--title", default="transistor loop, typical, 600 MHz")
     parser.add_argument("--out", type=Path, default=ROOT / "doc" / "plots" / "lock_transient_typ.png")
     args = parser.parse_args()
 
     codes = columns(args.folder / "lock_codes.csv")
     errors = columns(args.folder / "lock_error.csv")
+    step = columns(args.folder / "step_response.csv")
     micro = [t * 1e6 for t in codes["time_s"]]
 
-    figure, axes = plt.subplots(4, 1, sharex=True, figsize=(7, 7.5))
+    figure, axes = plt.subplots(5, 1, figsize=(7, 9.5))
+    for axis in axes[1:4]:
+        axis.sharex(axes[0])
     axes[0].step(micro, codes["coarse"], where="post")
     axes[0].set_ylabel("coarse code")
     axes[1].step(micro, codes["fine"], where="post")
@@ -44,6 +47,12 @@ def main() -> None:
     axes[3].set_ylabel("locked")
     axes[3].set_ylim(-0.1, 1.1)
     axes[3].set_xlabel("time (us)")
+    axes[4].plot(step["cycle"], step["schematic_ps"], "o-", markersize=3, label="schematic, cycle mean")
+    axes[4].plot(step["cycle"], step["model_ps"], "s--", markersize=3, label="model (RTL and fitted cycle model)")
+    axes[4].axhline(0, color="gray", linewidth=0.8)
+    axes[4].set_ylabel("phase error (ps)")
+    axes[4].set_xlabel("controller cycles from the preset")
+    axes[4].legend(loc="upper right", fontsize=8)
     for axis in axes:
         axis.grid(True, alpha=0.3)
     figure.suptitle(args.title)

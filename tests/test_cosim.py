@@ -87,3 +87,19 @@ def test_vcd_garbled_or_missing_raises(tmp_path):
         cosim.read_vcd(write(tmp_path, VCD.replace("1\"\n0#", "1\"\n0?")))
     with pytest.raises(SimulationError):
         cosim.read_vcd(write(tmp_path, VCD.replace("$timescale 1 fs $end\n", "")))
+
+
+def test_wrapper_parameters_are_read_from_the_source(tmp_path):
+    source = tmp_path / "wrapper.v"
+    source.write_text("module w #(\n  parameter [7:0] PRESET_N = 8'd80,  // note\n"
+                      "  parameter [9:0] LOCK_WINDOW = 10'd40,\n  parameter HOLD = 12\n) ();\nendmodule\n")
+    assert cosim.wrapper_parameter("PRESET_N", source) == 80
+    assert cosim.wrapper_parameter("LOCK_WINDOW", source) == 40
+    assert cosim.wrapper_parameter("HOLD", source) == 12
+    with pytest.raises(SimulationError):
+        cosim.wrapper_parameter("HOLD_CYCLES", source)
+
+
+def test_wrapper_in_the_tree_sets_the_bench_registers():
+    assert 8 <= cosim.wrapper_parameter("LOCK_WINDOW") <= 64
+    assert cosim.wrapper_parameter("HOLD_CYCLES") >= 8

@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import numpy as np
@@ -5,6 +6,7 @@ import numpy as np
 from touqgen.spice import ROOT, SimulationError
 
 LIBRARY = ROOT / "build" / "cosim" / "touqgen_cosim.so"
+WRAPPER = ROOT / "cosim" / "touqgen_cosim.v"
 
 # VECTOR BITS
 # Index k is bit k of the wrapper's in_vec and out_vec.
@@ -22,11 +24,20 @@ OUTPUTS = (
     + [f"fine_{k}" for k in range(8)]
     + [f"dcc_pu_{k}" for k in range(7)]
     + [f"dcc_pd_{k}" for k in range(7)]
-    + ["lost_clear", "chop", "locked", "duty_fault", "preset_done"]
+    + ["lost_clear", "chop", "locked", "held", "preset_done"]
 )
 
 HIGH = "cosim_high"
 LOW = "cosim_low"
+
+
+def wrapper_parameter(name: str, path: Path = WRAPPER) -> int:
+    """Value of a numeric parameter of the co-simulation wrapper, as built into the library."""
+    text = Path(path).read_text()
+    found = re.search(rf"parameter\s+(?:\[[^\]]*\]\s*)?{name}\s*=\s*(?:\d+'d)?(\d+)\b", text)
+    if not found:
+        raise SimulationError(f"{path} has no numeric parameter {name}")
+    return int(found.group(1))
 
 
 def preset_pins(coarse: int, fine: int, duty: int = 0, cold: bool = False) -> dict[str, str]:

@@ -1,0 +1,124 @@
+import numpy as np
+import pytest
+
+from touqgen import loop_step
+from touqgen.measure import MeasurementError
+
+PERIOD = 1e-6 / 600
+
+
+# CYCLE ERRORS
+def test_cycle_errors_average_the_edges_after_the_skip():
+    starts = np.array([0.0, 4, 8]) * PERIOD
+    times = (np.arange(8) + 0.1) * PERIOD
+    errors = np.array([50.0, 40, 3, 5, 60, 70, -1, -3]) * 1e-12
+    means = loop_step.cycle_errors(starts, times, errors, PERIOD, skip=1.25)
+    assert means * 1e12 == pytest.approx([4.0, -2.0])
+
+
+def test_cycle_errors_keep_the_sign():
+    starts = np.array([0.0, 4]) * PERIOD
+    times = (np.arange(4) + 0.1) * PERIOD
+    errors = np.array([9.0, -6, -2, -4]) * 1e-12
+    assert loop_step.cycle_errors(starts, times, errors, PERIOD, skip=1)[0] * 1e12 == pytest.approx(-4.0)
+
+
+def test_cycle_errors_refuse_an_empty_cycle_or_garbled_input():
+    starts = np.array([0.0, 4, 8]) * PERIOD
+    times = (np.arange(4) + 0.1) * PERIOD
+    with pytest.raises(MeasurementError):
+        loop_step.cycle_errors(starts, times, np.ones(4), PERIOD)
+    with pytest.raises(MeasurementError):
+        loop_step.cycle_errors(starts[::-1], times, np.ones(4), PERIOD)
+    with pytest.raises(MeasurementError):
+        loop_step.cycle_errors(starts, times, np.array([1.0, np.nan, 1, 1]), PERIOD)
+    with pytest.raises(MeasurementError):
+        loop_step.cycle_errors(starts, times, np.ones(3), PERIOD)
+
+
+# MODEL ERROR
+SIMULATED = np.array([10.0, 8, 6, 4, 2, 0, -2, -1, 1, 0])
+
+
+def test_model_error_of_a_close_model():
+    modelled = np.array([10.0, 9, 7, 5, 3, 1, -1, -2, 0, 1])
+    figure, last = loop_step.model_error_pct(SIMULATED, modelled)
+    assert last == 6
+    assert figure == pytest.approx(10.0)
+
+
+def test_model_error_catches_a_factor_of_two():
+    figure, _ = loop_step.model_error_pct(SIMULATED, 2 * SIMULATED)
+    assert figure == pytest.approx(100.0)
+    figure, _ = loop_step.model_error_pct(2 * SIMULATED, SIMULATED)
+    assert figure == pytest.approx(50.0)
+
+
+def test_model_error_takes_the_worst_cycle_in_either_place():
+    early = SIMULATED.copy()
+    early[1] += 3
+    late = SIMULATED.copy()
+    late[4] += 3
+    late[5] = 1  # the model now crosses one cycle later
+    assert loop_step.model_error_pct(SIMULATED, early)[0] == pytest.approx(30.0)
+    figure, last = loop_step.model_error_pct(SIMULATED, late)
+    assert figure == pytest.approx(30.0) and last == 6
+
+
+def test_model_error_window_ends_at_the_later_crossing_in_both_orders():
+    slow = np.array([10.0, 9, 8, 7, 6, 5, 4, 3, 2, 1, -1, 0])
+    fast = np.array([10.0, 6, 2, -2, -1, 1, 0, 1, -1, 0, 1, 0])
+    figure, last = loop_step.model_error_pct(slow, fast)
+    assert last == 10 and figure == pytest.approx(90.0)
+    figure, last = loop_step.model_error_pct(fast, slow)
+    assert last == 10 and figure == pytest.approx(90.0)
+
+
+def test_model_error_of_a_short_step_is_negative_alike():
+    figure, _ = loop_step.model_error_pct(-SIMULATED, -SIMULATED * 1.1)
+    assert figure == pytest.approx(10.0)
+
+
+def test_model_error_refuses_what_it_cannot_compare():
+    with pytest.raises(MeasurementError):
+        loop_step.model_error_pct(SIMULATED, -SIMULATED)
+    with pytest.raises(MeasurementError):
+        loop_step.model_error_pct(SIMULATED, np.full(10, 5.0))
+    with pytest.raises(MeasurementError):
+        loop_step.model_error_pct(SIMULATED, SIMULATED[:4])
+    with pytest.raises(MeasurementError):
+        loop_step.model_error_pct(np.r_[SIMULATED[:3], np.nan], SIMULATED)
+    with pytest.raises(MeasurementError):
+        loop_step.model_error_pct(np.zeros(5), SIMULATED)
+
+
+# PRESET SEARCH
+def test_lock_code_low_in_the_fine_range_is_accepted_at_coarse_zero():
+    assert loop_step.next_trial(0, 17.3, 0, 48, 80) == (True, 0, 17)
+    assert loop_step.next_trial(31, 250.4, 207, 255, 80) == (True, 31, 250)
+
+
+def test_lock_code_beyond_the_range_moves_the_coarse_code():
+    assert loop_step.next_trial(5, -20.0, 0, 48, 80) == (False, 4, 60)
+    assert loop_step.next_trial(5, 270.0, 207, 255, 80) == (False, 6, 190)
+
+
+def test_lock_code_far_from_the_pair_moves_the_pair():
+    assert loop_step.next_trial(5, 120.0, 0, 48, 80) == (False, 5, 120)
+
+
+def test_lock_code_never_steps_off_the_coarse_range():
+    with pytest.raises(MeasurementError):
+        loop_step.next_trial(0, -3.0, 0, 48, 80)
+    with pytest.raises(MeasurementError):
+        loop_step.next_trial(31, 258.0, 207, 255, 80)
+    with pytest.raises(MeasurementError):
+        loop_step.next_trial(4, float("nan"), 0, 48, 80)
+
+
+def test_preset_goes_long_unless_the_range_ends():
+    assert loop_step.preset_fine(17) == 33
+    assert loop_step.preset_fine(250) == 234
+    assert loop_step.preset_fine(239) == 255
+    with pytest.raises(MeasurementError):
+        loop_step.preset_fine(256)
