@@ -3,7 +3,7 @@ import subprocess
 import numpy as np
 import pytest
 
-from touqgen import model, rtl_loop
+from touqgen import cosim, model, rtl_loop
 from touqgen.model import Comparator, Line, LoopParameters, ModelError, PhaseDetector, Receiver
 
 # Line of 1000 ps at codes 0, 50 ps a coarse step and 0.5 ps a fine step, so N = 100. At 450 MHz
@@ -32,6 +32,20 @@ def test_preset_error_and_first_steps(loop):
     steps = np.diff(error[:20]) * 1e12
     assert steps == pytest.approx(np.full(steps.size, -0.5), abs=1e-3)
     assert abs(error[-1]) < 1.5e-12
+
+
+def test_phase_step_takes_the_wrapper_window(loop, monkeypatch):
+    seen = []
+
+    def run(self, name, scenario, settings, decisions=False):
+        seen.append(settings["lock_window"])
+        raise ModelError("stop here")
+
+    monkeypatch.setattr(rtl_loop.RtlLoop, "run", run)
+    for window in (None, 24):
+        with pytest.raises(ModelError, match="stop here"):
+            rtl_loop.phase_step(KNOWN, 450e6, 23, 164, 100, 0, 10, folder=loop.folder, window=window)
+    assert seen == [cosim.wrapper_parameter("LOCK_WINDOW"), 24]
 
 
 def test_loop_delay_is_three_cycles(loop):

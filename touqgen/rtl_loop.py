@@ -7,6 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
+from touqgen import cosim
 from touqgen.model import COARSE_TOP, DUTY_TOP, FINE_TOP, Line, LoopParameters, ModelError
 from touqgen.spice import ROOT
 
@@ -189,15 +190,18 @@ def relock(loop: RtlLoop, parameters: LoopParameters, fin_hz: float, duty_in: fl
 
 def phase_step(parameters: LoopParameters, fin_hz: float, coarse: int, fine: int, step_n: int, duty_code: int,
                cycles: int, folder: Path | None = None, duty_in: float = 0.5,
-               window: int = WINDOW) -> tuple[np.ndarray, np.ndarray]:
+               window: int | None = None) -> tuple[np.ndarray, np.ndarray]:
     """Phase error of tap 4 against the next tap 0 edge, in s, each controller cycle after a preset.
 
-    The host writes the presets, the lock window and track_from_preset on the co-simulation
-    wrapper's cycles. The controller loads the preset at time 0; row k holds the start of
-    controller cycle k and the error with the codes live during it, tap 4 late positive.
+    The host writes the presets, the lock window (the co-simulation wrapper's LOCK_WINDOW unless
+    given) and track_from_preset on the wrapper's cycles. The controller loads the preset at
+    time 0. Row k holds the start of controller cycle k and the error with the codes live
+    during it, tap 4 late positive.
     """
     if cycles < 1:
         raise ModelError("phase step needs at least one cycle")
+    if window is None:
+        window = cosim.wrapper_parameter("LOCK_WINDOW")
     settings = (analog_settings(parameters, fin_hz, duty_in) | scenario_settings()
                 | preset_settings(coarse, fine, step_n, duty_code, window) | {"step_cycles": cycles})
     with tempfile.TemporaryDirectory(prefix="touqgen_rtl_loop_") as scratch:
