@@ -10,7 +10,7 @@ RTL := $(sort $(wildcard rtl/*.sv))
 MODELS := $(patsubst models/%.va,build/models/%.osdi,$(wildcard models/*.va))
 COSIM := build/cosim/touqgen_cosim.so
 
-.PHONY: all setup build test pytest signoff pending loop line behavioural-loop \
+.PHONY: all setup build test pytest signoff pending loop loop-full line behavioural-loop \
         reset logic flow jitter spacing power model plots clean
 
 all: build
@@ -55,6 +55,12 @@ loop: build
 
 behavioural-loop: build
 	$(PYTHON) benches/behavioural_loop.py --fin-mhz $(FIN)
+
+# The whole settling run on transistors, also where CI runs the behavioural settling run and
+# ten reference cycles instead. Its run folder is build/work/loop/full_CORNER_FIN.
+loop-full: build
+	TOUQGEN_LOOP=full $(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER) --at fin_mhz=$(FIN) \
+	  --out build/work/loop/full_$(CORNER)_$(FIN)
 
 # BENCHES
 line:

@@ -13,6 +13,7 @@ from touqgen import cosim  # noqa: E402
 from touqgen.spice import ROOT, SimulationError, run_deck  # noqa: E402
 
 MODELS = ROOT / "build" / "models"
+START_NS = 20.0  # reset release
 LINE_TABLE = ROOT / "build" / "signoff" / "touqgen.sim.line" / "spec" / "line" / "typ" / "code_table.csv"
 
 # Stage delay in seconds, used until a line bench code table is given.
@@ -59,7 +60,7 @@ def lock_codes(stage: dict[str, float], period: float) -> tuple[int, int]:
 
 # DECK
 def deck(stage: dict[str, float], fin_mhz: float, duty_pct: float, pins: dict[str, str],
-         stop: float, max_step: float, vdd: float = 1.2) -> str:
+         stop: float, max_step: float, vdd: float = 1.2, stop_when_held: bool = False) -> str:
     period = 1e-6 / fin_mhz
     edge = 50e-12
     high = period * duty_pct / 100 - edge
@@ -79,6 +80,9 @@ def deck(stage: dict[str, float], fin_mhz: float, duty_pct: float, pins: dict[st
     code_nodes = [f"c{k}" for k in range(5)] + [f"f{k}" for k in range(8)] \
         + [f"pu{k}" for k in range(7)] + [f"pd{k}" for k in range(7)]
     recorded = ["d_ctl", "d_rstn", "d_t0", "d_t4", "up", "duty_hi", "active"] + cosim.OUTPUTS
+    held = f"aheld [held] [held_level] code_dac\n" if stop_when_held else ""
+    stop_line = f"stop when v(held_level) > {vdd / 2}\n" if stop_when_held else ""
+    saved = "v(average) v(held_level)" if stop_when_held else "v(average)"
 
     return f"""touqgen behavioural loop, {fin_mhz:g} MHz, input duty {duty_pct:g} %
 
@@ -87,7 +91,7 @@ vdd vdd 0 {vdd}
 vclk source 0 pulse(0 {vdd} 0 {edge} {edge} {high:.6g} {period:.6g})
 rsource source clk_in 50
 cin clk_in 0 30f
-vreset reset_n 0 pwl(0 0 20n 0 20.05n {vdd})
+vreset reset_n 0 pwl(0 0 {START_NS:g}n 0 {START_NS + 0.05:g}n {vdd})
 
 * RECEIVER AND LINE
 .model receiver touqgen_ramp_receiver
@@ -150,14 +154,14 @@ aduty_retime duty_early d_ctl null null duty_hi null flop
 * CONTROLLER
 {cosim.controller_lines(inputs, outputs, delay="100p")}
 acodes [{" ".join(code_bits)}] [{" ".join(code_nodes)}] code_dac
-
+{held}
 .option method=trap
-.save v(average)
+.save {saved}
 .tran 1n {stop:.6g} 0 {max_step:.6g}
 .control
 * ngspice lowers trtol to 1 once XSPICE devices are present; the 1 ps maximum step rules here.
 set xtrtol=7
-run
+{stop_line}run
 eprvcd {" ".join(recorded)} > loop.vcd
 .endc
 .end

@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from touqgen import cosim, loop_step, measure, model_bench, rtl_loop  # noqa: E402
 from touqgen import line as line_bench  # noqa: E402
@@ -23,11 +24,19 @@ CELLS = ["rx_dcc", "delay_stage", "code_driver", "code_enable", "coarse_register
 PARENTS = ["delay_line", "duty_detector", "touqgen"]
 
 MINIMUM_STEPS = 10         # initial phase error the run must carry, in top-level fine steps
-MAX_CYCLES = 110           # controller cycles at most; a run stops once lock has been held
+MAX_CYCLES = 130           # controller cycles at most; a run stops once lock has been held
 TOP_CYCLES = 7             # input cycles of each fixed-code run, settled after four
 TOP_SPAN = 48              # fine codes between the two fixed-code runs
 RESET_NS = 2.0
 MODEL_CYCLES = 80          # controller cycles of the modelled step
+HOST_CYCLES = 14           # controller cycles from reset to the load of the step's preset
+REFERENCE_CYCLES = 10
+
+# Corner and input frequency whose transistor settling run takes over 30 CPU minutes. These run
+# the behavioural settling run and ten reference cycles on transistors instead.
+SUBSTITUTED: set[tuple[str, int]] = set()
+
+SWEEPS: dict[Path, list] = {}  # line sweep of each run folder
 EDGE_SKIP = 1.25           # input periods left out after each code update
 
 
@@ -244,11 +253,17 @@ def lock_code(corner, fin_mhz: float, coarse: int, fine: int, coarse_in_fine: fl
 
 
 # MODEL
+def corner_table(corner) -> list[tuple[int, int, float]]:
+    """Line delay in ps at the model bench's code points, from a line sweep in this run's folder."""
+    if corner.folder not in SWEEPS:
+        found = line_bench.sweep(model_bench.NOMINAL_POINTS, corner, "line_nominal")
+        SWEEPS[corner.folder] = [(point.coarse, point.fine, value * 1e12) for point, value in found.items()]
+    return SWEEPS[corner.folder]
+
+
 def corner_line(corner, period: float):
     """The model's line fitted to the line bench at this corner, as the model bench fits it."""
-    table = line_bench.sweep(model_bench.NOMINAL_POINTS, corner, "line_nominal")
-    coarse, fine, delay = (np.array(column, dtype=float) for column in
-                           zip(*[(point.coarse, point.fine, value * 1e12) for point, value in table.items()]))
+    coarse, fine, delay = (np.array(column, dtype=float) for column in zip(*corner_table(corner)))
     fitted, residual = model_bench.fit_line(coarse, fine, delay)
     print(f"line fit: {fitted.offset_ps:.1f} ps + {fitted.coarse_step_ps:.2f} ps a coarse code "
           f"+ {fitted.fine_step_ps:.3f} ps a fine code, worst residual {residual:.1f} ps (schematic)")
@@ -294,11 +309,31 @@ def preset_start(wires: dict, ctl: np.ndarray, coarse: int, fine: int, period: f
     return start
 
 
-def lock_transient(folder: Path, vdd: float, period: float, coarse: int, fine: int) -> tuple[dict, dict]:
+def transistor_edges(folder: Path, vdd: float) -> tuple[dict, np.ndarray, np.ndarray, np.ndarray]:
+    """Wires of the controller, clk_ctl rising edges and tap 0 and tap 4 rising edges of a transistor run."""
     wires = {name.removeprefix("d_"): wire for name, wire in cosim.read_vcd(folder / "loop.vcd").items()}
     ctl = cosim.edges(wires["clk_ctl"])
     if ctl.size < 10:
         raise SimulationError(f"clk_ctl has {ctl.size} rising edges; the divider did not run")
+    table = measure.read_wrdata(folder / "loop.txt", required=("time", "v(xtop.tap0)", "v(xtop.tap4)"))
+    time = table["time"]
+    tap0 = measure.edge_times(time, table["v(xtop.tap0)"], vdd / 2, "rise", hysteresis=0.1 * vdd)
+    tap4 = measure.edge_times(time, table["v(xtop.tap4)"], vdd / 2, "rise", hysteresis=0.1 * vdd)
+    return wires, ctl, tap0, tap4
+
+
+def behavioural_edges(folder: Path) -> tuple[dict, np.ndarray, np.ndarray, np.ndarray]:
+    """The same from a behavioural run, whose taps pass through threshold bridges."""
+    wires = cosim.read_vcd(folder / "loop.vcd")
+    ctl, tap0, tap4 = (cosim.edges(wires[name]) for name in ("d_ctl", "d_t0", "d_t4"))
+    if ctl.size < 10:
+        raise SimulationError(f"clk_ctl has {ctl.size} rising edges in the behavioural run")
+    return wires, ctl, tap0, tap4
+
+
+def step_record(wires: dict, ctl: np.ndarray, tap0: np.ndarray, tap4: np.ndarray, coarse: int, fine: int,
+                period: float) -> tuple[dict, dict]:
+    """Codes each controller cycle and tap 4 phase errors, from the cycle that loads the preset on."""
     live = ctl + 2 * period
     start = preset_start(wires, ctl, coarse, fine, period)
     codes = dict(
@@ -309,11 +344,6 @@ def lock_transient(folder: Path, vdd: float, period: float, coarse: int, fine: i
         locked=cosim.level_at(wires["locked"], live[start:]),
         held=cosim.level_at(wires["held"], live[start:]),
     )
-
-    table = measure.read_wrdata(folder / "loop.txt", required=("time", "v(xtop.tap0)", "v(xtop.tap4)"))
-    time = table["time"]
-    tap0 = measure.edge_times(time, table["v(xtop.tap0)"], vdd / 2, "rise", hysteresis=0.1 * vdd)
-    tap4 = measure.edge_times(time, table["v(xtop.tap4)"], vdd / 2, "rise", hysteresis=0.1 * vdd)
     times, errors = measure.phase_errors(tap0[tap0 > ctl[start] - period], tap4[tap4 > ctl[start]])
     return codes, dict(time=times, error=errors)
 
@@ -344,7 +374,7 @@ def equilibrium_code(codes: dict, simulated: np.ndarray, fine_step: float) -> fl
 def figures(codes: dict, errors: dict, simulated: np.ndarray, modelled: np.ndarray, fine_step: float) -> dict[str, float]:
     """Figures of a transistor run from its preset, with the model's step beside it."""
     result = dict(locked=float(bool(np.any(codes["held"] == 1)) and bool(codes["locked"][-1] == 1)))
-    result["initial_error_steps"] = simulated[0] / fine_step
+    result["initial_error_steps"] = abs(simulated[0]) / fine_step
     result["model_error_pct"], compared = loop_step.model_error_pct(simulated, modelled)
     result["model_compared_cycles"] = compared + 1
     first = lock_index(codes)
@@ -381,6 +411,70 @@ def cpu_minutes(before) -> float:
     return (used.ru_utime + used.ru_stime - before.ru_utime - before.ru_stime) / 60
 
 
+def step_figures(folder: Path, records: tuple, fitted: Line, fin_mhz: float, coarse: int, preset: int, vdd: float,
+                 fine_step: float) -> dict[str, float]:
+    """Figures of a settling run and its model agreement, with the records saved for plotting."""
+    period = 1e-6 / fin_mhz
+    codes, errors = step_record(*records, coarse, preset, period)
+    simulated = loop_step.cycle_errors(codes["time"], errors["time"], errors["error"], period, EDGE_SKIP)
+    settled = equilibrium_code(codes, simulated, fitted.fine_step_ps * 1e-12)
+    modelled = modelled_step(anchored(fitted, coarse, settled, period), fin_mhz, coarse, preset, vdd,
+                             folder / "rtl_loop")
+    found = figures(codes, errors, simulated, modelled, fine_step)
+    save(folder, codes, errors, simulated, modelled)
+    found["run_cycles"] = float(codes["time"].size)
+    return found
+
+
+def settling_run(corner, fitted: Line, fin_mhz: float) -> tuple[dict[str, float], float]:
+    """Behavioural settling run: ramp stages fitted to this corner's line sweep, XSPICE detector and
+    counters, and the Verilated controller, from a preset as far from its own lock code."""
+    import behavioural_loop
+
+    period = 1e-6 / fin_mhz
+    folder = corner.folder / "settling"
+    folder.mkdir(parents=True, exist_ok=True)
+    table = folder / "code_table.csv"
+    with table.open("w", newline="") as stream:
+        writer = csv.writer(stream)
+        writer.writerow(["coarse", "fine", "delay_ps"])
+        writer.writerows(corner_table(corner))
+    stage = behavioural_loop.fit_stage(table)
+    coarse, fine = behavioural_loop.lock_codes(stage, period)
+    preset = loop_step.preset_fine(fine)
+    print(f"settling run: behavioural lock code coarse {coarse} fine {fine}; preset coarse {coarse} fine {preset}")
+    models = "".join(f"osdi {behavioural_loop.MODELS / name}\n" for name in ("ramp_stage.osdi", "ramp_receiver.osdi"))
+    stop = behavioural_loop.START_NS * 1e-9 + MAX_CYCLES * 4 * period
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    run_deck(behavioural_loop.deck(stage, fin_mhz, 50, cosim.preset_pins(coarse, preset), stop, 1e-12, corner.vdd,
+                                   stop_when_held=True), folder, "loop", extra_init=models)
+    minutes = cpu_minutes(before)
+    found = step_figures(folder, behavioural_edges(folder), fitted, fin_mhz, coarse, preset, corner.vdd,
+                         fitted.fine_step_ps * 1e-12)
+    return found, minutes
+
+
+def reference_run(corner, fin_mhz: float, coarse: int, fine: int, fine_step: float) -> dict[str, float]:
+    """REFERENCE_CYCLES controller cycles of the transistor loop started at the top level's lock code."""
+    period = 1e-6 / fin_mhz
+    stop = RESET_NS * 1e-9 + (HOST_CYCLES + REFERENCE_CYCLES + 3) * 4 * period
+    run_deck(deck(corner, fin_mhz, coarse, fine, stop, "loop.vcd", "loop.txt"), corner.folder, "loop")
+    wires, ctl, tap0, tap4 = transistor_edges(corner.folder, corner.vdd)
+    codes, errors = step_record(wires, ctl, tap0, tap4, coarse, fine, period)
+    cycles = codes["time"][:REFERENCE_CYCLES + 1]
+    if cycles.size < REFERENCE_CYCLES + 1 or codes["fine"].size < REFERENCE_CYCLES + 2:
+        raise MeasurementError(f"the reference run holds {cycles.size - 1} cycles after the preset, "
+                               f"{REFERENCE_CYCLES} needed")
+    error = loop_step.cycle_errors(cycles, errors["time"], errors["error"], period, EDGE_SKIP)
+    counts = loop_step.divider_counts(tap0, cycles)
+    checked, wrong = loop_step.corrections(error, codes["fine"][:REFERENCE_CYCLES + 2], fine_step)
+    print("reference cycles: tap 0 edges a cycle " + " ".join(f"{count:d}" for count in counts)
+          + "; phase error ps " + " ".join(f"{value * 1e12:.1f}" for value in error)
+          + "; fine codes " + " ".join(f"{value:.0f}" for value in codes["fine"][:REFERENCE_CYCLES + 2]))
+    return dict(reference_count_errors=float(np.count_nonzero(counts != 4)),
+                reference_corrections=float(checked), reference_wrong_corrections=float(wrong))
+
+
 def main() -> int:
     if len(sys.argv) != 2 or sys.argv[1] not in ("loop", "model"):
         print("usage: loop.py loop|model", file=sys.stderr)
@@ -393,51 +487,62 @@ def main() -> int:
     folder = corner.folder
     fin_mhz = float(os.environ.get("SIGNOFF_FIN_MHZ", "600"))
     period = 1e-6 / fin_mhz
+    mode = os.environ.get("TOUQGEN_LOOP", "full" if (corner.name, round(fin_mhz)) not in SUBSTITUTED else "substitute")
+    if mode not in ("full", "substitute"):
+        print(f"TOUQGEN_LOOP must be full or substitute, not {mode}", file=sys.stderr)
+        return 2
     window = cosim.wrapper_parameter("LOCK_WINDOW")
     hold = cosim.wrapper_parameter("HOLD_CYCLES")
-    print(f"corner {corner.name}, {fin_mhz:g} MHz, schematic")
+    print(f"corner {corner.name}, {fin_mhz:g} MHz, schematic, {mode} run")
     print(f"bench host writes a lock window of {window} decisions (reset value 64); "
-          f"the run stops once lock has been held for {hold} controller cycles, at most {MAX_CYCLES} cycles")
+          f"a settling run stops once lock has been held for {hold} controller cycles, at most {MAX_CYCLES} cycles")
 
     start = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
         fitted = corner_line(corner, period)
-        coarse, fine = fitted.codes_for(period * 1e12)
-        print(f"model line codes coarse {coarse} fine {fine}")
+        coarse, fine = loop_step.table_codes(corner_table(corner), period * 1e12)
+        print(f"line sweep codes coarse {coarse} fine {fine}")
         coarse, fine, fine_step = lock_code(corner, fin_mhz, coarse, fine, fitted.coarse_in_fine)
-        preset = loop_step.preset_fine(fine)
-        print(f"top-level lock code coarse {coarse} fine {fine}, {fine_step * 1e12:.3f} ps a fine code; "
-              f"preset coarse {coarse} fine {preset}")
+        print(f"top-level lock code coarse {coarse} fine {fine}, {fine_step * 1e12:.3f} ps a fine code")
         searched = cpu_minutes(start)
 
-        stop = RESET_NS * 1e-9 + MAX_CYCLES * 4 * period
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        run_deck(deck(corner, fin_mhz, coarse, preset, stop, "loop.vcd", "loop.txt"), folder, "loop")
-        loop_minutes = cpu_minutes(before)
+        if mode == "full":
+            preset = loop_step.preset_fine(fine)
+            print(f"preset coarse {coarse} fine {preset}")
+            stop = RESET_NS * 1e-9 + MAX_CYCLES * 4 * period
+            before = resource.getrusage(resource.RUSAGE_CHILDREN)
+            run_deck(deck(corner, fin_mhz, coarse, preset, stop, "loop.vcd", "loop.txt"), folder, "loop")
+            loop_minutes = cpu_minutes(before)
+            found = step_figures(folder, transistor_edges(folder, corner.vdd), fitted, fin_mhz, coarse, preset,
+                                 corner.vdd, fine_step)
+            found["loop_cpu_minutes"] = loop_minutes
+            origin = ("locked, lock_cycles, phase_error_ps, dither_pp_ps and initial_error_steps come from this "
+                      "transistor settling run (schematic); model_error_pct compares its phase step with the RTL "
+                      "closed around the loop model fitted at this corner, whose lock code is set to this run's "
+                      "equilibrium code")
+        else:
+            found, settling_minutes = settling_run(corner, fitted, fin_mhz)
+            found["settling_locked"] = found["locked"]
+            before = resource.getrusage(resource.RUSAGE_CHILDREN)
+            found.update(reference_run(corner, fin_mhz, coarse, fine, fine_step))
+            found["reference_cpu_minutes"] = cpu_minutes(before)
+            found["settling_cpu_minutes"] = settling_minutes
+            found["locked"] = float(found["settling_locked"] == 1 and found["reference_count_errors"] == 0
+                                    and found["reference_corrections"] > 0
+                                    and found["reference_wrong_corrections"] == 0)
+            origin = ("lock_cycles, phase_error_ps, dither_pp_ps, initial_error_steps and settling_locked come from "
+                      "the behavioural settling run (ramp stages fitted to this corner's line sweep); model_error_pct "
+                      "compares that run's phase step with the RTL closed around the loop model; the reference_* "
+                      "figures come from ten controller cycles on transistors (schematic) started at the top level's "
+                      "lock code; locked needs both runs")
     except (SimulationError, LineError, ModelError, MeasurementError) as error:
         print(f"simulation failed: {error}", file=sys.stderr)
         return 1
-    print(f"cpu_minutes = {cpu_minutes(start):.2f}")
-    print(f"loop_cpu_minutes = {loop_minutes:.2f}")
-    print(f"search_cpu_minutes = {searched:.2f}")
-
-    try:
-        codes, errors = lock_transient(folder, corner.vdd, period, coarse, preset)
-        simulated = loop_step.cycle_errors(codes["time"], errors["time"], errors["error"], period, EDGE_SKIP)
-        settled = equilibrium_code(codes, simulated, fitted.fine_step_ps * 1e-12)
-        modelled = modelled_step(anchored(fitted, coarse, settled, period), fin_mhz, coarse, preset, corner.vdd,
-                                 folder / "rtl_loop")
-        found = figures(codes, errors, simulated, modelled, fine_step)
-        save(folder, codes, errors, simulated, modelled)
-    except (SimulationError, ModelError, MeasurementError) as error:
-        print(f"measurement failed: {error}", file=sys.stderr)
-        return 1
-    found["run_cycles"] = float(codes["time"].size)
+    found["search_cpu_minutes"] = searched
+    found["cpu_minutes"] = cpu_minutes(start)
     for name, value in found.items():
         print(f"{name} = {value:.6g}")
-    print("locked, lock_cycles, phase_error_ps, dither_pp_ps and initial_error_steps come from this transistor run "
-          "(schematic); model_error_pct compares its phase step with the RTL closed around the loop model "
-          "fitted at this corner, whose lock code is set to this run's equilibrium code")
+    print(origin)
     if found["initial_error_steps"] < MINIMUM_STEPS:
         print(f"the preset carried {found['initial_error_steps']:.1f} fine steps of phase error, "
               f"fewer than {MINIMUM_STEPS}", file=sys.stderr)

@@ -20,7 +20,7 @@
 
 module touqgen_cosim #(
   parameter [7:0] PRESET_N    = 8'd80,  // coarse step in fine steps, written with the presets
-  parameter [9:0] LOCK_WINDOW = 10'd40, // decisions
+  parameter [9:0] LOCK_WINDOW = 10'd48, // decisions
   parameter [7:0] HOLD_CYCLES = 8'd16
 ) (
   input  wire [31:0] in_vec,

@@ -116,9 +116,58 @@ def test_lock_code_never_steps_off_the_coarse_range():
         loop_step.next_trial(4, float("nan"), 0, 48, 80)
 
 
-def test_preset_goes_long_unless_the_range_ends():
-    assert loop_step.preset_fine(17) == 33
-    assert loop_step.preset_fine(250) == 234
-    assert loop_step.preset_fine(239) == 255
+def test_preset_goes_short_unless_the_range_ends():
+    assert loop_step.preset_fine(17) == 3
+    assert loop_step.preset_fine(250) == 236
+    assert loop_step.preset_fine(14) == 0
+    assert loop_step.preset_fine(13) == 27
     with pytest.raises(MeasurementError):
         loop_step.preset_fine(256)
+
+
+# REFERENCE CYCLES
+def test_divider_counts_four_edges_a_cycle_and_catches_a_slip():
+    tap0 = np.arange(20) * PERIOD + 0.1 * PERIOD
+    starts = np.array([0, 4, 8, 12, 16]) * PERIOD
+    assert list(loop_step.divider_counts(tap0, starts)) == [4, 4, 4, 4]
+    assert list(loop_step.divider_counts(tap0, np.array([0, 4, 9, 12]) * PERIOD)) == [4, 5, 3]
+    with pytest.raises(MeasurementError):
+        loop_step.divider_counts(tap0, starts[::-1])
+
+
+def test_corrections_of_the_right_sign():
+    step = 1e-12
+    error = np.array([5, 4, 3, 2, 0.5, -0.2]) * step
+    fine = np.array([100, 100, 99, 98, 97, 96, 96, 96])
+    assert loop_step.corrections(error, fine, step) == (4, 0)
+
+
+def test_corrections_of_the_wrong_sign_or_missing_are_counted():
+    step = 1e-12
+    error = np.array([-5, -4, 3]) * step
+    assert loop_step.corrections(error, np.array([50, 50, 49, 49, 48]), step) == (3, 2)
+    assert loop_step.corrections(-error, np.array([50, 50, 49, 48, 47]), step) == (3, 1)
+
+
+def test_corrections_refuse_garbled_input():
+    with pytest.raises(MeasurementError):
+        loop_step.corrections(np.array([1.0]), np.array([1, 2]), 1e-12)
+    with pytest.raises(MeasurementError):
+        loop_step.corrections(np.array([1.0, np.nan]), np.array([1, 2, 3, 4]), 1e-12)
+    with pytest.raises(MeasurementError):
+        loop_step.corrections(np.array([1.0]), np.array([1, 2, 3]), 0)
+
+
+def test_table_codes_interpolate_between_coarse_codes():
+    # 1000 ps + 50 ps a coarse code + 0.5 ps a fine code, tabled at coarse 0, 8, 16, 24 and 31
+    table = [(c, f, 1000 + 50 * c + 0.5 * f) for c in (0, 8, 16, 24, 31) for f in (0, 255)] + [(16, 64, 1832.0)]
+    assert loop_step.table_codes(table, 1650.0) == (12, 100)
+    assert loop_step.table_codes(table, 2637.5) == (31, 175)
+
+
+def test_table_codes_refuse_an_unreachable_delay_or_a_thin_table():
+    table = [(c, f, 1000 + 50 * c + 0.5 * f) for c in (0, 31) for f in (0, 255)]
+    with pytest.raises(MeasurementError):
+        loop_step.table_codes(table, 900.0)
+    with pytest.raises(MeasurementError):
+        loop_step.table_codes([(0, 0, 1000.0), (0, 255, 1100.0)], 1050.0)

@@ -3,7 +3,7 @@ import numpy as np
 from touqgen.measure import MeasurementError
 
 COARSE_TOP, FINE_TOP = 31, 255
-OFFSET_STEPS = 16  # preset fine code from the estimated lock code
+OFFSET_STEPS = 14  # preset fine code from the estimated lock code
 
 
 def cycle_errors(cycle_starts, edge_times, errors, period, skip=1):
@@ -93,7 +93,74 @@ def next_trial(coarse, found, low, high, coarse_in_fine, reach=8):
 
 
 def preset_fine(fine, offset=OFFSET_STEPS):
-    """Preset fine code `offset` steps from lock, on the long side where the fine range allows it."""
+    """Preset fine code `offset` steps below the estimated lock code, or above it where the range ends.
+
+    The short side is preferred because the estimate from short fixed-code runs lies below the
+    closed loop's lock code, so a start below it carries at least `offset` steps of error.
+    """
     if not 0 <= fine <= FINE_TOP:
         raise MeasurementError(f"lock code fine {fine} is outside the fine range")
-    return fine + offset if fine + offset <= FINE_TOP else fine - offset
+    return fine - offset if fine - offset >= 0 else fine + offset
+
+
+# REFERENCE CYCLES
+def divider_counts(tap0, cycle_starts):
+    """Rising tap 0 edges in each controller cycle, which a divide-by-four gives as 4."""
+    tap0 = np.asarray(tap0, dtype=float)
+    starts = np.asarray(cycle_starts, dtype=float)
+    if starts.ndim != 1 or starts.size < 2 or np.any(np.diff(starts) <= 0):
+        raise MeasurementError("at least two increasing cycle starts are needed")
+    if tap0.ndim != 1 or not np.all(np.isfinite(tap0)):
+        raise MeasurementError("tap 0 edges must be finite times")
+    return np.diff(np.searchsorted(tap0, starts))
+
+
+def corrections(error, fine, step):
+    """Cycles whose phase error exceeds one fine step, and how many of them were corrected the wrong way.
+
+    The error of cycle k decides the fine code change from cycle k+1 to k+2. That change must be
+    nonzero and of the opposite sign, since the code steps once a cycle until lock.
+    """
+    error = np.asarray(error, dtype=float)
+    fine = np.asarray(fine, dtype=float)
+    if step <= 0:
+        raise MeasurementError(f"fine step {step} is not positive")
+    if not (np.all(np.isfinite(error)) and np.all(np.isfinite(fine))):
+        raise MeasurementError("errors or codes hold NaN or infinite entries")
+    count = min(error.size, fine.size - 2)
+    if count < 1:
+        raise MeasurementError("too few cycles to see a correction")
+    checked = wrong = 0
+    for k in range(count):
+        if abs(error[k]) < step:
+            continue
+        checked += 1
+        move = fine[k + 2] - fine[k + 1]
+        wrong += int(move == 0 or np.sign(move) == np.sign(error[k]))
+    return checked, wrong
+
+
+def table_codes(table, target_ps):
+    """Coarse and fine code nearest a line delay, from a table holding fine 0 and 255 at several coarse codes.
+
+    The delays at both fine ends are interpolated between the tabled coarse codes, and of the coarse
+    codes that reach the target, the one whose fine code lies nearest mid-range is taken.
+    """
+    ends = {}
+    for coarse, fine, delay in table:
+        if fine in (0, FINE_TOP):
+            ends.setdefault(int(coarse), {})[int(fine)] = float(delay)
+    grid = sorted(coarse for coarse, pair in ends.items() if len(pair) == 2)
+    if len(grid) < 2:
+        raise MeasurementError("the table needs both fine ends at two coarse codes at least")
+    lows = np.interp(np.arange(COARSE_TOP + 1), grid, [ends[coarse][0] for coarse in grid])
+    highs = np.interp(np.arange(COARSE_TOP + 1), grid, [ends[coarse][FINE_TOP] for coarse in grid])
+    if np.any(highs <= lows):
+        raise MeasurementError("the fine code does not lengthen the line in the table")
+    fines = (target_ps - lows) / (highs - lows) * FINE_TOP
+    reach = np.flatnonzero((fines >= 0) & (fines <= FINE_TOP))
+    if reach.size == 0:
+        raise MeasurementError(f"no code reaches {target_ps:.1f} ps; the table spans "
+                               f"{lows.min():.1f} to {highs.max():.1f} ps")
+    coarse = int(reach[np.argmin(np.abs(fines[reach] - FINE_TOP / 2))])
+    return coarse, int(round(fines[coarse]))
