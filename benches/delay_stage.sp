@@ -11,6 +11,14 @@ xinv2 drive clock_b vdd 0 sg13g2_inv_8
 xdriver drive stage_in coarse_0 coarse_1 coarse_2 coarse_3 coarse_4 fine_0 fine_1 fine_2 fine_3 fine_4 fine_5 fine_6 fine_7 vdd 0 delay_stage
 xdut stage_in tap coarse_0 coarse_1 coarse_2 coarse_3 coarse_4 fine_0 fine_1 fine_2 fine_3 fine_4 fine_5 fine_6 fine_7 vdd 0 delay_stage
 xnext tap next_out coarse_0 coarse_1 coarse_2 coarse_3 coarse_4 fine_0 fine_1 fine_2 fine_3 fine_4 fine_5 fine_6 fine_7 vdd 0 delay_stage
+xload_in stage_in vdd tap_load
+xload tap vdd tap_load
+.ends chain
+
+* TAP LOAD
+* The driver's output carries a whole tap load too. A lighter stage_in gives the DUT unequal
+* rising and falling input edges, which read as a duty distortion of the DUT (0.36 % at typ).
+.subckt tap_load tap vdd
 xout tap clock_out vdd 0 out_buffer
 cout clock_out 0 40f
 xsense tap sense_out vdd 0 sense_buffer
@@ -20,7 +28,7 @@ xdetector_in 0 tap 0 0 sg13_lv_nmos w=12u l=0.3u ng=6 ad=4.08p as=4.08p pd=28.08
 xdetector_n 0 tap 0 0 sg13_lv_nmos w=5.35u l=0.13u ng=1 ad=1.819p as=1.819p pd=11.38u ps=11.38u
 xdetector_p vdd tap vdd vdd sg13_lv_pmos w=7.65u l=0.13u ng=2 ad=2.601p as=2.601p pd=16.66u ps=16.66u
 cdetector_wire tap 0 3f
-.ends chain
+.ends tap_load
 
 * SUPPLY AND INPUT
 * The supply ramps up from zero so the switched-off coarse caps start discharged, as in

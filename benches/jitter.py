@@ -290,7 +290,7 @@ def noise_deck(corner, fin, coarse, fine, states):
     for index, node in enumerate(NODES + HELD):
         forced.append(f"vf{index} {node} 0 dc 0{' ac 1' if index == 0 else ''}")
         if index < len(NODES):
-            forced.append(f"hs{index} sense{index} 0 vf{index} 1")
+            forced.append(f"hs{index} current{index} 0 vf{index} 1")
     runs = []
     held = [None] * len(NODES + HELD)
     for target, levels in states:
@@ -298,7 +298,7 @@ def noise_deck(corner, fin, coarse, fine, states):
             if held[index] != round(level, 6):
                 held[index] = round(level, 6)
                 runs.append(f"alter vf{index} dc = {held[index]:.6f}")
-        runs += [f"noise v(sense{target}) vf0 {NOISE_SWEEP}", "setplot previous",
+        runs += [f"noise v(current{target}) vf0 {NOISE_SWEEP}", "setplot previous",
                  "wrdata spectra.txt onoise_spectrum", "destroy all"]
     body = circuit(corner, coarse, fine)
     return f"""jitter noise at bias points along the switching edges
