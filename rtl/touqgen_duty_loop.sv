@@ -1,19 +1,22 @@
 // Duty-cycle loop: chopped signed search of the receiver code, then slow tracking.
 module touqgen_duty_loop #(
-    // Waits in controller cycles before a decision, at 150 MHz. The averager's slowest time
-    // constant at the slow corner is 61.1 ns, and its step response reaches 1 % in 294 ns, so a
-    // step of s codes settles to half a code after 61.1 ns times ln(2.46 s). Each wait adds
-    // three cycles of comparator and decision pipeline. The start wait settles a 50-point duty
-    // error, about 210 codes at 4 ps a code and 600 MHz.
-    parameter int WAIT_START = 61,
-    parameter int WAIT_64    = 50,
-    parameter int WAIT_32    = 44,
-    parameter int WAIT_16    = 37,
-    parameter int WAIT_8     = 31,
-    parameter int WAIT_4     = 24,
-    parameter int WAIT_2     = 18,
-    parameter int WAIT_1     = 12,
-    parameter int WAIT_CHOP  = 4
+    // Waits in controller cycles at 150 MHz, each with three cycles of comparator and decision
+    // pipeline. The redundant step of 4 corrects any decision taken within 4 codes of the flip
+    // code, so the waits up to WAIT_8 settle the residual of the start (50 duty points, 316 codes)
+    // and of all earlier steps to 3.5 codes, on the slow corner's averager (poles at 61.1, 7.8 and
+    // 3.7 ns) and on the slower ladder fitted for the loop model. The later waits, also used with
+    // chop high, settle the same sum to about half a code on the slow corner's averager.
+    parameter int WAIT_START   = 49,
+    parameter int WAIT_64      = 37,
+    parameter int WAIT_32      = 32,
+    parameter int WAIT_16      = 26,
+    parameter int WAIT_8       = 20,
+    parameter int WAIT_4       = 26,
+    parameter int WAIT_2       = 18,
+    parameter int WAIT_1       = 12,
+    parameter int CHOP_WAIT_16 = 37,
+    parameter int CHOP_WAIT_8  = 31,
+    parameter int WAIT_CHOP    = 4
 ) (
     input  logic              clk,
     input  logic              rst_n,
@@ -93,14 +96,16 @@ module touqgen_duty_loop #(
             default: step_size = 7'd0;
         endcase
 
-        case (step_size)
-            7'd64:   step_wait = 7'(WAIT_64);
-            7'd32:   step_wait = 7'(WAIT_32);
-            7'd16:   step_wait = 7'(WAIT_16);
-            7'd8:    step_wait = 7'(WAIT_8);
-            7'd4:    step_wait = 7'(WAIT_4);
-            7'd2:    step_wait = 7'(WAIT_2);
-            default: step_wait = 7'(WAIT_1);
+        case (step_index)
+            4'd0:               step_wait = 7'(WAIT_64);
+            4'd1:               step_wait = 7'(WAIT_32);
+            4'd2:               step_wait = 7'(WAIT_16);
+            4'd3:               step_wait = 7'(WAIT_8);
+            4'd4, 4'd5, 4'd11:  step_wait = 7'(WAIT_4);
+            4'd6, 4'd12:        step_wait = 7'(WAIT_2);
+            4'd9:               step_wait = 7'(CHOP_WAIT_16);
+            4'd10:              step_wait = 7'(CHOP_WAIT_8);
+            default:            step_wait = 7'(WAIT_1);
         endcase
     end
 

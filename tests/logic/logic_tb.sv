@@ -257,11 +257,18 @@ module logic_tb;
     endtask
 
     // COLD LOCK
+    // The bound at 450 MHz keeps the margin to the 5 us limit, so a longer search shows here.
+    localparam real COLD_LOCK_450_NS = 4200.0;
+
     task automatic case_cold(input real fin_mhz);
         real taken;
         setup($sformatf("cold_%0.0f", fin_mhz), fin_mhz, 0.5);
         lock_wait(5000.0, taken);
         check("lock_time", taken > 0.0, {fmt(taken), " ns"});
+        if (fin_mhz == 450.0) begin
+            check("lock_time_bound", taken > 0.0 && taken <= COLD_LOCK_450_NS,
+                  {fmt(taken), " ns, at most ", fmt(COLD_LOCK_450_NS), " ns"});
+        end
         check("calibrated", dut.calibrated === 1'b1);
         check("coarse_step", dut.coarse_step >= 8'd79 && dut.coarse_step <= 8'd83, $sformatf("N = %0d", dut.coarse_step));
         check("no_duty_fault", duty_fault === 1'b0);
