@@ -140,7 +140,15 @@ module touqgen_fine_loop (
     assign step_corrected = average_end && !measure_abort && average_tight && !tracking_carry &&
                             (step_new != 9'd0) && !step_new[8];
 
-    always_ff @(posedge clk or negedge rst_n) begin
+    // The measurement is clocked only from a carry until it ends.
+    logic measure_clk;
+    touqgen_clock_gate measure_gate (
+        .clk       (clk),
+        .enable    (tracking_carry || (measure != MEASURE_IDLE)),
+        .gated_clk (measure_clk)
+    );
+
+    always_ff @(posedge measure_clk or negedge rst_n) begin
         if (!rst_n) begin
             measure          <= MEASURE_IDLE;
             measure_after_up <= 1'b0;

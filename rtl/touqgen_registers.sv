@@ -50,8 +50,26 @@ module touqgen_registers (
     localparam logic [3:0] ADDR_DUTY_PERIOD   = 4'hA;
     localparam logic [3:0] ADDR_WALK_LIMIT    = 4'hB;
 
-    // WRITES
+    // COMMANDS
     always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            cmd_preset <= 1'b0;
+            cmd_cold   <= 1'b0;
+        end else begin
+            cmd_preset <= reg_wr && (reg_addr == ADDR_COMMAND) && reg_wdata[0];
+            cmd_cold   <= reg_wr && (reg_addr == ADDR_COMMAND) && reg_wdata[1] && !reg_wdata[0];
+        end
+    end
+
+    // SETTINGS
+    logic settings_clk;
+    touqgen_clock_gate settings_gate (
+        .clk       (clk),
+        .enable    (reg_wr),
+        .gated_clk (settings_clk)
+    );
+
+    always_ff @(posedge settings_clk or negedge rst_n) begin
         if (!rst_n) begin
             window        <= 10'd64;
             preset_coarse <= 5'd0;
@@ -61,11 +79,7 @@ module touqgen_registers (
             relock_limit  <= 10'd200;
             duty_period   <= 8'd32;
             walk_limit    <= 5'd31;
-            cmd_preset    <= 1'b0;
-            cmd_cold      <= 1'b0;
         end else begin
-            cmd_preset <= reg_wr && (reg_addr == ADDR_COMMAND) && reg_wdata[0];
-            cmd_cold   <= reg_wr && (reg_addr == ADDR_COMMAND) && reg_wdata[1] && !reg_wdata[0];
             if (reg_wr) begin
                 case (reg_addr)
                     ADDR_WINDOW:        window        <= reg_wdata[9:0];

@@ -222,14 +222,6 @@ module touqgen_sequencer (
             calibrated    <= 1'b0;
             codes_valid   <= 1'b0;
             step_kept     <= 1'b0;
-            relocking     <= 1'b0;
-            relock_count  <= '0;
-            search_coarse <= '0;
-            first_fine    <= 8'd128;
-            second_fine   <= 8'd128;
-            step_below    <= 1'b0;
-            step_retried  <= 1'b0;
-            step_found    <= 1'b0;
             short_run     <= '0;
             long_run      <= '0;
         end else begin
@@ -266,20 +258,6 @@ module touqgen_sequencer (
                 step_kept <= !step_found;
             end
 
-            // The relock time-out counts cycles without progress.
-            if (cmd_preset) begin
-                relocking <= 1'b0;
-            end else if (go_relock) begin
-                relocking    <= 1'b1;
-                relock_count <= '0;
-            end else if (go_cold || go_warm || locked) begin
-                relocking <= 1'b0;
-            end else if (relocking && relock_progress) begin
-                relock_count <= '0;
-            end else if (relocking && relock_count != 10'h3ff) begin
-                relock_count <= relock_count + 10'd1;
-            end
-
             if (state == TRACK && too_short) begin
                 short_run <= (short_run == 3'd7) ? short_run : short_run + 3'd1;
             end else begin
@@ -300,31 +278,8 @@ module touqgen_sequencer (
             end else begin
                 case (state)
                     COARSE: if (coarse_done) state <= FINE;
-                    FINE: begin
-                        if (fine_done) begin
-                            search_coarse <= coarse;
-                            first_fine    <= fine_result;
-                            second_fine   <= fine_result;
-                            step_below    <= first_below;
-                            step_retried  <= 1'b0;
-                            step_found    <= 1'b0;
-                            state         <= result_at_end ? PICK : STEP;
-                        end
-                    end
-                    STEP: begin
-                        if (fine_done) begin
-                            second_fine <= fine_result;
-                            if (!result_at_end) begin
-                                step_found <= 1'b1;
-                                state      <= PICK;
-                            end else if (retry_possible) begin
-                                step_below   <= !step_below;
-                                step_retried <= 1'b1;
-                            end else begin
-                                state <= PICK;
-                            end
-                        end
-                    end
+                    FINE:   if (fine_done) state <= result_at_end ? PICK : STEP;
+                    STEP:   if (fine_done && (!result_at_end || !retry_possible)) state <= PICK;
                     PICK:   state <= TRACK;
                     CENTER: if (convert_done) state <= CHECK;
                     CHECK: begin
@@ -338,6 +293,73 @@ module touqgen_sequencer (
                     REFINE: if (fine_done) state <= TRACK;
                     default: ;
                 endcase
+            end
+        end
+    end
+
+    // RELOCK TIME-OUT
+    // The time-out counts cycles without progress. Its clock runs only during a relock.
+    logic relock_clk;
+    touqgen_clock_gate relock_gate (
+        .clk       (clk),
+        .enable    (go_relock || relocking),
+        .gated_clk (relock_clk)
+    );
+
+    always_ff @(posedge relock_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            relocking    <= 1'b0;
+            relock_count <= '0;
+        end else if (cmd_preset) begin
+            relocking <= 1'b0;
+        end else if (go_relock) begin
+            relocking    <= 1'b1;
+            relock_count <= '0;
+        end else if (go_cold || go_warm || locked) begin
+            relocking <= 1'b0;
+        end else if (relocking && relock_progress) begin
+            relock_count <= '0;
+        end else if (relocking && relock_count != 10'h3ff) begin
+            relock_count <= relock_count + 10'd1;
+        end
+    end
+
+    // SEARCH RESULTS
+    // Written only as a fine search ends in the cold or warm sequence.
+    logic results_clk;
+    logic sequence_step;
+    assign sequence_step = !cmd_preset && !go_cold && !go_warm && !go_relock;
+
+    touqgen_clock_gate results_gate (
+        .clk       (clk),
+        .enable    (fine_done && ((state == FINE) || (state == STEP))),
+        .gated_clk (results_clk)
+    );
+
+    always_ff @(posedge results_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            search_coarse <= '0;
+            first_fine    <= 8'd128;
+            second_fine   <= 8'd128;
+            step_below    <= 1'b0;
+            step_retried  <= 1'b0;
+            step_found    <= 1'b0;
+        end else if (sequence_step && fine_done) begin
+            if (state == FINE) begin
+                search_coarse <= coarse;
+                first_fine    <= fine_result;
+                second_fine   <= fine_result;
+                step_below    <= first_below;
+                step_retried  <= 1'b0;
+                step_found    <= 1'b0;
+            end else if (state == STEP) begin
+                second_fine <= fine_result;
+                if (!result_at_end) begin
+                    step_found <= 1'b1;
+                end else if (retry_possible) begin
+                    step_below   <= !step_below;
+                    step_retried <= 1'b1;
+                end
             end
         end
     end
