@@ -28,12 +28,16 @@ STEPS_PER_CYCLE = 64
 EDGE_PS = 50
 SOURCE_OHMS = 50
 
-CONTROLLER_MHZ = 150
-# Every net but the clock makes 0.1 transitions a clock cycle, a generous figure for a
-# controller that mostly holds its codes in lock.
-ACTIVITY = 0.1
+CONTROLLER_DIVIDER = 4     # clk_ctl is tap 0 divided by four
+LOCK_LIMIT_CYCLES = 3000    # controller cycles allowed for the first lock
+HELD_CYCLES = 256           # locked cycles before the activity window
+ACTIVITY_CYCLES = 4096      # locked controller cycles in the activity window
+# The former figure for comparison: every net but the clock makes 0.1 transitions a clock cycle.
+FLAT_ACTIVITY = 0.1
 LIBERTY = "sg13g2_stdcell_typ_1p20V_25C.lib"
 LIBERTY_VDD = 1.2
+ACTIVITY_BENCH = ROOT / "benches" / "controller_activity_tb.sv"
+ANALOG_MODEL = ROOT / "tests" / "logic" / "analog_model.sv"
 
 
 class BenchError(RuntimeError):
@@ -136,18 +140,63 @@ def analog_power(corner, fin_mhz, coarse, fine):
 
 
 # CONTROLLER
-# The controller figure is an estimate: Yosys maps the RTL to the typical Liberty and
-# OpenSTA reports power at 150 MHz with a default activity. There is no routed netlist,
-# so wires and the clock tree are missing. The clock pins' own load is added as C V^2 f.
-def controller_power(folder):
+# The controller figure is an estimate. Yosys maps the RTL to the typical Liberty, and OpenSTA
+# reports the power of that netlist with the activity of a locked run. The netlist is simulated in
+# Icarus with the kit's cell models around the logic testbench's behavioural analog model, and the
+# toggles of every pin over ACTIVITY_CYCLES locked cycles are read from the VCD. There is no placed
+# or routed netlist, so wires and the clock tree are missing. The clk_ctl pins' own load is added
+# as C V^2 f, because an input port has no driver to carry it.
+def controller_power(folder, fin_mhz):
     folder.mkdir(parents=True, exist_ok=True)
-    liberty = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lib" / LIBERTY
-    sources = " ".join(str(path) for path in sorted((ROOT / "rtl").glob("*.sv")))
+    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell"
+    liberty = kit / "lib" / LIBERTY
+    sources = sorted((ROOT / "rtl").glob("*.sv"))
     if not sources:
         raise BenchError("no RTL in rtl/")
-    netlist = folder / "touqgen_ctrl.v"
+    controller_mhz = fin_mhz / CONTROLLER_DIVIDER
+    netlist = synthesize(folder, liberty, sources)
 
-    (folder / "synth.ys").write_text(f"""read_slang {sources} --top touqgen_ctrl
+    # LOCKED RUN
+    cell_models = [kit / "verilog" / "sg13g2_stdcell.v", kit / "verilog" / "sg13g2_udp.v"]
+    run_tool(["iverilog", "-g2012", "-o", "activity.vvp", str(ACTIVITY_BENCH), str(ANALOG_MODEL)]
+             + [str(path) for path in sources] + ["touqgen_ctrl_gates.v"] + [str(path) for path in cell_models],
+             folder, "iverilog")
+    run = run_tool(["vvp", "-n", "activity.vvp", f"+fin_mhz={fin_mhz:g}", f"+lock_limit={LOCK_LIMIT_CYCLES}",
+                    f"+settle_cycles={HELD_CYCLES}", f"+dump_cycles={ACTIVITY_CYCLES}", "+dump_file=activity.vcd"],
+                   folder, "activity")
+    figures = run_figures(run)
+
+    # POWER
+    report = power_report(folder, "sta_run", liberty, netlist, controller_mhz,
+                          "read_vcd -scope controller_activity_tb/gates activity.vcd\nreport_activity_annotation")
+    figures["controller_pins_annotated"] = annotation_figures(report)["annotated"]
+    figures.update(controller_figures(report, controller_mhz))
+
+    flat = power_report(folder, "sta_flat", liberty, netlist, controller_mhz,
+                        f"set_power_activity -global -activity {FLAT_ACTIVITY} -duty 0.5")
+    figures["controller_flat_activity_mw"] = controller_figures(flat, controller_mhz)["controller_mw"]
+    return figures
+
+
+def power_report(folder, name, liberty, netlist, controller_mhz, activity):
+    script = f"""read_liberty {liberty}
+read_verilog {netlist}
+link_design touqgen_ctrl
+create_clock -name clk_ctl -period {1e3 / controller_mhz:.4f} [get_ports clk_ctl]
+set_driving_cell -lib_cell sg13g2_buf_1 -pin X [all_inputs]
+set_load 0.005 [all_outputs]
+{activity}
+report_power -digits 6
+report_net -digits 6 clk_ctl
+"""
+    return run_tool(["sta", "-no_init", "-exit", write(folder / f"{name}.tcl", script)], folder, name)
+
+
+def synthesize(folder, liberty, sources):
+    # The gates copy is renamed so that the RTL can run beside it in the same simulation.
+    netlist = folder / "touqgen_ctrl.v"
+    write(folder / "synth.ys", f"""read_liberty -lib {liberty}
+read_slang -D SYNTHESIS {" ".join(str(path) for path in sources)} --top touqgen_ctrl
 hierarchy -check -top touqgen_ctrl
 synth -flatten -top touqgen_ctrl
 dfflibmap -liberty {liberty}
@@ -157,26 +206,57 @@ opt_clean -purge
 hilomap -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO
 stat -liberty {liberty}
 write_verilog -noattr -noexpr -nohex -nodec {netlist}
+rename touqgen_ctrl touqgen_ctrl_gates
+write_verilog -noattr -noexpr -nohex -nodec {folder / "touqgen_ctrl_gates.v"}
 """)
     run_tool(["yosys", "-q", "-l", "synth.log", "synth.ys"], folder, "yosys")
-
-    clock_ns = 1e3 / CONTROLLER_MHZ
-    (folder / "power.tcl").write_text(f"""read_liberty {liberty}
-read_verilog {netlist}
-link_design touqgen_ctrl
-create_clock -name clk_ctl -period {clock_ns:.4f} [get_ports clk_ctl]
-set_driving_cell -lib_cell sg13g2_buf_1 -pin X [all_inputs]
-set_load 0.005 [all_outputs]
-set_power_activity -global -activity {ACTIVITY} -duty 0.5
-report_power -digits 6
-report_net -digits 6 clk_ctl
-""")
-    text = run_tool(["sta", "-no_init", "-exit", "power.tcl"], folder, "sta")
-
-    return controller_figures(text)
+    return netlist
 
 
-def controller_figures(report):
+def write(path, text):
+    path.write_text(text)
+    return path.name
+
+
+def read_figures(text, names):
+    """Integer figures printed as NAME = VALUE, each exactly once."""
+    figures = {}
+    for name in names:
+        found = re.findall(rf"^{name} = (-?\d+)\s*$", text, re.M)
+        if len(found) != 1:
+            raise BenchError(f"{name} is {'missing from' if not found else 'repeated in'} the activity run's output")
+        figures[name] = int(found[0])
+    return figures
+
+
+def run_figures(text):
+    """Checks the locked run that gives the activity and returns its figures."""
+    run = read_figures(text, ["lock_cycle", "dump_cycles", "held_cycles", "fine_span", "mismatches", "unknown_cycles"])
+    if run["lock_cycle"] < 0:
+        raise BenchError("the gate-level controller did not lock in the activity run")
+    if run["mismatches"] or run["unknown_cycles"]:
+        raise BenchError(f"the gate-level controller left the RTL in {run['mismatches']} cycles "
+                         f"and was unknown in {run['unknown_cycles']}")
+    if run["dump_cycles"] <= 0 or run["held_cycles"] != run["dump_cycles"] + HELD_CYCLES:
+        raise BenchError(f"lock held for {run['held_cycles']} of {run['dump_cycles'] + HELD_CYCLES} cycles in the activity run")
+    return dict(controller_lock_cycle=run["lock_cycle"], controller_activity_cycles=run["dump_cycles"],
+                controller_fine_span=run["fine_span"])
+
+
+def annotation_figures(report):
+    """Pins annotated from the VCD in OpenSTA's report_activity_annotation. Every pin must be."""
+    if re.search(r"^Warning.*\bvcd\b", report, re.M | re.I):
+        raise BenchError("OpenSTA warned about the VCD")
+    annotated = re.findall(r"^vcd\s+(\d+)\s*$", report, re.M)
+    unannotated = re.findall(r"^unannotated\s+(\d+)\s*$", report, re.M)
+    if len(annotated) != 1 or len(unannotated) != 1:
+        raise BenchError("no activity annotation in the OpenSTA report")
+    if int(annotated[0]) == 0 or int(unannotated[0]) != 0:
+        raise BenchError(f"{unannotated[0]} pins have no activity from the VCD, {annotated[0]} have")
+    return dict(annotated=int(annotated[0]), unannotated=0)
+
+
+def controller_figures(report, controller_mhz):
     """Controller power in mW from OpenSTA's report_power and report_net of the clock."""
     number = r"[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?"
     total = re.search(rf"^Total(?:\s+{number}){{3}}\s+({number})\s", report, re.M)
@@ -185,7 +265,7 @@ def controller_figures(report):
         raise BenchError("no total power or clock capacitance in the OpenSTA report")
     cells_w = float(total.group(1))
     clock_pf = float(clock.group(2) or clock.group(1))
-    clock_mw = clock_pf * 1e-12 * LIBERTY_VDD ** 2 * CONTROLLER_MHZ * 1e6 * 1e3
+    clock_mw = clock_pf * 1e-12 * LIBERTY_VDD ** 2 * controller_mhz * 1e6 * 1e3
     return dict(controller_mw=cells_w * 1e3 + clock_mw, controller_clock_mw=clock_mw)
 
 
@@ -207,7 +287,7 @@ def main():
         coarse, fine = find_codes(1e6 / fin_mhz, corner=corner, name="power_codes")[:2]
         print(f"lock codes at {fin_mhz:g} MHz: coarse {coarse}, fine {fine}")
         figures = analog_power(corner, fin_mhz, coarse, fine)
-        figures.update(controller_power(corner.folder / "controller"))
+        figures.update(controller_power(corner.folder / "controller", fin_mhz))
     except (SimulationError, LineError, BenchError, measure.MeasurementError, OSError) as error:
         print(f"power bench failed: {error}", file=sys.stderr)
         return 1
@@ -215,6 +295,10 @@ def main():
     figures["total_mw"] = figures["analog_mw"] + figures["controller_mw"]
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    print(f"analog_mw is the transistor supply at the lock codes. controller_mw is an estimate from the "
+          f"synthesized netlist, typical Liberty, with the activity of {ACTIVITY_CYCLES} locked cycles "
+          f"simulated in Icarus, without wires or clock tree. controller_flat_activity_mw is the "
+          f"same netlist at a flat activity of {FLAT_ACTIVITY}, for comparison, and is not counted.")
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = used.ru_utime + used.ru_stime - start.ru_utime - start.ru_stime
     print(f"cpu time {cpu:.0f} s at {corner.name}", file=sys.stderr)
