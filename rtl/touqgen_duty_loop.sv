@@ -1,21 +1,23 @@
 // Duty-cycle loop: chopped signed search of the receiver code, then slow tracking.
 module touqgen_duty_loop #(
-    // Waits in controller cycles at 150 MHz, each with three cycles of comparator and decision
-    // pipeline. The redundant step of 4 corrects any decision taken within 4 codes of the flip
-    // code, so the waits up to WAIT_8 settle the residual of the start (50 duty points, 316 codes)
-    // and of all earlier steps to 3.5 codes, on the slow corner's averager (poles at 61.1, 7.8 and
-    // 3.7 ns) and on the slower ladder fitted for the loop model. The later waits, also used with
-    // chop high, settle the same sum to about half a code on the slow corner's averager.
-    parameter int WAIT_START   = 49,
-    parameter int WAIT_64      = 37,
-    parameter int WAIT_32      = 32,
-    parameter int WAIT_16      = 26,
-    parameter int WAIT_8       = 20,
-    parameter int WAIT_4       = 26,
+    // Waits in controller cycles at 150 MHz, each including three cycles of comparator and
+    // decision pipeline. The redundant steps of 8 and 4 undo a wrong decision taken within 12 codes
+    // of the flip code on the steps down to the first 8, and within 4 codes on the second 8 and the
+    // first 4, so the waits before those decisions settle the residual of the start (50 duty
+    // points, 316 codes) and of all earlier steps to 11.5 and 3.5 codes, and the later waits, also
+    // used with chop high, settle it to about half a code. The slow corner's averager (poles at
+    // 61.1, 7.8 and 3.7 ns) sets them, and the slower ladder fitted for the loop model also meets
+    // the first two bounds.
+    parameter int WAIT_START   = 40,
+    parameter int WAIT_64      = 28,
+    parameter int WAIT_32      = 22,
+    parameter int WAIT_16      = 16,
+    parameter int WAIT_8       = 22,
+    parameter int WAIT_4       = 25,
     parameter int WAIT_2       = 18,
     parameter int WAIT_1       = 12,
-    parameter int CHOP_WAIT_16 = 37,
-    parameter int CHOP_WAIT_8  = 31,
+    parameter int CHOP_WAIT_16 = 36,
+    parameter int CHOP_WAIT_8  = 30,
     parameter int WAIT_CHOP    = 4
 ) (
     input  logic              clk,
@@ -71,11 +73,11 @@ module touqgen_duty_loop #(
     logic [1:0]        agreed_next;
 
     // STEP SCHEDULE
-    // Steps 0 to 7 are the search with chop low (one redundant step of 4), step 8 rounds it.
-    // Steps 9 to 13 search again with chop high from that code, step 14 rounds, and the mean
+    // Steps 0 to 8 are the search with chop low (redundant steps of 8 and 4), step 9 rounds it.
+    // Steps 10 to 14 search again with chop high from that code, step 15 rounds, and the mean
     // of the two flip codes is applied. A one-bit comparator keeps its offset under chopping,
     // so only the mean of the two flip codes cancels it. A rerun from the kept code starts at
-    // step 1, which reaches 67 codes either way.
+    // step 1, which reaches 75 codes either way.
     logic [6:0] step_size;
     logic [6:0] step_wait;
     always_comb begin
@@ -84,15 +86,16 @@ module touqgen_duty_loop #(
             4'd1:    step_size = 7'd32;
             4'd2:    step_size = 7'd16;
             4'd3:    step_size = 7'd8;
-            4'd4:    step_size = 7'd4;
+            4'd4:    step_size = 7'd8;
             4'd5:    step_size = 7'd4;
-            4'd6:    step_size = 7'd2;
-            4'd7:    step_size = 7'd1;
-            4'd9:    step_size = 7'd16;
-            4'd10:   step_size = 7'd8;
-            4'd11:   step_size = 7'd4;
-            4'd12:   step_size = 7'd2;
-            4'd13:   step_size = 7'd1;
+            4'd6:    step_size = 7'd4;
+            4'd7:    step_size = 7'd2;
+            4'd8:    step_size = 7'd1;
+            4'd10:   step_size = 7'd16;
+            4'd11:   step_size = 7'd8;
+            4'd12:   step_size = 7'd4;
+            4'd13:   step_size = 7'd2;
+            4'd14:   step_size = 7'd1;
             default: step_size = 7'd0;
         endcase
 
@@ -100,11 +103,11 @@ module touqgen_duty_loop #(
             4'd0:               step_wait = 7'(WAIT_64);
             4'd1:               step_wait = 7'(WAIT_32);
             4'd2:               step_wait = 7'(WAIT_16);
-            4'd3:               step_wait = 7'(WAIT_8);
-            4'd4, 4'd5, 4'd11:  step_wait = 7'(WAIT_4);
-            4'd6, 4'd12:        step_wait = 7'(WAIT_2);
-            4'd9:               step_wait = 7'(CHOP_WAIT_16);
-            4'd10:              step_wait = 7'(CHOP_WAIT_8);
+            4'd3, 4'd4:         step_wait = 7'(WAIT_8);
+            4'd5, 4'd6, 4'd12:  step_wait = 7'(WAIT_4);
+            4'd7, 4'd13:        step_wait = 7'(WAIT_2);
+            4'd10:              step_wait = 7'(CHOP_WAIT_16);
+            4'd11:              step_wait = 7'(CHOP_WAIT_8);
             default:            step_wait = 7'(WAIT_1);
         endcase
     end
@@ -201,15 +204,15 @@ module touqgen_duty_loop #(
         end else if (mode == SEARCH) begin
             if (wait_count != 7'd0) begin
                 wait_next = wait_count - 7'd1;
-            end else if (step_index == 4'd8) begin
+            end else if (step_index == 4'd9) begin
                 // A code held at an end with the comparator on the same side is a fault.
                 first_code_next  = 8'(rounded);
                 first_fault_next = (at_top && !duty_hi) || (at_bottom && duty_hi);
                 code_next        = 8'(rounded);
                 chop_next        = 1'b1;
-                step_index_next  = 4'd9;
+                step_index_next  = 4'd10;
                 wait_next        = (rounded != wide) ? 7'(WAIT_1) : 7'(WAIT_CHOP);
-            end else if (step_index == 4'd14) begin
+            end else if (step_index == 4'd15) begin
                 mode_next        = TRACK;
                 code_next        = mean;
                 target_next      = 9'(mean);

@@ -258,7 +258,7 @@ module logic_tb;
 
     // COLD LOCK
     // The bound at 450 MHz keeps the margin to the 5 us limit, so a longer search shows here.
-    localparam real COLD_LOCK_450_NS = 4200.0;
+    localparam real COLD_LOCK_450_NS = 4000.0;
 
     task automatic case_cold(input real fin_mhz);
         real taken;
