@@ -40,8 +40,9 @@ def main() -> None:
     for fine, style in ((0, "o-"), (255, "s-")):
         coarse = sorted(table[fine])
         axes.plot(coarse, [table[fine][code] for code in coarse], style, markersize=3, label=f"fine {fine}")
-    for period_ps, name in ((1e6 / 600, "600 MHz"), (1e6 / 450, "450 MHz")):
-        axes.axhline(period_ps, color="grey", linewidth=0.8, linestyle="--")
+    for mhz, style in ((600, "--"), (450, "--"), (650, ":"), (415, ":")):
+        period_ps, name = 1e6 / mhz, f"{mhz} MHz"
+        axes.axhline(period_ps, color="grey", linewidth=0.8, linestyle=style)
         axes.annotate(name, (0, period_ps), textcoords="offset points", xytext=(2, 3), fontsize=8, color="grey")
     axes.set_xlabel("coarse code")
     axes.set_ylabel("line delay, tap 0 to tap 4 (ps)")
