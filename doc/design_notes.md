@@ -45,7 +45,8 @@ Each note is a design failure that we met on the way, with its cause and the fix
 - **An asynchronous input reached the read data.** The status register read the `locked` pin, which is gated by the raw `lost`. The register now reads the lock flag gated by the synchronized `lost`, and the raw gating stays on the pin, where the controller clock may already have stopped.
 - **N saturated at the ends of the coarse range.** The N search always used coarse + 1, so a lock at (0, 17) read N = 17 and one at (31, 240) read N = 15 in the logic bench. The side is now chosen so that both fine codes stay in range, a search that ends at fine 0 or 255 retries the other side once, and with no valid side the old N is kept and a status bit says so.
 - **N was never corrected after a carry.** After a carry in lock the fine code now walks until it turns back and is averaged over 64 cycles. The new N is taken from that average when the code stayed within four steps. In the logic bench an N 20 % off is corrected to 97 (true 97.4) at the first carry, and the second carry moves the line by 1.2 ps where it moved 14.5 ps before. Spreading a carry over the stages is not built, so the first carry with a stale N still jumps by the N error.
-- **The duty search waited for a 40 ns averager.** The averager is 61 ns at slow. The waits now settle each step to half a code at that time constant. The search takes about 451 controller cycles, and cold lock at 450 MHz reads 4.5 to 4.6 µs, close to the 5 µs row.
+- **The duty search waited for a 40 ns averager.** The averager is 61 ns at slow. Waits that settle every step to half a code at that time constant made the search about 451 controller cycles, and cold lock at 450 MHz read 4.5 to 4.6 µs in the model, close to the 5 µs row.
+- **Half-code waits on every step were more than the search needs.** A decision taken within the redundancy of the later steps is undone by them. The search with chop low now has redundant steps of 8 and 4, and the waits before them settle the summed residual of the averager to 11.5 and 3.5 codes. The steps after them still settle to half a code. A script that tried every sequence of wrong decisions within those allowances gave the same worst end error (1.5 codes) as half-code waits throughout. The search takes about 380 cycles, and cold lock at 450 MHz reads 3.96 µs in the model at every corner. The lock window could start once the codes are found, which would save up to 0.57 µs more. That changes what the window means and is not built.
 - **The chopped mean sat half a code high.** Each flip code is the lowest code that reads high, so the mean of the two is now taken without the extra half step. The logic bench's duty settling sweep found it (code -40 against -41.67).
 - **A retune without a gap crawled.** A lock drop while tracking, a range restart, a failed or stalled relock and a gap with `codes_valid` clear now start the warm search, which reruns the coarse, fine, N and duty searches from the kept duty code. `calibrated` is cleared only by a cold start.
 - **Relock could not pass one coarse code either side.** When the three checked codes read the same side, the check now walks one code at a time with two-decision trials until the verdict flips. The time-out restarts at each walk step, and a failed relock runs the warm search. The logic bench relocks after 4.2 coarse steps of drift at the fast corner's figures in 1.66 µs.
