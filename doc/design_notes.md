@@ -11,6 +11,12 @@ Each note is a design failure that we met on the way, with its cause and the fix
 - **Fine range in coarse steps follows the corner** (3.2 typical, 2.6 slow, 4.0 fast), because the MIM coarse bank follows the cap corner and the MOS fine bank does not. Three steps at slow would force a 17 ps coarse step at typical and push the top code at fast below the 450 MHz row. We kept the range row. The 2.6 at slow is listed as a missed budget.
 - **Top stage delay at fast is 596 ps against the 620 ps budget.** With a 5-bit coarse bank, an 8-bit fine bank, a fine step of at most 1.0 ps and a fine range of three coarse steps, the top at typical is about 250 + 31·20 + 62 ps, and fast runs at 0.66 of typical. The range row itself (450 MHz) is met with 418 MHz.
 - **Output and sense buffers shifted duty differently.** A tap edge is slow, so each buffer's skew follows its first inverter's switching point, and a half-size sense buffer differed from the output buffer by 7 ps (0.43 % at 600 MHz). The sense buffer is now the output buffer scaled by 33/43, and the two differ by 0.14 ps (typical), -0.65 ps (slow) and 0.24 ps (fast).
+- **The line bench's tap loads were lighter than the top level's.** It stood for every detector input with one kit inverter, while a top-level tap carries about 80 fF more gate. It reported 656 MHz at slow where the top level reached 600 MHz with about 1 % of margin. The line bench now builds each tap's load from the top level's own netlist (buffers, their loads and the averagers whole, the detector, sampler and divider inputs as gate-only copies with their wires), and a test fails if the two differ.
+- **The mid-node dummy copied buffers that had since grown.** It carried 1.45 µm² of gate while a tap carries 11.8 µm². It now copies the same input devices as the tap loads, plus the same wire, and a test holds it to them. With both halves on the real load the slow bottom code fell to 574 MHz.
+- **Range margin on the real loads.** The inverters went from L = 0.34 µm to 0.28 µm, with widths scaled to keep the drive, and the banks were rescaled by 0.99 (coarse) and 1.02 (fine). On the line bench with top-level loads the bottom codes reach 945, 662 and 1287 MHz and the top codes 273, 175 and 409 MHz at typical, slow and fast, and every crossing meets both margins (line bench runs of this tree). The margins are 1.8 % above 650 MHz at slow and 1.5 % below 415 MHz at fast, so a later load on the taps will show there first.
+- **The stage bench reported a false duty distortion.** Its driver stage drove the stage under test with no tap load, so the two edges differed in slew. With the driver's output loaded as a tap, the distortion at typical is 0.04 % where it read 0.36 %. The line bench's figure, worst of stages 1 to 4 at 600 MHz, is at most 0.073 % at every corner and crossing.
+- **Fine range at slow, three attempts.** The committed stage gave 2.60 coarse steps at slow, L = 0.28 µm with the old banks 2.58, and the rescaled banks 2.65 (2.47 at ss, -40 °C). The fine range in coarse steps at slow is 0.82 of typical's, because the MIM coarse bank follows the cap corner and the MOS fine bank does not. The fine step at typical is held to 0.25 ps a stage by the dither budget, and the coarse step at typical cannot fall below about 18.8 ps a stage without the top code at fast passing 415 MHz. That caps the range near 3.4 at typical and 2.8 at slow, so three coarse steps at slow are out of reach with this bank structure. The row stays listed with 2.65 as its best figure.
+- **The jitter deck's current probes shared the sense nets' names** once the line bench copied the top level's loads, and the noise deck failed with a singular matrix after 26 CPU minutes. The probes were renamed.
 - **Line drift over 40 °C at fast is beyond its budget.** At the fast corner the line at its 450 MHz lock codes moves by about 200 ps when warmed by 40 °C, 4.2 coarse steps of 47.5 ps, while one coarse code either side plus half the fine range covers 3.0. With the fine step held to 1 ps at typical by the dither budget, an 8-bit fine bank spans about 191 ps at fast, and the relock can absorb at most about a third plus a half of that, 160 ps. The model's relock meets 2 µs at every corner in the sign-off run (1.69 µs with the lock at coarse 28, fine 156), but an earlier model run with the fast lock at coarse 30, fine 96 fell back to the cold sequence and took 4.71 µs. So relock at fast depends on where the fine code sits, and the line's tempco at fast (0.22 %/K) must come down by about a fifth to give it margin. This is open.
 
 ## Receiver and duty detector
