@@ -62,37 +62,58 @@ module touqgen_registers (
     end
 
     // SETTINGS
-    logic settings_clk;
-    touqgen_clock_gate settings_gate (
+    // The settings sit behind two gates of about 31 flops each, because the clock tree of a
+    // single gate over all 62 needed a root buffer beyond the fanout limit of 8.
+    logic line_write, loop_write;
+    logic line_clk, loop_clk;
+    assign line_write = reg_wr && ((reg_addr == ADDR_WINDOW) || (reg_addr == ADDR_PRESET_COARSE) ||
+                                   (reg_addr == ADDR_PRESET_FINE) || (reg_addr == ADDR_PRESET_STEP));
+    assign loop_write = reg_wr && ((reg_addr == ADDR_PRESET_DUTY) || (reg_addr == ADDR_RELOCK_LIMIT) ||
+                                   (reg_addr == ADDR_DUTY_PERIOD) || (reg_addr == ADDR_WALK_LIMIT));
+
+    touqgen_clock_gate line_gate (
         .clk       (clk),
-        .enable    (reg_wr),
-        .gated_clk (settings_clk)
+        .enable    (line_write),
+        .gated_clk (line_clk)
     );
 
-    always_ff @(posedge settings_clk or negedge rst_n) begin
+    touqgen_clock_gate loop_gate (
+        .clk       (clk),
+        .enable    (loop_write),
+        .gated_clk (loop_clk)
+    );
+
+    always_ff @(posedge line_clk or negedge rst_n) begin
         if (!rst_n) begin
             window        <= 10'd64;
             preset_coarse <= 5'd0;
             preset_fine   <= 8'd128;
             preset_step   <= 8'd80;
-            preset_duty   <= 8'd0;
-            relock_limit  <= 10'd200;
-            duty_period   <= 8'd32;
-            walk_limit    <= 5'd31;
-        end else begin
-            if (reg_wr) begin
-                case (reg_addr)
-                    ADDR_WINDOW:        window        <= reg_wdata[9:0];
-                    ADDR_PRESET_COARSE: preset_coarse <= reg_wdata[4:0];
-                    ADDR_PRESET_FINE:   preset_fine   <= reg_wdata[7:0];
-                    ADDR_PRESET_STEP:   preset_step   <= reg_wdata[7:0];
-                    ADDR_PRESET_DUTY:   preset_duty   <= reg_wdata[7:0];
-                    ADDR_RELOCK_LIMIT:  relock_limit  <= reg_wdata[9:0];
-                    ADDR_DUTY_PERIOD:   duty_period   <= reg_wdata[7:0];
-                    ADDR_WALK_LIMIT:    walk_limit    <= reg_wdata[4:0];
-                    default: ;
-                endcase
-            end
+        end else if (line_write) begin
+            case (reg_addr)
+                ADDR_WINDOW:        window        <= reg_wdata[9:0];
+                ADDR_PRESET_COARSE: preset_coarse <= reg_wdata[4:0];
+                ADDR_PRESET_FINE:   preset_fine   <= reg_wdata[7:0];
+                ADDR_PRESET_STEP:   preset_step   <= reg_wdata[7:0];
+                default: ;
+            endcase
+        end
+    end
+
+    always_ff @(posedge loop_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            preset_duty  <= 8'd0;
+            relock_limit <= 10'd200;
+            duty_period  <= 8'd32;
+            walk_limit   <= 5'd31;
+        end else if (loop_write) begin
+            case (reg_addr)
+                ADDR_PRESET_DUTY:  preset_duty  <= reg_wdata[7:0];
+                ADDR_RELOCK_LIMIT: relock_limit <= reg_wdata[9:0];
+                ADDR_DUTY_PERIOD:  duty_period  <= reg_wdata[7:0];
+                ADDR_WALK_LIMIT:   walk_limit   <= reg_wdata[4:0];
+                default: ;
+            endcase
         end
     end
 
