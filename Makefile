@@ -50,17 +50,19 @@ signoff:
 # MAIN JOB
 loop: build
 	$(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER) --at fin_mhz=$(FIN)
-	$(PYTHON) scripts/plot_lock.py build/signoff/touqgen.sim.loop/spec/loop/$(CORNER)_fin_mhz_$(FIN).0 \
-	  --title "transistor loop, $(CORNER), $(FIN) MHz" --out build/lock_transient_$(CORNER)_$(FIN).png
+	$(PYTHON) scripts/plot_lock.py build/signoff/touqgen.sim.loop/spec/loop/$(CORNER)_fin_mhz_$(FIN).0/settling \
+	  --title "behavioural settling run, $(CORNER), $(FIN) MHz" --run "behavioural stages" \
+	  --out build/lock_settling_$(CORNER)_$(FIN).png
 
 behavioural-loop: build
 	$(PYTHON) benches/behavioural_loop.py --fin-mhz $(FIN)
 
-# The whole settling run on transistors, also where CI runs the behavioural settling run and
-# ten reference cycles instead. Its run folder is build/work/loop/full_CORNER_FIN.
+# The whole settling run on transistors, where CI runs the behavioural settling run and ten
+# reference cycles instead. It runs outside signoff, whose time-out fits the CI run, in build/hand/CORNER.
 loop-full: build
-	TOUQGEN_LOOP=full $(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER) --at fin_mhz=$(FIN) \
-	  --out build/work/loop/full_$(CORNER)_$(FIN)
+	TOUQGEN_LOOP=full TOUQGEN_CORNER=$(CORNER) SIGNOFF_FIN_MHZ=$(FIN) $(PYTHON) benches/loop.py loop
+	$(PYTHON) scripts/plot_lock.py build/hand/$(CORNER) \
+	  --title "transistor loop, $(CORNER), $(FIN) MHz" --out build/lock_transient_$(CORNER)_$(FIN).png
 
 # BENCHES
 line:

@@ -82,7 +82,8 @@ def deck(stage: dict[str, float], fin_mhz: float, duty_pct: float, pins: dict[st
     recorded = ["d_ctl", "d_rstn", "d_t0", "d_t4", "up", "duty_hi", "active"] + cosim.OUTPUTS
     held = f"aheld [held] [held_level] code_dac\n" if stop_when_held else ""
     stop_line = f"stop when v(held_level) > {vdd / 2}\n" if stop_when_held else ""
-    saved = "v(average) v(held_level)" if stop_when_held else "v(average)"
+    saved = "v(average) v(held_level) v(tap0) v(tap4)" if stop_when_held else "v(average)"
+    taps = "set wr_singlescale\nset wr_vecnames\nwrdata taps.txt v(tap0) v(tap4)\n" if stop_when_held else ""
 
     return f"""touqgen behavioural loop, {fin_mhz:g} MHz, input duty {duty_pct:g} %
 
@@ -162,7 +163,7 @@ acodes [{" ".join(code_bits)}] [{" ".join(code_nodes)}] code_dac
 * ngspice lowers trtol to 1 once XSPICE devices are present; the 1 ps maximum step rules here.
 set xtrtol=7
 {stop_line}run
-eprvcd {" ".join(recorded)} > loop.vcd
+{taps}eprvcd {" ".join(recorded)} > loop.vcd
 .endc
 .end
 """

@@ -25,7 +25,7 @@ PARENTS = ["delay_line", "duty_detector", "touqgen"]
 
 MINIMUM_STEPS = 10         # initial phase error the run must carry, in top-level fine steps
 MAX_CYCLES = 130           # controller cycles at most; a run stops once lock has been held
-TOP_CYCLES = 7             # input cycles of each fixed-code run, settled after four
+TOP_CYCLES = 6             # input cycles of each fixed-code run, settled after three
 TOP_SPAN = 48              # fine codes between the two fixed-code runs
 RESET_NS = 2.0
 MODEL_CYCLES = 80          # controller cycles of the modelled step
@@ -33,8 +33,9 @@ HOST_CYCLES = 14           # controller cycles from reset to the load of the ste
 REFERENCE_CYCLES = 10
 
 # Corner and input frequency whose transistor settling run takes over 30 CPU minutes. These run
-# the behavioural settling run and ten reference cycles on transistors instead.
-SUBSTITUTED: set[tuple[str, int]] = set()
+# the behavioural settling run and ten reference cycles on transistors instead. With the code
+# registers in the line, the whole settling run measured 36.6 CPU minutes at slow, 600 MHz.
+SUBSTITUTED: set[tuple[str, int]] = {(corner, fin) for corner in ("typ", "slow", "fast") for fin in (450, 600)}
 
 SWEEPS: dict[Path, list] = {}  # line sweep of each run folder
 EDGE_SKIP = 1.25           # input periods left out after each code update
@@ -322,12 +323,15 @@ def transistor_edges(folder: Path, vdd: float) -> tuple[dict, np.ndarray, np.nda
     return wires, ctl, tap0, tap4
 
 
-def behavioural_edges(folder: Path) -> tuple[dict, np.ndarray, np.ndarray, np.ndarray]:
-    """The same from a behavioural run, whose taps pass through threshold bridges."""
+def behavioural_edges(folder: Path, vdd: float) -> tuple[dict, np.ndarray, np.ndarray, np.ndarray]:
+    """The same from a behavioural run, with the tap edges read from the analog ramps."""
     wires = cosim.read_vcd(folder / "loop.vcd")
-    ctl, tap0, tap4 = (cosim.edges(wires[name]) for name in ("d_ctl", "d_t0", "d_t4"))
+    ctl = cosim.edges(wires["d_ctl"])
     if ctl.size < 10:
         raise SimulationError(f"clk_ctl has {ctl.size} rising edges in the behavioural run")
+    table = measure.read_wrdata(folder / "taps.txt", required=("time", "v(tap0)", "v(tap4)"))
+    tap0 = measure.edge_times(table["time"], table["v(tap0)"], vdd / 2, "rise", hysteresis=0.1 * vdd)
+    tap4 = measure.edge_times(table["time"], table["v(tap4)"], vdd / 2, "rise", hysteresis=0.1 * vdd)
     return wires, ctl, tap0, tap4
 
 
@@ -344,6 +348,10 @@ def step_record(wires: dict, ctl: np.ndarray, tap0: np.ndarray, tap4: np.ndarray
         locked=cosim.level_at(wires["locked"], live[start:]),
         held=cosim.level_at(wires["held"], live[start:]),
     )
+    if tap4.size == 0 or tap4[-1] < ctl[-1] - 4 * period:
+        last = f"{tap4[-1] * 1e9:.1f} ns" if tap4.size else "never"
+        raise MeasurementError(f"tap 4 stopped toggling (last rising edge {last}, run ends at {ctl[-1] * 1e9:.1f} ns), "
+                               f"so the line swallows its pulses; locked = 0")
     times, errors = measure.phase_errors(tap0[tap0 > ctl[start] - period], tap4[tap4 > ctl[start]])
     return codes, dict(time=times, error=errors)
 
@@ -401,7 +409,7 @@ def save(folder: Path, codes: dict, errors: dict, simulated: np.ndarray, modelle
             writer.writerow([f"{time:.6e}", f"{error * 1e12:.4f}"])
     with (folder / "step_response.csv").open("w", newline="") as stream:
         writer = csv.writer(stream)
-        writer.writerow(["cycle", "schematic_ps", "model_ps"])
+        writer.writerow(["cycle", "run_ps", "model_ps"])
         for cycle in range(min(simulated.size, modelled.size)):
             writer.writerow([cycle, f"{simulated[cycle] * 1e12:.4f}", f"{modelled[cycle] * 1e12:.4f}"])
 
@@ -449,7 +457,7 @@ def settling_run(corner, fitted: Line, fin_mhz: float) -> tuple[dict[str, float]
     run_deck(behavioural_loop.deck(stage, fin_mhz, 50, cosim.preset_pins(coarse, preset), stop, 1e-12, corner.vdd,
                                    stop_when_held=True), folder, "loop", extra_init=models)
     minutes = cpu_minutes(before)
-    found = step_figures(folder, behavioural_edges(folder), fitted, fin_mhz, coarse, preset, corner.vdd,
+    found = step_figures(folder, behavioural_edges(folder, corner.vdd), fitted, fin_mhz, coarse, preset, corner.vdd,
                          fitted.fine_step_ps * 1e-12)
     return found, minutes
 
@@ -457,20 +465,20 @@ def settling_run(corner, fitted: Line, fin_mhz: float) -> tuple[dict[str, float]
 def reference_run(corner, fin_mhz: float, coarse: int, fine: int, fine_step: float) -> dict[str, float]:
     """REFERENCE_CYCLES controller cycles of the transistor loop started at the top level's lock code."""
     period = 1e-6 / fin_mhz
-    stop = RESET_NS * 1e-9 + (HOST_CYCLES + REFERENCE_CYCLES + 3) * 4 * period
+    stop = RESET_NS * 1e-9 + (HOST_CYCLES + REFERENCE_CYCLES + 4) * 4 * period
     run_deck(deck(corner, fin_mhz, coarse, fine, stop, "loop.vcd", "loop.txt"), corner.folder, "loop")
     wires, ctl, tap0, tap4 = transistor_edges(corner.folder, corner.vdd)
     codes, errors = step_record(wires, ctl, tap0, tap4, coarse, fine, period)
     cycles = codes["time"][:REFERENCE_CYCLES + 1]
-    if cycles.size < REFERENCE_CYCLES + 1 or codes["fine"].size < REFERENCE_CYCLES + 2:
+    if cycles.size < REFERENCE_CYCLES + 1 or codes["fine"].size < REFERENCE_CYCLES + 3:
         raise MeasurementError(f"the reference run holds {cycles.size - 1} cycles after the preset, "
                                f"{REFERENCE_CYCLES} needed")
     error = loop_step.cycle_errors(cycles, errors["time"], errors["error"], period, EDGE_SKIP)
     counts = loop_step.divider_counts(tap0, cycles)
-    checked, wrong = loop_step.corrections(error, codes["fine"][:REFERENCE_CYCLES + 2], fine_step)
+    checked, wrong = loop_step.corrections(error, codes["fine"][:REFERENCE_CYCLES + 3], fine_step)
     print("reference cycles: tap 0 edges a cycle " + " ".join(f"{count:d}" for count in counts)
           + "; phase error ps " + " ".join(f"{value * 1e12:.1f}" for value in error)
-          + "; fine codes " + " ".join(f"{value:.0f}" for value in codes["fine"][:REFERENCE_CYCLES + 2]))
+          + "; fine codes " + " ".join(f"{value:.0f}" for value in codes["fine"][:REFERENCE_CYCLES + 3]))
     return dict(reference_count_errors=float(np.count_nonzero(counts != 4)),
                 reference_corrections=float(checked), reference_wrong_corrections=float(wrong))
 
@@ -521,8 +529,11 @@ def main() -> int:
                       "closed around the loop model fitted at this corner, whose lock code is set to this run's "
                       "equilibrium code")
         else:
-            found, settling_minutes = settling_run(corner, fitted, fin_mhz)
-            found["settling_locked"] = found["locked"]
+            # The settling run's stages are ideal ramps, so its dither and its agreement with the model
+            # say nothing about the transistors. They carry the settling_ prefix, and the dither and
+            # model agreement rows stay unmeasured in this mode.
+            settled, settling_minutes = settling_run(corner, fitted, fin_mhz)
+            found = {f"settling_{name}": value for name, value in settled.items()}
             before = resource.getrusage(resource.RUSAGE_CHILDREN)
             found.update(reference_run(corner, fin_mhz, coarse, fine, fine_step))
             found["reference_cpu_minutes"] = cpu_minutes(before)
@@ -530,11 +541,14 @@ def main() -> int:
             found["locked"] = float(found["settling_locked"] == 1 and found["reference_count_errors"] == 0
                                     and found["reference_corrections"] > 0
                                     and found["reference_wrong_corrections"] == 0)
-            origin = ("lock_cycles, phase_error_ps, dither_pp_ps, initial_error_steps and settling_locked come from "
-                      "the behavioural settling run (ramp stages fitted to this corner's line sweep); model_error_pct "
-                      "compares that run's phase step with the RTL closed around the loop model; the reference_* "
-                      "figures come from ten controller cycles on transistors (schematic) started at the top level's "
-                      "lock code; locked needs both runs")
+            found["initial_error_steps"] = found["settling_initial_error_steps"]
+            origin = ("the settling_* figures come from the behavioural settling run (ramp stages fitted to this "
+                      "corner's line sweep, XSPICE detector and counters, Verilated controller); the reference_* "
+                      "figures come from ten controller cycles on transistors (schematic) started at the top "
+                      "level's lock code; locked needs the settling run to lock and hold, and the reference cycles "
+                      "to count four input edges a controller cycle and correct every error over one fine step "
+                      "the right way; model_error_pct and dither_pp_ps need the whole transistor settling run "
+                      "(make loop-full)")
     except (SimulationError, LineError, ModelError, MeasurementError) as error:
         print(f"simulation failed: {error}", file=sys.stderr)
         return 1

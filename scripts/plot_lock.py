@@ -25,6 +25,7 @@ def main() -> None:
     parser.add_argument("folder", type=Path, nargs="?", default=RUN,
                         help="run folder of the loop bench, holding lock_codes.csv, lock_error.csv and step_response.csv")
     parser.add_argument("--title", default="transistor loop, typical, 600 MHz")
+    parser.add_argument("--run", default="schematic", help="what the settling run simulated, for the legend")
     parser.add_argument("--out", type=Path, default=ROOT / "doc" / "plots" / "lock_transient_typ.png")
     args = parser.parse_args()
 
@@ -47,7 +48,7 @@ def main() -> None:
     axes[3].set_ylabel("locked")
     axes[3].set_ylim(-0.1, 1.1)
     axes[3].set_xlabel("time (us)")
-    axes[4].plot(step["cycle"], step["schematic_ps"], "o-", markersize=3, label="schematic, cycle mean")
+    axes[4].plot(step["cycle"], step["run_ps"], "o-", markersize=3, label=f"{args.run}, cycle mean")
     axes[4].plot(step["cycle"], step["model_ps"], "s--", markersize=3, label="model (RTL and fitted cycle model)")
     axes[4].axhline(0, color="gray", linewidth=0.8)
     axes[4].set_ylabel("phase error (ps)")

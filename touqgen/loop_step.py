@@ -118,8 +118,9 @@ def divider_counts(tap0, cycle_starts):
 def corrections(error, fine, step):
     """Cycles whose phase error exceeds one fine step, and how many of them were corrected the wrong way.
 
-    The error of cycle k decides the fine code change from cycle k+1 to k+2. That change must be
-    nonzero and of the opposite sign, since the code steps once a cycle until lock.
+    The error of cycle k decides the fine code change from cycle k+2 to k+3, the loop delay of
+    three cycles. That change must be nonzero and of the opposite sign, since the code steps once
+    a cycle until lock.
     """
     error = np.asarray(error, dtype=float)
     fine = np.asarray(fine, dtype=float)
@@ -127,7 +128,7 @@ def corrections(error, fine, step):
         raise MeasurementError(f"fine step {step} is not positive")
     if not (np.all(np.isfinite(error)) and np.all(np.isfinite(fine))):
         raise MeasurementError("errors or codes hold NaN or infinite entries")
-    count = min(error.size, fine.size - 2)
+    count = min(error.size, fine.size - 3)
     if count < 1:
         raise MeasurementError("too few cycles to see a correction")
     checked = wrong = 0
@@ -135,7 +136,7 @@ def corrections(error, fine, step):
         if abs(error[k]) < step:
             continue
         checked += 1
-        move = fine[k + 2] - fine[k + 1]
+        move = fine[k + 3] - fine[k + 2]
         wrong += int(move == 0 or np.sign(move) == np.sign(error[k]))
     return checked, wrong
 
