@@ -107,7 +107,16 @@ module touqgen_coarse_search (
         end
     end
 
-    always_ff @(posedge clk or negedge rst_n) begin
+    // SEARCH CLOCK
+    // In lock the register is idle except for a carry, so its clock runs only then and in a search.
+    logic search_clk;
+    touqgen_clock_gate search_gate (
+        .clk       (clk),
+        .enable    (load || sar_start || check_start || abort || (mode != IDLE) || step_up || step_down),
+        .gated_clk (search_clk)
+    );
+
+    always_ff @(posedge search_clk or negedge rst_n) begin
         if (!rst_n) begin
             mode        <= IDLE;
             coarse      <= '0;

@@ -140,13 +140,11 @@ module touqgen_fine_loop (
     assign step_corrected = average_end && !measure_abort && average_tight && !tracking_carry &&
                             (step_new != 9'd0) && !step_new[8];
 
-    // The measurement is clocked only while it runs or while a carry is possible. The enable
-    // takes the fine code at either end in place of the carry itself, which keeps the long carry
-    // logic off the clock gate's setup path.
+    // The measurement is clocked only from a carry until it ends.
     logic measure_clk;
     touqgen_clock_gate measure_gate (
         .clk       (clk),
-        .enable    ((measure != MEASURE_IDLE) || (slow && ((fine == 8'd255) || (fine == 8'd0)))),
+        .enable    (tracking_carry || (measure != MEASURE_IDLE)),
         .gated_clk (measure_clk)
     );
 

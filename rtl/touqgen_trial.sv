@@ -56,7 +56,15 @@ module touqgen_trial #(
     assign all_in_range = !(seen_other || !in_range);
 
     // COUNTERS
-    always_ff @(posedge clk or negedge rst_n) begin
+    // The counters are clocked only while a trial runs or starts.
+    logic trial_clk;
+    touqgen_clock_gate trial_gate (
+        .clk       (clk),
+        .enable    (start || busy),
+        .gated_clk (trial_clk)
+    );
+
+    always_ff @(posedge trial_clk or negedge rst_n) begin
         if (!rst_n) begin
             busy        <= 1'b0;
             short_trial <= 1'b0;
