@@ -311,4 +311,18 @@ def test_sampled_offset_of_a_sawtooth_known_answer():
     assert found == pytest.approx(1e-3, abs=0.05e-3)
     assert duty.sampled_offset(time, -wave, edges) == pytest.approx(-1e-3, abs=0.05e-3)
     with pytest.raises(DutyError):
-        duty.sampled_offset(time, wave, edges[:2])
+        duty.sampled_offset(time, wave, edges[:1])
+
+
+def smooth_square(t, ramp=40 * PS):
+    phase = (t / PERIOD) % 1.0 * PERIOD
+    rise = np.clip(phase / ramp, 0, 1)
+    fall = np.clip((phase - 0.45 * PERIOD) / ramp, 0, 1)
+    return VDD * (rise - fall)
+
+
+def test_first_section_fit_finds_an_input_offset():
+    time, nodes = ladder_run(7e-9, [0.6, 0.6, 0.6], lambda t: smooth_square(t) - 0.4e-3, 20 * PERIOD, points=40000)
+    rc, offset = duty.fit_first_section(time, smooth_square(time), nodes)
+    assert rc == pytest.approx(7e-9, rel=0.02)
+    assert offset == pytest.approx(-0.4e-3, abs=0.05e-3)

@@ -429,8 +429,8 @@ def sampled_offset(time, difference, edges, lead=20e-12):
     """
     time, difference = np.asarray(time, dtype=float), np.asarray(difference, dtype=float)
     edges = np.asarray(edges, dtype=float)
-    if edges.size < 3:
-        raise DutyError(f"{edges.size} clock edges, at least 3 needed for a sampled offset")
+    if edges.size < 2:
+        raise DutyError(f"{edges.size} clock edges, at least 2 needed for a sampled offset")
     cycle = float(np.median(np.diff(edges)))
     chosen = edges[(edges - cycle / 2 >= time[0]) & (edges + cycle / 2 <= time[-1])]
     if chosen.size == 0:
@@ -442,3 +442,24 @@ def sampled_offset(time, difference, edges, lead=20e-12):
         mean = np.trapezoid(np.interp(knots, time, difference), knots) / cycle
         offsets.append(float(np.interp(edge - lead, time, difference)) - mean)
     return float(np.mean(offsets))
+
+
+def fit_first_section(time, source, nodes):
+    """R C of a section and the offset of the first section's input, from that section's equation.
+
+    The first rsil sees the whole swing of the sense buffer, so its resistance differs between
+    the high and the low phase. That shows as an offset: the ladder settles at the mean of the
+    source plus this offset, which a linear fit with an intercept finds.
+    """
+    time = np.asarray(time, dtype=float)
+    nodes = np.atleast_2d(np.asarray(nodes, dtype=float))
+    source = np.asarray(source, dtype=float)
+    if nodes.shape[1] != time.size or source.shape != time.shape or nodes.shape[0] < 2:
+        raise DutyError("ladder fit needs the source and at least two nodes on the time grid")
+    slope = np.gradient(nodes[0], time)
+    drive = source - 2 * nodes[0] + nodes[1]
+    basis = np.column_stack([slope, -np.ones_like(slope)])
+    (rc, offset), *_ = np.linalg.lstsq(basis, drive, rcond=None)
+    if not rc > 0:
+        raise DutyError(f"fitted section time constant {rc:.3g} s is not positive")
+    return float(rc), float(offset)
