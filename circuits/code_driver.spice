@@ -1,4 +1,4 @@
-.subckt code_driver coarse_0 coarse_1 coarse_2 coarse_3 coarse_4 fine_0 fine_1 fine_2 fine_3 fine_4 fine_5 fine_6 fine_7 clk_ctl toggle_b coarse_n_0 coarse_n_1 coarse_n_2 coarse_n_3 coarse_t_4 fine_n_0 fine_n_1 fine_n_2 fine_n_3 fine_t_4 fine_t_5 fine_t_6 fine_t_7 enable vdd vss
+.subckt code_driver coarse_0 coarse_1 coarse_2 coarse_3 coarse_4 fine_0 fine_1 fine_2 fine_3 fine_4 fine_5 fine_6 fine_7 clk_ctl toggle_b coarse_n_0 coarse_n_1 coarse_n_2 coarse_n_3 coarse_t_4 fine_t_0 fine_t_1 fine_t_2 fine_t_3 fine_t_4 fine_t_5 fine_t_6 fine_t_7 enable vdd vss
 
 * BUS BUFFERS
 * Each controller output sees one small gate. The inverted bus feeds every register of the line.
@@ -12,14 +12,14 @@ xn_c3 coarse_n_3 coarse_3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0
 xp_c3 coarse_n_3 coarse_3 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; as coarse 0
 xn_c4 coarse_n_4 coarse_4 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; as coarse 0
 xp_c4 coarse_n_4 coarse_4 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; as coarse 0
-xn_f0 fine_n_0 fine_0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; driver gates of eight fine registers
+xn_f0 fine_n_0 fine_0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; feeds the true-bus inverter
 xp_f0 fine_n_0 fine_0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u ; twice the nmos
-xn_f1 fine_n_1 fine_1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; driver gates of eight fine registers
+xn_f1 fine_n_1 fine_1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; feeds the true-bus inverter
 xp_f1 fine_n_1 fine_1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u ; twice the nmos
-xn_f2 fine_n_2 fine_2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; driver gates of eight fine registers
+xn_f2 fine_n_2 fine_2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; feeds the true-bus inverter
 xp_f2 fine_n_2 fine_2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u ; twice the nmos
-xn_f3 fine_n_3 fine_3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; driver gates of eight fine registers
-xp_f3 fine_n_3 fine_3 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; twice the nmos
+xn_f3 fine_n_3 fine_3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; feeds the true-bus inverter
+xp_f3 fine_n_3 fine_3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u ; twice the nmos
 xn_f4 fine_n_4 fine_4 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; feeds the true-bus inverter
 xp_f4 fine_n_4 fine_4 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u ; twice the nmos
 xn_f5 fine_n_5 fine_5 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; feeds the stiff true-bus inverter
@@ -30,9 +30,17 @@ xn_f7 fine_n_7 fine_7 vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.27
 xp_f7 fine_n_7 fine_7 vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 ad=0.544p as=0.544p pd=3.88u ps=3.88u ; twice the nmos
 
 * TRUE BUS FOR THE PREDRIVEN BITS
-* Fine bits 4 to 7 and coarse bit 4 take a predriver behind the register, which inverts once
+* Every fine bit and coarse bit 4 take a predriver behind the register, which inverts once
 * more. A register that opens shares charge with the bus while others may be open, so the
 * widest bits get a stiff bus.
+xn_tfine_0 fine_t_0 fine_n_0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; storage gates of the registers behind it
+xp_tfine_0 fine_t_0 fine_n_0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u ; twice the nmos
+xn_tfine_1 fine_t_1 fine_n_1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; storage gates of the registers behind it
+xp_tfine_1 fine_t_1 fine_n_1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u ; twice the nmos
+xn_tfine_2 fine_t_2 fine_n_2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; storage gates of the registers behind it
+xp_tfine_2 fine_t_2 fine_n_2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u ; twice the nmos
+xn_tfine_3 fine_t_3 fine_n_3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; storage gates of the registers behind it
+xp_tfine_3 fine_t_3 fine_n_3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u ; twice the nmos
 xn_tfine_4 fine_t_4 fine_n_4 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; storage gates of the registers behind it
 xp_tfine_4 fine_t_4 fine_n_4 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u ; twice the nmos
 xn_tfine_5 fine_t_5 fine_n_5 vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u ; storage gates of the registers behind it

@@ -1,30 +1,38 @@
-.subckt fine_register load load_b fine_n_0 fine_n_1 fine_n_2 fine_n_3 fine_t_4 fine_t_5 fine_t_6 fine_t_7 fine_0 fine_1 fine_2 fine_3 fine_4 fine_5 fine_6 fine_7 vdd vss
+.subckt fine_register load load_b fine_t_0 fine_t_1 fine_t_2 fine_t_3 fine_t_4 fine_t_5 fine_t_6 fine_t_7 fine_0 fine_1 fine_2 fine_3 fine_4 fine_5 fine_6 fine_7 vdd vss
 
 * Each bit is a pass gate onto a dynamic node that is rewritten at every load, and a line
 * driver. A set line feeds the channel charge of the bank halves whose node is low, so a line
-* that changes while a node is low kicks that node. Bits 4 to 7 have a predriver, and each
-* stage is scaled to its load, so the bits of a many-bit change switch together and their
-* kicks cancel. A line carries two bank halves, about 3.8 fF a weight unit with its junctions.
+* that changes while a node is low kicks that node. Every bit has a predriver, and each stage
+* is scaled to its load, so the bits of a many-bit change switch together and their kicks
+* cancel. A line carries two bank halves, about 3.8 fF a weight unit with its junctions.
 * bit 0
-xn_tg0 store_0 load fine_n_0 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; min pass gate
-xp_tg0 store_0 load_b fine_n_0 vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u ; min pass gate
-xn_d0 fine_0 store_0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; min
-xp_d0 fine_0 store_0 vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u ; min
+xn_tg0 store_0 load fine_t_0 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; min pass gate
+xp_tg0 store_0 load_b fine_t_0 vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u ; min pass gate
+xn_pre0 drive_0 store_0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; min predriver, keeps the low bits in step
+xp_pre0 drive_0 store_0 vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u ; min predriver, keeps the low bits in step
+xn_d0 fine_0 drive_0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; min
+xp_d0 fine_0 drive_0 vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u ; min
 * bit 1
-xn_tg1 store_1 load fine_n_1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; min pass gate
-xp_tg1 store_1 load_b fine_n_1 vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u ; min pass gate
-xn_d1 fine_1 store_1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; min
-xp_d1 fine_1 store_1 vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u ; min
+xn_tg1 store_1 load fine_t_1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; min pass gate
+xp_tg1 store_1 load_b fine_t_1 vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u ; min pass gate
+xn_pre1 drive_1 store_1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; min predriver, keeps the low bits in step
+xp_pre1 drive_1 store_1 vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u ; min predriver, keeps the low bits in step
+xn_d1 fine_1 drive_1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; min
+xp_d1 fine_1 drive_1 vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u ; min
 * bit 2
-xn_tg2 store_2 load fine_n_2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; min pass gate
-xp_tg2 store_2 load_b fine_n_2 vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u ; min pass gate
-xn_d2 fine_2 store_2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; min
-xp_d2 fine_2 store_2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u ; twice the nmos
+xn_tg2 store_2 load fine_t_2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; min pass gate
+xp_tg2 store_2 load_b fine_t_2 vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u ; min pass gate
+xn_pre2 drive_2 store_2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; min predriver, keeps the low bits in step
+xp_pre2 drive_2 store_2 vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u ; min predriver, keeps the low bits in step
+xn_d2 fine_2 drive_2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; min
+xp_d2 fine_2 drive_2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u ; twice the nmos
 * bit 3
-xn_tg3 store_3 load fine_n_3 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; min pass gate
-xp_tg3 store_3 load_b fine_n_3 vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u ; min pass gate
-xn_d3 fine_3 store_3 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u ; binary with the bank
-xp_d3 fine_3 store_3 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u ; twice the nmos
+xn_tg3 store_3 load fine_t_3 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; min pass gate
+xp_tg3 store_3 load_b fine_t_3 vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u ; min pass gate
+xn_pre3 drive_3 store_3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; min predriver, keeps the low bits in step
+xp_pre3 drive_3 store_3 vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u ; min predriver, keeps the low bits in step
+xn_d3 fine_3 drive_3 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u ; binary with the bank
+xp_d3 fine_3 drive_3 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u ; twice the nmos
 * bit 4
 xn_tg4 store_4 load fine_t_4 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; min pass gate
 xp_tg4 store_4 load_b fine_t_4 vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u ; min pass gate
