@@ -24,11 +24,13 @@ TAP_LOAD_FF = 120
 # DUTY RAMP
 # Input cycles: a hold, then a rise from LOW_PCT to HIGH_PCT and a fall back. The tap driver
 # takes about 2.5 % off the source's duty and the buffers give about 1.4 % back, so the span is
-# centred where the output reads 50 %, with several sigma of the budget's detector error either
-# side. A detector outside it fails the run.
-LOW_PCT, HIGH_PCT = 50.0, 52.0
-HOLD_CYCLES = 32
-RAMP_CYCLES = 150
+# centred where the output reads 50 %. Each chop state's own threshold must lie inside it, and
+# under mismatch the comparator's offset moves those by up to about 3 % of duty either way. A
+# detector outside it fails the run. Decisions during the hold are left out, because the
+# averager is still leaving its preset.
+LOW_PCT, HIGH_PCT = 47.5, 54.5
+HOLD_CYCLES = 24
+RAMP_CYCLES = 180
 TAIL_CYCLES = 8
 WAVES = ["tap", "sense", "clk_0", "clk_ctl", "chop", "duty_hi"]
 
@@ -54,7 +56,7 @@ def deck(corner, duties):
     stop = (len(duties) + 0.5) * period
     control = period / 4 + edge / 2 + CONTROL_DELAY_PS * 1e-12
     netlist = f".include {corner.netlist}" if corner.netlist else ""
-    preset = LOW_PCT / 100 * vdd
+    preset = (LOW_PCT - 1.0) / 100 * vdd
     return f"""duty detector against the duty of its input, {FIN_MHZ} MHz
 .include {corner.header}
 {netlist}
@@ -131,7 +133,9 @@ def main():
         table = read_wrdata(corner.folder / "detector.txt", ["time"] + [f"v({name})" for name in WAVES])
         rising, falling = measure.clock_edges(table["time"], table["v(tap)"], vdd / 2, 0.2 * vdd)
         duty_time, duty_pct = duty.cycle_duty(rising, falling)
-        decisions = duty.read_decisions(table["time"], table["v(clk_ctl)"], table["v(chop)"], table["v(duty_hi)"], vdd)
+        period = 1e-6 / FIN_MHZ
+        decisions = duty.read_decisions(table["time"], table["v(clk_ctl)"], table["v(chop)"], table["v(duty_hi)"], vdd,
+                                        after=(HOLD_CYCLES + 0.25) * period)
         thresholds = duty.ramp_thresholds(decisions, duty_time, duty_pct)
         rising, falling = measure.clock_edges(table["time"], table["v(clk_0)"], vdd / 2, 0.2 * vdd)
         output = duty.ramp_thresholds(decisions, *duty.cycle_duty(rising, falling))
