@@ -15,8 +15,8 @@ from touqgen.line import LineError, Point, find_codes, stdcell_library, sweep  #
 from touqgen.model import ModelError  # noqa: E402
 from touqgen.spice import ROOT, SimulationError, corner_from_env, read_wrdata, run_deck  # noqa: E402
 
-CELLS = ["rx_dcc", "delay_stage", "code_driver", "code_enable", "coarse_register", "fine_register", "out_buffer", "sense_buffer", "bbpd", "tap_sampler", "averager",
-         "comparator", "bias", "div4", "loss_detector"]
+CELLS = ["rx_dcc", "delay_stage", "code_driver", "code_enable", "coarse_register", "fine_register", "out_buffer",
+         "sense_buffer", "bbpd", "tap_sampler", "averager", "comparator", "bias", "div4", "loss_detector"]
 PARENTS = ["delay_line", "duty_detector", "touqgen"]
 DECISIONS = ["up", "rise_0", "rise_1", "rise_2", "fall_0", "fall_1", "fall_2", "active", "duty_hi", "lost"]
 CODES = ([f"coarse_{k}" for k in range(5)] + [f"fine_{k}" for k in range(8)]
@@ -84,7 +84,8 @@ def ladder_nodes():
     resistors = [words[1:3] for words in lines if words[-1] == "rsil"]
     chain, node = [], ports[0]
     while True:
-        following = [b if a == node else a for a, b in resistors if node in (a, b) and (b if a == node else a) not in chain + [ports[0]]]
+        following = [b if a == node else a for a, b in resistors
+                     if node in (a, b) and (b if a == node else a) not in chain + [ports[0]]]
         if not following:
             break
         node = following[0]
