@@ -99,4 +99,6 @@ Each note is a design failure that we met on the way, with its cause and the fix
 
 - **The line is 1.5 mW a stage against the plan's 1.0 mW.** A peak current of 2 mA a half at slow sets the inverter size, and the lock delay sets the switched charge. The total (14.0 mW at typical, 600 MHz) still meets the 15 mW row, with little margin.
 - **The controller estimate is 2.8 mW against the plan's 1.5 mW.** Of it, 2.1 mW is the clock pins of 270 flops at 150 MHz and stays at any data activity. Clock gating of idle registers is the way down.
+- **The controller grew past the power margin.** The warm search, relock walk and N correction took the controller from 3726 to 5041 cells (359 flops), and with a flat activity of 0.1 its estimate rose from 2.8 to 3.8 mW, leaving 0.22 mW of margin on the power row before the code path. Activity taken from a locked run alone brought it to 3.37 mW, because most of it is the flops' clock pins. Seven clock gates (the kit's integrated clock gate) now stop the clocks of registers that hold in lock: the settings, the trial counters, the coarse search, the N measurement, the relock time-out and the search results. The estimate is 1.63 mW, from a gate-level run of the synthesised netlist over 4096 locked cycles read into OpenSTA, and the total is 12.94 mW at typical, 600 MHz, with the code path (power bench). The estimate has no wires and no clock tree.
+- **One clock gate over all 62 settings flops broke the flow's fanout limit** (a clock buffer with fanout 16 against 8). The settings are split over two gates by address.
 - **The circuit fault on a coarse bit weight turned into a crash** once the line bench began to reject a coarse code that does not raise the delay, and a crash is no catch. The planted fault is now an oversized MSB capacitor, which keeps the codes monotonic and breaks the overlap row.
