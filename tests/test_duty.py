@@ -231,29 +231,36 @@ def square(t):
     return VDD * (((t / PERIOD) % 1.0) < 0.45)
 
 
-def test_section_time_constant_known_answer():
-    time, nodes = ladder_run(7e-9, [0.6, 0.6, 0.6], square, 20 * PERIOD)
-    rc = duty.fit_section_rc(time, square(time), nodes)
-    assert rc == pytest.approx(7e-9, rel=0.02)
+def test_ladder_matches_a_direct_integration():
+    time, nodes = ladder_run(7e-9, [0.6, 0.58, 0.57], smooth_square, 30 * PERIOD, points=6000)
+    found = duty.Ladder(7e-9).response(time, smooth_square(time), [0.6, 0.58, 0.57])
+    assert found[-1] == pytest.approx(nodes[:, -1], abs=1e-5)
 
 
-def test_preset_reaches_the_target():
-    start = np.array([0.6, 0.6, 0.6])
-    elapsed = 2.2 * PERIOD
-    time, nodes = ladder_run(7e-9, start, square, elapsed, points=2)
-    target = np.array([0.54, 0.541, 0.542])
-    preset = duty.preset_values(start, nodes[:, -1], target, 7e-9, elapsed)
-    _, again = ladder_run(7e-9, preset, square, elapsed, points=2)
-    assert again[:, -1] == pytest.approx(target, abs=1e-6)
+def test_settled_ladder_and_slow_correction():
+    ladder = duty.Ladder(7e-9)
+    time = np.linspace(0, 300e-9, 75001)
+    source = smooth_square(time)
+    settled_time, settled = ladder.periodic(time, source, 20 * PERIOD, PERIOD)
+    long_run = ladder.response(time, source, [0.54] * 3)
+    assert long_run[-1] == pytest.approx(settled[-1], abs=2e-5)
+
+    start = np.array([0.60, 0.60, 0.60])
+    elapsed_index = np.searchsorted(settled_time, 40 * PERIOD)
+    first = ladder.response(time, source, start)[time >= 20 * PERIOD][elapsed_index] - settled[elapsed_index]
+    corrected = start + ladder.slow_correction(first, settled_time[elapsed_index])
+    second = ladder.response(time, source, corrected)[time >= 20 * PERIOD][elapsed_index] - settled[elapsed_index]
+    assert abs(first[-1]) > 5e-3
+    assert abs(second[-1]) < 0.05 * abs(first[-1])
 
 
-def test_preset_refuses_bad_inputs():
+def test_ladder_refuses_bad_inputs():
     with pytest.raises(DutyError):
-        duty.preset_values([0.6, 0.6], [0.6, 0.6, 0.6], [0.6, 0.6, 0.6], 7e-9, 1e-9)
+        duty.Ladder(7e-9).response([0.0, 2e-9, 1e-9], [0.0, 1.2, 0.0], [0.6] * 3)
     with pytest.raises(DutyError):
-        duty.preset_values([0.6] * 3, [0.6] * 3, [0.6] * 3, -7e-9, 1e-9)
+        duty.Ladder(7e-9).periodic(np.linspace(0, 1e-9, 10), np.zeros(10), 0.5e-9, PERIOD)
     with pytest.raises(DutyError):
-        duty.fit_section_rc(np.arange(10.0), np.zeros(10), np.zeros((3, 10)))
+        duty.fit_first_section(np.arange(10.0), np.zeros(10), np.zeros((1, 10)))
 
 
 # DETECTOR RAMP

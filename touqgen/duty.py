@@ -245,11 +245,10 @@ def model_decisions(path, vdd, vmid, offset_v):
     return chop0, chop1
 
 
-# AVERAGER PRESET
+# AVERAGER LADDER
 # The averager is a ladder of equal rsil and cap_cmim sections. A transistor run starts the
 # receiver and line from an operating point, so the first cycles of the sense buffer output
-# are wrong and charge the ladder away from its settled value. The ladder is linear, so a
-# first run gives the start values that put it on its settled value once those cycles are over.
+# are wrong and charge the ladder away from its settled value.
 
 def ladder_matrix(sections):
     """M of RC dv/dt = M v + e1 u for a ladder of equal sections with an open end."""
@@ -258,48 +257,6 @@ def ladder_matrix(sections):
     matrix = -2.0 * np.eye(sections) + np.eye(sections, k=1) + np.eye(sections, k=-1)
     matrix[-1, -1] = -1.0
     return matrix
-
-
-def fit_section_rc(time, source, nodes):
-    """Time constant R C of one section, by least squares on the ladder's node equations.
-
-    nodes holds the node voltages from the input end, one row each. The last node carries the
-    comparator's input and kickback, so only the inner equations are used.
-    """
-    time = np.asarray(time, dtype=float)
-    nodes = np.atleast_2d(np.asarray(nodes, dtype=float))
-    source = np.asarray(source, dtype=float)
-    if nodes.shape[1] != time.size or source.shape != time.shape or nodes.shape[0] < 2:
-        raise DutyError("ladder fit needs the source and at least two nodes on the time grid")
-    full = np.vstack([source, nodes])
-    slopes, drives = [], []
-    for k in range(1, nodes.shape[0]):
-        slopes.append(np.gradient(full[k], time))
-        drives.append(full[k - 1] - 2 * full[k] + full[k + 1])
-    slopes, drives = np.concatenate(slopes), np.concatenate(drives)
-    scale = float(np.dot(slopes, slopes))
-    if not scale > 0:
-        raise DutyError("the ladder nodes do not move, so no time constant can be fitted")
-    rc = float(np.dot(slopes, drives) / scale)
-    if not rc > 0:
-        raise DutyError(f"fitted section time constant {rc:.3g} s is not positive")
-    return rc
-
-
-def preset_values(start, reached, target, rc, elapsed):
-    """Start values that reach `target` after `elapsed` where `start` reached `reached`.
-
-    Follows from v(t) = Phi(t) v(0) + forced response, with the same input in both runs.
-    """
-    from scipy.linalg import expm
-
-    start, reached, target = (np.asarray(values, dtype=float) for values in (start, reached, target))
-    if not start.shape == reached.shape == target.shape or start.ndim != 1:
-        raise DutyError("start, reached and target values differ in length")
-    if not (rc > 0 and elapsed >= 0):
-        raise DutyError("section time constant must be positive and elapsed time not negative")
-    transition = expm(ladder_matrix(start.size) * elapsed / rc)
-    return start + np.linalg.solve(transition, target - reached)
 
 
 # IDEAL LADDER
