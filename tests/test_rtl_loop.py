@@ -153,13 +153,19 @@ def test_recorded_decisions_follow_the_decode(loop):
     cycle_s = 4 / 450e6
     edge = {round(time / cycle_s): k for k, time in enumerate(record["time_s"])}
 
-    verdicts = set()
+    verdicts, checked = set(), 0
     for row in range(1, trace["time_s"].size - 1):
         delay = line.delay_ps(trace["coarse"][row], trace["fine"][row])
-        duty = trace["duty_pct"][row] / 100
+        duty = KNOWN.receiver.duty(0.45, int(trace["duty_code"][row]), PERIOD_PS)
         end = edge[round(trace["time_s"][row] / cycle_s) + 1]
         assert record["up"][end] == (model.wrapped_error_ps(delay, PERIOD_PS) < 0)
 
+        # A sample that falls on an edge of tap 0 within rounding can read either way.
+        times = [shift - k * delay / 4 for shift in (0.0, duty * PERIOD_PS) for k in (1, 2, 3)]
+        if any(min(abs(time - edge_ps) % PERIOD_PS, PERIOD_PS - abs(time - edge_ps) % PERIOD_PS) < 1e-6
+               for time in times for edge_ps in (0.0, duty * PERIOD_PS)):
+            continue
+        checked += 1
         rise, fall = model.tap_samples(delay, PERIOD_PS, duty)
         later = end + 1
         assert record["rise"][later] == sum(bit << k for k, bit in enumerate(rise))
@@ -168,6 +174,7 @@ def test_recorded_decisions_follow_the_decode(loop):
         assert record["active"][later] == active
         verdicts.add(model.range_verdict(rise, fall, active))
     assert verdicts == {model.IN_RANGE, model.SHORT, model.LONG}
+    assert checked > 200
 
 
 def test_recorded_duty_decisions_follow_the_averager(loop):
