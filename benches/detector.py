@@ -4,8 +4,6 @@ import resource
 import sys
 from pathlib import Path
 
-import numpy as np
-
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from touqgen import duty, measure  # noqa: E402
@@ -32,11 +30,7 @@ LOW_PCT, HIGH_PCT = 47.5, 54.5
 HOLD_CYCLES = 24
 RAMP_CYCLES = 180
 TAIL_CYCLES = 8
-WAVES = ["tap", "sense", "clk_0", "clk_ctl", "chop", "duty_hi"]
-
-
-class BenchError(RuntimeError):
-    pass
+WAVES = ["tap", "sense", "clk_0", "clk_ctl", "chop", "duty_hi", "xdetector.average", "xdetector.vmid"]
 
 
 def clock_source(duties, period, edge):
