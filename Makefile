@@ -11,7 +11,7 @@ MODELS := $(patsubst models/%.va,build/models/%.osdi,$(wildcard models/*.va))
 COSIM := build/cosim/touqgen_cosim.so
 
 .PHONY: all setup build test pytest signoff pending loop loop-full line behavioural-loop \
-        reset logic flow jitter spacing power model plots clean
+        reset logic flow jitter spacing power duty detector model plots clean
 
 all: build
 
@@ -76,6 +76,15 @@ jitter:
 
 power:
 	$(SIGNOFF) sim $(CONFIG) power --corner typ --at fin_mhz=600
+
+# The duty bench takes 15 to 20 CPU minutes a run on the top level, twelve runs a sign-off, so it
+# runs outside signoff until it is shortened, in build/hand/CORNER.
+DUTY ?= 45
+duty:
+	TOUQGEN_CORNER=$(CORNER) SIGNOFF_FIN_MHZ=$(FIN) SIGNOFF_DUTY_IN_PCT=$(DUTY) $(PYTHON) benches/duty.py
+
+detector:
+	$(SIGNOFF) sim $(CONFIG) detector --corner typ --samples 0
 
 model:
 	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER)

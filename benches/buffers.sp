@@ -26,7 +26,7 @@ vfine_7 fine_7 0 {vdd}
 vclock clock 0 pulse(0 {vdd} 0.2n 50p 50p {period/2-50p} {period})
 xinv1 clock_b clock vdd 0 sg13g2_inv_4
 xinv2 drive clock_b vdd 0 sg13g2_inv_8
-xstage drive tap mid_b tap_b coarse_0 coarse_1 coarse_2 coarse_3 coarse_4 fine_0 fine_1 fine_2 fine_3 fine_4 fine_5 fine_6 fine_7 coarse_0 coarse_1 coarse_2 coarse_3 coarse_4 fine_0 fine_1 fine_2 fine_3 fine_4 fine_5 fine_6 fine_7 vdd 0 delay_stage
+xstage drive tap coarse_0 coarse_1 coarse_2 coarse_3 coarse_4 fine_0 fine_1 fine_2 fine_3 fine_4 fine_5 fine_6 fine_7 vdd 0 delay_stage
 
 * BUFFERS
 xout40 tap out40 vdd_out 0 out_buffer

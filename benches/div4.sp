@@ -21,15 +21,6 @@ Xp in_b in vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 ad=3.808e-13 as=3.808e-13 p
 Cclocks in vss 15f
 .ends ctl_load
 
-* CODE PATH LOAD
-* The enable gate of the code path on clk_ctl and toggle_b.
-.subckt enable_load clk_ctl toggle_b vdd vss
-Xn1 mid clk_ctl x vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=2.04e-13 as=2.04e-13 pd=1.88u ps=1.88u
-Xn2 x toggle_b vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=2.04e-13 as=2.04e-13 pd=1.88u ps=1.88u
-Xp1 mid clk_ctl vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=2.04e-13 as=2.04e-13 pd=1.88u ps=1.88u
-Xp2 mid toggle_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=2.04e-13 as=2.04e-13 pd=1.88u ps=1.88u
-.ends enable_load
-
 * SUPPLY
 Vdd vdd 0 {vdd}
 Vss vss 0 0
@@ -81,39 +72,33 @@ Xdrv_rst rst_src rst_n vdd vss edge_driver
 Vidle_a idle_src_a 0 PWL(0 0 23.33333n 0 23.37333n {vdd} 59.58333n {vdd} 59.62333n 0
 + 84.46667n 0 84.50667n {vdd} 84.76667n {vdd} 84.80667n 0)
 Xdrv_idle_a idle_src_a idle_a vdd vss edge_driver
-Xdut_a tap0 rst_n idle_a clk_ctl_a toggle_b_a vdd vss div4
+Xdut_a tap0 rst_n idle_a clk_ctl_a vdd vss div4
 Xload_a clk_ctl_a vdd vss ctl_load
-Xen_a clk_ctl_a toggle_b_a vdd vss enable_load
 Vidle_b idle_src_b 0 PWL(0 0 23.33333n 0 23.37333n {vdd} 59.58333n {vdd} 59.62333n 0
 + 84.61667n 0 84.65667n {vdd} 84.91667n {vdd} 84.95667n 0)
 Xdrv_idle_b idle_src_b idle_b vdd vss edge_driver
-Xdut_b tap0 rst_n idle_b clk_ctl_b toggle_b_b vdd vss div4
+Xdut_b tap0 rst_n idle_b clk_ctl_b vdd vss div4
 Xload_b clk_ctl_b vdd vss ctl_load
-Xen_b clk_ctl_b toggle_b_b vdd vss enable_load
 Vidle_c idle_src_c 0 PWL(0 0 23.33333n 0 23.37333n {vdd} 59.58333n {vdd} 59.62333n 0
 + 84.66667n 0 84.70667n {vdd} 84.96667n {vdd} 85.00667n 0)
 Xdrv_idle_c idle_src_c idle_c vdd vss edge_driver
-Xdut_c tap0 rst_n idle_c clk_ctl_c toggle_b_c vdd vss div4
+Xdut_c tap0 rst_n idle_c clk_ctl_c vdd vss div4
 Xload_c clk_ctl_c vdd vss ctl_load
-Xen_c clk_ctl_c toggle_b_c vdd vss enable_load
 Vidle_d idle_src_d 0 PWL(0 0 23.33333n 0 23.37333n {vdd} 59.58333n {vdd} 59.62333n 0
 + 84.71667n 0 84.75667n {vdd} 85.01667n {vdd} 85.05667n 0)
 Xdrv_idle_d idle_src_d idle_d vdd vss edge_driver
-Xdut_d tap0 rst_n idle_d clk_ctl_d toggle_b_d vdd vss div4
+Xdut_d tap0 rst_n idle_d clk_ctl_d vdd vss div4
 Xload_d clk_ctl_d vdd vss ctl_load
-Xen_d clk_ctl_d toggle_b_d vdd vss enable_load
 Vidle_e idle_src_e 0 PWL(0 0 23.33333n 0 23.37333n {vdd} 59.58333n {vdd} 59.62333n 0
 + 84.86667n 0 84.90667n {vdd} 85.16667n {vdd} 85.20667n 0)
 Xdrv_idle_e idle_src_e idle_e vdd vss edge_driver
-Xdut_e tap0 rst_n idle_e clk_ctl_e toggle_b_e vdd vss div4
+Xdut_e tap0 rst_n idle_e clk_ctl_e vdd vss div4
 Xload_e clk_ctl_e vdd vss ctl_load
-Xen_e clk_ctl_e toggle_b_e vdd vss enable_load
 Vidle_f idle_src_f 0 PWL(0 0 23.33333n 0 23.37333n {vdd} 59.58333n {vdd} 59.62333n 0
 + 84.71667n 0 84.75667n {vdd} 96.71667n {vdd} 96.75667n 0)
 Xdrv_idle_f idle_src_f idle_f vdd vss edge_driver
-Xdut_f tap0 rst_n idle_f clk_ctl_f toggle_b_f vdd vss div4
+Xdut_f tap0 rst_n idle_f clk_ctl_f vdd vss div4
 Xload_f clk_ctl_f vdd vss ctl_load
-Xen_f clk_ctl_f toggle_b_f vdd vss enable_load
 
 .tran 10p 125.167n 0 27.8p
 

@@ -15,8 +15,8 @@ from touqgen.line import LineError, Point, find_codes, stdcell_library, sweep  #
 from touqgen.model import ModelError  # noqa: E402
 from touqgen.spice import ROOT, SimulationError, corner_from_env, read_wrdata, run_deck  # noqa: E402
 
-CELLS = ["rx_dcc", "delay_stage", "code_driver", "code_enable", "coarse_register", "fine_register", "out_buffer",
-         "sense_buffer", "bbpd", "tap_sampler", "averager", "comparator", "bias", "div4", "loss_detector"]
+CELLS = ["rx_dcc", "delay_stage", "out_buffer", "sense_buffer", "bbpd", "tap_sampler", "averager", "comparator",
+         "bias", "div4", "loss_detector"]
 PARENTS = ["delay_line", "duty_detector", "touqgen"]
 DECISIONS = ["up", "rise_0", "rise_1", "rise_2", "fall_0", "fall_1", "fall_2", "active", "duty_hi", "lost"]
 CODES = ([f"coarse_{k}" for k in range(5)] + [f"fine_{k}" for k in range(8)]

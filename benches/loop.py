@@ -19,8 +19,8 @@ from touqgen.measure import MeasurementError  # noqa: E402
 from touqgen.model import Line, LoopParameters, ModelError  # noqa: E402
 from touqgen.spice import ROOT, SimulationError, corner_from_env, run_deck  # noqa: E402
 
-CELLS = ["rx_dcc", "delay_stage", "code_driver", "code_enable", "coarse_register", "fine_register", "out_buffer",
-         "sense_buffer", "bbpd", "tap_sampler", "averager", "comparator", "bias", "div4", "loss_detector"]
+CELLS = ["rx_dcc", "delay_stage", "out_buffer", "sense_buffer", "bbpd", "tap_sampler", "averager", "comparator",
+         "bias", "div4", "loss_detector"]
 PARENTS = ["delay_line", "duty_detector", "touqgen"]
 
 MINIMUM_STEPS = 10         # initial phase error the run must carry, in top-level fine steps

@@ -85,7 +85,7 @@ Xrx clk_in out dcc_pu_0 dcc_pu_1 dcc_pu_2 dcc_pu_3 dcc_pu_4 dcc_pu_5 dcc_pu_6 dc
 
 * LOAD
 * Stage 0 of the line at coarse 0 and fine 128, its output loaded like a tap.
-Xstage out tap0 mid_b tap0_b vss vss vss vss vss vss vss vss vss vss vss vss vdd vss vss vss vss vss vss vss vss vss vss vss vss vdd vdd vss delay_stage
+Xstage out tap0 vss vss vss vss vss vss vss vss vss vss vss vss vdd vdd vss delay_stage
 Ctap tap0 vss 300f
 Cw_out out vss 5f ; estimated wire load
 

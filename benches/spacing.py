@@ -9,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from touqgen import line, measure, spacing, spice  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = ["rx_dcc", "delay_stage", "code_driver", "code_enable", "coarse_register", "fine_register", "out_buffer", "sense_buffer", "bbpd", "averager"]
+CELLS = ["rx_dcc", "delay_stage", "out_buffer", "sense_buffer", "bbpd", "averager"]
 PHASES = ["clk_0", "clk_90", "clk_180", "clk_270"]
 SAVED = ["tap0", "tap4", *PHASES, "up"]
 
@@ -211,8 +211,7 @@ def build_deck(corner, coarse, fine):
         "* RECEIVER AND LINE",
         "xreceiver clk_in rx_out " + " ".join(f"{side}_{bit}" for side in ("dcc_pu", "dcc_pd") for bit in range(7))
         + " vdd_rx 0 rx_dcc",
-        "* Both load controls high, so the code registers load in every input period.",
-        "xline rx_out tap0 tap1 tap2 tap3 tap4 " + " ".join(line.CODE_PORTS) + " vdd vdd vdd 0 delay_line",
+        "xline rx_out tap0 tap1 tap2 tap3 tap4 " + " ".join(line.CODE_PORTS) + " vdd 0 delay_line",
         "",
         "* OUTPUT BUFFERS",
     ]

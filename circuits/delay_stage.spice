@@ -1,15 +1,15 @@
-.subckt delay_stage in out mid_b out_b coarse_mid_0 coarse_mid_1 coarse_mid_2 coarse_mid_3 coarse_mid_4 fine_mid_0 fine_mid_1 fine_mid_2 fine_mid_3 fine_mid_4 fine_mid_5 fine_mid_6 fine_mid_7 coarse_out_0 coarse_out_1 coarse_out_2 coarse_out_3 coarse_out_4 fine_out_0 fine_out_1 fine_out_2 fine_out_3 fine_out_4 fine_out_5 fine_out_6 fine_out_7 vdd vss
+.subckt delay_stage in out coarse_0 coarse_1 coarse_2 coarse_3 coarse_4 fine_0 fine_1 fine_2 fine_3 fine_4 fine_5 fine_6 fine_7 vdd vss
 
 * FIRST HALF (in to mid)
 xna mid in vss vss sg13_lv_nmos w=17.4u l=0.28u ng=20 ad=3.306p as=3.567p pd=25u ps=27.6u ; 2 mA peak at slow, L 0.28 for 650 MHz at slow on the top-level tap loads
 xpa mid in vdd vdd sg13_lv_pmos w=43.5u l=0.28u ng=20 ad=8.265p as=8.918p pd=51.1u ps=56.7u ; same peak current as the nmos at slow
 
 * coarse bank, half a
-xsa0 ca0 coarse_mid_0 vss vss sg13_lv_nmos w=2.5u l=0.13u ng=2 ad=0.475p as=0.85p pd=3.26u ps=6.36u ; width follows the cap so every bit has the same RC
-xsa1 ca1 coarse_mid_1 vss vss sg13_lv_nmos w=5u l=0.13u ng=4 ad=0.95p as=1.325p pd=6.52u ps=9.62u ; binary
-xsa2 ca2 coarse_mid_2 vss vss sg13_lv_nmos w=10u l=0.13u ng=8 ad=1.9p as=2.275p pd=13.04u ps=16.14u ; binary
-xsa3 ca3 coarse_mid_3 vss vss sg13_lv_nmos w=20u l=0.13u ng=16 ad=3.8p as=4.175p pd=26.08u ps=29.18u ; binary
-xsa4 ca4 coarse_mid_4 vss vss sg13_lv_nmos w=40u l=0.13u ng=32 ad=7.6p as=7.975p pd=52.16u ps=55.26u ; binary
+xsa0 ca0 coarse_0 vss vss sg13_lv_nmos w=2.5u l=0.13u ng=2 ad=0.475p as=0.85p pd=3.26u ps=6.36u ; width follows the cap so every bit has the same RC
+xsa1 ca1 coarse_1 vss vss sg13_lv_nmos w=5u l=0.13u ng=4 ad=0.95p as=1.325p pd=6.52u ps=9.62u ; binary
+xsa2 ca2 coarse_2 vss vss sg13_lv_nmos w=10u l=0.13u ng=8 ad=1.9p as=2.275p pd=13.04u ps=16.14u ; binary
+xsa3 ca3 coarse_3 vss vss sg13_lv_nmos w=20u l=0.13u ng=16 ad=3.8p as=4.175p pd=26.08u ps=29.18u ; binary
+xsa4 ca4 coarse_4 vss vss sg13_lv_nmos w=40u l=0.13u ng=32 ad=7.6p as=7.975p pd=52.16u ps=55.26u ; binary
 xca0 mid ca0 cap_cmim w=5.273u l=5.273u ; 41 fF, half of a 19 ps coarse step, top code between 415 MHz at fast and 3.5 T at slow
 xca1 mid ca1 cap_cmim w=5.273u l=10.55u ; binary
 xca2 mid ca2 cap_cmim w=10.55u l=10.55u ; binary
@@ -17,14 +17,14 @@ xca3 mid ca3 cap_cmim w=10.55u l=21.09u ; binary
 xca4 mid ca4 cap_cmim w=21.09u l=21.09u ; binary
 
 * fine bank, half a
-xfa0 fine_mid_0 mid fine_mid_0 vdd sg13_lv_pmos w=0.4947u l=0.2u ng=1 ad=0.1682p as=0.1682p pd=1.65u ps=1.65u ; half of a 0.245 ps stage step at typ, near its limit for fine range at slow
-xfa1 fine_mid_1 mid fine_mid_1 vdd sg13_lv_pmos w=0.9894u l=0.2u ng=1 ad=0.3364p as=0.3364p pd=2.62u ps=2.62u ; binary
-xfa2 fine_mid_2 mid fine_mid_2 vdd sg13_lv_pmos w=1.979u l=0.2u ng=2 ad=0.376p as=0.6728p pd=2.7u ps=5.24u ; binary
-xfa3 fine_mid_3 mid fine_mid_3 vdd sg13_lv_pmos w=3.958u l=0.2u ng=4 ad=0.7519p as=1.049p pd=5.4u ps=7.94u ; binary
-xfa4 fine_mid_4 mid fine_mid_4 vdd sg13_lv_pmos w=7.915u l=0.2u ng=8 ad=1.503p as=1.8p pd=10.8u ps=13.34u ; binary
-xfa5 fine_mid_5 mid fine_mid_5 vdd sg13_lv_pmos w=15.83u l=0.2u ng=16 ad=3.008p as=3.305p pd=21.6u ps=24.14u ; binary
-xfa6 fine_mid_6 mid fine_mid_6 vdd sg13_lv_pmos w=31.66u l=0.2u ng=32 ad=6.016p as=6.313p pd=43.2u ps=45.74u ; binary
-xfa7 fine_mid_7 mid fine_mid_7 vdd sg13_lv_pmos w=63.32u l=0.2u ng=64 ad=12.04p as=12.33p pd=86.4u ps=88.94u ; binary
+xfa0 fine_0 mid fine_0 vdd sg13_lv_pmos w=0.4947u l=0.2u ng=1 ad=0.1682p as=0.1682p pd=1.65u ps=1.65u ; half of a 0.245 ps stage step at typ, near its limit for fine range at slow
+xfa1 fine_1 mid fine_1 vdd sg13_lv_pmos w=0.9894u l=0.2u ng=1 ad=0.3364p as=0.3364p pd=2.62u ps=2.62u ; binary
+xfa2 fine_2 mid fine_2 vdd sg13_lv_pmos w=1.979u l=0.2u ng=2 ad=0.376p as=0.6728p pd=2.7u ps=5.24u ; binary
+xfa3 fine_3 mid fine_3 vdd sg13_lv_pmos w=3.958u l=0.2u ng=4 ad=0.7519p as=1.049p pd=5.4u ps=7.94u ; binary
+xfa4 fine_4 mid fine_4 vdd sg13_lv_pmos w=7.915u l=0.2u ng=8 ad=1.503p as=1.8p pd=10.8u ps=13.34u ; binary
+xfa5 fine_5 mid fine_5 vdd sg13_lv_pmos w=15.83u l=0.2u ng=16 ad=3.008p as=3.305p pd=21.6u ps=24.14u ; binary
+xfa6 fine_6 mid fine_6 vdd sg13_lv_pmos w=31.66u l=0.2u ng=32 ad=6.016p as=6.313p pd=43.2u ps=45.74u ; binary
+xfa7 fine_7 mid fine_7 vdd sg13_lv_pmos w=63.32u l=0.2u ng=64 ad=12.04p as=12.33p pd=86.4u ps=88.94u ; binary
 
 * MID-NODE DUMMY
 * The tap carries an output buffer, a sense buffer and the detector inputs that mid lacks.
@@ -43,11 +43,11 @@ xnb out mid vss vss sg13_lv_nmos w=17.4u l=0.28u ng=20 ad=3.306p as=3.567p pd=25
 xpb out mid vdd vdd sg13_lv_pmos w=43.5u l=0.28u ng=20 ad=8.265p as=8.918p pd=51.1u ps=56.7u ; as xpa
 
 * coarse bank, half b
-xsb0 cb0 coarse_out_0 vss vss sg13_lv_nmos w=2.5u l=0.13u ng=2 ad=0.475p as=0.85p pd=3.26u ps=6.36u ; as xsa0
-xsb1 cb1 coarse_out_1 vss vss sg13_lv_nmos w=5u l=0.13u ng=4 ad=0.95p as=1.325p pd=6.52u ps=9.62u ; binary
-xsb2 cb2 coarse_out_2 vss vss sg13_lv_nmos w=10u l=0.13u ng=8 ad=1.9p as=2.275p pd=13.04u ps=16.14u ; binary
-xsb3 cb3 coarse_out_3 vss vss sg13_lv_nmos w=20u l=0.13u ng=16 ad=3.8p as=4.175p pd=26.08u ps=29.18u ; binary
-xsb4 cb4 coarse_out_4 vss vss sg13_lv_nmos w=40u l=0.13u ng=32 ad=7.6p as=7.975p pd=52.16u ps=55.26u ; binary
+xsb0 cb0 coarse_0 vss vss sg13_lv_nmos w=2.5u l=0.13u ng=2 ad=0.475p as=0.85p pd=3.26u ps=6.36u ; as xsa0
+xsb1 cb1 coarse_1 vss vss sg13_lv_nmos w=5u l=0.13u ng=4 ad=0.95p as=1.325p pd=6.52u ps=9.62u ; binary
+xsb2 cb2 coarse_2 vss vss sg13_lv_nmos w=10u l=0.13u ng=8 ad=1.9p as=2.275p pd=13.04u ps=16.14u ; binary
+xsb3 cb3 coarse_3 vss vss sg13_lv_nmos w=20u l=0.13u ng=16 ad=3.8p as=4.175p pd=26.08u ps=29.18u ; binary
+xsb4 cb4 coarse_4 vss vss sg13_lv_nmos w=40u l=0.13u ng=32 ad=7.6p as=7.975p pd=52.16u ps=55.26u ; binary
 xcb0 out cb0 cap_cmim w=5.273u l=5.273u ; as xca0
 xcb1 out cb1 cap_cmim w=5.273u l=10.55u ; binary
 xcb2 out cb2 cap_cmim w=10.55u l=10.55u ; binary
@@ -55,23 +55,13 @@ xcb3 out cb3 cap_cmim w=10.55u l=21.09u ; binary
 xcb4 out cb4 cap_cmim w=21.09u l=21.09u ; binary
 
 * fine bank, half b
-xfb0 fine_out_0 out fine_out_0 vdd sg13_lv_pmos w=0.4947u l=0.2u ng=1 ad=0.1682p as=0.1682p pd=1.65u ps=1.65u ; as xfa0
-xfb1 fine_out_1 out fine_out_1 vdd sg13_lv_pmos w=0.9894u l=0.2u ng=1 ad=0.3364p as=0.3364p pd=2.62u ps=2.62u ; binary
-xfb2 fine_out_2 out fine_out_2 vdd sg13_lv_pmos w=1.979u l=0.2u ng=2 ad=0.376p as=0.6728p pd=2.7u ps=5.24u ; binary
-xfb3 fine_out_3 out fine_out_3 vdd sg13_lv_pmos w=3.958u l=0.2u ng=4 ad=0.7519p as=1.049p pd=5.4u ps=7.94u ; binary
-xfb4 fine_out_4 out fine_out_4 vdd sg13_lv_pmos w=7.915u l=0.2u ng=8 ad=1.503p as=1.8p pd=10.8u ps=13.34u ; binary
-xfb5 fine_out_5 out fine_out_5 vdd sg13_lv_pmos w=15.83u l=0.2u ng=16 ad=3.008p as=3.305p pd=21.6u ps=24.14u ; binary
-xfb6 fine_out_6 out fine_out_6 vdd sg13_lv_pmos w=31.66u l=0.2u ng=32 ad=6.016p as=6.313p pd=43.2u ps=45.74u ; binary
-xfb7 fine_out_7 out fine_out_7 vdd sg13_lv_pmos w=63.32u l=0.2u ng=64 ad=12.04p as=12.33p pd=86.4u ps=88.94u ; binary
+xfb0 fine_0 out fine_0 vdd sg13_lv_pmos w=0.4947u l=0.2u ng=1 ad=0.1682p as=0.1682p pd=1.65u ps=1.65u ; as xfa0
+xfb1 fine_1 out fine_1 vdd sg13_lv_pmos w=0.9894u l=0.2u ng=1 ad=0.3364p as=0.3364p pd=2.62u ps=2.62u ; binary
+xfb2 fine_2 out fine_2 vdd sg13_lv_pmos w=1.979u l=0.2u ng=2 ad=0.376p as=0.6728p pd=2.7u ps=5.24u ; binary
+xfb3 fine_3 out fine_3 vdd sg13_lv_pmos w=3.958u l=0.2u ng=4 ad=0.7519p as=1.049p pd=5.4u ps=7.94u ; binary
+xfb4 fine_4 out fine_4 vdd sg13_lv_pmos w=7.915u l=0.2u ng=8 ad=1.503p as=1.8p pd=10.8u ps=13.34u ; binary
+xfb5 fine_5 out fine_5 vdd sg13_lv_pmos w=15.83u l=0.2u ng=16 ad=3.008p as=3.305p pd=21.6u ps=24.14u ; binary
+xfb6 fine_6 out fine_6 vdd sg13_lv_pmos w=31.66u l=0.2u ng=32 ad=6.016p as=6.313p pd=43.2u ps=45.74u ; binary
+xfb7 fine_7 out fine_7 vdd sg13_lv_pmos w=63.32u l=0.2u ng=64 ad=12.04p as=12.33p pd=86.4u ps=88.94u ; binary
 Cw_out out vss 10f ; estimated wire load
-
-* NODE SENSE
-* Each node drives one small inverter that clocks the code register of its half. Both
-* nodes carry one, so the halves stay matched.
-xmsn mid_b mid vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; min, the pmos sets the threshold
-xmsp mid_b mid vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; strong, trips early in the node's fall to start the load
-xosn out_b out vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u ; as xmsn
-xosp out_b out vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u ; as xmsp
-Cw_mid_b mid_b vss 5f ; estimated wire load, to the register beside the stage
-Cw_out_b out_b vss 5f ; estimated wire load, to the register beside the stage
 .ends delay_stage

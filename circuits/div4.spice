@@ -1,4 +1,4 @@
-.subckt div4 clk rst_n idle clk_ctl toggle_b vdd vss
+.subckt div4 clk rst_n idle clk_ctl vdd vss
 
 * STOP REQUEST
 Xmn_rstn rst_nb rst_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=1.02e-13 as=1.02e-13 pd=1.28u ps=1.28u ; min size
@@ -130,11 +130,6 @@ Xmp_o1 clk_ctl_b div_b vdd vdd sg13_lv_pmos w=0.75u l=0.13u ng=1 ad=2.55e-13 as=
 Xmn_o2 clk_ctl clk_ctl_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=6.8e-13 as=6.8e-13 pd=4.68u ps=4.68u ; drives the controller clock and the sampler
 Xmp_o2 clk_ctl clk_ctl_b vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02e-12 as=1.02e-12 pd=6.68u ps=6.68u ; drives the controller clock and the sampler
 
-* STATE OUTPUT
-* The code path tells the four input periods of a controller cycle apart by the first stage.
-Xmn_t1 toggle_b div_a vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=1.02e-13 as=1.02e-13 pd=1.28u ps=1.28u ; min inverter keeps the first stage's load small
-Xmp_t1 toggle_b div_a vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=1.53e-13 as=1.53e-13 pd=1.58u ps=1.58u ; min inverter keeps the first stage's load small
-
 * ESTIMATED WIRE LOADS
 Cw_clk clk vss 1f ; estimated wire load
 Cw_ck1 ck1 vss 1f ; estimated wire load
@@ -143,5 +138,4 @@ Cw_stop stop vss 0.5f ; estimated wire load
 Cw_clk_div clk_div vss 0.5f ; estimated wire load
 Cw_div_a div_a vss 0.5f ; estimated wire load
 Cw_clk_ctl clk_ctl vss 3f ; estimated wire load
-Cw_toggle_b toggle_b vss 2f ; estimated wire load, to the code path
 .ends div4

@@ -2,7 +2,7 @@
 
 * RECEIVER AND LINE
 xreceiver clk_in rx_out dcc_pu_0 dcc_pu_1 dcc_pu_2 dcc_pu_3 dcc_pu_4 dcc_pu_5 dcc_pu_6 dcc_pd_0 dcc_pd_1 dcc_pd_2 dcc_pd_3 dcc_pd_4 dcc_pd_5 dcc_pd_6 vdd vss rx_dcc
-xline rx_out tap0 tap1 tap2 tap3 tap4 coarse_0 coarse_1 coarse_2 coarse_3 coarse_4 fine_0 fine_1 fine_2 fine_3 fine_4 fine_5 fine_6 fine_7 clk_ctl toggle_b vdd vss delay_line
+xline rx_out tap0 tap1 tap2 tap3 tap4 coarse_0 coarse_1 coarse_2 coarse_3 coarse_4 fine_0 fine_1 fine_2 fine_3 fine_4 fine_5 fine_6 fine_7 vdd vss delay_line
 
 * OUTPUT BUFFERS
 xout0 tap0 clk_0 vdd vss out_buffer
@@ -22,7 +22,7 @@ xsense4 tap4 sense4 vdd vss sense_buffer
 * DETECTORS
 xphase tap0 tap4 tap2 up vdd vss bbpd
 xsampler tap0 tap1 tap2 tap3 tap4 clk_ctl rise_0 rise_1 rise_2 fall_0 fall_1 fall_2 active vdd vss tap_sampler
-xdivider tap0 rst_n idle clk_ctl toggle_b vdd vss div4
+xdivider tap0 rst_n idle clk_ctl vdd vss div4
 xloss rx_out lost_clear idle lost vdd vss loss_detector
 xduty sense0 clk_ctl chop en duty_hi vdd vss duty_detector
 

@@ -221,17 +221,10 @@ def top_level_loads(vdd_node="vdd", prefix=""):
 
 # NETLIST
 
-def loaded_line(vdd_node="vdd", prefix="", clock=None, toggle=None):
-    """The line with every tap loaded as in the top level; `in` and the code nets come from outside.
-
-    The code registers load in the enabled input period of each controller cycle, from clk_ctl
-    and the divider's toggle_b. Without them both sit at vdd, which enables every period, so a
-    code on the bus reaches the banks within one input period.
-    """
+def loaded_line(vdd_node="vdd", prefix=""):
+    """The line with every tap loaded as in the top level; `in` and the code nets come from outside."""
     codes = " ".join(CODE_PORTS)
-    controls = f"{clock or vdd_node} {toggle or vdd_node}"
-    lines = [f"x{prefix}line {prefix}in " + " ".join(f"{prefix}tap{k}" for k in range(5))
-             + f" {codes} {controls} {vdd_node} 0 {LINE_CELL}"]
+    lines = [f"x{prefix}line {prefix}in " + " ".join(f"{prefix}tap{k}" for k in range(5)) + f" {codes} {vdd_node} 0 {LINE_CELL}"]
     lines.append("* TAP LOADS")
     lines += top_level_loads(vdd_node, prefix)
     return "\n".join(lines)

@@ -7,7 +7,7 @@ from touqgen import line as line_bench
 from touqgen import measure, model, rtl_loop, spice
 from touqgen.model import Averager, Comparator, Line, LoopParameters, ModelError, Receiver
 
-CELLS = ["rx_dcc", "delay_stage", "code_driver", "code_enable", "coarse_register", "fine_register", "out_buffer", "sense_buffer", "averager", "comparator"]
+CELLS = ["rx_dcc", "delay_stage", "out_buffer", "sense_buffer", "averager", "comparator"]
 FREQUENCY_HZ = 450e6
 DUTIES_IN = (0.50, 0.45, 0.55)
 FAST_STARTS = ((600e6, 0.45), (600e6, 0.35))  # top of the input range, with a short high pulse
@@ -230,7 +230,7 @@ def receiver_deck(corner, frequency_hz=FREQUENCY_HZ, codes=RX_CODES, cycles=6):
         f"Vclk clk_src 0 PULSE(0 {{vdd}} 0.2n {edge} {edge} {period / 2 - edge} {period})\n"
         "Rclk clk_src clk_in 50\n"
         f"Xrx clk_in out {_bits('pu', 7)} {_bits('pd', 7)} vdd vss rx_dcc\n"
-        f"Xstage out tap mid_b tap_b {' '.join(['vss'] * 26)} vdd vss delay_stage\n"
+        f"Xstage out tap {' '.join(['vss'] * 13)} vdd vss delay_stage\n"
         "Xsense tap sense vdd vss sense_buffer\n"
         "Xbuffer tap clk_out vdd vss out_buffer\n"
         "Cout clk_out vss 40f\n"
