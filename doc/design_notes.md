@@ -68,8 +68,17 @@ Each note is a design failure that we met on the way, with its cause and the fix
 - **adc_bridge passes an edge at the time point after the crossing**, so the behavioural phase detector has up to one step of error. The behavioural deck runs with a 1 ps maximum step.
 - **The line bench's tap loads are lighter than the top level's**, so its lock code sits above the top level's (22 to 44 ps of line delay at 600 MHz, typical). The loop bench presets its start on the long side of the searched code, which puts the true start at least twelve fine steps from lock.
 
-- **The loop bench's preset search gave up at slow, 600 MHz.** It moves to the next lower coarse code when the top level's lock code lies below fine 24, and at coarse 0 there is none, although the top level locks near fine 17 there. The run stops before the loop is simulated. The search must accept a lock code near an end of the fine range at coarse 0 and 31. This is open, and the lock row at every corner is listed for it.
-- **Dither above the 3 ps stretch goal.** The locked fine code still moves by up to two steps, but at 450 MHz the phase error moves by up to 2 ps from cycle to cycle for a few cycles after each fine-code step, which gives 8.4 ps (typical) and 11.4 ps (fast) peak to peak. The cause is not understood yet. The switched MOS capacitors of the fine bank recharge through their code line, which is a suspect.
+- **The loop bench's preset search gave up at slow, 600 MHz.** It moved to the next lower coarse code when the top level's lock code lay below fine 24, and at coarse 0 there is none. The search now accepts a lock code anywhere in the fine range and fails with a message at coarse 0 and 31 rather than stepping off the range. With the resized stage the slow, 600 MHz lock code is near (0, 120).
+- **The fixed-code top-level runs place the lock code 2.5 to 13 codes below where the closed loop settles.** A preset on the long side then carried only about 8.5 steps of error. The preset now sits 14 steps below the estimate, or above it at the end of the range, and the bench fails when the measured start error is under ten steps.
+- **Decisions left over from the cold search stepped the first cycles the wrong way.** The bench host now issues the track command twice, four cycles apart, and the phase step starts at the second load. The RTL loop model does the same.
+- **A whole transistor settling run no longer fits the time budget.** One run takes 24 to 37 CPU minutes with its search, so the loop bench runs the specification's two-run substitute at every corner: a settling run with ramp stages fitted to the corner's line sweep around the Verilated controller, and ten controller cycles on transistors from the top level's lock code, which must count four input edges a cycle and correct every error over one fine step the right way. The bench host writes a lock window of 48 decisions (64 after reset), and the lock criterion is the controller's own. The whole transistor run stays as ``make loop-full``. In the substitute the model agreement and the dither have no transistor phase step, so they are not measured in CI.
+- **Dither above the 3 ps stretch goal.** The locked fine code still moves by up to two steps. A whole transistor run at typical, 600 MHz, on the line before the code registers gave 3.84 ps peak to peak, about 2.3 ps of code movement and about 1 ps of edge spread at a constant code. The 8.4 ps (typical) and 11.4 ps (fast) seen at 450 MHz were not reproduced. Many-bit fine changes on ideal code lines move a single edge by 5.2 ps at 450 MHz and 5.4 ps at 600 MHz (127 to 128), about equally, so they do not explain why 450 MHz dithers more. This is open.
+
+## Code path
+
+- **Line-clocked code registers.** We built the plan's code path: bus buffers, a load enable from the divider retimed by two links half a period apart, and a coarse and a fine register for each node group (node n shares with node n + 8, which switches with it a period later), each loading while its own node is low. It took six cuts. Drivers too weak for the channel charge of the fine bank switched after the node's next edge (fine bit 6 took 670 ps). Bits with and without a predriver switched a gate apart and brought back the 127 to 128 kick. A register that served nodes n, n + 4 and n + 8 switched its fine and coarse bits half a period apart. A race between the enable and the first link cut the enable short. The last cut gave 2.2 ps (127 to 128) and 2.5 ps (carry) at typical, 600 MHz, but 8.9 ps on the carry at 450 MHz, 13 ps at fast, 450 MHz and 62 ps at slow, 600 MHz, against 2 ps. At 450 MHz node g's banks switch while node g + 1, which node g drives, is still crossing, and the error grows by 2 to 4 ps a stage along the carry.
+- **A line that swallows pulses stops loading its own registers.** At slow, 600 MHz the cold search's first coarse trial makes each stage 916 ps, above the 833 ps half period. The stages see no edge, never load a shorter code, and the line never recovers. A register clocked from its node needs a way to load while its node is still.
+- **The registers doubled the line's device count** (222 to 1014 devices, 739 to 1533 in the top level), every bench that includes the line ran 2.3 times slower, and the static spacing error at typical grew from 0.40 to 1.08 degrees, probably because the registers of stages 2 and 3 serve one bank half and the others two. We took the registers out of the line until they meet the update row, and the code lines are driven from the controller side as before. The design is in the history.
 
 ## Output and sense buffers under mismatch
 
