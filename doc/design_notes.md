@@ -32,6 +32,15 @@ Each note is a design failure that we met on the way, with its cause and the fix
 - **Kickback through unequal source impedances became an offset that chopping cannot remove.** The averager output has 0.7 pF and the first bias filter 1.9 pF. The bias filter is now 0.7 pF behind 8 kΩ.
 - **Open:** a 35 % input is within the receiver's range at typical and slow (about 280 and 410 ps against the 250 ps it needs at 600 MHz), so there only the controller's end-of-code check can flag it, and only at fast is it out of range.
 
+## Duty bench and duty detector
+
+- **Short top-level runs from an operating point are not settled.** The receiver's sense level moves about 0.4 % over the first five cycles, and the start-up cycles pull the averager 8 to 10 mV low, decaying with the ladder's slow mode. The duty bench now starts the averager where an ideal ladder model, fitted to the run's own nodes and driven by its recorded sense output, says it settles, and prints the residual.
+- **A linear receiver fit put the corrected code off by two codes.** The receiver's local step near the corrected code is about 1.2 ps a code against 2.1 ps over the whole range, and the top level compresses it further through stage 0 and the sense buffer. The bench now fits the model's gain and offset to two anchor runs on the top level, which predicted the sense level within 0.025 %.
+- **The sense level follows the line code.** At typical a change of 5 in the fine code moves the sense level by 0.33 %, because stage 0 shares the line's codes. The bench refines the lock code before its check runs.
+- **The detector balanced with the serializer output 0.29 % above 50 %.** The sense and output buffers both add about 1.4 % to the tap's duty on its slow edges, so the detector is judged against the output buffer on the same tap. Its bias now sets vmid at 0.4975 of the supply for the averager's offsets, which leaves +0.05 % at typical without mismatch.
+- **Chopping does not cancel the detector's offset under mismatch.** In 28 of 30 samples the balance reads 2.0 % at three sigma against 0.3 %, with an offset of 4 to 10 mV common to both chop states (two samples balanced outside the bench's ramp). This is open.
+- **A duty bench run takes 15 to 20 CPU minutes**, against the plan's 5. Twelve runs a sign-off do not fit, so the bench runs as ``make duty`` outside the sign-off. Its one complete correction at typical, 45 %, 600 MHz gave phases of 50.31 to 50.47 %, with decisions on both sides at the corrected code and the one below, but the bench's own bracket figure was cut by a time-out.
+
 ## Phase detector, sampler, divider and loss detector
 
 - **Plain NAND latch flips when the earlier clock falls.** With the clocks as latch inputs, the latch shows the opposite decision after the earlier clock falls, which at 50 % duty is where tap 2 retimes it. Each NAND now pulls up through a series pair gated by both clocks, so the decision holds until both clocks are low, and a NOR hold latch behind it keeps the decision through the reset.
@@ -96,6 +105,10 @@ Each note is a design failure that we met on the way, with its cause and the fix
 - **Chopped decision pairs were misread.** The model's comparator returned numpy booleans, and their sum is a logical OR, so an agreeing pair counted as split and the duty search fell into a unit walk. Decisions are now counted as integers.
 - **The averager ladder settles slower in its tail than an unloaded ladder of the same time constant.** The model bench fits the time constant at four settling levels and keeps the largest, so the model never settles faster than the circuit.
 - **A comparator with hysteresis reads as an offset common to both chop states** on a rising ramp alone. The model bench ramps up and down in each chop state and reports offset, residual and hysteresis apart.
+
+- **The Python controller of the model differed from the RTL.** Its duty search, choice of N and lock start did not follow the RTL, and cold lock read 2.93 µs at every corner. The rows now run the RTL in Icarus around a cycle model of the analog blocks with the parameters fitted at the corner, and the Python controller is gone.
+- **Icarus picked the wrong branch of a case on a string**, and an asynchronous reset that started low saw no edge, so the codes were unknown. The testbench uses plain comparisons and drops the reset after one period.
+- **The model bench takes 5 to 7 CPU minutes a corner.** Each line transient costs about 17 s, and relock needs the line at both drift temperatures, with two probe codes each so that N follows temperature.
 
 ## Jitter estimate
 
