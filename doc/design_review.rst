@@ -147,6 +147,138 @@ Cases of the second reading
      - Row ``clock_restart_pulse`` of the project's configuration: the div4 bench's shortest ``clk_ctl`` high pulse with ``idle`` rising as tap 0 returns.
      - below
 
+Findings of the review of the first transistor loop
+---------------------------------------------------
+
+The landed loop was read as a designer would read it, its controller was run on extra cases in the logic bench's analog model, and two short transistor runs were made at typical. Each finding was shown by a run or by arithmetic on the landed files.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 20 7
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R14
+     - The line bench stood for every detector input with one small inverter, while each top-level tap carries about 80 fF more gate. It reported 656 MHz at slow where the top level reached one 600 MHz period only near coarse 0, fine 17 (about 1 % of margin).
+     - blocker
+     - The line bench loads its taps from the same cells as the top level. The bottom codes must reach 650 MHz and the top codes at most 415 MHz on those loads at every corner and crossing.
+     - Own rows ``range_high_margin`` and ``range_low_margin`` on the line bench; the load test in ``tests/test_top_loads.py``; the line bench at the crossings; the loop at slow, 600 MHz.
+     - below
+   * - R15
+     - Every code line was an ideal source, while the fine MSB alone carries about 2.6 pF of MOS-capacitor channel over five stages. Driven by a kit buffer, the supply of the code lines bounced and the output gaps moved by up to 0.87 ps.
+     - major
+     - Transistor code drivers with local decoupling between the controller's outputs and the banks, in the circuits and so in every bench that includes the line.
+     - Spacing, jitter, power and loop benches on the top level with the code path; the ``update`` bench.
+     - below
+   * - R16
+     - With all 13 code bits switching within 50 ps at typical, 600 MHz, stage 3 ran 54 ps long and stage 4 69 ps short in the switching cycle, with ``locked`` high.
+     - blocker
+     - Each inverter half takes a new code only in the quiet time of its own node, through a small register loaded from the line (amended by R26 and R27).
+     - An own row ``update_hit`` on an ``update`` bench (one fine step, 127 to 128 and a carry, 450 and 600 MHz, every corner, bus phase swept over a period); the dither row.
+     - below
+   * - R17
+     - The stage's mid-node dummy copied buffer sizes that have since grown, so the two halves saw different loads and each stage distorted the duty (about 0.2 % a stage in the landed loop at typical, 600 MHz).
+     - major
+     - The mid-node dummy is derived from the same load cells as the taps. Each stage's duty distortion on top-level loads is at most 0.3 % at every corner.
+     - Own row ``stage_duty_distortion`` on the line bench; the duty rows on every phase.
+     - below
+   * - R18
+     - The cold-lock and relock rows judged a Python copy of the controller whose duty search, choice of N and lock start differ from the RTL's. Cold lock read 2.93 µs at every corner.
+     - major
+     - The rows come from the RTL controller closed around the analog model fitted at the corner.
+     - Rows ``cold_lock`` and ``relock`` from the ``model`` bench.
+     - below
+   * - R19
+     - Slow, 600 MHz locks near coarse 0, fine 17. The N search at coarse 1 clamped at fine 0 and read 17 instead of about 98.
+     - major
+     - N is measured on the side where both fine codes stay in range, and a search that ends at a fine end gives no N.
+     - Logic cases locking near fine 17 at coarse 0 and near fine 240 at coarse 31.
+     - below
+   * - R20
+     - The duty search waited for a 40 ns averager, which is 61 ns at slow, so 69 % of a step was left to settle at the last unit decision.
+     - major
+     - Waits from the slow corner's measured time constant, settling to half a step.
+     - Duty rows at slow; the model's cold lock at slow.
+     - below
+   * - R21
+     - Locked at 600 MHz, the input steps to 450 MHz with no gap. The line is then 0.75T and in range, so the loop walked one fine step a cycle and needed about 5 µs.
+     - major
+     - A loss of lock with the input running starts a warm search (amended by R30).
+     - Logic cases retuning 600 to 450 MHz and 450 to 600 MHz without a gap.
+     - below
+   * - R22
+     - At fast the line drifts 4.2 coarse steps over 40 °C. A relock from (30, 96) fell back to the cold sequence and took 4.71 µs.
+     - major
+     - When the three checked coarse codes read the same side, the check walks on in that direction until the detector flips (timing amended by R28). A failed relock falls back to the warm search. The relock figure is the worst over drift direction and kept-code position.
+     - Row ``relock`` from the worst kept codes; logic case with drift beyond one coarse code.
+     - below
+   * - R23
+     - The fine range is 2.4 to 4.0 coarse steps over corners and temperature, so the cold sequence's N can be 20 % off after drift, and a carry then jumps the line by about 16 fine steps.
+     - major
+     - N is corrected after each carry from the fine code's settled move (amended by R29).
+     - Logic case with N 20 % off after lock; the carry in the ``update`` bench.
+     - below
+   * - R24
+     - CI took 65 minutes with rows still to come. Each transistor loop run took 24 to 31 CPU minutes.
+     - major
+     - Each new row takes the shortest honest run.
+     - Measured run times below.
+     - below
+   * - R25
+     - Lesser findings. The flow's constraints said the detector retimes on ``clk_ctl``. The tap-sampler and detector benches use ideal clocks. The spacing budget allowed two fine steps of dither against 3.2 ps seen. The locked dither at 450 MHz was 8.4 ps at typical and 11.4 ps at fast, unexplained.
+     - minor
+     - The constraints describe the retimed ``up`` as it is. The dither at 450 MHz is examined on the ``update`` bench.
+     - The flow's constraints; the ``update`` bench; the dither row.
+     - below
+
+Findings of the review of the revised plan
+------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 20 7
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R26
+     - Registers clocked from the line every T/4 sample a code bus that changes once a controller cycle at a time that spreads 2.2 times over the corners. A register loading mid-change reads 127 to 128 as 0 or 255 and moves a stage by about 31 ps.
+     - blocker
+     - A holding register takes the bus once a controller cycle. The line's registers load from it in one chosen period, through an enable that starts from the divider's state and passes from stage to stage.
+     - ``update`` bench with the bus phase swept over a whole period.
+     - below
+   * - R27
+     - A load path of ordinary logic spreads from about 205 ps at fast to 480 ps at slow, and no fixed tap fits that into a quiet window of a few hundred picoseconds.
+     - major
+     - One register an inverter half, loaded in its own node's quiet time, with the instant taken from the line itself.
+     - Row ``update_hit`` at 450 and 600 MHz at every corner.
+     - below
+   * - R28
+     - Fast, 450 MHz, 40 °C of drift. The walk needs up to four codes past the three checks, the 200-cycle limit fires first, and the warm search brings the relock to 3.6 µs.
+     - blocker
+     - The time-out counts lack of progress. Walk trials take two decisions. The fine search after relock is shortened.
+     - Row ``relock`` at fast from the worst kept codes; the logic case with drift beyond one coarse code.
+     - below
+   * - R29
+     - At slow an N error of three codes moves every stage by 1 ps at a carry and clk_270 by about 3 ps.
+     - major
+     - N is averaged to within half a code after each carry, the warm search measures it again, and a carry that would still break the update row is spread over the stages.
+     - ``update`` bench's carry; logic case with N 20 % off.
+     - below
+   * - R30
+     - A retune from 600 to 450 MHz at 45 % input needs 111 ps of shift where 83 ps is kept, and a gap during a warm search relocked from trial codes.
+     - major
+     - The warm search reruns the duty search from the kept code and ``locked`` waits for it. A ``codes_valid`` flag sends a gap during any search to the warm search.
+     - Logic cases retuning at 45 % and 55 % input duty, and a gap during a warm search.
+     - below
+
 Status of the covering tests
 ----------------------------
 
@@ -160,11 +292,11 @@ The status below is for this tree, from the runs named in the README's results t
      - Covering test or run in this tree
      - Status
    * - R1
-     - ``tests/test_model.py`` sweeps the decode over duty 30 to 70 % and delay up to 4T against the table; the logic bench case ``beyond`` starts at 2.00, 2.03 and 2.07T with 45 % and 55 % duty.
-     - passes; the model's cold start at slow, 600 MHz, 45 % duty is to come
+     - ``tests/test_model.py`` sweeps the decode over duty 30 to 70 % and delay up to 4T against the table; the logic bench case ``beyond`` starts at 2.00, 2.03 and 2.07T with 45 % and 55 % duty; the model bench starts the RTL cold at 600 MHz with 45 % input duty at every corner.
+     - passes; the model's cold starts lock at one period at every corner
    * - R2
-     - Line bench figure ``top_delay_t600`` (3.40 at slow, under 3.5); tap_sampler bench dead-line case (reads inactive at every corner); logic-bench case ``stopped``.
-     - passes; model cold starts at 35 % duty at slow are to come
+     - Line bench figure ``top_delay_t600`` (3.42 at slow, under 3.5); tap_sampler bench dead-line case (reads inactive at every corner); logic-bench case ``stopped``; the model bench's cold start at 600 MHz with 35 % input duty.
+     - passes; at fast the 35 % start raises ``duty_fault`` as it must
    * - R3
      - div4 bench restart after idle; a 10 µs standby at slow and at fast, 125 °C, 1.14 V was run by hand outside CI; logic-bench cases with ``clk_ctl`` from the gated input.
      - passes; the standby case is not a CI bench yet
@@ -181,20 +313,20 @@ The status below is for this tree, from the runs named in the README's results t
      - rx_dcc bench: range and step at each corner; the averager bench's time constant; the model bench's cold lock with duty correction.
      - range and step met with no margin (181 ps at fast, 3.92 ps at slow); duty rows to come
    * - R8
-     - Model bench drift in coarse steps at each corner and the relock row.
-     - drift budget missed at fast (4.2 coarse steps against 3.0); the relock row is met (1.69 µs) at the sign-off run's lock codes, but an earlier run fell back to the cold sequence (4.71 µs)
+     - Model bench drift in coarse steps at each corner and the relock row, now with the relock walk of R22.
+     - the drift at fast is 3.7 coarse steps, beyond the 3.0 that one code either side and half the fine range cover, and the walk takes it: relock 1.64 µs at fast, worst over drift direction and kept-code position
    * - R9
      - Loop bench ``dither_pp_ps``; logic-bench case ``rate``.
      - step rate passes; the transistor loop's dither is above the 3 ps stretch goal
    * - R10
-     - Logic-bench case ``carry`` (1.0 ps jump in the model).
-     - passes; the line bench's carry disturbance on transistors is to come
+     - Logic-bench case ``carry`` (1.0 ps jump in the model); the ``update`` bench's carry, with the code registers.
+     - logic case passes; the carry on transistors is open with the code registers (see R16)
    * - R11
      - Measured CPU times, listed in the README.
      - recorded
    * - R12
-     - Comparator bench (offset in both chop states); spacing mismatch row.
-     - comparator passes without mismatch; spacing under mismatch met (1.71 degrees); monitor to come
+     - Comparator bench (offset in both chop states); spacing mismatch row; own row ``duty_detector_mismatch`` (30 samples).
+     - the duty detector under mismatch misses (2.0 % at three sigma against 0.3 %), because chopping leaves an offset common to both chop states; monitor to come
    * - R13
      - The decode test of R1.
      - passes
@@ -202,8 +334,8 @@ The status below is for this tree, from the runs named in the README's results t
      - Logic-bench case ``duty_drift``.
      - passes
    * - S2
-     - Logic-bench case ``chop`` with a 1 % comparator offset.
-     - passes; the comparator under mismatch is to come
+     - Logic-bench case ``chop`` with a 1 % comparator offset; own row ``duty_detector_mismatch``.
+     - the logic case passes; the detector under mismatch misses (see R12)
    * - S3
      - Logic-bench case ``interrupted``.
      - passes
@@ -216,6 +348,57 @@ The status below is for this tree, from the runs named in the README's results t
    * - S6
      - Row ``clock_restart_pulse`` (div4 bench, every corner): shortest ``clk_ctl`` high pulse with ``idle`` rising from 200 ps before to 200 ps after the returning edge.
      - passes (3.27 ns at slow against 3.33 ns nominal)
+   * - R14
+     - Own rows ``range_high_margin`` (at least 650 MHz) and ``range_low_margin`` (at most 415 MHz) on the line bench with the top level's tap loads, at every corner and, outside CI, at the four crossings; ``tests/test_top_loads.py`` fails if the line bench's tap loads differ from the top level's.
+     - passes: 945, 662 and 1287 MHz and 273, 175 and 409 MHz at typical, slow and fast
+   * - R15
+     - Transistor code drivers in the line.
+     - to come; the code lines are still driven from the controller side (``code_path`` in the pending list)
+   * - R16
+     - An ``update`` bench with row ``update_hit``. Line-clocked registers were built and measured 2.5 ps (typical, 600 MHz), 8.9 ps (typical, 450 MHz), 13 ps (fast, 450 MHz) and 62 ps (slow, 600 MHz) on the carry.
+     - missed; the registers and the bench were taken out of the line (``code_path``)
+   * - R17
+     - Own row ``stage_duty_distortion`` on the line bench; ``tests/test_top_loads.py`` holds the mid-node dummy to the tap load.
+     - passes: at most 0.073 % at every corner and crossing
+   * - R18
+     - Rows ``cold_lock`` and ``relock`` from the RTL in Icarus around the cycle model fitted at the corner (``benches/rtl_loop``); the Python controller is gone.
+     - passes: cold lock 3.96 µs, relock 1.54 to 1.64 µs
+   * - R19
+     - Logic cases ``lock_end_c0_f17`` and ``lock_end_c31_f240``.
+     - passes
+   * - R20
+     - Duty waits from the slow averager; logic case ``duty_settling_600``; the model's cold lock at slow.
+     - passes; the duty rows are open (see the pending list)
+   * - R21
+     - Logic cases ``retune_600_to_450`` and ``retune_450_to_600`` at 45 % and 55 % input duty.
+     - passes: lock 4.37 µs after a retune to 450 MHz
+   * - R22
+     - Row ``relock`` over drift direction and kept-code position; logic cases ``relock_walk`` at plus and minus 4.2 coarse steps.
+     - passes: 1.66 µs in the logic bench
+   * - R23
+     - Logic case ``step_error_carry`` (N 20 % off after lock).
+     - passes: N corrected to 97 (true 97.4), the second carry moves the line by 1.2 ps
+   * - R24
+     - Measured run times below.
+     - the loop runs the two-run substitute in CI; see below
+   * - R25
+     - The flow's constraints describe the retimed ``up``; the ``update`` bench on the old code lines.
+     - done; 127 to 128 on ideal code lines moves a single edge by 5.2 ps at 450 MHz and 5.4 ps at 600 MHz, so many-bit changes do not explain why 450 MHz dithers more
+   * - R26
+     - ``update`` bench with the bus phase swept over a period.
+     - to come with the code path
+   * - R27
+     - Row ``update_hit`` at 450 and 600 MHz at every corner.
+     - to come with the code path
+   * - R28
+     - Row ``relock`` at fast from the worst kept codes; logic cases ``relock_walk``.
+     - passes
+   * - R29
+     - N correction in the logic case ``step_error_carry``; spreading a carry over the stages.
+     - N correction passes; spreading is not built (``carry_spreading``)
+   * - R30
+     - Logic cases ``retune_*`` at 45 % and 55 % input duty and ``warm_search_gap``.
+     - passes
 
 Measured run times
 ------------------

@@ -64,6 +64,23 @@ def read_values(path):
     return values
 
 
+def read_sampled(path):
+    """{row description: worst} of the mismatch rows, which the run's spec/table.md gives at typ only."""
+    sampled = {}
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise TableError(f"cannot read {path}: {error}") from None
+    for line in text.splitlines():
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if len(cells) == 8 and "samples" in cells[4] and cells[2]:
+            try:
+                sampled[cells[0]] = (cells[4].split()[0].rstrip(","), float(cells[2]))
+            except ValueError:
+                raise TableError(f"{path}: worst {cells[2]!r} of {cells[0]!r} is not a number") from None
+    return sampled
+
+
 def worst(row, values):
     """The value nearest its bound, or beyond it, of a row's values at one corner."""
     if "max" in row and "min" not in row:
@@ -85,7 +102,8 @@ def limit_text(row):
     return f"at least {row['min']:g}{unit}"
 
 
-def table(rows, values):
+def table(rows, values, sampled=None):
+    sampled = sampled or {}
     lines = ["| Row | Limit | " + " | ".join(CORNERS) + " | Run |",
              "|---|---|" + "---|" * len(CORNERS) + "---|"]
     for row in rows:
@@ -93,7 +111,11 @@ def table(rows, values):
         found = values.get(name, {})
         cells = []
         for corner in CORNERS:
-            if corner in found:
+            if "samples" in row and row.get("about") in sampled and sampled[row["about"]][0] == corner:
+                cells.append(f"{sampled[row['about']][1]:.4g}")
+            elif "samples" in row and corner != "typ":
+                cells.append("")
+            elif corner in found:
                 cells.append(f"{worst(row, found[corner]):.4g}")
             elif "corners" in row and corner not in row["corners"]:
                 cells.append("")
@@ -115,7 +137,8 @@ def main(argv=None):
     parser.add_argument("--config", default=str(ROOT / "signoff" / "touqgen.toml"))
     args = parser.parse_args(argv)
     try:
-        print(table(spec_rows(args.config), read_values(args.values)))
+        sampled = read_sampled(Path(args.values).with_name("table.md"))
+        print(table(spec_rows(args.config), read_values(args.values), sampled))
     except TableError as error:
         print(error, file=sys.stderr)
         return 1

@@ -48,3 +48,24 @@ def test_missing_columns_and_file_fail(tmp_path):
         results_table.read_values(write(tmp_path, "name,value\npower,14\n"))
     with pytest.raises(results_table.TableError):
         results_table.read_values(tmp_path / "absent.csv")
+
+
+def test_mismatch_rows_come_from_the_run_table(tmp_path):
+    table_md = tmp_path / "table.md"
+    table_md.write_text("| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n"
+                        "|---|---|---|---|---|---|---|---|\n"
+                        "| spacing under mismatch | at most 2 | 1.8415 | deg | typ, 3sigma of 30 samples | -0.1 | 1.8415 | met |\n"
+                        "| detector under mismatch | at most 0.3 |  | % |  |  |  | not measured |\n")
+    sampled = results_table.read_sampled(table_md)
+    assert sampled == {"spacing under mismatch": ("typ", 1.8415)}
+    rows = [{"name": "spacing_mismatch", "figure": "spacing.error_deg", "max": 2.0, "samples": 30,
+             "statistic": "3sigma", "about": "spacing under mismatch"}]
+    line = results_table.table(rows, {}, sampled).splitlines()[-1]
+    assert "| 1.841 |  |  |" in line
+
+
+def test_garbled_mismatch_figure_fails(tmp_path):
+    table_md = tmp_path / "table.md"
+    table_md.write_text("| spacing under mismatch | at most 2 | lots | deg | typ, 3sigma of 30 samples | a | b | met |\n")
+    with pytest.raises(results_table.TableError):
+        results_table.read_sampled(table_md)

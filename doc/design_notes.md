@@ -108,7 +108,7 @@ Each note is a design failure that we met on the way, with its cause and the fix
 
 - **The Python controller of the model differed from the RTL.** Its duty search, choice of N and lock start did not follow the RTL, and cold lock read 2.93 µs at every corner. The rows now run the RTL in Icarus around a cycle model of the analog blocks with the parameters fitted at the corner, and the Python controller is gone.
 - **Icarus picked the wrong branch of a case on a string**, and an asynchronous reset that started low saw no edge, so the codes were unknown. The testbench uses plain comparisons and drops the reset after one period.
-- **The model bench takes 5 to 7 CPU minutes a corner.** Each line transient costs about 17 s, and relock needs the line at both drift temperatures, with two probe codes each so that N follows temperature.
+- **The model bench took 5 to 7 CPU minutes a corner with the code registers in the line.** Each line transient cost about 17 s, and relock needs the line at both drift temperatures, with two probe codes each so that N follows temperature. Without the registers it takes 1.3 to 1.6 CPU minutes (sign-off run).
 
 ## Jitter estimate
 
