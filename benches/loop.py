@@ -32,10 +32,11 @@ MODEL_CYCLES = 80          # controller cycles of the modelled step
 HOST_CYCLES = 14           # controller cycles from reset to the load of the step's preset
 REFERENCE_CYCLES = 10
 
-# Corners whose two transistor settling runs take over 30 CPU minutes together run the
-# behavioural settling run and ten reference cycles on transistors instead. Measured with the
-# search: typ 13.6 and 12.8, slow 12.8 and 18.8, fast 15.4 and 13.7 CPU minutes at 450 and 600 MHz.
-SUBSTITUTED: set[tuple[str, int]] = {("slow", 450), ("slow", 600)}
+# Every corner runs the behavioural settling run and ten reference cycles on transistors, which
+# keeps the sign-off within 45 minutes on 8 cores. The whole transistor settling runs, with the
+# search, took typ 13.6 and 12.8, slow 12.8 and 18.8, fast 15.4 and 13.7 CPU minutes at 450 and
+# 600 MHz on a loaded machine, and run as make loop-full.
+SUBSTITUTED: set[tuple[str, int]] = {(corner, fin) for corner in ("typ", "slow", "fast") for fin in (450, 600)}
 
 SWEEPS: dict[Path, list] = {}  # line sweep of each run folder
 EDGE_SKIP = 1.25           # input periods left out after each code update

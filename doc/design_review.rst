@@ -380,7 +380,7 @@ The status below is for this tree, from the runs named in the README's results t
      - passes: N corrected to 97 (true 97.4), the second carry moves the line by 1.2 ps
    * - R24
      - Measured run times below.
-     - the loop runs the two-run substitute in CI; see below
+     - the loop runs the two-run substitute at every corner and the sign-off took 40 minutes; see below and the pending list
    * - R25
      - The flow's constraints describe the retimed ``up``; the ``update`` bench on the old code lines.
      - done; 127 to 128 on ideal code lines moves a single edge by 5.2 ps at 450 MHz and 5.4 ps at 600 MHz, so many-bit changes do not explain why 450 MHz dithers more
@@ -403,7 +403,7 @@ The status below is for this tree, from the runs named in the README's results t
 Measured run times
 ------------------
 
-CPU time of one run on one core, schematic, as measured while the blocks were built (the machine was shared, so these are upper figures). The CI log gives the times of the sign-off run itself.
+CPU time of one run on one core, schematic, from the sign-off run of this tree on a clean clone (8 cores, 40 minutes in all), unless a row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -412,32 +412,41 @@ CPU time of one run on one core, schematic, as measured while the blocks were bu
    * - Bench
      - Runs in a sign-off
      - CPU time a run
-   * - loop (transistors, Verilated controller)
+   * - loop, two-run substitute
      - 6 (3 corners, 450 and 600 MHz)
-     - 23 to 24 minutes at typical (about 80 controller cycles)
+     - 5.5 to 6.7 minutes: search 0.9 to 1.8, behavioural settling run 0.4 to 0.7, ten transistor reference cycles 3.2 to 5.1
+   * - loop, whole transistor settling run (``make loop-full``, outside the sign-off, on a loaded machine)
+     - none
+     - 12.8 to 18.8 minutes with the search
    * - line
      - 3, and 3 more for a planted fault
-     - 2.5 to 4.0 minutes
+     - 3.0 to 4.2 minutes
    * - model
      - 3
-     - 2.0 to 2.5 minutes
+     - 1.3 to 1.6 minutes
    * - spacing
      - 3, and 30 mismatch samples
-     - 1.2 to 3.3 minutes a run or sample
+     - 1.3 to 1.5 minutes a run or sample
    * - jitter
      - 2 (slow corner)
-     - about 5 minutes
+     - 3.6 minutes
    * - power
      - 1
-     - about 10 minutes
+     - 6.6 minutes of ngspice, and seconds for the controller's gate-level activity run
+   * - detector
+     - 30 mismatch samples
+     - 1.5 to 2.1 minutes
    * - flow
      - 1
-     - 28 minutes of CPU on 2 cores (18 minutes wall)
+     - 33 minutes of CPU on 2 cores (18 minutes wall), measured in a flow run of this RTL outside the sign-off
    * - logic, reset
      - 1 each, and 1 more for a planted fault
-     - 4.5 s and 0.3 s
+     - 7.6 s and 0.3 s
+   * - duty (``make duty``, outside the sign-off)
+     - none
+     - 15 to 20 minutes, measured while the bench was built on a loaded machine
    * - block benches (rx_dcc, tap_sampler, div4, bbpd, comparator, averager, delay_stage, loss_detector, buffers)
-     - outside the sign-off, except div4
+     - div4 (3 runs) and the phase detector's own configuration (3 runs)
      - 8 minutes (rx_dcc) down to 4 s (buffers)
 
-The transistor loop is the longest run and stays under the 50-minute time-out that its bench sets, but above the plan's 20-minute target. It is the reason the loop starts from preset codes and stops a few cycles after lock is declared.
+The flow is the longest single run. It starts late in the sign-off, because the logic rows come last, and it sets the end of the run.

@@ -17,7 +17,7 @@ RUNS = {
     "detector": "detector bench, schematic",
     "jitter": "jitter bench, estimate from device noise, schematic",
     "model": "RTL controller around the model fitted at the corner",
-    "loop": "loop bench, schematic (see the loop's runs below)",
+    "loop": "loop bench, behavioural settling run and ten transistor reference cycles (see below)",
     "update": "update bench, schematic",
     "power": "power bench, schematic and a controller estimate",
     "logic": "logic bench, Icarus",

@@ -80,8 +80,8 @@ Each note is a design failure that we met on the way, with its cause and the fix
 - **The loop bench's preset search gave up at slow, 600 MHz.** It moved to the next lower coarse code when the top level's lock code lay below fine 24, and at coarse 0 there is none. The search now accepts a lock code anywhere in the fine range and fails with a message at coarse 0 and 31 rather than stepping off the range. With the resized stage the slow, 600 MHz lock code is near (0, 120).
 - **The fixed-code top-level runs place the lock code 2.5 to 13 codes below where the closed loop settles.** A preset on the long side then carried only about 8.5 steps of error. The preset now sits 14 steps below the estimate, or above it at the end of the range, and the bench fails when the measured start error is under ten steps.
 - **Decisions left over from the cold search stepped the first cycles the wrong way.** The bench host now issues the track command twice, four cycles apart, and the phase step starts at the second load. The RTL loop model does the same.
-- **A whole transistor settling run no longer fits the time budget.** One run takes 24 to 37 CPU minutes with its search, so the loop bench runs the specification's two-run substitute at every corner: a settling run with ramp stages fitted to the corner's line sweep around the Verilated controller, and ten controller cycles on transistors from the top level's lock code, which must count four input edges a cycle and correct every error over one fine step the right way. The bench host writes a lock window of 48 decisions (64 after reset), and the lock criterion is the controller's own. The whole transistor run stays as ``make loop-full``. In the substitute the model agreement and the dither have no transistor phase step, so they are not measured in CI.
-- **Dither above the 3 ps stretch goal.** The locked fine code still moves by up to two steps. A whole transistor run at typical, 600 MHz, on the line before the code registers gave 3.84 ps peak to peak, about 2.3 ps of code movement and about 1 ps of edge spread at a constant code. The 8.4 ps (typical) and 11.4 ps (fast) seen at 450 MHz were not reproduced. Many-bit fine changes on ideal code lines move a single edge by 5.2 ps at 450 MHz and 5.4 ps at 600 MHz (127 to 128), about equally, so they do not explain why 450 MHz dithers more. This is open.
+- **A whole transistor settling run did not fit the time budget with the code registers in the line** (24 to 37 CPU minutes with its search). Without them, and with the run stopped once lock has been held for 16 cycles, one run takes 12.8 to 18.8 CPU minutes, 26.4, 31.6 and 29.1 minutes for the two runs of the typical, slow and fast corners. A trial sign-off with whole runs at typical and fast was on course for about 50 minutes, against the 45 that CI must keep, so the loop bench runs the specification's two-run substitute at every corner: a settling run with ramp stages fitted to the corner's line sweep around the Verilated controller, and ten controller cycles on transistors from the top level's lock code, which must count four input edges a cycle and correct every error over one fine step the right way. At typical and fast that is a departure from the specification's 30-minute condition, and it is listed. The bench host writes a lock window of 48 decisions (64 after reset), and the lock criterion is the controller's own. The whole transistor runs are ``make loop-full``, and their figures are in the README.
+- **Dither above the 3 ps stretch goal.** The locked fine code still moves by up to two steps. The whole transistor runs of this tree give 3.7 to 4.5 ps peak to peak at 600 MHz and 4.2 to 10.5 ps at 450 MHz, most at fast. At typical, 600 MHz about 2.3 ps of it is code movement and about 1 ps edge spread at a constant code. Many-bit fine changes on ideal code lines move a single edge by 5.2 ps at 450 MHz and 5.4 ps at 600 MHz (127 to 128), about equally, so they do not explain why 450 MHz dithers more. This is open.
 
 ## Code path
 
