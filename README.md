@@ -57,7 +57,7 @@ Units are those of the limit. The own rows at the end are the project's: the div
 
 ### The closed loop
 
-The loop bench starts from a preset 12 to 22 fine steps from lock. A whole transistor settling run with the Verilated controller takes 12.8 to 18.8 CPU minutes with its search (table below), 26.4, 31.6 and 29.1 minutes for the two runs of the typical, slow and fast corners. The sign-off runs the specification's two-run substitute at every corner, which keeps CI within 45 minutes on 8 cores. At typical and fast the whole runs come under the 30 minutes a corner past which the specification allows that, and this stands in the pending list. The substitute's settling run uses Verilog-A ramp stages fitted to the corner's line sweep, XSPICE detector and counters and the Verilated controller. Ten controller cycles on transistors, started at the top level's lock code, must then count four input edges a cycle and correct every error over one fine step the right way, and `locked` is 1 only if both pass. The substitute has no transistor phase step, so `model_agreement` and the dither have no figure in the sign-off. The bench host writes a lock window of 48 decisions (64 after reset). The lock criterion, a share of ones within 15 to 85 %, is the controller's own.
+The loop bench starts from a preset at least ten fine steps from lock (12 to 22 in the sign-off's settling runs, 15 to 41 in the whole runs below). A whole transistor settling run with the Verilated controller takes 12.8 to 18.8 CPU minutes with its search (table below), 26.4, 31.6 and 29.1 minutes for the two runs of the typical, slow and fast corners. The sign-off runs the specification's two-run substitute at every corner, which keeps CI within 45 minutes on 8 cores. At typical and fast the whole runs come under the 30 minutes a corner past which the specification allows that, and this stands in the pending list. The substitute's settling run uses Verilog-A ramp stages fitted to the corner's line sweep, XSPICE detector and counters and the Verilated controller. Ten controller cycles on transistors, started at the top level's lock code, must then count four input edges a cycle and correct every error over one fine step the right way, and `locked` is 1 only if both pass. The substitute has no transistor phase step, so `model_agreement` and the dither have no figure in the sign-off. The bench host writes a lock window of 48 decisions (64 after reset). The lock criterion, a share of ones within 15 to 85 %, is the controller's own.
 
 `model_error_pct` compares the transistor settling run with the RTL closed around the cycle model fitted at the same corner, from the same preset. Both give one phase error a controller cycle (tap 4's rising edge less the nearest tap 0 edge, the mean over the cycle, leaving out the first 1.25 input periods after the `clk_ctl` edge). The figure is the largest difference between the two over the step's slew (up to the later of their first zero crossings), as a percentage of the initial error. The model's line offset is set so that it locks at the run's own settled code.
 
