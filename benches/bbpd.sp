@@ -22,6 +22,11 @@ Vss vss 0 0
 * ref runs at 600 MHz. fb steps through skews from -5 ps to +5 ps, 0.05 ps apart within
 * 1 ps of zero and 0.5 ps apart beyond, one a cycle, in
 * alternating sign so that every decision flips the hold latch.
+* The three edge lists are written by scripts/edge_lists.py from the parameters below.
+* To change them, edit the parameters and run python3 scripts/edge_lists.py benches/bbpd.sp.
+* The decision and resolve measures are written for this schedule and must change with it.
+* edge_lists: fin_mhz=600 start_ns=2 edge_ps=40 ret_ps=13 warmup_ps=20 coarse_ps=0.5 coarse_max_ps=5 fine_ps=0.05 fine_max_ps=1
+* begin edge_lists bbpd_clocks
 Vref ref_src 0 PWL(
 + 0 0 2.0000000n 0 2.0400000n {vdd} 2.8333333n {vdd} 2.8733333n 0 3.6666667n 0 3.7066667n {vdd} 4.5000000n {vdd}
 + 4.5400000n 0 5.3333333n 0 5.3733333n {vdd} 6.1666667n {vdd} 6.2066667n 0 7.0000000n 0 7.0400000n {vdd} 7.8333333n {vdd}
@@ -118,6 +123,7 @@ Vfb fb_src 0 PWL(
 + 94.5401000n 0 95.3332833n 0 95.3732833n {vdd} 96.1666167n {vdd} 96.2066167n 0 97.0000500n 0 97.0400500n {vdd} 97.8333833n {vdd}
 + 97.8733833n 0 98.6666667n 0 98.7066667n {vdd} 99.5000000n {vdd} 99.5400000n 0
 + )
+* end edge_lists bbpd_clocks
 Xdrv_ref ref_src ref vdd vss tap_driver
 Xdrv_fb fb_src fb vdd vss tap_driver
 Xdrv_ret ret_src clk_ret vdd vss tap_driver

@@ -16,6 +16,12 @@ Rsrc clk_src clk_in 50
 * Codes come in pairs one LSB apart, and the last cycle of each code is measured. At the slow
 * corner the bias settles with a time constant of 3.4 cycles, so a code after a jump is held
 * 28 cycles, one after a carry 24 and one after a single LSB 12.
+* The code lists and the step measures are written by scripts/edge_lists.py from the
+* parameters below (pu and pd give each code and its hold in cycles). To change them, edit
+* the parameters and run python3 scripts/edge_lists.py benches/rx_dcc.sp.
+* The rise counts of the high time measures follow the holds and must change with them.
+* edge_lists: fin_mhz=600 edge_ps=100 bits=7 pu=0:28,1:12,15:28,16:24,31:28,32:24,63:28,64:24,126:28,127:12 pd=0:32,1:12,15:28,16:24,31:28,32:24,63:28,64:24,126:28,127:12
+* begin edge_lists rx_dcc_codes
 Vpu0 dcc_pu_0 0 PWL(
 + 0.0000n 0 46.6167n 0 46.7167n {vdd} 113.2833n {vdd} 113.3833n 0 153.2833n 0
 + 153.3833n {vdd} 199.9500n {vdd} 200.0500n 0 239.9500n 0 240.0500n {vdd} 286.6167n {vdd}
@@ -79,6 +85,7 @@ Vpd5 dcc_pd_5 0 PWL(
 Vpd6 dcc_pd_6 0 PWL(
 + 0.0000n 0 686.6167n 0 686.7167n {vdd}
 + )
+* end edge_lists rx_dcc_codes
 
 * RECEIVER
 Xrx clk_in out dcc_pu_0 dcc_pu_1 dcc_pu_2 dcc_pu_3 dcc_pu_4 dcc_pu_5 dcc_pu_6 dcc_pd_0 dcc_pd_1 dcc_pd_2 dcc_pd_3 dcc_pd_4 dcc_pd_5 dcc_pd_6 vdd_rx vss rx_dcc
@@ -124,6 +131,8 @@ Cw_out out vss 5f ; estimated wire load
 .meas tran i_rx avg i(Vdd_rx) from=33.3333n to=46.6667n
 .meas tran power_mw param='-i_rx*vdd*1e3'
 .meas tran shift_pd_ps param='(hi_pd127-hi_0_pd)*1e12'
+* largest step between codes one LSB apart
+* begin edge_lists rx_dcc_step
 .meas tran step_ps param='max(max(max(max(max(max(max(max(max(abs(hi_pu1-hi_0),
 + abs(hi_pu16-hi_pu15)),
 + abs(hi_pu32-hi_pu31)),
@@ -134,7 +143,9 @@ Cw_out out vss 5f ; estimated wire load
 + abs(hi_pd32-hi_pd31)),
 + abs(hi_pd64-hi_pd63)),
 + abs(hi_pd127-hi_pd126))*1e12'
+* end edge_lists rx_dcc_step
 * smallest step in the code's own direction over the measured codes, positive when monotonic
+* begin edge_lists rx_dcc_step_min
 .meas tran step_min_ps param='min(min(min(min(min(min(min(min(min(min(min(min(min(min(min(min(min((hi_pu1-hi_0),
 + (hi_pu15-hi_pu1)),
 + (hi_pu16-hi_pu15)),
@@ -153,5 +164,6 @@ Cw_out out vss 5f ; estimated wire load
 + (hi_pd63-hi_pd64)),
 + (hi_pd64-hi_pd126)),
 + (hi_pd126-hi_pd127))*1e12'
+* end edge_lists rx_dcc_step_min
 
 .end
