@@ -30,41 +30,10 @@ module controller_activity_tb;
     logic        locked, locked_reference;
     logic        duty_fault, duty_fault_reference;
 
-    touqgen_ctrl_gates gates (
-        .clk_ctl    (clk_ctl),
-        .rst_n      (rst_n),
-        .up         (up),
-        .rise       (rise),
-        .fall       (fall),
-        .active     (active),
-        .duty_hi    (duty_hi),
-        .lost       (lost),
-        .reg_addr   (reg_addr),
-        .reg_wr     (reg_wr),
-        .reg_wdata  (reg_wdata),
-        .coarse     (coarse),
-        .fine       (fine),
-        .dcc_pu     (dcc_pu),
-        .dcc_pd     (dcc_pd),
-        .lost_clear (lost_clear),
-        .chop       (chop),
-        .reg_rdata  (reg_rdata),
-        .locked     (locked),
-        .duty_fault (duty_fault)
-    );
+    touqgen_ctrl_gates gates (.*);
 
     touqgen_ctrl reference (
-        .clk_ctl    (clk_ctl),
-        .rst_n      (rst_n),
-        .up         (up),
-        .rise       (rise),
-        .fall       (fall),
-        .active     (active),
-        .duty_hi    (duty_hi),
-        .lost       (lost),
-        .reg_addr   (reg_addr),
-        .reg_wr     (reg_wr),
-        .reg_wdata  (reg_wdata),
+        .*,
         .coarse     (coarse_reference),
         .fine       (fine_reference),
         .dcc_pu     (dcc_pu_reference),
@@ -76,22 +45,7 @@ module controller_activity_tb;
         .duty_fault (duty_fault_reference)
     );
 
-    touqgen_analog_model model (
-        .rst_n      (rst_n),
-        .coarse     (coarse),
-        .fine       (fine),
-        .dcc_pu     (dcc_pu),
-        .dcc_pd     (dcc_pd),
-        .lost_clear (lost_clear),
-        .chop       (chop),
-        .clk_ctl    (clk_ctl),
-        .up         (up),
-        .rise       (rise),
-        .fall       (fall),
-        .active     (active),
-        .duty_hi    (duty_hi),
-        .lost       (lost)
-    );
+    touqgen_analog_model model (.*);
 
     // COMPARISON
     // Outputs are compared half a cycle after each edge, when both have settled.

@@ -18,45 +18,9 @@ module rtl_loop_tb;
     logic        lost_clear, chop, locked, duty_fault;
     logic [15:0] reg_rdata;
 
-    touqgen_ctrl dut (
-        .clk_ctl    (clk_ctl),
-        .rst_n      (rst_n),
-        .up         (up),
-        .rise       (rise),
-        .fall       (fall),
-        .active     (active),
-        .duty_hi    (duty_hi),
-        .lost       (lost),
-        .reg_addr   (reg_addr),
-        .reg_wr     (reg_wr),
-        .reg_wdata  (reg_wdata),
-        .coarse     (coarse),
-        .fine       (fine),
-        .dcc_pu     (dcc_pu),
-        .dcc_pd     (dcc_pd),
-        .lost_clear (lost_clear),
-        .chop       (chop),
-        .reg_rdata  (reg_rdata),
-        .locked     (locked),
-        .duty_fault (duty_fault)
-    );
+    touqgen_ctrl dut (.*);
 
-    touqgen_cycle_model model (
-        .clk_ctl    (clk_ctl),
-        .input_on   (input_on),
-        .coarse     (coarse),
-        .fine       (fine),
-        .dcc_pu     (dcc_pu),
-        .dcc_pd     (dcc_pd),
-        .lost_clear (lost_clear),
-        .chop       (chop),
-        .up         (up),
-        .rise       (rise),
-        .fall       (fall),
-        .active     (active),
-        .duty_hi    (duty_hi),
-        .lost       (lost)
-    );
+    touqgen_cycle_model model (.*);
 
     // SCENARIO SETTINGS
     string  scenario = "";
