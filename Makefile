@@ -77,11 +77,10 @@ jitter:
 power:
 	$(SIGNOFF) sim $(CONFIG) power --corner typ --at fin_mhz=600
 
-# The duty bench takes 15 to 20 CPU minutes a run on the top level, twelve runs a sign-off, so it
-# runs outside signoff until it is shortened, in build/hand/CORNER.
 DUTY ?= 45
 duty:
-	TOUQGEN_CORNER=$(CORNER) SIGNOFF_FIN_MHZ=$(FIN) SIGNOFF_DUTY_IN_PCT=$(DUTY) $(PYTHON) benches/duty.py
+	$(SIGNOFF) sim $(CONFIG) duty --corner $(CORNER) --at duty_in_pct=$(DUTY) --at fin_mhz=$(FIN) \
+	  --out build/signoff/duty_$(CORNER)_$(DUTY)_$(FIN)
 
 detector:
 	$(SIGNOFF) sim $(CONFIG) detector --corner typ --samples 0

@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
 import os
+import re
 import resource
+import subprocess
 import sys
-from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -11,9 +12,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from touqgen import duty, measure, model_bench  # noqa: E402
-from touqgen.line import LineError, Point, find_codes, stdcell_library, sweep  # noqa: E402
+from touqgen.line import LineError, find_codes, stdcell_library  # noqa: E402
 from touqgen.model import ModelError  # noqa: E402
-from touqgen.spice import ROOT, SimulationError, corner_from_env, read_wrdata, run_deck  # noqa: E402
+from touqgen.spice import (ERROR_PATTERNS, ROOT, SimulationError, corner_from_env, read_wrdata,  # noqa: E402
+                           run_deck, spiceinit_text)
 
 CELLS = ["rx_dcc", "delay_stage", "out_buffer", "sense_buffer", "bbpd", "tap_sampler", "averager", "comparator",
          "bias", "div4", "loss_detector"]
@@ -29,28 +31,20 @@ EDGE_PS = 50
 SOURCE_OHMS = 50
 RESET_NS = 1.0
 
-ANCHOR_CYCLES = 14          # input cycles of an anchor run
-ANCHOR_MEASURED = 4         # its last input cycles that give its sense level, one controller cycle
-TABLE_STEP = 8              # duty codes between the receiver table's points
-CHECK_CYCLES = 29           # input cycles of a run at a checked code, seven controller cycles
-CHECK_DECISIONS = 2         # last decisions of each chop state, which must agree
-MEASURED_CYCLES = 8         # last input cycles that give the levels and phase duties, two controller cycles
-FINE_SPAN = 32              # fine codes between the line bench points of the lock refinement
-LINE_TOLERANCE_PS = 20      # line error at the line bench's code that the checks accept
+TABLE_STEP = 16             # duty codes between the receiver table's points
+RECEIVER_CYCLES = 4         # input cycles of each receiver table run, the first two not measured
+START_EDGES = 2             # controller edges at the table's code before its sense level is read
+HOLD_EDGES = 3              # controller edges that the first run holds a later code before its sense level is read
+MAX_MOVES = 1               # codes after the table's that the first run may visit
+MAX_BRANCHES = 4            # runs that start from the first run's state
+MIN_SPAN = 2                # least span of measured codes that sets the model's gain
+CODE_LAG = 0.1e-9           # controller register delay after a clk_ctl edge
+BRANCH_PHASE = 0.75         # share of an input cycle, in its low time, at which a branch starts
+READ_LAG = 0.3              # controller cycles after its edge at which a decision is read
 
 
 class BenchError(RuntimeError):
     pass
-
-
-@dataclass(frozen=True)
-class Segment:
-    name: str
-    duty_code: int
-    coarse: int
-    fine: int
-    preset: tuple           # averager nodes from the input end
-    cycles: int
 
 
 # HIERARCHY FOR .IC
@@ -95,6 +89,13 @@ def ladder_nodes():
     return chain
 
 
+def averager_prefix():
+    """Hierarchical prefix of the detector's averager instance."""
+    detector = instances_of("touqgen", "duty_detector")[0][0]
+    averager = instances_of("duty_detector", "averager")[0][0]
+    return f"xtop.{detector}.{averager}."
+
+
 def detector_paths():
     """Hierarchical names of the detector's averager nodes (input end first) and of vmid."""
     detectors = instances_of("touqgen", "duty_detector")
@@ -112,55 +113,89 @@ def detector_paths():
 
 
 def initial_conditions(vdd, preset):
-    """The detector's averager starts at the preset values; the dummy averagers and vmid at mid-supply."""
+    """The detector's averager starts at the preset values and the dummy averagers at mid-supply.
+    vmid is left to the operating point, which is its settled value."""
     lines = []
     chain = ladder_nodes()
     for name, nodes in instances_of("touqgen", "averager"):
         lines += [f".ic v(xtop.{name}.{node})={vdd / 2:.5g}" for node in chain[:-1]]
         lines.append(f".ic v(xtop.{nodes[1]})={vdd / 2:.5g}")
-    ladder, vmid = detector_paths()
+    ladder, _ = detector_paths()
     if len(preset) != len(ladder):
         raise SimulationError(f"{len(preset)} preset values for {len(ladder)} averager nodes")
     lines += [f".ic v({node})={value:.6g}" for node, value in zip(ladder, preset)]
-    lines.append(f".ic v({vmid})={vdd / 2:.5g}")
     return lines
 
 
 # DECK
 def parents_snapshot(folder):
-    """The parent subcircuits as they are at the first deck of a run, so every deck of the run
-    simulates the same top level even while circuits/ is edited."""
+    """The parent subcircuits as they are at the start of a run, so every deck of the run
+    simulates one top level even while circuits/ is edited."""
     path = Path(folder) / "parents.spice"
-    if not path.is_file():
-        path.write_text("".join((ROOT / "circuits" / f"{name}.spice").read_text() + "\n" for name in PARENTS))
+    path.write_text("".join((ROOT / "circuits" / f"{name}.spice").read_text() + "\n" for name in PARENTS))
     return path
 
 
-def deck(corner, fin_mhz, duty_in_pct, segment):
+def duty_sources(code, vdd):
+    """alter commands that set the controller's duty code registers."""
+    return [f"alter vset_{name} dc={vdd * level:g}" for name, level in duty.duty_levels(code).items()]
+
+
+def saved_nodes():
+    ladder, vmid = detector_paths()
+    return WAVES + ladder + [vmid]
+
+
+def deck(corner, parents, fin_mhz, duty_in_pct, coarse, fine, code, stop, preset, branch=None):
+    """The top level at fixed line codes with the duty code registers as DC sources.
+
+    A first run starts from an operating point with the averagers preset, saves every node and
+    is paused from outside. A branch starts from a state of the first run: `branch` holds the
+    node voltages and the delay to the first input edge, and the deck runs in batch mode.
+    """
     vdd = corner.vdd
     period = 1e-6 / fin_mhz
     edge = EDGE_PS * 1e-12
     high = duty_in_pct / 100 * period - edge
-    stop = RESET_NS * 1e-9 + segment.cycles * period
-    levels = {f"coarse_{k}": (segment.coarse >> k) & 1 for k in range(5)}
-    levels.update({f"fine_{k}": (segment.fine >> k) & 1 for k in range(8)})
-    levels.update(duty.duty_levels(segment.duty_code))
+    levels = {f"coarse_{k}": (coarse >> k) & 1 for k in range(5)}
+    levels.update({f"fine_{k}": (fine >> k) & 1 for k in range(8)})
     levels.update(en=1, lost_clear=0)
     ports = ("clk_in rst_n clk_0 clk_90 clk_180 clk_270 clk_ctl " + " ".join(DECISIONS[:-1])
              + " lost lost_clear chop en " + " ".join(CODES) + " vdd 0")
     drivers = "\n".join(f"x{name} {name} {'high' if level else 'low'} vlogic 0 sg13g2_buf_1"
                         for name, level in levels.items())
+    registers = "\n".join(f"vset_{name} set_{name} 0 dc {vdd * level:g}\nx{name} {name} set_{name} vlogic 0 sg13g2_buf_1"
+                          for name, level in duty.duty_levels(code).items())
     loads = "\n".join(f"xload_{name} load_{name} {name} vlogic 0 sg13g2_buf_1"
                       for name in DECISIONS if name != "duty_hi")
-    includes = f".include {parents_snapshot(corner.folder)}"
     netlist = f".include {corner.netlist}" if corner.netlist else ""
-    ladder, vmid = detector_paths()
-    saved = WAVES + ladder + [vmid]
+    ladder, _ = detector_paths()
+    saved = " ".join(f"v({name})" for name in saved_nodes())
+    if branch is None:
+        delay, reset = 0, f"pwl(0 0 {RESET_NS}n 0 {RESET_NS + 0.05}n {{vdd}})"
+        start = "\n".join(initial_conditions(vdd, preset))
+        tail = ""
+    else:
+        # The averager's other nodes (capacitor plates behind their series resistors, resistor
+        # heating nodes) are left to the operating point, so the plates take the preset.
+        delay, reset = branch["delay"], "dc {vdd}"
+        fixed = dict(zip(ladder, preset))
+        inside = averager_prefix()
+        start = "\n".join(f".ic v({node})={fixed.get(node, value):.9g}" for node, value in branch["state"].items()
+                          if node in fixed or not node.startswith(inside))
+        tail = f"""
+.save {saved}
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata {branch["name"]}.txt {saved}
+.endc"""
 
-    return f"""touqgen duty at fixed codes, {corner.name}, {fin_mhz:g} MHz, input duty {duty_in_pct:g} %, {segment.name}
+    return f"""touqgen duty correction on the top level, {corner.name}, {fin_mhz:g} MHz, input duty {duty_in_pct:g} %
 .include {corner.header}
 {netlist}
-{includes}
+.include {parents}
 .include {stdcell_library()}
 
 * SUPPLIES
@@ -168,17 +203,18 @@ vsupply vdd 0 {{vdd}}
 vlogic vlogic 0 {{vdd}}
 
 * INPUT CLOCK
-vclock source 0 pulse(0 {{vdd}} 0 {edge:.4g} {edge:.4g} {high:.6g} {period:.6g})
+vclock source 0 pulse(0 {{vdd}} {delay:.6g} {edge:.4g} {edge:.4g} {high:.6g} {period:.6g})
 rsource source clk_in {SOURCE_OHMS}
 
 * CONTROLLER OUTPUTS
-* Codes and enables come from the controller's output buffers, tied high or low inside it.
-* chop is a register that toggles on every clk_ctl edge, as it does in duty tracking.
+* Codes and enables come from the controller's output buffers. The duty code registers are
+* set just after a clk_ctl edge, as the controller updates them.
 xtie_high high vlogic 0 sg13g2_tiehi
 xtie_low low vlogic 0 sg13g2_tielo
-vreset reset_level 0 pwl(0 0 {RESET_NS}n 0 {RESET_NS + 0.05}n {{vdd}})
+vreset reset_level 0 {reset}
 xreset rst_n reset_level vlogic 0 sg13g2_buf_1
 {drivers}
+{registers}
 xchop chop chop_b clk_ctl chop_b rst_n vlogic 0 sg13g2_dfrbp_1
 
 * DESIGN AND LOADS
@@ -191,27 +227,103 @@ cload270 clk_270 0 40f
 xload_duty_hi sync_duty_hi sync_duty_hi_b clk_ctl duty_hi rst_n vlogic 0 sg13g2_dfrbp_1 ; the controller's first synchronizer flop
 xload_clk_ctl load_clk_ctl clk_ctl vlogic 0 sg13g2_buf_4 ; clock tree root
 
-* PRESET AVERAGERS
-{chr(10).join(initial_conditions(vdd, segment.preset))}
+* START
+{start}
 
 .option method=trap
-.save {" ".join(f"v({name})" for name in saved)}
-.tran {period / STEPS_PER_CYCLE:.4g} {stop:.6g} 0 {period / STEPS_PER_CYCLE:.4g}
-.control
-run
-set wr_singlescale
-set wr_vecnames
-wrdata {segment.name}.txt {" ".join(f"v({name})" for name in saved)}
-.endc
+.tran {period / STEPS_PER_CYCLE:.4g} {stop:.6g} 0 {period / STEPS_PER_CYCLE:.4g}{tail}
 .end
 """
+
+
+# INTERACTIVE RUN
+class Session:
+    """One ngspice process on a deck, paused and resumed from here."""
+
+    MARK = "TOUQGEN_READY"
+    DRIVEN = re.compile(r"^(vdd|vlogic|source|reset_level|set_\w+)$")  # nodes that a source sets
+
+    def __init__(self, text, folder, name):
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        (self.folder / ".spiceinit").write_text(spiceinit_text())
+        (self.folder / f"{name}.sp").write_text(text)
+        self.name = name
+        self.log = open(self.folder / f"{name}.log", "w")
+        env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+        self.process = subprocess.Popen(["ngspice", "-p", f"{name}.sp"], cwd=self.folder, env=env, text=True,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        self.started = False
+        self.send("set wr_singlescale", "set wr_vecnames")
+
+    def send(self, *commands, check=True):
+        self.process.stdin.write("".join(f"{command}\n" for command in commands) + f"echo {self.MARK}\n")
+        self.process.stdin.flush()
+        lines = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                self.close()
+                raise SimulationError(f"ngspice ended during {commands[-1]!r}; see {self.log.name}")
+            if line.strip() == self.MARK:
+                break
+            lines.append(line)
+        text = "".join(lines)
+        self.log.write(text if check else f"{len(lines)} lines of node voltages\n")
+        self.log.flush()
+        found = ERROR_PATTERNS.search(text) if check else None
+        if found:
+            self.close()
+            raise SimulationError(f"ngspice failed on {self.name} ({found.group(0).strip()}); see {self.log.name}")
+        return text
+
+    def run_to(self, time):
+        self.send("delete all", f"stop when time > {time:.6g}")
+        text = self.send("resume" if self.started else "run")
+        self.started = True
+        if "condition met" not in text:
+            raise SimulationError(f"{self.name} did not pause at {time:.4e} s; see {self.log.name}")
+
+    def record(self):
+        names = saved_nodes()
+        self.send(f"wrdata {self.name}.txt " + " ".join(f"v({name})" for name in names))
+        return read_wrdata(self.folder / f"{self.name}.txt", required=["time"] + [f"v({name})" for name in names])
+
+    def state(self):
+        """Every node voltage at the last time point, less the nodes that sources set."""
+        listing = self.send("display")
+        names = [match[1] for match in re.finditer(r"^\s*(\S+)\s*:\s*voltage,", listing, re.M)]
+        names = [name for name in names if re.fullmatch(r"[\w.]+", name) and not self.DRIVEN.match(name)]
+        if len(names) < 100:
+            raise SimulationError(f"{self.name} lists only {len(names)} node voltages; see {self.log.name}")
+        self.send("let last = length(time) - 1")
+        values = {}
+        for first in range(0, len(names), 100):
+            chunk = names[first:first + 100]
+            text = self.send("print " + " ".join(f"v({name})[last]" for name in chunk), check=False)
+            for match in re.finditer(r"^v\((\S+)\)\[last\]\s*=\s*(\S+)", text, re.M):
+                values[match[1]] = float(match[2])
+        missing = [name for name in names if name not in values]
+        if missing:
+            raise SimulationError(f"no value for {len(missing)} nodes of {self.name}, first {missing[0]}")
+        return values
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.close()
+            except OSError:
+                pass
+        self.process.wait()
+        self.log.close()
 
 
 # RECEIVER TABLE
 def receiver_table(corner, fin_mhz, codes):
     """High time of the receiver's output in a period at each duty code, on the model bench's receiver deck."""
     folder = corner.folder / "receiver"
-    run_deck(model_bench.receiver_deck(corner, fin_mhz * 1e6, codes), folder, "receiver")
+    run_deck(model_bench.receiver_deck(corner, fin_mhz * 1e6, codes, cycles=RECEIVER_CYCLES), folder, "receiver")
     skip = 2e-6 / fin_mhz
     period_ps = 1e6 / fin_mhz
     reference, high = [], []
@@ -222,260 +334,361 @@ def receiver_table(corner, fin_mhz, codes):
     return dict(path=duty.SensePath.fit(codes, high), reference=float(np.mean(reference)))
 
 
-# RUNS
-def run_segment(corner, fin_mhz, duty_in_pct, segment):
-    run_deck(deck(corner, fin_mhz, duty_in_pct, segment), corner.folder, segment.name)
-    ladder, vmid = detector_paths()
-    needed = ["time"] + [f"v({name})" for name in WAVES + ladder + [vmid]]
-    return read_wrdata(corner.folder / f"{segment.name}.txt", required=needed)
-
-
+# MEASUREMENTS ON A RECORD
 def edges(table, name, vdd):
     return measure.clock_edges(table["time"], table[f"v({name})"], vdd / 2, 0.2 * vdd)
 
 
-def settled_figures(table, vdd, period, cycles=None):
-    """Sense level, vmid, line error and phase duties over the last whole cycles of a run."""
-    cycles = cycles or MEASURED_CYCLES
-    time = table["time"]
+def rising_edges(table, name, vdd):
+    return measure.edge_times(table["time"], table[f"v({name})"], vdd / 2, "rise", 0.2 * vdd)
+
+
+def sense_level(table, vdd, start, stop):
+    """Mean sense buffer output and vmid (V) over the whole input cycles from start to stop."""
     rising, _ = edges(table, "xtop.sense0", vdd)
-    start, stop = rising[-cycles - 1] - period / 10, rising[-1] + period / 10
     _, vmid = detector_paths()
-    sense = duty.mean_level(time, table["v(xtop.sense0)"], rising, start, stop)
-    middle = duty.mean_level(time, table[f"v({vmid})"], rising, start, stop)
-
-    tap0, _ = edges(table, "xtop.tap0", vdd)
-    tap4, _ = edges(table, "xtop.tap4", vdd)
-    _, errors = measure.phase_errors(tap0, tap4[(tap4 >= start) & (tap4 <= stop)])
-    phases = duty.phase_duties({name: edges(table, name, vdd) for name in duty.PHASES}, start, stop)
-    return dict(sense_share=sense / vdd, vmid_share=middle / vdd, line_error_ps=float(np.mean(errors)) * 1e12,
-                phases=phases, window=(start, stop))
+    return (duty.mean_level(table["time"], table["v(xtop.sense0)"], rising, start, stop),
+            duty.mean_level(table["time"], table[f"v({vmid})"], rising, start, stop))
 
 
-def lock_code(corner, coarse, fine, error_ps):
-    """Line code that removes the top level's line error, with the steps of the line bench."""
-    other = fine + FINE_SPAN if fine + FINE_SPAN <= 255 else fine - FINE_SPAN
-    neighbour = coarse + 1 if coarse < 31 else coarse - 1
-    delays = sweep([Point(coarse, fine), Point(coarse, other), Point(neighbour, fine)], corner, "duty_line")
-    fine_step = (delays[Point(coarse, other)] - delays[Point(coarse, fine)]) / (other - fine) * 1e12
-    coarse_step = (delays[Point(neighbour, fine)] - delays[Point(coarse, fine)]) / (neighbour - coarse) * 1e12
-    if not (fine_step > 0 and coarse_step > 0):
-        raise BenchError(f"line bench steps not positive near ({coarse}, {fine})")
-    wanted = fine - error_ps / fine_step
-    while wanted > 255 - 16 and coarse < 31:
-        coarse, wanted = coarse + 1, wanted - coarse_step / fine_step
-    while wanted < 16 and coarse > 0:
-        coarse, wanted = coarse - 1, wanted + coarse_step / fine_step
-    if not 0 <= wanted <= 255:
-        raise BenchError(f"the top level's lock code lies outside the line's range (fine {wanted:.0f} at coarse {coarse})")
-    return coarse, int(round(wanted))
+def window_level(table, vdd, stop):
+    """Sense level and vmid over the four whole input cycles before stop, one controller cycle,
+    because tap 0 carries the divider's and sampler's load pattern of that length."""
+    rising, _ = edges(table, "xtop.sense0", vdd)
+    rising = rising[rising <= stop]
+    if rising.size < 5:
+        raise BenchError(f"fewer than four sense buffer cycles before {stop:.4e} s")
+    return sense_level(table, vdd, rising[-5] - 1e-13, rising[-1] + 1e-13)
 
 
-def settling(table, ladder_model, preset, offset, period, vdd):
-    """Decisions of a run and how far its averager still is from settled when they are taken.
-
-    The ideal ladder, driven by this run's own sense buffer output from the same start values,
-    gives the residual against the settled ladder at the counted decisions.
-    """
-    decisions = duty.read_decisions(table["time"], table["v(clk_ctl)"], table["v(chop)"], table["v(duty_hi)"], vdd)
-    counted = decisions.time[-2 * CHECK_DECISIONS:]
-    source = table["v(xtop.sense0)"] + offset
-    own = ladder_model.response(table["time"], source, preset)
-    settled_time, settled = ladder_model.periodic(table["time"], source, counted[0] - 4 * period, 4 * period)
-    index = np.searchsorted(settled_time, counted[0])
-    residual = own[table["time"] >= counted[0] - 4 * period][index] - settled[index]
-    leftover = [float(np.interp(t, table["time"], own[:, -1]) - np.interp(t, settled_time, settled[:, -1]))
-                for t in counted]
-    ladder, vmid = detector_paths()
-    margin = [float(np.interp(t, table["time"], table[f"v({ladder[-1]})"] - table[f"v({vmid})"])) for t in counted]
-    return dict(decisions=decisions, residual=residual, elapsed=settled_time[index], leftover=leftover, margin=margin)
-
-
-def check_code(corner, fin_mhz, duty_in_pct, code, coarse, fine, target_v, ladder_model, offset, tag, earlier=None):
-    """Runs at one duty code with the averager started at the model's settled value. When the
-    ideal ladder shows that the averager was still far enough from settled to turn a counted
-    decision, the run is repeated with start values that remove its slowest mode. An earlier
-    run of the same length at the same codes can stand as the first run."""
-    vdd = corner.vdd
-    period = 1e-6 / fin_mhz
-    preset = np.full(ladder_model.sections, target_v + offset)
-    for attempt in range(2):
-        name = tag if attempt == 0 else f"{tag}_again"
-        if attempt == 0 and earlier is not None:
-            table, preset = earlier["table"], np.asarray(earlier["preset"])
-        else:
-            table = run_segment(corner, fin_mhz, duty_in_pct, Segment(name, code, coarse, fine, tuple(preset), CHECK_CYCLES))
-        found = settling(table, ladder_model, preset, offset, period, vdd)
-        worst = max(abs(value) for value in found["leftover"])
-        if worst < 0.5 * min(abs(value) for value in found["margin"]) or attempt == 1:
-            break
-        preset = preset + ladder_model.slow_correction(found["residual"], found["elapsed"])
-        if np.any(preset < 0) or np.any(preset > vdd):
-            raise BenchError(f"averager start values {preset} at code {code} lie outside the supply")
-
-    result = settled_figures(table, vdd, period)
-    decisions = found["decisions"]
-    runs = attempt + 1 - (earlier is not None)
-    result.update(chop0=decisions.settled(0, CHECK_DECISIONS), chop1=decisions.settled(1, CHECK_DECISIONS),
-                  residual_mv=worst * 1e3, margin_mv=min(abs(value) for value in found["margin"]) * 1e3, runs=runs)
-    print(f"code {code}: {runs} run(s) of its own, sense level {100 * result['sense_share']:.3f} % of vdd "
-          f"(model {100 * target_v / vdd:.3f} %), decisions chop 0 {decisions.high[decisions.chop == 0].astype(int).tolist()}, "
-          f"chop 1 {decisions.high[decisions.chop == 1].astype(int).tolist()}, averager less vmid at the counted "
-          f"decisions {', '.join(f'{1e3 * value:+.2f}' for value in found['margin'])} mV, settling residual "
-          f"{', '.join(f'{1e3 * value:+.2f}' for value in found['leftover'])} mV")
-    return result
-
-
-def anchor_run(corner, fin_mhz, duty_in_pct, code, coarse, fine, name, cycles, preset):
-    vdd = corner.vdd
-    period = 1e-6 / fin_mhz
-    table = run_segment(corner, fin_mhz, duty_in_pct, Segment(name, code, coarse, fine, tuple(preset), cycles))
-    settled = settled_figures(table, vdd, period, ANCHOR_MEASURED)
+def ladder_fit(table, after=0.0):
+    """Ideal ladder fitted on the detector's averager nodes after `after`, and the offset of its input."""
     ladder, _ = detector_paths()
-    # The first cycles carry the start-up of the receiver and line, so the fit takes the second half.
-    late = table["time"] > table["time"][-1] / 2
+    late = table["time"] >= after
     rc, offset = duty.fit_first_section(table["time"][late], table["v(xtop.sense0)"][late],
                                         np.array([table[f"v({node})"][late] for node in ladder]))
-    _, vmid = detector_paths()
-    ctl, _ = edges(table, "clk_ctl", vdd)
-    kick = duty.sampled_offset(table["time"], table[f"v({ladder[-1]})"] - table[f"v({vmid})"],
-                               ctl[1:])
-    print(f"anchor at code {code}, line ({coarse}, {fine}): sense level {100 * settled['sense_share']:.3f} % "
-          f"of vdd, vmid {100 * settled['vmid_share']:.3f} %, sampled against mean difference {kick * 1e3:+.2f} mV, "
-          f"line error {settled['line_error_ps']:+.1f} ps, averager section {rc * 1e9:.2f} ns, "
-          f"offset {offset * 1e3:+.2f} mV")
-    return dict(code=code, table=table, settled=settled, ladder=duty.Ladder(rc, len(ladder)), kick=kick,
-                offset=offset, preset=tuple(preset), line=(coarse, fine))
+    return duty.Ladder(rc, len(ladder)), offset
 
 
-def model_decisions(path, anchors, gain, vdd):
-    """duty_hi of the model in each chop state: the receiver table through the anchors, against vmid."""
-    nearest = anchors[-1]
-    base = nearest["settled"]["sense_share"] - gain * path.share(nearest["code"])
-    threshold = np.mean([found["settled"]["vmid_share"] * vdd - found["kick"] - found["offset"] for found in anchors])
-    return duty.model_decisions(duty.SensePath.fit(path.codes, [base + gain * value for value in path.shares]),
-                                vdd, threshold, 0.0)
+def settled_at(table, ladder_model, offset, window, cycle, phase, shift=0.0):
+    """Node voltages of the settled ladder `phase` after a controller edge, for the recorded input
+    of the controller cycle from `window` on, plus shift, repeated."""
+    time = table["time"]
+    source = table["v(xtop.sense0)"] + offset + shift
+    state = ladder_model.settled_state(time, source, window, cycle)
+    if not 0 <= phase < cycle:
+        raise BenchError(f"a branch {phase:.3e} s after a controller edge is not within one controller cycle")
+    knots = np.concatenate(([window], time[(time > window) & (time < window + phase)], [window + phase]))
+    return ladder_model.response(knots, np.interp(knots, time, source), state)[-1]
 
 
-# FIGURES
-def decision_figure(value):
-    """1 for duty_hi, 0 for low, 0.5 for mixed decisions."""
-    return 0.5 if value is None else float(value)
+def settling(table, ladder_model, offset, decision_edges, window, cycle, since):
+    """Averager less vmid and the ideal ladder's distance from settled at each decision edge.
+
+    The ideal ladder starts from the transistor averager's node voltages at `since` and is
+    driven by the recorded sense buffer output, so it carries no error from earlier codes.
+    """
+    ladder, vmid = detector_paths()
+    time = table["time"]
+    source = table["v(xtop.sense0)"] + offset
+    later = time >= since
+    start = [float(np.interp(since, time, table[f"v({node})"])) for node in ladder]
+    knots = np.concatenate(([since], time[later]))
+    own = np.interp(time, knots, ladder_model.response(knots, np.interp(knots, time, source), start)[:, -1])
+    settled = ladder_model.settled_state(time, source, window, cycle)[-1]
+    difference = table[f"v({ladder[-1]})"] - table[f"v({vmid})"]
+    return [(float(np.interp(edge, time, difference)), float(np.interp(edge, time, own)) - settled)
+            for edge in decision_edges]
+
+
+# MODEL
+class Model:
+    """Settled averager less the comparator's threshold against the duty code.
+
+    The slope is the receiver table's, scaled by the top level's gain between measured sense
+    levels, and the curve passes through the margin measured at the nearest code.
+    """
+
+    def __init__(self, path, levels, margins, vdd):
+        self.path, self.vdd, self.levels, self.margins = path, vdd, dict(levels), dict(margins)
+        codes = np.array(list(levels), dtype=float)
+        self.gain = 1.0
+        if codes.max() - codes.min() >= MIN_SPAN:
+            table = np.array([path.share(code) for code in codes])
+            self.gain = float(np.polyfit(table, np.array(list(levels.values())), 1)[0])
+            if not 0.2 < self.gain < 2.0:
+                raise BenchError(f"top-level sense level moves {self.gain:.2f} times the receiver table's step")
+
+    def through_nearest(self, known, code, scale):
+        nearest = min(known, key=lambda measured: (abs(measured - code), -measured))
+        return known[nearest] + self.gain * (self.path.share(code) - self.path.share(nearest)) * scale
+
+    def margin(self, code):
+        return self.through_nearest(self.margins, code, self.vdd)
+
+    def decide(self, code):
+        return self.margin(code) > 0
+
+    def search(self):
+        found = duty.rtl_search(self.decide, self.decide)
+        if found.fault:
+            raise BenchError(f"the model's duty search ends at a range end (flip codes {found.first}, {found.second})")
+        return found
+
+    def shift(self, code, reference):
+        """Change of the sense level (V) from a measured code to another code."""
+        return (self.through_nearest(self.levels, code, 1.0) - self.levels[reference]) * self.vdd
+
+
+# BRANCHES
+class Branches:
+    """Runs that start from one state of the first run, each at one duty code with its own
+    averager preset, so every checked code starts settled and pays no start-up."""
+
+    def __init__(self, corner, parents, settings, record, state, start, edge, ladder_model, offset, code, level):
+        self.corner, self.parents, self.settings = corner, parents, settings
+        self.state, self.start = state, start
+        self.ladder, self.offset = ladder_model, offset
+        self.period = 1e-6 / settings["fin_mhz"]
+        self.cycle = 4 * self.period
+        self.phase = start - edge
+        self.count = 0
+        self.reference = dict(table=record, window=edge - self.cycle, code=code, level=level)
+
+    def preset(self, level):
+        """Settled averager state at the branch point for a sense level (V), from the input of the
+        latest run's last controller cycle shifted to that level."""
+        reference = self.reference
+        return settled_at(reference["table"], self.ladder, self.offset, reference["window"], self.cycle, self.phase,
+                          level - reference["level"])
+
+    def run(self, code, preset):
+        self.count += 1
+        name = f"branch{self.count}_code{code}"
+        first = self.cycle - self.phase
+        decided = [first, first + self.cycle]
+        stop = decided[-1] + READ_LAG * self.cycle + self.period / 10
+        delay = self.period - self.start % self.period
+        text = deck(self.corner, self.parents, self.settings["fin_mhz"], self.settings["duty_in_pct"],
+                    self.settings["coarse"], self.settings["fine"], code, stop, preset,
+                    dict(name=name, delay=delay, state=self.state))
+        run_deck(text, self.corner.folder, name)
+        table = read_wrdata(self.corner.folder / f"{name}.txt", required=["time"] + [f"v({node})" for node in saved_nodes()])
+        vdd = self.corner.vdd
+        rising = rising_edges(table, "clk_ctl", vdd)
+        for edge in decided:
+            if np.min(np.abs(rising - edge)) > self.period / 5:
+                raise BenchError(f"{name}: no clk_ctl edge near {edge:.4e} s, where the first run puts one")
+        found = settling(table, self.ladder, self.offset, decided, decided[0], self.cycle, 0.0)
+        sense, vmid = window_level(table, vdd, decided[-1])
+        result = dict(name=name, code=code, table=table, decided=decided, found=found, sense=sense, vmid=vmid,
+                      preset=preset)
+        result["settled"] = all(leftover * margin <= 0.5 * margin ** 2 for margin, leftover in found)
+        self.reference = dict(table=table, window=decided[0], code=code, level=sense)
+        print(f"{name}: sense level {100 * sense / vdd:.3f} % of vdd, averager less vmid and leftover from settled "
+              f"{', '.join(f'{1e3 * m:+.3f}/{1e3 * l:+.3f}' for m, l in found)} mV; {cpu_minutes():.2f} CPU minutes so far")
+        return result
+
+
+def cpu_minutes():
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    return (used.ru_utime + used.ru_stime + own.ru_utime + own.ru_stime) / 60
 
 
 def main():
-    corner = corner_from_env(cells=CELLS)
+    # A hand run also takes the leaves that the parents gained since the cell list was written.
+    extra = [name for name in ("code_driver",) if (ROOT / "circuits" / f"{name}.spice").is_file()]
     try:
         fin_mhz = float(os.environ["SIGNOFF_FIN_MHZ"])
         duty_in_pct = float(os.environ["SIGNOFF_DUTY_IN_PCT"])
     except (KeyError, ValueError):
         print("duty bench needs SIGNOFF_FIN_MHZ and SIGNOFF_DUTY_IN_PCT", file=sys.stderr)
         return 2
+    hand = ROOT / "build" / "hand" / f"duty_{os.environ.get('TOUQGEN_CORNER', 'typ')}_{duty_in_pct:g}_{fin_mhz:g}"
+    corner = corner_from_env(cells=CELLS + extra, folder=hand)
     vdd = corner.vdd
     period = 1e-6 / fin_mhz
+    cycle = 4 * period
     print(f"corner {corner.name}, {fin_mhz:g} MHz, input duty {duty_in_pct:g} %")
-    print("runs: line codes from the line bench; receiver fit from the model bench's receiver deck; anchor and "
-          "checked codes on the schematic top level (transistors); corrected code from the model")
-    print("duty search: the duty loop's flip-code search schedule run on the fitted model with settled decisions; "
-          "the RTL loop function runs tracking from a preset only, not the duty search")
+    print("runs: line code from the line bench's deck; receiver table from the model bench's receiver deck; "
+          "schematic top level (transistors): a first run from reset that visits the codes that the model asks "
+          "for, then one run for each checked code from the first run's state with the averager preset; "
+          "corrected code from the model fitted to the top level's sense levels")
 
+    session = None
     try:
-        # MODEL
+        # LINE AND RECEIVER
+        parents = parents_snapshot(corner.folder)
         coarse, fine = find_codes(period * 1e12, corner, name="duty_codes")[:2]
         side = 1 if duty_in_pct <= 50 else -1
         codes = [side * code for code in range(0, duty.DUTY_TOP, TABLE_STEP)] + [side * duty.DUTY_TOP]
         table = receiver_table(corner, fin_mhz, codes)
-        model_duty = lambda code: duty_in_pct / 100 + table["path"].share(code) - table["reference"]  # noqa: E731
-        first = duty.rtl_search(lambda code: model_duty(code) > 0.5, lambda code: model_duty(code) > 0.5)
-        print(f"receiver table at {len(codes)} codes: output high time {100 * table['path'].share(0):.3f} % of a "
-              f"period at code 0 against {100 * table['reference']:.3f} % at its input; model code before the anchor {first.code}")
+        path = table["path"]
+        estimate = lambda code: duty_in_pct / 100 + path.share(code) - table["reference"]  # noqa: E731
+        first = duty.rtl_search(lambda code: estimate(code) > 0.5, lambda code: estimate(code) > 0.5).code
+        print(f"line code ({coarse}, {fine}); receiver table at {len(codes)} codes, code {first} from the table alone; "
+              f"{cpu_minutes():.2f} CPU minutes so far")
 
-        # ANCHORS
-        # Two top-level runs set the model's offset and its gain against the receiver table.
-        # The second, at the code that the first predicts, runs as long as a check, because the
-        # sense level still creeps by about 0.07 % after the first one's cycles.
-        found = anchor_run(corner, fin_mhz, duty_in_pct, first.code, coarse, fine, "anchor0", ANCHOR_CYCLES,
-                           (vdd / 2,) * 3)
-        anchors = [found]
-        guess = duty.rtl_search(*model_decisions(table["path"], anchors, 1.0, vdd)).code
-        guess = guess if guess != first.code else first.code - side * 4
-        target = found["settled"]["sense_share"] * vdd + found["offset"] + (
-            table["path"].share(guess) - table["path"].share(first.code)) * vdd
-        anchors.append(anchor_run(corner, fin_mhz, duty_in_pct, guess, coarse, fine, "anchor1", CHECK_CYCLES,
-                                  (target,) * 3))
-        span = table["path"].share(anchors[1]["code"]) - table["path"].share(anchors[0]["code"])
-        gain = (anchors[1]["settled"]["sense_share"] - anchors[0]["settled"]["sense_share"]) / span
-        if not 0.2 < gain < 2.0:
-            raise BenchError(f"top-level sense level moves {gain:.2f} times the receiver table's step between the anchors")
-        decide = model_decisions(table["path"], anchors, gain, vdd)
-        search = duty.rtl_search(*decide)
-        if search.fault:
-            raise BenchError(f"the model's duty search ends at a range end (flip codes {search.first}, {search.second})")
-        code = search.code
-        nearest = anchors[1]
-        settled = nearest["settled"]
+        # FIRST RUN
+        preset = (estimate(first) * vdd,) * 3
+        stop = RESET_NS * 1e-9 + 200 * period
+        session = Session(deck(corner, parents, fin_mhz, duty_in_pct, coarse, fine, first, stop, preset),
+                          corner.folder, "first")
+        session.run_to(RESET_NS * 1e-9 + 4.5 * period)
+        rising = rising_edges(session.record(), "clk_ctl", vdd)
+        if rising.size == 0:
+            raise BenchError("clk_ctl has not started 4.5 input cycles after reset")
+        base = float(rising[0])
 
-        def share(code):
-            return settled["sense_share"] + gain * (table["path"].share(code) - table["path"].share(nearest["code"]))
+        def edge(index):
+            return base + index * cycle
 
-        # The anchors run at the line bench's code. Their line error refines it only when it is far
-        # off, because the top level's sense level moves with the line code (stage 0 shares it).
-        lock = fine
-        if abs(settled["line_error_ps"]) > LINE_TOLERANCE_PS:
-            coarse, lock = lock_code(corner, coarse, fine, settled["line_error_ps"])
-        print(f"model: gain {gain:.3f} on the receiver table, flip codes {search.first} and {search.second}, "
-              f"corrected code {code}; line code ({coarse}, {lock})")
-        ladder_model = nearest["ladder"]
+        index, current = START_EDGES, first
+        session.run_to(edge(index) + CODE_LAG)
+        record = session.record()
+        ladder, vmid_node = detector_paths()
+        ctl = rising_edges(record, "clk_ctl", vdd)
+        sampled = duty.sampled_offset(record["time"], record[f"v({ladder[-1]})"] - record[f"v({vmid_node})"], ctl)
+        levels, margins = {}, {}
 
-        # CHECK
-        offset = nearest["offset"]
-        def earlier(wanted):
-            same = anchors[1]["code"] == wanted and anchors[1]["line"] == (coarse, lock)
-            return anchors[1] if same else None
+        def first_run_level(code):
+            """Sense level, and the margin that the settled averager would have against vmid."""
+            _, offset = ladder_fit(record, edge(1))
+            sense, vmid = window_level(record, vdd, edge(index))
+            levels.pop(code, None)
+            margins.pop(code, None)
+            levels[code], margins[code] = sense / vdd, sense + offset + sampled - vmid
+            print(f"code {code}: sense level {100 * sense / vdd:.3f} % of vdd, vmid {100 * vmid / vdd:.3f} %, "
+                  f"margin of the settled averager {1e3 * margins[code]:+.3f} mV")
 
-        at = check_code(corner, fin_mhz, duty_in_pct, code, coarse, lock, share(code) * vdd, ladder_model, offset,
-                        "code", earlier(code))
-        step = gain * (table["path"].share(code) - table["path"].share(code - 1))
-        below = check_code(corner, fin_mhz, duty_in_pct, code - 1, coarse, lock, (at["sense_share"] - step) * vdd,
-                           ladder_model, offset, "below", earlier(code - 1))
+        first_run_level(first)
+        print(f"sampled against mean averager less vmid {1e3 * sampled:+.3f} mV")
+
+        # The first run moves once to the model's code when that is two codes or more away.
+        for move in range(MAX_MOVES + 1):
+            model = Model(path, levels, margins, vdd)
+            code = model.search().code
+            print(f"model on codes {sorted(levels)}: gain {model.gain:.3f}, corrected code {code}")
+            if abs(code - current) < 2 or move == MAX_MOVES:
+                break
+            session.send(*duty_sources(code, vdd))
+            current = code
+            index += HOLD_EDGES
+            session.run_to(edge(index) + CODE_LAG)
+            record = session.record()
+            first_run_level(code)
+
+        # BRANCH POINT
+        # The branches start in the input's low time, where the source is flat.
+        start = period * (np.ceil((edge(index) + CODE_LAG) / period - BRANCH_PHASE) + BRANCH_PHASE)
+        session.run_to(start)
+        record = session.record()
+        state = session.state()
+        session.close()
+        session = None
+        start = float(record["time"][-1])
+        ladder_model, offset = ladder_fit(record, edge(1))
+        settings = dict(fin_mhz=fin_mhz, duty_in_pct=duty_in_pct, coarse=coarse, fine=fine)
+        level, _ = window_level(record, vdd, edge(index))
+        branches = Branches(corner, parents, settings, record, state, start, edge(index), ladder_model, offset,
+                            current, level)
+        print(f"branch point {start * 1e9:.3f} ns at code {current}, {len(state)} node voltages; averager section "
+              f"{ladder_model.rc * 1e9:.2f} ns, input offset {1e3 * offset:+.2f} mV; {cpu_minutes():.2f} CPU minutes so far")
+
+        # CHECKED CODES
+        # A branch's own margins, less what the averager still had to settle, replace the
+        # first run's estimate at that code.
+        results = {}
+        while True:
+            model = Model(path, levels, margins, vdd)
+            search = model.search()
+            code = search.code
+            needed = [wanted for wanted in (code, code - 1) if wanted not in results]
+            print(f"model on codes {sorted(levels)}: gain {model.gain:.3f}, flip codes {search.first} and "
+                  f"{search.second}, corrected code {code}")
+            if not needed:
+                break
+            if branches.count >= MAX_BRANCHES:
+                raise BenchError(f"no checked decisions at codes {needed} after {MAX_BRANCHES} branches")
+            target = needed[0]
+            reference = branches.reference
+            result = branches.run(target, branches.preset(reference["level"] + model.shift(target, reference["code"])))
+            if not result["settled"] and branches.count < MAX_BRANCHES:
+                result = branches.run(target, branches.preset(result["sense"]))
+            results[target] = result
+            levels.pop(target, None)
+            margins.pop(target, None)
+            levels[target] = result["sense"] / vdd
+            margins[target] = float(np.mean([margin - leftover for margin, leftover in result["found"]]))
     except (SimulationError, LineError, BenchError, ModelError, measure.MeasurementError, OSError) as error:
+        if session is not None:
+            session.close()
         print(f"duty bench failed: {error}", file=sys.stderr)
         return 1
 
-    bracketed = duty.brackets((below["chop0"], below["chop1"]), (at["chop0"], at["chop1"]))
-    (low_name, low), (high_name, high) = duty.extremes(at["phases"])
+    # DECISIONS
+    try:
+        states = {}
+        for name, checked in (("code", code), ("below", code - 1)):
+            result = results[checked]
+            table = result["table"]
+            decisions = duty.read_decisions(table["time"], table["v(clk_ctl)"], table["v(chop)"],
+                                            table["v(duty_hi)"], vdd, lag=READ_LAG)
+            sides = {}
+            for edge_time, (margin, leftover) in zip(result["decided"], result["found"]):
+                chop, high = duty.decision_at(decisions, edge_time, period / 2)
+                sides[chop] = duty.settled_side(high, margin, leftover)
+                print(f"code {checked} ({result['name']}), chop {chop}: duty_hi {int(high)}, averager less vmid "
+                      f"{1e3 * margin:+.3f} mV, leftover from settled {1e3 * leftover:+.3f} mV, settled decision "
+                      f"{'not shown' if sides[chop] is None else int(sides[chop])}")
+            if sorted(sides) != [0, 1]:
+                raise BenchError(f"the two decisions at code {checked} do not cover both chop states")
+            states[name] = (sides[0], sides[1])
+        bracketed = duty.brackets(states["below"], states["code"])
+
+        # PHASES AT THE CORRECTED CODE
+        result = results[code]
+        table = result["table"]
+        stop = result["decided"][-1] - period / 4
+        start = stop - 5 * period
+        phases = duty.phase_duties({name: edges(table, name, vdd) for name in duty.PHASES}, start, stop)
+        (low_name, low), (high_name, high) = duty.extremes(phases)
+        tap0, _ = edges(table, "xtop.tap0", vdd)
+        tap4, _ = edges(table, "xtop.tap4", vdd)
+        _, errors = measure.phase_errors(tap0, tap4[(tap4 >= start) & (tap4 <= stop)])
+    except (BenchError, measure.MeasurementError) as error:
+        print(f"duty bench failed: {error}", file=sys.stderr)
+        return 1
+
+    found = results[code]["found"] + results[code - 1]["found"]
     figures = {
         "phase_min_pct": low,
         "phase_max_pct": high,
-        **{f"{name}_pct": value for name, value in at["phases"].items()},
+        **{f"{name}_pct": value for name, value in phases.items()},
         "bracket": float(bracketed),
         "model_code": code,
         "model_flip_chop0": search.first,
         "model_flip_chop1": search.second,
-        "model_code_before_anchor": first.code,
-        "model_gain": gain,
-        "kickback_offset_mv": 1e3 * np.mean([found["kick"] for found in anchors]),
-        "model_error_pct": 100 * (share(code) - at["sense_share"]),
-        "decision_code_chop0": decision_figure(at["chop0"]),
-        "decision_code_chop1": decision_figure(at["chop1"]),
-        "decision_below_chop0": decision_figure(below["chop0"]),
-        "decision_below_chop1": decision_figure(below["chop1"]),
-        "decision_margin_mv": min(at["margin_mv"], below["margin_mv"]),
-        "settling_residual_mv": max(at["residual_mv"], below["residual_mv"]),
-        "sense_step_pct": 100 * (at["sense_share"] - below["sense_share"]),
-        "check_runs": at["runs"] + below["runs"],
+        "model_code_from_table": first,
+        "model_gain": model.gain,
+        "sampled_offset_mv": 1e3 * sampled,
+        "decision_margin_mv": 1e3 * min(abs(margin) for margin, _ in found),
+        "settling_leftover_mv": 1e3 * max(abs(leftover) for _, leftover in found),
+        "sense_step_pct": 100 * (levels[code] - levels[code - 1]),
+        "branch_runs": branches.count,
         "lock_coarse": coarse,
-        "lock_fine": lock,
-        "line_error_ps": at["line_error_ps"],
+        "lock_fine": fine,
+        "line_error_ps": float(np.mean(errors)) * 1e12,
+        "first_run_cycles": branches.start / period,
     }
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    figures["cpu_minutes"] = (used.ru_utime + used.ru_stime + own.ru_utime + own.ru_stime) / 60
-    print(f"lowest phase {low_name}, highest phase {high_name}")
+    figures["cpu_minutes"] = cpu_minutes()
+    print(f"phases at code {code} ({results[code]['name']}, schematic top level): lowest {low_name}, "
+          f"highest {high_name}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     if not bracketed:
-        print("the detector's decisions at the corrected code and one below do not bracket it", file=sys.stderr)
+        print("the detector's settled decisions at the corrected code and one below do not bracket it", file=sys.stderr)
         return 1
     return 0
 

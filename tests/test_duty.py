@@ -123,15 +123,6 @@ def test_decisions_carry_the_chop_used_before_their_edge():
     assert list(found.chop) == [1, 0, 1, 0, 1, 0]
 
 
-def test_settled_decisions():
-    record = duty.Decisions(np.arange(8.0), np.array([0, 1] * 4), np.array([0, 0, 1, 0, 1, 0, 1, 0], dtype=bool))
-    assert record.settled(0, 2) is True
-    assert record.settled(1, 4) is False
-    assert record.settled(0, 4) is None
-    with pytest.raises(DutyError):
-        record.settled(0, 5)
-
-
 def test_decisions_between_levels_or_without_clock_fail():
     time, clock, chop, out = decision_waves([1, 0, 1, 1])
     with pytest.raises(DutyError):
@@ -200,9 +191,6 @@ def test_sense_path_interpolates_and_extends():
     assert path.share(36) == pytest.approx(0.485)
     assert path.share(12) == pytest.approx(0.475)
     assert path.share(96) == pytest.approx(0.5125)
-    chop0, chop1 = duty.model_decisions(path, VDD, VDD / 2, 0.6e-3)
-    assert chop0(71) and not chop0(70)
-    assert chop1(69) and not chop1(68)
 
 
 @pytest.mark.parametrize("codes, shares", [([24, 48], [0.5, 0.49]), ([24, 24], [0.48, 0.49]),
@@ -237,28 +225,11 @@ def test_ladder_matches_a_direct_integration():
     assert found[-1] == pytest.approx(nodes[:, -1], abs=1e-5)
 
 
-def test_settled_ladder_and_slow_correction():
-    ladder = duty.Ladder(7e-9)
-    time = np.linspace(0, 300e-9, 75001)
-    source = smooth_square(time)
-    settled_time, settled = ladder.periodic(time, source, 20 * PERIOD, PERIOD)
-    long_run = ladder.response(time, source, [0.54] * 3)
-    assert long_run[-1] == pytest.approx(settled[-1], abs=2e-5)
-
-    start = np.array([0.60, 0.60, 0.60])
-    elapsed_index = np.searchsorted(settled_time, 40 * PERIOD)
-    first = ladder.response(time, source, start)[time >= 20 * PERIOD][elapsed_index] - settled[elapsed_index]
-    corrected = start + ladder.slow_correction(first, settled_time[elapsed_index])
-    second = ladder.response(time, source, corrected)[time >= 20 * PERIOD][elapsed_index] - settled[elapsed_index]
-    assert abs(first[-1]) > 5e-3
-    assert abs(second[-1]) < 0.05 * abs(first[-1])
-
-
 def test_ladder_refuses_bad_inputs():
     with pytest.raises(DutyError):
         duty.Ladder(7e-9).response([0.0, 2e-9, 1e-9], [0.0, 1.2, 0.0], [0.6] * 3)
     with pytest.raises(DutyError):
-        duty.Ladder(7e-9).periodic(np.linspace(0, 1e-9, 10), np.zeros(10), 0.5e-9, PERIOD)
+        duty.Ladder(7e-9).settled_state(np.linspace(0, 1e-9, 10), np.zeros(10), 0.5e-9, PERIOD)
     with pytest.raises(DutyError):
         duty.fit_first_section(np.arange(10.0), np.zeros(10), np.zeros((1, 10)))
 
@@ -333,3 +304,64 @@ def test_first_section_fit_finds_an_input_offset():
     rc, offset = duty.fit_first_section(time, smooth_square(time), nodes)
     assert rc == pytest.approx(7e-9, rel=0.02)
     assert offset == pytest.approx(-0.4e-3, abs=0.05e-3)
+
+
+# DECISIONS READ AFTER THEIR OWN EDGE
+
+def test_decisions_read_after_their_edge_include_the_last_edge():
+    highs = [1, 0, 1, 1, 0, 0]
+    time, clock, chop, out = decision_waves(highs)
+    kept = time <= 4 * PERIOD * 7.1  # ends 0.6 cycles after the last decision's edge
+    time, clock, chop, out = time[kept], clock[kept], chop[kept], out[kept]
+    late = duty.read_decisions(time, clock, chop, out, VDD)
+    early = duty.read_decisions(time, clock, chop, out, VDD, lag=0.5)
+    assert list(early.high.astype(int))[1:] == highs
+    assert list(early.chop)[1:] == [1, 0, 1, 0, 1, 0]
+    assert list(late.high.astype(int)) == highs[:-1]
+    kept = time >= 4 * PERIOD * 1.0  # starts just before the second edge, so its chop is readable
+    short = duty.read_decisions(time[kept], clock[kept], chop[kept], out[kept], VDD, lag=0.5)
+    assert list(short.high.astype(int)) == highs and list(short.chop) == [1, 0, 1, 0, 1, 0]
+    with pytest.raises(DutyError):
+        duty.read_decisions(time, clock, chop, out, VDD, lag=1.0)
+
+
+def test_decision_at_an_edge():
+    record = duty.Decisions(np.array([1e-9, 2e-9, 3e-9]), np.array([0, 1, 0]), np.array([True, False, False]))
+    assert duty.decision_at(record, 2.05e-9, 0.1e-9) == (1, False)
+    assert duty.decision_at(record, 0.98e-9, 0.1e-9) == (0, True)
+    with pytest.raises(DutyError):
+        duty.decision_at(record, 2.5e-9, 0.1e-9)
+
+
+@pytest.mark.parametrize("high, margin, leftover, expected", [
+    (True, 1.0e-3, 0.2e-3, True),       # settling moves it down less than half the margin
+    (True, 1.0e-3, 0.7e-3, None),       # settling could take most of the margin away
+    (True, 1.0e-3, -3.0e-3, True),      # still rising, so it ends further above
+    (False, -1.0e-3, -0.2e-3, False),
+    (False, -1.0e-3, -0.7e-3, None),
+    (False, -1.0e-3, 3.0e-3, False),
+    (True, -0.2e-3, 0.0, None),         # decision against the averager's side of vmid
+    (False, 0.2e-3, 0.0, None),
+])
+def test_settled_side(high, margin, leftover, expected):
+    assert duty.settled_side(high, margin, leftover) is expected
+
+
+def test_settled_side_refuses_garbled_numbers():
+    with pytest.raises(DutyError):
+        duty.settled_side(True, float("nan"), 0.0)
+
+
+# SETTLED STATE AND TRANSITIONS
+
+def test_settled_state_matches_a_long_run():
+    ladder = duty.Ladder(7e-9)
+    time = np.linspace(0, 400e-9, 100001)
+    source = smooth_square(time)
+    long_run = ladder.response(time, source, [0.54] * 3)
+    start = 300e-9 + 0.3 * PERIOD
+    found = ladder.settled_state(time, source, start, 4 * PERIOD)
+    assert found == pytest.approx([np.interp(start, time, long_run[:, k]) for k in range(3)], abs=2e-5)
+    with pytest.raises(DutyError):
+        ladder.settled_state(time, source, 399e-9, 4 * PERIOD)
+

@@ -88,41 +88,67 @@ def mean_level(time, wave, rising, start, stop):
 class Decisions:
     time: np.ndarray  # clock edge that took each decision
     chop: np.ndarray  # chop state that the comparator used, 0 or 1
-    high: np.ndarray  # duty_hi as the controller registers it at the next edge
-
-    def settled(self, chop, count):
-        """True or False when the last `count` decisions of a chop state agree, None when they differ."""
-        chosen = self.high[self.chop == chop][-count:]
-        if chosen.size < count:
-            raise DutyError(f"{chosen.size} decisions with chop {chop}, {count} needed")
-        if np.all(chosen):
-            return True
-        if not np.any(chosen):
-            return False
-        return None
+    high: np.ndarray  # duty_hi that the comparator's latch holds after the edge
 
 
-def read_decisions(time, clock, chop, out, vdd, after=0.0):
+def read_decisions(time, clock, chop, out, vdd, after=0.0, lag=None):
     """Chopped comparator decisions, one a clock cycle, from the clock, chop and duty_hi waveforms.
 
     The comparator takes chop while its clock is low, so the chop state of the decision at a
     rising edge is read a quarter cycle before that edge. The decision is read just before
-    the next rising edge, where the controller registers it.
+    the next rising edge, where the controller registers it, or `lag` cycles after its own
+    edge, which also reads the last edge of a record that stops before the next one.
     """
     time = np.asarray(time, dtype=float)
     edges = measure.edge_times(time, clock, vdd / 2, "rise", 0.2 * vdd)
     edges = edges[edges >= after]
-    if edges.size < 3:
-        raise DutyError(f"the comparator clock has {edges.size} rising edges in the window, at least 3 needed")
+    if edges.size < (3 if lag is None else 2):
+        raise DutyError(f"the comparator clock has {edges.size} rising edges in the window, too few for a decision")
     cycle = np.diff(edges)
-    taken = edges[1:-1]
-    chop_level = np.interp(taken - cycle[:-1] / 4, time, chop)
-    out_level = np.interp(edges[2:] - cycle[1:] / 10, time, out)
+    if lag is None:
+        taken = edges[1:-1]
+        chop_level = np.interp(taken - cycle[:-1] / 4, time, chop)
+        out_level = np.interp(edges[2:] - cycle[1:] / 10, time, out)
+    else:
+        if not 0.2 <= lag <= 0.9:
+            raise DutyError(f"a decision read {lag} cycles after its edge is not within 0.2 to 0.9")
+        period = float(np.median(cycle))
+        taken = edges[(edges - period / 4 >= time[0]) & (edges + lag * period <= time[-1])]
+        if taken.size == 0:
+            raise DutyError("the record ends before the first decision can be read")
+        chop_level = np.interp(taken - period / 4, time, chop)
+        out_level = np.interp(taken + lag * period, time, out)
     for name, level in (("chop", chop_level), ("duty_hi", out_level)):
         unclear = np.flatnonzero((level > 0.2 * vdd) & (level < 0.8 * vdd))
         if unclear.size:
             raise DutyError(f"{name} is at {level[unclear[0]]:.3f} V, between levels, at {taken[unclear[0]]:.4e} s")
     return Decisions(taken, (chop_level > vdd / 2).astype(int), out_level > vdd / 2)
+
+
+def decision_at(decisions, edge, tolerance):
+    """(chop, duty_hi) of the decision taken at a clock edge, within tolerance seconds."""
+    distance = np.abs(np.asarray(decisions.time) - edge)
+    if distance.size == 0 or distance.min() > tolerance:
+        raise DutyError(f"no decision taken within {tolerance:.3g} s of {edge:.4e} s")
+    index = int(np.argmin(distance))
+    return int(decisions.chop[index]), bool(decisions.high[index])
+
+
+def settled_side(high, margin, leftover):
+    """duty_hi of a decision when the averager had settled, or None where that is not shown.
+
+    margin is the averager less vmid at the decision and leftover how far the averager still
+    was from its settled value there. The decision stands when it agrees with the margin and
+    the settled margin keeps at least half of it on the same side.
+    """
+    if not (np.isfinite(margin) and np.isfinite(leftover)):
+        raise DutyError("decision margin or settling leftover is not a number")
+    side = 1.0 if high else -1.0
+    if margin * side <= 0:
+        return None
+    if leftover * side > 0.5 * abs(margin):
+        return None
+    return bool(high)
 
 
 # BRACKET
@@ -234,21 +260,10 @@ class SensePath:
         return float(np.interp(code, codes, shares))
 
 
-def model_decisions(path, vdd, vmid, offset_v):
-    """duty_hi of the fitted path and comparator in each chop state, as the loop model decides it."""
-    def chop0(code):
-        return path.share(code) * vdd - vmid > offset_v
-
-    def chop1(code):
-        return path.share(code) * vdd - vmid > -offset_v
-
-    return chop0, chop1
-
-
 # AVERAGER LADDER
-# The averager is a ladder of equal rsil and cap_cmim sections. A transistor run starts the
-# receiver and line from an operating point, so the first cycles of the sense buffer output
-# are wrong and charge the ladder away from its settled value.
+# The averager is a ladder of equal rsil and cap_cmim sections. Its slowest mode (about
+# 35 ns at typical) is far longer than a short transistor run, so a run's decisions are
+# judged against the ladder's settled state for that run's own sense buffer output.
 
 def ladder_matrix(sections):
     """M of RC dv/dt = M v + e1 u for a ladder of equal sections with an open end."""
@@ -294,26 +309,17 @@ class Ladder:
             found[k] = shapes @ state
         return found
 
-    def periodic(self, time, source, start_time, period):
-        """Node voltages of the settled ladder from start_time on, for the input of the cycle after it repeated."""
+    def settled_state(self, time, source, start_time, period):
+        """Node voltages of the settled ladder at start_time, for the input from there to start_time + period repeated."""
         time, source = np.asarray(time, dtype=float), np.asarray(source, dtype=float)
-        if start_time + period > time[-1]:
-            raise DutyError("the record ends before one whole cycle after the settled start")
+        if start_time < time[0] or start_time + period > time[-1]:
+            raise DutyError("the settled window reaches outside the record")
         rates, shapes, _ = self.modes()
         inside = (time > start_time) & (time < start_time + period)
         cycle_time = np.concatenate(([start_time], time[inside], [start_time + period]))
         cycle_source = np.interp(cycle_time, time, source)
         forced = np.linalg.solve(shapes, self.response(cycle_time, cycle_source, np.zeros(self.sections))[-1])
-        settled = forced / (1 - np.exp(rates * period))
-        after = time >= start_time
-        later = np.concatenate(([start_time], time[after]))
-        return later[1:], self.response(later, np.interp(later, time, source), shapes @ settled)[1:]
-
-    def slow_correction(self, residual, elapsed):
-        """Change of the start values that removes the slowest mode of a residual seen after elapsed."""
-        rates, shapes, _ = self.modes()
-        modal = np.linalg.solve(shapes, np.asarray(residual, dtype=float))
-        return -shapes[:, 0] * modal[0] * np.exp(-rates[0] * elapsed)
+        return shapes @ (forced / (1 - np.exp(rates * period)))
 
 
 # DETECTOR ON A DUTY RAMP
@@ -420,3 +426,4 @@ def fit_first_section(time, source, nodes):
     if not rc > 0:
         raise DutyError(f"fitted section time constant {rc:.3g} s is not positive")
     return float(rc), float(offset)
+
