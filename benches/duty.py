@@ -164,7 +164,8 @@ def deck(corner, parents, fin_mhz, duty_in_pct, coarse, fine, code, stop, preset
              + " lost lost_clear chop en " + " ".join(CODES) + " vdd 0")
     drivers = "\n".join(f"x{name} {name} {'high' if level else 'low'} vlogic 0 sg13g2_buf_1"
                         for name, level in levels.items())
-    registers = "\n".join(f"vset_{name} set_{name} 0 dc {vdd * level:g}\nx{name} {name} set_{name} vlogic 0 sg13g2_buf_1"
+    registers = "\n".join(f"vset_{name} set_{name} 0 dc {vdd * level:g}\n"
+                          f"x{name} {name} set_{name} vlogic 0 sg13g2_buf_1"
                           for name, level in duty.duty_levels(code).items())
     loads = "\n".join(f"xload_{name} load_{name} {name} vlogic 0 sg13g2_buf_1"
                       for name in DECISIONS if name != "duty_hi")
@@ -410,7 +411,7 @@ class Model:
     """
 
     def __init__(self, path, levels, margins, vdd):
-        self.path, self.vdd, self.levels, self.margins = path, vdd, dict(levels), dict(margins)
+        self.path, self.vdd, self.margins = path, vdd, dict(margins)
         codes = np.array(list(levels), dtype=float)
         self.gain = 1.0
         if codes.max() - codes.min() >= MIN_SPAN:
@@ -436,8 +437,8 @@ class Model:
         return found
 
     def shift(self, code, reference):
-        """Change of the sense level (V) from a measured code to another code."""
-        return (self.through_nearest(self.levels, code, 1.0) - self.levels[reference]) * self.vdd
+        """Change of the sense level (V) from one code to another."""
+        return self.gain * (self.path.share(code) - self.path.share(reference)) * self.vdd
 
 
 # BRANCHES
@@ -473,7 +474,8 @@ class Branches:
                     self.settings["coarse"], self.settings["fine"], code, stop, preset,
                     dict(name=name, delay=delay, state=self.state))
         run_deck(text, self.corner.folder, name)
-        table = read_wrdata(self.corner.folder / f"{name}.txt", required=["time"] + [f"v({node})" for node in saved_nodes()])
+        needed = ["time"] + [f"v({node})" for node in saved_nodes()]
+        table = read_wrdata(self.corner.folder / f"{name}.txt", required=needed)
         vdd = self.corner.vdd
         rising = rising_edges(table, "clk_ctl", vdd)
         for edge in decided:
@@ -486,7 +488,8 @@ class Branches:
         result["settled"] = all(leftover * margin <= 0.5 * margin ** 2 for margin, leftover in found)
         self.reference = dict(table=table, window=decided[0], code=code, level=sense)
         print(f"{name}: sense level {100 * sense / vdd:.3f} % of vdd, averager less vmid and leftover from settled "
-              f"{', '.join(f'{1e3 * m:+.3f}/{1e3 * l:+.3f}' for m, l in found)} mV; {cpu_minutes():.2f} CPU minutes so far")
+              f"{', '.join(f'{1e3 * m:+.3f}/{1e3 * l:+.3f}' for m, l in found)} mV; "
+              f"{cpu_minutes():.2f} CPU minutes so far")
         return result
 
 
@@ -594,19 +597,24 @@ def main():
         branches = Branches(corner, parents, settings, record, state, start, edge(index), ladder_model, offset,
                             current, level)
         print(f"branch point {start * 1e9:.3f} ns at code {current}, {len(state)} node voltages; averager section "
-              f"{ladder_model.rc * 1e9:.2f} ns, input offset {1e3 * offset:+.2f} mV; {cpu_minutes():.2f} CPU minutes so far")
+              f"{ladder_model.rc * 1e9:.2f} ns, input offset {1e3 * offset:+.2f} mV; "
+              f"{cpu_minutes():.2f} CPU minutes so far")
 
         # CHECKED CODES
         # A branch's own margins, less what the averager still had to settle, replace the
         # first run's estimate at that code.
+        # The gain comes from the first code and the branches' codes, whose receivers had settled.
         results = {}
         while True:
-            model = Model(path, levels, margins, vdd)
+            settled = {known: share for known, share in levels.items() if known == first or known in results}
+            if max(settled) - min(settled) < MIN_SPAN:
+                settled = levels
+            model = Model(path, settled, margins, vdd)
             search = model.search()
             code = search.code
             needed = [wanted for wanted in (code, code - 1) if wanted not in results]
-            print(f"model on codes {sorted(levels)}: gain {model.gain:.3f}, flip codes {search.first} and "
-                  f"{search.second}, corrected code {code}")
+            print(f"model: gain {model.gain:.3f} from codes {sorted(settled)}, margins at {sorted(margins)}, "
+                  f"flip codes {search.first} and {search.second}, corrected code {code}")
             if not needed:
                 break
             if branches.count >= MAX_BRANCHES:

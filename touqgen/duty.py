@@ -310,7 +310,7 @@ class Ladder:
         return found
 
     def settled_state(self, time, source, start_time, period):
-        """Node voltages of the settled ladder at start_time, for the input from there to start_time + period repeated."""
+        """Node voltages of the settled ladder at start_time, for the input of the next period repeated."""
         time, source = np.asarray(time, dtype=float), np.asarray(source, dtype=float)
         if start_time < time[0] or start_time + period > time[-1]:
             raise DutyError("the settled window reaches outside the record")
