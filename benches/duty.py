@@ -693,6 +693,10 @@ def main():
     figures["cpu_minutes"] = cpu_minutes()
     print(f"phases at code {code} ({results[code]['name']}, schematic top level): lowest {low_name}, "
           f"highest {high_name}")
+    print(f"figures: phase and line figures from the schematic top level ({results[code]['name']}); bracket, "
+          f"decision and settling figures from the transistor detector in {results[code]['name']} and "
+          f"{results[code - 1]['name']}; model figures from the model fitted at this corner; cpu_minutes from "
+          f"the whole bench")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     if not bracketed:
