@@ -22,13 +22,14 @@ TAP_LOAD_FF = 120
 # DUTY RAMP
 # Input cycles: a hold, then a rise from LOW_PCT to HIGH_PCT and a fall back. The tap driver
 # takes about 2.5 % off the source's duty and the buffers give about 1.4 % back, so the span is
-# centred where the output reads 50 %. Each chop state's own threshold must lie inside it, and
-# under mismatch the comparator's offset moves those by up to about 3 % of duty either way. A
-# detector outside it fails the run. Decisions during the hold are left out, because the
-# averager is still leaving its preset.
-LOW_PCT, HIGH_PCT = 47.5, 54.5
+# centred where the output reads 50 %. Each chop state's threshold must lie inside it, and it sits
+# the averager's lag (0.8 % at typical, 2 % at slow) plus the comparator's own offset (0.6 % of
+# duty, one sigma) away from the balance. A detector outside the span fails the run. A chop
+# state decides once in eight input cycles, so one decision steps the duty by about 0.33 %.
+# Decisions during the hold are left out, because the averager is still leaving its preset.
+LOW_PCT, HIGH_PCT = 46.5, 55.5
 HOLD_CYCLES = 24
-RAMP_CYCLES = 180
+RAMP_CYCLES = 220
 TAIL_CYCLES = 8
 WAVES = ["tap", "sense", "clk_0", "clk_ctl", "chop", "duty_hi", "xdetector.average", "xdetector.vmid"]
 

@@ -6,10 +6,10 @@ Xc1 n1 vss cap_cmim w=21.6u l=21.6u ; 0.7 pF, about 7 ns with r1 at typ
 
 * SECOND SECTION
 Xr2 n1 n2 vss rsil w=0.5u l=71.4u b=9 ; equal sections, so the ripple term is (w R C)^3
-Xc2 n2 vss cap_cmim w=21.6u l=21.6u
+Xc2 n2 vss cap_cmim w=21.6u l=21.6u ; equal to Xc1
 
 * THIRD SECTION
-Xr3 n2 out vss rsil w=0.5u l=71.4u b=9
+Xr3 n2 out vss rsil w=0.5u l=71.4u b=9 ; equal to Xr1
 Xc3 out vss cap_cmim w=21.6u l=21.6u ; comparator gate and kickback are small beside 0.7 pF
 
 .ends averager

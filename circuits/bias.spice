@@ -1,24 +1,28 @@
 .subckt bias en vmid vdd vss
 
 * ENABLE
-Xmp_inv enb en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=1.7e-13 as=1.7e-13 pd=1.68u ps=1.68u
-Xmn_inv enb en vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=1.02e-13 as=1.02e-13 pd=1.28u ps=1.28u
+Xmp_inv enb en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=1.7e-13 as=1.7e-13 pd=1.68u ps=1.68u ; drives two switch gates only
+Xmn_inv enb en vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=1.02e-13 as=1.02e-13 pd=1.28u ps=1.28u ; drives two switch gates only
 
 * DIVIDER
-* vmid sits 0.25 % of vdd below vdd/2. The averager reads the sense buffer's mean level, which
-* lies about 0.14 % below its crossing duty (edge shape), and its first rsil section settles about
-* 1 mV low, so an exact vdd/2 would leave the serializer outputs about 0.29 % above 50 % at typ.
-* Both switches are wide, so the ratio alone sets vmid at every corner.
-Xmp_top top enb vdd vdd sg13_lv_pmos w=24u l=0.13u ng=8 ad=4.59e-12 as=4.59e-12 pd=30.24u ps=30.24u ; its drop is small beside 16 kohm
-Xr_top top vmid vss rsil w=0.5u l=114.3u b=9 ; 16 kohm, about 39 uA through the divider at typ
-Xr_bottom vmid bottom vss rsil w=0.5u l=113.16u b=9 ; 0.990 of the upper leg, so vmid is 0.4975 of vdd
-Xmn_bottom bottom en vss vss sg13_lv_nmos w=10u l=0.13u ng=4 ad=2.125e-12 as=2.125e-12 pd=15.36u ps=15.36u ; drop about equal to the PMOS switch
+* The sense buffer's output devices drop part of the supply into the averager's first resistor,
+* and their edges are shaped by the same drive, so the averaged level sits below the output's
+* crossing duty by an amount that follows those devices over corners. The divider's switches copy
+* them at the same gate drive. At a quarter of their width, vmid dropped by the same share as the
+* averaged level on the detector bench at typical and slow.
+Xmp_top top enb vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02e-12 as=1.02e-12 pd=6.68u ps=6.68u ; a quarter of the sense buffer's output pmos
+Xr_top top middle vss rsil w=0.5u l=71.4u b=19 ; two averager resistors in one, 20 kohm
+Xr_bottom middle bottom vss rsil w=0.5u l=71.4u b=19 ; equal legs, so vmid sits at the middle of the supply
+Xmn_bottom bottom en vss vss sg13_lv_nmos w=1.535u l=0.13u ng=1 ad=5.219e-13 as=5.219e-13 pd=3.75u ps=3.75u ; a quarter of the sense buffer's output nmos
 
 * FILTER
-* Split between the rails so that vmid follows vdd/2 through supply noise, as the averager does.
-* The total of 0.7 pF behind 8 kohm matches the averager output, so the comparator's kickback
-* moves both inputs alike instead of adding an offset that chopping cannot remove.
-Xc_vdd vdd vmid cap_cmim w=15.3u l=15.3u ; 0.35 pF
-Xc_vss vmid vss cap_cmim w=15.3u l=15.3u ; 0.35 pF
+* The divider's 10 kohm source and two more sections copy the averager, so the comparator sees
+* the same impedance on both inputs from DC to its clock. Its input pumps a small current into
+* each input, which then gives the same drop on both.
+Xc1 middle vss cap_cmim w=21.6u l=21.6u ; 0.7 pF, as the averager's first node
+Xr2 middle n2 vss rsil w=0.5u l=71.4u b=9 ; 10 kohm, as the averager's second section
+Xc2 n2 vss cap_cmim w=21.6u l=21.6u ; 0.7 pF
+Xr3 n2 vmid vss rsil w=0.5u l=71.4u b=9 ; 10 kohm, as the averager's third section
+Xc3 vmid vss cap_cmim w=21.6u l=21.6u ; 0.7 pF, as the averager output
 
 .ends bias
