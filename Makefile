@@ -11,7 +11,7 @@ MODELS := $(patsubst models/%.va,build/models/%.osdi,$(wildcard models/*.va))
 COSIM := build/cosim/touqgen_cosim.so
 
 .PHONY: all setup build test pytest signoff pending loop loop-full line behavioural-loop \
-        reset logic flow jitter spacing power duty detector model plots clean
+        reset logic flow jitter spacing power update duty detector model plots clean
 
 all: build
 
@@ -76,6 +76,9 @@ jitter:
 
 power:
 	$(SIGNOFF) sim $(CONFIG) power --corner typ --at fin_mhz=600
+
+update:
+	$(SIGNOFF) sim $(CONFIG) update --corner $(CORNER) --at fin_mhz=$(FIN)
 
 DUTY ?= 45
 duty:

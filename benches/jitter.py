@@ -20,7 +20,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from touqgen import jitter, line, measure, spice  # noqa: E402
 
-CELLS = ["rx_dcc", "delay_stage", "out_buffer", "sense_buffer", "averager"]
+CELLS = ["rx_dcc", "delay_stage", "code_driver", "out_buffer", "sense_buffer", "averager"]
 
 SOURCE_OHMS = 50
 EDGE_PS = 60

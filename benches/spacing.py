@@ -9,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from touqgen import line, measure, spacing, spice  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = ["rx_dcc", "delay_stage", "out_buffer", "sense_buffer", "bbpd", "averager"]
+CELLS = ["rx_dcc", "delay_stage", "code_driver", "out_buffer", "sense_buffer", "bbpd", "averager"]
 PHASES = ["clk_0", "clk_90", "clk_180", "clk_270"]
 SAVED = ["tap0", "tap4", *PHASES, "up"]
 
