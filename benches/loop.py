@@ -31,8 +31,6 @@ RESET_NS = 2.0
 MODEL_CYCLES = 80          # controller cycles of the modelled step
 HOST_CYCLES = 14           # controller cycles from reset to the load of the step's preset
 REFERENCE_CYCLES = 10
-STEP_FINE_STEPS = 20       # input period change of the substitute's frequency step, in top-level fine steps
-STEP_CYCLES = 30           # controller cycles traced after the frequency step
 
 # Every corner runs the behavioural settling run and ten reference cycles on transistors, which
 # keeps the sign-off within 45 minutes on 8 cores. The whole transistor settling runs, with the
@@ -42,7 +40,6 @@ SUBSTITUTED: set[tuple[str, int]] = {(corner, fin) for corner in ("typ", "slow",
 
 SWEEPS: dict[Path, list] = {}  # line sweep of each run folder
 EDGE_SKIP = 1.25           # input periods left out after each code update
-INPUT_EDGE = 40e-12
 
 
 # HIERARCHY FOR .IC
@@ -103,16 +100,11 @@ def initial_conditions(vdd: float) -> list[str]:
 
 
 # DECK
-def deck(corner, fin_mhz: float, coarse: int, fine: int, stop: float, vcd: str, data: str,
-         clock: str | None = None) -> str:
-    """The closed loop from preset codes, stopped once the wrapper reports lock held.
-
-    `clock` replaces the input's pulse source, for a run whose input frequency steps.
-    """
+def deck(corner, fin_mhz: float, coarse: int, fine: int, stop: float, vcd: str, data: str) -> str:
+    """The closed loop from preset codes, stopped once the wrapper reports lock held."""
     vdd = corner.vdd
     period = 1e-6 / fin_mhz
-    edge = INPUT_EDGE
-    clock = clock or f"vclock source 0 pulse(0 {{vdd}} 0 {edge} {edge} {period / 2 - edge:.6g} {period:.6g})"
+    edge = 40e-12
     codes = ([f"coarse_{k}" for k in range(5)] + [f"fine_{k}" for k in range(8)]
              + [f"dcc_pu_{k}" for k in range(7)] + [f"dcc_pd_{k}" for k in range(7)])
     decisions = ["up"] + [f"rise_{k}" for k in range(3)] + [f"fall_{k}" for k in range(3)] \
@@ -136,7 +128,7 @@ def deck(corner, fin_mhz: float, coarse: int, fine: int, stop: float, vcd: str, 
 
 * SUPPLY AND INPUT
 vsupply vdd 0 {{vdd}}
-{clock}
+vclock source 0 pulse(0 {{vdd}} 0 {edge} {edge} {period / 2 - edge:.6g} {period:.6g})
 rsource source clk_in 50
 vreset rst_n 0 pwl(0 0 {RESET_NS}n 0 {RESET_NS + 0.05}n {{vdd}})
 
@@ -262,13 +254,6 @@ def lock_code(corner, fin_mhz: float, coarse: int, fine: int, coarse_in_fine: fl
     raise SimulationError(f"no top-level lock code found in four tries, last near coarse {coarse}, fine {fine}")
 
 
-def stepped_clock(vdd: float, period: float, step_edge: int, period_after: float, stop: float) -> str:
-    """The input as a PWL source whose period changes at rising edge `step_edge`."""
-    points = loop_step.stepped_clock(period, step_edge, period_after, stop, vdd, INPUT_EDGE)
-    rows = [" ".join(f"{time:.10g} {level:.4g}" for time, level in points[k:k + 8]) for k in range(0, len(points), 8)]
-    return "vclock source 0 pwl(\n+ " + "\n+ ".join(rows) + ")"
-
-
 # MODEL
 def corner_table(corner) -> list[tuple[int, int, float]]:
     """Line delay in ps at the model bench's code points, from a line sweep in this run's folder."""
@@ -297,18 +282,15 @@ def anchored(fitted: Line, coarse: int, fine: float, period: float) -> Line:
     return replace(fitted, offset_ps=fitted.offset_ps + shift)
 
 
-def modelled_step(fitted: Line, fin_mhz: float, coarse: int, fine: int, vdd: float, folder: Path,
-                  cycles: int = MODEL_CYCLES, fin_after_mhz: float | None = None,
-                  step_cycle: int | None = None) -> np.ndarray:
+def modelled_step(fitted: Line, fin_mhz: float, coarse: int, fine: int, vdd: float, folder: Path) -> np.ndarray:
     """Phase error in s a controller cycle of the RTL closed around the loop model, cycle 0 first.
 
     Only the line and the phase detector act on a phase step, so the receiver, averager and
     comparator keep the model's defaults.
     """
     parameters = LoopParameters(line=fitted, vdd=vdd)
-    after = None if fin_after_mhz is None else fin_after_mhz * 1e6
     _, error = rtl_loop.phase_step(parameters, fin_mhz * 1e6, coarse, fine, cosim.wrapper_parameter("PRESET_N"),
-                                   0, cycles, folder=folder, fin_after_hz=after, step_cycle=step_cycle)
+                                   0, MODEL_CYCLES, folder=folder)
     return error
 
 
@@ -481,25 +463,13 @@ def settling_run(corner, fitted: Line, fin_mhz: float) -> tuple[dict[str, float]
     return found, minutes
 
 
-def reference_run(corner, line: Line, fin_mhz: float, coarse: int, fine: int, fine_step: float) -> dict[str, float]:
-    """The transistor loop started at the top level's lock code: REFERENCE_CYCLES controller cycles
-    in lock, then a step of the input frequency that the loop must follow, beside the model's
-    response to the same step."""
+def reference_run(corner, fin_mhz: float, coarse: int, fine: int, fine_step: float) -> dict[str, float]:
+    """REFERENCE_CYCLES controller cycles of the transistor loop started at the top level's lock code."""
     period = 1e-6 / fin_mhz
-    direction = 1 if fine + STEP_FINE_STEPS + 16 <= FINE_TOP else -1
-    period_after = period + direction * STEP_FINE_STEPS * fine_step
-    step_edge = 4 * (HOST_CYCLES + REFERENCE_CYCLES + 3)
-    step_time = step_edge * period
-    stop = step_time + (STEP_CYCLES + 3) * 4 * period_after
-    print(f"frequency step at {step_time * 1e9:.2f} ns: input period {period * 1e12:.2f} to "
-          f"{period_after * 1e12:.2f} ps ({STEP_FINE_STEPS} top-level fine steps "
-          f"{'longer' if direction > 0 else 'shorter'})")
-    clock = stepped_clock(corner.vdd, period, step_edge, period_after, stop)
-    run_deck(deck(corner, fin_mhz, coarse, fine, stop, "loop.vcd", "loop.txt", clock), corner.folder, "loop")
+    stop = RESET_NS * 1e-9 + (HOST_CYCLES + REFERENCE_CYCLES + 4) * 4 * period
+    run_deck(deck(corner, fin_mhz, coarse, fine, stop, "loop.vcd", "loop.txt"), corner.folder, "loop")
     wires, ctl, tap0, tap4 = transistor_edges(corner.folder, corner.vdd)
     codes, errors = step_record(wires, ctl, tap0, tap4, coarse, fine, period)
-
-    # REFERENCE CYCLES
     cycles = codes["time"][:REFERENCE_CYCLES + 1]
     if cycles.size < REFERENCE_CYCLES + 1 or codes["fine"].size < REFERENCE_CYCLES + 3:
         raise MeasurementError(f"the reference run holds {cycles.size - 1} cycles after the preset, "
@@ -510,37 +480,8 @@ def reference_run(corner, line: Line, fin_mhz: float, coarse: int, fine: int, fi
     print("reference cycles: tap 0 edges a cycle " + " ".join(f"{count:d}" for count in counts)
           + "; phase error ps " + " ".join(f"{value * 1e12:.1f}" for value in error)
           + "; fine codes " + " ".join(f"{value:.0f}" for value in codes["fine"][:REFERENCE_CYCLES + 3]))
-    found = dict(reference_count_errors=float(np.count_nonzero(counts != 4)),
-                 reference_corrections=float(checked), reference_wrong_corrections=float(wrong))
-
-    # FREQUENCY STEP
-    # A tap 4 edge sees the new period once the tap 0 edge that it is compared with comes from
-    # an input edge after the first longer (or shorter) input cycle. Cycle `first` is the first
-    # whose averaged edges all do, and the model's period changes at the same cycle.
-    later = tap0[tap0 >= step_time + period_after]
-    if later.size == 0:
-        raise MeasurementError("tap 0 stops before the frequency step reaches it")
-    first = loop_step.first_whole_cycle(codes["time"], errors["time"], later[0] - period / 2, period, EDGE_SKIP)
-    if first < REFERENCE_CYCLES + 3:
-        raise MeasurementError(f"the frequency step falls in cycle {first}, inside the reference cycles")
-    if codes["time"].size < first + STEP_CYCLES + 1:
-        raise MeasurementError(f"the run holds {codes['time'].size - first - 1} cycles after the frequency step, "
-                               f"{STEP_CYCLES} needed")
-    simulated = loop_step.cycle_errors(codes["time"][:first + STEP_CYCLES + 1], errors["time"], errors["error"],
-                                       period, EDGE_SKIP)
-    before = np.arange(first)
-    settled = float(np.mean(codes["fine"][before] - simulated[before] / fine_step))
-    modelled = modelled_step(anchored(line, coarse, settled, period), fin_mhz, coarse, fine, corner.vdd,
-                             corner.folder / "rtl_loop", cycles=first + STEP_CYCLES,
-                             fin_after_mhz=1e-6 / period_after, step_cycle=first)
-    agreement, compared = loop_step.model_error_pct(simulated[first:], modelled[first:])
-    print("frequency step, phase error ps a cycle from the step: transistors "
-          + " ".join(f"{value * 1e12:.1f}" for value in simulated[first:])
-          + "; model " + " ".join(f"{value * 1e12:.1f}" for value in modelled[first:first + STEP_CYCLES]))
-    save(corner.folder, codes, errors, simulated, modelled)
-    found.update(model_error_pct=agreement, model_compared_cycles=float(compared + 1),
-                 step_initial_error_steps=abs(simulated[first]) / fine_step, step_cycle=float(first))
-    return found
+    return dict(reference_count_errors=float(np.count_nonzero(counts != 4)),
+                reference_corrections=float(checked), reference_wrong_corrections=float(wrong))
 
 
 def main() -> int:
@@ -572,10 +513,6 @@ def main() -> int:
         print(f"line sweep codes coarse {coarse} fine {fine}")
         coarse, fine, fine_step = lock_code(corner, fin_mhz, coarse, fine, fitted.coarse_in_fine)
         print(f"top-level lock code coarse {coarse} fine {fine}, {fine_step * 1e12:.3f} ps a fine code")
-        # The model's line for the comparisons takes the top level's own fine step from those
-        # open-loop runs. The line bench's isolated edges read 5 to 9 % less than a running clock
-        # on the top level, which the loop's slew follows.
-        model_line = replace(fitted, fine_step_ps=fine_step * 1e12)
         searched = cpu_minutes(start)
 
         if mode == "full":
@@ -585,7 +522,7 @@ def main() -> int:
             before = resource.getrusage(resource.RUSAGE_CHILDREN)
             run_deck(deck(corner, fin_mhz, coarse, preset, stop, "loop.vcd", "loop.txt"), folder, "loop")
             loop_minutes = cpu_minutes(before)
-            found = step_figures(folder, transistor_edges(folder, corner.vdd), model_line, fin_mhz, coarse, preset,
+            found = step_figures(folder, transistor_edges(folder, corner.vdd), fitted, fin_mhz, coarse, preset,
                                  corner.vdd, fine_step)
             found["loop_cpu_minutes"] = loop_minutes
             origin = ("locked, lock_cycles, phase_error_ps, dither_pp_ps and initial_error_steps come from this "
@@ -594,12 +531,12 @@ def main() -> int:
                       "equilibrium code")
         else:
             # The settling run's stages are ideal ramps, so its dither and its agreement with the model
-            # say nothing about the transistors. They carry the settling_ prefix. The model agreement
-            # comes from the transistor run's frequency step, and the dither stays unmeasured here.
+            # say nothing about the transistors. They carry the settling_ prefix, and the dither and
+            # model agreement rows stay unmeasured in this mode.
             settled, settling_minutes = settling_run(corner, fitted, fin_mhz)
             found = {f"settling_{name}": value for name, value in settled.items()}
             before = resource.getrusage(resource.RUSAGE_CHILDREN)
-            found.update(reference_run(corner, model_line, fin_mhz, coarse, fine, fine_step))
+            found.update(reference_run(corner, fin_mhz, coarse, fine, fine_step))
             found["reference_cpu_minutes"] = cpu_minutes(before)
             found["settling_cpu_minutes"] = settling_minutes
             found["locked"] = float(found["settling_locked"] == 1 and found["reference_count_errors"] == 0
@@ -611,10 +548,8 @@ def main() -> int:
                       "figures come from ten controller cycles on transistors (schematic) started at the top "
                       "level's lock code; locked needs the settling run to lock and hold, and the reference cycles "
                       "to count four input edges a controller cycle and correct every error over one fine step "
-                      "the right way; model_error_pct compares the same transistor run's response to a step of "
-                      "the input frequency after those cycles with the RTL closed around the loop model fitted at "
-                      "this corner (the top level's open-loop fine step, lock code set to the run's equilibrium "
-                      "before the step); dither_pp_ps needs the whole transistor settling run (make loop-full)")
+                      "the right way; model_error_pct and dither_pp_ps need the whole transistor settling run "
+                      "(make loop-full)")
     except (SimulationError, LineError, ModelError, MeasurementError) as error:
         print(f"simulation failed: {error}", file=sys.stderr)
         return 1
@@ -623,10 +558,6 @@ def main() -> int:
     for name, value in found.items():
         print(f"{name} = {value:.6g}")
     print(origin)
-    if found.get("step_initial_error_steps", MINIMUM_STEPS) < MINIMUM_STEPS:
-        print(f"the frequency step carried {found['step_initial_error_steps']:.1f} fine steps of phase error, "
-              f"fewer than {MINIMUM_STEPS}", file=sys.stderr)
-        return 1
     if found["initial_error_steps"] < MINIMUM_STEPS:
         print(f"the preset carried {found['initial_error_steps']:.1f} fine steps of phase error, "
               f"fewer than {MINIMUM_STEPS}", file=sys.stderr)

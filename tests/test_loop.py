@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from touqgen import loop_step, measure
+from touqgen import loop_step
 from touqgen.measure import MeasurementError
 
 PERIOD = 1e-6 / 600
@@ -180,41 +180,3 @@ def test_table_codes_refuse_an_unreachable_delay_or_a_thin_table():
         loop_step.table_codes(table, 900.0)
     with pytest.raises(MeasurementError):
         loop_step.table_codes([(0, 0, 1000.0), (0, 255, 1100.0)], 1050.0)
-
-
-def test_stepped_clock_changes_period_at_its_edge():
-    points = loop_step.stepped_clock(2e-9, 3, 2.5e-9, 10e-9, 1.2, 40e-12)
-    time, level = (np.array(column) for column in zip(*points))
-    assert np.all(np.diff(time) > 0)
-    rising = measure.edge_times(time, level, 0.6, "rise")
-    assert rising == pytest.approx([20e-12, 2.02e-9, 4.02e-9, 6.02e-9, 8.52e-9], abs=1e-15)
-    falling = measure.edge_times(time, level, 0.6, "fall")
-    assert falling[:4] - rising[:4] == pytest.approx([1e-9, 1e-9, 1e-9, 1.25e-9], abs=1e-15)
-    assert time[-1] >= 10e-9
-
-
-@pytest.mark.parametrize("period, after, edge", [(2e-9, 2.5e-9, 0.0), (60e-12, 2.5e-9, 40e-12),
-                                                  (2e-9, 50e-12, 40e-12)])
-def test_stepped_clock_refuses_impossible_edges(period, after, edge):
-    with pytest.raises(MeasurementError):
-        loop_step.stepped_clock(period, 3, after, 10e-9, 1.2, edge)
-
-
-def test_first_whole_cycle_skips_a_cycle_that_straddles_the_boundary():
-    starts = np.arange(6) * 4 * PERIOD
-    edges = np.arange(1, 24) * PERIOD + 0.1 * PERIOD
-    # Cycle 2 averages the edges at 10.1 and 11.1 periods; a boundary at 10.5 periods cuts it.
-    assert loop_step.first_whole_cycle(starts, edges, 10.5 * PERIOD, PERIOD, skip=1.25) == 3
-    assert loop_step.first_whole_cycle(starts, edges, 10.0 * PERIOD, PERIOD, skip=1.25) == 2
-    assert loop_step.first_whole_cycle(starts, edges, 0.0, PERIOD, skip=1.25) == 0
-
-
-def test_first_whole_cycle_fails_past_the_run_or_on_garbled_input():
-    starts = np.arange(4) * 4 * PERIOD
-    edges = np.arange(1, 16) * PERIOD
-    with pytest.raises(MeasurementError):
-        loop_step.first_whole_cycle(starts, edges, 20 * PERIOD, PERIOD)
-    with pytest.raises(MeasurementError):
-        loop_step.first_whole_cycle(starts[::-1], edges, PERIOD, PERIOD)
-    with pytest.raises(MeasurementError):
-        loop_step.first_whole_cycle(starts, np.append(edges, np.nan), PERIOD, PERIOD)

@@ -61,27 +61,6 @@ def test_loop_delay_is_three_cycles(loop):
     assert error[first + 3] == pytest.approx(error[first + 2] + 0.5, abs=1e-3)
 
 
-def test_frequency_step_moves_the_error_by_the_period_change(loop):
-    # Locked at coarse 23 near fine 144 for 12 cycles, then the input slows from 450 to 445 MHz,
-    # 24.97 ps longer, so the error steps down by that and the line walks up about 50 fine steps.
-    quiet = LoopParameters(line=KNOWN.line, receiver=KNOWN.receiver, detector=PhaseDetector(noise_ps=0.0))
-    times, error = rtl_loop.phase_step(quiet, 450e6, 23, 144, 100, 0, 80, folder=loop.folder,
-                                       fin_after_hz=445e6, step_cycle=12)
-    assert times[12] == pytest.approx(12 * 4 / 450e6)
-    assert times[13] - times[12] == pytest.approx(4 / 445e6)
-    change = (1e12 / 445e6 - PERIOD_PS) * 1e-12
-    assert error[12] - error[11] == pytest.approx(-change, abs=0.6e-12)
-    assert np.all(np.diff(error[15:50]) > 0)
-    assert abs(error[-1]) < 1.5e-12
-
-
-@pytest.mark.parametrize("after, cycle", [(445e6, None), (None, 12), (445e6, 0), (445e6, 80)])
-def test_frequency_step_needs_both_settings_inside_the_run(loop, after, cycle):
-    with pytest.raises(ModelError):
-        rtl_loop.phase_step(KNOWN, 450e6, 23, 144, 100, 0, 80, folder=loop.folder, fin_after_hz=after,
-                            step_cycle=cycle)
-
-
 def test_short_preset_walks_up(loop):
     _, error = rtl_loop.phase_step(KNOWN, 450e6, 23, 124, 100, 0, 30, folder=loop.folder)
     assert error[0] == pytest.approx((known_delay(23, 124) - PERIOD_PS) * 1e-12, abs=1e-15)

@@ -103,39 +103,6 @@ def preset_fine(fine, offset=OFFSET_STEPS):
     return fine - offset if fine - offset >= 0 else fine + offset
 
 
-# FREQUENCY STEP
-def stepped_clock(period, step_edge, period_after, stop, high, edge):
-    """Corners of a 50 % clock, rising at time 0, whose period changes at rising edge `step_edge`.
-
-    Each cycle rises over `edge` from its start and falls over `edge` from half its period, as a
-    pulse source does. Returns (time, level) pairs up to the first cycle that ends after `stop`.
-    """
-    if not (period > 2 * edge and period_after > 2 * edge and edge > 0 and step_edge >= 0 and stop > 0):
-        raise MeasurementError(f"no clock with periods {period:.4g} and {period_after:.4g} s and {edge:.4g} s edges")
-    points, start, index = [(0.0, 0.0)], 0.0, 0
-    while start < stop:
-        length = period if index < step_edge else period_after
-        points += [(start + edge, high), (start + length / 2, high), (start + length / 2 + edge, 0.0),
-                   (start + length, 0.0)]
-        start, index = start + length, index + 1
-    return points
-
-
-def first_whole_cycle(cycle_starts, edge_times, boundary, period, skip=1):
-    """First controller cycle whose averaged tap 4 edges (as in cycle_errors) all fall at or after `boundary`."""
-    starts = np.asarray(cycle_starts, dtype=float)
-    edge_times = np.asarray(edge_times, dtype=float)
-    if starts.ndim != 1 or starts.size < 2 or np.any(np.diff(starts) <= 0):
-        raise MeasurementError("at least two increasing cycle starts are needed")
-    if edge_times.ndim != 1 or not np.all(np.isfinite(edge_times)) or not np.isfinite(boundary):
-        raise MeasurementError("edge times and the boundary must be finite")
-    for index, (begin, end) in enumerate(zip(starts[:-1], starts[1:])):
-        chosen = edge_times[(edge_times > begin + skip * period) & (edge_times <= end)]
-        if chosen.size and chosen.min() >= boundary:
-            return index
-    raise MeasurementError(f"no whole cycle after {boundary:.6e} s")
-
-
 # REFERENCE CYCLES
 def divider_counts(tap0, cycle_starts):
     """Rising tap 0 edges in each controller cycle, which a divide-by-four gives as 4."""

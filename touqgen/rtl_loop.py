@@ -190,28 +190,20 @@ def relock(loop: RtlLoop, parameters: LoopParameters, fin_hz: float, duty_in: fl
 
 def phase_step(parameters: LoopParameters, fin_hz: float, coarse: int, fine: int, step_n: int, duty_code: int,
                cycles: int, folder: Path | None = None, duty_in: float = 0.5,
-               window: int | None = None, fin_after_hz: float | None = None,
-               step_cycle: int | None = None) -> tuple[np.ndarray, np.ndarray]:
+               window: int | None = None) -> tuple[np.ndarray, np.ndarray]:
     """Phase error of tap 4 against the next tap 0 edge, in s, each controller cycle after a preset.
 
     The host writes the presets, the lock window (the co-simulation wrapper's LOCK_WINDOW unless
     given) and track_from_preset on the wrapper's cycles. The controller loads the preset at
     time 0. Row k holds the start of controller cycle k and the error with the codes live
-    during it, tap 4 late positive. With `fin_after_hz` and `step_cycle` the input frequency
-    steps to `fin_after_hz` at the start of that cycle.
+    during it, tap 4 late positive.
     """
     if cycles < 1:
         raise ModelError("phase step needs at least one cycle")
-    if (fin_after_hz is None) != (step_cycle is None):
-        raise ModelError("a frequency step needs both its frequency and its cycle")
-    if step_cycle is not None and not (0 < step_cycle < cycles and fin_after_hz > 0):
-        raise ModelError(f"frequency step at cycle {step_cycle} to {fin_after_hz} Hz lies outside {cycles} cycles")
     if window is None:
         window = cosim.wrapper_parameter("LOCK_WINDOW")
     settings = (analog_settings(parameters, fin_hz, duty_in) | scenario_settings()
                 | preset_settings(coarse, fine, step_n, duty_code, window) | {"step_cycles": cycles})
-    if step_cycle is not None:
-        settings |= {"period_step_cycle": step_cycle, "period_after_ps": 1e12 / fin_after_hz}
     with tempfile.TemporaryDirectory(prefix="touqgen_rtl_loop_") as scratch:
         loop = RtlLoop(folder or scratch)
         figures, trace = loop.run("phase_step", "step", settings)
@@ -219,14 +211,9 @@ def phase_step(parameters: LoopParameters, fin_hz: float, coarse: int, fine: int
         raise ModelError("phase step run gave no origin")
 
     # Rows are matched to cycles by their start time, to a small share of a cycle.
-    lengths = np.full(cycles, 4.0 / fin_hz)
-    if step_cycle is not None:
-        lengths[step_cycle:] = 4.0 / fin_after_hz
-    starts = np.concatenate(([0.0], np.cumsum(lengths)[:-1]))
-    offset = trace["time_s"] - figures["origin_s"]
-    index = np.array([np.argmin(np.abs(starts - value)) for value in offset])
-    matched = np.abs(starts[index] - offset) < 0.1 * lengths[index]
-    chosen = matched & (offset > -0.5 * lengths[0]) & (offset < starts[-1] + 0.5 * lengths[-1])
+    cycle_s = 4.0 / fin_hz
+    index = np.round((trace["time_s"] - figures["origin_s"]) / cycle_s)
+    chosen = (index >= 0) & (index < cycles)
     if np.count_nonzero(chosen) != cycles or np.any(np.diff(index[chosen]) != 1):
         raise ModelError(f"phase step trace holds {np.count_nonzero(chosen)} of {cycles} cycles")
-    return starts, trace["error_ps"][chosen] * 1e-12
+    return index[chosen] * cycle_s, trace["error_ps"][chosen] * 1e-12

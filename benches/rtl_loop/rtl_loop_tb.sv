@@ -27,8 +27,6 @@ module rtl_loop_tb;
     integer limit_cycles;        // controller cycles allowed for each lock
     integer hold_cycles;         // lock must hold this long to count
     integer step_cycles;         // cycles traced after the preset loads
-    integer period_step_cycle = -1;  // cycle after the preset at which the input period changes
-    real    period_after_ps;
     real    restart_periods;     // input periods from the input's return to the first clk_ctl edge
     real    standby_ns;
     real    offset_after_ps;     // line after standby
@@ -54,8 +52,6 @@ module rtl_loop_tb;
         if (name == "limit_cycles") limit_cycles = $rtoi(value);
         else if (name == "hold_cycles") hold_cycles = $rtoi(value);
         else if (name == "step_cycles") step_cycles = $rtoi(value);
-        else if (name == "period_step_cycle") period_step_cycle = $rtoi(value);
-        else if (name == "period_after_ps") period_after_ps = value;
         else if (name == "restart_periods") restart_periods = value;
         else if (name == "standby_ns") standby_ns = value;
         else if (name == "offset_after_ps") offset_after_ps = value;
@@ -110,7 +106,6 @@ module rtl_loop_tb;
             need("preset_duty");
         end
         if (scenario == "step") need("step_cycles");
-        if (was_seen("period_step_cycle")) need("period_after_ps");
         if (scenario != "cold" && scenario != "relock" && scenario != "step") begin
             $fatal(1, "unknown scenario %s", scenario);
         end
@@ -325,14 +320,7 @@ module rtl_loop_tb;
         real origin;
         preset_and_lock(origin);
         $display("origin_s = %.6e", origin * 1e-12);
-        if (period_step_cycle >= 0) begin
-            if (period_step_cycle > step_cycles) $fatal(1, "the period steps after the traced cycles");
-            repeat (period_step_cycle) @(posedge clk_ctl);
-            model.period_ps = period_after_ps;
-            repeat (step_cycles + 1 - period_step_cycle) @(posedge clk_ctl);
-        end else begin
-            repeat (step_cycles + 1) @(posedge clk_ctl);
-        end
+        repeat (step_cycles + 1) @(posedge clk_ctl);
     endtask
 
     // MAIN
