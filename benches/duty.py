@@ -36,6 +36,7 @@ RECEIVER_CYCLES = 4         # input cycles of each receiver table run, the first
 START_EDGES = 2             # controller edges at the table's code before its sense level is read
 HOLD_EDGES = 3              # controller edges that the first run holds a later code before its sense level is read
 MAX_MOVES = 1               # codes after the table's that the first run may visit
+BRANCH_EDGES = 5            # least controller edges of the first run, so the branches start after its start-up
 MAX_BRANCHES = 4            # runs that start from the first run's state
 MIN_SPAN = 2                # least span of measured codes that sets the model's gain
 CODE_LAG = 0.1e-9           # controller register delay after a clk_ctl edge
@@ -583,7 +584,13 @@ def main():
             first_run_level(code)
 
         # BRANCH POINT
-        # The branches start in the input's low time, where the source is flat.
+        # The branches start in the input's low time, where the source is flat, and not before
+        # the top level's start-up has settled.
+        if index < BRANCH_EDGES:
+            index = BRANCH_EDGES
+            session.run_to(edge(index) + CODE_LAG)
+            record = session.record()
+            first_run_level(current)
         start = period * (np.ceil((edge(index) + CODE_LAG) / period - BRANCH_PHASE) + BRANCH_PHASE)
         session.run_to(start)
         record = session.record()
@@ -603,12 +610,11 @@ def main():
         # CHECKED CODES
         # A branch's own margins, less what the averager still had to settle, replace the
         # first run's estimate at that code.
-        # The gain comes from the first code and the branches' codes, whose receivers had settled.
+        # The gain comes from the branches' codes alone, whose receivers had settled, and is the
+        # receiver table's until they span two codes.
         results = {}
         while True:
-            settled = {known: share for known, share in levels.items() if known == first or known in results}
-            if max(settled) - min(settled) < MIN_SPAN:
-                settled = levels
+            settled = {known: share for known, share in levels.items() if known in results} or {current: 0.0}
             model = Model(path, settled, margins, vdd)
             search = model.search()
             code = search.code
