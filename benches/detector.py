@@ -99,8 +99,8 @@ xchop chop chop_b clk_ctl chop_b rst_n vlogic 0 sg13g2_dfrbp_1
 xsync sync sync_b clk_ctl duty_hi rst_n vlogic 0 sg13g2_dfrbp_1
 
 * PRESET AVERAGER
+* vmid is left to the operating point, which is its settled value.
 .ic v(xdetector.average)={preset:.5g} v(xdetector.xaverage.n1)={preset:.5g} v(xdetector.xaverage.n2)={preset:.5g}
-.ic v(xdetector.vmid)={vdd / 2:.5g}
 
 .option method=trap
 .save {" ".join(f"v({name})" for name in WAVES)}
