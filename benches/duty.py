@@ -34,9 +34,9 @@ RESET_NS = 1.0
 TABLE_STEP = 16             # duty codes between the receiver table's points
 RECEIVER_CYCLES = 4         # input cycles of each receiver table run, the first two not measured
 START_EDGES = 2             # controller edges at the table's code before its sense level is read
-HOLD_EDGES = 3              # controller edges that the first run holds a later code before its sense level is read
-MAX_MOVES = 1               # codes after the table's that the first run may visit
-BRANCH_EDGES = 5            # least controller edges of the first run, so the branches start after its start-up
+MAX_POINTS = 3              # codes that the first run may hold for branches
+POINT_EDGES = 3             # controller edges that the first run holds a new code before its state is taken
+BRANCH_EDGES = 5            # least controller edges before the first state, so the branches start after start-up
 MAX_BRANCHES = 4            # runs that start from the first run's state
 MIN_SPAN = 2                # least span of measured codes that sets the model's gain
 CODE_LAG = 0.1e-9           # controller register delay after a clk_ctl edge
@@ -373,13 +373,13 @@ def ladder_fit(table, after=0.0):
 
 
 def settled_at(table, ladder_model, offset, window, cycle, phase, shift=0.0):
-    """Node voltages of the settled ladder `phase` after a controller edge, for the recorded input
-    of the controller cycle from `window` on, plus shift, repeated."""
+    """Node voltages of the settled ladder `phase` after the start of the controller cycle from
+    `window` on, for that cycle's recorded input plus shift, repeated."""
     time = table["time"]
     source = table["v(xtop.sense0)"] + offset + shift
     state = ladder_model.settled_state(time, source, window, cycle)
     if not 0 <= phase < cycle:
-        raise BenchError(f"a branch {phase:.3e} s after a controller edge is not within one controller cycle")
+        raise BenchError(f"a branch {phase:.3e} s into a controller cycle is not within one cycle")
     knots = np.concatenate(([window], time[(time > window) & (time < window + phase)], [window + phase]))
     return ladder_model.response(knots, np.interp(knots, time, source), state)[-1]
 
@@ -444,36 +444,38 @@ class Model:
 
 # BRANCHES
 class Branches:
-    """Runs that start from one state of the first run, each at one duty code with its own
-    averager preset, so every checked code starts settled and pays no start-up."""
+    """Runs that start from states of the first run, each at the duty code that the first run
+    held there, with the averager preset, so every checked code starts settled and pays no start-up."""
 
-    def __init__(self, corner, parents, settings, record, state, start, edge, ladder_model, offset, code, level):
+    def __init__(self, corner, parents, settings):
         self.corner, self.parents, self.settings = corner, parents, settings
-        self.state, self.start = state, start
-        self.ladder, self.offset = ladder_model, offset
         self.period = 1e-6 / settings["fin_mhz"]
         self.cycle = 4 * self.period
-        self.phase = start - edge
+        self.points = {}
         self.count = 0
-        self.reference = dict(table=record, window=edge - self.cycle, code=code, level=level)
+        self.ladder = self.offset = None
 
-    def preset(self, level):
-        """Settled averager state at the branch point for a sense level (V), from the input of the
-        latest run's last controller cycle shifted to that level."""
-        reference = self.reference
-        return settled_at(reference["table"], self.ladder, self.offset, reference["window"], self.cycle, self.phase,
-                          level - reference["level"])
+    def add(self, code, record, state, edge, level):
+        """A state of the first run at `code`, taken after controller edge `edge`."""
+        start = float(record["time"][-1])
+        self.points[code] = dict(record=record, state=state, start=start, phase=start - edge,
+                                 window=start - self.cycle, level=level)
 
-    def run(self, code, preset):
+    def preset(self, table, window, phase, shift):
+        """Settled averager state `phase` after the start of one controller cycle of a record from
+        `window` on, for that cycle's input shifted by `shift` (V)."""
+        return settled_at(table, self.ladder, self.offset, window, self.cycle, phase, shift)
+
+    def run(self, code, point, preset):
         self.count += 1
         name = f"branch{self.count}_code{code}"
-        first = self.cycle - self.phase
+        first = self.cycle - point["phase"]
         decided = [first, first + self.cycle]
         stop = decided[-1] + READ_LAG * self.cycle + self.period / 10
-        delay = self.period - self.start % self.period
+        delay = self.period - point["start"] % self.period
         text = deck(self.corner, self.parents, self.settings["fin_mhz"], self.settings["duty_in_pct"],
                     self.settings["coarse"], self.settings["fine"], code, stop, preset,
-                    dict(name=name, delay=delay, state=self.state))
+                    dict(name=name, delay=delay, state=point["state"]))
         run_deck(text, self.corner.folder, name)
         needed = ["time"] + [f"v({node})" for node in saved_nodes()]
         table = read_wrdata(self.corner.folder / f"{name}.txt", required=needed)
@@ -484,10 +486,8 @@ class Branches:
                 raise BenchError(f"{name}: no clk_ctl edge near {edge:.4e} s, where the first run puts one")
         found = settling(table, self.ladder, self.offset, decided, decided[0], self.cycle, 0.0)
         sense, vmid = window_level(table, vdd, decided[-1])
-        result = dict(name=name, code=code, table=table, decided=decided, found=found, sense=sense, vmid=vmid,
-                      preset=preset)
+        result = dict(name=name, code=code, table=table, decided=decided, found=found, sense=sense, vmid=vmid)
         result["settled"] = all(leftover * margin <= 0.5 * margin ** 2 for margin, leftover in found)
-        self.reference = dict(table=table, window=decided[0], code=code, level=sense)
         print(f"{name}: sense level {100 * sense / vdd:.3f} % of vdd, averager less vmid and leftover from settled "
               f"{', '.join(f'{1e3 * m:+.3f}/{1e3 * l:+.3f}' for m, l in found)} mV; "
               f"{cpu_minutes():.2f} CPU minutes so far")
@@ -555,63 +555,59 @@ def main():
         ctl = rising_edges(record, "clk_ctl", vdd)
         sampled = duty.sampled_offset(record["time"], record[f"v({ladder[-1]})"] - record[f"v({vmid_node})"], ctl)
         levels, margins = {}, {}
+        settings = dict(fin_mhz=fin_mhz, duty_in_pct=duty_in_pct, coarse=coarse, fine=fine)
+        branches = Branches(corner, parents, settings)
 
-        def first_run_level(code):
+        def first_run_level(code, stop):
             """Sense level, and the margin that the settled averager would have against vmid."""
             _, offset = ladder_fit(record, edge(1))
-            sense, vmid = window_level(record, vdd, edge(index))
+            sense, vmid = window_level(record, vdd, stop)
             levels.pop(code, None)
             margins.pop(code, None)
             levels[code], margins[code] = sense / vdd, sense + offset + sampled - vmid
             print(f"code {code}: sense level {100 * sense / vdd:.3f} % of vdd, vmid {100 * vmid / vdd:.3f} %, "
                   f"margin of the settled averager {1e3 * margins[code]:+.3f} mV")
+            return sense
 
-        first_run_level(first)
+        first_run_level(first, edge(index))
         print(f"sampled against mean averager less vmid {1e3 * sampled:+.3f} mV")
 
-        # The first run moves once to the model's code when that is two codes or more away.
-        for move in range(MAX_MOVES + 1):
+        # FIRST RUN
+        # The run holds each code that the model asks to check, and its state there, late in the
+        # controller cycle and in the input's low time, is the start of that code's branch.
+        for visit in range(MAX_POINTS + 1):
             model = Model(path, levels, margins, vdd)
             code = model.search().code
+            wanted = [known for known in (code, code - 1) if known not in branches.points]
             print(f"model on codes {sorted(levels)}: gain {model.gain:.3f}, corrected code {code}")
-            if abs(code - current) < 2 or move == MAX_MOVES:
+            if not wanted or visit == MAX_POINTS:
                 break
-            session.send(*duty_sources(code, vdd))
-            current = code
-            index += HOLD_EDGES
-            session.run_to(edge(index) + CODE_LAG)
+            if visit:
+                session.run_to(edge(index) + CODE_LAG)
+            target = min(wanted, key=lambda known: (abs(known - current), known))
+            if target != current:
+                session.send(*duty_sources(target, vdd))
+                current = target
+                hold = POINT_EDGES
+            else:
+                hold = max(1, BRANCH_EDGES - index)
+            index += hold
+            start = period * (np.floor((edge(index) - 1.1 * period) / period - BRANCH_PHASE) + BRANCH_PHASE)
+            session.run_to(start)
             record = session.record()
-            first_run_level(code)
-
-        # BRANCH POINT
-        # The branches start in the input's low time, where the source is flat, and not before
-        # the top level's start-up has settled.
-        if index < BRANCH_EDGES:
-            index = BRANCH_EDGES
-            session.run_to(edge(index) + CODE_LAG)
-            record = session.record()
-            first_run_level(current)
-        start = period * (np.ceil((edge(index) + CODE_LAG) / period - BRANCH_PHASE) + BRANCH_PHASE)
-        session.run_to(start)
-        record = session.record()
-        state = session.state()
+            state = session.state()
+            sense = first_run_level(current, start)
+            branches.add(current, record, state, edge(index - 1), sense)
+            print(f"state at {float(record['time'][-1]) * 1e9:.3f} ns at code {current}, {len(state)} node voltages")
         session.close()
         session = None
-        start = float(record["time"][-1])
-        ladder_model, offset = ladder_fit(record, edge(1))
-        settings = dict(fin_mhz=fin_mhz, duty_in_pct=duty_in_pct, coarse=coarse, fine=fine)
-        level, _ = window_level(record, vdd, edge(index))
-        branches = Branches(corner, parents, settings, record, state, start, edge(index), ladder_model, offset,
-                            current, level)
-        print(f"branch point {start * 1e9:.3f} ns at code {current}, {len(state)} node voltages; averager section "
-              f"{ladder_model.rc * 1e9:.2f} ns, input offset {1e3 * offset:+.2f} mV; "
+        branches.ladder, branches.offset = ladder_fit(record, edge(1))
+        print(f"averager section {branches.ladder.rc * 1e9:.2f} ns, input offset {1e3 * branches.offset:+.2f} mV; "
               f"{cpu_minutes():.2f} CPU minutes so far")
 
         # CHECKED CODES
         # A branch's own margins, less what the averager still had to settle, replace the
-        # first run's estimate at that code.
-        # The gain comes from the branches' codes alone, whose receivers had settled, and is the
-        # receiver table's until they span two codes.
+        # first run's estimate at that code. The gain comes from the branches' codes alone.
         results = {}
         while True:
             settled = {known: share for known, share in levels.items() if known in results} or {current: 0.0}
@@ -626,10 +622,15 @@ def main():
             if branches.count >= MAX_BRANCHES:
                 raise BenchError(f"no checked decisions at codes {needed} after {MAX_BRANCHES} branches")
             target = needed[0]
-            reference = branches.reference
-            result = branches.run(target, branches.preset(reference["level"] + model.shift(target, reference["code"])))
+            nearest = min(branches.points, key=lambda known: (abs(known - target), known))
+            point = branches.points[nearest]
+            # A point's own last controller cycle of input gives the preset; a branch that was not
+            # settled is repeated with the preset from its own input.
+            preset = branches.preset(point["record"], point["window"], 0.0, model.shift(target, nearest))
+            result = branches.run(target, point, preset)
             if not result["settled"] and branches.count < MAX_BRANCHES:
-                result = branches.run(target, branches.preset(result["sense"]))
+                preset = branches.preset(result["table"], result["decided"][0], point["phase"], 0.0)
+                result = branches.run(target, point, preset)
             results[target] = result
             levels.pop(target, None)
             margins.pop(target, None)
@@ -665,7 +666,7 @@ def main():
         result = results[code]
         table = result["table"]
         stop = result["decided"][-1] - period / 4
-        start = stop - 5 * period
+        start = max(period / 20, stop - 4.5 * period)
         phases = duty.phase_duties({name: edges(table, name, vdd) for name in duty.PHASES}, start, stop)
         (low_name, low), (high_name, high) = duty.extremes(phases)
         tap0, _ = edges(table, "xtop.tap0", vdd)
@@ -694,7 +695,7 @@ def main():
         "lock_coarse": coarse,
         "lock_fine": fine,
         "line_error_ps": float(np.mean(errors)) * 1e12,
-        "first_run_cycles": branches.start / period,
+        "first_run_cycles": max(point["start"] for point in branches.points.values()) / period,
     }
     figures["cpu_minutes"] = cpu_minutes()
     print(f"phases at code {code} ({results[code]['name']}, schematic top level): lowest {low_name}, "
