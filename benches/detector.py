@@ -23,7 +23,7 @@ TAP_LOAD_FF = 120
 # Input cycles: a hold, then a rise from LOW_PCT to HIGH_PCT and a fall back. The tap driver
 # takes about 2.5 % off the source's duty and the buffers give about 1.4 % back, so the span is
 # centred where the output reads 50 %. Each chop state's threshold must lie inside it, and it sits
-# the averager's lag (0.8 % at typical, 2 % at slow) plus the comparator's own offset (0.6 % of
+# the averager's lag (0.8 % at typical, 2 % at slow) plus the comparator's own offset (about 1 % of
 # duty, one sigma) away from the balance. A detector outside the span fails the run. A chop
 # state decides once in eight input cycles, so one decision steps the duty by about 0.33 %.
 # Decisions during the hold are left out, because the averager is still leaving its preset.
