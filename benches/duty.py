@@ -640,6 +640,7 @@ def main():
         if session is not None:
             session.close()
         print(f"duty bench failed: {error}", file=sys.stderr)
+        print(f"cpu_minutes = {cpu_minutes():.6g}")
         return 1
 
     # DECISIONS
@@ -674,6 +675,7 @@ def main():
         _, errors = measure.phase_errors(tap0, tap4[(tap4 >= start) & (tap4 <= stop)])
     except (BenchError, measure.MeasurementError) as error:
         print(f"duty bench failed: {error}", file=sys.stderr)
+        print(f"cpu_minutes = {cpu_minutes():.6g}")
         return 1
 
     found = results[code]["found"] + results[code - 1]["found"]
