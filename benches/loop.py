@@ -19,7 +19,7 @@ from touqgen.measure import MeasurementError  # noqa: E402
 from touqgen.model import Line, LoopParameters, ModelError  # noqa: E402
 from touqgen.spice import ROOT, SimulationError, corner_from_env, run_deck  # noqa: E402
 
-CELLS = ["rx_dcc", "delay_stage", "out_buffer", "sense_buffer", "bbpd", "tap_sampler", "averager", "comparator",
+CELLS = ["rx_dcc", "delay_stage", "code_driver", "out_buffer", "sense_buffer", "bbpd", "tap_sampler", "averager", "comparator",
          "bias", "div4", "loss_detector"]
 PARENTS = ["delay_line", "duty_detector", "touqgen"]
 
@@ -31,6 +31,10 @@ RESET_NS = 2.0
 MODEL_CYCLES = 80          # controller cycles of the modelled step
 HOST_CYCLES = 14           # controller cycles from reset to the load of the step's preset
 REFERENCE_CYCLES = 10
+
+# With a largest time step of a 50th of a period the top level at fixed codes reads a tap 4
+# error spread of 6.9 ps peak to peak at fast, 450 MHz, and 0.02 ps with a 100th.
+STEPS_PER_PERIOD = 100
 
 # Every corner runs the behavioural settling run and ten reference cycles on transistors, which
 # keeps the sign-off within 45 minutes on 8 cores. The whole transistor settling runs, with the
@@ -152,7 +156,7 @@ aheld [d_held] [held] driver
 
 .option method=trap
 .save v(xtop.tap0) v(xtop.tap4) v(clk_0) v(clk_90) v(clk_180) v(clk_270) v(held)
-.tran {period / 50:.4g} {stop:.6g} 0 {period / 50:.4g}
+.tran {period / STEPS_PER_PERIOD:.4g} {stop:.6g} 0 {period / STEPS_PER_PERIOD:.4g}
 .control
 * ngspice lowers trtol from 7 to 1 for the whole circuit once an XSPICE device is present,
 * which more than doubles the time points. xtrtol keeps the analog benches' default.
@@ -186,7 +190,7 @@ def top_level_deck(corner, fin_mhz: float, coarse: int, fines: list[int]) -> str
     for index, fine in enumerate(fines):
         levels = [(coarse >> k) & 1 for k in range(5)] + [(fine >> k) & 1 for k in range(8)]
         steps += [f"alter v{pin} dc = {vdd * level:g}" for pin, level in zip(codes, levels)]
-        steps += [f"tran {period / 50:.4g} {TOP_CYCLES * period:.6g} 0 {period / 50:.4g}",
+        steps += [f"tran {period / STEPS_PER_PERIOD:.4g} {TOP_CYCLES * period:.6g} 0 {period / STEPS_PER_PERIOD:.4g}",
                   f"wrdata top_line{index}.txt v(xtop.tap0) v(xtop.tap4)",
                   "destroy all"]
     return f"""touqgen top level with fixed codes, {corner.name}, {fin_mhz:g} MHz

@@ -16,7 +16,7 @@ from touqgen import measure  # noqa: E402
 from touqgen.line import LineError, find_codes, stdcell_library  # noqa: E402
 from touqgen.spice import ROOT, SimulationError, corner_from_env, figures_from_log, read_wrdata, run_deck  # noqa: E402
 
-CELLS = ["rx_dcc", "delay_stage", "out_buffer", "sense_buffer", "bbpd", "tap_sampler", "averager",
+CELLS = ["rx_dcc", "delay_stage", "code_driver", "out_buffer", "sense_buffer", "bbpd", "tap_sampler", "averager",
          "comparator", "bias", "div4", "loss_detector"]
 PARENTS = ["delay_line", "duty_detector", "touqgen"]
 WAVES = [f"v(xtop.tap{k})" for k in range(5)] + ["v(clk_ctl)"]

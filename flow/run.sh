@@ -12,7 +12,8 @@ cd "$work"
 
 # yosys-abc can hang under a long TMPDIR.
 export TMPDIR=/tmp
-make_flow=(make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$config" WORK_HOME="$work" NUM_CORES=2)
+# Detailed routing takes most of the flow's time, and four threads let it end with the rest of a sign-off run.
+make_flow=(make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$config" WORK_HOME="$work" NUM_CORES=4)
 
 # FLOW
 if ! /usr/bin/time -f "%e %U %S" -o flow_time.txt "${make_flow[@]}" > flow.log 2>&1; then
@@ -30,7 +31,7 @@ flow_variable() {
 if ! RESULTS_DIR=$(flow_variable RESULTS_DIR) REPORTS_DIR=$(flow_variable REPORTS_DIR) \
     SLOW_LIB_FILES=$(flow_variable SLOW_LIB_FILES) FAST_LIB_FILES=$(flow_variable FAST_LIB_FILES) \
     SDC_FILE=$(flow_variable SDC_FILE) \
-    openroad -no_init -no_splash -threads 2 -exit "$root/flow/report.tcl" > report.log 2>&1; then
+    openroad -no_init -no_splash -threads 4 -exit "$root/flow/report.tcl" > report.log 2>&1; then
     tail -n 20 report.log
     echo "final report failed, see $work/report.log" >&2
     exit 1
