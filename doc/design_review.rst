@@ -317,16 +317,16 @@ The status below is for this tree, from the runs named in the README's results t
      - the drift at fast is 3.7 coarse steps, beyond the 3.0 that one code either side and half the fine range cover, and the walk takes it: relock 1.64 µs at fast, worst over drift direction and kept-code position
    * - R9
      - Loop bench ``dither_pp_ps``; logic-bench case ``rate``.
-     - step rate passes; the transistor loop's dither is above the 3 ps stretch goal
+     - step rate passes; the whole transistor runs' dither was above the 3 ps stretch goal, and most of it at 450 MHz was the 50th-of-a-period time step (6.9 ps of spread at fixed codes, fast, 450 MHz, against 0.02 ps at a 100th); the loop bench now steps at a 100th
    * - R10
      - Logic-bench case ``carry`` (1.0 ps jump in the model); the ``update`` bench's carry, with the code registers.
-     - logic case passes; the carry on transistors is open with the code registers (see R16)
+     - logic case passes; the carry on transistors misses ``update_hit`` (see R16)
    * - R11
      - Measured CPU times, listed in the README.
      - recorded
    * - R12
      - Comparator bench (offset in both chop states); spacing mismatch row; own row ``duty_detector_mismatch`` (30 samples).
-     - the duty detector under mismatch misses (2.0 % at three sigma against 0.3 %), because chopping leaves an offset common to both chop states; monitor to come
+     - the duty detector under mismatch misses (0.84 % at three sigma against 0.3 %, 30 of 30 samples); the comparator's input switches no longer leave an offset common to both chop states, and the output and sense buffers' first stages are the largest shares; monitor to come
    * - R13
      - The decode test of R1.
      - passes
@@ -352,11 +352,11 @@ The status below is for this tree, from the runs named in the README's results t
      - Own rows ``range_high_margin`` (at least 650 MHz) and ``range_low_margin`` (at most 415 MHz) on the line bench with the top level's tap loads, at every corner and, outside CI, at the four crossings; ``tests/test_top_loads.py`` fails if the line bench's tap loads differ from the top level's.
      - passes: 945, 662 and 1287 MHz and 273, 175 and 409 MHz at typical, slow and fast
    * - R15
-     - Transistor code drivers in the line.
-     - to come; the code lines are still driven from the controller side (``code_path`` in the pending list)
+     - Transistor code drivers with 20 pF of local decoupling inside the line (``circuits/code_driver.spice``), so every bench that drives codes drives them; line, spacing and jitter benches rerun with them.
+     - done; the line's figures move by under 0.6 %, spacing at typical 0.480 degrees (0.402 before)
    * - R16
      - An ``update`` bench with row ``update_hit``. Line-clocked registers were built and measured 2.5 ps (typical, 600 MHz), 8.9 ps (typical, 450 MHz), 13 ps (fast, 450 MHz) and 62 ps (slow, 600 MHz) on the carry.
-     - missed; the registers and the bench were taken out of the line (``code_path``)
+     - missed; the registers were taken out of the line, and with the code drivers the carry moves an edge by 14.2 to 58.4 ps (``update_hit`` in the pending list)
    * - R17
      - Own row ``stage_duty_distortion`` on the line bench; ``tests/test_top_loads.py`` holds the mid-node dummy to the tap load.
      - passes: at most 0.073 % at every corner and crossing
@@ -383,13 +383,13 @@ The status below is for this tree, from the runs named in the README's results t
      - the loop runs the two-run substitute at every corner and the sign-off took 40 minutes; see below and the pending list
    * - R25
      - The flow's constraints describe the retimed ``up``; the ``update`` bench on the old code lines.
-     - done; 127 to 128 on ideal code lines moves a single edge by 5.2 ps at 450 MHz and 5.4 ps at 600 MHz, so many-bit changes do not explain why 450 MHz dithers more
+     - done; 127 to 128 moves an edge by 1.7 to 6.3 ps with the code drivers, and the locked runs crossed no many-bit change, so the update hit does not explain why 450 MHz dithered more (the time step does, see R9)
    * - R26
-     - ``update`` bench with the bus phase swept over a period.
-     - to come with the code path
+     - ``update`` bench with the bus change at eight positions over an input period, through a fine step, 127 to 128 and a carry.
+     - runs at every corner
    * - R27
-     - Row ``update_hit`` at 450 and 600 MHz at every corner.
-     - to come with the code path
+     - Own row ``update_hit`` at 450 and 600 MHz at every corner.
+     - missed on the carry at every corner (14.2 to 58.4 ps against 2 ps); a single fine step is within 1.3 ps
    * - R28
      - Row ``relock`` at fast from the worst kept codes; logic cases ``relock_walk``.
      - passes

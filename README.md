@@ -3,7 +3,7 @@
 touqgen is a delay-locked quadrature clock generator for the transmit side of a serial link, on IHP SG13G2 with 1.2 V core devices. From the link PLL's 450 to 600 MHz clock it makes the four phases at 0, 90, 180 and 270 degrees that a quarter-rate 4:1 serializer needs for 1.8 to 2.4 Gb/s. The loop is digital. A bang-bang phase detector and a tap-sampling range check feed a controller that sets one coarse and one fine code shared by every delay stage, and a duty loop trims the input receiver.
 
 ```
-                 dcc_pu/dcc_pd[6:0]                 coarse[4:0], fine[7:0] to all five stages
+                 dcc_pu/dcc_pd[6:0]       coarse[4:0], fine[7:0] --> [code_driver] --> all five stages
                         |                                             |
  clk_in --> [rx_dcc] --> [stage 0] -tap0-> [stage 1] -tap1-> [stage 2] -tap2-> [stage 3] -tap3-> [stage 4] -tap4
                           (replica)     |                |                |                |                |
@@ -16,7 +16,7 @@ touqgen is a delay-locked quadrature clock generator for the transmit side of a 
  up, rise, fall, active, duty_hi, lost --> [touqgen_ctrl, SystemVerilog] --> codes, chop, lost_clear, locked, duty_fault
 ```
 
-Stage 0 is a replica outside the loop, so tap 0 has the same slew and load as taps 1 to 4. The loop holds the delay from tap 0 to tap 4 at one input period, so each stage is a quarter period. Each stage is two equal inverters, and each inverter drives half of the stage's 5-bit cap_cmim coarse bank and 8-bit switched MOS-capacitor fine bank, so a P/N imbalance moves both edges alike.
+Stage 0 is a replica outside the loop, so tap 0 has the same slew and load as taps 1 to 4. The controller's code outputs reach the banks through transistor code drivers inside the line, two inverters a bank line with equal fanout across the bits and 20 pF of local decoupling, so every bench that drives codes drives those drivers. The loop holds the delay from tap 0 to tap 4 at one input period, so each stage is a quarter period. Each stage is two equal inverters, and each inverter drives half of the stage's 5-bit cap_cmim coarse bank and 8-bit switched MOS-capacitor fine bank, so a P/N imbalance moves both edges alike.
 
 ## Results
 
@@ -76,10 +76,10 @@ The model agreement misses its 20 % at fast, 450 MHz, by 0.08 points, and the di
 
 ### Not met yet
 
-- The duty rows. The duty bench (`make duty`) corrects the duty code with the model fitted at the corner and checks on transistors that the chopped detector's decisions bracket the corrected code. A run takes 15 to 20 CPU minutes, so it runs outside the sign-off. Its one complete correction, at typical, 45 %, 600 MHz, gave phases of 50.31 to 50.47 %, but its own bracket figure was cut by a time-out.
-- The duty detector under mismatch reads 2.0 % at three sigma (28 of 30 samples) against its 0.3 % share of the duty budget, because chopping leaves an offset common to both chop states.
-- The code path. Line-clocked code registers were built, missed the 2 ps update row and were taken out of the line (design notes, "Code path"). The bank code lines are still driven from the controller side.
-- The model agreement, which the sign-off's substitute cannot give. The whole transistor runs miss it at fast, 450 MHz (20.1 % against 20 %).
+- The duty rows. The duty bench corrects the duty code with the model fitted at the corner and checks on transistors that the chopped detector's decisions bracket the corrected code. It shows the bracket at 5 of the 12 points, where the phases read 49.96 to 50.36 %. At the other 7 the receiver's own transients after a duty code change leave the averager presets off by 1 to 3 mV, and the bench gives no figure.
+- The duty detector under mismatch reads 0.84 % at three sigma against its 0.3 % share of the duty budget. Its largest shares are the output buffer's first stage and the sense buffer.
+- The update row. The code drivers switch the banks whenever the controller changes a code, and a coarse carry moves an edge by 14 to 58 ps. The row needs each bank half to switch while its node is low.
+- The model agreement, which the sign-off's substitute cannot give. The whole transistor runs below miss it at fast, 450 MHz (20.1 % against 20 %), and they were taken with a time step of a 50th of a period, which leaves 6.9 ps of numerical spread at fast, 450 MHz. The loop bench now steps at a 100th.
 - The phase monitor and the drawn phase detector, with their rows and faults.
 
 The design notes (`doc/design_notes.md`) keep each design failure met on the way, the design review table (`doc/design_review.rst`) keeps the review's findings with their covering tests and the measured run times, and `doc/corner_crossings.md` gives the line and block benches at the corner crossings. The plots in `doc/plots/` are titled with the run that made each. The tuning curves come from the line bench of this tree and the lock transient from `make loop-full CORNER=typ FIN=600` on this tree, with the model's phase step beside the schematic's. The jitter estimate by source and the controller's layout come from earlier runs. CI remakes none of them.
@@ -90,7 +90,7 @@ The main job sets up, builds the Verilated controller and runs the sign-off's lo
 
     make setup loop
 
-`make loop FIN=450` runs it at 450 MHz, `make loop-full CORNER=slow FIN=600` runs the whole transistor settling run, and `make behavioural-loop` runs the controller around Verilog-A ramp-and-threshold stages fitted to the line bench's code table. `make duty CORNER=typ FIN=600 DUTY=45` runs the duty bench and `make detector` the duty detector's bench without mismatch.
+`make loop FIN=450` runs it at 450 MHz, `make loop-full CORNER=slow FIN=600` runs the whole transistor settling run, and `make behavioural-loop` runs the controller around Verilog-A ramp-and-threshold stages fitted to the line bench's code table. `make duty CORNER=typ FIN=600 DUTY=45` runs the duty bench, `make update CORNER=typ FIN=600` the code update bench and `make detector` the duty detector's bench without mismatch.
 
 The tests, as CI runs them (build, unit tests, the pending list and the whole sign-off of both configurations):
 
@@ -107,12 +107,12 @@ The project needs the `signoff` command, which judges the benches, the loop mode
 | Folder | Contents |
 |---|---|
 | circuits/ | one hand-written SPICE subcircuit a block, with the reason for each size |
-| benches/ | ngspice block benches, the command benches (`line`, `loop`, `model`, `spacing`, `jitter`, `power`, `duty`, `detector`) and the RTL loop's testbench in `benches/rtl_loop/` |
+| benches/ | ngspice block benches, the command benches (`line`, `loop`, `model`, `spacing`, `jitter`, `power`, `duty`, `update`, `detector`) and the RTL loop's testbench in `benches/rtl_loop/` |
 | rtl/ | the controller in SystemVerilog |
 | cosim/ | the wrapper that runs the Verilated controller inside ngspice through d_cosim |
 | models/ | Verilog-A ramp-and-threshold stages for the behavioural loop |
 | touqgen/ | Python: ngspice runner, measurements, block fits and the RTL loop's driver |
 | flow/ | the controller through the kit's stock OpenROAD flow |
-| scripts/ | plots and the README's results table |
+| scripts/ | plots, the README's results table and the block benches' edge lists |
 | tests/ | pytest and the logic's own benches |
 | doc/ | design review, design notes, corner crossings, registers, plots |

@@ -29,7 +29,7 @@ Each note is a design failure that we met on the way, with its cause and the fix
 - **Hand runs from an operating point overstated the step margin** (3.4 ps against 4.4 ps with settled codes), because the bias kick needs about ten cycles to reach its periodic state. The final tuning was done on the bench.
 - **The receiver output was first sized for an inverter load.** A stage input is about 0.3 pF, and a three-stage taper now drives it.
 - **The comparator favoured its previous decision** by more than 2 mV, because its NAND latch loaded the StrongARM outputs with a state-dependent capacitance. Equal inverters now buffer both outputs.
-- **Kickback through unequal source impedances became an offset that chopping cannot remove.** The averager output has 0.7 pF and the first bias filter 1.9 pF. The bias filter is now 0.7 pF behind 8 kΩ.
+- **Kickback through unequal source impedances became an offset that chopping cannot remove.** The averager output has 0.7 pF and the first bias filter 1.9 pF. The bias filter became 0.7 pF behind 8 kΩ, which still left 30 kΩ against 8 kΩ behind the two comparator inputs, and the comparator's pumped input current turned that into up to 1.7 mV at slow. vmid now comes from equal 20 kΩ legs whose source and filter copy the averager's three sections, so both inputs see the same impedance down to DC.
 - **Open:** a 35 % input is within the receiver's range at typical and slow (about 280 and 410 ps against the 250 ps it needs at 600 MHz), so there only the controller's end-of-code check can flag it, and only at fast is it out of range.
 
 ## Duty bench and duty detector
@@ -37,9 +37,13 @@ Each note is a design failure that we met on the way, with its cause and the fix
 - **Short top-level runs from an operating point are not settled.** The receiver's sense level moves about 0.4 % over the first five cycles, and the start-up cycles pull the averager 8 to 10 mV low, decaying with the ladder's slow mode. The duty bench now starts the averager where an ideal ladder model, fitted to the run's own nodes and driven by its recorded sense output, says it settles, and prints the residual.
 - **A linear receiver fit put the corrected code off by two codes.** The receiver's local step near the corrected code is about 1.2 ps a code against 2.1 ps over the whole range, and the top level compresses it further through stage 0 and the sense buffer. The bench now fits the model's gain and offset to two anchor runs on the top level, which predicted the sense level within 0.025 %.
 - **The sense level follows the line code.** At typical a change of 5 in the fine code moves the sense level by 0.33 %, because stage 0 shares the line's codes. The bench refines the lock code before its check runs.
-- **The detector balanced with the serializer output 0.29 % above 50 %.** The sense and output buffers both add about 1.4 % to the tap's duty on its slow edges, so the detector is judged against the output buffer on the same tap. Its bias now sets vmid at 0.4975 of the supply for the averager's offsets, which leaves +0.05 % at typical without mismatch.
-- **Chopping does not cancel the detector's offset under mismatch.** In 28 of 30 samples the balance reads 2.0 % at three sigma against 0.3 %, with an offset of 4 to 10 mV common to both chop states (two samples balanced outside the bench's ramp). This is open.
-- **A duty bench run takes 15 to 20 CPU minutes**, against the plan's 5. Twelve runs a sign-off do not fit, so the bench runs as ``make duty`` outside the sign-off. Its one complete correction at typical, 45 %, 600 MHz gave phases of 50.31 to 50.47 %, with decisions on both sides at the corrected code and the one below, but the bench's own bracket figure was cut by a time-out.
+- **The detector balanced with the serializer output 0.29 % above 50 %.** The sense and output buffers both add about 1.4 % to the tap's duty on its slow edges, so the detector is judged against the output buffer on the same tap. A bias that set vmid at 0.4975 of the supply cancelled this at typical only, because a fixed ratio does not follow the sense path's drop over corners. The vmid divider's switches are now quarter-width copies of the sense buffer's output devices, so vmid follows that drop. Without mismatch the balance is +0.03, +0.14 and -0.09 % at typical, slow and fast (detector bench).
+- **Chopping did not cancel the detector's offset under mismatch.** In 28 of 30 samples the balance read 2.0 % at three sigma against 0.3 %, with an offset of 4 to 10 mV common to both chop states, and two samples balanced outside the bench's ramp. Runs with mismatch on one block at a time traced the common part to the comparator's input transmission gates (0.46 % sigma). Each chop state passes its inputs through its own pair of gates, the tail's kick flows through them during the decision, and their resistance at mid-rail differs by about 10 % between devices, so that part does not change sign with the swap. The gates are now four times wider and each input is held by a 30 fF cap_cmim, so the kick charges matched capacitors. The ramp now spans 46.5 to 55.5 %.
+- **The duty detector still misses its mismatch row** with 0.84 % at three sigma (30 of 30 samples, mean +0.04 %, sigma 0.27 %, detector bench). The largest share is the output buffer's first stage (0.23 % sigma), against which the detector is judged, and then the sense buffer (0.13 %, its two stages about equal). Both first stages sit on the tap, and the line's range margins leave no room for more gate there. Taking the sense path from the output buffer's first stage would make that mismatch common to clk_0 and the detector and take one load off each tap. It changes the output buffer's ports and every tap's load, and it is not built. This is open.
+- **A duty bench run took 15 to 20 CPU minutes**, against the plan's 5, with two anchor runs and up to four check runs of 29 input cycles. The bench now makes one top-level run from reset in which ngspice is paused after controller edges to set the duty code as the controller would, holds each code to be checked for three controller cycles, and saves every node there. Short branch runs start from those states with the averager preset to its settled value, and their next two decisions, one in each chop state, are the checked ones. A run takes 3.4 to 5.7 CPU minutes.
+- **Code steps inside one run do not give settled decisions.** The receiver follows a duty code change with a time constant of about 2.5 input cycles, and the first cycle after a step down moves 0.08 % the wrong way. Kicks planned on an ideal ladder with that lag overshot by 1 to 3 mV. The branches therefore start from states at their own code.
+- **An averager preset by .ic had no effect.** The kit's cap_cmim has a small resistor in front of its plate, and the plate node kept the first run's charge. The averager's inner nodes are left to the operating point and the preset goes on the outer nodes.
+- **The receiver's carries defeat the bracket at 7 of 12 points.** Across the DAC's major carry (-64 to -63, typical, 450 MHz) the output duty swings by about 1 % for more than eight input cycles, and at slow a carry on bits 0 to 3 (-24 to -23) dips it by 0.4 % for about six cycles, with 0.1 % still moving after three controller cycles. The presets are then 1 to 3 mV off, the model moves by a code with every branch, and the bench runs out of branches or cannot show settled decisions. At the other 5 points the phases read 49.96 to 50.36 %. The bench needs a receiver whose code changes settle within a few input cycles, or holds longer than the sign-off allows. This is open.
 
 ## Phase detector, sampler, divider and loss detector
 
@@ -81,13 +85,20 @@ Each note is a design failure that we met on the way, with its cause and the fix
 - **The fixed-code top-level runs place the lock code 2.5 to 13 codes below where the closed loop settles.** A preset on the long side then carried only about 8.5 steps of error. The preset now sits 14 steps below the estimate, or above it at the end of the range, and the bench fails when the measured start error is under ten steps.
 - **Decisions left over from the cold search stepped the first cycles the wrong way.** The bench host now issues the track command twice, four cycles apart, and the phase step starts at the second load. The RTL loop model does the same.
 - **A whole transistor settling run did not fit the time budget with the code registers in the line** (24 to 37 CPU minutes with its search). Without them, and with the run stopped once lock has been held for 16 cycles, one run takes 12.8 to 18.8 CPU minutes, 26.4, 31.6 and 29.1 minutes for the two runs of the typical, slow and fast corners. A trial sign-off with whole runs at typical and fast was on course for about 50 minutes, against the 45 that CI must keep, so the loop bench runs the specification's two-run substitute at every corner: a settling run with ramp stages fitted to the corner's line sweep around the Verilated controller, and ten controller cycles on transistors from the top level's lock code, which must count four input edges a cycle and correct every error over one fine step the right way. At typical and fast that is a departure from the specification's 30-minute condition, and it is listed. The bench host writes a lock window of 48 decisions (64 after reset), and the lock criterion is the controller's own. The whole transistor runs are ``make loop-full``, and their figures are in the README.
-- **Dither above the 3 ps stretch goal.** The locked fine code still moves by up to two steps. The whole transistor runs of this tree give 3.7 to 4.5 ps peak to peak at 600 MHz and 4.2 to 10.5 ps at 450 MHz, most at fast. At typical, 600 MHz about 2.3 ps of it is code movement and about 1 ps edge spread at a constant code. Many-bit fine changes on ideal code lines move a single edge by 5.2 ps at 450 MHz and 5.4 ps at 600 MHz (127 to 128), about equally, so they do not explain why 450 MHz dithers more. This is open.
+- **Dither above the 3 ps stretch goal.** The locked fine code still moves by up to two steps. The whole transistor runs of this tree give 3.7 to 4.5 ps peak to peak at 600 MHz and 4.2 to 10.5 ps at 450 MHz, most at fast. At typical, 600 MHz about 2.3 ps of it is code movement and about 1 ps edge spread at a constant code. Many-bit fine changes on ideal code lines move a single edge by 5.2 ps at 450 MHz and 5.4 ps at 600 MHz (127 to 128), about equally, so they do not explain why 450 MHz dithers more. The time step does (Code path, last note), and these runs were taken at a 50th of a period.
+- **The substitute gives no transistor step for the model agreement.** We tried a step of the input frequency after the ten reference cycles, on the same transistor run, with the RTL loop model taking the same period step at the same controller cycle (commit ea1e4bd, taken back in the next commit). With the model's line on the top level's open-loop fine step it read 8.5 % at typical, 600 MHz and 11.1 % at fast, 450 MHz, but 26 % at typical, 450 MHz. Reanalysed with the line bench's fine step, the same runs read 34 % there, and at fast, 450 MHz the model had not crossed lock within 26 cycles. Two things spoil the comparison. The step lands on whatever dither state each loop is in, so the two can move one or two codes apart before either turns. At 450 MHz the transistor slew stalls and jumps (three cycles without progress at fine 166 to 168 at fast) and overshoots past lock by five fine steps against the model's three, while a hand sweep of the line bench over fine 150 to 185 at that corner read every step between 0.69 and 0.84 ps. These runs stepped at a 50th of a period, whose numerical spread at 450 MHz (Code path, last note) is the size of those stalls. The run also cost five CPU minutes more a corner. We took it back. A second preset load by the bench host after the reference cycles would line up the two loops' pipelines, as the settling runs do. It is not built.
+- **The fixed-code top-level runs misplace the lock code at slow.** At slow, 600 MHz they put it at fine 85 with 1.70 ps a code, while the closed loop walks through 85 to 129 at 1.33 ps a code and the line bench reads 1.31 ps. The reference cycles there start 38 fine steps from lock. They still count four edges a cycle and correct the right way. A supply ramped up from zero, which lets the switched-off coarse plates start where they run, stopped the receiver's output high after 1.3 ns in the same deck (10 ns run). Neither is resolved, and both are listed.
 
 ## Code path
 
 - **Line-clocked code registers.** We built the plan's code path: bus buffers, a load enable from the divider retimed by two links half a period apart, and a coarse and a fine register for each node group (node n shares with node n + 8, which switches with it a period later), each loading while its own node is low. It took six cuts. Drivers too weak for the channel charge of the fine bank switched after the node's next edge (fine bit 6 took 670 ps). Bits with and without a predriver switched a gate apart and brought back the 127 to 128 kick. A register that served nodes n, n + 4 and n + 8 switched its fine and coarse bits half a period apart. A race between the enable and the first link cut the enable short. The last cut gave 2.2 ps (127 to 128) and 2.5 ps (carry) at typical, 600 MHz, but 8.9 ps on the carry at 450 MHz, 13 ps at fast, 450 MHz and 62 ps at slow, 600 MHz, against 2 ps. At 450 MHz node g's banks switch while node g + 1, which node g drives, is still crossing, and the error grows by 2 to 4 ps a stage along the carry.
 - **A line that swallows pulses stops loading its own registers.** At slow, 600 MHz the cold search's first coarse trial makes each stage 916 ps, above the 833 ps half period. The stages see no edge, never load a shorter code, and the line never recovers. A register clocked from its node needs a way to load while its node is still.
-- **The registers doubled the line's device count** (222 to 1014 devices, 739 to 1533 in the top level), every bench that includes the line ran 2.3 times slower, and the static spacing error at typical grew from 0.40 to 1.08 degrees, probably because the registers of stages 2 and 3 serve one bank half and the others two. We took the registers out of the line until they meet the update row, and the code lines are driven from the controller side as before. The design is in the history.
+- **The registers doubled the line's device count** (222 to 1014 devices, 739 to 1533 in the top level), every bench that includes the line ran 2.3 times slower, and the static spacing error at typical grew from 0.40 to 1.08 degrees, probably because the registers of stages 2 and 3 serve one bank half and the others two. We took the registers out of the line until they meet the update row. The design is in the history (commits 0d1a909 and a812f33).
+- **Plain binary code drivers crossed over a 200 ps spread.** The 30 fF of wire dominates the small bank lines. Each driver is now scaled to its bank load plus the wire, so the eight fine lines of 127 to 128 cross within 3 ps of each other at typical (19 ps at slow).
+- **Symmetric fine lines pulled edges early by up to 10 ps on 127 to 128.** A pmos fine cap holds its channel only while its line is near vdd, so lines that cross at mid-supply leave both caps off for a moment. Each fine line now falls 60 to 110 ps after it would rise, by sizing alone, which gives 1.7 to 6.3 ps. A lag of 300 ps overshot to 22.5 ps late.
+- **The first driver size doubled the static spacing error at typical** (0.215 to 0.579 degrees), because the bank lines bounce with the channel charge of every node edge and each stage meets a different part of that pattern. The output stage was doubled, which gives 0.480 degrees at typical (0.290 static), 0.583 at slow and 0.306 at fast (spacing bench runs outside the sign-off).
+- **The carry moves an edge by 14 to 58 ps with any code driver.** A switched-off coarse cap's bottom plate floats up with its node, and when its switch closes under a high node the plate is pulled to vss and drags the node's next falling edge early. A probe showed a plate falling from about 1.1 to 0.1 V as its tap began to fall. Only switching each bank half while its node is low can remove it, which is what the line-clocked registers did. This is open.
+- **The locked dither at 450 MHz came from the time step.** The top level at fixed codes, with no controller and no code change, reads 6.9 ps of tap 4 less tap 0 spread at fast, 450 MHz with a 50th of a period as its largest step (44 ps), and 0.02 ps with a 100th. At typical, 450 MHz the same is 5.9 against 0.16 ps. The code update hit is not the cause, since the locked runs dithered over codes with no many-bit change (1.25 ps on the worst output edge for a single step). The loop bench now steps at a 100th of a period, and the whole-run dither and model figures in the README were taken at a 50th.
 
 ## Output and sense buffers under mismatch
 
