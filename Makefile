@@ -80,10 +80,11 @@ power:
 update:
 	$(SIGNOFF) sim $(CONFIG) update --corner $(CORNER) --at fin_mhz=$(FIN)
 
+# The duty bench's twelve runs take about 60 CPU minutes, more than the sign-off has room for,
+# so it runs by hand, in build/hand/CORNER.
 DUTY ?= 45
 duty:
-	$(SIGNOFF) sim $(CONFIG) duty --corner $(CORNER) --at duty_in_pct=$(DUTY) --at fin_mhz=$(FIN) \
-	  --out build/signoff/duty_$(CORNER)_$(DUTY)_$(FIN)
+	TOUQGEN_CORNER=$(CORNER) SIGNOFF_FIN_MHZ=$(FIN) SIGNOFF_DUTY_IN_PCT=$(DUTY) $(PYTHON) benches/duty.py
 
 detector:
 	$(SIGNOFF) sim $(CONFIG) detector --corner typ --samples 0

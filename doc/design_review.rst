@@ -403,7 +403,7 @@ The status below is for this tree, from the runs named in the README's results t
 Measured run times
 ------------------
 
-CPU time of one run on one core, schematic, from the sign-off run of this tree on a clean clone (8 cores, 40 minutes in all), unless a row says otherwise.
+CPU time of one run on one core, schematic, from the clean-clone sign-off run of commit cb73a5e, which held the duty bench and shared the machine with four whole transistor loop runs (59 minutes in all), unless a row says otherwise. The figures are therefore on the high side.
 
 .. list-table::
    :header-rows: 1
@@ -414,39 +414,45 @@ CPU time of one run on one core, schematic, from the sign-off run of this tree o
      - CPU time a run
    * - loop, two-run substitute
      - 6 (3 corners, 450 and 600 MHz)
-     - 5.5 to 6.7 minutes: search 0.9 to 1.8, behavioural settling run 0.4 to 0.7, ten transistor reference cycles 3.2 to 5.1
-   * - loop, whole transistor settling run (``make loop-full``, outside the sign-off, on a loaded machine)
+     - 7.7 to 9.0 minutes, of which the ten transistor reference cycles at a hundredth of a period take about 6
+   * - loop, whole transistor settling run (``make loop-full``, outside the sign-off)
      - none
-     - 12.8 to 18.8 minutes with the search
+     - 17.4 to 21.0 minutes with the search at a hundredth of a period (typical and fast)
    * - line
+     - 3
+     - 3.9 to 5.9 minutes
+   * - delay_stage (own row ``stage_msb_overlap``)
      - 3, and 3 more for a planted fault
-     - 3.0 to 4.2 minutes
+     - 44 to 55 s, measured outside the sign-off
    * - model
      - 3
-     - 1.3 to 1.6 minutes
+     - 1.6 to 2.2 minutes
    * - spacing
      - 3, and 30 mismatch samples
-     - 1.3 to 1.5 minutes a run or sample
+     - 1.6 to 1.7 minutes a run or sample
    * - jitter
      - 2 (slow corner)
-     - 3.6 minutes
+     - 5.2 minutes
    * - power
      - 1
-     - 6.6 minutes of ngspice, and seconds for the controller's gate-level activity run
+     - 8.5 minutes of ngspice, and seconds for the controller's gate-level activity run
+   * - update
+     - 6
+     - 3.2 to 3.6 minutes
    * - detector
      - 30 mismatch samples
-     - 1.5 to 2.1 minutes
+     - 2.1 to 2.8 minutes
    * - flow
      - 1
-     - 33 minutes of CPU on 2 cores (18 minutes wall), measured in a flow run of this RTL outside the sign-off
+     - 33 minutes of CPU on 4 threads (16 minutes wall), measured in a flow run of this RTL outside the sign-off
    * - logic, reset
      - 1 each, and 1 more for a planted fault
-     - 7.6 s and 0.3 s
+     - seconds
    * - duty (``make duty``, outside the sign-off)
      - none
-     - 15 to 20 minutes, measured while the bench was built on a loaded machine
-   * - block benches (rx_dcc, tap_sampler, div4, bbpd, comparator, averager, delay_stage, loss_detector, buffers)
+     - 4.4 to 6.1 minutes, about 60 for the twelve points of the duty rows
+   * - block benches (rx_dcc, tap_sampler, div4, bbpd, comparator, averager, loss_detector, buffers)
      - div4 (3 runs) and the phase detector's own configuration (3 runs)
      - 8 minutes (rx_dcc) down to 4 s (buffers)
 
-The flow is the longest single run. It starts late in the sign-off, because the logic rows come last, and it sets the end of the run.
+The flow is the longest single run. It starts when the benches of every row ahead of the logic rows have been dispatched, which is why the duty bench's hour of CPU would push the end of the sign-off past 45 minutes.

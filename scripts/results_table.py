@@ -13,7 +13,7 @@ CORNERS = ("typ", "slow", "fast")
 RUNS = {
     "line": "line bench, schematic",
     "spacing": "spacing bench, schematic",
-    "duty": "duty bench, schematic at the code that the model's correction gives",
+    "duty": "duty bench (make duty, outside the sign-off), schematic at the code that the model's correction gives",
     "detector": "detector bench, schematic",
     "jitter": "jitter bench, estimate from device noise, schematic",
     "model": "RTL controller around the model fitted at the corner",
@@ -24,6 +24,7 @@ RUNS = {
     "reset": "reset test, Icarus",
     "flow": "OpenROAD flow",
     "div4": "div4 bench, schematic",
+    "delay_stage": "stage bench, schematic",
     "monitor": "monitor bench, schematic",
 }
 

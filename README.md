@@ -57,26 +57,43 @@ Units are those of the limit. The own rows at the end are the project's: the div
 
 ### The closed loop
 
-The loop bench starts from a preset at least ten fine steps from lock (12 to 22 in the sign-off's settling runs, 15 to 41 in the whole runs below). A whole transistor settling run with the Verilated controller takes 12.8 to 18.8 CPU minutes with its search (table below), 26.4, 31.6 and 29.1 minutes for the two runs of the typical, slow and fast corners. The sign-off runs the specification's two-run substitute at every corner, which keeps CI within 45 minutes on 8 cores. At typical and fast the whole runs come under the 30 minutes a corner past which the specification allows that, and this stands in the pending list. The substitute's settling run uses Verilog-A ramp stages fitted to the corner's line sweep, XSPICE detector and counters and the Verilated controller. Ten controller cycles on transistors, started at the top level's lock code, must then count four input edges a cycle and correct every error over one fine step the right way, and `locked` is 1 only if both pass. The substitute has no transistor phase step, so `model_agreement` and the dither have no figure in the sign-off. The bench host writes a lock window of 48 decisions (64 after reset). The lock criterion, a share of ones within 15 to 85 %, is the controller's own.
+The loop bench starts from a preset at least ten fine steps from lock (12 to 22 in the sign-off's settling runs, 15 to 41 in the whole runs below). Its transistor runs step at most a hundredth of an input period, because a fiftieth leaves up to 6.9 ps of numerical spread on tap 4 at 450 MHz. At that step a whole transistor settling run with the Verilated controller takes 17.4 to 21.0 CPU minutes with its search, 37.0 minutes for the two runs of the typical corner and 40.5 for the fast one (table below), and the slow corner took 31.6 minutes already at a fiftieth. Every corner is therefore over the 30 minutes past which the specification lets two runs serve in place of the whole run, and the sign-off runs that substitute. Its settling run uses Verilog-A ramp stages fitted to the corner's line sweep, XSPICE detector and counters and the Verilated controller. Ten controller cycles on transistors, started at the top level's lock code, must then count four input edges a cycle and correct every error over one fine step the right way, and `locked` is 1 only if both pass. The substitute has no transistor phase step, so `model_agreement` and the dither have no figure in the sign-off. The bench host writes a lock window of 48 decisions (64 after reset). The lock criterion, a share of ones within 15 to 85 %, is the controller's own.
 
 `model_error_pct` compares the transistor settling run with the RTL closed around the cycle model fitted at the same corner, from the same preset. Both give one phase error a controller cycle (tap 4's rising edge less the nearest tap 0 edge, the mean over the cycle, leaving out the first 1.25 input periods after the `clk_ctl` edge). The figure is the largest difference between the two over the step's slew (up to the later of their first zero crossings), as a percentage of the initial error. The model's line offset is set so that it locks at the run's own settled code.
 
-`make loop-full CORNER=… FIN=…` runs the whole transistor settling run at any corner. These runs of this tree were made that way, outside the sign-off, on a loaded machine:
+`make loop-full CORNER=… FIN=…` runs the whole transistor settling run at any corner. These runs of this tree were made that way, outside the sign-off. The typical and fast rows step at a hundredth of a period. The slow rows were made at a fiftieth, before the code drivers, and were not rerun.
 
 | Corner, MHz | locked | Start error, fine steps | Lock, controller cycles | model_error_pct | Dither, ps peak to peak | CPU minutes |
 |---|---|---|---|---|---|---|
-| typ, 450 | 1 | 15.6 | 48 | 14.4 | 6.9 | 13.6 |
-| typ, 600 | 1 | 17.6 | 48 | 7.1 | 3.7 | 12.8 |
-| slow, 450 | 1 | 21.8 | 48 | 4.4 | 4.2 | 12.8 |
-| slow, 600 | 1 | 40.5 | 96 | 1.6 | 4.1 | 18.8 |
-| fast, 450 | 1 | 15.5 | 48 | 20.1 | 10.5 | 15.4 |
-| fast, 600 | 1 | 17.4 | 48 | 13.5 | 4.5 | 13.7 |
+| typ, 450 | 1 | 15.4 | 48 | 6.9 | 5.6 | 17.4 |
+| typ, 600 | 1 | 17.3 | 48 | 10.0 | 4.4 | 19.7 |
+| slow, 450 (a fiftieth) | 1 | 21.8 | 48 | 4.4 | 4.2 | 12.8 |
+| slow, 600 (a fiftieth) | 1 | 40.5 | 96 | 1.6 | 4.1 | 18.8 |
+| fast, 450 | 1 | 16.0 | 48 | 26.0 | 4.1 | 19.5 |
+| fast, 600 | 1 | 15.1 | 48 | 7.2 | 4.2 | 21.0 |
 
-The model agreement misses its 20 % at fast, 450 MHz, by 0.08 points, and the dither is above the 3 ps stretch goal everywhere, most at 450 MHz. Both are open.
+Every run locks. The model agreement misses its 20 % at fast, 450 MHz. There the transistor run's error sits about 3.2 ps below the model's from the first cycle of the slew to its crossing, while both slew at the same rate, so the run's equilibrium during the slew is not the one it holds in lock (2.5 ps of static phase error). The line's own settling after the run's operating-point start is the likely cause, and it is open. The dither is above the 3 ps stretch goal everywhere.
 
 ### Not met yet
 
-- The duty rows. The duty bench corrects the duty code with the model fitted at the corner and checks on transistors that the chopped detector's decisions bracket the corrected code. It shows the bracket at 5 of the 12 points, where the phases read 49.96 to 50.36 %. At the other 7 the receiver's own transients after a duty code change leave the averager presets off by 1 to 3 mV, and the bench gives no figure.
+- The duty rows. The duty bench (`make duty`) corrects the duty code with the model fitted at the corner and checks on transistors that the chopped detector's decisions bracket the corrected code. Its twelve runs take about 60 CPU minutes, so it runs outside the sign-off. Its last full set, from a clean-clone sign-off run of commit cb73a5e, which still held the bench and has the circuits of this tree, shows the bracket at 5 of the 12 points, where the phases read 49.97 to 50.24 %. At the other 7 the receiver's own transients after a duty code change leave the averager presets off by 1 to 3 mV, and the bench gives no figure. The table below gives every point of that set.
+
+| Corner | Input duty, % | MHz | Lowest phase, % | Highest phase, % | Bracket shown | CPU minutes |
+|---|---|---|---|---|---|---|
+| typ | 45 | 450 | 50.01 | 50.14 | yes | 5.5 |
+| typ | 45 | 600 | 50.16 | 50.24 | yes | 4.6 |
+| typ | 55 | 450 | | | no, the top level's step was 2.22 times the receiver table's | 6.1 |
+| typ | 55 | 600 | 49.99 | 50.24 | yes | 4.4 |
+| slow | 45 | 450 | 49.97 | 50.14 | yes | 4.6 |
+| slow | 45 | 600 | | | no, no settled decisions after four branches | 4.8 |
+| slow | 55 | 450 | 49.96 | 50.06 | no | 4.8 |
+| slow | 55 | 600 | | | no, no settled decisions after four branches | 4.6 |
+| fast | 45 | 450 | | | no, no settled decisions after four branches | 5.8 |
+| fast | 45 | 600 | 50.09 | 50.36 | no | 5.1 |
+| fast | 55 | 450 | 50.09 | 50.22 | yes | 5.5 |
+| fast | 55 | 600 | 49.78 | 49.88 | no | 6.1 |
+
+The phases are read on the schematic top level at the corrected code. Where the bracket is not shown the bench exits without a figure, and the phases printed before it stopped are given here only as a record.
 - The duty detector under mismatch reads 0.84 % at three sigma against its 0.3 % share of the duty budget. Its largest shares are the output buffer's first stage and the sense buffer.
 - The update row. The code drivers switch the banks whenever the controller changes a code, and a coarse carry moves an edge by 14 to 58 ps. The row needs each bank half to switch while its node is low.
 - The model agreement, which the sign-off's substitute cannot give. The whole transistor runs below miss it at fast, 450 MHz (20.1 % against 20 %), and they were taken with a time step of a 50th of a period, which leaves 6.9 ps of numerical spread at fast, 450 MHz. The loop bench now steps at a 100th.

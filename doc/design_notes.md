@@ -40,10 +40,10 @@ Each note is a design failure that we met on the way, with its cause and the fix
 - **The detector balanced with the serializer output 0.29 % above 50 %.** The sense and output buffers both add about 1.4 % to the tap's duty on its slow edges, so the detector is judged against the output buffer on the same tap. A bias that set vmid at 0.4975 of the supply cancelled this at typical only, because a fixed ratio does not follow the sense path's drop over corners. The vmid divider's switches are now quarter-width copies of the sense buffer's output devices, so vmid follows that drop. Without mismatch the balance is +0.03, +0.14 and -0.09 % at typical, slow and fast (detector bench).
 - **Chopping did not cancel the detector's offset under mismatch.** In 28 of 30 samples the balance read 2.0 % at three sigma against 0.3 %, with an offset of 4 to 10 mV common to both chop states, and two samples balanced outside the bench's ramp. Runs with mismatch on one block at a time traced the common part to the comparator's input transmission gates (0.46 % sigma). Each chop state passes its inputs through its own pair of gates, the tail's kick flows through them during the decision, and their resistance at mid-rail differs by about 10 % between devices, so that part does not change sign with the swap. The gates are now four times wider and each input is held by a 30 fF cap_cmim, so the kick charges matched capacitors. The ramp now spans 46.5 to 55.5 %.
 - **The duty detector still misses its mismatch row** with 0.84 % at three sigma (30 of 30 samples, mean +0.04 %, sigma 0.27 %, detector bench). The largest share is the output buffer's first stage (0.23 % sigma), against which the detector is judged, and then the sense buffer (0.13 %, its two stages about equal). Both first stages sit on the tap, and the line's range margins leave no room for more gate there. Taking the sense path from the output buffer's first stage would make that mismatch common to clk_0 and the detector and take one load off each tap. It changes the output buffer's ports and every tap's load, and it is not built. This is open.
-- **A duty bench run took 15 to 20 CPU minutes**, against the plan's 5, with two anchor runs and up to four check runs of 29 input cycles. The bench now makes one top-level run from reset in which ngspice is paused after controller edges to set the duty code as the controller would, holds each code to be checked for three controller cycles, and saves every node there. Short branch runs start from those states with the averager preset to its settled value, and their next two decisions, one in each chop state, are the checked ones. A run takes 3.4 to 5.7 CPU minutes.
+- **A duty bench run took 15 to 20 CPU minutes**, against the plan's 5, with two anchor runs and up to four check runs of 29 input cycles. The bench now makes one top-level run from reset in which ngspice is paused after controller edges to set the duty code as the controller would, holds each code to be checked for three controller cycles, and saves every node there. Short branch runs start from those states with the averager preset to its settled value, and their next two decisions, one in each chop state, are the checked ones. A run takes 3.4 to 6.1 CPU minutes, about 60 for the twelve runs of the duty rows, which is more than the sign-off has room for, so the bench runs as ``make duty``.
 - **Code steps inside one run do not give settled decisions.** The receiver follows a duty code change with a time constant of about 2.5 input cycles, and the first cycle after a step down moves 0.08 % the wrong way. Kicks planned on an ideal ladder with that lag overshot by 1 to 3 mV. The branches therefore start from states at their own code.
 - **An averager preset by .ic had no effect.** The kit's cap_cmim has a small resistor in front of its plate, and the plate node kept the first run's charge. The averager's inner nodes are left to the operating point and the preset goes on the outer nodes.
-- **The receiver's carries defeat the bracket at 7 of 12 points.** Across the DAC's major carry (-64 to -63, typical, 450 MHz) the output duty swings by about 1 % for more than eight input cycles, and at slow a carry on bits 0 to 3 (-24 to -23) dips it by 0.4 % for about six cycles, with 0.1 % still moving after three controller cycles. The presets are then 1 to 3 mV off, the model moves by a code with every branch, and the bench runs out of branches or cannot show settled decisions. At the other 5 points the phases read 49.96 to 50.36 %. The bench needs a receiver whose code changes settle within a few input cycles, or holds longer than the sign-off allows. This is open.
+- **The receiver's carries defeat the bracket at 7 of 12 points.** Across the DAC's major carry (-64 to -63, typical, 450 MHz) the output duty swings by about 1 % for more than eight input cycles, and at slow a carry on bits 0 to 3 (-24 to -23) dips it by 0.4 % for about six cycles, with 0.1 % still moving after three controller cycles. The presets are then 1 to 3 mV off, the model moves by a code with every branch, and the bench runs out of branches or cannot show settled decisions. At the other 5 points the phases read 49.97 to 50.24 %. The bench needs a receiver whose code changes settle within a few input cycles, or holds longer than the sign-off allows. This is open.
 
 ## Phase detector, sampler, divider and loss detector
 
@@ -84,7 +84,7 @@ Each note is a design failure that we met on the way, with its cause and the fix
 - **The loop bench's preset search gave up at slow, 600 MHz.** It moved to the next lower coarse code when the top level's lock code lay below fine 24, and at coarse 0 there is none. The search now accepts a lock code anywhere in the fine range and fails with a message at coarse 0 and 31 rather than stepping off the range. With the resized stage the slow, 600 MHz lock code is near (0, 120).
 - **The fixed-code top-level runs place the lock code 2.5 to 13 codes below where the closed loop settles.** A preset on the long side then carried only about 8.5 steps of error. The preset now sits 14 steps below the estimate, or above it at the end of the range, and the bench fails when the measured start error is under ten steps.
 - **Decisions left over from the cold search stepped the first cycles the wrong way.** The bench host now issues the track command twice, four cycles apart, and the phase step starts at the second load. The RTL loop model does the same.
-- **A whole transistor settling run did not fit the time budget with the code registers in the line** (24 to 37 CPU minutes with its search). Without them, and with the run stopped once lock has been held for 16 cycles, one run takes 12.8 to 18.8 CPU minutes, 26.4, 31.6 and 29.1 minutes for the two runs of the typical, slow and fast corners. A trial sign-off with whole runs at typical and fast was on course for about 50 minutes, against the 45 that CI must keep, so the loop bench runs the specification's two-run substitute at every corner: a settling run with ramp stages fitted to the corner's line sweep around the Verilated controller, and ten controller cycles on transistors from the top level's lock code, which must count four input edges a cycle and correct every error over one fine step the right way. At typical and fast that is a departure from the specification's 30-minute condition, and it is listed. The bench host writes a lock window of 48 decisions (64 after reset), and the lock criterion is the controller's own. The whole transistor runs are ``make loop-full``, and their figures are in the README.
+- **A whole transistor settling run did not fit the time budget with the code registers in the line** (24 to 37 CPU minutes with its search). Without them, and with the run stopped once lock has been held for 16 cycles, one run takes 12.8 to 18.8 CPU minutes, 26.4, 31.6 and 29.1 minutes for the two runs of the typical, slow and fast corners. A trial sign-off with whole runs at typical and fast was on course for about 50 minutes, against the 45 that CI must keep, so the loop bench runs the specification's two-run substitute at every corner: a settling run with ramp stages fitted to the corner's line sweep around the Verilated controller, and ten controller cycles on transistors from the top level's lock code, which must count four input edges a cycle and correct every error over one fine step the right way. At typical and fast that was at first a departure from the specification's 30-minute condition. With the loop bench's step cut to a hundredth of a period (Code path, last note) the two whole runs take 37.0 minutes at typical and 40.5 at fast, so every corner is now past it. The bench host writes a lock window of 48 decisions (64 after reset), and the lock criterion is the controller's own. The whole transistor runs are ``make loop-full``, and their figures are in the README.
 - **Dither above the 3 ps stretch goal.** The locked fine code still moves by up to two steps. The whole transistor runs of this tree give 3.7 to 4.5 ps peak to peak at 600 MHz and 4.2 to 10.5 ps at 450 MHz, most at fast. At typical, 600 MHz about 2.3 ps of it is code movement and about 1 ps edge spread at a constant code. Many-bit fine changes on ideal code lines move a single edge by 5.2 ps at 450 MHz and 5.4 ps at 600 MHz (127 to 128), about equally, so they do not explain why 450 MHz dithers more. The time step does (Code path, last note), and these runs were taken at a 50th of a period.
 - **The substitute gives no transistor step for the model agreement.** We tried a step of the input frequency after the ten reference cycles, on the same transistor run, with the RTL loop model taking the same period step at the same controller cycle (commit ea1e4bd, taken back in the next commit). With the model's line on the top level's open-loop fine step it read 8.5 % at typical, 600 MHz and 11.1 % at fast, 450 MHz, but 26 % at typical, 450 MHz. Reanalysed with the line bench's fine step, the same runs read 34 % there, and at fast, 450 MHz the model had not crossed lock within 26 cycles. Two things spoil the comparison. The step lands on whatever dither state each loop is in, so the two can move one or two codes apart before either turns. At 450 MHz the transistor slew stalls and jumps (three cycles without progress at fine 166 to 168 at fast) and overshoots past lock by five fine steps against the model's three, while a hand sweep of the line bench over fine 150 to 185 at that corner read every step between 0.69 and 0.84 ps. These runs stepped at a 50th of a period, whose numerical spread at 450 MHz (Code path, last note) is the size of those stalls. The run also cost five CPU minutes more a corner. We took it back. A second preset load by the bench host after the reference cycles would line up the two loops' pipelines, as the settling runs do. It is not built.
 - **The fixed-code top-level runs misplace the lock code at slow.** At slow, 600 MHz they put it at fine 85 with 1.70 ps a code, while the closed loop walks through 85 to 129 at 1.33 ps a code and the line bench reads 1.31 ps. The reference cycles there start 38 fine steps from lock. They still count four edges a cycle and correct the right way. A supply ramped up from zero, which lets the switched-off coarse plates start where they run, stopped the receiver's output high after 1.3 ns in the same deck (10 ns run). Neither is resolved, and both are listed.
