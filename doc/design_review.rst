@@ -380,7 +380,7 @@ The status below is for this tree, from the runs named in the README's results t
      - passes: N corrected to 97 (true 97.4), the second carry moves the line by 1.2 ps
    * - R24
      - Measured run times below.
-     - the loop runs the two-run substitute at every corner and the sign-off took 40 minutes; see below and the pending list
+     - the loop runs the two-run substitute at every corner, where every whole run is now past 30 minutes a corner; the duty bench runs outside the sign-off; ``.ci/run`` took 40 minutes on a clean clone (commit 322dd4b); see below and the pending list
    * - R25
      - The flow's constraints describe the retimed ``up``; the ``update`` bench on the old code lines.
      - done; 127 to 128 moves an edge by 1.7 to 6.3 ps with the code drivers, and the locked runs crossed no many-bit change, so the update hit does not explain why 450 MHz dithered more (the time step does, see R9)

@@ -1,6 +1,6 @@
 # Corner crossings of the block benches
 
-The locked corners pair slow devices with heat, low supply and heavy passives, and fast devices with cold, high supply and light passives. A block can still fail where these pairings are crossed. Before the corners count as closed, we ran the shortest bench of every block once at each crossing that the specification's ranges allow (supply 1.2 V ± 5 %, temperature -40 to 125 °C). These runs are made by hand, outside CI, on the schematics.
+The locked corners pair slow devices with heat, low supply and heavy passives, and fast devices with cold, high supply and light passives. A block can still fail where these pairings are crossed. Before the corners count as closed, we ran the shortest bench of every block once at each crossing that the specification's ranges allow (supply 1.2 V ± 5 %, temperature -40 to 125 °C). These runs are made by hand, outside CI, on the schematics. They were made before the code drivers went into the line and before the duty detector's comparator and bias changed. The drivers move the line's figures at typical, slow and fast by under 0.6 %, and neither the line nor the detector has been rerun at the crossings since.
 
 ## Crossings
 

@@ -85,7 +85,7 @@ Each note is a design failure that we met on the way, with its cause and the fix
 - **The fixed-code top-level runs place the lock code 2.5 to 13 codes below where the closed loop settles.** A preset on the long side then carried only about 8.5 steps of error. The preset now sits 14 steps below the estimate, or above it at the end of the range, and the bench fails when the measured start error is under ten steps.
 - **Decisions left over from the cold search stepped the first cycles the wrong way.** The bench host now issues the track command twice, four cycles apart, and the phase step starts at the second load. The RTL loop model does the same.
 - **A whole transistor settling run did not fit the time budget with the code registers in the line** (24 to 37 CPU minutes with its search). Without them, and with the run stopped once lock has been held for 16 cycles, one run takes 12.8 to 18.8 CPU minutes, 26.4, 31.6 and 29.1 minutes for the two runs of the typical, slow and fast corners. A trial sign-off with whole runs at typical and fast was on course for about 50 minutes, against the 45 that CI must keep, so the loop bench runs the specification's two-run substitute at every corner: a settling run with ramp stages fitted to the corner's line sweep around the Verilated controller, and ten controller cycles on transistors from the top level's lock code, which must count four input edges a cycle and correct every error over one fine step the right way. At typical and fast that was at first a departure from the specification's 30-minute condition. With the loop bench's step cut to a hundredth of a period (Code path, last note) the two whole runs take 37.0 minutes at typical and 40.5 at fast, so every corner is now past it. The bench host writes a lock window of 48 decisions (64 after reset), and the lock criterion is the controller's own. The whole transistor runs are ``make loop-full``, and their figures are in the README.
-- **Dither above the 3 ps stretch goal.** The locked fine code still moves by up to two steps. The whole transistor runs of this tree give 3.7 to 4.5 ps peak to peak at 600 MHz and 4.2 to 10.5 ps at 450 MHz, most at fast. At typical, 600 MHz about 2.3 ps of it is code movement and about 1 ps edge spread at a constant code. Many-bit fine changes on ideal code lines move a single edge by 5.2 ps at 450 MHz and 5.4 ps at 600 MHz (127 to 128), about equally, so they do not explain why 450 MHz dithers more. The time step does (Code path, last note), and these runs were taken at a 50th of a period.
+- **Dither above the 3 ps stretch goal.** The locked fine code still moves by up to two steps. The whole transistor runs at a 50th of a period gave 3.7 to 4.5 ps peak to peak at 600 MHz and 4.2 to 10.5 ps at 450 MHz, most at fast, and at a 100th they give 4.1 to 5.6 ps at typical and fast. At typical, 600 MHz about 2.3 ps of it is code movement and about 1 ps edge spread at a constant code. Many-bit fine changes on ideal code lines move a single edge by 5.2 ps at 450 MHz and 5.4 ps at 600 MHz (127 to 128), about equally, so they do not explain why 450 MHz dithers more. The time step does (Code path, last note), and these runs were taken at a 50th of a period.
 - **The substitute gives no transistor step for the model agreement.** We tried a step of the input frequency after the ten reference cycles, on the same transistor run, with the RTL loop model taking the same period step at the same controller cycle (commit ea1e4bd, taken back in the next commit). With the model's line on the top level's open-loop fine step it read 8.5 % at typical, 600 MHz and 11.1 % at fast, 450 MHz, but 26 % at typical, 450 MHz. Reanalysed with the line bench's fine step, the same runs read 34 % there, and at fast, 450 MHz the model had not crossed lock within 26 cycles. Two things spoil the comparison. The step lands on whatever dither state each loop is in, so the two can move one or two codes apart before either turns. At 450 MHz the transistor slew stalls and jumps (three cycles without progress at fine 166 to 168 at fast) and overshoots past lock by five fine steps against the model's three, while a hand sweep of the line bench over fine 150 to 185 at that corner read every step between 0.69 and 0.84 ps. These runs stepped at a 50th of a period, whose numerical spread at 450 MHz (Code path, last note) is the size of those stalls. The run also cost five CPU minutes more a corner. We took it back. A second preset load by the bench host after the reference cycles would line up the two loops' pipelines, as the settling runs do. It is not built.
 - **The fixed-code top-level runs misplace the lock code at slow.** At slow, 600 MHz they put it at fine 85 with 1.70 ps a code, while the closed loop walks through 85 to 129 at 1.33 ps a code and the line bench reads 1.31 ps. The reference cycles there start 38 fine steps from lock. They still count four edges a cycle and correct the right way. A supply ramped up from zero, which lets the switched-off coarse plates start where they run, stopped the receiver's output high after 1.3 ns in the same deck (10 ns run). Neither is resolved, and both are listed.
 
@@ -96,9 +96,9 @@ Each note is a design failure that we met on the way, with its cause and the fix
 - **The registers doubled the line's device count** (222 to 1014 devices, 739 to 1533 in the top level), every bench that includes the line ran 2.3 times slower, and the static spacing error at typical grew from 0.40 to 1.08 degrees, probably because the registers of stages 2 and 3 serve one bank half and the others two. We took the registers out of the line until they meet the update row. The design is in the history (commits 0d1a909 and a812f33).
 - **Plain binary code drivers crossed over a 200 ps spread.** The 30 fF of wire dominates the small bank lines. Each driver is now scaled to its bank load plus the wire, so the eight fine lines of 127 to 128 cross within 3 ps of each other at typical (19 ps at slow).
 - **Symmetric fine lines pulled edges early by up to 10 ps on 127 to 128.** A pmos fine cap holds its channel only while its line is near vdd, so lines that cross at mid-supply leave both caps off for a moment. Each fine line now falls 60 to 110 ps after it would rise, by sizing alone, which gives 1.7 to 6.3 ps. A lag of 300 ps overshot to 22.5 ps late.
-- **The first driver size doubled the static spacing error at typical** (0.215 to 0.579 degrees), because the bank lines bounce with the channel charge of every node edge and each stage meets a different part of that pattern. The output stage was doubled, which gives 0.480 degrees at typical (0.290 static), 0.583 at slow and 0.306 at fast (spacing bench runs outside the sign-off).
+- **The first driver size doubled the static spacing error at typical** (0.215 to 0.579 degrees), because the bank lines bounce with the channel charge of every node edge and each stage meets a different part of that pattern. The output stage was doubled, which gives 0.480 degrees at typical (0.290 static), 0.583 at slow and 0.306 at fast, and 1.886 degrees under mismatch against 1.841 before the drivers (sign-off run of commit 322dd4b), close to the row's 2 degrees.
 - **The carry moves an edge by 14 to 58 ps with any code driver.** A switched-off coarse cap's bottom plate floats up with its node, and when its switch closes under a high node the plate is pulled to vss and drags the node's next falling edge early. A probe showed a plate falling from about 1.1 to 0.1 V as its tap began to fall. Only switching each bank half while its node is low can remove it, which is what the line-clocked registers did. This is open.
-- **The locked dither at 450 MHz came from the time step.** The top level at fixed codes, with no controller and no code change, reads 6.9 ps of tap 4 less tap 0 spread at fast, 450 MHz with a 50th of a period as its largest step (44 ps), and 0.02 ps with a 100th. At typical, 450 MHz the same is 5.9 against 0.16 ps. The code update hit is not the cause, since the locked runs dithered over codes with no many-bit change (1.25 ps on the worst output edge for a single step). The loop bench now steps at a 100th of a period, and the whole-run dither and model figures in the README were taken at a 50th.
+- **The locked dither at 450 MHz came from the time step.** The top level at fixed codes, with no controller and no code change, reads 6.9 ps of tap 4 less tap 0 spread at fast, 450 MHz with a 50th of a period as its largest step (44 ps), and 0.02 ps with a 100th. At typical, 450 MHz the same is 5.9 against 0.16 ps. The code update hit is not the cause, since the locked runs dithered over codes with no many-bit change (1.25 ps on the worst output edge for a single step). The loop bench now steps at a 100th of a period, and the README's whole runs at typical and fast were made that way.
 
 ## Output and sense buffers under mismatch
 
