@@ -14,7 +14,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from touqgen import cosim, loop_step, measure, model_bench, rtl_loop  # noqa: E402
 from touqgen import line as line_bench  # noqa: E402
-from touqgen.line import FINE_TOP, LineError  # noqa: E402
+from touqgen.line import FINE_TOP, RAMP_NS, LineError  # noqa: E402
 from touqgen.measure import MeasurementError  # noqa: E402
 from touqgen.model import Line, LoopParameters, ModelError  # noqa: E402
 from touqgen.spice import ROOT, SimulationError, corner_from_env, run_deck  # noqa: E402
@@ -31,6 +31,9 @@ RESET_NS = 2.0
 MODEL_CYCLES = 80          # controller cycles of the modelled step
 HOST_CYCLES = 14           # controller cycles from reset to the load of the step's preset
 REFERENCE_CYCLES = 10
+RELOAD_CYCLES = 8          # controller cycles from a change of the preset fine code to the phase step
+STEP_CYCLES = 20           # controller cycles of the reference run's phase step
+STEP_OFFSET = 12           # fine codes of the reference run's phase step, from the lock code
 
 # With a largest time step of a 50th of a period the top level at fixed codes reads a tap 4
 # error spread of 6.9 ps peak to peak at fast, 450 MHz, and 0.02 ps with a 100th.
@@ -103,9 +106,33 @@ def initial_conditions(vdd: float) -> list[str]:
     return lines
 
 
+# RAMPED START
+# Both decks start from a supply that ramps up from zero, as the line bench does, so that the
+# switched-off coarse plates start where they run. From an operating point at full supply the
+# slow corner's line at coarse 0 read up to 63 ps off its running delay after six input cycles, and
+# 3 ps after forty. The receiver's bias nodes charge their hold caps from microamps, which takes
+# about 45 ns at slow, so they start at their values in an operating point at full supply.
+def receiver_bias(corner, fin_mhz: float, coarse: int, fine: int) -> list[str]:
+    """.ic lines for the receiver's nodes that sit between the rails at full supply."""
+    text = top_level_deck(corner, fin_mhz, coarse, [fine], bias=None)
+    log = run_deck(text, corner.folder, "receiver_bias").read_text(errors="replace")
+    values = {name: float(value) for name, value in
+              re.findall(r"^(xtop\.xreceiver\.\S+)\s*=\s*([-+0-9.eE]+)\s*$", log, re.MULTILINE)}
+    if not values:
+        raise SimulationError(f"no receiver node in the operating point of {corner.folder / 'receiver_bias.log'}")
+    vdd = corner.vdd
+    return [f".ic v({name})={value:.6g}" for name, value in sorted(values.items())
+            if 0.05 * vdd < value < 0.95 * vdd]
+
+
 # DECK
-def deck(corner, fin_mhz: float, coarse: int, fine: int, stop: float, vcd: str, data: str) -> str:
-    """The closed loop from preset codes, stopped once the wrapper reports lock held."""
+def deck(corner, fin_mhz: float, coarse: int, fine: int, stop: float, vcd: str, data: str, bias: list[str],
+         step: tuple[float, int] | None = None) -> str:
+    """The closed loop from preset codes, stopped once the wrapper reports lock held.
+
+    With a step (time in s, fine code) the preset fine code changes at that time, and the
+    bench host loads it as a phase step.
+    """
     vdd = corner.vdd
     period = 1e-6 / fin_mhz
     edge = 40e-12
@@ -118,6 +145,16 @@ def deck(corner, fin_mhz: float, coarse: int, fine: int, stop: float, vcd: str, 
 
     inputs = dict(cosim.preset_pins(coarse, fine), clk_ctl="d_clk_ctl", rst_n="d_rst_n")
     inputs.update({pin: f"d_{pin}" for pin in decisions})
+    step_lines = ""
+    if step is not None:
+        when, later = step
+        for k in range(8):
+            before, after = (fine >> k) & 1, (later >> k) & 1
+            if before != after:
+                inputs[f"preset_fine_{k}"] = "d_step_rise" if after else "d_step_fall"
+        step_lines = (f"vstep_rise step_rise 0 pwl(0 0 {when:.6g} 0 {when + 50e-12:.6g} {vdd:.4g})\n"
+                      f"vstep_fall step_fall 0 pwl(0 {vdd:.4g} {when:.6g} {vdd:.4g} {when + 50e-12:.6g} 0)\n"
+                      "astep [step_rise step_fall] [d_step_rise d_step_fall] decision")
     outputs = {pin: f"d_{pin}" for pin in codes + ["lost_clear", "chop", "locked", "held", "preset_done"]}
     analog = codes + ["lost_clear", "chop"]
     recorded = ["d_clk_ctl", "d_rst_n", "d_up", "d_locked", "d_preset_done", "d_held"] \
@@ -131,7 +168,7 @@ def deck(corner, fin_mhz: float, coarse: int, fine: int, stop: float, vcd: str, 
 {includes}
 
 * SUPPLY AND INPUT
-vsupply vdd 0 {{vdd}}
+vsupply vdd 0 pwl(0 0 {RAMP_NS}n {{vdd}})
 vclock source 0 pulse(0 {{vdd}} 0 {edge} {edge} {period / 2 - edge:.6g} {period:.6g})
 rsource source clk_in 50
 vreset rst_n 0 pwl(0 0 {RESET_NS}n 0 {RESET_NS + 0.05}n {{vdd}})
@@ -150,9 +187,10 @@ adecisions [clk_ctl rst_n {" ".join(decisions)}] [d_clk_ctl d_rst_n {" ".join("d
 {cosim.controller_lines(inputs, outputs, delay="100p")}
 adrivers [{" ".join("d_" + pin for pin in analog)}] [{" ".join(analog)}] driver
 aheld [d_held] [held] driver
+{step_lines}
 
-* PRESET AVERAGERS
-{chr(10).join(initial_conditions(vdd))}
+* PRESET AVERAGERS AND RECEIVER BIAS
+{chr(10).join(initial_conditions(vdd) + bias)}
 
 .option method=trap
 .save v(xtop.tap0) v(xtop.tap4) v(clk_0) v(clk_90) v(clk_180) v(clk_270) v(held)
@@ -173,8 +211,12 @@ eprvcd {" ".join(recorded)} > {vcd}
 
 
 # PRESET CODES ON THE TOP LEVEL
-def top_level_deck(corner, fin_mhz: float, coarse: int, fines: list[int]) -> str:
-    """Line delay of the whole top level, codes held by sources, at each of the given fine codes."""
+def top_level_deck(corner, fin_mhz: float, coarse: int, fines: list[int], bias: list[str] | None) -> str:
+    """Line delay of the whole top level, codes held by sources, at each of the given fine codes.
+
+    With no bias lines the deck only prints an operating point at full supply, from which
+    receiver_bias takes them.
+    """
     vdd = corner.vdd
     period = 1e-6 / fin_mhz
     edge = 40e-12
@@ -186,8 +228,9 @@ def top_level_deck(corner, fin_mhz: float, coarse: int, fines: list[int]) -> str
     netlist = f".include {corner.netlist}" if corner.netlist else ""
     includes = "\n".join(f".include {ROOT / 'circuits' / f'{name}.spice'}" for name in PARENTS)
     sources = "\n".join(f"v{pin} {pin} 0 0" for pin in codes)
-    steps = []
-    for index, fine in enumerate(fines):
+    steps = ["op", "print all"] if bias is None else []
+    supply = "{vdd}" if bias is None else f"pwl(0 0 {RAMP_NS}n {{vdd}})"
+    for index, fine in enumerate(fines if bias is not None else []):
         levels = [(coarse >> k) & 1 for k in range(5)] + [(fine >> k) & 1 for k in range(8)]
         steps += [f"alter v{pin} dc = {vdd * level:g}" for pin, level in zip(codes, levels)]
         steps += [f"tran {period / STEPS_PER_PERIOD:.4g} {TOP_CYCLES * period:.6g} 0 {period / STEPS_PER_PERIOD:.4g}",
@@ -197,7 +240,7 @@ def top_level_deck(corner, fin_mhz: float, coarse: int, fines: list[int]) -> str
 .include {corner.header}
 {netlist}
 {includes}
-vsupply vdd 0 {{vdd}}
+vsupply vdd 0 {supply}
 vclock source 0 pulse(0 {{vdd}} 0 {edge} {edge} {period / 2 - edge:.6g} {period:.6g})
 rsource source clk_in 50
 {sources}
@@ -206,7 +249,7 @@ cload0 clk_0 0 40f
 cload90 clk_90 0 40f
 cload180 clk_180 0 40f
 cload270 clk_270 0 40f
-{chr(10).join(initial_conditions(vdd))}
+{chr(10).join(initial_conditions(vdd) + (bias or []))}
 .option method=trap
 .control
 set wr_singlescale
@@ -232,7 +275,8 @@ def fine_pair(fine: int) -> list[int]:
     return [low, low + TOP_SPAN]
 
 
-def lock_code(corner, fin_mhz: float, coarse: int, fine: int, coarse_in_fine: float) -> tuple[int, int, float]:
+def lock_code(corner, fin_mhz: float, coarse: int, fine: int, coarse_in_fine: float,
+              bias: list[str]) -> tuple[int, int, float]:
     """The top level's lock code and its fine step in s, refined from a guess by fixed-code runs.
 
     The top level's taps carry more load than the line bench's, so the guess is refined on the
@@ -242,7 +286,7 @@ def lock_code(corner, fin_mhz: float, coarse: int, fine: int, coarse_in_fine: fl
     target = 1e-6 / fin_mhz
     for attempt in range(4):
         fines = fine_pair(fine)
-        run_deck(top_level_deck(corner, fin_mhz, coarse, fines), corner.folder, f"top_codes{attempt}")
+        run_deck(top_level_deck(corner, fin_mhz, coarse, fines, bias), corner.folder, f"top_codes{attempt}")
         delays = [target + settled_error(corner.folder / f"top_line{index}.txt", corner.vdd)
                   for index in range(len(fines))]
         (low, low_delay), (high, high_delay) = zip(fines, delays)
@@ -299,12 +343,15 @@ def modelled_step(fitted: Line, fin_mhz: float, coarse: int, fine: int, vdd: flo
 
 
 # FIGURES
-def preset_start(wires: dict, ctl: np.ndarray, coarse: int, fine: int, period: float) -> int:
-    """Index of the clk_ctl edge that loads the preset codes for the step, the first after the host's last command."""
+def preset_start(wires: dict, ctl: np.ndarray, coarse: int, fine: int, period: float, load: int = 0) -> int:
+    """Index of the clk_ctl edge that loads the preset codes for the step, the first after the host's last command.
+
+    `load` counts the host's loads from 0, the one after reset.
+    """
     command = cosim.edges(wires["preset_done"])
-    if command.size == 0:
-        raise SimulationError("the bench host never issued track-from-preset")
-    after = np.flatnonzero(ctl > command[0])
+    if command.size <= load:
+        raise SimulationError(f"the bench host issued track-from-preset {command.size} times, load {load} expected")
+    after = np.flatnonzero(ctl > command[load])
     if after.size == 0:
         raise SimulationError("the run ends at the track command")
     start = int(after[0])
@@ -341,10 +388,10 @@ def behavioural_edges(folder: Path, vdd: float) -> tuple[dict, np.ndarray, np.nd
 
 
 def step_record(wires: dict, ctl: np.ndarray, tap0: np.ndarray, tap4: np.ndarray, coarse: int, fine: int,
-                period: float) -> tuple[dict, dict]:
+                period: float, load: int = 0) -> tuple[dict, dict]:
     """Codes each controller cycle and tap 4 phase errors, from the cycle that loads the preset on."""
     live = ctl + 2 * period
-    start = preset_start(wires, ctl, coarse, fine, period)
+    start = preset_start(wires, ctl, coarse, fine, period, load)
     codes = dict(
         time=ctl[start:],
         coarse=cosim.code_at(wires, "coarse", 5, live[start:]),
@@ -467,25 +514,54 @@ def settling_run(corner, fitted: Line, fin_mhz: float) -> tuple[dict[str, float]
     return found, minutes
 
 
-def reference_run(corner, fin_mhz: float, coarse: int, fine: int, fine_step: float) -> dict[str, float]:
-    """REFERENCE_CYCLES controller cycles of the transistor loop started at the top level's lock code."""
+def reference_run(corner, fitted: Line, fin_mhz: float, coarse: int, fine: int, fine_step: float,
+                  bias: list[str]) -> dict[str, float]:
+    """REFERENCE_CYCLES controller cycles of the transistor loop started at the top level's lock code,
+    then a phase step loaded by the bench host, compared with the RTL closed around the model."""
     period = 1e-6 / fin_mhz
-    stop = RESET_NS * 1e-9 + (HOST_CYCLES + REFERENCE_CYCLES + 4) * 4 * period
-    run_deck(deck(corner, fin_mhz, coarse, fine, stop, "loop.vcd", "loop.txt"), corner.folder, "loop")
-    wires, ctl, tap0, tap4 = transistor_edges(corner.folder, corner.vdd)
-    codes, errors = step_record(wires, ctl, tap0, tap4, coarse, fine, period)
+    cycle = 4 * period
+    when = RESET_NS * 1e-9 + (HOST_CYCLES + REFERENCE_CYCLES + 3) * cycle
+    preset = loop_step.preset_fine(fine, STEP_OFFSET)
+    stop = when + (RELOAD_CYCLES + STEP_CYCLES) * cycle
+    run_deck(deck(corner, fin_mhz, coarse, fine, stop, "loop.vcd", "loop.txt", bias, step=(when, preset)),
+             corner.folder, "loop")
+    records = transistor_edges(corner.folder, corner.vdd)
+    wires, ctl, tap0, tap4 = records
+
+    # REFERENCE CYCLES
+    codes, errors = step_record(*records, coarse, fine, period)
     cycles = codes["time"][:REFERENCE_CYCLES + 1]
     if cycles.size < REFERENCE_CYCLES + 1 or codes["fine"].size < REFERENCE_CYCLES + 3:
         raise MeasurementError(f"the reference run holds {cycles.size - 1} cycles after the preset, "
                                f"{REFERENCE_CYCLES} needed")
+    if codes["time"][REFERENCE_CYCLES + 2] > when:
+        raise MeasurementError("the phase step was loaded before the reference cycles ended")
     error = loop_step.cycle_errors(cycles, errors["time"], errors["error"], period, EDGE_SKIP)
     counts = loop_step.divider_counts(tap0, cycles)
     checked, wrong = loop_step.corrections(error, codes["fine"][:REFERENCE_CYCLES + 3], fine_step)
     print("reference cycles: tap 0 edges a cycle " + " ".join(f"{count:d}" for count in counts)
           + "; phase error ps " + " ".join(f"{value * 1e12:.1f}" for value in error)
           + "; fine codes " + " ".join(f"{value:.0f}" for value in codes["fine"][:REFERENCE_CYCLES + 3]))
-    return dict(reference_count_errors=float(np.count_nonzero(counts != 4)),
-                reference_corrections=float(checked), reference_wrong_corrections=float(wrong))
+    found = dict(reference_count_errors=float(np.count_nonzero(counts != 4)),
+                 reference_corrections=float(checked), reference_wrong_corrections=float(wrong))
+
+    # PHASE STEP
+    # The model's line is anchored at the code where the reference cycles hold zero error.
+    settled = float(np.mean(codes["fine"][:REFERENCE_CYCLES]) - np.mean(error) / (fitted.fine_step_ps * 1e-12))
+    print(f"reference cycles hold zero error at fine {settled:.2f}; phase step from fine {preset}")
+    step_codes, step_errors = step_record(*records, coarse, preset, period, load=1)
+    simulated = loop_step.cycle_errors(step_codes["time"], step_errors["time"], step_errors["error"], period,
+                                       EDGE_SKIP)
+    modelled = modelled_step(anchored(fitted, coarse, settled, period), fin_mhz, coarse, preset, corner.vdd,
+                             corner.folder / "rtl_loop")
+    found["model_error_pct"], compared = loop_step.model_error_pct(simulated, modelled)
+    found["model_compared_cycles"] = compared + 1
+    found["step_initial_error_steps"] = abs(simulated[0]) / fine_step
+    save(corner.folder, step_codes, step_errors, simulated, modelled)
+    print("phase step: error ps " + " ".join(f"{value * 1e12:.1f}" for value in simulated)
+          + "; model ps " + " ".join(f"{value * 1e12:.1f}" for value in modelled[:simulated.size])
+          + "; fine codes " + " ".join(f"{value:.0f}" for value in step_codes["fine"]))
+    return found
 
 
 def main() -> int:
@@ -515,7 +591,8 @@ def main() -> int:
         fitted = corner_line(corner, period)
         coarse, fine = loop_step.table_codes(corner_table(corner), period * 1e12)
         print(f"line sweep codes coarse {coarse} fine {fine}")
-        coarse, fine, fine_step = lock_code(corner, fin_mhz, coarse, fine, fitted.coarse_in_fine)
+        bias = receiver_bias(corner, fin_mhz, coarse, fine)
+        coarse, fine, fine_step = lock_code(corner, fin_mhz, coarse, fine, fitted.coarse_in_fine, bias)
         print(f"top-level lock code coarse {coarse} fine {fine}, {fine_step * 1e12:.3f} ps a fine code")
         searched = cpu_minutes(start)
 
@@ -524,7 +601,7 @@ def main() -> int:
             print(f"preset coarse {coarse} fine {preset}")
             stop = RESET_NS * 1e-9 + MAX_CYCLES * 4 * period
             before = resource.getrusage(resource.RUSAGE_CHILDREN)
-            run_deck(deck(corner, fin_mhz, coarse, preset, stop, "loop.vcd", "loop.txt"), folder, "loop")
+            run_deck(deck(corner, fin_mhz, coarse, preset, stop, "loop.vcd", "loop.txt", bias), folder, "loop")
             loop_minutes = cpu_minutes(before)
             found = step_figures(folder, transistor_edges(folder, corner.vdd), fitted, fin_mhz, coarse, preset,
                                  corner.vdd, fine_step)
@@ -535,25 +612,28 @@ def main() -> int:
                       "equilibrium code")
         else:
             # The settling run's stages are ideal ramps, so its dither and its agreement with the model
-            # say nothing about the transistors. They carry the settling_ prefix, and the dither and
-            # model agreement rows stay unmeasured in this mode.
+            # say nothing about the transistors. They carry the settling_ prefix. The model agreement
+            # comes from the phase step that follows the reference cycles, and the dither stays
+            # unmeasured in this mode.
             settled, settling_minutes = settling_run(corner, fitted, fin_mhz)
             found = {f"settling_{name}": value for name, value in settled.items()}
             before = resource.getrusage(resource.RUSAGE_CHILDREN)
-            found.update(reference_run(corner, fin_mhz, coarse, fine, fine_step))
+            found.update(reference_run(corner, fitted, fin_mhz, coarse, fine, fine_step, bias))
             found["reference_cpu_minutes"] = cpu_minutes(before)
             found["settling_cpu_minutes"] = settling_minutes
             found["locked"] = float(found["settling_locked"] == 1 and found["reference_count_errors"] == 0
                                     and found["reference_corrections"] > 0
                                     and found["reference_wrong_corrections"] == 0)
-            found["initial_error_steps"] = found["settling_initial_error_steps"]
+            found["initial_error_steps"] = min(found["settling_initial_error_steps"], found["step_initial_error_steps"])
             origin = ("the settling_* figures come from the behavioural settling run (ramp stages fitted to this "
                       "corner's line sweep, XSPICE detector and counters, Verilated controller); the reference_* "
                       "figures come from ten controller cycles on transistors (schematic) started at the top "
                       "level's lock code; locked needs the settling run to lock and hold, and the reference cycles "
                       "to count four input edges a controller cycle and correct every error over one fine step "
-                      "the right way; model_error_pct and dither_pp_ps need the whole transistor settling run "
-                      "(make loop-full)")
+                      "the right way; model_error_pct compares the phase step that the bench host loads after "
+                      "the reference cycles, on the same transistor run, with the RTL closed around the loop "
+                      "model fitted at this corner and anchored where the reference cycles hold zero error; "
+                      "dither_pp_ps needs the whole transistor settling run (make loop-full)")
     except (SimulationError, LineError, ModelError, MeasurementError) as error:
         print(f"simulation failed: {error}", file=sys.stderr)
         return 1

@@ -17,6 +17,8 @@
 // stale ones from the cold search that runs until the first command.
 // held rises once locked has stayed high for HOLD_CYCLES controller cycles after the
 // second command, and the bench stops its transient there.
+// A change of the preset fine code after preset_done writes the new fine code and issues
+// both track commands again, so a run in lock can be given a phase step.
 
 module touqgen_cosim #(
   parameter [7:0] PRESET_N    = 8'd80,  // coarse step in fine steps, written with the presets
@@ -57,6 +59,7 @@ module touqgen_cosim #(
   reg  [3:0]  reg_addr;
   reg         reg_wr;
   reg  [15:0] reg_wdata;
+  reg  [7:0]  loaded_fine;
   wire        preset_done = (step == 4'd13);
 
   always @(posedge clk_ctl or negedge rst_n) begin
@@ -65,14 +68,23 @@ module touqgen_cosim #(
       reg_addr <= 4'd0;
       reg_wr <= 1'b0;
       reg_wdata <= 16'd0;
-    end else if (cold || preset_done) begin
+      loaded_fine <= 8'd0;
+    end else if (cold) begin
+      reg_wr <= 1'b0;
+    end else if (preset_done && (preset_fine != loaded_fine)) begin
+      step <= 4'd7;
+      reg_wr <= 1'b1;
+      reg_addr <= ADDR_FINE;
+      reg_wdata <= {8'd0, preset_fine};
+      loaded_fine <= preset_fine;
+    end else if (preset_done) begin
       reg_wr <= 1'b0;
     end else begin
       step <= step + 4'd1;
       reg_wr <= ((step >= 4'd2) && (step <= 4'd7)) || (step == 4'd11);
       case (step)
         4'd2: begin reg_addr <= ADDR_COARSE;  reg_wdata <= {11'd0, preset_coarse}; end
-        4'd3: begin reg_addr <= ADDR_FINE;    reg_wdata <= {8'd0, preset_fine}; end
+        4'd3: begin reg_addr <= ADDR_FINE;    reg_wdata <= {8'd0, preset_fine}; loaded_fine <= preset_fine; end
         4'd4: begin reg_addr <= ADDR_N;       reg_wdata <= {8'd0, PRESET_N}; end
         4'd5: begin reg_addr <= ADDR_DUTY;    reg_wdata <= {{10{preset_duty[5]}}, preset_duty}; end
         4'd6: begin reg_addr <= ADDR_WINDOW;  reg_wdata <= {6'd0, LOCK_WINDOW}; end

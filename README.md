@@ -59,9 +59,15 @@ Units are those of the limit. The own rows at the end are the project's: the div
 
 ### The closed loop
 
-The loop bench starts from a preset at least ten fine steps from lock (12 to 22 in the sign-off's settling runs, 15 to 41 in the whole runs below). Its transistor runs step at most a hundredth of an input period, because a fiftieth leaves up to 6.9 ps of numerical spread on tap 4 at 450 MHz. At that step a whole transistor settling run with the Verilated controller takes 17.4 to 21.0 CPU minutes with its search, 37.0 minutes for the two runs of the typical corner and 40.5 for the fast one (table below), and the slow corner took 31.6 minutes already at a fiftieth. Every corner is therefore over the 30 minutes past which the specification lets two runs serve in place of the whole run, and the sign-off runs that substitute. Its settling run uses Verilog-A ramp stages fitted to the corner's line sweep, XSPICE detector and counters and the Verilated controller. Ten controller cycles on transistors, started at the top level's lock code, must then count four input edges a cycle and correct every error over one fine step the right way, and `locked` is 1 only if both pass. The substitute has no transistor phase step, so `model_agreement` and the dither have no figure in the sign-off. The bench host writes a lock window of 48 decisions (64 after reset). The lock criterion, a share of ones within 15 to 85 %, is the controller's own.
+The loop bench starts from a preset at least ten fine steps from lock. Its transistor runs step at most a hundredth of an input period, because a fiftieth leaves up to 6.9 ps of numerical spread on tap 4 at 450 MHz, and they start from a supply that ramps up from zero, with the receiver's bias nodes preset, so that the line's switched-off coarse plates start where they run. At that step a whole transistor settling run with the Verilated controller took 17.4 to 21.0 CPU minutes with its search, 37.0 minutes for the two runs of the typical corner and 40.5 for the fast one (table below). Every corner is therefore over the 30 minutes past which the specification lets two runs serve in place of the whole run, and the sign-off runs that substitute.
 
-`model_error_pct` compares the transistor settling run with the RTL closed around the cycle model fitted at the same corner, from the same preset. Both give one phase error a controller cycle (tap 4's rising edge less the nearest tap 0 edge, the mean over the cycle, leaving out the first 1.25 input periods after the `clk_ctl` edge). The figure is the largest difference between the two over the step's slew (up to the later of their first zero crossings), as a percentage of the initial error. The model's line offset is set so that it locks at the run's own settled code.
+- The settling run uses Verilog-A ramp stages fitted to the corner's line sweep, XSPICE detector and counters and the Verilated controller.
+- Ten controller cycles on transistors, started at the top level's lock code, must count four input edges a cycle and correct every error over one fine step the right way. `locked` is 1 only if the settling run locks and holds and the reference cycles pass.
+- After the reference cycles the bench host loads a fine code 12 below the lock code on the same transistor run, and the loop's response to that phase step gives `model_agreement`. The dither has no figure in the sign-off.
+
+The bench host writes a lock window of 48 decisions (64 after reset). The lock criterion, a share of ones within 15 to 85 %, is the controller's own.
+
+`model_error_pct` compares the transistor run's phase step with the RTL closed around the cycle model fitted at the same corner, from the same preset. Both give one phase error a controller cycle (tap 4's rising edge less the nearest tap 0 edge, the mean over the cycle, leaving out the first 1.25 input periods after the `clk_ctl` edge). The figure is the largest difference between the two over the step's slew (up to the later of their first zero crossings), as a percentage of the initial error. The model's line offset is set so that it locks where the run holds zero error, which the substitute takes from its reference cycles and the whole run from its locked hold. The model's fine step is the line bench's, and the top level's is 5 to 10 % larger at the lock codes, which accounts for most of the figure.
 
 `make loop-full CORNER=… FIN=…` runs the whole transistor settling run at any corner. These runs of this tree were made that way, outside the sign-off. The typical and fast rows step at a hundredth of a period. The slow rows were made at a fiftieth, before the code drivers, and were not rerun.
 
@@ -74,7 +80,7 @@ The loop bench starts from a preset at least ten fine steps from lock (12 to 22 
 | fast, 450 | 1 | 16.0 | 48 | 26.0 | 4.1 | 19.5 |
 | fast, 600 | 1 | 15.1 | 48 | 7.2 | 4.2 | 21.0 |
 
-Every run locks. The model agreement misses its 20 % at fast, 450 MHz. There the transistor run's error sits about 3.2 ps below the model's from the first cycle of the slew to its crossing, while both slew at the same rate, so the run's equilibrium during the slew is not the one it holds in lock (2.5 ps of static phase error). The line's own settling after the run's operating-point start is the likely cause, and it is open. The dither is above the 3 ps stretch goal everywhere.
+Every run locks. These runs started from an operating point at full supply, before the loop decks took the ramped start, and at fast, 450 MHz the model agreement missed its 20 %. There the run's error sat about 3.2 ps below the model's through the whole slew, which fits a line still settling from that start (design notes, Co-simulation and behavioural loop). They were not rerun with the ramped start. The dither is above the 3 ps stretch goal everywhere.
 
 ### Not met yet
 
@@ -98,7 +104,6 @@ Every run locks. The model agreement misses its 20 % at fast, 450 MHz. There the
 The phases are read on the schematic top level at the corrected code. Where the bracket is not shown the bench exits without a figure, and the phases printed before it stopped are given here only as a record.
 - The duty detector under mismatch reads 0.84 % at three sigma against its 0.3 % share of the duty budget. Its largest shares are the output buffer's first stage and the sense buffer.
 - The update row. The code drivers switch the banks whenever the controller changes a code, and a coarse carry moves an edge by 14 to 58 ps. The row needs each bank half to switch while its node is low.
-- The model agreement, which the sign-off's substitute cannot give. The whole transistor runs below miss it at fast, 450 MHz (20.1 % against 20 %), and they were taken with a time step of a 50th of a period, which leaves 6.9 ps of numerical spread at fast, 450 MHz. The loop bench now steps at a 100th.
 - The phase monitor and the drawn phase detector, with their rows and faults.
 
 The design notes (`doc/design_notes.md`) keep each design failure met on the way, the design review table (`doc/design_review.rst`) keeps the review's findings with their covering tests and the measured run times, and `doc/corner_crossings.md` gives the line and block benches at the corner crossings. The plots in `doc/plots/` are titled with the run that made each. The tuning curves come from the line bench before the code drivers, which move its figures by under 0.6 %, and the lock transient from `make loop-full CORNER=typ FIN=600` on this tree at a hundredth of a period, with the model's phase step beside the schematic's. The jitter estimate by source and the controller's layout come from earlier runs. CI remakes none of them.
