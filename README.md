@@ -16,7 +16,7 @@ touqgen is a delay-locked quadrature clock generator for the transmit side of a 
  up, rise, fall, active, duty_hi, lost --> [touqgen_ctrl, SystemVerilog] --> codes, chop, lost_clear, locked, duty_fault
 ```
 
-Stage 0 is a replica outside the loop, so tap 0 has the same slew and load as taps 1 to 4. The controller's code outputs reach the banks through transistor code drivers inside the line, two inverters a bank line with equal fanout across the bits and 20 pF of local decoupling, so every bench that drives codes drives those drivers. The loop holds the delay from tap 0 to tap 4 at one input period, so each stage is a quarter period. Each stage is two equal inverters, and each inverter drives half of the stage's 5-bit cap_cmim coarse bank and 8-bit switched MOS-capacitor fine bank, so a P/N imbalance moves both edges alike.
+Stage 0 is a replica outside the loop, so tap 0 has the same slew and load as taps 1 to 4. The receiver's bias holds its starving gates on 0.22 pF each and needs up to 23 ns after the supply comes up to start toggling, so `rst_n` must stay low for at least 100 ns after power-up (own row `receiver_start`). The controller's code outputs reach the banks through transistor code drivers inside the line, two inverters a bank line with equal fanout across the bits and 20 pF of local decoupling, so every bench that drives codes drives those drivers. The loop holds the delay from tap 0 to tap 4 at one input period, so each stage is a quarter period. Each stage is two equal inverters, and each inverter drives half of the stage's 5-bit cap_cmim coarse bank and 8-bit switched MOS-capacitor fine bank, so a P/N imbalance moves both edges alike.
 
 ## Results
 
@@ -55,7 +55,7 @@ The table gives the worst figure of each row at each corner, from the sign-off r
 | stage_duty_distortion | at most 0.3 % | 0.03965 | 0.03562 | 0.01848 | line bench, schematic |
 | duty_detector_mismatch | at most 0.3 % | 0.8403 |  |  | detector bench, schematic, 30 mismatch samples, 3sigma |
 
-Units are those of the limit. The own rows at the end are the project's: the divider's restart pulse, the largest edge move of a code update beyond its step, a stage's overlap across the coarse MSB, the line's range with 8 % margin on the top level's tap loads, each stage's duty distortion on those loads, and the duty detector under mismatch. Spacing under mismatch rose from 1.84 to 1.89 degrees with the code drivers, which leaves little margin on its 2 degrees.
+Units are those of the limit. The own rows at the end are the project's: the receiver's duty 100 ns after a supply ramp, the divider's restart pulse, the largest edge move of a code update beyond its step, a stage's overlap across the coarse MSB, the line's range with 8 % margin on the top level's tap loads, each stage's duty distortion on those loads, and the duty detector under mismatch. Spacing under mismatch rose from 1.84 to 1.89 degrees with the code drivers, which leaves little margin on its 2 degrees.
 
 ### The closed loop
 
