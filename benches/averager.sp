@@ -9,7 +9,7 @@ Vss vss 0 0
 * INPUT
 * Two 450 MHz clocks with the same rising edges, 50% and 55% duty. The averager sees the first
 * until 250 ns and the second after it, through a 50 ohm source, two kit inverters and the
-* sense buffer that feeds it in the chip.
+* output buffer's first stage and sense buffer that feed it in the chip.
 .param period=2.22222n step_at=250n
 Vlow clk50 0 PULSE(0 {vdd} 1n 60p 60p {0.50*period-60p} {period})
 Vhigh clk55 0 PULSE(0 {vdd} 1n 60p 60p {0.55*period-60p} {period})
@@ -19,7 +19,9 @@ Xn1 mid drv_in vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=2.516e-13 as=2.516e-
 Xp1 mid drv_in vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 ad=3.808e-13 as=3.808e-13 pd=2.92u ps=2.92u
 Xn2 tap mid vss vss sg13_lv_nmos w=1.48u l=0.13u ng=2 ad=2.812e-13 as=5.032e-13 pd=2.24u ps=4.32u
 Xp2 tap mid vdd vdd sg13_lv_pmos w=2.24u l=0.13u ng=2 ad=4.256e-13 as=7.616e-13 pd=3u ps=5.84u
-Xsense tap in vdd vss sense_buffer
+Xout tap clk buffer_mid vdd vss out_buffer
+Cout clk vss 40f
+Xsense buffer_mid in vdd vss sense_buffer
 
 * AVERAGER AND LOAD
 * The load is one comparator input pair gate, about 10 fF.

@@ -21,20 +21,26 @@ vfine_5 fine_5 0 0
 vfine_6 fine_6 0 0
 vfine_7 fine_7 0 {vdd}
 
-* TAP DRIVER
-* A stage near its 600 MHz lock codes gives the buffers the slew of a tap.
+* TAP DRIVERS
+* A stage near its 600 MHz lock codes gives the buffers the slew of a tap. The 41 fF copy has a
+* stage of its own, so each tap carries one output buffer with its sense buffer, as in the chip.
 vclock clock 0 pulse(0 {vdd} 0.2n 50p 50p {period/2-50p} {period})
 xinv1 clock_b clock vdd 0 sg13g2_inv_4
 xinv2 drive clock_b vdd 0 sg13g2_inv_8
 xstage drive tap coarse_0 coarse_1 coarse_2 coarse_3 coarse_4 fine_0 fine_1 fine_2 fine_3 fine_4 fine_5 fine_6 fine_7 vdd 0 delay_stage
+xstage41 drive tap41 coarse_0 coarse_1 coarse_2 coarse_3 coarse_4 fine_0 fine_1 fine_2 fine_3 fine_4 fine_5 fine_6 fine_7 vdd 0 delay_stage
 
 * BUFFERS
-xout40 tap out40 vdd_out 0 out_buffer
+* The sense buffer has its own supply. Its input stage is the output buffer's first stage, whose
+* power is counted with the output buffer.
+xout40 tap out40 mid40 vdd_out 0 out_buffer
 cout40 out40 0 40f
-xout41 tap out41 vdd 0 out_buffer
-cout41 out41 0 41f
-xsense tap sense vdd_sense 0 sense_buffer
+xsense mid40 sense vdd_sense 0 sense_buffer
 xaverage sense average vdd 0 averager
+xout41 tap41 out41 mid41 vdd 0 out_buffer
+cout41 out41 0 41f
+xsense41 mid41 sense41 vdd 0 sense_buffer
+xaverage41 sense41 average41 vdd 0 averager
 
 .tran 2p 12n 0 5p
 
@@ -60,7 +66,9 @@ xaverage sense average vdd 0 averager
 .meas tran sense_skew_ps param='(sense_rise-sense_fall)*1e12'
 
 * OUTPUT AGAINST SENSE
-* The duty loop sets the sense buffer's output to 50 %, so only this difference reaches the clocks.
+* The crossing skews only. The detector compares the averaged sense level with a vmid that the bias
+* cell lowers by the sense buffer's own drop, so the duty that reaches the clocks is the detector
+* bench's balance, not this difference.
 .meas tran duty_skew_ps param='out_skew_ps-sense_skew_ps'
 .meas tran duty_error_pct param='(out_skew_ps-sense_skew_ps)/1666.7*100'
 

@@ -19,9 +19,9 @@ xload tap vdd tap_load
 * The driver's output carries a whole tap load too. A lighter stage_in gives the DUT unequal
 * rising and falling input edges, which read as a duty distortion of the DUT (0.36 % at typ).
 .subckt tap_load tap vdd
-xout tap clock_out vdd 0 out_buffer
+xout tap clock_out buffer_mid vdd 0 out_buffer
 cout clock_out 0 40f
-xsense tap sense_out vdd 0 sense_buffer
+xsense buffer_mid sense_out vdd 0 sense_buffer
 xaverage sense_out average vdd 0 averager
 * detector, sampler and divider inputs, as the top level's dummies on tap 1
 xdetector_in 0 tap 0 0 sg13_lv_nmos w=12u l=0.3u ng=6 ad=4.08p as=4.08p pd=28.08u ps=28.08u

@@ -80,11 +80,12 @@ ctap tap 0 {TAP_LOAD_FF}f ; next stage input and detector gates of a tap, estima
 
 * OUTPUT BUFFER
 * The serializer output on the same tap, which the duty rows judge.
-xout tap clk_0 vdd 0 out_buffer
+xout tap clk_0 buffer_mid vdd 0 out_buffer
 cout clk_0 0 40f
 
 * DETECTOR
-xsense tap sense vdd 0 sense_buffer
+* The sense buffer follows the output buffer's first stage, as in the top level.
+xsense buffer_mid sense vdd 0 sense_buffer
 xdetector sense clk_ctl chop en duty_hi vdd 0 duty_detector
 
 * CONTROLLER SIDE

@@ -53,7 +53,7 @@ PATH = [
     for stage in range(4)
     for item in ((f"xline.xstage{stage}.mid", "line", 2.0e-15), (f"tap{stage}", "line", 2.0e-15))
 ] + [
-    ("xout3.mid", "buffer", 0.3e-15),
+    ("buffer_mid3", "buffer", 0.3e-15),
     ("clk_270", "buffer", 1.0e-15),
 ]
 NODES = [node for node, _, _ in PATH]
@@ -63,8 +63,8 @@ OUTPUTS = ["clk_0", "clk_90", "clk_180", "clk_270", "out_dummy"]
 HELD = ["xline.xstage4.mid", "tap4", "xline.xdummy.mid", "xline.dummy_out"] + [
     node
     for tap in range(5)
-    for node in (f"xout{tap}.mid", OUTPUTS[tap], f"xsense{tap}.mid", f"sense{tap}")
-    if node not in ("xout3.mid", "clk_270")
+    for node in (f"buffer_mid{tap}", OUTPUTS[tap], f"sense{tap}")
+    if node not in ("buffer_mid3", "clk_270")
 ]
 LAST = len(PATH) - 1
 SOURCES = ["receiver", "line", "buffer"]

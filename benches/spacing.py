@@ -216,10 +216,11 @@ def build_deck(corner, coarse, fine):
         "* OUTPUT BUFFERS",
     ]
     for tap, name in enumerate(PHASES + ["out_dummy"]):
-        lines += [f"xout{tap} tap{tap} {name} vdd 0 out_buffer", f"cload{tap} {name} 0 {OUTPUT_LOAD}"]
+        lines += [f"xout{tap} tap{tap} {name} buffer_mid{tap} vdd 0 out_buffer", f"cload{tap} {name} 0 {OUTPUT_LOAD}"]
     lines += ["", "* SENSE BUFFERS AND AVERAGERS"]
     for tap in range(5):
-        lines += [f"xsense{tap} tap{tap} sense{tap} vdd 0 sense_buffer", f"xaverage{tap} sense{tap} average{tap} vdd 0 averager"]
+        lines += [f"xsense{tap} buffer_mid{tap} sense{tap} vdd 0 sense_buffer",
+                  f"xaverage{tap} sense{tap} average{tap} vdd 0 averager"]
     lines += [
         "",
         "* PHASE DETECTOR",

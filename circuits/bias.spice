@@ -5,15 +5,14 @@ Xmp_inv enb en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=1.7e-13 as=1.7e-13 pd
 Xmn_inv enb en vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=1.02e-13 as=1.02e-13 pd=1.28u ps=1.28u ; drives two switch gates only
 
 * DIVIDER
-* The sense buffer's output devices drop part of the supply into the averager's first resistor,
-* and their edges are shaped by the same drive, so the averaged level sits below the output's
+* The sense buffer's devices drop part of the supply into the averager's first resistor, and
+* their edges are shaped by the same drive, so the averaged level sits below the output's
 * crossing duty by an amount that follows those devices over corners. The divider's switches copy
-* them at the same gate drive. At a quarter of their width, vmid dropped by the same share as the
-* averaged level on the detector bench at typical and slow.
-Xmp_top top enb vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02e-12 as=1.02e-12 pd=6.68u ps=6.68u ; a quarter of the sense buffer's output pmos
+* them at the same gate drive and length, at a quarter of their width.
+Xmp_top top enb vdd vdd sg13_lv_pmos w=2.625u l=0.26u ng=1 ad=0.8925p as=0.8925p pd=5.93u ps=5.93u ; a quarter of the sense buffer's pmos
 Xr_top top middle vss rsil w=0.5u l=71.4u b=19 ; two averager resistors in one, 20 kohm
 Xr_bottom middle bottom vss rsil w=0.5u l=71.4u b=19 ; equal legs, so vmid sits at the middle of the supply
-Xmn_bottom bottom en vss vss sg13_lv_nmos w=1.535u l=0.13u ng=1 ad=5.219e-13 as=5.219e-13 pd=3.75u ps=3.75u ; a quarter of the sense buffer's output nmos
+Xmn_bottom bottom en vss vss sg13_lv_nmos w=0.75u l=0.26u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u ; a quarter of the sense buffer's nmos
 
 * FILTER
 * The divider's 10 kohm source and two more sections copy the averager, so the comparator sees

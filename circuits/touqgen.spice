@@ -5,19 +5,21 @@ xreceiver clk_in rx_out dcc_pu_0 dcc_pu_1 dcc_pu_2 dcc_pu_3 dcc_pu_4 dcc_pu_5 dc
 xline rx_out tap0 tap1 tap2 tap3 tap4 coarse_0 coarse_1 coarse_2 coarse_3 coarse_4 fine_0 fine_1 fine_2 fine_3 fine_4 fine_5 fine_6 fine_7 vdd vss delay_line
 
 * OUTPUT BUFFERS
-xout0 tap0 clk_0 vdd vss out_buffer
-xout1 tap1 clk_90 vdd vss out_buffer
-xout2 tap2 clk_180 vdd vss out_buffer
-xout3 tap3 clk_270 vdd vss out_buffer
-xout4 tap4 out_dummy vdd vss out_buffer
+xout0 tap0 clk_0 buffer_mid0 vdd vss out_buffer
+xout1 tap1 clk_90 buffer_mid1 vdd vss out_buffer
+xout2 tap2 clk_180 buffer_mid2 vdd vss out_buffer
+xout3 tap3 clk_270 buffer_mid3 vdd vss out_buffer
+xout4 tap4 out_dummy buffer_mid4 vdd vss out_buffer
 Cload_dummy out_dummy vss 40f ; matched dummy load, the 40 fF that each serializer input presents
 
 * SENSE BUFFERS
-xsense0 tap0 sense0 vdd vss sense_buffer
-xsense1 tap1 sense1 vdd vss sense_buffer
-xsense2 tap2 sense2 vdd vss sense_buffer
-xsense3 tap3 sense3 vdd vss sense_buffer
-xsense4 tap4 sense4 vdd vss sense_buffer
+* Each sense buffer follows its output buffer's first stage, so the mismatch of that stage is
+* common to the clock output and the sense output.
+xsense0 buffer_mid0 sense0 vdd vss sense_buffer
+xsense1 buffer_mid1 sense1 vdd vss sense_buffer
+xsense2 buffer_mid2 sense2 vdd vss sense_buffer
+xsense3 buffer_mid3 sense3 vdd vss sense_buffer
+xsense4 buffer_mid4 sense4 vdd vss sense_buffer
 
 * DETECTORS
 xphase tap0 tap4 tap2 up vdd vss bbpd

@@ -139,28 +139,43 @@ def inner_loads(cell, position):
     return found
 
 
-def buffer_loads(lines, top_ports=()):
-    """What hangs behind each buffer on a tap: (buffer cell, sorted loads on its output)."""
+BUFFERS = ("out_buffer", "sense_buffer")
+
+
+def hung_on(lines, net, top_ports, source):
+    """Loads on net apart from source; a buffer driven from net is followed to its own loads."""
     from touqgen import line
+    loads = []
+    for other in lines:
+        nodes = [word for word in other[1:] if "=" not in word]
+        if other is source or net not in nodes:
+            continue
+        if other[0][0].lower() == "c":
+            loads.append(other[3])
+        elif nodes[-1] in BUFFERS and nodes[0] == net:
+            loads.append((nodes[-1], buffer_outputs(lines, other, top_ports)))
+        else:
+            loads += inner_loads(nodes[-1], nodes.index(net))
+    if net in top_ports:
+        loads.append(line.SERIALIZER_LOAD)
+    return tuple(sorted(loads, key=repr))
+
+
+def buffer_outputs(lines, words, top_ports):
+    nodes = [word for word in words[1:] if "=" not in word]
+    return tuple(hung_on(lines, net, top_ports, words) for net in nodes[1:-1] if net not in ("vdd", "vss"))
+
+
+def buffer_loads(lines, top_ports=()):
+    """What hangs behind each buffer on a tap: (buffer cell, loads on each of its outputs), followed
+    through buffers that those outputs drive."""
     found = {tap: [] for tap in TAPS}
     for words in lines:
         nodes = [word for word in words[1:] if "=" not in word]
-        if words[0][0].lower() != "x" or nodes[-1] not in ("out_buffer", "sense_buffer") or nodes[0] not in found:
+        if words[0][0].lower() != "x" or nodes[-1] not in BUFFERS or nodes[0] not in found:
             continue
-        output = nodes[1]
-        loads = []
-        for other in lines:
-            other_nodes = [word for word in other[1:] if "=" not in word]
-            if other is words or output not in other_nodes:
-                continue
-            if other[0][0].lower() == "c":
-                loads.append(other[3])
-            else:
-                loads += inner_loads(other_nodes[-1], other_nodes.index(output))
-        if output in top_ports:
-            loads.append(line.SERIALIZER_LOAD)
-        found[nodes[0]].append((nodes[-1], tuple(sorted(loads))))
-    return {tap: sorted(items) for tap, items in found.items()}
+        found[nodes[0]].append((nodes[-1], buffer_outputs(lines, words, top_ports)))
+    return {tap: sorted(items, key=repr) for tap, items in found.items()}
 
 
 def tap_loads_of(lines):
@@ -204,6 +219,15 @@ def test_a_missing_serializer_load_is_caught(monkeypatch):
     with pytest.raises(AssertionError):
         test_line_bench_loads_its_taps_as_the_top_level()
 
+
+
+def test_a_missing_sense_load_is_caught(monkeypatch):
+    from touqgen import line
+    real = line.top_level_loads
+    monkeypatch.setattr(line, "top_level_loads", lambda *args, **kwargs: [
+        text for text in real(*args, **kwargs) if not text.startswith("xaverage2 ")])
+    with pytest.raises(AssertionError):
+        test_line_bench_loads_its_taps_as_the_top_level()
 
 # MID-NODE DUMMY
 
