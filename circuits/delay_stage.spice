@@ -29,10 +29,10 @@ xfa7 fine_7 mid fine_7 vdd sg13_lv_pmos w=63.32u l=0.2u ng=64 ad=12.04p as=12.33
 * MID-NODE DUMMY
 * The tap carries an output buffer, a sense buffer and the detector inputs that mid lacks.
 * These gates copy the input devices of those cells, so both halves see the same load.
-xdon vss mid vss vss sg13_lv_nmos w=6u l=0.39u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u ; out_buffer xn1
-xdop vdd mid vdd vdd sg13_lv_pmos w=10.5u l=0.13u ng=1 ad=3.57p as=3.57p pd=21.68u ps=21.68u ; out_buffer xp1
-xdsn vss mid vss vss sg13_lv_nmos w=4.6u l=0.39u ng=1 ad=1.564p as=1.564p pd=9.88u ps=9.88u ; sense_buffer xn1
-xdsp vdd mid vdd vdd sg13_lv_pmos w=7.88u l=0.13u ng=1 ad=2.6792p as=2.6792p pd=16.44u ps=16.44u ; sense_buffer xp1
+xdon vss mid vss vss sg13_lv_nmos w=6u l=0.39u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u ; output buffer first stage, nmos half of its tap share
+xdop vdd mid vdd vdd sg13_lv_pmos w=10.5u l=0.13u ng=1 ad=3.57p as=3.57p pd=21.68u ps=21.68u ; output buffer first stage, pmos half of its tap share
+xdsn vss mid vss vss sg13_lv_nmos w=4.6u l=0.39u ng=1 ad=1.564p as=1.564p pd=9.88u ps=9.88u ; output buffer first stage, the nmos share that was the sense buffer's
+xdsp vdd mid vdd vdd sg13_lv_pmos w=7.88u l=0.13u ng=1 ad=2.6792p as=2.6792p pd=16.44u ps=16.44u ; output buffer first stage, the pmos share that was the sense buffer's
 xddi vss mid vss vss sg13_lv_nmos w=12u l=0.3u ng=6 ad=4.08p as=4.08p pd=28.08u ps=28.08u ; phase detector input device
 xddn vss mid vss vss sg13_lv_nmos w=5.35u l=0.13u ng=1 ad=1.819p as=1.819p pd=11.38u ps=11.38u ; other detector, sampler and divider nmos gates of a tap
 xddp vdd mid vdd vdd sg13_lv_pmos w=7.65u l=0.13u ng=2 ad=2.601p as=2.601p pd=16.66u ps=16.66u ; other detector, sampler and divider pmos gates of a tap

@@ -8,7 +8,7 @@ touqgen is a delay-locked quadrature clock generator for the transmit side of a 
  clk_in --> [rx_dcc] --> [stage 0] -tap0-> [stage 1] -tap1-> [stage 2] -tap2-> [stage 3] -tap3-> [stage 4] -tap4
                           (replica)     |                |                |                |                |
                                    [out_buffer] clk_0  [out_buffer] clk_90 ... clk_180  ... clk_270   [out_buffer] dummy
-                                   [sense_buffer] s0   [sense_buffer] s1   ...              ...       [sense_buffer] dummy
+                                     mid -> [sense_buffer] s0   mid -> s1   ...              ...       mid -> dummy
  tap0 (ref), tap4 (fb) --> [bbpd] --> up                tap0, tap1..tap4 --> [tap_sampler] --> rise[2:0], fall[2:0], active
  tap0 --> [div4] --> clk_ctl (112.5 to 150 MHz)         rx out --> [loss_detector] --> idle, lost
  s0 --> [duty_detector] --> duty_hi
@@ -103,7 +103,7 @@ Every run locks. These runs started from an operating point at full supply, exce
 | fast | 55 | 600 | 49.78 | 49.88 | no | 6.1 |
 
 The phases are read on the schematic top level at the corrected code. Where the bracket is not shown the bench exits without a figure, and the phases printed before it stopped are given here only as a record.
-- The duty detector under mismatch reads 0.84 % at three sigma against its 0.3 % share of the duty budget. Its largest shares are the output buffer's first stage and the sense buffer.
+- The duty detector under mismatch reads 0.53 % at three sigma against its 0.3 % share of the duty budget, after three attempts. The sense buffer now hangs on the output buffer's first stage, so that stage's mismatch is common to the clock and the detector, and the largest share left is the comparator.
 - The update row. The code drivers switch the banks whenever the controller changes a code, and a coarse carry moves an edge by 14 to 58 ps. The row needs each bank half to switch while its node is low.
 - The phase monitor and the drawn phase detector, with their rows and faults.
 

@@ -39,7 +39,9 @@ Each note is a design failure that we met on the way, with its cause and the fix
 - **The sense level follows the line code.** At typical a change of 5 in the fine code moves the sense level by 0.33 %, because stage 0 shares the line's codes. The bench refines the lock code before its check runs.
 - **The detector balanced with the serializer output 0.29 % above 50 %.** The sense and output buffers both add about 1.4 % to the tap's duty on its slow edges, so the detector is judged against the output buffer on the same tap. A bias that set vmid at 0.4975 of the supply cancelled this at typical only, because a fixed ratio does not follow the sense path's drop over corners. The vmid divider's switches are now quarter-width copies of the sense buffer's output devices, so vmid follows that drop. Without mismatch the balance is +0.03, +0.14 and -0.09 % at typical, slow and fast (detector bench).
 - **Chopping did not cancel the detector's offset under mismatch.** In 28 of 30 samples the balance read 2.0 % at three sigma against 0.3 %, with an offset of 4 to 10 mV common to both chop states, and two samples balanced outside the bench's ramp. Runs with mismatch on one block at a time traced the common part to the comparator's input transmission gates (0.46 % sigma). Each chop state passes its inputs through its own pair of gates, the tail's kick flows through them during the decision, and their resistance at mid-rail differs by about 10 % between devices, so that part does not change sign with the swap. The gates are now four times wider and each input is held by a 30 fF cap_cmim, so the kick charges matched capacitors. The ramp now spans 46.5 to 55.5 %.
-- **The duty detector still misses its mismatch row** with 0.84 % at three sigma (30 of 30 samples, mean +0.04 %, sigma 0.27 %, detector bench). The largest share is the output buffer's first stage (0.23 % sigma), against which the detector is judged, and then the sense buffer (0.13 %, its two stages about equal). Both first stages sit on the tap, and the line's range margins leave no room for more gate there. Taking the sense path from the output buffer's first stage would make that mismatch common to clk_0 and the detector and take one load off each tap. It changes the output buffer's ports and every tap's load, and it is not built. This is open.
+- **The duty detector still misses its mismatch row** with 0.84 % at three sigma (30 of 30 samples, mean +0.04 %, sigma 0.27 %, detector bench). The largest share is the output buffer's first stage (0.23 % sigma), against which the detector is judged, and then the sense buffer (0.13 %, its two stages about equal). Both first stages sit on the tap, and the line's range margins leave no room for more gate there. Taking the sense path from the output buffer's first stage would make that mismatch common to clk_0 and the detector and take one load off each tap. It was built next (below).
+- **Sharing the output buffer's first stage took the row from 0.84 to 0.53 %** (30 of 30 samples, mean +0.09 %, sigma 0.14 %, detector bench, schematic). The sense buffer is now one inverter on the output buffer's mid node, and the first stage holds both old first stages' gate, so the tap load and the line's range rows barely move (952, 666 and 1296 MHz bottom, 273.5, 175.7 and 409.6 MHz top). A linear sensitivity script over each device's threshold, length and mobility spread gave 0.27 % sigma for the old buffers, as the sign-off did, and 0.09 % with the shared stage. A 21/0.2 µm output pmos with a 4.6/17.5 µm sense stage read 0.44 % but slowed the clock edge from 30.3 to 36.4 ps, so the output stage is 12/0.13 nmos and 24/0.16 pmos and the sense stage 3/0.26 nmos and 10.5/0.26 pmos (30.1 ps edge, buffers bench). The sense pmos was trimmed without mismatch to balance at +0.002, -0.019 and -0.004 % at typical, slow and fast.
+- **The comparator is now the largest share under mismatch.** Split runs with mismatch on the buffers and the tap driver alone read at most 0.13 % on the six worst seeds of the 30, where the full runs read up to 0.29 %, and adding the comparator's mismatch moved the three worst by 0.17 to 0.20 % although it is chopped. The bench also rounds each chop state's threshold to a decision 0.33 % apart, about 0.05 % sigma on the balance. Three attempts have missed the row (2.0, 0.84 and 0.53 %), and it stays listed.
 - **A duty bench run took 15 to 20 CPU minutes**, against the plan's 5, with two anchor runs and up to four check runs of 29 input cycles. The bench now makes one top-level run from reset in which ngspice is paused after controller edges to set the duty code as the controller would, holds each code to be checked for three controller cycles, and saves every node there. Short branch runs start from those states with the averager preset to its settled value, and their next two decisions, one in each chop state, are the checked ones. A run takes 3.4 to 6.1 CPU minutes, about 60 for the twelve runs of the duty rows, which is more than the sign-off has room for, so the bench runs as ``make duty``.
 - **Code steps inside one run do not give settled decisions.** The receiver follows a duty code change with a time constant of about 2.5 input cycles, and the first cycle after a step down moves 0.08 % the wrong way. Kicks planned on an ideal ladder with that lag overshot by 1 to 3 mV. The branches therefore start from states at their own code.
 - **An averager preset by .ic had no effect.** The kit's cap_cmim has a small resistor in front of its plate, and the plate node kept the first run's charge. The averager's inner nodes are left to the operating point and the preset goes on the outer nodes.
