@@ -326,7 +326,7 @@ The status below is for this tree, from the runs named in the README's results t
      - recorded
    * - R12
      - Comparator bench (offset in both chop states); spacing mismatch row; own row ``duty_detector_mismatch`` (30 samples).
-     - the duty detector under mismatch misses (0.84 % at three sigma against 0.3 %, 30 of 30 samples); the comparator's input switches no longer leave an offset common to both chop states, and the output and sense buffers' first stages are the largest shares; monitor to come
+     - the duty detector under mismatch misses after three attempts (0.53 % at three sigma against 0.3 %, 30 of 30 samples, with the sense buffer on the output buffer's first stage); the comparator is now the largest share; monitor to come
    * - R13
      - The decode test of R1.
      - passes
