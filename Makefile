@@ -80,8 +80,8 @@ power:
 update:
 	$(SIGNOFF) sim $(CONFIG) update --corner $(CORNER) --at fin_mhz=$(FIN)
 
-# The duty bench's twelve runs take about 60 CPU minutes, more than the sign-off has room for,
-# so it runs by hand, in build/hand/CORNER.
+# The duty bench's twelve runs take about 84 CPU minutes, more than the sign-off has room for,
+# so it runs by hand, each point in its own build/hand/duty_CORNER_DUTY_FIN.
 DUTY ?= 45
 duty:
 	TOUQGEN_CORNER=$(CORNER) SIGNOFF_FIN_MHZ=$(FIN) SIGNOFF_DUTY_IN_PCT=$(DUTY) $(PYTHON) benches/duty.py

@@ -13,9 +13,9 @@ Vclk clk_src 0 PULSE(0 {vdd} 0.1n 0.07n 0.07n 0.76333n 1.66667n)
 Rsrc clk_src clk_in 50
 
 * DUTY CODES
-* Codes come in pairs one LSB apart, and the last cycle of each code is measured. At the slow
-* corner the bias settles with a time constant of 3.4 cycles, so a code after a jump is held
-* 28 cycles, one after a carry 24 and one after a single LSB 12.
+* Codes come in pairs one LSB apart, and the last cycle of each code is measured. A code after a
+* jump is held 28 cycles, one after a carry 24 and one after a single LSB 12, well past the few
+* input cycles in which the receiver settles after a code change.
 * The code lists and the step measures are written by scripts/edge_lists.py from the
 * parameters below (pu and pd give each code and its hold in cycles). To change them, edit
 * the parameters and run python3 scripts/edge_lists.py benches/rx_dcc.sp.

@@ -78,22 +78,22 @@ Every run locks. The model agreement misses its 20 % at fast, 450 MHz. There the
 
 ### Not met yet
 
-- The duty rows. The duty bench (`make duty`) corrects the duty code with the model fitted at the corner and checks on transistors that the chopped detector's decisions bracket the corrected code. Its twelve runs take about 60 CPU minutes, so it runs outside the sign-off. Its last full set, from a clean-clone sign-off run of commit cb73a5e, which still held the bench and has the circuits of this tree, shows the bracket at 5 of the 12 points, where the phases read 49.97 to 50.24 %. At the other 7 the receiver's own transients after a duty code change leave the averager presets off by 1 to 3 mV, and the bench gives no figure. The table below gives every point of that set.
+- The duty rows. The duty bench (`make duty`) corrects the duty code with the model fitted at the corner and checks on transistors that the chopped detector's decisions bracket the corrected code. It runs outside the sign-off, because its twelve runs took 84 CPU minutes in their last set. That set, hand runs of commit 6e88d75 with the steered receiver DAC, shows the bracket at 7 of the 12 points, where the phases read 49.76 to 50.47 %. At the other 5 the corrected code sits within about 0.15 mV of the detector's threshold in one chop state, so a settled decision is split or not shown, and at typical, 450 MHz, 55 % the averager presets were 0.3 to 0.7 mV off across the DAC's major carry and the model moved by a code with each branch. The receiver's code transients no longer decide the outcome. The previous receiver gave the bracket at 5 points (commit cb73a5e). The table below gives every point of the last set.
 
 | Corner | Input duty, % | MHz | Lowest phase, % | Highest phase, % | Bracket shown | CPU minutes |
 |---|---|---|---|---|---|---|
-| typ | 45 | 450 | 50.01 | 50.14 | yes | 5.5 |
-| typ | 45 | 600 | 50.16 | 50.24 | yes | 4.6 |
-| typ | 55 | 450 | | | no, the top level's step was 2.22 times the receiver table's | 6.1 |
-| typ | 55 | 600 | 49.99 | 50.24 | yes | 4.4 |
-| slow | 45 | 450 | 49.97 | 50.14 | yes | 4.6 |
-| slow | 45 | 600 | | | no, no settled decisions after four branches | 4.8 |
-| slow | 55 | 450 | 49.96 | 50.06 | no | 4.8 |
-| slow | 55 | 600 | | | no, no settled decisions after four branches | 4.6 |
-| fast | 45 | 450 | | | no, no settled decisions after four branches | 5.8 |
-| fast | 45 | 600 | 50.09 | 50.36 | no | 5.1 |
-| fast | 55 | 450 | 50.09 | 50.22 | yes | 5.5 |
-| fast | 55 | 600 | 49.78 | 49.88 | no | 6.1 |
+| typ | 45 | 450 | 49.89 | 50.07 | yes | 7.5 |
+| typ | 45 | 600 | 50.05 | 50.11 | no, code 37 is 0.03 mV from the threshold in chop 0 | 6.7 |
+| typ | 55 | 450 | | | no, no settled decisions at code -67 after four branches | 8.0 |
+| typ | 55 | 600 | 50.04 | 50.19 | yes | 6.8 |
+| slow | 45 | 450 | 49.92 | 50.06 | no, the chop states split at the corrected code | 5.7 |
+| slow | 45 | 600 | 50.09 | 50.34 | yes | 5.3 |
+| slow | 55 | 450 | 49.97 | 50.07 | yes | 6.2 |
+| slow | 55 | 600 | 49.76 | 50.10 | yes | 6.4 |
+| fast | 45 | 450 | 50.44 | 50.47 | yes | 8.1 |
+| fast | 45 | 600 | 50.11 | 50.32 | yes | 7.7 |
+| fast | 55 | 450 | 49.97 | 50.17 | no, presets 0.7 to 1.9 mV off at codes -95 and -96 | 8.0 |
+| fast | 55 | 600 | 49.72 | 49.89 | no, code -68 is 0.11 mV from the threshold in chop 1 | 7.1 |
 
 The phases are read on the schematic top level at the corrected code. Where the bracket is not shown the bench exits without a figure, and the phases printed before it stopped are given here only as a record.
 - The duty detector under mismatch reads 0.84 % at three sigma against its 0.3 % share of the duty budget. Its largest shares are the output buffer's first stage and the sense buffer.
