@@ -219,4 +219,9 @@ Cw_a a vss 2f ; estimated wire load
 Cw_b b vss 2f ; estimated wire load
 Cw_c c vss 1f ; estimated wire load
 Cw_e e vss 2f ; estimated wire load
+* OPERATING POINT
+* Guesses for the bias nodes, taken at slow and code 0. Without them the operating point of
+* a deck that holds the signal nodes (the jitter bench's noise points) falls back to gmin
+* stepping every time.
+.nodeset v(dpd)=0.67 v(dpu)=0.67 v(npd)=0.31 v(npu)=0.31 v(ppd)=0.68 v(ppu)=0.68 v(spd0)=0.65 v(spd1)=0.64 v(spd2)=0.62 v(spd3)=0.59 v(spd4)=0.56 v(spd5)=0.53 v(spd6)=0.49 v(spu0)=0.65 v(spu1)=0.64 v(spu2)=0.62 v(spu3)=0.59 v(spu4)=0.56 v(spu5)=0.53 v(spu6)=0.49 v(tpd)=1.04 v(tpu)=1.04 v(vbn)=0.34 v(ypd)=0.48 v(ypu)=0.48 v(za)=0.43 v(zb)=0.43
 .ends rx_dcc
