@@ -30,6 +30,11 @@ Each note is a design failure that we met on the way, with its cause and the fix
 - **The receiver output was first sized for an inverter load.** A stage input is about 0.3 pF, and a three-stage taper now drives it.
 - **The comparator favoured its previous decision** by more than 2 mV, because its NAND latch loaded the StrongARM outputs with a state-dependent capacitance. Equal inverters now buffer both outputs.
 - **Kickback through unequal source impedances became an offset that chopping cannot remove.** The averager output has 0.7 pF and the first bias filter 1.9 pF. The bias filter became 0.7 pF behind 8 kΩ, which still left 30 kΩ against 8 kΩ behind the two comparator inputs, and the comparator's pumped input current turned that into up to 1.7 mV at slow. vmid now comes from equal 20 kΩ legs whose source and filter copy the averager's three sections, so both inputs see the same impedance down to DC.
+- **A DAC carry swung the output duty by 1.5 % for several cycles.** An off leg's source node collapsed to 0 V, 573 mV below its on value. When bits 0 to 5 switched on across the -64 to -63 carry (typical, 450 MHz) those nodes charged from the DAC node, which dipped by 82 mV, and zb rose by 10.9 mV, so the duty moved -0.73, -1.53, -0.91 and -0.44 % in cycles 0 to 3 against a final step of 0.067 % (receiver-only probe deck). Every leg now conducts at every code and is steered between the DAC node and a dump node, which a small amplifier holds within a few mV of the DAC node.
+- **Steering alone left switch charge and a dump-node offset.** A single LSB first moved 0.015 % the wrong way from the switch's channel charge, and at slow, 450 MHz a dump diode 117 mV below the DAC node dipped the -24 to -23 carry by 0.22 %. A 3/8-width dummy driven by the complement takes back the charge, the DAC runs at four times the current so that charge is small against an LSB, and the amplifier's sense input is 0.7 of its partner to cancel its systematic offset.
+- **Binary switch widths skewed a carry into a glitch.** Bit 6's gate switched 250 ps after bit 0's, and with the larger DAC current the -63 to -64 carry moved 0.155 % the wrong way. Every bit now has the same switch, dummy and drivers, so the bits of a carry switch together, at the cost of about -0.5 LSB of DNL at the major carry from the 64-unit leg's switch drop.
+- **The steered DAC settles a single step or a carry within 0.05 % from the second input cycle in 37 of 39 cases** (receiver-only probe, every corner, 450 and 600 MHz), with at most 0.018 % the wrong way. Slow, 600 MHz, 1 to 0 and typical, 450 MHz, -23 to -24 leave 0.065 %. za and zb's diodes run at four times the current, which brings their time constant to about 0.9 input cycles at slow.
+- **The larger DAC current cost pull-down range at fast.** The rx_dcc bench reads 187.5 and -174.7 ps at fast against the ±180 ps budget, 3.89 ps for the largest step at slow against 4 ps, and monotonic codes. Raising the pull-down shares to win back the fast range pushed the slow step past 4 ps, and it is listed. The receiver has 164 devices where it had 64, so its bench takes 11.5 CPU minutes a corner and the duty bench about 40 % longer. The bias nodes carry `.nodeset` guesses, without which every noise point of the jitter bench needed gmin stepping.
 - **Open:** a 35 % input is within the receiver's range at typical and slow (about 280 and 410 ps against the 250 ps it needs at 600 MHz), so there only the controller's end-of-code check can flag it, and only at fast is it out of range.
 
 ## Duty bench and duty detector
