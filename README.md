@@ -16,7 +16,7 @@ touqgen is a delay-locked quadrature clock generator for the transmit side of a 
  up, rise, fall, active, duty_hi, lost --> [touqgen_ctrl, SystemVerilog] --> codes, chop, lost_clear, locked, duty_fault
 ```
 
-Stage 0 is a replica outside the loop, so tap 0 has the same slew and load as taps 1 to 4. The receiver's bias holds its starving gates on 0.22 pF each and needs up to 23 ns after the supply comes up to start toggling, so `rst_n` must stay low for at least 100 ns after power-up (own row `receiver_start`). The controller's code outputs reach the banks through transistor code drivers inside the line, two inverters a bank line with equal fanout across the bits and 20 pF of local decoupling, so every bench that drives codes drives those drivers. The loop holds the delay from tap 0 to tap 4 at one input period, so each stage is a quarter period. Each stage is two equal inverters, and each inverter drives half of the stage's 5-bit cap_cmim coarse bank and 8-bit switched MOS-capacitor fine bank, so a P/N imbalance moves both edges alike.
+Stage 0 is a replica outside the loop, so tap 0 has the same slew and load as taps 1 to 4. The receiver's bias holds its starving gates on 0.22 pF each and needs up to 8.2 ns after the supply comes up to start toggling, so `rst_n` must stay low for at least 100 ns after power-up (own row `receiver_start`). The controller's code outputs reach the banks through transistor code drivers inside the line, two inverters a bank line with equal fanout across the bits and 20 pF of local decoupling, so every bench that drives codes drives those drivers. The loop holds the delay from tap 0 to tap 4 at one input period, so each stage is a quarter period. Each stage is two equal inverters, and each inverter drives half of the stage's 5-bit cap_cmim coarse bank and 8-bit switched MOS-capacitor fine bank, so a P/N imbalance moves both edges alike.
 
 ## Results
 
