@@ -231,8 +231,8 @@ def receiver_deck(corner, frequency_hz=FREQUENCY_HZ, codes=RX_CODES, cycles=6):
         "Rclk clk_src clk_in 50\n"
         f"Xrx clk_in out {_bits('pu', 7)} {_bits('pd', 7)} vdd vss rx_dcc\n"
         f"Xstage out tap {' '.join(['vss'] * 13)} vdd vss delay_stage\n"
-        "Xsense tap sense vdd vss sense_buffer\n"
-        "Xbuffer tap clk_out vdd vss out_buffer\n"
+        "Xbuffer tap clk_out buffer_mid vdd vss out_buffer\n"
+        "Xsense buffer_mid sense vdd vss sense_buffer\n"
         "Cout clk_out vss 40f\n"
         "Csense sense vss 10f\n"
         + _code_sources("pu", 7) + _code_sources("pd", 7)
@@ -249,7 +249,7 @@ def receiver_deck(corner, frequency_hz=FREQUENCY_HZ, codes=RX_CODES, cycles=6):
 def detector_deck(corner, ramp_v=COMPARATOR_RAMP_V, decisions=COMPARATOR_DECISIONS, clock_hz=CLK_CTL_HZ):
     """Averager step response and comparator triangles in both chop states, in one netlist.
 
-    The averager under test is fed by a sense buffer from a step and loaded by an estimated
+    The averager under test is fed by the sense path from a step and loaded by an estimated
     comparator input. A comparator there would start with its input at 0 V, where the operating
     point fails on a singular matrix. The comparator under test sees a triangle through one
     averager on each input, so its kickback meets the source impedance that it has in the loop.
@@ -269,7 +269,9 @@ def detector_deck(corner, ramp_v=COMPARATOR_RAMP_V, decisions=COMPARATOR_DECISIO
         # averager step
         f"Vstep step_src 0 PULSE(0 {{vdd}} {period} {edge} {edge} 1 2)\n"
         "Rstep step_src step 50\n"
-        "Xsense step sensed vdd vss sense_buffer\n"
+        "Xbuffer step step_out buffer_mid vdd vss out_buffer\n"
+        "Cbuffer step_out vss 40f ; serializer input\n"
+        "Xsense buffer_mid sensed vdd vss sense_buffer\n"
         "Xaverager sensed averaged vdd vss averager\n"
         "Cload averaged vss 10f ; comparator input pair, estimated\n"
 
