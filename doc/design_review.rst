@@ -311,7 +311,7 @@ The status below is for this tree, from the runs named in the README's results t
      - passes; a bbpd run with the real line taps is to come
    * - R7
      - rx_dcc bench: range and step at each corner; the averager bench's time constant; the model bench's cold lock with duty correction.
-     - range and step met with no margin (181 ps at fast, 3.92 ps at slow); duty rows to come
+     - with the steered DAC the step is 3.89 ps at slow and the falling-edge range 174.7 ps at fast, short of the ±180 ps budget (``receiver_range_fast`` in the pending list); duty rows outside the sign-off
    * - R8
      - Model bench drift in coarse steps at each corner and the relock row, now with the relock walk of R22.
      - the drift at fast is 3.7 coarse steps, beyond the 3.0 that one code either side and half the fine range cover, and the walk takes it: relock 1.64 µs at fast, worst over drift direction and kept-code position
