@@ -85,22 +85,22 @@ Every run locks. These runs started from an operating point at full supply, exce
 
 ### Not met yet
 
-- The duty rows. The duty bench (`make duty`) corrects the duty code with the model fitted at the corner and checks on transistors that the chopped detector's decisions bracket the corrected code. It runs outside the sign-off, because its twelve runs took 84 CPU minutes in their last set. That set, hand runs of commit 6e88d75 with the steered receiver DAC, shows the bracket at 7 of the 12 points, where the phases read 49.76 to 50.47 %. At the other 5 the corrected code sits within about 0.15 mV of the detector's threshold in one chop state, so a settled decision is split or not shown, and at typical, 450 MHz, 55 % the averager presets were 0.3 to 0.7 mV off across the DAC's major carry and the model moved by a code with each branch. The receiver's code transients no longer decide the outcome. The previous receiver gave the bracket at 5 points (commit cb73a5e). The table below gives every point of the last set.
+- The duty rows. The duty bench (`make duty`) corrects the duty code with the model fitted at the corner and checks on transistors that the chopped detector's decisions bracket the corrected code. It runs outside the sign-off, because its twelve runs took 56 CPU minutes in their last set. That set, hand runs of commit 409b41a (the circuits of this tree, with the steered receiver DAC and the shared output buffer stage), shows the bracket at 8 of the 12 points, and every phase at every point reads 49.73 to 50.51 %. The 4 points without a bracket are all at 450 MHz. There the corrected code sits within 0.01 to 0.35 mV of the detector's threshold, less than what the averager still settles in the branch runs, so a settled decision cannot be shown. Before the steered DAC the receiver's own transients decided 7 of the 12 points.
 
 | Corner | Input duty, % | MHz | Lowest phase, % | Highest phase, % | Bracket shown | CPU minutes |
 |---|---|---|---|---|---|---|
-| typ | 45 | 450 | 49.89 | 50.07 | yes | 7.5 |
-| typ | 45 | 600 | 50.05 | 50.11 | no, code 37 is 0.03 mV from the threshold in chop 0 | 6.7 |
-| typ | 55 | 450 | | | no, no settled decisions at code -67 after four branches | 8.0 |
-| typ | 55 | 600 | 50.04 | 50.19 | yes | 6.8 |
-| slow | 45 | 450 | 49.92 | 50.06 | no, the chop states split at the corrected code | 5.7 |
-| slow | 45 | 600 | 50.09 | 50.34 | yes | 5.3 |
-| slow | 55 | 450 | 49.97 | 50.07 | yes | 6.2 |
-| slow | 55 | 600 | 49.76 | 50.10 | yes | 6.4 |
-| fast | 45 | 450 | 50.44 | 50.47 | yes | 8.1 |
-| fast | 45 | 600 | 50.11 | 50.32 | yes | 7.7 |
-| fast | 55 | 450 | 49.97 | 50.17 | no, presets 0.7 to 1.9 mV off at codes -95 and -96 | 8.0 |
-| fast | 55 | 600 | 49.72 | 49.89 | no, code -68 is 0.11 mV from the threshold in chop 1 | 7.1 |
+| typ | 45 | 450 | 49.91 | 50.18 | yes | 5.2 |
+| typ | 45 | 600 | 49.98 | 50.24 | yes | 3.5 |
+| typ | 55 | 450 | 50.02 | 50.11 | no, decision margin 0.01 mV against 0.20 mV still settling | 4.5 |
+| typ | 55 | 600 | 50.09 | 50.32 | yes | 4.5 |
+| slow | 45 | 450 | 49.79 | 50.01 | no, decision margin 0.09 mV against 0.17 mV still settling | 3.7 |
+| slow | 45 | 600 | 49.82 | 50.09 | yes | 4.3 |
+| slow | 55 | 450 | 49.73 | 50.18 | no, decision margin 0.02 mV against 0.22 mV still settling | 4.7 |
+| slow | 55 | 600 | 49.74 | 50.02 | yes | 4.1 |
+| fast | 45 | 450 | 50.35 | 50.51 | no, decision margin 0.35 mV against 0.35 mV still settling | 5.6 |
+| fast | 45 | 600 | 50.11 | 50.32 | yes | 5.5 |
+| fast | 55 | 450 | 50.10 | 50.45 | yes | 5.3 |
+| fast | 55 | 600 | 50.06 | 50.17 | yes | 5.1 |
 
 The phases are read on the schematic top level at the corrected code. Where the bracket is not shown the bench exits without a figure, and the phases printed before it stopped are given here only as a record.
 - The duty detector under mismatch reads 0.53 % at three sigma against its 0.3 % share of the duty budget, after three attempts. The sense buffer now hangs on the output buffer's first stage, so that stage's mismatch is common to the clock and the detector, and the largest share left is the comparator.
