@@ -50,7 +50,8 @@ Each note is a design failure that we met on the way, with its cause and the fix
 - **A duty bench run took 15 to 20 CPU minutes**, against the plan's 5, with two anchor runs and up to four check runs of 29 input cycles. The bench now makes one top-level run from reset in which ngspice is paused after controller edges to set the duty code as the controller would, holds each code to be checked for three controller cycles, and saves every node there. Short branch runs start from those states with the averager preset to its settled value, and their next two decisions, one in each chop state, are the checked ones. A run takes 3.4 to 6.1 CPU minutes, about 60 for the twelve runs of the duty rows, which is more than the sign-off has room for, so the bench runs as ``make duty``.
 - **Code steps inside one run do not give settled decisions.** The receiver follows a duty code change with a time constant of about 2.5 input cycles, and the first cycle after a step down moves 0.08 % the wrong way. Kicks planned on an ideal ladder with that lag overshot by 1 to 3 mV. The branches therefore start from states at their own code.
 - **An averager preset by .ic had no effect.** The kit's cap_cmim has a small resistor in front of its plate, and the plate node kept the first run's charge. The averager's inner nodes are left to the operating point and the preset goes on the outer nodes.
-- **The receiver's carries defeat the bracket at 7 of 12 points.** Across the DAC's major carry (-64 to -63, typical, 450 MHz) the output duty swings by about 1 % for more than eight input cycles, and at slow a carry on bits 0 to 3 (-24 to -23) dips it by 0.4 % for about six cycles, with 0.1 % still moving after three controller cycles. The presets are then 1 to 3 mV off, the model moves by a code with every branch, and the bench runs out of branches or cannot show settled decisions. At the other 5 points the phases read 49.97 to 50.24 %. The bench needs a receiver whose code changes settle within a few input cycles, or holds longer than the sign-off allows. This is open.
+- **The receiver's carries defeat the bracket at 7 of 12 points.** Across the DAC's major carry (-64 to -63, typical, 450 MHz) the output duty swings by about 1 % for more than eight input cycles, and at slow a carry on bits 0 to 3 (-24 to -23) dips it by 0.4 % for about six cycles, with 0.1 % still moving after three controller cycles. The presets are then 1 to 3 mV off, the model moves by a code with every branch, and the bench runs out of branches or cannot show settled decisions. At the other 5 points the phases read 49.97 to 50.24 %. The bench needs a receiver whose code changes settle within a few input cycles, or holds longer than the sign-off allows.
+- **With the steered receiver DAC the bracket shows at 8 of 12 points** (hand runs of commit 409b41a, 3.5 to 5.6 CPU minutes each), and every phase reads 49.73 to 50.51 %. The 4 left are all at 450 MHz, where the corrected code sits 0.01 to 0.35 mV from the detector's threshold while the averager still settles by 0.17 to 0.35 mV in the branch runs, so the bench cannot show a settled decision. Longer branch runs or a preset from a longer first run would show them, at more CPU time. The duty rows stay outside the sign-off.
 
 ## Phase detector, sampler, divider and loss detector
 
