@@ -25,7 +25,7 @@ PARENTS = ["delay_line", "duty_detector", "touqgen"]
 
 MINIMUM_STEPS = 10         # initial phase error the run must carry, in top-level fine steps
 MAX_CYCLES = 130           # controller cycles at most; a run stops once lock has been held
-TOP_CYCLES = 6             # input cycles of each fixed-code run, settled after three
+TOP_CYCLES = 12            # input cycles of each fixed-code run; the receiver settles within eight
 TOP_SPAN = 48              # fine codes between the two fixed-code runs
 RESET_NS = 2.0
 MODEL_CYCLES = 80          # controller cycles of the modelled step
@@ -110,10 +110,11 @@ def initial_conditions(vdd: float) -> list[str]:
 # Both decks start from a supply that ramps up from zero, as the line bench does, so that the
 # switched-off coarse plates start where they run. From an operating point at full supply the
 # slow corner's line at coarse 0 read up to 63 ps off its running delay after six input cycles, and
-# 3 ps after forty. The receiver's bias nodes charge their hold caps from microamps, which takes
-# about 45 ns at slow, so they start at their values in an operating point at full supply.
+# 3 ps after forty. The receiver's bias nodes charge their hold caps from microamps, so every
+# receiver node starts at its value in an operating point at full supply. Its period still moves
+# by up to 25 ps over the first five input cycles at slow, which the fixed-code runs wait out.
 def receiver_bias(corner, fin_mhz: float, coarse: int, fine: int) -> list[str]:
-    """.ic lines for the receiver's nodes that sit between the rails at full supply."""
+    """.ic lines for every receiver node, at its value in an operating point at full supply."""
     text = top_level_deck(corner, fin_mhz, coarse, [fine], bias=None)
     log = run_deck(text, corner.folder, "receiver_bias").read_text(errors="replace")
     values = {name: float(value) for name, value in
@@ -122,7 +123,7 @@ def receiver_bias(corner, fin_mhz: float, coarse: int, fine: int) -> list[str]:
         raise SimulationError(f"no receiver node in the operating point of {corner.folder / 'receiver_bias.log'}")
     vdd = corner.vdd
     return [f".ic v({name})={value:.6g}" for name, value in sorted(values.items())
-            if 0.05 * vdd < value < 0.95 * vdd]
+            if -0.05 * vdd < value < 1.05 * vdd]
 
 
 # DECK
