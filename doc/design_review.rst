@@ -380,7 +380,7 @@ The status below is for this tree, from the runs named in the README's results t
      - passes: N corrected to 97 (true 97.4), the second carry moves the line by 1.2 ps
    * - R24
      - Measured run times below.
-     - the loop runs the two-run substitute at every corner, where every whole run is now past 30 minutes a corner; the duty bench runs outside the sign-off; ``.ci/run`` took 40 minutes on a clean clone (commit 322dd4b); see below and the pending list
+     - the loop runs the two-run substitute at every corner, where every whole run is past 30 minutes a corner, and its reference run now ends with a phase step for the model agreement (11.0 to 11.9 CPU minutes for the transistor part); the duty bench runs outside the sign-off; ``.ci/run`` took 40 minutes on a clean clone (commit 871feaa); see below and the pending list
    * - R25
      - The flow's constraints describe the retimed ``up``; the ``update`` bench on the old code lines.
      - done; 127 to 128 moves an edge by 1.7 to 6.3 ps with the code drivers, and the locked runs crossed no many-bit change, so the update hit does not explain why 450 MHz dithered more (the time step does, see R9)
@@ -414,7 +414,7 @@ CPU time of one run on one core, schematic, from the clean-clone sign-off run of
      - CPU time a run
    * - loop, two-run substitute
      - 6 (3 corners, 450 and 600 MHz)
-     - 7.7 to 9.0 minutes, of which the ten transistor reference cycles at a hundredth of a period take about 6
+     - 12.8 to 13.6 minutes, of which the ten transistor reference cycles and the phase step at a hundredth of a period take 11.0 to 11.9 (clean-clone run of commit bfcb649)
    * - loop, whole transistor settling run (``make loop-full``, outside the sign-off)
      - none
      - 17.4 to 21.0 minutes with the search at a hundredth of a period (typical and fast)
@@ -450,7 +450,7 @@ CPU time of one run on one core, schematic, from the clean-clone sign-off run of
      - seconds
    * - duty (``make duty``, outside the sign-off)
      - none
-     - 4.4 to 6.1 minutes, about 60 for the twelve points of the duty rows
+     - 3.5 to 5.6 minutes, about 56 for the twelve points of the duty rows (hand runs of commit 409b41a)
    * - block benches (rx_dcc, tap_sampler, div4, bbpd, comparator, averager, loss_detector, buffers)
      - div4 (3 runs) and the phase detector's own configuration (3 runs)
      - 8 minutes (rx_dcc) down to 4 s (buffers)
