@@ -80,7 +80,7 @@ power:
 update:
 	$(SIGNOFF) sim $(CONFIG) update --corner $(CORNER) --at fin_mhz=$(FIN)
 
-# The duty bench's twelve runs take about 84 CPU minutes, more than the sign-off has room for,
+# The duty bench's twelve runs take about 56 CPU minutes, more than the sign-off has room for,
 # so it runs by hand, each point in its own build/hand/duty_CORNER_DUTY_FIN.
 DUTY ?= 45
 duty:

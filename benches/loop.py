@@ -112,7 +112,7 @@ def initial_conditions(vdd: float) -> list[str]:
 # slow corner's line at coarse 0 read up to 63 ps off its running delay after six input cycles, and
 # 3 ps after forty. The receiver's bias nodes charge their hold caps from microamps, so every
 # receiver node starts at its value in an operating point at full supply. Its period still moves
-# by up to 25 ps over the first five input cycles at slow, which the fixed-code runs wait out.
+# by up to 23 ps over the first five input cycles at slow, which the fixed-code runs wait out.
 def receiver_bias(corner, fin_mhz: float, coarse: int, fine: int) -> list[str]:
     """.ic lines for every receiver node, at its value in an operating point at full supply."""
     text = top_level_deck(corner, fin_mhz, coarse, [fine], bias=None)
