@@ -82,7 +82,7 @@ The bench host writes a lock window of 48 decisions (64 after reset). The lock c
 | fast, 450 (ramped start) | 1 | 17.1 | 48 | 24.6 | 3.2 | 25.0 |
 | fast, 600 | 1 | 15.1 | 48 | 7.2 | 4.2 | 21.0 |
 
-Every run locks. These runs started from an operating point at full supply, except the one marked, which was made on this tree with the ramped start. At fast, 450 MHz the whole run misses the model agreement either way, and the cause is the anchoring, not the start. Across the crossing (fine 161 to 163) the measured error rises by 1.9 and 2.4 ps a code against 0.8 ps elsewhere, in the whole run and in the sign-off's reference cycles alike. The whole run's locked hold is still walking down from fine 164 with 3.3 ps of error, so correcting its mean code by that error over the line bench's step puts the model's lock three codes below the crossing. The substitute anchors on reference cycles that dither evenly about the crossing and reads 14.5 % there. The extra step across the crossing is the phase detector's own, since its input load depends on its decision and moves the error by about 1.5 ps when `up` turns high (listed as `bbpd_decision_load`). The dither is above the 3 ps stretch goal in every run.
+Every run locks. These runs started from an operating point at full supply, except the one marked, which was made at commit ae45cda with the ramped start, before the steered receiver and the shared output buffer stage. At fast, 450 MHz the whole run misses the model agreement either way, and the cause is the anchoring, not the start. Across the crossing (fine 161 to 163) the measured error rises by 1.9 and 2.4 ps a code against 0.8 ps elsewhere, in the whole run and in the sign-off's reference cycles alike. The whole run's locked hold is still walking down from fine 164 with 3.3 ps of error, so correcting its mean code by that error over the line bench's step puts the model's lock three codes below the crossing. The substitute anchors on reference cycles that dither evenly about the crossing and reads 14.5 % there. The extra step across the crossing is the phase detector's own, since its input load depends on its decision and moves the error by about 1.5 ps when `up` turns high (listed as `bbpd_decision_load`). The dither is above the 3 ps stretch goal in every run.
 
 ### Not met yet
 

@@ -95,7 +95,7 @@ Each note is a design failure that we met on the way, with its cause and the fix
 - **A whole transistor settling run did not fit the time budget with the code registers in the line** (24 to 37 CPU minutes with its search). Without them, and with the run stopped once lock has been held for 16 cycles, one run takes 12.8 to 18.8 CPU minutes, 26.4, 31.6 and 29.1 minutes for the two runs of the typical, slow and fast corners. A trial sign-off with whole runs at typical and fast was on course for about 50 minutes, against the 45 that CI must keep, so the loop bench runs the specification's two-run substitute at every corner: a settling run with ramp stages fitted to the corner's line sweep around the Verilated controller, and ten controller cycles on transistors from the top level's lock code, which must count four input edges a cycle and correct every error over one fine step the right way. At typical and fast that was at first a departure from the specification's 30-minute condition. With the loop bench's step cut to a hundredth of a period (Code path, last note) the two whole runs take 37.0 minutes at typical and 40.5 at fast, so every corner is now past it. The bench host writes a lock window of 48 decisions (64 after reset), and the lock criterion is the controller's own. The whole transistor runs are ``make loop-full``, and their figures are in the README.
 - **Dither above the 3 ps stretch goal.** The locked fine code still moves by up to two steps. The whole transistor runs at a 50th of a period gave 3.7 to 4.5 ps peak to peak at 600 MHz and 4.2 to 10.5 ps at 450 MHz, most at fast, and at a 100th they give 4.1 to 5.6 ps at typical and fast. At typical, 600 MHz about 2.3 ps of it is code movement and about 1 ps edge spread at a constant code. Many-bit fine changes on ideal code lines move a single edge by 5.2 ps at 450 MHz and 5.4 ps at 600 MHz (127 to 128), about equally, so they do not explain why 450 MHz dithers more. The time step does (Code path, last note), and these runs were taken at a 50th of a period.
 - **The substitute gives no transistor step for the model agreement.** We tried a step of the input frequency after the ten reference cycles, on the same transistor run, with the RTL loop model taking the same period step at the same controller cycle (commit ea1e4bd, taken back in the next commit). With the model's line on the top level's open-loop fine step it read 8.5 % at typical, 600 MHz and 11.1 % at fast, 450 MHz, but 26 % at typical, 450 MHz. Reanalysed with the line bench's fine step, the same runs read 34 % there, and at fast, 450 MHz the model had not crossed lock within 26 cycles. Two things spoil the comparison. The step lands on whatever dither state each loop is in, so the two can move one or two codes apart before either turns. At 450 MHz the transistor slew stalls and jumps (three cycles without progress at fine 166 to 168 at fast) and overshoots past lock by five fine steps against the model's three, while a hand sweep of the line bench over fine 150 to 185 at that corner read every step between 0.69 and 0.84 ps. These runs stepped at a 50th of a period, whose numerical spread at 450 MHz (Code path, last note) is the size of those stalls. The run also cost five CPU minutes more a corner. We took it back. The substitute now takes a phase step instead. After the reference cycles the bench host writes a fine code 12 below the lock code and issues its two track commands again, so the transistor loop and the RTL model start the step from the same preset with their pipelines lined up, as the settling runs do. With the ramped start (next note) it reads 8.4 to 16.4 % at the three corners (sign-off run of commit 871feaa). Most of it is the model's fine step, which is the line bench's and 5 to 10 % smaller than the top level's at the lock codes, since the line bench times isolated edges. The reference run grows from 28 to about 52 controller cycles, and took 12.5 to 16.3 CPU minutes on a shared machine against about 6 before.
-- **The whole run at fast, 450 MHz still misses the model agreement with the ramped start** (24.6 % against 26.0 %, make loop-full on this tree). The measured error rises by 1.9 and 2.4 ps a code across fine 161 to 163, against 0.8 ps elsewhere, and its locked hold is still walking down from fine 164 with 3.3 ps of error. Anchoring the model on that hold with the line bench's step puts its lock three codes below the crossing. The step across the crossing shows in the substitute's reference cycles too, so it belongs to the top level near lock and not to the start. It is the phase detector's decision-dependent load (next note).
+- **The whole run at fast, 450 MHz still misses the model agreement with the ramped start** (24.6 % against 26.0 %, make loop-full at commit ae45cda). The measured error rises by 1.9 and 2.4 ps a code across fine 161 to 163, against 0.8 ps elsewhere, and its locked hold is still walking down from fine 164 with 3.3 ps of error. Anchoring the model on that hold with the line bench's step puts its lock three codes below the crossing. The step across the crossing shows in the substitute's reference cycles too, so it belongs to the top level near lock and not to the start. It is the phase detector's decision-dependent load (next note).
 - **The steered receiver needs eight input cycles to settle in the fixed-code runs.** The first clean-clone sign-off run with it (commit bfcb649) failed the loop at slow, 600 MHz. The six-cycle fixed-code runs saw tap 0's period at 1644, 1642, 1661 and 1665 ps against 1666.7 ps, so they put the lock code at fine 125 while the loop's zero lay at 132.7, and the phase step from 12 below the estimate did not cross zero within its 20 cycles. Fourteen cycles settle from the seventh on and give fine 133.5 (hand run of the top level at slow). Every receiver node now starts from the operating point, and the fixed-code runs take twelve cycles and average the last three.
 - **The closed loop's zero sits above the fixed-code lock code.** In the reference cycles the error crosses zero at fine 165.4, 112, 122.1 and 161.5 at typical 600 and 450 MHz and fast 600 and 450 MHz, where the fixed-code runs interpolate 164.1, 110.5, 118 and 158.2. At slow the two agree within 0.8 codes. A 24-cycle fixed-code run at fast, 450 MHz, fine 160 (hand run of the top level) shows two causes. The line still settles by 1.5 ps over the first ten input cycles after the ramped start, which the six-cycle runs do not wait for. When the error crosses zero the phase detector's `up` turns high and the error drops by another 1.5 ps within two cycles, and then holds at -1.87 ps. So the detector's input load depends on its decision, which is a hysteresis of about 1.5 ps in the loop and the kink that the reference cycles show across the crossing. The fixed-code runs now take twelve cycles (next note but one). In the sign-off run of commit 871feaa the reference cycles' zero lies within 0.7 to 1.7 codes of the fixed-code lock code at every corner, inside the limit cycle of 7 codes, and the detector's decision-dependent load is listed.
 - **The fixed-code top-level runs misplaced the lock code at slow.** At slow, 600 MHz they put it at fine 85 with 1.70 ps a code, while the closed loop walks through 85 to 129 at 1.33 ps a code, so the reference cycles started 38 fine steps from lock. The runs started from an operating point at full supply, which leaves every switched-off coarse plate at vss under a high node, and at coarse 0 all 31 units a half are off. Six input cycles from that start read the line 41 ps long at fine 61 and 63 ps long at fine 109 against a ramped start, and forty cycles still read 3 ps long (hand runs of the top level at slow, 600 MHz). Both loop decks now ramp the supply up from zero as the line bench does, and the fixed-code runs give fine 125 at 1.38 ps a code. The reference cycles there start 0.7 ps from lock (loop bench, slow).
