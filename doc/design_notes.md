@@ -98,7 +98,7 @@ Each note is a design failure that we met on the way, with its cause and the fix
 - **The whole run at fast, 450 MHz still misses the model agreement with the ramped start** (24.6 % against 26.0 %, make loop-full at commit ae45cda). The measured error rises by 1.9 and 2.4 ps a code across fine 161 to 163, against 0.8 ps elsewhere, and its locked hold is still walking down from fine 164 with 3.3 ps of error. Anchoring the model on that hold with the line bench's step puts its lock three codes below the crossing. The step across the crossing shows in the substitute's reference cycles too, so it belongs to the top level near lock and not to the start. It is the phase detector's decision-dependent load (next note).
 - **The steered receiver needs eight input cycles to settle in the fixed-code runs.** The first clean-clone sign-off run with it (commit bfcb649) failed the loop at slow, 600 MHz. The six-cycle fixed-code runs saw tap 0's period at 1644, 1642, 1661 and 1665 ps against 1666.7 ps, so they put the lock code at fine 125 while the loop's zero lay at 132.7, and the phase step from 12 below the estimate did not cross zero within its 20 cycles. Fourteen cycles settle from the seventh on and give fine 133.5 (hand run of the top level at slow). Every receiver node now starts from the operating point, and the fixed-code runs take twelve cycles and average the last three.
 - **The closed loop's zero sits above the fixed-code lock code.** In the reference cycles the error crosses zero at fine 165.4, 112, 122.1 and 161.5 at typical 600 and 450 MHz and fast 600 and 450 MHz, where the fixed-code runs interpolate 164.1, 110.5, 118 and 158.2. At slow the two agree within 0.8 codes. A 24-cycle fixed-code run at fast, 450 MHz, fine 160 (hand run of the top level) shows two causes. The line still settles by 1.5 ps over the first ten input cycles after the ramped start, which the six-cycle runs do not wait for. When the error crosses zero the phase detector's `up` turns high and the error drops by another 1.5 ps within two cycles, and then holds at -1.87 ps. So the detector's input load depends on its decision, which is a hysteresis of about 1.5 ps in the loop and the kink that the reference cycles show across the crossing. The fixed-code runs now take twelve cycles (next note but one). In the sign-off run of commit 871feaa the reference cycles' zero lies within 0.7 to 1.7 codes of the fixed-code lock code at every corner, inside the limit cycle of 7 codes, and the detector's decision-dependent load is listed.
-- **The fixed-code top-level runs misplaced the lock code at slow.** At slow, 600 MHz they put it at fine 85 with 1.70 ps a code, while the closed loop walks through 85 to 129 at 1.33 ps a code, so the reference cycles started 38 fine steps from lock. The runs started from an operating point at full supply, which leaves every switched-off coarse plate at vss under a high node, and at coarse 0 all 31 units a half are off. Six input cycles from that start read the line 41 ps long at fine 61 and 63 ps long at fine 109 against a ramped start, and forty cycles still read 3 ps long (hand runs of the top level at slow, 600 MHz). Both loop decks now ramp the supply up from zero as the line bench does, and the fixed-code runs give fine 125 at 1.38 ps a code. The reference cycles there start 0.7 ps from lock (loop bench, slow).
+- **The fixed-code top-level runs misplaced the lock code at slow.** At slow, 600 MHz they put it at fine 85 with 1.70 ps a code, while the closed loop walks through 85 to 129 at 1.33 ps a code, so the reference cycles started 38 fine steps from lock. The runs started from an operating point at full supply, which leaves every switched-off coarse plate at vss under a high node, and at coarse 0 all 31 units a half are off. Six input cycles from that start read the line 41 ps long at fine 61 and 63 ps long at fine 109 against a ramped start, and forty cycles still read 3 ps long (hand runs of the top level at slow, 600 MHz). Both loop decks now ramp the supply up from zero as the line bench does, and the fixed-code runs gave fine 125 at 1.38 ps a code, with the reference cycles starting 0.7 ps from lock (loop bench at slow, commit ae45cda).
 - **A ramped supply stopped the receiver's output for the first 23 ns at slow.** Its bias nodes charge their hold caps from the 8 µA base currents, so the output starts toggling 23, 13 and 8 ns after a 0.2 ns ramp at slow, typical and fast, and its duty is within 0.1 % of its final value after 45, 26 and 18 ns (receiver alone, 300 ns runs). The loop decks preset the receiver's bias nodes to an operating point at full supply. For the product, reset must be held for at least 100 ns after the supply is up. The own row `receiver_start` holds the receiver's duty at 100 ns within 0.1 % of its value at 280 ns. With the steered DAC the output starts toggling after 4.7, 8.2 and 2.9 ns at typical, slow and fast, and the row reads 0.064, 0.011 and 0.065 % (rx_start bench of this tree).
 
 ## Code path
