@@ -7,25 +7,32 @@
 # detector compares tap 4 with tap 0, so receiver and stage 0 noise is outside the loop,
 # and the line's own wander is far below one fine step, which the bang-bang controller
 # does not follow in a linear way. The input clock is taken as noiseless.
+# The receiver is measured where its DAC legs carry the most current: at the duty codes that
+# the duty loop sets for 45 % and 55 % input, with the input at that duty, and the worst of
+# the two is the figure.
 import csv
 import json
 import os
 import resource
 import sys
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from touqgen import jitter, line, measure, spice  # noqa: E402
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import duty as duty_bench  # noqa: E402
+from touqgen import duty, jitter, line, measure, model_bench, spice  # noqa: E402
 
 CELLS = ["rx_dcc", "delay_stage", "code_driver", "out_buffer", "sense_buffer", "averager"]
 
 SOURCE_OHMS = 50
 EDGE_PS = 60
 STEPS_PER_CYCLE = 200
-CLEAN_CYCLES = 6            # short clean run that places the windows
+CLEAN_CYCLES = 4            # short clean run that places the windows
 SETTLE_CYCLES = 8           # kicked run, before the first kick
 CLEAN_EVERY = 4             # every fourth kicked-run cycle carries no kick
 OFFSETS = 10                # kicks a node and edge direction
@@ -36,6 +43,8 @@ WINDOW_AFTER = 1.5          # window end, in 50-to-90% times after the crossing
 NOISE_POINTS = 64           # bias points a period for .noise
 BAND_LOW_HZ = 10e3
 NOISE_SWEEP = "dec 4 1k 30g"
+PRESET_FILE = "preset.txt"
+DUTIES = (45, 55)           # input duty in %, the ends of the specification's range
 
 # PATH TO THE WORST PHASE
 # clk_270 comes from tap 3, so it carries the receiver and four stages. Names are as
@@ -68,6 +77,13 @@ HELD = ["xline.xstage4.mid", "tap4", "xline.xdummy.mid", "xline.dummy_out"] + [
 ]
 LAST = len(PATH) - 1
 SOURCES = ["receiver", "line", "buffer"]
+
+# STARVING BIAS
+# The bias share is what the receiver's ramps lose when the starving gates are shorted for
+# noise. A large capacitor does it, because it leaves the operating point as it is.
+BIAS_NODES = ["xrx.za", "xrx.zb"]
+BIAS_TARGETS = [NODES.index("xrx.a"), NODES.index("xrx.b")]
+BIAS_SHORT_FARAD = 1.0
 DIRECTIONS = ["rise", "fall"]
 HALVES = ["xna", "xpa", "xnb", "xpb"]
 
@@ -84,10 +100,11 @@ def node_direction(index, edge):
 
 # DECKS
 
-def circuit(corner, coarse, fine):
+def circuit(corner, coarse, fine, code):
     levels = dict(zip(line.CODE_PORTS, line.bits(line.Point(coarse, fine))))
+    duty_levels = duty.duty_levels(code)
+    levels.update(duty_levels)
     codes = "\n".join(f"v{port} {port} 0 {corner.vdd * level:g}" for port, level in levels.items())
-    duty = " ".join(["duty_zero"] * 14)
     return f"""
 .include {corner.header}
 .include {corner.netlist}
@@ -98,32 +115,32 @@ def circuit(corner, coarse, fine):
 * SUPPLY AND CODES
 vsupply vdd 0 {{vdd}}
 {codes}
-vduty duty_zero 0 0
 
 * INPUT
 rsource source clk_in {SOURCE_OHMS}
 
 * RECEIVER, LINE AND TAP LOADS
-xrx clk_in in {duty} vdd 0 rx_dcc
+xrx clk_in in {' '.join(duty_levels)} vdd 0 rx_dcc
 {line.loaded_line()}
 """
 
 
-def clock_source(corner, period, start):
+def clock_source(corner, period, start, duty_pct):
     edge = EDGE_PS * 1e-12
-    return f"vclock source 0 pulse(0 {corner.vdd:g} {start:.6g} {edge:.4g} {edge:.4g} {period / 2 - edge:.6g} {period:.6g})"
+    high = duty_pct / 100 * period - edge
+    return f"vclock source 0 pulse(0 {corner.vdd:g} {start:.6g} {edge:.4g} {edge:.4g} {high:.6g} {period:.6g})"
 
 
-def transient_deck(title, corner, fin, coarse, fine, cycles, wave_file, extra="", saves=(), nodes=NODES):
-    period = 1 / fin
+def transient_deck(title, corner, case, cycles, wave_file, extra="", saves=(), nodes=NODES):
+    period = 1 / case.fin
     step = period / STEPS_PER_CYCLE
     start = period / 4
     stop = start + cycles * period
     vectors = " ".join(f"v({node})" for node in nodes) + "".join(f" {vector}" for vector in saves)
     save = f"save all {' '.join(saves)}" if saves else ""
     return f"""{title}
-{circuit(corner, coarse, fine)}
-{clock_source(corner, period, start)}
+{circuit(corner, case.coarse, case.fine, case.code)}
+{clock_source(corner, period, start, case.duty_pct)}
 {extra}
 .control
 set wr_singlescale
@@ -284,31 +301,85 @@ def sensitivities(wave, edges, corner, period, kicked, clean):
 
 # NOISE AT BIAS POINTS
 
-def noise_deck(corner, fin, coarse, fine, states):
-    """.noise of each node's short-circuit current with every path node held at a bias point."""
+def held_circuit(corner, case, levels):
+    """The circuit with every path node and load held by a source at `levels`, and the bias shorts open."""
     forced = []
-    for index, node in enumerate(NODES + HELD):
-        forced.append(f"vf{index} {node} 0 dc 0{' ac 1' if index == 0 else ''}")
+    for index, (node, level) in enumerate(zip(NODES + HELD, levels)):
+        forced.append(f"vf{index} {node} 0 dc {level:.6f}{' ac 1' if index == 0 else ''}")
         if index < len(NODES):
             forced.append(f"hs{index} current{index} 0 vf{index} 1")
-    runs = []
-    held = [None] * len(NODES + HELD)
-    for target, levels in states:
-        for index, level in enumerate(levels):
-            if held[index] != round(level, 6):
-                held[index] = round(level, 6)
-                runs.append(f"alter vf{index} dc = {held[index]:.6f}")
-        runs += [f"noise v(current{target}) vf0 {NOISE_SWEEP}", "setplot previous",
-                 "wrdata spectra.txt onoise_spectrum", "destroy all"]
-    body = circuit(corner, coarse, fine)
-    return f"""jitter noise at bias points along the switching edges
-{body}
+    shorts = [f"cbias{index} {node} 0 1e-18" for index, node in enumerate(BIAS_NODES)]
+    return f"""{circuit(corner, case.coarse, case.fine, case.code)}
 vclock source 0 0
 
 * BIAS POINT HOLDERS
 * The noise output is the current into each holder, so every node's own devices are
 * measured alone while the neighbouring nodes sit at the same instant of the clean cycle.
 {chr(10).join(forced)}
+
+* STARVING BIAS SHORTS
+{chr(10).join(shorts)}
+"""
+
+
+def preset_deck(corner, case, levels):
+    """Operating point at one bias point, whose node voltages start every other."""
+    return f"""jitter operating point for the noise deck's node guesses
+{held_circuit(corner, case, levels)}
+.control
+set width=200
+op
+print all > {PRESET_FILE}
+.endc
+.end
+"""
+
+
+def read_preset(path, deck):
+    """Node voltages of an operating point printed by preset_deck, less the nodes that a source sets."""
+    driven = {"0"}
+    for text in deck.splitlines():
+        words = text.split()
+        if words and words[0][0].lower() in "vh" and len(words) > 2:
+            driven.add(words[1].lower())
+    found = {}
+    for text in Path(path).read_text().splitlines():
+        words = text.split()
+        if len(words) == 3 and words[1] == "=" and not any(mark in words[0] for mark in "#()@"):
+            if words[0].lower() not in driven:
+                found[words[0]] = float(words[2])
+    if not any(name.startswith("xrx.") for name in found):
+        raise BenchError(f"{path} holds no node voltages of the receiver")
+    return found
+
+
+def noise_deck(corner, case, states, preset):
+    """.noise of each node's short-circuit current with every path node held at a bias point.
+
+    states are (target index, levels of NODES + HELD, starving bias shorted) in the order run;
+    preset holds node guesses for the operating points.
+    """
+    runs = []
+    held = [round(level, 6) for level in states[0][1]]
+    shorted = False
+    for target, levels, bias_shorted in states:
+        if bias_shorted != shorted:
+            shorted = bias_shorted
+            runs += [f"alter cbias{index} capacitance = {BIAS_SHORT_FARAD if shorted else 1e-18:g}"
+                     for index in range(len(BIAS_NODES))]
+        for index, level in enumerate(levels):
+            if held[index] != round(level, 6):
+                held[index] = round(level, 6)
+                runs.append(f"alter vf{index} dc = {held[index]:.6f}")
+        runs += [f"noise v(current{target}) vf0 {NOISE_SWEEP}", "setplot previous",
+                 "wrdata spectra.txt onoise_spectrum", "destroy all"]
+    guesses = " ".join(f"v({name})={value:.5g}" for name, value in preset.items())
+    return f"""jitter noise at bias points along the switching edges
+{held_circuit(corner, case, states[0][1])}
+* OPERATING POINT GUESSES
+* Every free node starts from one bias point's operating point, which cuts the iterations of
+* every other by about a third.
+.nodeset {guesses}
 .control
 set wr_singlescale
 set wr_vecnames
@@ -337,26 +408,76 @@ def read_spectra(path, count):
 
 # RUNS
 
-def clean_run(corner, fin, coarse, fine):
-    period = 1 / fin
+@dataclass(frozen=True)
+class Case:
+    fin: float
+    coarse: int
+    fine: int
+    duty_pct: float   # input duty
+    code: int         # receiver duty code
+
+
+def cpu_seconds(own=False):
+    """CPU time of the ngspice runs so far, and of this process too when `own`."""
+    used = [resource.getrusage(resource.RUSAGE_CHILDREN)] + ([resource.getrusage(resource.RUSAGE_SELF)] if own else [])
+    return sum(usage.ru_utime + usage.ru_stime for usage in used)
+
+
+def run_deck(text, corner, name):
+    """run_deck that prints the CPU time of its ngspice process."""
+    before = cpu_seconds()
+    spice.run_deck(text, corner.folder, name)
+    print(f"{corner.folder.name}/{name}: {cpu_seconds() - before:.1f} s of ngspice CPU", file=sys.stderr)
+
+
+def corrected_code(path, reference, duty_pct):
+    """Code at which the controller's duty search ends for an input duty, on a receiver table.
+
+    path is the table's duty.SensePath (output high time as a share of the period against the
+    code) and reference the input's own share in the table's runs.
+    """
+    def high(code):
+        return duty_pct / 100 + path.share(code) - reference > 0.5
+
+    search = duty.rtl_search(high, high)
+    if search.fault:
+        raise BenchError(f"the duty search for {duty_pct:g} % input ends at a range end ({search.code})")
+    return search.code
+
+
+def corrected_codes(corner, fin):
+    """Duty code for each input duty of DUTIES at this corner and input rate.
+
+    The search runs on the duty bench's receiver table, one run over both signs of the code.
+    The duty bench then corrects the code on the top level's detector, which would take
+    several CPU minutes a duty and moves the receiver's current by a few units only.
+    """
+    step, top = duty_bench.TABLE_STEP, duty.DUTY_TOP
+    codes = [-top] + list(range(-(top // step) * step, top, step)) + [top]
+    table = duty_bench.receiver_table(corner, fin / 1e6, codes)
+    return {duty_pct: corrected_code(table["path"], table["reference"], duty_pct) for duty_pct in DUTIES}
+
+
+def clean_run(corner, case):
+    period = 1 / case.fin
     path = corner.folder / "clean.txt"
-    spice.run_deck(transient_deck(f"jitter clean run, {corner.name}, {fin / 1e6:g} MHz", corner, fin, coarse, fine,
-                                  CLEAN_CYCLES + 3, path.name),
-                   corner.folder, "jitter_clean")
+    run_deck(transient_deck(f"jitter clean run, {corner.name}, {case.fin / 1e6:g} MHz, {case.duty_pct:g} % input",
+                            corner, case, CLEAN_CYCLES + 3, path.name),
+             corner, "jitter_clean")
     wave = measure.read_wrdata(path, ["time"] + [f"v({node})" for node in NODES])
     return reference_edges(wave, corner, period, CLEAN_CYCLES - 1)
 
 
-def kicked_run(corner, fin, coarse, fine, edges):
+def kicked_run(corner, case, edges):
     """Sensitivities, the run's waves and the last clean cycle, which gives the bias points."""
-    period = 1 / fin
+    period = 1 / case.fin
     kicked, clean, cycles = schedule()
     path = corner.folder / "kicked.txt"
-    spice.run_deck(transient_deck(f"jitter charge kicks, {corner.name}, {fin / 1e6:g} MHz", corner, fin, coarse, fine,
-                                  cycles, path.name, kick_sources(edges, period, kicked), saves=half_currents(),
-                                  nodes=NODES + HELD),
-                   corner.folder, "jitter_kicks")
-    wave = measure.read_wrdata(path, ["time"] + [f"v({node})" for node in NODES] + half_currents())
+    run_deck(transient_deck(f"jitter charge kicks, {corner.name}, {case.fin / 1e6:g} MHz, {case.duty_pct:g} % input",
+                            corner, case, cycles, path.name, kick_sources(edges, period, kicked), saves=half_currents(),
+                            nodes=NODES + HELD),
+             corner, "jitter_kicks")
+    wave = measure.read_wrdata(path, ["time"] + [f"v({node})" for node in NODES + HELD] + half_currents())
     return sensitivities(wave, edges, corner, period, kicked, clean), wave, clean[-1]
 
 
@@ -375,35 +496,60 @@ def noise_grid(edges, period, cycle):
     return origin, step, grid
 
 
-def noise_run(corner, fin, coarse, fine, wave, edges, cycle):
+def noise_run(corner, case, wave, edges, cycle):
     """Noise densities at the bias points of every window, keyed by (node index, edge).
 
-    Returns {key: (offsets from the edge's input crossing in s, densities, a row an offset)}.
+    Returns the frequencies, {key: (offsets from the edge's input crossing in s, densities, a
+    row an offset)}, and the same for the ramps of BIAS_TARGETS with the starving bias shorted.
     """
-    period = 1 / fin
+    period = 1 / case.fin
     origin, step, grid = noise_grid(edges, period, cycle)
     wanted = sorted({(point, index, edge) for (index, edge), points in grid.items() for point in points})
+    wanted += [(point, index, edge, "shorted") for point, index, edge in wanted if index in BIAS_TARGETS]
     states = []
-    for point, index, _ in wanted:
+    for point, index, *rest in wanted:
         at = origin + point * step
-        states.append((index, [float(np.interp(at, wave["time"], wave[f"v({node})"])) for node in NODES + HELD]))
+        levels = [float(np.interp(at, wave["time"], wave[f"v({node})"])) for node in NODES + HELD]
+        states.append((index, levels, bool(rest[1:])))
+    deck = preset_deck(corner, case, states[0][1])
+    run_deck(deck, corner, "jitter_preset")
+    preset = read_preset(corner.folder / PRESET_FILE, deck)
     spectra = corner.folder / "spectra.txt"
     spectra.unlink(missing_ok=True)
-    spice.run_deck(noise_deck(corner, fin, coarse, fine, states), corner.folder, "jitter_noise")
+    run_deck(noise_deck(corner, case, states, preset), corner, "jitter_noise")
     freq, density = read_spectra(spectra, len(states))
-    found = {}
+    found, shorted = {}, {}
     for (index, edge), points in grid.items():
-        rows = [wanted.index((point, index, edge)) for point in points]
         start = edges[edge]["input"] + cycle * period
         offsets = origin + np.array(points) * step - start
-        found[(index, edge)] = (offsets, density[rows])
-    return freq, found
+        found[(index, edge)] = (offsets, density[[wanted.index((point, index, edge)) for point in points]])
+        if index in BIAS_TARGETS:
+            rows = [wanted.index((point, index, edge, "shorted")) for point in points]
+            shorted[(index, edge)] = (offsets, density[rows])
+    return freq, found, shorted
 
 
-def combine(fin, edges, shifts, freq, densities):
-    """Edge-time PSDs by edge direction and (source, part) over the band, and the table of sensitivities."""
+def window_source(window, isf, freq, offsets, density):
+    """One node's Source over its window, with the sensitivity zero at both ends."""
+    kicks = np.concatenate([[window["low"]], offsets_of(window), [window["high"]]])
+    grid = np.concatenate([[window["low"]], offsets, [window["high"]]])
+    keep = np.concatenate([[True], np.diff(grid) > 1e-15])
+    return jitter.Source(
+        grid[keep],
+        np.interp(grid, kicks, np.concatenate([[0.0], isf, [0.0]]))[keep],
+        freq,
+        np.vstack([density[:1], density, density[-1:]])[keep],
+    )
+
+
+def combine(fin, edges, shifts, freq, densities, shorted):
+    """Edge-time PSDs by edge direction and (source, part) over the band, and the table of sensitivities.
+
+    The source "receiver_shorted" is the receiver with its starving bias shorted for noise.
+    """
     analysis = jitter.band_grid(BAND_LOW_HZ, fin)
-    psd = {edge: {(source, part): np.zeros(analysis.size) for source in SOURCES for part in ("white", "flicker")}
+    psd = {edge: {(source, part): np.zeros(analysis.size) for source in SOURCES + ["receiver_shorted"]
+                  for part in ("white", "flicker")}
            for edge in DIRECTIONS}
     rows = []
     near_1ghz = np.argmin(np.abs(freq - 1e9))
@@ -413,22 +559,19 @@ def combine(fin, edges, shifts, freq, densities):
             if np.any(np.isnan(isf)):
                 raise BenchError(f"{NODES[index]} lacks kicks on {edge} edges")
             window = edges[edge]["nodes"][index]
-            kicks = np.concatenate([[window["low"]], offsets_of(window), [window["high"]]])
             offsets, density = densities[(index, edge)]
             if offsets.size < 2:
                 raise BenchError(f"the {edge} window of {NODES[index]} holds fewer than two bias points")
-            grid = np.concatenate([[window["low"]], offsets, [window["high"]]])
-            keep = np.concatenate([[True], np.diff(grid) > 1e-15])
-            source = jitter.Source(
-                grid[keep],
-                np.interp(grid, kicks, np.concatenate([[0.0], isf, [0.0]]))[keep],
-                freq,
-                np.vstack([density[:1], density, density[-1:]])[keep],
-            )
-            result = jitter.source_psd(source, fin, analysis)
+            result = jitter.source_psd(window_source(window, isf, freq, offsets, density), fin, analysis)
             group = PATH[index][1]
             psd[edge][(group, "white")] += result.white
             psd[edge][(group, "flicker")] += result.flicker
+            if group == "receiver":
+                if index in BIAS_TARGETS:
+                    result = jitter.source_psd(window_source(window, isf, freq, *shorted[(index, edge)]), fin,
+                                               analysis)
+                psd[edge][("receiver_shorted", "white")] += result.white
+                psd[edge][("receiver_shorted", "flicker")] += result.flicker
             levels = np.interp(offsets_of(window), offsets, density[:, near_1ghz])
             for offset, value, level in zip(offsets_of(window), isf, levels):
                 rows.append([NODES[index], edge, f"{offset * 1e12:.2f}", f"{value:.5e}", f"{level:.4e}"])
@@ -449,70 +592,126 @@ def peak_current(wave, edges, period, cycle):
 
 # MAIN
 
+@dataclass
+class Result:
+    case: Case
+    edges: dict
+    analysis: np.ndarray
+    psd: dict
+    rows: list
+    peak: float
+    edge_ratio: float
+
+    def rms_ps(self, edge, sources, parts=("white", "flicker")):
+        total = sum(self.psd[edge][(source, part)] for source in sources for part in parts)
+        return np.sqrt(jitter.integrate(self.analysis, total)) * 1e12
+
+    @property
+    def worst_edge(self):
+        return max(DIRECTIONS, key=lambda edge: self.rms_ps(edge, SOURCES))
+
+    def bias_rms_ps(self, edge):
+        """The receiver's share that its starving bias (DAC legs, reference and mirrors) brings."""
+        return jitter.removed_share(self.rms_ps(edge, ["receiver"]), self.rms_ps(edge, ["receiver_shorted"]))
+
+
+def measure_case(corner, case):
+    edges = clean_run(corner, case)
+    shifts, wave, cycle = kicked_run(corner, case, edges)
+    freq, densities, shorted = noise_run(corner, case, wave, edges, cycle)
+    analysis, psd, rows = combine(case.fin, edges, shifts, freq, densities, shorted)
+    peak = peak_current(wave, edges, 1 / case.fin, cycle)
+    return Result(case, edges, analysis, psd, rows, peak, window_edge_ratio(shifts))
+
+
 def main():
     corner = spice.corner_from_env(cells=CELLS)
     fin = float(os.environ.get("SIGNOFF_FIN_MHZ", "600")) * 1e6
-    period = 1 / fin
-    folder = corner.folder
+    results = {}
     try:
-        coarse, fine = line.find_codes(period * 1e12, corner, "jitter_codes")
-        edges = clean_run(corner, fin, coarse, fine)
-        shifts, wave, cycle = kicked_run(corner, fin, coarse, fine, edges)
-        freq, densities = noise_run(corner, fin, coarse, fine, wave, edges, cycle)
-        analysis, psd, rows = combine(fin, edges, shifts, freq, densities)
-        peak = peak_current(wave, edges, period, cycle)
-    except (spice.SimulationError, line.LineError, measure.MeasurementError, jitter.JitterError, BenchError) as error:
+        coarse, fine = line.find_codes(1e12 / fin, corner, "jitter_codes")
+        codes = corrected_codes(corner, fin)
+        for duty_pct in DUTIES:
+            case = Case(fin, coarse, fine, duty_pct, codes[duty_pct])
+            print(f"{duty_pct:g} % input: duty code {case.code}, line code ({coarse}, {fine})", file=sys.stderr)
+            results[duty_pct] = measure_case(replace(corner, folder=corner.folder / f"duty_{duty_pct:g}"), case)
+        worst, _ = jitter.worst({duty_pct: result.rms_ps(result.worst_edge, SOURCES)
+                                 for duty_pct, result in results.items()}, DUTIES)
+        report(corner, results, worst)
+    except (spice.SimulationError, line.LineError, measure.MeasurementError, jitter.JitterError, BenchError,
+            model_bench.ModelError) as error:
         print(f"jitter bench failed: {error}", file=sys.stderr)
         return 1
-    report(corner, fin, coarse, fine, edges, analysis, psd, rows, peak, window_edge_ratio(shifts))
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"ngspice cpu time {used.ru_utime + used.ru_stime:.0f} s at {corner.name}", file=sys.stderr)
     return 0
 
 
-def report(corner, fin, coarse, fine, edges, analysis, psd, rows, peak, edge_ratio):
-    def rms_ps(edge, sources, parts=("white", "flicker")):
-        total = sum(psd[edge][(source, part)] for source in sources for part in parts)
-        return np.sqrt(jitter.integrate(analysis, total)) * 1e12
-
-    worst = max(DIRECTIONS, key=lambda edge: rms_ps(edge, SOURCES))
-    stage_span = max(edges[edge]["nodes"][12]["crossing"] - edges[edge]["nodes"][4]["crossing"] for edge in DIRECTIONS)
-    kappa = jitter.kappa(peak, corner.vdd, corner.temp)
-
-    folder = corner.folder
+def write_run(folder, corner, result):
+    """The phase noise by source and the run's settings, as scripts/plot_noise.py reads them."""
+    edge = result.worst_edge
+    psd = dict(result.psd[edge])
+    for part in ("white", "flicker"):
+        psd[("receiver_bias", part)] = np.maximum(psd[("receiver", part)] - psd[("receiver_shorted", part)], 0.0)
+    columns = ["receiver", "receiver_bias", "line", "buffer"]
     with open(folder / "phase_noise.csv", "w", newline="") as stream:
         writer = csv.writer(stream)
-        writer.writerow(["freq_hz"] + [f"{source}_{part}_s2_per_hz" for source in SOURCES for part in ("white", "flicker")])
-        for k, freq_point in enumerate(analysis):
-            writer.writerow([f"{freq_point:.6e}"] + [f"{psd[worst][(source, part)][k]:.6e}"
-                                                     for source in SOURCES for part in ("white", "flicker")])
-    with open(folder / "sensitivity.csv", "w", newline="") as stream:
-        writer = csv.writer(stream)
-        writer.writerow(["node", "edge", "offset_ps", "isf_s_per_c", "density_1ghz_a2_per_hz"])
-        writer.writerows(rows)
+        writer.writerow(["freq_hz"] + [f"{source}_{part}_s2_per_hz" for source in columns for part in ("white", "flicker")])
+        for k, freq_point in enumerate(result.analysis):
+            writer.writerow([f"{freq_point:.6e}"] + [f"{psd[(source, part)][k]:.6e}"
+                                                     for source in columns for part in ("white", "flicker")])
+    case = result.case
     (folder / "jitter_run.json").write_text(json.dumps({
-        "corner": corner.name, "fin_mhz": fin / 1e6, "edge": worst, "coarse": coarse, "fine": fine,
-        "view": "schematic", "band_hz": [BAND_LOW_HZ, fin / 2],
+        "corner": corner.name, "fin_mhz": case.fin / 1e6, "edge": edge, "coarse": case.coarse, "fine": case.fine,
+        "duty_in_pct": case.duty_pct, "duty_code": case.code, "view": "schematic",
+        "band_hz": [BAND_LOW_HZ, case.fin / 2],
     }, indent=1) + "\n")
+
+
+def report(corner, results, worst):
+    for duty_pct, result in results.items():
+        folder = corner.folder / f"duty_{duty_pct:g}"
+        write_run(folder, corner, result)
+        with open(folder / "sensitivity.csv", "w", newline="") as stream:
+            writer = csv.writer(stream)
+            writer.writerow(["node", "edge", "offset_ps", "isf_s_per_c", "density_1ghz_a2_per_hz"])
+            writer.writerows(result.rows)
+    chosen = results[worst]
+    write_run(corner.folder, corner, chosen)
+
+    edge = chosen.worst_edge
+    stage_span = max(chosen.edges[direction]["nodes"][12]["crossing"] - chosen.edges[direction]["nodes"][4]["crossing"]
+                     for direction in DIRECTIONS)
+    kappa = jitter.kappa(chosen.peak, corner.vdd, corner.temp)
 
     print("# estimates from device noise (charge-kick sensitivity, .noise at bias points), "
           "not the jitter of a noiseless run")
+    print(f"# worst of {', '.join(f'{duty_pct:g} %' for duty_pct in results)} input duty at the duty code "
+          f"that the search sets from the duty bench's receiver table; per-duty figures carry the duty in their names")
     figures = {
-        "added_rms_ps": rms_ps(worst, SOURCES),
-        "receiver_rms_ps": rms_ps(worst, ["receiver"]),
-        "line_rms_ps": rms_ps(worst, ["line"]),
-        "buffer_rms_ps": rms_ps(worst, ["buffer"]),
+        "added_rms_ps": chosen.rms_ps(edge, SOURCES),
+        "worst_duty_in_pct": worst,
+        "duty_code": chosen.case.code,
+        "receiver_rms_ps": chosen.rms_ps(edge, ["receiver"]),
+        "receiver_bias_rms_ps": chosen.bias_rms_ps(edge),
+        "line_rms_ps": chosen.rms_ps(edge, ["line"]),
+        "buffer_rms_ps": chosen.rms_ps(edge, ["buffer"]),
         "kappa_rms_ps": kappa * np.sqrt(stage_span) * 1e12,
-        "added_white_rms_ps": rms_ps(worst, SOURCES, ("white",)),
-        "added_flicker_rms_ps": rms_ps(worst, SOURCES, ("flicker",)),
-        "line_white_rms_ps": rms_ps(worst, ["line"], ("white",)),
-        "rise_rms_ps": rms_ps("rise", SOURCES),
-        "fall_rms_ps": rms_ps("fall", SOURCES),
-        "peak_current_ma": peak * 1e3,
-        "isf_window_edge_ratio": edge_ratio,
-        "lock_coarse": coarse,
-        "lock_fine": fine,
+        "added_white_rms_ps": chosen.rms_ps(edge, SOURCES, ("white",)),
+        "added_flicker_rms_ps": chosen.rms_ps(edge, SOURCES, ("flicker",)),
+        "line_white_rms_ps": chosen.rms_ps(edge, ["line"], ("white",)),
+        "rise_rms_ps": chosen.rms_ps("rise", SOURCES),
+        "fall_rms_ps": chosen.rms_ps("fall", SOURCES),
+        "peak_current_ma": chosen.peak * 1e3,
+        "isf_window_edge_ratio": max(result.edge_ratio for result in results.values()),
+        "lock_coarse": chosen.case.coarse,
+        "lock_fine": chosen.case.fine,
     }
+    for duty_pct, result in results.items():
+        own = result.worst_edge
+        figures[f"duty{duty_pct:g}_added_rms_ps"] = result.rms_ps(own, SOURCES)
+        figures[f"duty{duty_pct:g}_receiver_rms_ps"] = result.rms_ps(own, ["receiver"])
+        figures[f"duty{duty_pct:g}_receiver_bias_rms_ps"] = result.bias_rms_ps(own)
+        figures[f"duty{duty_pct:g}_code"] = result.case.code
+    figures["cpu_minutes"] = cpu_seconds(own=True) / 60
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

@@ -182,3 +182,37 @@ def test_window_longer_than_a_period_is_refused():
 def test_phase_noise_of_a_known_timing_density():
     # 1e-30 s^2/Hz at 500 MHz: (2 pi 5e8)^2 * 1e-30 / 2 = 4.93e-12, -113.1 dBc/Hz
     assert jitter.phase_noise_dbc(FIN, 1e-30) == pytest.approx(-113.07, abs=0.01)
+
+
+# WORST CASE
+
+def test_worst_picks_the_larger_figure_in_either_order():
+    assert jitter.worst({45: 1.31, 55: 1.12}, (45, 55)) == (45, 1.31)
+    assert jitter.worst({45: 1.12, 55: 1.31}, (45, 55)) == (55, 1.31)
+    assert jitter.worst({55: 1.31, 45: 1.12}, (45, 55)) == (55, 1.31)
+
+
+def test_worst_refuses_a_missing_or_garbled_figure():
+    with pytest.raises(jitter.JitterError):
+        jitter.worst({45: 1.2}, (45, 55))
+    with pytest.raises(jitter.JitterError):
+        jitter.worst({}, (45, 55))
+    with pytest.raises(jitter.JitterError):
+        jitter.worst({45: 1.2, 55: float("nan")}, (45, 55))
+    with pytest.raises(jitter.JitterError):
+        jitter.worst({45: 1.2, 55: None}, (45, 55))
+    with pytest.raises(jitter.JitterError):
+        jitter.worst({45: 1.2, 55: -0.5}, (45, 55))
+
+
+def test_removed_share_adds_in_quadrature():
+    assert jitter.removed_share(5.0, 3.0) == pytest.approx(4.0)
+    assert jitter.removed_share(1.0, 1.0) == 0.0
+    assert jitter.removed_share(1.0, 1.005) == 0.0
+
+
+def test_removed_share_refuses_a_rest_above_the_whole_or_garbage():
+    with pytest.raises(jitter.JitterError):
+        jitter.removed_share(3.0, 5.0)
+    with pytest.raises(jitter.JitterError):
+        jitter.removed_share(float("nan"), 1.0)

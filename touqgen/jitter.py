@@ -205,3 +205,34 @@ def integrate(freq, psd):
 def phase_noise_dbc(freq_in, psd):
     """Single-sideband phase noise in dBc/Hz of an edge-time PSD (s^2/Hz) at input rate freq_in."""
     return 10 * np.log10((2 * np.pi * freq_in) ** 2 * np.asarray(psd) / 2)
+
+
+def removed_share(whole, rest, tolerance=0.01):
+    """rms of the part that was removed from `whole` to leave `rest`, both rms of independent sums.
+
+    A rest above the whole by more than `tolerance` of it means the parts were not independent.
+    """
+    if not (math.isfinite(whole) and math.isfinite(rest)) or whole < 0 or rest < 0:
+        raise JitterError(f"rms figures {whole} and {rest} must be finite and not negative")
+    if rest > whole * (1 + tolerance):
+        raise JitterError(f"{rest:.4g} left after removing a part from {whole:.4g}")
+    return math.sqrt(max(whole ** 2 - rest ** 2, 0.0))
+
+
+# WORST CASE
+
+def worst(figures, expected):
+    """Key and value of the largest of {key: figure}, which must hold every expected key."""
+    missing = [key for key in expected if key not in figures]
+    if missing:
+        raise JitterError(f"no figure for {', '.join(map(str, missing))}")
+    values = {}
+    for key, value in figures.items():
+        try:
+            values[key] = float(value)
+        except (TypeError, ValueError):
+            raise JitterError(f"figure {key} is {value!r}, not a number") from None
+        if not math.isfinite(values[key]) or values[key] < 0:
+            raise JitterError(f"figure {key} is {values[key]}")
+    key = max(values, key=values.get)
+    return key, values[key]
