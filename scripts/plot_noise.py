@@ -18,12 +18,16 @@ ROOT = Path(__file__).resolve().parent.parent
 RUN = ROOT / "build" / "signoff" / "touqgen.sim.jitter" / "spec" / "jitter"
 OUTPUT = ROOT / "doc" / "plots" / "phase_noise_by_source.png"
 SOURCES = ["receiver", "line", "buffer"]
-COLOURS = {"receiver": "tab:blue", "line": "tab:orange", "buffer": "tab:green"}
+COLOURS = {"receiver": "tab:blue", "receiver_bias": "tab:purple", "line": "tab:orange", "buffer": "tab:green"}
+LABELS = {"receiver_bias": "receiver's starving bias"}
 CORNER_NAMES = {"typ": "typical", "slow": "slow", "fast": "fast"}
 
 
 def read_run(folder: Path):
-    """Frequencies, {(source, part): PSD in s^2/Hz} and the run's settings from a jitter bench folder."""
+    """Frequencies, {(source, part): PSD in s^2/Hz} and the run's settings from a jitter bench folder.
+
+    The receiver's bias share is drawn where the run gives it.
+    """
     table, settings = folder / "phase_noise.csv", folder / "jitter_run.json"
     if not table.is_file() or not settings.is_file():
         raise SystemExit(f"{folder} holds no phase_noise.csv and jitter_run.json from the jitter bench")
@@ -32,9 +36,10 @@ def read_run(folder: Path):
     columns = [f"{source}_{part}_s2_per_hz" for source in SOURCES for part in ("white", "flicker")]
     if not rows or not {"freq_hz", *columns} <= set(rows[0]):
         raise SystemExit(f"{table} lacks the columns freq_hz and {', '.join(columns)}")
+    sources = SOURCES + (["receiver_bias"] if "receiver_bias_white_s2_per_hz" in rows[0] else [])
     freq = [float(row["freq_hz"]) for row in rows]
     psd = {(source, part): [float(row[f"{source}_{part}_s2_per_hz"]) for row in rows]
-           for source in SOURCES for part in ("white", "flicker")}
+           for source in sources for part in ("white", "flicker")}
     return freq, psd, json.loads(settings.read_text())
 
 
@@ -60,13 +65,17 @@ def main() -> None:
     fin = settings["fin_mhz"] * 1e6
 
     figure, axes = plt.subplots(figsize=(7, 4.5))
-    for source in SOURCES:
+    for source in COLOURS:
+        if (source, "white") not in psd:
+            continue
         for part, style in (("white", "-"), ("flicker", "--")):
             values = [max(value, 1e-60) for value in psd[(source, part)]]
             axes.semilogx(freq, phase_noise_dbc(fin, values), style, color=COLOURS[source],
-                          label=f"{source}, {'white' if part == 'white' else 'flicker and low frequency'}")
+                          label=f"{LABELS.get(source, source)}, {'white' if part == 'white' else 'flicker and low frequency'}")
     corner = CORNER_NAMES.get(settings["corner"], settings["corner"])
-    axes.set_title(f"Added phase noise by source, {settings['edge']} edges of clk_270\n"
+    duty = (f", {settings['duty_in_pct']:g} % input at duty code {settings['duty_code']}"
+            if "duty_in_pct" in settings else "")
+    axes.set_title(f"Added phase noise by source, {settings['edge']} edges of clk_270{duty}\n"
                    f"estimate from device noise, {settings['view']}, {corner} corner, {settings['fin_mhz']:g} MHz")
     axes.set_xlabel("offset frequency (Hz)")
     axes.set_ylabel("phase noise (dBc/Hz)")
