@@ -33,9 +33,9 @@ SOURCE_OHMS = 50
 EDGE_PS = 60
 STEPS_PER_CYCLE = 200
 CLEAN_CYCLES = 4            # short clean run that places the windows
-SETTLE_CYCLES = 8           # kicked run, before the first kick
+SETTLE_CYCLES = 6           # kicked run, before the first kick
 CLEAN_EVERY = 4             # every fourth kicked-run cycle carries no kick
-OFFSETS = 10                # kicks a node and edge direction
+OFFSETS = 8                 # kicks a node and edge direction
 GROUPS = 4                  # nodes kicked on one edge are four path nodes apart
 KICK_PS = 3                 # half width of the triangular kick
 WINDOW_BEFORE = 2.0         # window start, in 10-to-50% times before the crossing
@@ -45,6 +45,7 @@ BAND_LOW_HZ = 10e3
 NOISE_SWEEP = "dec 4 1k 30g"
 PRESET_FILE = "preset.txt"
 DUTIES = (45, 55)           # input duty in %, the ends of the specification's range
+TABLE_SPAN = 64             # duty codes either side of 0 in the first receiver table
 
 # PATH TO THE WORST PHASE
 # clk_270 comes from tap 3, so it carries the receiver and four stages. Names are as
@@ -342,6 +343,8 @@ def read_preset(path, deck):
         words = text.split()
         if words and words[0][0].lower() in "vh" and len(words) > 2:
             driven.add(words[1].lower())
+    if not Path(path).is_file():
+        raise BenchError(f"no operating point in {path}")
     found = {}
     for text in Path(path).read_text().splitlines():
         words = text.split()
@@ -431,31 +434,41 @@ def run_deck(text, corner, name):
 
 
 def corrected_code(path, reference, duty_pct):
-    """Code at which the controller's duty search ends for an input duty, on a receiver table.
+    """Code at which the controller's duty search ends for an input duty, on a receiver table,
+    and the lowest and highest code that the search visited.
 
     path is the table's duty.SensePath (output high time as a share of the period against the
     code) and reference the input's own share in the table's runs.
     """
+    visited = []
+
     def high(code):
+        visited.append(code)
         return duty_pct / 100 + path.share(code) - reference > 0.5
 
     search = duty.rtl_search(high, high)
     if search.fault:
         raise BenchError(f"the duty search for {duty_pct:g} % input ends at a range end ({search.code})")
-    return search.code
+    return search.code, (min(visited), max(visited))
 
 
 def corrected_codes(corner, fin):
     """Duty code for each input duty of DUTIES at this corner and input rate.
 
     The search runs on the duty bench's receiver table, one run over both signs of the code.
-    The duty bench then corrects the code on the top level's detector, which would take
-    several CPU minutes a duty and moves the receiver's current by a few units only.
+    The table is measured within TABLE_SPAN first, and over the whole range only if a search
+    leaves that span, so the codes are always those of the whole table. The duty bench then
+    corrects the code on the top level's detector, which would take several CPU minutes a duty
+    and moves the receiver's current by a few units only.
     """
     step, top = duty_bench.TABLE_STEP, duty.DUTY_TOP
-    codes = [-top] + list(range(-(top // step) * step, top, step)) + [top]
-    table = duty_bench.receiver_table(corner, fin / 1e6, codes)
-    return {duty_pct: corrected_code(table["path"], table["reference"], duty_pct) for duty_pct in DUTIES}
+    for span in (TABLE_SPAN, top):
+        codes = sorted({-span, span} | set(range(-(span // step) * step, span, step)))
+        table = duty_bench.receiver_table(corner, fin / 1e6, codes)
+        found = {duty_pct: corrected_code(table["path"], table["reference"], duty_pct) for duty_pct in DUTIES}
+        if all(-span <= low and high <= span for _, (low, high) in found.values()):
+            return {duty_pct: code for duty_pct, (code, _) in found.items()}
+    raise BenchError("a duty search left the receiver table")
 
 
 def clean_run(corner, case):
