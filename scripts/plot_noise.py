@@ -64,7 +64,7 @@ def main() -> None:
     freq, psd, settings = read_run(folder)
     fin = settings["fin_mhz"] * 1e6
 
-    figure, axes = plt.subplots(figsize=(7, 4.5))
+    figure, axes = plt.subplots(figsize=(7, 5.5))
     for source in COLOURS:
         if (source, "white") not in psd:
             continue
@@ -73,14 +73,15 @@ def main() -> None:
             axes.semilogx(freq, phase_noise_dbc(fin, values), style, color=COLOURS[source],
                           label=f"{LABELS.get(source, source)}, {'white' if part == 'white' else 'flicker and low frequency'}")
     corner = CORNER_NAMES.get(settings["corner"], settings["corner"])
-    duty = (f", {settings['duty_in_pct']:g} % input at duty code {settings['duty_code']}"
+    duty = (f", {settings['duty_in_pct']:g} % input (duty code {settings['duty_code']})"
             if "duty_in_pct" in settings else "")
-    axes.set_title(f"Added phase noise by source, {settings['edge']} edges of clk_270{duty}\n"
-                   f"estimate from device noise, {settings['view']}, {corner} corner, {settings['fin_mhz']:g} MHz")
+    axes.set_title(f"Added phase noise by source, {settings['edge']} edges of clk_270\n"
+                   f"estimate from device noise, {settings['view']}, {corner} corner, {settings['fin_mhz']:g} MHz{duty}",
+                   fontsize=10)
     axes.set_xlabel("offset frequency (Hz)")
     axes.set_ylabel("phase noise (dBc/Hz)")
     axes.grid(True, which="both", alpha=0.3)
-    axes.legend(fontsize=8)
+    axes.legend(fontsize=7, loc="upper center", bbox_to_anchor=(0.5, -0.16), ncol=2)
     figure.tight_layout()
     args.output.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(args.output, dpi=120)
