@@ -21,7 +21,6 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import duty as duty_bench  # noqa: E402
@@ -78,6 +77,8 @@ HELD = ["xline.xstage4.mid", "tap4", "xline.xdummy.mid", "xline.dummy_out"] + [
 ]
 LAST = len(PATH) - 1
 SOURCES = ["receiver", "line", "buffer"]
+DIRECTIONS = ["rise", "fall"]
+HALVES = ["xna", "xpa", "xnb", "xpb"]
 
 # STARVING BIAS
 # The bias share is what the receiver's ramps lose when the starving gates are shorted for
@@ -85,8 +86,6 @@ SOURCES = ["receiver", "line", "buffer"]
 BIAS_NODES = ["xrx.za", "xrx.zb"]
 BIAS_TARGETS = [NODES.index("xrx.a"), NODES.index("xrx.b")]
 BIAS_SHORT_FARAD = 1.0
-DIRECTIONS = ["rise", "fall"]
-HALVES = ["xna", "xpa", "xnb", "xpb"]
 
 
 class BenchError(RuntimeError):
