@@ -456,9 +456,9 @@ def corrected_codes(corner, fin):
 
     The search runs on the duty bench's receiver table, one run over both signs of the code.
     The table is measured within TABLE_SPAN first, and over the whole range only if a search
-    leaves that span, so the codes are always those of the whole table. The duty bench then
-    corrects the code on the top level's detector, which would take several CPU minutes a duty
-    and moves the receiver's current by a few units only.
+    leaves that span, so the codes are always those of the whole table. The duty bench goes on
+    to check the code on the top level's detector, which takes 3.5 to 5.6 CPU minutes a duty
+    and is left out here.
     """
     step, top = duty_bench.TABLE_STEP, duty.DUTY_TOP
     for span in (TABLE_SPAN, top):
