@@ -457,8 +457,8 @@ def corrected_codes(corner, fin):
     The search runs on the duty bench's receiver table, one run over both signs of the code.
     The table is measured within TABLE_SPAN first, and over the whole range only if a search
     leaves that span, so the codes are always those of the whole table. The duty bench goes on
-    to check the code on the top level's detector, which takes 3.5 to 5.6 CPU minutes a duty
-    and is left out here.
+    to refine the code with the top level's detector and check it there, which takes 3.5 to 5.6
+    CPU minutes a duty and is left out here.
     """
     step, top = duty_bench.TABLE_STEP, duty.DUTY_TOP
     for span in (TABLE_SPAN, top):
