@@ -1,14 +1,20 @@
 #!/usr/bin/env python3
+import math
 import os
+import re
 import resource
+import subprocess
 import sys
 from pathlib import Path
+
+import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from touqgen import duty, measure  # noqa: E402
 from touqgen.line import stdcell_library  # noqa: E402
-from touqgen.spice import ROOT, SimulationError, corner_from_env, read_wrdata, run_deck  # noqa: E402
+from touqgen.spice import (ERROR_PATTERNS, ROOT, SimulationError, corner_from_env, read_wrdata,  # noqa: E402
+                           spiceinit_text)
 
 CELLS = ["sense_buffer", "out_buffer", "averager", "comparator", "bias"]
 FIN_MHZ = 600
@@ -33,15 +39,103 @@ RAMP_CYCLES = 220
 TAIL_CYCLES = 8
 WAVES = ["tap", "sense", "clk_0", "clk_ctl", "chop", "duty_hi", "xdetector.average", "xdetector.vmid"]
 
+# TURN AND END OF THE RAMP
+# The run is paused after every decision. Once both chop states have decided high for long
+# enough, the ramp turns down from where it is, and once both have decided low twice the run
+# ends. The ramp above the later rising crossing and below the earlier falling one then costs
+# no cycles. After the turn the averager's lag changes sign over a few of its time constants,
+# so the duty must still fall by several lags before a falling crossing. The rise past the
+# later crossing is sized from a lag guess for the corner, and the run fails when the measured
+# lag shows that the falling crossings came too soon.
+LAG_GUESS_PCT = {"typ": 1.0, "fast": 1.0, "slow": 2.4}
+TURN_LAGS = 2.5            # rise past the later rising crossing before the turn, in lag guesses
+SETTLED_LAGS = 4.0         # least fall from the turn to either falling crossing, in measured lags
+END_DECISIONS = 2          # low decisions of each chop state after the turn that end the run
+TAIL_EDGES = 2             # comparator clock edges recorded after the last decision
+AHEAD_CYCLES = 16          # input cycles given to the source at each pause after the turn
+PROMPT = re.compile(r"^ngspice \d+ -> ")  # the echo of each command in pipe mode
 
-def clock_source(duties, period, edge):
-    """PWL points of a clock whose k-th cycle has duties[k] % at its 50 % points."""
-    points = ["0 0"]
-    for k, share in enumerate(duties / 100):
+
+def clock_points(duties, period, edge, vdd, first=0):
+    """PWL (time, volts) points of a clock whose cycle first + k has duties[k] % at its 50 % points."""
+    points = []
+    for k, share in enumerate(np.asarray(duties) / 100, start=first):
         start = k * period + period / 4
-        points += [f"{start:.6e} 0", f"{start + edge:.6e} {{vdd}}",
-                   f"{start + share * period:.6e} {{vdd}}", f"{start + share * period + edge:.6e} 0"]
-    return "\n+ ".join(" ".join(points[i:i + 4]) for i in range(0, len(points), 4))
+        points += [(start, 0.0), (start + edge, vdd), (start + share * period, vdd), (start + share * period + edge, 0.0)]
+    return points
+
+
+def clock_source(duties, period, edge, vdd):
+    """PWL text of that clock from time 0."""
+    words = ["0 0"] + [f"{time:.6e} {volts:.4g}" for time, volts in clock_points(duties, period, edge, vdd)]
+    return "\n+ ".join(" ".join(words[i:i + 4]) for i in range(0, len(words), 4))
+
+
+def turned_duties(duties, turn):
+    """Duties from cycle `turn` on, falling from the duty of cycle turn - 1 at the ramp's own rate to LOW_PCT."""
+    rate = (HIGH_PCT - LOW_PCT) / RAMP_CYCLES
+    count = len(duties) - turn
+    return np.maximum(duties[turn - 1] - rate * np.arange(1, count + 1), LOW_PCT)
+
+
+# PAUSED RUN
+class PausedRun:
+    """ngspice on the deck in pipe mode, run on from one pause to the next."""
+
+    DONE = "DETECTOR_PAUSE_DONE"
+
+    def __init__(self, text, folder, name):
+        folder = Path(folder)
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / ".spiceinit").write_text(spiceinit_text())
+        (folder / f"{name}.sp").write_text(text)
+        self.path = folder / f"{name}.log"
+        self.log = self.path.open("w")
+        self.started = False
+        self.process = subprocess.Popen(["ngspice", "-p", f"{name}.sp"], cwd=folder, text=True,
+                                        env=dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1"),
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+
+    def ask(self, *commands):
+        """Output of the commands, which must hold no ngspice error."""
+        self.process.stdin.write("\n".join(commands) + f"\necho {self.DONE}\n")
+        self.process.stdin.flush()
+        reply = []
+        line = self.process.stdout.readline()
+        while line.strip() != self.DONE:
+            if not line:
+                raise SimulationError(f"ngspice ended during {commands[-1]!r}; see {self.path}")
+            reply.append(line)
+            line = self.process.stdout.readline()
+        text = "".join(reply)
+        self.log.write(text)
+        error = ERROR_PATTERNS.search(text)
+        if error:
+            raise SimulationError(f"ngspice failed at {commands[-1]!r} ({error.group(0).strip()}); see {self.path}")
+        return text
+
+    def run_to(self, time):
+        text = self.ask("delete all", f"stop when time > {time:.6e}", "resume" if self.started else "run")
+        self.started = True
+        if "condition met" not in text:
+            raise SimulationError(f"the run did not pause at {time:.4e} s; see {self.path}")
+
+    def level(self, node, time):
+        text = self.ask(f"meas tran probe find v({node}) at={time:.6e}")
+        found = re.search(r"^probe\s*=\s*(\S+)", text, re.MULTILINE)
+        if not found:
+            raise SimulationError(f"no level of {node} at {time:.4e} s; see {self.path}")
+        return float(found[1])
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.close()
+            except OSError:
+                pass
+        self.process.wait()
+        self.log.close()
 
 
 def deck(corner, duties):
@@ -65,7 +159,7 @@ vlogic vlogic 0 {{vdd}}
 * INPUT CLOCK
 * The duty ramps slowly, so the averager's lag is the same on the way up and down.
 vclock source 0 pwl(
-+ {clock_source(duties, period, edge)} )
++ {clock_source(duties, period, edge, vdd)} )
 rsource source clk_in {SOURCE_OHMS}
 
 * TAP DRIVER
@@ -106,14 +200,61 @@ xsync sync sync_b clk_ctl duty_hi rst_n vlogic 0 sg13g2_dfrbp_1
 .option method=trap
 .save {" ".join(f"v({name})" for name in WAVES)}
 .tran {period / STEPS_PER_CYCLE:.4g} {stop:.6e} 0 {period / STEPS_PER_CYCLE:.4g}
-.control
-run
-set wr_singlescale
-set wr_vecnames
-wrdata detector.txt {" ".join(f"v({name})" for name in WAVES)}
-.endc
 .end
 """
+
+
+def ramp_run(corner, duties):
+    """The paused run of the duty ramp, turned and ended on the decisions; returns the turn time in s or None."""
+    vdd = corner.vdd
+    period = 1e-6 / FIN_MHZ
+    cycle = 4 * period
+    edge = EDGE_PS * 1e-12
+    control = period / 4 + edge / 2 + CONTROL_DELAY_PS * 1e-12
+    stop = (len(duties) + 0.5) * period
+    step_pct = 2 * cycle / period * (HIGH_PCT - LOW_PCT) / RAMP_CYCLES
+    rise = math.ceil(TURN_LAGS * LAG_GUESS_PCT.get(corner.name, max(LAG_GUESS_PCT.values())) / step_pct)
+    run = PausedRun(deck(corner, duties), corner.folder, "detector")
+    try:
+        decided = {0: [], 1: []}
+        turn = turned_at = None
+        index = math.ceil((HOLD_CYCLES * period - control) / cycle)
+        while control + (index + 1) * cycle < stop:
+            taken = control + index * cycle
+            read = taken + 0.9 * cycle
+            run.run_to(read)
+            chop = int(run.level("chop", taken - cycle / 4) > vdd / 2)
+            decided[chop].append(run.level("duty_hi", read) > vdd / 2)
+            index += 1
+            following = math.ceil((read - period / 4) / period)  # the next input cycle to start
+            if turn is None and all(len(highs) >= rise and all(highs[-rise:]) for highs in decided.values()):
+                turn, turned_at = {chop: len(highs) for chop, highs in decided.items()}, read
+                falling = np.concatenate((duties[:following], turned_duties(duties, following)))
+            if turned_at is not None:
+                # ngspice takes fewer than a thousand words in an alter, so the source gets the
+                # next few cycles at every pause.
+                points = clock_points(falling[following:following + AHEAD_CYCLES], period, edge, vdd, following)
+                reply = run.ask("alter @vclock[pwl] = [ " + " ".join(f"{time:.6e} {volts:.4g}" for time, volts in points) + " ]")
+                said = [line for line in reply.splitlines() if line.strip() and not PROMPT.match(line)]
+                if said:
+                    raise SimulationError(f"the input source was not altered: {said[0].strip()}")
+            if turn is None and read > (HOLD_CYCLES + RAMP_CYCLES) * period:
+                turn = {chop: len(highs) for chop, highs in decided.items()}
+            elif turn is not None and all(len(highs) - turn[chop] >= END_DECISIONS and not any(highs[-END_DECISIONS:])
+                                          for chop, highs in decided.items()):
+                break
+        run.run_to(min(control + (index + TAIL_EDGES) * cycle, stop))
+        run.ask("set wr_singlescale", "set wr_vecnames", "wrdata detector.txt " + " ".join(f"v({name})" for name in WAVES))
+    finally:
+        run.close()
+    return turned_at
+
+
+def turn_margin_lags(turned_at, duty_time, duty_pct, thresholds):
+    """Fall from the duty at the turn to the nearer falling crossing, in lags of the ramp."""
+    if thresholds.lag_pct <= 0:
+        raise measure.MeasurementError(f"the ramp shows a lag of {thresholds.lag_pct:.3f} %, not a positive one")
+    return (float(np.interp(turned_at, duty_time, duty_pct)) - max(thresholds.down)) / thresholds.lag_pct
 
 
 def main():
@@ -122,10 +263,11 @@ def main():
     cycles = HOLD_CYCLES + 2 * RAMP_CYCLES + TAIL_CYCLES
     duties = duty.ramp_duties(cycles, LOW_PCT, HIGH_PCT, HOLD_CYCLES, RAMP_CYCLES)
     print(f"corner {corner.name}, seed {os.environ.get('SIGNOFF_SEED', 'none')}: duty detector on the schematic "
-          f"(sense buffer, averager, bias, chopped comparator), source duty ramped {LOW_PCT} to {HIGH_PCT} % and back; "
+          f"(sense buffer, averager, bias, chopped comparator), source duty ramped up from {LOW_PCT} % (at most to {HIGH_PCT} %), "
+          "turned once both chop states decide high and ended once both decide low again; "
           "error_pct is the balance duty of the out_buffer output on the same tap less 50 %, tap_error_pct that of the tap")
     try:
-        run_deck(deck(corner, duties), corner.folder, "detector")
+        turned_at = ramp_run(corner, duties)
         table = read_wrdata(corner.folder / "detector.txt", ["time"] + [f"v({name})" for name in WAVES])
         rising, falling = measure.clock_edges(table["time"], table["v(tap)"], vdd / 2, 0.2 * vdd)
         duty_time, duty_pct = duty.cycle_duty(rising, falling)
@@ -134,7 +276,15 @@ def main():
                                         after=(HOLD_CYCLES + 0.25) * period)
         thresholds = duty.ramp_thresholds(decisions, duty_time, duty_pct)
         rising, falling = measure.clock_edges(table["time"], table["v(clk_0)"], vdd / 2, 0.2 * vdd)
-        output = duty.ramp_thresholds(decisions, *duty.cycle_duty(rising, falling))
+        output_time, output_pct = duty.cycle_duty(rising, falling)
+        output = duty.ramp_thresholds(decisions, output_time, output_pct)
+        margin = None
+        if turned_at is not None:
+            margin = min(turn_margin_lags(turned_at, duty_time, duty_pct, thresholds),
+                         turn_margin_lags(turned_at, output_time, output_pct, output))
+            if margin < SETTLED_LAGS:
+                raise measure.MeasurementError(f"the ramp turned {margin:.2f} lags above a falling crossing, "
+                                               f"{SETTLED_LAGS} needed for the averager to settle its lag")
     except (SimulationError, measure.MeasurementError, OSError) as error:
         print(f"detector bench failed: {error}", file=sys.stderr)
         return 1
@@ -149,6 +299,9 @@ def main():
         "down_chop0_pct": output.down[0],
         "down_chop1_pct": output.down[1],
     }
+    figures["input_cycles"] = float(table["time"][-1] / period)
+    if margin is not None:
+        figures["turn_margin_lags"] = margin
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["cpu_seconds"] = used.ru_utime + used.ru_stime
     for name, value in figures.items():
