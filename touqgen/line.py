@@ -262,9 +262,21 @@ def sweep_deck(corner, points, title="delay line code sweep"):
         stop = start + width + 0.1 + 5.5 * GUESS_MARGIN * guess
         for port, level in zip(CODE_PORTS, bits(point)):
             lines.append(f"alter @v{port}[pwl] = [ 0 0 {RAMP_NS}n {vdd * level:g} ]")
+        # The transient pauses once tap 4 is high after the first edge has started, again once
+        # that edge has pulled it low, and ends once the measured edge has raised it, so the stop
+        # time only bounds a slow point. At coarse 0 tap 4 is still rising from the supply ramp
+        # when the first edge starts.
         lines += [
             f"alter @vclock[pulse] = [ {vdd:g} 0 {start:.4g}n 30p 30p {width:.4g}n 200n ]",
+            f"stop when v(tap4) > {half:g} when time > {start:.4g}n",
             f"tran 5p {stop:.4g}n 0 {MAX_STEP_PS}p",
+            "delete all",
+            f"stop when v(tap4) < {half:g}",
+            "resume",
+            "delete all",
+            f"stop when v(tap4) > {half:g} when time > {start + width:.4g}n",
+            "resume",
+            "delete all",
             f"meas tran delay{index} trig v(tap0) val={half:g} td={start + width:.4g}n rise=1 "
             f"targ v(tap4) val={half:g} td={start + width:.4g}n rise=1",
             f"echo LINE_POINT {point.coarse} {point.fine} $&delay{index}",
@@ -337,7 +349,7 @@ def line_figures(table):
 DUTY_MHZ = 600
 DUTY_CYCLES = 12  # input cycles in the transient
 DUTY_MEASURED = 4  # last whole cycles at each tap that give its duty
-DUTY_MAX_STEP_PS = 2
+DUTY_MAX_STEP_PS = 4  # 2 ps read every stage's duty change within 0.0002 % of this at typical, in twice the time
 DUTY_EDGE_PS = 30
 
 
