@@ -39,10 +39,6 @@ STEP_OFFSET = 12           # fine codes of the reference run's phase step, from 
 # error spread of 6.9 ps peak to peak at fast, 450 MHz, and 0.02 ps with a 100th.
 STEPS_PER_PERIOD = 100
 
-# KLU takes the same time points as ngspice's default solver on the top level and gave the same
-# tap 4 errors to 0.1 fs, in 12 % less CPU time (six input periods at fixed codes, typical).
-OPTIONS = ".option method=trap klu"
-
 # Every corner runs the behavioural settling run and ten reference cycles on transistors, which
 # keeps the sign-off within 45 minutes on 8 cores. The whole transistor settling runs, with the
 # search, took typ 13.6 and 12.8, slow 12.8 and 18.8, fast 15.4 and 13.7 CPU minutes at 450 and
@@ -197,7 +193,7 @@ aheld [d_held] [held] driver
 * PRESET AVERAGERS AND RECEIVER BIAS
 {chr(10).join(initial_conditions(vdd) + bias)}
 
-{OPTIONS}
+.option method=trap
 .save v(xtop.tap0) v(xtop.tap4) v(clk_0) v(clk_90) v(clk_180) v(clk_270) v(held)
 .tran {period / STEPS_PER_PERIOD:.4g} {stop:.6g} 0 {period / STEPS_PER_PERIOD:.4g}
 .control
@@ -255,7 +251,7 @@ cload90 clk_90 0 40f
 cload180 clk_180 0 40f
 cload270 clk_270 0 40f
 {chr(10).join(initial_conditions(vdd) + (bias or []))}
-{OPTIONS}
+.option method=trap
 .control
 set wr_singlescale
 set wr_vecnames
