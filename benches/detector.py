@@ -129,12 +129,7 @@ class PausedRun:
 
     def close(self):
         if self.process.poll() is None:
-            try:
-                self.process.stdin.write("quit\n")
-                self.process.stdin.close()
-            except OSError:
-                pass
-        self.process.wait()
+            self.process.communicate("quit\n")
         self.log.close()
 
 
