@@ -15,9 +15,9 @@
 // The track command is issued twice, four cycles apart. The second one starts the phase
 // step with the decision pipeline full of decisions taken at the preset side, not of
 // stale ones from the cold search that runs until the first command. The host writes
-// N, the duty preset and the window between the two commands, so that the first command
-// comes three cycles earlier. The first command loads N and the duty preset at their
-// reset values (80 and 0), which the second one loads again.
+// N, the duty preset and the window in the wait between the two commands, so the first
+// command follows the codes directly. It loads N and the duty preset at their reset
+// values (80 and 0), and the second one loads the written ones.
 // held rises once locked has stayed high for HOLD_CYCLES controller cycles after the
 // second command, and the bench stops its transient there.
 // A change of the preset fine code after preset_done writes the new fine code and issues
