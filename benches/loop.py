@@ -32,7 +32,7 @@ MODEL_CYCLES = 80          # controller cycles of the modelled step
 HOST_CYCLES = 11           # controller cycles from the start to the load of the preset
 REFERENCE_CYCLES = 10
 RELOAD_CYCLES = 8          # controller cycles from a change of the preset fine code to the phase step
-STEP_CYCLES = 17           # controller cycles of the reference run's phase step; it crosses lock near cycle 12
+STEP_CYCLES = 19           # controller cycles of the reference run's phase step; the later crossing came by cycle 15
 STEP_OFFSET = 12           # fine codes of the reference run's phase step, from the lock code
 
 # With a largest time step of a 50th of a period the top level at fixed codes reads a tap 4
