@@ -80,11 +80,11 @@ power:
 update:
 	$(SIGNOFF) sim $(CONFIG) update --corner $(CORNER) --at fin_mhz=$(FIN)
 
-# The duty bench's twelve runs take about 56 CPU minutes, more than the sign-off has room for,
-# so it runs by hand, each point in its own build/hand/duty_CORNER_DUTY_FIN.
+# One point of the duty rows. Each --at takes one parameter, because a comma there separates
+# that parameter's values.
 DUTY ?= 45
 duty:
-	TOUQGEN_CORNER=$(CORNER) SIGNOFF_FIN_MHZ=$(FIN) SIGNOFF_DUTY_IN_PCT=$(DUTY) $(PYTHON) benches/duty.py
+	$(SIGNOFF) sim $(CONFIG) duty --corner $(CORNER) --at fin_mhz=$(FIN) --at duty_in_pct=$(DUTY)
 
 detector:
 	$(SIGNOFF) sim $(CONFIG) detector --corner typ --samples 0

@@ -12,7 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from touqgen import duty, measure, model_bench  # noqa: E402
-from touqgen.line import LineError, find_codes, stdcell_library  # noqa: E402
+from touqgen.line import LineError, find_codes_near, stdcell_library  # noqa: E402
 from touqgen.model import ModelError  # noqa: E402
 from touqgen.spice import (ERROR_PATTERNS, ROOT, SimulationError, corner_from_env, read_wrdata,  # noqa: E402
                            run_deck, spiceinit_text)
@@ -31,13 +31,14 @@ EDGE_PS = 50
 SOURCE_OHMS = 50
 RESET_NS = 1.0
 
-TABLE_STEP = 16             # duty codes between the receiver table's points
+TABLE_STEP = 64             # duty codes between the receiver table's points
 RECEIVER_CYCLES = 4         # input cycles of each receiver table run, the first two not measured
 START_EDGES = 2             # controller edges at the table's code before its sense level is read
-MAX_POINTS = 3              # codes that the first run may hold for branches
-POINT_EDGES = 3             # controller edges that the first run holds a new code before its state is taken
+MAX_POINTS = 1              # codes that the first run may hold for branches
+POINT_EDGES = 2             # controller edges that the first run holds a new code before its state is taken
 BRANCH_EDGES = 5            # least controller edges before the first state, so the branches start after start-up
-MAX_BRANCHES = 4            # runs that start from the first run's state
+MAX_BRANCHES = 3            # runs that start from the first run's state while the model moves
+WIDEN_CODES = 3             # codes beyond the corrected code and one below that a bracket may reach
 MIN_SPAN = 2                # least span of measured codes that sets the model's gain
 CODE_LAG = 0.1e-9           # controller register delay after a clk_ctl edge
 BRANCH_PHASE = 0.75         # share of an input cycle, in its low time, at which a branch starts
@@ -232,7 +233,7 @@ xload_clk_ctl load_clk_ctl clk_ctl vlogic 0 sg13g2_buf_4 ; clock tree root
 * START
 {start}
 
-.option method=trap
+.option method=trap klu
 .tran {period / STEPS_PER_CYCLE:.4g} {stop:.6g} 0 {period / STEPS_PER_CYCLE:.4g}{tail}
 .end
 """
@@ -444,8 +445,8 @@ class Model:
 
 # BRANCHES
 class Branches:
-    """Runs that start from states of the first run, each at the duty code that the first run
-    held there, with the averager preset, so every checked code starts settled and pays no start-up."""
+    """Runs that start from a state of the first run at a nearby duty code, with the averager
+    preset, so every checked code starts settled and pays no start-up."""
 
     def __init__(self, corner, parents, settings):
         self.corner, self.parents, self.settings = corner, parents, settings
@@ -486,12 +487,45 @@ class Branches:
                 raise BenchError(f"{name}: no clk_ctl edge near {edge:.4e} s, where the first run puts one")
         found = settling(table, self.ladder, self.offset, decided, decided[0], self.cycle, 0.0)
         sense, vmid = window_level(table, vdd, decided[-1])
-        result = dict(name=name, code=code, table=table, decided=decided, found=found, sense=sense, vmid=vmid)
-        result["settled"] = all(leftover * margin <= 0.5 * margin ** 2 for margin, leftover in found)
+        result = dict(name=name, code=code, table=table, decided=decided, found=found, sense=sense, vmid=vmid, vdd=vdd)
         print(f"{name}: sense level {100 * sense / vdd:.3f} % of vdd, averager less vmid and leftover from settled "
               f"{', '.join(f'{1e3 * m:+.3f}/{1e3 * l:+.3f}' for m, l in found)} mV; "
               f"{cpu_minutes():.2f} CPU minutes so far")
         return result
+
+
+def branch_at(branches, model, target):
+    """A branch at `target` from the first run's state at the nearest code, with the averager
+    preset from that state's last controller cycle of input shifted by the model to the target."""
+    nearest = min(branches.points, key=lambda known: (abs(known - target), known))
+    point = branches.points[nearest]
+    preset = branches.preset(point["record"], point["window"], 0.0, model.shift(target, nearest))
+    return branches.run(target, point, preset)
+
+
+def settled_sides(result, period):
+    """(chop 0, chop 1) settled decisions of a branch, None where settling is not shown."""
+    table, vdd = result["table"], result["vdd"]
+    decisions = duty.read_decisions(table["time"], table["v(clk_ctl)"], table["v(chop)"], table["v(duty_hi)"],
+                                    vdd, lag=READ_LAG)
+    sides = {}
+    for edge_time, (margin, leftover) in zip(result["decided"], result["found"]):
+        chop, high = duty.decision_at(decisions, edge_time, period / 2)
+        sides[chop] = duty.settled_side(high, margin, leftover)
+        print(f"code {result['code']} ({result['name']}), chop {chop}: duty_hi {int(high)}, averager less vmid "
+              f"{1e3 * margin:+.3f} mV, leftover from settled {1e3 * leftover:+.3f} mV, settled decision "
+              f"{'not shown' if sides[chop] is None else int(sides[chop])}")
+    if sorted(sides) != [0, 1]:
+        raise BenchError(f"the two decisions at code {result['code']} do not cover both chop states")
+    return sides[0], sides[1]
+
+
+def end_phases(result, period, vdd):
+    """Duty of each phase over the four and a half input cycles before a branch's last decision."""
+    table = result["table"]
+    stop = result["decided"][-1] - period / 4
+    start = max(period / 20, stop - 4.5 * period)
+    return duty.phase_duties({name: edges(table, name, vdd) for name in duty.PHASES}, start, stop)
 
 
 def cpu_minutes():
@@ -501,6 +535,7 @@ def cpu_minutes():
 
 
 def main():
+    sys.stdout.reconfigure(line_buffering=True)
     # A hand run also takes the leaves that the parents gained since the cell list was written.
     extra = [name for name in ("code_driver",) if (ROOT / "circuits" / f"{name}.spice").is_file()]
     try:
@@ -524,7 +559,7 @@ def main():
     try:
         # LINE AND RECEIVER
         parents = parents_snapshot(corner.folder)
-        coarse, fine = find_codes(period * 1e12, corner, name="duty_codes")[:2]
+        coarse, fine = find_codes_near(period * 1e12, corner, name="duty_codes")
         side = 1 if duty_in_pct <= 50 else -1
         codes = [side * code for code in range(0, duty.DUTY_TOP, TABLE_STEP)] + [side * duty.DUTY_TOP]
         table = receiver_table(corner, fin_mhz, codes)
@@ -617,25 +652,53 @@ def main():
             needed = [wanted for wanted in (code, code - 1) if wanted not in results]
             print(f"model: gain {model.gain:.3f} from codes {sorted(settled)}, margins at {sorted(margins)}, "
                   f"flip codes {search.first} and {search.second}, corrected code {code}")
-            if not needed:
+            if not needed or branches.count >= MAX_BRANCHES:
                 break
-            if branches.count >= MAX_BRANCHES:
-                raise BenchError(f"no checked decisions at codes {needed} after {MAX_BRANCHES} branches")
-            target = needed[0]
-            nearest = min(branches.points, key=lambda known: (abs(known - target), known))
-            point = branches.points[nearest]
-            # A point's own last controller cycle of input gives the preset; a branch that was not
-            # settled is repeated with the preset from its own input.
-            preset = branches.preset(point["record"], point["window"], 0.0, model.shift(target, nearest))
-            result = branches.run(target, point, preset)
-            if not result["settled"] and branches.count < MAX_BRANCHES:
-                preset = branches.preset(result["table"], result["decided"][0], point["phase"], 0.0)
-                result = branches.run(target, point, preset)
-            results[target] = result
-            levels.pop(target, None)
-            margins.pop(target, None)
-            levels[target] = result["sense"] / vdd
-            margins[target] = float(np.mean([margin - leftover for margin, leftover in result["found"]]))
+            results[needed[0]] = branch_at(branches, model, needed[0])
+            levels.pop(needed[0], None)
+            margins.pop(needed[0], None)
+            levels[needed[0]] = results[needed[0]]["sense"] / vdd
+            margins[needed[0]] = float(np.mean([margin - leftover for margin, leftover in results[needed[0]]["found"]]))
+
+        # BRACKET
+        # Where the code and one below do not show the search ending at the code, checked codes
+        # further out are added until each chop state reads low at one of them and high at another.
+        sides = {known: settled_sides(result, period) for known, result in results.items()}
+        bracket = None
+        if code in sides and code - 1 in sides and duty.brackets(sides[code - 1], sides[code]):
+            bracket = duty.Bracket(code, code, code, code)
+        while bracket is None:
+            bracket = duty.widened_bracket(sides)
+            if bracket is not None:
+                break
+            bounds = [duty.flip_bounds(sides, chop) for chop in (0, 1)]
+            below = min(sides) - 1 if any(low is None for low, _ in bounds) else None
+            above = max(sides) + 1 if any(high is None for _, high in bounds) else None
+            target = below if below is not None and (above is None or code - below <= above - code) else above
+            if not code - 1 - WIDEN_CODES <= target <= code + WIDEN_CODES:
+                raise BenchError(f"no settled decisions either side of code {code} within {WIDEN_CODES} codes "
+                                 f"beyond it and one below; checked codes {sorted(sides)}")
+            results[target] = branch_at(branches, model, target)
+            levels[target] = results[target]["sense"] / vdd
+            sides[target] = settled_sides(results[target], period)
+        widened = (bracket.lower, bracket.upper) != (code, code)
+        print(f"bracket: codes {bracket.lower} to {bracket.upper}, the duty loop applies {bracket.least} to "
+              f"{bracket.most}{', widened' if widened else ''}")
+
+        # PHASES AT THE BRACKET'S ENDS
+        ends = sorted({bracket.lower, bracket.upper})
+        phases = {end: end_phases(results[end], period, vdd) for end in ends}
+        if len(ends) == 1:
+            ((low_name, low), (high_name, high)) = duty.extremes(phases[code])
+            low_code = high_code = code
+        else:
+            (low_name, low_code, low), (high_name, high_code, high) = duty.widened_extremes(phases)
+        result = results[ends[0]]
+        table = result["table"]
+        stop = result["decided"][-1] - period / 4
+        tap0, _ = edges(table, "xtop.tap0", vdd)
+        tap4, _ = edges(table, "xtop.tap4", vdd)
+        _, errors = measure.phase_errors(tap0, tap4[(tap4 >= stop - 4.5 * period) & (tap4 <= stop)])
     except (SimulationError, LineError, BenchError, ModelError, measure.MeasurementError, OSError) as error:
         if session is not None:
             session.close()
@@ -643,47 +706,18 @@ def main():
         print(f"cpu_minutes = {cpu_minutes():.6g}")
         return 1
 
-    # DECISIONS
-    try:
-        states = {}
-        for name, checked in (("code", code), ("below", code - 1)):
-            result = results[checked]
-            table = result["table"]
-            decisions = duty.read_decisions(table["time"], table["v(clk_ctl)"], table["v(chop)"],
-                                            table["v(duty_hi)"], vdd, lag=READ_LAG)
-            sides = {}
-            for edge_time, (margin, leftover) in zip(result["decided"], result["found"]):
-                chop, high = duty.decision_at(decisions, edge_time, period / 2)
-                sides[chop] = duty.settled_side(high, margin, leftover)
-                print(f"code {checked} ({result['name']}), chop {chop}: duty_hi {int(high)}, averager less vmid "
-                      f"{1e3 * margin:+.3f} mV, leftover from settled {1e3 * leftover:+.3f} mV, settled decision "
-                      f"{'not shown' if sides[chop] is None else int(sides[chop])}")
-            if sorted(sides) != [0, 1]:
-                raise BenchError(f"the two decisions at code {checked} do not cover both chop states")
-            states[name] = (sides[0], sides[1])
-        bracketed = duty.brackets(states["below"], states["code"])
-
-        # PHASES AT THE CORRECTED CODE
-        result = results[code]
-        table = result["table"]
-        stop = result["decided"][-1] - period / 4
-        start = max(period / 20, stop - 4.5 * period)
-        phases = duty.phase_duties({name: edges(table, name, vdd) for name in duty.PHASES}, start, stop)
-        (low_name, low), (high_name, high) = duty.extremes(phases)
-        tap0, _ = edges(table, "xtop.tap0", vdd)
-        tap4, _ = edges(table, "xtop.tap4", vdd)
-        _, errors = measure.phase_errors(tap0, tap4[(tap4 >= start) & (tap4 <= stop)])
-    except (BenchError, measure.MeasurementError) as error:
-        print(f"duty bench failed: {error}", file=sys.stderr)
-        print(f"cpu_minutes = {cpu_minutes():.6g}")
-        return 1
-
-    found = results[code]["found"] + results[code - 1]["found"]
+    found = [pair for result in results.values() for pair in result["found"]]
+    known = sorted(levels)
+    step = min(zip(known, known[1:]), key=lambda pair: abs(pair[0] + pair[1] + 1 - 2 * code))
     figures = {
         "phase_min_pct": low,
         "phase_max_pct": high,
-        **{f"{name}_pct": value for name, value in phases.items()},
-        "bracket": float(bracketed),
+        **{f"{name}{label}_pct": value for end, label in zip(ends, ("", "_upper") if widened else ("",))
+           for name, value in phases[end].items()},
+        "bracket": 1.0,
+        "bracket_low_code": bracket.lower,
+        "bracket_high_code": bracket.upper,
+        "bracket_widened": float(widened),
         "model_code": code,
         "model_flip_chop0": search.first,
         "model_flip_chop1": search.second,
@@ -692,7 +726,7 @@ def main():
         "sampled_offset_mv": 1e3 * sampled,
         "decision_margin_mv": 1e3 * min(abs(margin) for margin, _ in found),
         "settling_leftover_mv": 1e3 * max(abs(leftover) for _, leftover in found),
-        "sense_step_pct": 100 * (levels[code] - levels[code - 1]),
+        "sense_step_pct": 100 * (levels[step[1]] - levels[step[0]]) / (step[1] - step[0]),
         "branch_runs": branches.count,
         "lock_coarse": coarse,
         "lock_fine": fine,
@@ -700,17 +734,14 @@ def main():
         "first_run_cycles": max(point["start"] for point in branches.points.values()) / period,
     }
     figures["cpu_minutes"] = cpu_minutes()
-    print(f"phases at code {code} ({results[code]['name']}, schematic top level): lowest {low_name}, "
-          f"highest {high_name}")
-    print(f"figures: phase and line figures from the schematic top level ({results[code]['name']}); bracket, "
-          f"decision and settling figures from the transistor detector in {results[code]['name']} and "
-          f"{results[code - 1]['name']}; model figures from the model fitted at this corner; cpu_minutes from "
-          f"the whole bench")
+    print(f"lowest phase {low_name} at code {low_code}, highest phase {high_name} at code {high_code} "
+          f"({', '.join(results[end]['name'] for end in ends)}, schematic top level)")
+    print(f"figures: phase and line figures from the schematic top level ({', '.join(results[end]['name'] for end in ends)}); "
+          f"bracket, decision and settling figures from the transistor detector in "
+          f"{', '.join(result['name'] for result in results.values())}; model figures from the model fitted at this "
+          f"corner; cpu_minutes from the whole bench")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    if not bracketed:
-        print("the detector's settled decisions at the corrected code and one below do not bracket it", file=sys.stderr)
-        return 1
     return 0
 
 

@@ -184,6 +184,73 @@ def test_bracket_refuses_mixed_or_reversed_decisions():
     assert duty.brackets((False, True), (False, True))
 
 
+
+# WIDENED BRACKET
+
+def settled_around(codes, first, second, unsettled=()):
+    """Decisions of both chop states for flip codes first and second, None at the unsettled codes."""
+    return {code: (None, None) if code in unsettled else (code >= first, code >= second) for code in codes}
+
+
+def test_widened_bracket_known_answer():
+    sides = settled_around(range(-33, -27), -30, -30, unsettled=(-31, -30))
+    found = duty.widened_bracket(sides)
+    assert (found.least, found.most, found.lower, found.upper) == (-31, -29, -31, -29)
+    sides = settled_around(range(40, 47), 42, 45, unsettled=(43, 44))
+    found = duty.widened_bracket(sides)
+    assert (found.least, found.most, found.lower, found.upper) == (43, 44, 43, 44)
+
+
+def test_widened_bracket_holds_the_searched_code():
+    for first, second in itertools.product(range(-4, 5), repeat=2):
+        code = duty.rtl_search(lambda c: c >= first, lambda c: c >= second).code
+        for unsettled in itertools.combinations(range(-3, 4), 3):
+            found = duty.widened_bracket(settled_around(range(-6, 8), first, second, unsettled))
+            assert found.lower <= found.least <= code <= found.most <= found.upper, (first, second, unsettled)
+
+
+def test_widened_bracket_is_the_same_in_both_orders():
+    sides = {code: (code >= 3, None if code in (2, 4) else code >= 5) for code in range(0, 8)}
+    swapped = {code: pair[::-1] for code, pair in reversed(list(sides.items()))}
+    assert duty.widened_bracket(sides) == duty.widened_bracket(swapped) == duty.Bracket(4, 4, 4, 4)
+
+
+def test_widened_bracket_needs_both_readings_of_both_chop_states():
+    assert duty.widened_bracket({0: (False, False), 1: (None, True), 2: (None, True)}) is None
+    assert duty.widened_bracket({0: (False, False), 1: (True, True)}) == duty.Bracket(1, 1, 1, 1)
+
+
+@pytest.mark.parametrize("sides", [
+    {},
+    {0: (False,), 1: (True, True)},
+    {0: ("0", False), 1: (True, True)},
+    {0.5: (False, False), 1: (True, True)},
+    {0: (True, False), 1: (False, True), 2: (True, True)},
+])
+def test_widened_bracket_refuses_garbled_decisions(sides):
+    with pytest.raises(DutyError):
+        duty.widened_bracket(sides)
+
+
+def test_widened_extremes_take_the_worst_end_in_both_orders():
+    ends = {-12: {"clk_0": 49.2, "clk_90": 49.6, "clk_180": 49.9, "clk_270": 49.4},
+            -9: {"clk_0": 49.8, "clk_90": 50.3, "clk_180": 50.1, "clk_270": 50.0}}
+    expected = (("clk_0", -12, 49.2), ("clk_90", -9, 50.3))
+    assert duty.widened_extremes(ends) == expected
+    assert duty.widened_extremes(dict(reversed(list(ends.items())))) == expected
+    flipped = {-12: ends[-9], -9: ends[-12]}
+    assert duty.widened_extremes(flipped) == (("clk_0", -9, 49.2), ("clk_90", -12, 50.3))
+
+
+def test_widened_extremes_refuse_a_missing_end_or_duty():
+    with pytest.raises(DutyError):
+        duty.widened_extremes({3: {"clk_0": 50.0}})
+    with pytest.raises(DutyError):
+        duty.widened_extremes({3: {"clk_0": 50.0}, 4: {"clk_0": float("nan")}})
+    with pytest.raises(DutyError):
+        duty.widened_extremes({3: {"clk_0": 50.0}, 4: {}})
+
+
 # SENSE PATH
 
 def test_sense_path_interpolates_and_extends():

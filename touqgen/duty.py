@@ -184,6 +184,77 @@ def brackets(below, at):
     return sides in BRACKETING
 
 
+# WIDENED BRACKET
+
+@dataclass(frozen=True)
+class Bracket:
+    lower: int  # checked code at or below every code the duty loop can apply
+    upper: int  # checked code at or above every such code
+    least: int  # lowest code the duty loop can apply
+    most: int  # highest code the duty loop can apply
+
+
+def _checked(sides):
+    """The settled decisions as {code: (chop 0, chop 1)}, each True, False or None."""
+    if not sides:
+        raise DutyError("no settled decisions to bracket")
+    found = {}
+    for code, pair in sides.items():
+        if isinstance(code, bool) or int(code) != code:
+            raise DutyError(f"duty code {code!r} is not a whole number")
+        pair = tuple(pair)
+        if len(pair) != 2 or not all(side is None or isinstance(side, (bool, np.bool_)) for side in pair):
+            raise DutyError(f"decisions {pair!r} at code {code} are not one True, False or None a chop state")
+        found[int(code)] = tuple(None if side is None else bool(side) for side in pair)
+    return found
+
+
+def flip_bounds(sides, chop):
+    """(highest code reading low, lowest code reading high) of one chop state, None where none reads so.
+
+    The flip code, the lowest code that reads high, lies above the first and at or below the second.
+    """
+    sides = _checked(sides)
+    low = [code for code, pair in sides.items() if pair[chop] is False]
+    high = [code for code, pair in sides.items() if pair[chop] is True]
+    below, above = (max(low) if low else None), (min(high) if high else None)
+    if below is not None and above is not None and below >= above:
+        raise DutyError(f"chop {chop} reads high at code {above} and low at code {below} above it")
+    return below, above
+
+
+def widened_bracket(sides):
+    """Checked codes either side of every code that the duty loop can apply, or None.
+
+    The loop applies the rounded-up mean of the two flip codes, so the settled decisions bound
+    it between the mean of the codes just above the highest low readings and the mean of the
+    lowest high readings. The bracket's ends are the nearest checked codes outside those bounds,
+    and the codes that read low and high are such codes.
+    """
+    sides = _checked(sides)
+    bounds = [flip_bounds(sides, chop) for chop in (0, 1)]
+    if any(bound is None for pair in bounds for bound in pair):
+        return None
+    least = (bounds[0][0] + bounds[1][0] + 3) // 2
+    most = (bounds[0][1] + bounds[1][1] + 1) // 2
+    lower = max(code for code in sides if code <= least)
+    upper = min(code for code in sides if code >= most)
+    return Bracket(lower, upper, least, most)
+
+
+def widened_extremes(phases):
+    """(name, code, duty) of the lowest and of the highest phase duty over the bracket's ends.
+
+    `phases` is {code: {phase name: duty in %}} of exactly two codes.
+    """
+    if len(phases) != 2:
+        raise DutyError(f"a bracket has two ends, not {len(phases)}")
+    ends = {code: extremes(duties) for code, duties in phases.items()}
+    low = min(ends, key=lambda code: (ends[code][0][1], code))
+    high = max(ends, key=lambda code: (ends[code][1][1], -code))
+    return (ends[low][0][0], low, ends[low][0][1]), (ends[high][1][0], high, ends[high][1][1])
+
+
 # FLIP-CODE SEARCH
 
 def _clip(code):

@@ -16,6 +16,7 @@ CODE_PORTS = [f"coarse_{k}" for k in range(COARSE_BITS)] + [f"fine_{k}" for k in
 # too short makes the tap4 measure fail, which fails the run instead of reading a wrong edge.
 DELAY_GUESS_NS = {"typ": (0.28, 0.95), "slow": (0.42, 1.55), "fast": (0.22, 0.66)}
 GUESS_MARGIN = 1.15
+COARSE_STEP = 85  # fine codes that one coarse code is worth, roughly
 RAMP_NS = 0.2
 MAX_STEP_PS = 20
 WIDTH_RATIO = 2.8
@@ -47,7 +48,7 @@ def stage_guess_ns(point, corner):
         bottom, top = DELAY_GUESS_NS[corner.name]
     else:
         bottom, top = DELAY_GUESS_NS["slow"]
-    share = (point.coarse * 85 + point.fine) / (COARSE_TOP * 85 + FINE_TOP)
+    share = (point.coarse * COARSE_STEP + point.fine) / (COARSE_TOP * COARSE_STEP + FINE_TOP)
     return bottom + (top - bottom) * share
 
 
@@ -467,11 +468,44 @@ def find_codes(target_ps, corner, name="line_find"):
         raise LineError(f"{target_ps:.1f} ps is outside the line's range {lows[0] * 1e12:.1f} to {highs[-1] * 1e12:.1f} ps")
 
     coarse, fine = _choose(target, [(_interpolate(c, grid, lows), _interpolate(c, grid, highs)) for c in range(COARSE_TOP + 1)])
+    return coarse, _refine(target, coarse, fine, corner, name)
 
+
+def find_codes_near(target_ps, corner, name="line_near", tries=3):
+    """(coarse, fine) whose line delay is nearest target_ps, from the stage delay guess and a few short runs.
+
+    Each try runs one coarse code at both fine ends and moves to the coarse code at which the
+    fine code would lie nearest mid-range, as find_codes chooses. A last run refines the fine
+    code at three codes.
+    """
+    target = target_ps * 1e-12
+    total = COARSE_TOP * COARSE_STEP + FINE_TOP
+    bottom, top = (stage_guess_ns(Point(*end), corner) for end in ((0, 0), (COARSE_TOP, FINE_TOP)))
+    share = (target_ps / 4e3 - bottom) / (top - bottom)
+    coarse = min(COARSE_TOP, max(0, round((share * total - FINE_TOP / 2) / COARSE_STEP)))
+    visited = set()
+    for attempt in range(tries):
+        visited.add(coarse)
+        ends = sweep([Point(coarse, 0), Point(coarse, FINE_TOP)], corner, f"{name}_coarse{coarse}")
+        low, high = ends[Point(coarse, 0)], ends[Point(coarse, FINE_TOP)]
+        if high <= low:
+            raise LineError(f"fine code does not raise the delay at coarse {coarse}")
+        fine = (target - low) / (high - low) * FINE_TOP
+        step = min(COARSE_TOP, max(0, coarse + round((fine - FINE_TOP / 2) / COARSE_STEP))) - coarse
+        if step == 0 or attempt == tries - 1 or coarse + step in visited:
+            break
+        coarse += step
+    if not 0 <= fine <= FINE_TOP:
+        raise LineError(f"{target_ps:.1f} ps is outside coarse code {coarse}'s range {low * 1e12:.1f} to {high * 1e12:.1f} ps")
+    return coarse, _refine(target, coarse, _fine_for(target, low, high), corner, name)
+
+
+def _refine(target, coarse, fine, corner, name):
+    """Fine code at a coarse code nearest the target delay, from a run at three fine codes around `fine`."""
     trial = sorted({max(0, fine - 16), fine, min(FINE_TOP, fine + 16)})
     second = sweep([Point(coarse, f) for f in trial], corner, name + "_refine")
     delays = [second[Point(coarse, f)] for f in trial]
     slope = (delays[-1] - delays[0]) / (trial[-1] - trial[0])
     if slope <= 0:
         raise LineError(f"fine code does not raise the delay at coarse {coarse}")
-    return coarse, min(FINE_TOP, max(0, round(fine + (target - _interpolate(fine, trial, delays)) / slope)))
+    return min(FINE_TOP, max(0, round(fine + (target - _interpolate(fine, trial, delays)) / slope)))
