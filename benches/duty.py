@@ -34,7 +34,7 @@ RESET_NS = 1.0
 TABLE_STEP = 64             # duty codes between the receiver table's points
 RECEIVER_CYCLES = 4         # input cycles of each receiver table run, the first two not measured
 START_EDGES = 2             # controller edges at the table's code before its sense level is read
-MAX_POINTS = 1              # codes that the first run may hold for branches
+MAX_POINTS = 2              # codes that the first run may hold for branches, the second only when the model moved by two or more
 POINT_EDGES = 2             # controller edges that the first run holds a new code before its state is taken
 BRANCH_EDGES = 5            # least controller edges before the first state, so the branches start after start-up
 MAX_BRANCHES = 3            # runs that start from the first run's state while the model moves
@@ -233,7 +233,7 @@ xload_clk_ctl load_clk_ctl clk_ctl vlogic 0 sg13g2_buf_4 ; clock tree root
 * START
 {start}
 
-.option method=trap klu
+.option method=trap
 .tran {period / STEPS_PER_CYCLE:.4g} {stop:.6g} 0 {period / STEPS_PER_CYCLE:.4g}{tail}
 .end
 """
@@ -615,7 +615,7 @@ def main():
             code = model.search().code
             wanted = [known for known in (code, code - 1) if known not in branches.points]
             print(f"model on codes {sorted(levels)}: gain {model.gain:.3f}, corrected code {code}")
-            if not wanted or visit == MAX_POINTS:
+            if not wanted or visit == MAX_POINTS or any(abs(code - known) <= 1 for known in branches.points):
                 break
             if visit:
                 session.run_to(edge(index) + CODE_LAG)
@@ -667,6 +667,7 @@ def main():
         bracket = None
         if code in sides and code - 1 in sides and duty.brackets(sides[code - 1], sides[code]):
             bracket = duty.Bracket(code, code, code, code)
+        widened = bracket is None
         while bracket is None:
             bracket = duty.widened_bracket(sides)
             if bracket is not None:
@@ -681,7 +682,6 @@ def main():
             results[target] = branch_at(branches, model, target)
             levels[target] = results[target]["sense"] / vdd
             sides[target] = settled_sides(results[target], period)
-        widened = (bracket.lower, bracket.upper) != (code, code)
         print(f"bracket: codes {bracket.lower} to {bracket.upper}, the duty loop applies {bracket.least} to "
               f"{bracket.most}{', widened' if widened else ''}")
 
@@ -689,8 +689,8 @@ def main():
         ends = sorted({bracket.lower, bracket.upper})
         phases = {end: end_phases(results[end], period, vdd) for end in ends}
         if len(ends) == 1:
-            ((low_name, low), (high_name, high)) = duty.extremes(phases[code])
-            low_code = high_code = code
+            ((low_name, low), (high_name, high)) = duty.extremes(phases[ends[0]])
+            low_code = high_code = ends[0]
         else:
             (low_name, low_code, low), (high_name, high_code, high) = duty.widened_extremes(phases)
         result = results[ends[0]]
@@ -712,7 +712,7 @@ def main():
     figures = {
         "phase_min_pct": low,
         "phase_max_pct": high,
-        **{f"{name}{label}_pct": value for end, label in zip(ends, ("", "_upper") if widened else ("",))
+        **{f"{name}{label}_pct": value for end, label in zip(ends, ("", "_upper"))
            for name, value in phases[end].items()},
         "bracket": 1.0,
         "bracket_low_code": bracket.lower,
