@@ -91,11 +91,10 @@ def ladder_nodes():
     return chain
 
 
-def averager_prefix():
-    """Hierarchical prefix of the detector's averager instance."""
+def detector_prefix(child):
+    """Hierarchical prefix of one instance inside the duty detector."""
     detector = instances_of("touqgen", "duty_detector")[0][0]
-    averager = instances_of("duty_detector", "averager")[0][0]
-    return f"xtop.{detector}.{averager}."
+    return f"xtop.{detector}.{instances_of('duty_detector', child)[0][0]}."
 
 
 def detector_paths():
@@ -180,10 +179,12 @@ def deck(corner, parents, fin_mhz, duty_in_pct, coarse, fine, code, stop, preset
         tail = ""
     else:
         # The averager's other nodes (capacitor plates behind their series resistors, resistor
-        # heating nodes) are left to the operating point, so the plates take the preset.
+        # heating nodes) are left to the operating point, so the plates take the preset. So are
+        # the comparator's nodes: its hold capacitors and half-switched chop gates from the
+        # first run moved the preset averager's output by about 2 mV in the first nanosecond.
         delay, reset = branch["delay"], "dc {vdd}"
         fixed = dict(zip(ladder, preset))
-        inside = averager_prefix()
+        inside = (detector_prefix("averager"), detector_prefix("comparator"))
         start = "\n".join(f".ic v({node})={fixed.get(node, value):.9g}" for node, value in branch["state"].items()
                           if node in fixed or not node.startswith(inside))
         tail = f"""
@@ -485,7 +486,9 @@ class Branches:
         for edge in decided:
             if np.min(np.abs(rising - edge)) > self.period / 5:
                 raise BenchError(f"{name}: no clk_ctl edge near {edge:.4e} s, where the first run puts one")
-        found = settling(table, self.ladder, self.offset, decided, decided[0], self.cycle, 0.0)
+        # The ideal ladder starts half an input period in, so that a kick on the preset
+        # averager at the start counts as settling still to come.
+        found = settling(table, self.ladder, self.offset, decided, decided[0], self.cycle, self.period / 2)
         sense, vmid = window_level(table, vdd, decided[-1])
         result = dict(name=name, code=code, table=table, decided=decided, found=found, sense=sense, vmid=vmid, vdd=vdd)
         print(f"{name}: sense level {100 * sense / vdd:.3f} % of vdd, averager less vmid and leftover from settled "
