@@ -486,9 +486,7 @@ class Branches:
         for edge in decided:
             if np.min(np.abs(rising - edge)) > self.period / 5:
                 raise BenchError(f"{name}: no clk_ctl edge near {edge:.4e} s, where the first run puts one")
-        # The ideal ladder starts half an input period in, so that a kick on the preset
-        # averager at the start counts as settling still to come.
-        found = settling(table, self.ladder, self.offset, decided, decided[0], self.cycle, self.period / 2)
+        found = settling(table, self.ladder, self.offset, decided, decided[0], self.cycle, 0.0)
         sense, vmid = window_level(table, vdd, decided[-1])
         result = dict(name=name, code=code, table=table, decided=decided, found=found, sense=sense, vmid=vmid, vdd=vdd)
         print(f"{name}: sense level {100 * sense / vdd:.3f} % of vdd, averager less vmid and leftover from settled "
