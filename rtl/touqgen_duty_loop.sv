@@ -26,6 +26,7 @@ module touqgen_duty_loop #(
     input  logic              rerun_start,    // from the kept code
     input  logic              rerun_settle,   // the averager was disturbed, so the rerun waits as long as a search
     input  logic              preset,
+    input  logic              restart,        // the input is back after a gap
     input  logic signed [7:0] preset_code,
     input  logic [7:0]        track_period,
     input  logic              duty_hi,
@@ -34,7 +35,8 @@ module touqgen_duty_loop #(
     output logic [6:0]        dcc_pd,
     output logic              chop,
     output logic              fault,
-    output logic              done
+    output logic              done,
+    output logic              ready           // done, and the averager has settled after a gap
 );
 
     typedef enum logic [1:0] {
@@ -176,6 +178,7 @@ module touqgen_duty_loop #(
 
         if (preset) begin
             mode_next        = TRACK;
+            wait_next        = '0;
             code_next        = (preset_code == -8'sd128) ? -8'sd127 : preset_code;
             chop_next        = 1'b0;
             fault_next       = 1'b0;
@@ -227,6 +230,15 @@ module touqgen_duty_loop #(
                 step_index_next = step_index + 4'd1;
                 wait_next       = step_wait;
             end
+        end else if (mode == TRACK && restart) begin
+            // A stopped input leaves the averager near a rail, high or low as the clock stopped,
+            // so tracking waits as a search start does, and the periods before the gap are forgotten.
+            wait_next        = 7'(WAIT_START);
+            track_count_next = '0;
+            chop_next        = 1'b0;
+            agreed_next      = '0;
+        end else if (mode == TRACK && wait_count != 7'd0) begin
+            wait_next = wait_count - 7'd1;
         end else if (mode == TRACK) begin
             // TRACKING
             // When both chop states agree in two periods running, the code has left the band
@@ -260,6 +272,8 @@ module touqgen_duty_loop #(
             end
         end
     end
+
+    assign ready = done && !(mode == TRACK && wait_count != 7'd0);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin

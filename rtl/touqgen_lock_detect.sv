@@ -1,12 +1,13 @@
-// Lock detector on the share of up decisions over a window of programmable length.
+// Lock detector on the share of up decisions over a window of programmable length, dropped at once by a long run.
 module touqgen_lock_detect (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       enable,
     input  logic       up,
+    input  logic       run_lost,    // a run of same-sign decisions that lock cannot make
     input  logic [9:0] window,
     output logic       locked,
-    output logic       dropped      // lock lost at this window's end
+    output logic       dropped      // lock lost at a window's end or on a long run
 );
 
     logic [9:0]  length;
@@ -32,7 +33,7 @@ module touqgen_lock_detect (
                             (ones_scaled <= 15'd17 * length_scaled);
     assign outside_hold   = (ones_scaled < length_scaled) ||
                             (ones_scaled > 15'd19 * length_scaled);
-    assign dropped        = window_end && locked && outside_hold;
+    assign dropped        = locked && (run_lost || (window_end && outside_hold));
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -40,6 +41,11 @@ module touqgen_lock_detect (
             ones   <= '0;
             locked <= 1'b0;
         end else if (!enable) begin
+            count  <= '0;
+            ones   <= '0;
+            locked <= 1'b0;
+        end else if (locked && run_lost) begin
+            // The window starts again, so that the decisions before the run cannot relock it.
             count  <= '0;
             ones   <= '0;
             locked <= 1'b0;
