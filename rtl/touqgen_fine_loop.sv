@@ -33,11 +33,11 @@ module touqgen_fine_loop (
 );
 
     // Runs of same-sign decisions. The locked limit cycle makes runs of up to LIMIT_RUN, so a
-    // longer run steps once a cycle, and a run of LOST_RUN drops the lock. Out of lock a run of
+    // longer run steps three codes a cycle, and a run of LOST_RUN drops the lock. Out of lock a run of
     // SPRINT_RUN steps two codes a cycle. The decisions lag the code by three cycles, so when a
     // hurried run turns, the steps of its last three cycles went past the balance and are taken back.
     localparam logic [3:0] LIMIT_RUN  = 4'd8;
-    localparam logic [3:0] LOST_RUN   = 4'd14;
+    localparam logic [3:0] LOST_RUN   = 4'd13;
     localparam logic [3:0] SPRINT_RUN = 4'd8;
 
     logic       searching;
@@ -53,7 +53,7 @@ module touqgen_fine_loop (
     logic [2:0] vote_total;
     logic       step_valid;
     logic       step_more;
-    logic [2:0] step_size;
+    logic [3:0] step_size;
     logic [2:0] hurried;        // cycles of the decision lag that took a hurried step
     logic [1:0] hurried_count;
     logic       hurry;
@@ -90,17 +90,17 @@ module touqgen_fine_loop (
     always_comb begin
         step_valid = 1'b0;
         step_more  = up;
-        step_size  = 3'd1;
+        step_size  = 4'd1;
         if (track && !searching) begin
             if (!slow) begin
                 step_valid = 1'b1;
-                step_size  = (run_next >= SPRINT_RUN) ? 3'd2 : 3'd1;
+                step_size  = (run_next >= SPRINT_RUN) ? 4'd2 : 4'd1;
             end else if (take_back) begin
                 step_valid = 1'b1;
-                step_size  = {hurried_count, 1'b0};
+                step_size  = {hurried_count, 1'b0} + {2'b0, hurried_count};
             end else if (hurry) begin
                 step_valid = 1'b1;
-                step_size  = 3'd2;
+                step_size  = 4'd3;
             end else if (phase == 2'd3) begin
                 step_valid = (vote_total != 3'd2);
                 step_more  = (vote_total > 3'd2);
@@ -302,9 +302,9 @@ module touqgen_fine_loop (
                 end else if (carry_down) begin
                     fine <= coarse_step - 8'd1;
                 end else if (fine_step_up) begin
-                    fine <= (fine > 8'd255 - {5'd0, step_size}) ? 8'd255 : fine + {5'd0, step_size};
+                    fine <= (fine > 8'd255 - {4'd0, step_size}) ? 8'd255 : fine + {4'd0, step_size};
                 end else if (fine_step_down) begin
-                    fine <= (fine < {5'd0, step_size}) ? 8'd0 : fine - {5'd0, step_size};
+                    fine <= (fine < {4'd0, step_size}) ? 8'd0 : fine - {4'd0, step_size};
                 end
             end
 
@@ -316,7 +316,7 @@ module touqgen_fine_loop (
                 if (run_next == 4'd1) begin
                     unturned <= '0;
                 end else if (step_valid && unturned < 9'd508) begin
-                    unturned <= unturned + {6'd0, step_size};
+                    unturned <= unturned + {5'd0, step_size};
                 end
             end else begin
                 run      <= '0;
