@@ -33,12 +33,12 @@ module touqgen_fine_loop (
 );
 
     // Runs of same-sign decisions. The locked limit cycle makes runs of up to LIMIT_RUN, so a
-    // longer run steps three codes a cycle, and a run of LOST_RUN drops the lock. Out of lock a run of
-    // SPRINT_RUN steps two codes a cycle. The decisions lag the code by three cycles, so when a
-    // hurried run turns, the steps of its last three cycles went past the balance and are taken back.
-    localparam logic [3:0] LIMIT_RUN  = 4'd8;
-    localparam logic [3:0] LOST_RUN   = 4'd13;
-    localparam logic [3:0] SPRINT_RUN = 4'd8;
+    // longer run steps three codes a cycle, and a run of LOST_RUN drops the lock. The run that
+    // dropped it goes on at two codes a cycle until the decisions turn. The decisions lag the code
+    // by three cycles, so when a hurried run turns, the steps of its last three cycles went past
+    // the balance and are taken back.
+    localparam logic [3:0] LIMIT_RUN = 4'd8;
+    localparam logic [3:0] LOST_RUN  = 4'd13;
 
     logic       searching;
     logic [2:0] bit_index;
@@ -58,6 +58,7 @@ module touqgen_fine_loop (
     logic [1:0] hurried_count;
     logic       hurry;
     logic       take_back;
+    logic       sprinting;
     logic [3:0] run;
     logic       run_up;
     logic [3:0] run_next;
@@ -94,7 +95,7 @@ module touqgen_fine_loop (
         if (track && !searching) begin
             if (!slow) begin
                 step_valid = 1'b1;
-                step_size  = (run_next >= SPRINT_RUN) ? 4'd2 : 4'd1;
+                step_size  = (sprinting && run_next != 4'd1) ? 4'd2 : 4'd1;
             end else if (take_back) begin
                 step_valid = 1'b1;
                 step_size  = {hurried_count, 1'b0} + {2'b0, hurried_count};
@@ -255,6 +256,7 @@ module touqgen_fine_loop (
             run         <= '0;
             run_up      <= 1'b0;
             hurried     <= '0;
+            sprinting   <= 1'b0;
             unturned    <= '0;
         end else begin
             if (load_step) begin
@@ -312,7 +314,8 @@ module touqgen_fine_loop (
             if (track && !searching) begin
                 run     <= run_next;
                 run_up  <= up;
-                hurried <= take_back ? 3'd0 : {hurried[1:0], hurry};
+                hurried   <= take_back ? 3'd0 : {hurried[1:0], hurry};
+                sprinting <= (sprinting || (slow && run_lost)) && (run_next != 4'd1);
                 if (run_next == 4'd1) begin
                     unturned <= '0;
                 end else if (step_valid && unturned < 9'd508) begin
@@ -321,8 +324,9 @@ module touqgen_fine_loop (
             end else begin
                 run      <= '0;
                 run_up   <= 1'b0;
-                hurried  <= '0;
-                unturned <= '0;
+                hurried   <= '0;
+                sprinting <= 1'b0;
+                unturned  <= '0;
             end
 
             // VOTE
