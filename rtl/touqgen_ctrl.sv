@@ -168,7 +168,6 @@ module touqgen_ctrl (
         .lock_dropped       (lock_dropped),
         .unreachable        (unreachable),
         .duty_done          (duty_done),
-        .duty_ready         (duty_ready),
         .state              (state),
         .calibrated         (calibrated),
         .codes_valid        (codes_valid),
@@ -305,6 +304,7 @@ module touqgen_ctrl (
         .enable  (lock_enable),
         .up      (up_d),
         .run_lost (run_lost),
+        .ready   (duty_ready),
         .window  (window),
         .locked  (locked_q),
         .dropped (lock_dropped)

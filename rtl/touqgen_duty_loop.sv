@@ -18,7 +18,8 @@ module touqgen_duty_loop #(
     parameter int WAIT_1       = 12,
     parameter int CHOP_WAIT_16 = 36,
     parameter int CHOP_WAIT_8  = 30,
-    parameter int WAIT_CHOP    = 4
+    parameter int WAIT_CHOP    = 4,
+    parameter int WAIT_RESTART = 64    // a rail to half a code at the slow corner's 61 ns, also at 600 MHz
 ) (
     input  logic              clk,
     input  logic              rst_n,
@@ -36,7 +37,7 @@ module touqgen_duty_loop #(
     output logic              chop,
     output logic              fault,
     output logic              done,
-    output logic              ready           // done, and the averager has settled after a gap
+    output logic              ready           // done, and the averager settled after a gap
 );
 
     typedef enum logic [1:0] {
@@ -58,6 +59,9 @@ module touqgen_duty_loop #(
     logic signed [8:0] target;         // code that tracking walks to
     logic [7:0]        band;           // half the distance of the two flip codes
     logic [1:0]        agreed;         // last period: both chop states agreed, and their reading
+    logic              quick;          // back from a gap: a step every short period until the balance
+    logic              quick_known;
+    logic              quick_high;     // reading of the first quick period
 
     logic signed [7:0] code_next;
     logic              chop_next;
@@ -73,6 +77,10 @@ module touqgen_duty_loop #(
     logic signed [8:0] target_next;
     logic [7:0]        band_next;
     logic [1:0]        agreed_next;
+    logic              quick_next;
+    logic              quick_known_next;
+    logic              quick_high_next;
+    logic              quick_step;
 
     // STEP SCHEDULE
     // Steps 0 to 8 are the search with chop low (redundant steps of 8 and 4), step 9 rounds it.
@@ -116,7 +124,7 @@ module touqgen_duty_loop #(
 
     // Periods under 16 cycles are widened so that both chop decisions fit.
     logic [7:0] period;
-    assign period = (track_period < 8'd16) ? 8'd16 : track_period;
+    assign period = (quick || track_period < 8'd16) ? 8'd16 : track_period;
 
     // CODE ARITHMETIC
     logic signed [8:0] wide;
@@ -175,6 +183,10 @@ module touqgen_duty_loop #(
         target_next      = target;
         band_next        = band;
         agreed_next      = agreed;
+        quick_next       = quick;
+        quick_known_next = quick_known;
+        quick_high_next  = quick_high;
+        quick_step       = 1'b0;
 
         if (preset) begin
             mode_next        = TRACK;
@@ -187,6 +199,7 @@ module touqgen_duty_loop #(
             target_next      = (preset_code == -8'sd128) ? BOTTOM : 9'(preset_code);
             band_next        = '0;
             agreed_next      = '0;
+            quick_next       = 1'b0;
         end else if (search_start) begin
             mode_next        = SEARCH;
             code_next        = '0;
@@ -196,6 +209,7 @@ module touqgen_duty_loop #(
             step_index_next  = '0;
             wait_next        = 7'(WAIT_START);
             first_fault_next = 1'b0;
+            quick_next       = 1'b0;
         end else if (rerun_start) begin
             mode_next        = SEARCH;
             chop_next        = 1'b0;
@@ -204,6 +218,7 @@ module touqgen_duty_loop #(
             step_index_next  = 4'd1;
             wait_next        = rerun_settle ? 7'(WAIT_START) : 7'(WAIT_1);
             first_fault_next = 1'b0;
+            quick_next       = 1'b0;
         end else if (mode == SEARCH) begin
             if (wait_count != 7'd0) begin
                 wait_next = wait_count - 7'd1;
@@ -231,12 +246,17 @@ module touqgen_duty_loop #(
                 wait_next       = step_wait;
             end
         end else if (mode == TRACK && restart) begin
+            // RESTART AFTER A GAP
             // A stopped input leaves the averager near a rail, high or low as the clock stopped,
-            // so tracking waits as a search start does, and the periods before the gap are forgotten.
-            wait_next        = 7'(WAIT_START);
+            // so tracking waits for it and forgets the periods before the gap. The receiver drifts
+            // with the line, so the code then steps once a short period while both chop states
+            // read the same side, until they part or turn.
+            wait_next        = 7'(WAIT_RESTART);
             track_count_next = '0;
             chop_next        = 1'b0;
             agreed_next      = '0;
+            quick_next       = 1'b1;
+            quick_known_next = 1'b0;
         end else if (mode == TRACK && wait_count != 7'd0) begin
             wait_next = wait_count - 7'd1;
         end else if (mode == TRACK) begin
@@ -252,6 +272,17 @@ module touqgen_duty_loop #(
             end else if (track_count == 8'(WAIT_CHOP)) begin
                 track_high_next = duty_hi;
                 chop_next       = 1'b1;
+            end else if (track_count == 8'(2 * WAIT_CHOP) && quick) begin
+                chop_next  = 1'b0;
+                quick_step = (track_high == duty_hi) && (!quick_known || duty_hi == quick_high) &&
+                             !(duty_hi ? at_bottom : at_top);
+                if (quick_step) begin
+                    code_next        = duty_hi ? code - 8'sd1 : code + 8'sd1;
+                    quick_known_next = 1'b1;
+                    quick_high_next  = duty_hi;
+                end
+                target_next = 9'(code_next);
+                quick_next  = quick_step;
             end else if (track_count == 8'(2 * WAIT_CHOP)) begin
                 chop_next = 1'b0;
                 agreed_next = {track_high == duty_hi, duty_hi};
@@ -293,6 +324,9 @@ module touqgen_duty_loop #(
             target      <= '0;
             band        <= '0;
             agreed      <= '0;
+            quick       <= 1'b0;
+            quick_known <= 1'b0;
+            quick_high  <= 1'b0;
         end else begin
             mode        <= mode_next;
             code        <= code_next;
@@ -310,6 +344,9 @@ module touqgen_duty_loop #(
             target      <= target_next;
             band        <= band_next;
             agreed      <= agreed_next;
+            quick       <= quick_next;
+            quick_known <= quick_known_next;
+            quick_high  <= quick_high_next;
         end
     end
 

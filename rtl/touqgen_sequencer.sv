@@ -26,7 +26,6 @@ module touqgen_sequencer (
     input  logic       lock_dropped,
     input  logic       unreachable,
     input  logic       duty_done,
-    input  logic       duty_ready,
     output logic [3:0] state,
     output logic       calibrated,
     output logic       codes_valid,
@@ -222,7 +221,7 @@ module touqgen_sequencer (
 
     assign convert     = (state == CENTER);
     assign track       = (state == TRACK);
-    assign lock_enable  = (state == TRACK) && duty_ready && !lost && !cmd_preset;
+    assign lock_enable  = (state == TRACK) && duty_done && !lost && !cmd_preset;
     assign duty_restart = go_relock;
 
     // STATE
