@@ -137,6 +137,7 @@ module touqgen_ctrl (
     logic       duty_search_start, duty_rerun_start, duty_rerun_settle, duty_preset, duty_restart, duty_done;
     logic       duty_ready;
     logic       lock_enable, lock_dropped, run_lost, unreachable;
+    logic [7:0] held_fine;
     logic       coarse_done, coarse_picked_more, walk_start, walk_step, check_fail;
     logic       fine_done, convert_done, step_corrected;
     logic [7:0] fine_result;
@@ -154,7 +155,7 @@ module touqgen_ctrl (
         .too_short          (too_short),
         .too_long           (too_long),
         .coarse             (coarse),
-        .fine               (fine),
+        .fine               (held_fine),
         .coarse_done        (coarse_done),
         .walk_start         (walk_start),
         .walk_step          (walk_step),
@@ -272,6 +273,7 @@ module touqgen_ctrl (
         .carry_up        (carry_up),
         .carry_down      (carry_down),
         .step_corrected  (step_corrected),
+        .held_fine       (held_fine),
         .run_lost        (run_lost),
         .unreachable     (unreachable)
     );

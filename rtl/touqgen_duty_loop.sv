@@ -62,6 +62,7 @@ module touqgen_duty_loop #(
     logic              quick;          // back from a gap: a step every short period until the balance
     logic              quick_known;
     logic              quick_high;     // reading of the first quick period
+    logic              quick_walk;     // the chop states parted, so the code walks past the band
 
     logic signed [7:0] code_next;
     logic              chop_next;
@@ -80,6 +81,7 @@ module touqgen_duty_loop #(
     logic              quick_next;
     logic              quick_known_next;
     logic              quick_high_next;
+    logic              quick_walk_next;
     logic              quick_step;
 
     // STEP SCHEDULE
@@ -186,6 +188,7 @@ module touqgen_duty_loop #(
         quick_next       = quick;
         quick_known_next = quick_known;
         quick_high_next  = quick_high;
+        quick_walk_next  = quick_walk;
         quick_step       = 1'b0;
 
         if (preset) begin
@@ -200,6 +203,7 @@ module touqgen_duty_loop #(
             band_next        = '0;
             agreed_next      = '0;
             quick_next       = 1'b0;
+            quick_walk_next  = 1'b0;
         end else if (search_start) begin
             mode_next        = SEARCH;
             code_next        = '0;
@@ -210,6 +214,7 @@ module touqgen_duty_loop #(
             wait_next        = 7'(WAIT_START);
             first_fault_next = 1'b0;
             quick_next       = 1'b0;
+            quick_walk_next  = 1'b0;
         end else if (rerun_start) begin
             mode_next        = SEARCH;
             chop_next        = 1'b0;
@@ -219,6 +224,7 @@ module touqgen_duty_loop #(
             wait_next        = rerun_settle ? 7'(WAIT_START) : 7'(WAIT_1);
             first_fault_next = 1'b0;
             quick_next       = 1'b0;
+            quick_walk_next  = 1'b0;
         end else if (mode == SEARCH) begin
             if (wait_count != 7'd0) begin
                 wait_next = wait_count - 7'd1;
@@ -250,13 +256,14 @@ module touqgen_duty_loop #(
             // A stopped input leaves the averager near a rail, high or low as the clock stopped,
             // so tracking waits for it and forgets the periods before the gap. The receiver drifts
             // with the line, so the code then steps once a short period while both chop states
-            // read the same side, until they part or turn.
+            // read the same side, until they part or turn, and walks on past the band once they part.
             wait_next        = 7'(WAIT_RESTART);
             track_count_next = '0;
             chop_next        = 1'b0;
             agreed_next      = '0;
             quick_next       = 1'b1;
             quick_known_next = 1'b0;
+            quick_walk_next  = 1'b0;
         end else if (mode == TRACK && wait_count != 7'd0) begin
             wait_next = wait_count - 7'd1;
         end else if (mode == TRACK) begin
@@ -272,6 +279,16 @@ module touqgen_duty_loop #(
             end else if (track_count == 8'(WAIT_CHOP)) begin
                 track_high_next = duty_hi;
                 chop_next       = 1'b1;
+            end else if (track_count == 8'(2 * WAIT_CHOP) && quick_walk) begin
+                // As in tracking, the mean of the flip codes lies past the band's edge by its half width.
+                chop_next = 1'b0;
+                if (target < wide) begin
+                    code_next = code - 8'sd1;
+                end else if (target > wide) begin
+                    code_next = code + 8'sd1;
+                end
+                quick_walk_next = (9'(code_next) != target);
+                quick_next      = quick_walk_next;
             end else if (track_count == 8'(2 * WAIT_CHOP) && quick) begin
                 chop_next  = 1'b0;
                 quick_step = (track_high == duty_hi) && (!quick_known || duty_hi == quick_high) &&
@@ -280,9 +297,14 @@ module touqgen_duty_loop #(
                     code_next        = duty_hi ? code - 8'sd1 : code + 8'sd1;
                     quick_known_next = 1'b1;
                     quick_high_next  = duty_hi;
+                    target_next      = 9'(code_next);
+                end else if (quick_known && track_high != duty_hi && band != 8'd0) begin
+                    target_next     = quick_high ? retarget_low : retarget_high;
+                    quick_walk_next = 1'b1;
+                end else begin
+                    target_next = wide;
                 end
-                target_next = 9'(code_next);
-                quick_next  = quick_step;
+                quick_next = quick_step || quick_walk_next;
             end else if (track_count == 8'(2 * WAIT_CHOP)) begin
                 chop_next = 1'b0;
                 agreed_next = {track_high == duty_hi, duty_hi};
@@ -327,6 +349,7 @@ module touqgen_duty_loop #(
             quick       <= 1'b0;
             quick_known <= 1'b0;
             quick_high  <= 1'b0;
+            quick_walk  <= 1'b0;
         end else begin
             mode        <= mode_next;
             code        <= code_next;
@@ -347,6 +370,7 @@ module touqgen_duty_loop #(
             quick       <= quick_next;
             quick_known <= quick_known_next;
             quick_high  <= quick_high_next;
+            quick_walk  <= quick_walk_next;
         end
     end
 

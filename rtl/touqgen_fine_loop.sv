@@ -28,17 +28,19 @@ module touqgen_fine_loop (
     output logic       carry_up,
     output logic       carry_down,
     output logic       step_corrected,
+    output logic [7:0] held_fine,       // the fine code without a probe still in the decision lag
     output logic       run_lost,        // a run of same-sign decisions that lock cannot make
     output logic       unreachable      // two coarse steps of tracking without the decisions turning
 );
 
-    // Runs of same-sign decisions. The locked limit cycle makes runs of up to LIMIT_RUN, so a
-    // longer run steps three codes a cycle, and a run of LOST_RUN drops the lock. The run that
-    // dropped it goes on at two codes a cycle until the decisions turn. The decisions lag the code
-    // by three cycles, so when a hurried run turns, the steps of its last three cycles went past
-    // the balance and are taken back.
+    // Runs of same-sign decisions. The locked limit cycle makes runs of up to LIMIT_RUN, so the
+    // next decision of a run steps the code by PROBE codes at once, and a run that goes on to
+    // LOST_RUN, where the decisions show the probe, drops the lock. Noise ends a run soon after the
+    // probe, which is then taken back. The run that dropped the lock goes on at two codes a cycle
+    // until the decisions turn.
     localparam logic [3:0] LIMIT_RUN = 4'd8;
     localparam logic [3:0] LOST_RUN  = 4'd13;
+    localparam logic [3:0] PROBE     = 4'd4;
 
     logic       searching;
     logic [2:0] bit_index;
@@ -54,9 +56,13 @@ module touqgen_fine_loop (
     logic       step_valid;
     logic       step_more;
     logic [3:0] step_size;
-    logic [2:0] hurried;        // cycles of the decision lag that took a hurried step
-    logic [1:0] hurried_count;
+    logic [2:0] hurried;        // cycles of the decision lag that took the probe
+    logic       probed;         // this run took the probe
+    logic [2:0] carried;        // cycles of the decision lag that carried at an end
     logic       hurry;
+    logic       pinned;
+    logic       near_end;
+    logic       end_carry;
     logic       take_back;
     logic       sprinting;
     logic [3:0] run;
@@ -78,16 +84,23 @@ module touqgen_fine_loop (
 
     // RUNS
     assign run_next    = (run != 4'd0 && up == run_up) ? ((run == 4'd15) ? run : run + 4'd1) : 4'd1;
-    assign run_lost    = track && !searching && (run_next >= LOST_RUN);
+    assign run_lost    = track && !searching && (run_next >= LOST_RUN) && !(slow && (near_end || carried != 3'd0));
     assign unreachable = track && !searching && (unturned >= {coarse_step, 1'b0});
 
     // TRACKING STEP
     // Once locked, one step is taken per four cycles on a vote of four, and a tie holds the code.
     assign vote_total = {1'b0, votes} + {2'b0, up};
-    assign hurried_count = {1'b0, hurried[0]} + {1'b0, hurried[1]} + {1'b0, hurried[2]};
-    // A carry in lock comes from the vote alone, so that N can be measured from where it happened.
-    assign hurry     = slow && (run_next > LIMIT_RUN) && (up ? (fine != 8'd255) : (fine != 8'd0));
-    assign take_back = slow && (run_next == 4'd1) && (run > LIMIT_RUN) && (hurried != 3'd0);
+
+    // A long run that meets an end of the fine range waits there until the decisions show the end
+    // code and then carries at once, so that N can be measured from where the carry happened. The
+    // wait and the carry's own lag do not count towards a lost lock. No probe is taken that the
+    // end would cut short, so a run within a probe of the end does not count either.
+    assign pinned    = up ? (fine == 8'd255 && !coarse_top) : (fine == 8'd0 && !coarse_bottom);
+    assign near_end  = up ? (fine > 8'd255 - {4'd0, PROBE} && !coarse_top) : (fine < {4'd0, PROBE} && !coarse_bottom);
+    assign hurry     = slow && (run_next == LIMIT_RUN + 4'd1) && !near_end;
+    assign end_carry = slow && (run_next > LIMIT_RUN) && pinned && (hurried == 3'd0);
+    assign take_back = slow && (run_next == 4'd1) && probed;
+    assign held_fine = !probed ? fine : (run_up ? fine - {4'd0, PROBE} : fine + {4'd0, PROBE});
     always_comb begin
         step_valid = 1'b0;
         step_more  = up;
@@ -96,13 +109,12 @@ module touqgen_fine_loop (
             if (!slow) begin
                 step_valid = 1'b1;
                 step_size  = (sprinting && run_next != 4'd1) ? 4'd2 : 4'd1;
-            end else if (take_back) begin
+            end else if (take_back || hurry) begin
                 step_valid = 1'b1;
-                step_size  = {hurried_count, 1'b0} + {2'b0, hurried_count};
-            end else if (hurry) begin
+                step_size  = PROBE;
+            end else if (end_carry) begin
                 step_valid = 1'b1;
-                step_size  = 4'd3;
-            end else if (phase == 2'd3) begin
+            end else if (phase == 2'd3 && hurried == 3'd0) begin
                 step_valid = (vote_total != 3'd2);
                 step_more  = (vote_total > 3'd2);
             end
@@ -256,6 +268,8 @@ module touqgen_fine_loop (
             run         <= '0;
             run_up      <= 1'b0;
             hurried     <= '0;
+            carried     <= '0;
+            probed      <= 1'b0;
             sprinting   <= 1'b0;
             unturned    <= '0;
         end else begin
@@ -314,7 +328,9 @@ module touqgen_fine_loop (
             if (track && !searching) begin
                 run     <= run_next;
                 run_up  <= up;
-                hurried   <= take_back ? 3'd0 : {hurried[1:0], hurry};
+                hurried   <= {hurried[1:0], hurry};
+                carried   <= {carried[1:0], end_carry};
+                probed    <= (probed || hurry) && (run_next != 4'd1);
                 sprinting <= (sprinting || (slow && run_lost)) && (run_next != 4'd1);
                 if (run_next == 4'd1) begin
                     unturned <= '0;
@@ -325,6 +341,8 @@ module touqgen_fine_loop (
                 run      <= '0;
                 run_up   <= 1'b0;
                 hurried   <= '0;
+                carried   <= '0;
+                probed    <= 1'b0;
                 sprinting <= 1'b0;
                 unturned  <= '0;
             end

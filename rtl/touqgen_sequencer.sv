@@ -12,7 +12,7 @@ module touqgen_sequencer (
     input  logic       too_short,
     input  logic       too_long,
     input  logic [4:0] coarse,
-    input  logic [7:0] fine,
+    input  logic [7:0] fine,            // live fine code less a probe in flight
     input  logic       coarse_done,
     input  logic       walk_start,
     input  logic       walk_step,
@@ -160,11 +160,12 @@ module touqgen_sequencer (
             fine_center       = 1'b1;
             duty_search_start = 1'b1;
         end else if (go_relock) begin
+            // A relock from lock starts from the live codes less a probe still in flight.
             trial_abort       = 1'b1;
-            coarse_load       = restore;
-            coarse_load_value = kept_coarse;
-            fine_load         = restore;
-            fine_load_value   = kept_fine;
+            coarse_load       = 1'b1;
+            coarse_load_value = restore ? kept_coarse : coarse;
+            fine_load         = 1'b1;
+            fine_load_value   = restore ? kept_fine : fine;
         end else if (go_warm) begin
             // A duty search still running from the cold sequence goes on, unless a gap upset it.
             // After a gap the averager needs the full start wait.

@@ -514,8 +514,11 @@ module logic_tb;
     logic [7:0] centered_fine;
     logic [4:0] relock_coarse;
     logic [7:0] relock_fine;
+    logic       relock_started = 1'b0;
     always @(posedge clk_ctl) begin
-        if (dut.sequencer.go_relock) begin
+        // the codes that the relock starts from, one cycle after it begins
+        relock_started <= dut.sequencer.go_relock;
+        if (relock_started) begin
             relock_coarse <= coarse;
             relock_fine   <= fine;
         end
@@ -626,13 +629,10 @@ module logic_tb;
     // RETUNE WITHOUT A GAP
     localparam integer FAST_LOSS_CYCLES = 16;
 
-    task automatic case_retune(input real from_mhz, input real to_mhz, input real duty);
+    task automatic retune(input real to_mhz);
         real    taken;
         real    start;
         logic   fell;
-        setup($sformatf("retune_%0.0f_to_%0.0f_%0.0f", from_mhz, to_mhz, 100.0 * duty), from_mhz, duty);
-        lock_wait(5000.0, taken);
-        time_wait(1000.0);
         states_seen        = '0;
         locked_dropped     = 1'b0;
         calibrated_dropped = 1'b0;
@@ -659,6 +659,25 @@ module logic_tb;
         time_wait(1000.0);
         check_lock_quality(1'b1);
         check("lock_held", locked === 1'b1 && !calibrated_dropped);
+    endtask
+
+    task automatic case_retune(input real from_mhz, input real to_mhz, input real duty);
+        real taken;
+        setup($sformatf("retune_%0.0f_to_%0.0f_%0.0f", from_mhz, to_mhz, 100.0 * duty), from_mhz, duty);
+        lock_wait(5000.0, taken);
+        time_wait(1000.0);
+        retune(to_mhz);
+    endtask
+
+    // There and back, so that the second retune starts from codes that a warm search found.
+    task automatic case_retune_back(input real duty);
+        real taken;
+        setup($sformatf("retune_450_to_600_and_back_%0.0f", 100.0 * duty), 450.0, duty);
+        lock_wait(5000.0, taken);
+        time_wait(1000.0);
+        retune(600.0);
+        case_name = {case_name, ".back"};
+        retune(450.0);
     endtask
 
     // GAP DURING A WARM SEARCH
@@ -832,7 +851,7 @@ module logic_tb;
         lock_wait(5000.0, taken);
         time_wait(1000.0);
         coarse_kept = coarse;
-        fine_kept   = fine;
+        fine_kept   = dut.fine_loop.held_fine;
         model.gate  = 1'b0;
         time_wait(500.0);
         model.stage_drift = 60.0 / 4.0;
@@ -858,7 +877,8 @@ module logic_tb;
 
     // RELOCK AFTER AN INPUT STOPPED HIGH OR LOW
     // A stopped input leaves the duty averager near a rail, and the receiver drifts with the line.
-    localparam real RECEIVER_DRIFT_PS = 4.0;
+    // Its skew moves by up to 12.4 ps over 40 K in the model bench's receiver runs (slow corner).
+    localparam real RECEIVER_DRIFT_PS = 12.4;
 
     task automatic case_relock_stopped(input logic level, input real receiver_ps, input real duty);
         real   taken;
@@ -961,6 +981,8 @@ module logic_tb;
         if (selected("retune")) case_retune(600.0, 450.0, 0.55);
         if (selected("retune")) case_retune(450.0, 600.0, 0.45);
         if (selected("retune")) case_retune(450.0, 600.0, 0.55);
+        if (selected("retune")) case_retune_back(0.45);
+        if (selected("retune")) case_retune_back(0.55);
         if (selected("warm_gap")) case_warm_gap();
         if (selected("relock_walk")) case_relock_walk(4.2);
         if (selected("relock_walk")) case_relock_walk(-4.2);
