@@ -1,4 +1,4 @@
-// Fine code and coarse-step register with the fine search, tracking, carries, N correction and relock centring.
+// Fine code and coarse-step register with the fine search, tracking and its decision runs, carries, N correction and relock centring.
 module touqgen_fine_loop (
     input  logic       clk,
     input  logic       rst_n,
@@ -56,10 +56,10 @@ module touqgen_fine_loop (
     logic       step_valid;
     logic       step_more;
     logic [3:0] step_size;
-    logic [2:0] hurried;        // cycles of the decision lag that took the probe
+    logic [2:0] probe_lag;      // cycles of the decision lag that took the probe
     logic       probed;         // this run took the probe
-    logic [2:0] carried;        // cycles of the decision lag that carried at an end
-    logic       hurry;
+    logic [2:0] carry_lag;      // cycles of the decision lag that carried at an end
+    logic       probe;
     logic       pinned;
     logic       near_end;
     logic       end_carry;
@@ -84,7 +84,8 @@ module touqgen_fine_loop (
 
     // RUNS
     assign run_next    = (run != 4'd0 && up == run_up) ? ((run == 4'd15) ? run : run + 4'd1) : 4'd1;
-    assign run_lost    = track && !searching && (run_next >= LOST_RUN) && !(slow && (near_end || carried != 3'd0));
+    assign run_lost    = track && !searching && (run_next >= LOST_RUN) &&
+                         !(slow && (near_end || carry_lag != 3'd0));
     assign unreachable = track && !searching && (unturned >= {coarse_step, 1'b0});
 
     // TRACKING STEP
@@ -96,9 +97,10 @@ module touqgen_fine_loop (
     // wait and the carry's own lag do not count towards a lost lock. No probe is taken that the
     // end would cut short, so a run within a probe of the end does not count either.
     assign pinned    = up ? (fine == 8'd255 && !coarse_top) : (fine == 8'd0 && !coarse_bottom);
-    assign near_end  = up ? (fine > 8'd255 - {4'd0, PROBE} && !coarse_top) : (fine < {4'd0, PROBE} && !coarse_bottom);
-    assign hurry     = slow && (run_next == LIMIT_RUN + 4'd1) && !near_end;
-    assign end_carry = slow && (run_next > LIMIT_RUN) && pinned && (hurried == 3'd0);
+    assign near_end  = up ? (fine > 8'd255 - {4'd0, PROBE} && !coarse_top) :
+                            (fine < {4'd0, PROBE} && !coarse_bottom);
+    assign probe     = slow && (run_next == LIMIT_RUN + 4'd1) && !near_end;
+    assign end_carry = slow && (run_next > LIMIT_RUN) && pinned && (probe_lag == 3'd0);
     assign take_back = slow && (run_next == 4'd1) && probed;
     assign held_fine = !probed ? fine : (run_up ? fine - {4'd0, PROBE} : fine + {4'd0, PROBE});
     always_comb begin
@@ -109,12 +111,12 @@ module touqgen_fine_loop (
             if (!slow) begin
                 step_valid = 1'b1;
                 step_size  = (sprinting && run_next != 4'd1) ? 4'd2 : 4'd1;
-            end else if (take_back || hurry) begin
+            end else if (take_back || probe) begin
                 step_valid = 1'b1;
                 step_size  = PROBE;
             end else if (end_carry) begin
                 step_valid = 1'b1;
-            end else if (phase == 2'd3 && hurried == 3'd0) begin
+            end else if (phase == 2'd3 && probe_lag == 3'd0) begin
                 step_valid = (vote_total != 3'd2);
                 step_more  = (vote_total > 3'd2);
             end
@@ -267,8 +269,8 @@ module touqgen_fine_loop (
             votes       <= '0;
             run         <= '0;
             run_up      <= 1'b0;
-            hurried     <= '0;
-            carried     <= '0;
+            probe_lag   <= '0;
+            carry_lag   <= '0;
             probed      <= 1'b0;
             sprinting   <= 1'b0;
             unturned    <= '0;
@@ -326,11 +328,11 @@ module touqgen_fine_loop (
 
             // RUN AND DISTANCE
             if (track && !searching) begin
-                run     <= run_next;
-                run_up  <= up;
-                hurried   <= {hurried[1:0], hurry};
-                carried   <= {carried[1:0], end_carry};
-                probed    <= (probed || hurry) && (run_next != 4'd1);
+                run       <= run_next;
+                run_up    <= up;
+                probe_lag <= {probe_lag[1:0], probe};
+                carry_lag <= {carry_lag[1:0], end_carry};
+                probed    <= (probed || probe) && (run_next != 4'd1);
                 sprinting <= (sprinting || (slow && run_lost)) && (run_next != 4'd1);
                 if (run_next == 4'd1) begin
                     unturned <= '0;
@@ -338,10 +340,10 @@ module touqgen_fine_loop (
                     unturned <= unturned + {5'd0, step_size};
                 end
             end else begin
-                run      <= '0;
-                run_up   <= 1'b0;
-                hurried   <= '0;
-                carried   <= '0;
+                run       <= '0;
+                run_up    <= 1'b0;
+                probe_lag <= '0;
+                carry_lag <= '0;
                 probed    <= 1'b0;
                 sprinting <= 1'b0;
                 unturned  <= '0;

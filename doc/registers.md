@@ -51,10 +51,15 @@ The sequencer picks one of three sequences whenever it restarts.
 
 ## Lock
 
-The window's rule decides lock: `locked` rises at the end of a window whose share of up decisions lies within 15 to 85 %, and falls at the end of one outside 5 to 95 %. A faster check runs beside it. The locked limit cycle makes runs of at most 8 decisions of the same sign, so a longer run steps the fine code three codes a cycle, and the steps of the last three cycles are taken back when the run turns, because the decisions lag the code by three cycles. A run of 13 drops `locked` at once, which is within 16 controller cycles of a step that the loop cannot absorb, and the window starts again. The run that dropped the lock then steps two fine codes a cycle until the decisions turn, and out of lock every other run steps one code a cycle. A step that tracking can reach, such as a supply step within the ±5 % range, is tracked and locks again without a search.
+The window's rule decides lock: `locked` rises at the end of a window whose share of up decisions lies within 15 to 85 %, and falls at the end of one outside 5 to 95 %. A faster check runs beside it.
 
-A carry in lock comes from the four-decision vote alone, not from a hurried step, so that N can be measured from where it happened. When the carry's jump drops the lock, the N measurement waits until lock is back.
+- The locked limit cycle makes runs of at most 8 decisions of the same sign. The ninth decision of a run moves the fine code by a probe of 4 codes in the run's direction. The decisions lag the code by three cycles, so the thirteenth decision is the first to show the probe.
+- Detector noise ends a run soon after the probe, and the probe is taken back when the run turns.
+- A run of 13 drops `locked` at once, within 16 controller cycles of a step that the loop cannot absorb, and the window starts again.
+- The run that dropped the lock then steps two fine codes a cycle until the decisions turn. Out of lock every other run steps one code a cycle. A step that tracking can reach, such as a supply step within the ±5 % range, is tracked and locks again without a search.
 
-After a gap the duty loop waits 64 cycles for its averager, which a stopped input leaves near vdd or ground, and `locked` waits for it without holding up the lock window. The receiver drifts with the line during the gap, so the duty code then steps once every 16 cycles while both chop states read the same side, until they part or turn, and slow tracking takes over. Most of that correction is done by the time the relock ends.
+A carry in lock comes from the four-decision vote or from a long run that has reached an end of the fine range, and only once the decisions show the end code, so that N can be measured from where the carry happened. No probe is taken within 4 codes of an end, and a run there, or in the lag of a carry, does not drop the lock. When a carry's jump drops the lock, the N measurement waits until lock is back. The kept codes and the start of a relock leave out a probe still in the decision lag.
+
+After a gap the duty loop waits 64 cycles for its averager, which a stopped input leaves near vdd or ground, and `locked` waits for it without holding up the lock window. The receiver drifts with the line during the gap, so the duty code then steps once every 16 cycles while both chop states read the same side, until they part or turn. Once they part, the code walks on past the band by its half width, as slow tracking does, and slow tracking takes over. Most of that correction is done by the time the relock ends.
 
 After a carry in lock, N is taken from the fine code's settled move. The fine code walks until it turns back, is averaged over 64 cycles, and the average is used when the code stayed within four steps. N is then 255.5 less that average after a carry up, or the average plus 0.5 after a carry down. A carry that N cannot make clean is not spread over the stages, because the code bus is shared by all stages.
