@@ -267,13 +267,6 @@ module touqgen_fine_loop (
             last_bit    <= '0;
             phase       <= '0;
             votes       <= '0;
-            run         <= '0;
-            run_up      <= 1'b0;
-            probe_lag   <= '0;
-            carry_lag   <= '0;
-            probed      <= 1'b0;
-            sprinting   <= 1'b0;
-            unturned    <= '0;
         end else begin
             if (load_step) begin
                 coarse_step <= load_step_value;
@@ -326,29 +319,6 @@ module touqgen_fine_loop (
                 end
             end
 
-            // RUN AND DISTANCE
-            if (track && !searching) begin
-                run       <= run_next;
-                run_up    <= up;
-                probe_lag <= {probe_lag[1:0], probe};
-                carry_lag <= {carry_lag[1:0], end_carry};
-                probed    <= (probed || probe) && (run_next != 4'd1);
-                sprinting <= (sprinting || (slow && run_lost)) && (run_next != 4'd1);
-                if (run_next == 4'd1) begin
-                    unturned <= '0;
-                end else if (step_valid && unturned < 9'd508) begin
-                    unturned <= unturned + {5'd0, step_size};
-                end
-            end else begin
-                run       <= '0;
-                run_up    <= 1'b0;
-                probe_lag <= '0;
-                carry_lag <= '0;
-                probed    <= 1'b0;
-                sprinting <= 1'b0;
-                unturned  <= '0;
-            end
-
             // VOTE
             if (track && slow && !searching) begin
                 phase <= phase + 2'd1;
@@ -356,6 +326,27 @@ module touqgen_fine_loop (
             end else begin
                 phase <= '0;
                 votes <= '0;
+            end
+        end
+    end
+
+    // RUN AND DISTANCE
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            {run, run_up, probe_lag, carry_lag, probed, sprinting, unturned} <= '0;
+        end else if (!track || searching) begin
+            {run, run_up, probe_lag, carry_lag, probed, sprinting, unturned} <= '0;
+        end else begin
+            run       <= run_next;
+            run_up    <= up;
+            probe_lag <= {probe_lag[1:0], probe};
+            carry_lag <= {carry_lag[1:0], end_carry};
+            probed    <= (probed || probe) && (run_next != 4'd1);
+            sprinting <= (sprinting || (slow && run_lost)) && (run_next != 4'd1);
+            if (run_next == 4'd1) begin
+                unturned <= '0;
+            end else if (step_valid && unturned < 9'd508) begin
+                unturned <= unturned + {5'd0, step_size};
             end
         end
     end
