@@ -308,7 +308,8 @@ def high_time_ps(time, wave, vdd, skip_s):
         raise ModelError(f"clock high time: {error}") from None
 
 
-def measure_receiver(corner, frequency_hz=FREQUENCY_HZ, codes=RX_CODES, name="receiver"):
+def receiver_high_times(corner, frequency_hz, codes, name):
+    """Input and output high times in ps at each duty code, from one receiver deck in its own folder."""
     folder = corner.folder / name
     spice.run_deck(receiver_deck(corner, frequency_hz, codes), folder, name)
     skip = 2 / frequency_hz
@@ -317,7 +318,12 @@ def measure_receiver(corner, frequency_hz=FREQUENCY_HZ, codes=RX_CODES, name="re
         table = spice.read_wrdata(folder / f"rx_{index:02d}.dat", ("time", "v(clk_in)", "v(out)"))
         reference.append(high_time_ps(table["time"], table["v(clk_in)"], corner.vdd, skip))
         high.append(high_time_ps(table["time"], table["v(out)"], corner.vdd, skip))
-    receiver = fit_receiver(codes, high, float(np.mean(reference)), 1e12 / frequency_hz)
+    return float(np.mean(reference)), high
+
+
+def measure_receiver(corner, frequency_hz=FREQUENCY_HZ, codes=RX_CODES):
+    reference, high = receiver_high_times(corner, frequency_hz, codes, "receiver")
+    receiver = fit_receiver(codes, high, reference, 1e12 / frequency_hz)
     steps = {code: value for code, value in zip(codes, high)}
     return receiver, {
         "rx_shift_up_ps": receiver.shift_up_ps,
@@ -336,9 +342,10 @@ def measure_receiver_drift(corner, nominal, frequency_hz=FREQUENCY_HZ, drift_k=D
     for sign, name, temp in drift_temperatures(corner.temp, drift_k):
         header = corner.folder / f"receiver_{name}_header.spice"
         header.write_text(f".include {corner.header}\n.temp {temp:g}\n")
-        receiver, _ = measure_receiver(replace(corner, header=header), frequency_hz, RX_DRIFT_CODES, f"receiver_{name}")
-        receivers[sign] = receiver
-        figures[f"rx_skew_drift_{name}_ps"] = receiver.skew_ps - nominal.skew_ps
+        reference, high = receiver_high_times(replace(corner, header=header), frequency_hz, RX_DRIFT_CODES,
+                                              f"receiver_{name}")
+        receivers[sign] = fit_receiver(RX_DRIFT_CODES, high, reference, 1e12 / frequency_hz)
+        figures[f"rx_skew_drift_{name}_ps"] = receivers[sign].skew_ps - nominal.skew_ps
     return receivers, figures
 
 
