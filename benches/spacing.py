@@ -19,13 +19,20 @@ SOURCE_OHMS = 50
 EDGE = 70e-12
 RAMP = 0.2e-9
 CLOCK_START = 0.5e-9
-START_CYCLES = 6  # input cycles before the first decision
-SEGMENT_CYCLES = 6  # input cycles at a fine code more than two steps from the last
-NEAR_CYCLES = 4  # input cycles at a fine code one or two steps from the last
-MEASURED_CYCLES = 2.5  # last input cycles of a segment that give its figures
-MAX_STEP = 5e-12
-MAX_TRIALS = 12
-STEP_GUESS = 1.0e-12  # line delay of one fine step, refined by the search itself
+START_CYCLES = 5  # input cycles from the dead supply to the first decision
+SEGMENT_CYCLES = 4  # input cycles at a code more than two steps from the last
+NEAR_CYCLES = 3  # input cycles at a code one or two steps from the last
+MEASURED_CYCLES = 2  # last input cycles of a segment that give its figures
+# A 167th of a period. Against 2.5 ps steps it moves the gaps by 0.16 ps and the line delay by 0.3 ps,
+# where 5 ps steps cost 1.6 times as much for 0.03 and 0.06 ps.
+MAX_STEP = 10e-12
+MAX_TRIALS = 10
+# The running line at its lock codes is about 11 ps shorter than the sweep's isolated edge at
+# typical. The first code allows for it, which only saves a segment of the search.
+SWEEP_EXCESS = 11e-12
+# Detector offsets of the spacing samples at typical centred near 1.5 ps, where the detector's
+# decision load adds to its own. The search aims there first, which only steers it.
+OFFSET_GUESS = 1.5e-12
 OUTPUT_LOAD = "40f"
 
 # Detector, sampler and divider inputs that hang on the taps and the receiver output in the
@@ -70,16 +77,17 @@ def code_sources(coarse, fine, vdd):
     return [f"v{port} {port} 0 pwl(0 0 {RAMP:.4g} {vdd * level:g})" for port, level in zip(line.CODE_PORTS, levels)]
 
 
-def search_control(fine, vdd):
-    """Control block that steps the fine code until the detector's decision flips.
+def search_control(fine, step, vdd):
+    """Control block that steps the fine code until the detector's decision flips between neighbours.
 
-    The transient runs on through the whole search. It pauses at the end of each segment of
-    SEGMENT_CYCLES input cycles (NEAR_CYCLES after a step of one or two codes), reads the
-    detector, sets the next fine code and resumes, so only the first segment pays for the
-    start-up. The next code is where the measured line
-    delay would reach one period, from the delay that a fine step adds (a secant through
-    earlier segments), kept strictly between the codes already known to read short and long.
-    The interval shrinks with every segment, so the search ends.
+    The transient runs on through the whole search. It pauses at the end of each segment,
+    reads the line delay and the detector, sets the next fine code and resumes, so only the
+    first segment pays for the start-up. Each segment bounds the detector offset from below
+    (short) or above (long). The next code is where the line delay, on a secant through the
+    segments, reaches the middle of those bounds, or half a step past the one bound that is
+    known, or the offset guess while that lies beyond it. It lies strictly between the codes
+    already read short and long, so the search ends. The detector's input load follows its
+    decision, so the secant only takes two segments that read alike.
     """
     half = vdd / 2
     first = CLOCK_START + (START_CYCLES + 0.125) * PERIOD
@@ -92,10 +100,13 @@ def search_control(fine, vdd):
         "save " + " ".join(SAVED),
         "set low = -1",
         "set high = 256",
+        "set below = -1",
+        "set above = 1",
         f"set fine = {fine}",
         "set previous = -1",
         "set previous_delay = 0",
-        f"set slope = {STEP_GUESS:.4g}",
+        "set previous_side = 0",
+        f"set slope = {step:.4g}",
         "set trial = 0",
         f"set boundary = {first:.6g}",
         "stop when time > $boundary",
@@ -104,20 +115,26 @@ def search_control(fine, vdd):
         "let code = $fine",
     ]
 
-    # decision and line delay at the end of the segment
+    # line delay less a period, and the decision, over the last cycle
     lines += [
-        f"let from_ref = $boundary - {2.5 * PERIOD:.6g}",
+        f"let from_ref = $boundary - {2 * PERIOD:.6g}",
         f"meas tran edge_ref when v(tap0)={half:g} rise=1 td=$&from_ref",
         f"let from_fb = edge_ref + {PERIOD / 2:.6g}",
         f"meas tran edge_fb when v(tap4)={half:g} rise=1 td=$&from_fb",
-        "let delay = edge_fb - edge_ref",
+        f"let delay = edge_fb - edge_ref - {PERIOD:.6g}",
         f"let from_decision = $boundary - {PERIOD:.6g}",
         f"meas tran decision find v(up) when v(tap0)={half:g} rise=1 td=$&from_decision",
         "echo SPACING_TRIAL $trial $fine $&decision $boundary",
+    ]
+
+    # bounds on the detector offset
+    lines += [
         f"if decision > {half:g}",
         "set low = $fine",
+        "set below = \"$&delay\"",
         "else",
         "set high = $fine",
+        "set above = \"$&delay\"",
         "end",
         "let width = $high - $low",
         "if width <= 1",
@@ -125,24 +142,35 @@ def search_control(fine, vdd):
         "end",
     ]
 
-    # next code
+    # secant slope and the delay to aim at
     lines += [
+        "let side = decision > " + f"{half:g}",
         "if $previous >= 0",
         "let distance = abs($fine - $previous)",
-        "if distance >= 2",
+        "if distance >= 2 & side = $previous_side",
         "let secant = (delay - $previous_delay) / ($fine - $previous)",
-        "if secant > 0.2e-12 & secant < 5e-12",
+        f"if secant > {0.5 * step:.4g} & secant < {2 * step:.4g}",
         "set slope = \"$&secant\"",
         "end",
         "end",
         "end",
-        f"let next = code + floor(({PERIOD:.6g} - delay) / $slope + 0.5)",
-        f"if decision > {half:g} & next <= code",
-        "let next = code + 1",
+        f"let aim = {OFFSET_GUESS:.4g}",
+        "if $low >= 0 & $high <= 255",
+        "let aim = ($below + $above) / 2",
         "end",
-        f"if decision < {half:g} & next >= code",
-        "let next = code - 1",
+        "if $low >= 0 & $high > 255",
+        "let aim = $below + $slope / 2",
+        f"if aim < {OFFSET_GUESS:.4g}",
+        f"let aim = {OFFSET_GUESS:.4g}",
         "end",
+        "end",
+        "if $low < 0 & $high <= 255",
+        "let aim = $above - $slope / 2",
+        f"if aim > {OFFSET_GUESS:.4g}",
+        f"let aim = {OFFSET_GUESS:.4g}",
+        "end",
+        "end",
+        "let next = code + floor((aim - delay) / $slope + 0.5)",
         "if $low >= 0 & next <= $low",
         "let next = $low + 1",
         "end",
@@ -155,6 +183,7 @@ def search_control(fine, vdd):
         "end",
         "set previous = $fine",
         "set previous_delay = \"$&delay\"",
+        "set previous_side = \"$&side\"",
         "set fine = \"$&next\"",
     ]
 
@@ -183,7 +212,7 @@ def search_control(fine, vdd):
     return lines
 
 
-def build_deck(corner, coarse, fine):
+def build_deck(corner, coarse, fine, step):
     vdd = corner.vdd
     width = PERIOD / 2 - EDGE
     lines = [
@@ -229,7 +258,7 @@ def build_deck(corner, coarse, fine):
         "* GATE LOADS",
         *gate_loads(),
         "",
-        *search_control(fine, vdd),
+        *search_control(fine, step, vdd),
         ".end",
         "",
     ]
@@ -264,8 +293,7 @@ def measure_run(log, corner):
         # Segments end a whole number of input periods apart, so times from the end line up.
         phases[trial.fine] = [spacing.window(edges[name], start, trial.end) - trial.end for name in PHASES]
 
-    step = spacing.fine_step_ps(list(offsets), list(offsets.values()))
-    result = spacing.figures(phases[low], phases[high], offsets[low], offsets[high], step, PERIOD)
+    result = spacing.figures(phases[low], phases[high], offsets[low], offsets[high], PERIOD)
     result["search_trials"] = len(trials)
     return low, result
 
@@ -273,18 +301,17 @@ def measure_run(log, corner):
 def main():
     corner = spice.corner_from_env(cells=CELLS)
     try:
-        # The code table comes from decks of its own, which draw other mismatch than this
-        # deck, so its codes only start the search.
-        coarse, fine = line.find_codes(PERIOD * 1e12, corner, "spacing_codes")
-        log = spice.run_deck(build_deck(corner, coarse, fine), corner.folder, "spacing")
+        # The code sweep comes from decks of its own, which draw other mismatch than this
+        # deck, so its fine code and step only start the search.
+        coarse, fine, step = line.nearby_codes(PERIOD * 1e12, corner, "spacing_codes")
+        fine = min(line.FINE_TOP, fine + round(SWEEP_EXCESS / step))
+        log = spice.run_deck(build_deck(corner, coarse, fine, step), corner.folder, "spacing")
         lock_fine, result = measure_run(log, corner)
     except (spice.SimulationError, line.LineError, measure.MeasurementError, BenchError, OSError) as error:
         print(f"spacing bench failed: {error}", file=sys.stderr)
         return 1
 
     print(f"error_deg = {result['error_deg']:.4f}")
-    print(f"static_error_deg = {result['static_error_deg']:.4f}")
-    print(f"dither_allowance_deg = {result['dither_allowance_deg']:.4f}")
     print(f"worst_gap_ps = {result['worst_gap_ps']:.3f}")
     print(f"worst_gap_index = {result['worst_gap_index']}")
     for index, gap in enumerate(result["gaps_ps"]):
@@ -292,7 +319,6 @@ def main():
     print(f"lock_coarse = {coarse}")
     print(f"lock_fine = {lock_fine}")
     print(f"detector_offset_ps = {result['detector_offset_ps']:.3f}")
-    print(f"fine_step_ps = {result['fine_step_ps']:.4f}")
     print(f"search_trials = {result['search_trials']}")
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"ngspice cpu time {used.ru_utime + used.ru_stime:.0f} s at {corner.name}", file=sys.stderr)

@@ -135,12 +135,51 @@ def test_find_codes_hits_the_target_with_fine_near_mid_range(tmp_path, monkeypat
     assert len(calls) == 2
 
 
-def test_find_codes_refuses_a_target_out_of_range(tmp_path, monkeypatch):
+@pytest.mark.parametrize("search", ["find_codes", "nearby_codes"])
+@pytest.mark.parametrize("target_ps", [900.0, 4000.0, -5.0])
+def test_code_search_refuses_a_target_out_of_range(tmp_path, monkeypatch, search, target_ps):
     simulated_line(tmp_path, monkeypatch)
     with pytest.raises(line.LineError):
-        line.find_codes(900.0, fake_corner(tmp_path))
-    with pytest.raises(line.LineError):
-        line.find_codes(4000.0, fake_corner(tmp_path))
+        getattr(line, search)(target_ps, fake_corner(tmp_path))
+
+
+@pytest.mark.parametrize("target_ps", [1405.0, 1667.0, 2633.0, 3100.0])
+def test_nearby_codes_choose_as_the_whole_grid_does(tmp_path, monkeypatch, target_ps):
+    simulated_line(tmp_path, monkeypatch)
+    whole = line.find_codes(target_ps, fake_corner(tmp_path))
+    coarse, fine, step = line.nearby_codes(target_ps, fake_corner(tmp_path))
+    assert (coarse, fine) == whole
+    assert step == pytest.approx(FINE, rel=1e-9)
+
+
+def swept_points(tmp_path, monkeypatch, scale=1.0):
+    points = []
+
+    def sweep(wanted, corner, name="line_sweep"):
+        points.extend(wanted)
+        return {point: scale * straight(point.coarse, point.fine) for point in wanted}
+
+    monkeypatch.setattr(line, "sweep", sweep)
+    return points
+
+
+def test_nearby_codes_sweep_one_segment_when_the_guess_holds(tmp_path, monkeypatch):
+    # the slow guess puts 1667 ps between coarse 0 and 8, as the straight line does
+    points = swept_points(tmp_path, monkeypatch)
+    line.nearby_codes(1667.0, fake_corner(tmp_path))
+    assert sorted(points, key=lambda p: (p.coarse, p.fine)) == [line.Point(c, f) for c in (0, 8) for f in (0, 255)]
+
+
+@pytest.mark.parametrize("scale, target_ps, swept", [(1.0, 3100.0, 8), (3.0, 3500.0, 6)])
+def test_nearby_codes_move_the_segment_either_way(tmp_path, monkeypatch, scale, target_ps, swept):
+    # The guess starts between coarse 8 and 16. The straight line needs 24 to 31 for 3100 ps,
+    # and one three times as slow needs 0 to 8 for 3500 ps.
+    points = swept_points(tmp_path, monkeypatch, scale)
+    coarse, fine, step = line.nearby_codes(target_ps, fake_corner(tmp_path))
+    assert scale * straight(coarse, fine) * 1e12 == pytest.approx(target_ps, abs=2 * scale)
+    assert 64 <= fine <= 192
+    assert step == pytest.approx(scale * FINE, rel=1e-9)
+    assert len(points) == swept
 
 
 # LOCK-LIKE CODE

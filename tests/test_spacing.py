@@ -112,18 +112,6 @@ def test_line_offset_has_the_sign_of_a_long_line():
     assert spacing.line_offset_ps(tap0, tap0[:-1] + PERIOD - 3 * PS) == pytest.approx(-3.0, abs=1e-6)
 
 
-def test_fine_step_is_the_slope_over_codes():
-    assert spacing.fine_step_ps([127, 128, 129, 145], [-1.1, 0.0, 1.1, 18.7]) == pytest.approx(1.1, rel=1e-9)
-    assert spacing.fine_step_ps([145, 127], [18.7, -1.1]) == pytest.approx(1.1, rel=1e-9)
-
-
-def test_fine_step_needs_two_codes_and_a_rising_delay():
-    with pytest.raises(MeasurementError):
-        spacing.fine_step_ps([128, 128], [0.0, 0.1])
-    with pytest.raises(MeasurementError):
-        spacing.fine_step_ps([127, 129], [1.0, -1.0])
-
-
 # FIGURES
 
 def test_figures_at_the_balance_between_two_codes():
@@ -131,20 +119,18 @@ def test_figures_at_the_balance_between_two_codes():
     # balance, and the 180 to 270 gap is the worst at -4 ps.
     low = phases([0, 1, 3, -2])
     high = phases([0, 1, 3, 0])
-    result = spacing.figures(low, high, -0.5, 0.7, 1.0, PERIOD)
+    result = spacing.figures(low, high, -0.5, 0.7, PERIOD)
 
     assert result["worst_gap_index"] == 2
     assert result["worst_gap_ps"] == pytest.approx(-4.0, abs=1e-6)
-    assert result["static_error_deg"] == pytest.approx(4.0 * PS / PERIOD * 360, rel=1e-6)
-    assert result["dither_allowance_deg"] == pytest.approx(0.75 * PS / PERIOD * 360, rel=1e-9)
-    assert result["error_deg"] == pytest.approx(result["static_error_deg"] + result["dither_allowance_deg"])
+    assert result["error_deg"] == pytest.approx(4.0 * PS / PERIOD * 360, rel=1e-6)
     assert result["detector_offset_ps"] == pytest.approx(0.1)
     assert result["gaps_ps"] == pytest.approx([1.0, 2.0, -4.0, 1.0], abs=1e-6)
 
 
 def test_worst_gap_found_in_either_order():
-    early = spacing.figures(phases([0, -3, -1.5, -0.5]), phases([0, -3, -1.5, -0.5]), 0, 0, 1.0, PERIOD)
-    late = spacing.figures(phases([0, 0.5, 1.5, 3]), phases([0, 0.5, 1.5, 3]), 0, 0, 1.0, PERIOD)
+    early = spacing.figures(phases([0, -3, -1.5, -0.5]), phases([0, -3, -1.5, -0.5]), 0, 0, PERIOD)
+    late = spacing.figures(phases([0, 0.5, 1.5, 3]), phases([0, 0.5, 1.5, 3]), 0, 0, PERIOD)
     assert (early["worst_gap_index"], early["worst_gap_ps"]) == (0, pytest.approx(-3.0, abs=1e-6))
     assert (late["worst_gap_index"], late["worst_gap_ps"]) == (3, pytest.approx(-3.0, abs=1e-6))
 
@@ -153,9 +139,9 @@ def test_swapped_quadrature_fails():
     swapped = phases([0, 0, 0, 0])
     swapped[1], swapped[3] = swapped[3], swapped[1]
     with pytest.raises(PhaseOrderError):
-        spacing.figures(swapped, swapped, 0, 0, 1.0, PERIOD)
+        spacing.figures(swapped, swapped, 0, 0, PERIOD)
 
 
 def test_missing_phase_fails():
     with pytest.raises(MeasurementError):
-        spacing.figures(phases([0, 0, 0, 0])[:3], phases([0, 0, 0, 0]), 0, 0, 1.0, PERIOD)
+        spacing.figures(phases([0, 0, 0, 0])[:3], phases([0, 0, 0, 0]), 0, 0, PERIOD)

@@ -406,6 +406,9 @@ def duty_distortion(corner, point, name="line_duty"):
 
 # PRESET SEARCH
 
+GRID = [0, 8, 16, 24, COARSE_TOP]  # coarse codes of the preset search's first sweep
+
+
 def _interpolate(x, xs, ys):
     for left in range(len(xs) - 1):
         if xs[left] <= x <= xs[left + 1] or left == len(xs) - 2:
@@ -459,7 +462,7 @@ def find_codes(target_ps, corner, name="line_find"):
     nearest mid-range is taken, so the loop has room both ways.
     """
     target = target_ps * 1e-12
-    grid = [0, 8, 16, 24, COARSE_TOP]
+    grid = GRID
     first = sweep([Point(c, f) for c in grid for f in (0, FINE_TOP)], corner, name + "_grid")
     lows = [first[Point(c, 0)] for c in grid]
     highs = [first[Point(c, FINE_TOP)] for c in grid]
@@ -475,3 +478,43 @@ def find_codes(target_ps, corner, name="line_find"):
     if slope <= 0:
         raise LineError(f"fine code does not raise the delay at coarse {coarse}")
     return coarse, min(FINE_TOP, max(0, round(fine + (target - _interpolate(fine, trial, delays)) / slope)))
+
+
+def nearby_codes(target_ps, corner, name="line_near"):
+    """(coarse, fine, fine step in s) for a target delay, from one segment of the preset grid.
+
+    The choice is find_codes' own, but only the two grid codes whose mid-range delays bracket
+    the target are swept, and the fine code is not refined. The segment starts from the
+    corner's stage delay guess and moves until it brackets the target or reaches an end.
+    """
+    target = target_ps * 1e-12
+    if not target > 0:
+        raise LineError(f"{target_ps} ps is no line delay")
+    guesses = [4e-9 * stage_guess_ns(Point(coarse, FINE_TOP // 2), corner) for coarse in GRID]
+    index = min(len(GRID) - 2, max(0, sum(guess <= target for guess in guesses) - 1))
+    table, moves = {}, []
+
+    def mid(coarse):
+        return (table[Point(coarse, 0)] + table[Point(coarse, FINE_TOP)]) / 2
+
+    while True:
+        pair = GRID[index:index + 2]
+        wanted = [Point(coarse, fine) for coarse in pair for fine in (0, FINE_TOP) if Point(coarse, fine) not in table]
+        if wanted:
+            table.update(sweep(wanted, corner, f"{name}_{len(moves)}"))
+        step = -1 if target < mid(pair[0]) and index > 0 else 1 if target > mid(pair[1]) and index < len(GRID) - 2 else 0
+        if not step:
+            break
+        moves.append(step)
+        index += step
+
+    lows = [table[Point(coarse, 0)] for coarse in pair]
+    highs = [table[Point(coarse, FINE_TOP)] for coarse in pair]
+    if not lows[0] <= target <= highs[-1]:
+        raise LineError(f"{target_ps:.1f} ps is outside the swept codes' range {lows[0] * 1e12:.1f} to {highs[-1] * 1e12:.1f} ps")
+    ends = [(_interpolate(coarse, pair, lows), _interpolate(coarse, pair, highs)) for coarse in range(pair[0], pair[1] + 1)]
+    offset, fine = _choose(target, ends)
+    bottom, top = ends[offset]
+    if not top > bottom:
+        raise LineError(f"fine code does not raise the delay at coarse {pair[0] + offset}")
+    return pair[0] + offset, fine, (top - bottom) / FINE_TOP

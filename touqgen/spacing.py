@@ -6,11 +6,6 @@ import numpy as np
 from touqgen import measure
 from touqgen.measure import MeasurementError
 
-# Three quarters of half the locked dither land on the worst gap, and the dither is two fine
-# steps peak to peak, so the allowance is 0.75 of one fine step of the line.
-DITHER_SHARE = 0.75
-DITHER_STEPS_PP = 2
-
 
 @dataclass(frozen=True)
 class Trial:
@@ -106,26 +101,14 @@ def line_offset_ps(tap0, tap4):
     return float(np.mean(error)) * 1e12
 
 
-def fine_step_ps(codes, offsets_ps):
-    """Line delay added by one fine step, from a straight fit over the trials, ps."""
-    codes = np.asarray(codes, dtype=float)
-    offsets = np.asarray(offsets_ps, dtype=float)
-    if codes.shape != offsets.shape or np.unique(codes).size < 2:
-        raise MeasurementError("a fine step needs delays at two or more fine codes")
-    slope = float(np.polyfit(codes, offsets, 1)[0])
-    if not slope > 0:
-        raise MeasurementError(f"the line delay falls as the fine code rises ({slope:.3g} ps a step)")
-    return slope
-
-
 # FIGURES
 
-def figures(phases_low, phases_high, offset_low_ps, offset_high_ps, step_ps, period):
-    """Spacing figures at the detector's balance, between the two codes around it.
+def figures(phases_low, phases_high, offset_low_ps, offset_high_ps, period):
+    """Static spacing figures at the detector's balance, between the two codes around it.
 
     phases_low and phases_high hold the settled rising edges of clk_0, clk_90, clk_180 and
     clk_270 at the code that reads short and at the one that reads long. The balance lies
-    between them, so the edges are averaged code by code.
+    between them, so the edges are averaged code by code. The locked dither is left out.
     """
     if len(phases_low) != 4 or len(phases_high) != 4:
         raise MeasurementError("spacing needs the edges of four phases at both codes")
@@ -133,16 +116,11 @@ def figures(phases_low, phases_high, offset_low_ps, offset_high_ps, step_ps, per
     spacing = measure.phase_spacing(balanced)
 
     period_ps = period * 1e12
-    static_deg = spacing.error_deg
     gaps_ps = (np.mean(spacing.gaps_deg, axis=0) - 90.0) / 360.0 * period_ps
-    dither_deg = DITHER_SHARE * (DITHER_STEPS_PP / 2) * step_ps / period_ps * 360.0
     return {
-        "error_deg": static_deg + dither_deg,
-        "static_error_deg": static_deg,
-        "dither_allowance_deg": dither_deg,
+        "error_deg": spacing.error_deg,
         "worst_gap_ps": spacing.worst_error_deg / 360.0 * period_ps,
         "worst_gap_index": spacing.worst_gap,
         "gaps_ps": [float(gap) for gap in gaps_ps],
         "detector_offset_ps": (offset_low_ps + offset_high_ps) / 2,
-        "fine_step_ps": step_ps,
     }

@@ -58,6 +58,8 @@ The table gives the worst figure of each row at each corner, from the sign-off r
 
 Units are those of the limit. The own rows at the end are the project's: the receiver's duty 100 ns after a supply ramp, the divider's restart pulse, the largest edge move of a code update beyond its step, a stage's overlap across the coarse MSB, the line's range with 8 % margin on the top level's tap loads, each stage's duty distortion on those loads, and the duty detector under mismatch. Spacing under mismatch reads 1.60 degrees in this run, against 1.89 in the run of commit 322dd4b before the steered receiver and the shared output buffer stage. Which of the two moved it was not run apart.
 
+The spacing rows give the static spacing. The spacing bench holds the line open at the two fine codes across which the phase detector's decision flips, and the figure is the worst adjacent gap of the clock outputs averaged between those two codes. The locked dither is not added to it and is left to its own row, `dither` on the loop bench, which is a stretch row without a figure in the sign-off. The loop runs below show 4.1 to 4.4 ps peak to peak at 600 MHz. Three quarters of half of that would land on the worst gap, about 0.35 degrees on top of these figures.
+
 ### The closed loop
 
 The loop bench starts from a preset at least ten fine steps from lock. Its transistor runs step at most a hundredth of an input period, because a fiftieth leaves up to 6.9 ps of numerical spread on tap 4 at 450 MHz, and they start from a supply that ramps up from zero, with the receiver's bias nodes preset, so that the line's switched-off coarse plates start where they run. At that step a whole transistor settling run with the Verilated controller took 17.4 to 21.0 CPU minutes with its search, 37.0 minutes for the two runs of the typical corner and 40.5 for the fast one (table below). Every corner is therefore over the 30 minutes past which the specification lets two runs serve in place of the whole run, and the sign-off runs that substitute.
