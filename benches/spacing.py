@@ -144,10 +144,11 @@ def search_control(fine, step, vdd):
 
     # secant slope and the delay to aim at
     lines += [
-        "let side = decision > " + f"{half:g}",
+        # A ">" in a let line is an output redirection, so the comparison is spelled out.
+        f"let side = decision gt {half:g}",
         "if $previous >= 0",
         "let distance = abs($fine - $previous)",
-        "if distance >= 2 & side = $previous_side",
+        "if distance >= 2 & side eq $previous_side",
         "let secant = (delay - $previous_delay) / ($fine - $previous)",
         f"if secant > {0.5 * step:.4g} & secant < {2 * step:.4g}",
         "set slope = \"$&secant\"",
