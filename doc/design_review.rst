@@ -279,6 +279,70 @@ Findings of the review of the revised plan
      - Logic cases retuning at 45 % and 55 % input duty, and a gap during a warm search.
      - below
 
+Findings of the review of the corner repairs
+--------------------------------------------
+
+The landed corner work was read as a design review: the netlists, the update, jitter, spacing, duty and model benches, the RTL and its logic bench, the pending list and the README's figures. A clean clone's CI was run, extra controller cases were run in the logic bench's own model, and the interfaces between the blocks were searched for faults.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 20 7
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R31
+     - The jitter row was measured at duty code 0 with an exact 50 % input. The receiver carries about 1.0 of the 1.07 ps at slow, and the DAC legs that a 45 % or 55 % input needs (about 111 ps of shift at 450 MHz) copy their bias noise into the ramps.
+     - major
+     - The jitter bench runs at slow, 450 and 600 MHz, at the corrected duty codes of 45 % and 55 % input, with the DAC legs and their bias noise in the deck, and prints the worst.
+     - Rows ``jitter`` and ``jitter_stretch``.
+     - below
+   * - R32
+     - Spacing under mismatch was judged at typical only, while the static spacing at slow is 0.68 degrees against 0.40 at typical. The figure allowed two fine steps of dither where the loop runs show 4.1 to 4.4 ps peak to peak at 600 MHz.
+     - major
+     - The row takes 30 samples at typical, slow and fast. The dither is handled as the README's spacing paragraph states.
+     - ``spacing_mismatch`` at three corners.
+     - below
+   * - R33
+     - The code bits reached the banks with the routed controller's skew. A many-bit fine change with a few hundred picoseconds of skew passes through transient codes (127 to 128 read as 0 or 255 moves a stage by about 31 ps).
+     - major
+     - A holding register of kit flops beside the code drivers, clocked from a local copy of ``clk_ctl``, so every bit changes within the flops' own spread.
+     - The ``update`` bench driven through a bus with the flow's skew.
+     - below
+   * - R34
+     - After an input retune that the loss detector does not see, ``locked`` stayed high for about 80 controller cycles (530 ns) with the line a third of a period off.
+     - major
+     - A fast loss check beside the window's share drops ``locked`` within 16 controller cycles. The fine loop then steps every cycle, and the warm search starts only when tracking cannot reach the lock.
+     - Logic cases of retunes without a gap, a 5 % line step in lock and 20,000 locked cycles with the detector's noise.
+     - below
+   * - R35
+     - A gap during relock threw the kept codes away. Bursts shorter than a relock, each ended by a gap, left the last relock at 2.9 us against 2 us.
+     - major
+     - The last locked codes are kept apart from the trial codes, and a gap during relock starts the relock again from them.
+     - Logic case of repeated short bursts.
+     - below
+   * - R36
+     - The relock model drifted the line only. A clock stopped high or low leaves the duty averager near a rail, the receiver drifts too, and no row checked the duty when ``locked`` rises.
+     - minor
+     - Relock cases with the input stopped high and low and the receiver's drift, with the duty error checked when ``locked`` rises.
+     - Logic relock cases and the ``relock`` row.
+     - below
+   * - R37
+     - The duty rows printed no figure at 4 of 12 points, where the corrected code lay closer to the detector's threshold than the averager still settled, and the bench ran outside the sign-off.
+     - major
+     - The bracket widens to the nearest codes whose settled decisions differ, each phase is judged at both ends, the worst is printed, and the bench runs in the sign-off.
+     - ``duty_low`` and ``duty_high`` at every corner in CI.
+     - below
+   * - R38
+     - Doing coarse carries only before lock and at relock was weighed against the carry hit. A carry suppressed in lock pins the fine code and sends the loop to the warm search mid-burst, which is worse than the hit.
+     - recorded
+     - None now. The update row stays pending after its three recorded attempts, and the fine code is centred at every lock and relock, so carries stay rare.
+     - The ``update`` row, pending with its best figure.
+     - below
+
 Status of the covering tests
 ----------------------------
 
