@@ -46,6 +46,37 @@ foreach corner $corners {
 set electrical [captured {report_check_types -violators -max_slew -max_capacitance -max_fanout}]
 puts "electrical violators: [string trim $electrical]"
 
+# CODE OUTPUT ARRIVALS
+# The line's code register samples coarse and fine together, so the spread from the earliest
+# to the latest bit arrival after the clk_ctl edge is the bus skew it must tolerate.
+set code_ports [get_ports {coarse[*] fine[*]}]
+if { [llength $code_ports] != 13 } {
+  error "expected 13 code outputs, found [llength $code_ports]"
+}
+set code_spreads {}
+foreach corner $corners {
+  set earliest {}
+  set latest {}
+  foreach port $code_ports {
+    set name [get_full_name $port]
+    foreach {delay arrivals} {min earliest max latest} {
+      set ends [find_timing_paths -to $port -path_delay $delay -corner $corner]
+      if { [llength $ends] != 1 } {
+        error "no single $delay path to $name at $corner"
+      }
+      set arrival [require_number "$delay arrival of $name at $corner" \
+        [expr { [[lindex $ends 0] data_arrival_time] * 1e9 }]]
+      lappend $arrivals $arrival
+      puts [format "code arrival %s %s %s: %.4f ns" $corner $delay $name $arrival]
+    }
+  }
+  set first [tcl::mathfunc::min {*}$earliest]
+  set last [tcl::mathfunc::max {*}$latest]
+  puts [format "corner %s: code arrivals %.4f to %.4f ns, spread %.4f ns" \
+    $corner $first $last [expr { $last - $first }]]
+  lappend code_spreads [expr { $last - $first }]
+}
+
 # ROUTING CHECK
 set drc_file $::env(REPORTS_DIR)/final_drc.rpt
 drt::check_drc -output_file $drc_file
@@ -86,3 +117,4 @@ puts [format "hold_slack_ns = %.4f" [tcl::mathfunc::min {*}$worst_hold]]
 puts "cells = $cells"
 puts [format "area_um2 = %.1f" $area]
 puts [format "power_mw = %.4f" [expr { $power_w * 1e3 }]]
+puts [format "code_skew_ns = %.4f" [tcl::mathfunc::max {*}$code_spreads]]

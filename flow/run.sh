@@ -40,7 +40,7 @@ grep '^corner ' report.log
 
 # Every figure must be read exactly once, as a number.
 number='-?[0-9]+(\.[0-9]+)?([eE][-+]?[0-9]+)?'
-for figure in route_violations setup_slack_ns hold_slack_ns cells area_um2 power_mw; do
+for figure in route_violations setup_slack_ns hold_slack_ns cells area_um2 power_mw code_skew_ns; do
     lines=$(grep -E "^$figure = $number\$" report.log || true)
     if [ "$(printf '%s' "$lines" | grep -c .)" -ne 1 ]; then
         echo "figure $figure could not be read from $work/report.log" >&2
@@ -49,3 +49,4 @@ for figure in route_violations setup_slack_ns hold_slack_ns cells area_um2 power
     echo "$lines"
 done
 echo "power_mw is the slow corner's power at 150 MHz with the default switching activity"
+echo "code_skew_ns is the worst spread of the coarse and fine output arrivals at slow and fast"
