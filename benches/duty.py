@@ -17,7 +17,7 @@ from touqgen.model import ModelError  # noqa: E402
 from touqgen.spice import (ERROR_PATTERNS, ROOT, SimulationError, corner_from_env, read_wrdata,  # noqa: E402
                            run_deck, spiceinit_text)
 
-CELLS = ["rx_dcc", "delay_stage", "code_driver", "out_buffer", "sense_buffer", "bbpd", "tap_sampler", "averager", "comparator",
+CELLS = ["rx_dcc", "delay_stage", "code_register", "code_driver", "out_buffer", "sense_buffer", "bbpd", "tap_sampler", "averager", "comparator",
          "bias", "div4", "loss_detector"]
 PARENTS = ["delay_line", "duty_detector", "touqgen"]
 DECISIONS = ["up", "rise_0", "rise_1", "rise_2", "fall_0", "fall_1", "fall_2", "active", "duty_hi", "lost"]

@@ -10,6 +10,7 @@
 import csv
 import json
 import os
+import re
 import resource
 import sys
 from pathlib import Path
@@ -20,7 +21,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from touqgen import jitter, line, measure, spice  # noqa: E402
 
-CELLS = ["rx_dcc", "delay_stage", "code_driver", "out_buffer", "sense_buffer", "averager"]
+CELLS = ["rx_dcc", "delay_stage", "code_register", "code_driver", "out_buffer", "sense_buffer", "averager"]
 
 SOURCE_OHMS = 50
 EDGE_PS = 60
@@ -87,6 +88,9 @@ def node_direction(index, edge):
 def circuit(corner, coarse, fine):
     levels = dict(zip(line.CODE_PORTS, line.bits(line.Point(coarse, fine))))
     codes = "\n".join(f"v{port} {port} 0 {corner.vdd * level:g}" for port, level in levels.items())
+    # The register starts holding the codes, and its one load early in a transient keeps them.
+    register = "\n".join(line.register_sources(corner.vdd, reset=False)
+                         + line.register_nodesets(line.Point(coarse, fine), corner.vdd))
     duty = " ".join(["duty_zero"] * 14)
     return f"""
 .include {corner.header}
@@ -99,6 +103,9 @@ def circuit(corner, coarse, fine):
 vsupply vdd 0 {{vdd}}
 {codes}
 vduty duty_zero 0 0
+
+* CODE REGISTER
+{register}
 
 * INPUT
 rsource source clk_in {SOURCE_OHMS}
@@ -291,7 +298,7 @@ def noise_deck(corner, fin, coarse, fine, states):
         forced.append(f"vf{index} {node} 0 dc 0{' ac 1' if index == 0 else ''}")
         if index < len(NODES):
             forced.append(f"hs{index} current{index} 0 vf{index} 1")
-    runs = []
+    runs = ["op"] + [f"print v(xline.held_{port})" for port in line.CODE_PORTS] + ["destroy all"]
     held = [None] * len(NODES + HELD)
     for target, levels in states:
         for index, level in enumerate(levels):
@@ -317,6 +324,16 @@ set appendwrite
 .endc
 .end
 """
+
+
+def check_register(log, vdd, coarse, fine):
+    """The noise deck's operating point must hold the lock codes in the code register."""
+    text = Path(log).read_text(errors="replace")
+    for port, level in zip(line.CODE_PORTS, line.bits(line.Point(coarse, fine))):
+        found = re.findall(rf"^v\(xline\.held_{port}\)\s*=\s*([-+0-9.eE]+)\s*$", text, re.M)
+        if len(found) != 1 or abs(float(found[0]) - vdd * level) > 0.1 * vdd:
+            raise BenchError(f"the code register does not hold {port} = {level} in the noise deck's "
+                             f"operating point, see {log}")
 
 
 def read_spectra(path, count):
@@ -389,7 +406,8 @@ def noise_run(corner, fin, coarse, fine, wave, edges, cycle):
         states.append((index, [float(np.interp(at, wave["time"], wave[f"v({node})"])) for node in NODES + HELD]))
     spectra = corner.folder / "spectra.txt"
     spectra.unlink(missing_ok=True)
-    spice.run_deck(noise_deck(corner, fin, coarse, fine, states), corner.folder, "jitter_noise")
+    log = spice.run_deck(noise_deck(corner, fin, coarse, fine, states), corner.folder, "jitter_noise")
+    check_register(log, corner.vdd, coarse, fine)
     freq, density = read_spectra(spectra, len(states))
     found = {}
     for (index, edge), points in grid.items():

@@ -7,7 +7,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from touqgen import line, measure, spice  # noqa: E402
 
-CELLS = ["delay_stage", "code_driver", "out_buffer", "sense_buffer", "averager"]
+CELLS = ["delay_stage", "code_register", "code_driver", "out_buffer", "sense_buffer", "averager"]
 
 
 def main():

@@ -16,10 +16,10 @@ from touqgen import cosim, loop_step, measure, model_bench, rtl_loop  # noqa: E4
 from touqgen import line as line_bench  # noqa: E402
 from touqgen.line import FINE_TOP, RAMP_NS, LineError  # noqa: E402
 from touqgen.measure import MeasurementError  # noqa: E402
-from touqgen.model import Line, LoopParameters, ModelError  # noqa: E402
+from touqgen.model import Line, LoopParameters, ModelError, register_share  # noqa: E402
 from touqgen.spice import ROOT, SimulationError, corner_from_env, run_deck  # noqa: E402
 
-CELLS = ["rx_dcc", "delay_stage", "code_driver", "out_buffer", "sense_buffer", "bbpd", "tap_sampler", "averager", "comparator",
+CELLS = ["rx_dcc", "delay_stage", "code_register", "code_driver", "out_buffer", "sense_buffer", "bbpd", "tap_sampler", "averager", "comparator",
          "bias", "div4", "loss_detector"]
 PARENTS = ["delay_line", "duty_detector", "touqgen"]
 
@@ -47,6 +47,7 @@ SUBSTITUTED: set[tuple[str, int]] = {(corner, fin) for corner in ("typ", "slow",
 
 SWEEPS: dict[Path, list] = {}  # line sweep of each run folder
 EDGE_SKIP = 1.25           # input periods left out after each code update
+LOAD_PERIODS = 2           # the line's code register loads on the falling clk_ctl edge
 
 
 # HIERARCHY FOR .IC
@@ -215,8 +216,9 @@ eprvcd {" ".join(recorded)} > {vcd}
 def top_level_deck(corner, fin_mhz: float, coarse: int, fines: list[int], bias: list[str] | None) -> str:
     """Line delay of the whole top level, codes held by sources, at each of the given fine codes.
 
-    With no bias lines the deck only prints an operating point at full supply, from which
-    receiver_bias takes them.
+    The code register is cleared in reset and loads the codes at the first falling clk_ctl
+    edge after it. With no bias lines the deck only prints an operating point at full supply,
+    from which receiver_bias takes them.
     """
     vdd = corner.vdd
     period = 1e-6 / fin_mhz
@@ -224,7 +226,7 @@ def top_level_deck(corner, fin_mhz: float, coarse: int, fines: list[int], bias: 
     codes = ([f"coarse_{k}" for k in range(5)] + [f"fine_{k}" for k in range(8)]
              + [f"dcc_pu_{k}" for k in range(7)] + [f"dcc_pd_{k}" for k in range(7)])
     decisions = ["up"] + [f"rise_{k}" for k in range(3)] + [f"fall_{k}" for k in range(3)] + ["active", "duty_hi"]
-    top_ports = ("clk_in vdd clk_0 clk_90 clk_180 clk_270 clk_ctl " + " ".join(decisions)
+    top_ports = ("clk_in rst_n clk_0 clk_90 clk_180 clk_270 clk_ctl " + " ".join(decisions)
                  + " lost 0 0 vdd " + " ".join(codes) + " vdd 0")
     netlist = f".include {corner.netlist}" if corner.netlist else ""
     includes = "\n".join(f".include {ROOT / 'circuits' / f'{name}.spice'}" for name in PARENTS)
@@ -235,7 +237,7 @@ def top_level_deck(corner, fin_mhz: float, coarse: int, fines: list[int], bias: 
         levels = [(coarse >> k) & 1 for k in range(5)] + [(fine >> k) & 1 for k in range(8)]
         steps += [f"alter v{pin} dc = {vdd * level:g}" for pin, level in zip(codes, levels)]
         steps += [f"tran {period / STEPS_PER_PERIOD:.4g} {TOP_CYCLES * period:.6g} 0 {period / STEPS_PER_PERIOD:.4g}",
-                  f"wrdata top_line{index}.txt v(xtop.tap0) v(xtop.tap4)",
+                  f"wrdata top_line{index}.txt v(xtop.tap0) v(xtop.tap4) v(clk_ctl) {register_probe(fine)}",
                   "destroy all"]
     return f"""touqgen top level with fixed codes, {corner.name}, {fin_mhz:g} MHz
 .include {corner.header}
@@ -244,6 +246,7 @@ def top_level_deck(corner, fin_mhz: float, coarse: int, fines: list[int], bias: 
 vsupply vdd 0 {supply}
 vclock source 0 pulse(0 {{vdd}} 0 {edge} {edge} {period / 2 - edge:.6g} {period:.6g})
 rsource source clk_in 50
+vreset rst_n 0 pwl(0 0 {RESET_NS}n 0 {RESET_NS + 0.05}n {{vdd}})
 {sources}
 xtop {top_ports} touqgen
 cload0 clk_0 0 40f
@@ -270,6 +273,39 @@ def settled_error(path: Path, vdd: float) -> float:
     return float(np.mean(errors))
 
 
+def register_probe(fine: int) -> str:
+    """The bank line of the highest fine bit that a fixed-code run sets at the register's first load."""
+    if fine <= 0:
+        return ""
+    return f"v(xtop.xline.bank_fine_{fine.bit_length() - 1})"
+
+
+def register_lag(path: Path, vdd: float, fine: int, period: float) -> float:
+    """Time from the tap 0 edge that makes the first falling clk_ctl edge after reset to the
+    register's code on the bank line of `fine`'s highest bit, from a fixed-code run."""
+    probe = register_probe(fine)
+    if not probe:
+        raise MeasurementError("a fixed-code run at fine 0 sets no fine bank line")
+    table = measure.read_wrdata(path, required=("time", "v(xtop.tap0)", "v(clk_ctl)", probe))
+    band = 0.1 * vdd
+    falls = measure.edge_times(table["time"], table["v(clk_ctl)"], vdd / 2, "fall", hysteresis=band)
+    falls = falls[falls > RESET_NS * 1e-9]
+    if falls.size == 0:
+        raise MeasurementError(f"clk_ctl never fell after reset in {path}")
+    tap0 = measure.edge_times(table["time"], table["v(xtop.tap0)"], vdd / 2, "rise", hysteresis=band)
+    bank = measure.edge_times(table["time"], table[probe], vdd / 2, "rise", hysteresis=band)
+    before, after = tap0[tap0 < falls[0]], bank[bank > falls[0]]
+    if before.size == 0 or after.size == 0 or not 0 < after[0] - before[-1] < period:
+        raise MeasurementError(f"no register load after the clk_ctl edge at {falls[0] * 1e9:.3f} ns in {path}")
+    return float(after[0] - before[-1])
+
+
+def load_starts(cycle_starts: np.ndarray, edge_times: np.ndarray, period: float) -> np.ndarray:
+    """Controller cycle starts moved to the code register's load, half a cycle later, within the record."""
+    starts = np.asarray(cycle_starts, dtype=float) + LOAD_PERIODS * period
+    return starts[starts <= edge_times[-1]] if edge_times.size else starts
+
+
 def fine_pair(fine: int) -> list[int]:
     """Two fine codes TOP_SPAN apart around a guess, kept inside the fine range."""
     low = min(max(0, fine - TOP_SPAN // 2), FINE_TOP - TOP_SPAN)
@@ -277,8 +313,9 @@ def fine_pair(fine: int) -> list[int]:
 
 
 def lock_code(corner, fin_mhz: float, coarse: int, fine: int, coarse_in_fine: float,
-              bias: list[str]) -> tuple[int, int, float]:
-    """The top level's lock code and its fine step in s, refined from a guess by fixed-code runs.
+              bias: list[str]) -> tuple[int, int, float, float]:
+    """The top level's lock code, its fine step in s and the code register's lag in s, refined
+    from a guess by fixed-code runs.
 
     The top level's taps carry more load than the line bench's, so the guess is refined on the
     whole top level. Two fine codes are simulated at a coarse code and the lock code is
@@ -291,6 +328,7 @@ def lock_code(corner, fin_mhz: float, coarse: int, fine: int, coarse_in_fine: fl
         delays = [target + settled_error(corner.folder / f"top_line{index}.txt", corner.vdd)
                   for index in range(len(fines))]
         (low, low_delay), (high, high_delay) = zip(fines, delays)
+        lag = register_lag(corner.folder / "top_line1.txt", corner.vdd, high, target)
         if not high_delay > low_delay:
             raise SimulationError(f"fine code does not lengthen the top-level line at coarse {coarse}")
         step = (high_delay - low_delay) / (high - low)
@@ -299,7 +337,9 @@ def lock_code(corner, fin_mhz: float, coarse: int, fine: int, coarse_in_fine: fl
               f"{high_delay * 1e12:.1f} ps at fine {high}, lock near fine {found:.1f}")
         done, coarse, fine = loop_step.next_trial(coarse, found, low, high, coarse_in_fine)
         if done:
-            return coarse, fine, step
+            print(f"code register: {lag * 1e12:.0f} ps from the tap 0 edge that makes the falling clk_ctl edge "
+                  f"to the code on the banks")
+            return coarse, fine, step, lag
     raise SimulationError(f"no top-level lock code found in four tries, last near coarse {coarse}, fine {fine}")
 
 
@@ -331,13 +371,14 @@ def anchored(fitted: Line, coarse: int, fine: float, period: float) -> Line:
     return replace(fitted, offset_ps=fitted.offset_ps + shift)
 
 
-def modelled_step(fitted: Line, fin_mhz: float, coarse: int, fine: int, vdd: float, folder: Path) -> np.ndarray:
+def modelled_step(fitted: Line, fin_mhz: float, coarse: int, fine: int, vdd: float, folder: Path,
+                  lag: float) -> np.ndarray:
     """Phase error in s a controller cycle of the RTL closed around the loop model, cycle 0 first.
 
     Only the line and the phase detector act on a phase step, so the receiver, averager and
     comparator keep the model's defaults.
     """
-    parameters = LoopParameters(line=fitted, vdd=vdd)
+    parameters = LoopParameters(line=fitted, vdd=vdd, register_lag_ps=lag * 1e12)
     _, error = rtl_loop.phase_step(parameters, fin_mhz * 1e6, coarse, fine, cosim.wrapper_parameter("PRESET_N"),
                                    0, MODEL_CYCLES, folder=folder)
     return error
@@ -473,21 +514,22 @@ def cpu_minutes(before) -> float:
 
 
 def step_figures(folder: Path, records: tuple, fitted: Line, fin_mhz: float, coarse: int, preset: int, vdd: float,
-                 fine_step: float) -> dict[str, float]:
+                 fine_step: float, lag: float) -> dict[str, float]:
     """Figures of a settling run and its model agreement, with the records saved for plotting."""
     period = 1e-6 / fin_mhz
     codes, errors = step_record(*records, coarse, preset, period)
-    simulated = loop_step.cycle_errors(codes["time"], errors["time"], errors["error"], period, EDGE_SKIP)
+    simulated = loop_step.cycle_errors(load_starts(codes["time"], errors["time"], period), errors["time"],
+                                       errors["error"], period, EDGE_SKIP)
     settled = equilibrium_code(codes, simulated, fitted.fine_step_ps * 1e-12)
     modelled = modelled_step(anchored(fitted, coarse, settled, period), fin_mhz, coarse, preset, vdd,
-                             folder / "rtl_loop")
+                             folder / "rtl_loop", lag)
     found = figures(codes, errors, simulated, modelled, fine_step)
     save(folder, codes, errors, simulated, modelled)
     found["run_cycles"] = float(codes["time"].size)
     return found
 
 
-def settling_run(corner, fitted: Line, fin_mhz: float) -> tuple[dict[str, float], float]:
+def settling_run(corner, fitted: Line, fin_mhz: float, lag: float) -> tuple[dict[str, float], float]:
     """Behavioural settling run: ramp stages fitted to this corner's line sweep, XSPICE detector and
     counters, and the Verilated controller, from a preset as far from its own lock code."""
     import behavioural_loop
@@ -508,15 +550,15 @@ def settling_run(corner, fitted: Line, fin_mhz: float) -> tuple[dict[str, float]
     stop = behavioural_loop.START_NS * 1e-9 + MAX_CYCLES * 4 * period
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     run_deck(behavioural_loop.deck(stage, fin_mhz, 50, cosim.preset_pins(coarse, preset), stop, 1e-12, corner.vdd,
-                                   stop_when_held=True), folder, "loop", extra_init=models)
+                                   stop_when_held=True, register_lag=lag), folder, "loop", extra_init=models)
     minutes = cpu_minutes(before)
     found = step_figures(folder, behavioural_edges(folder, corner.vdd), fitted, fin_mhz, coarse, preset, corner.vdd,
-                         fitted.fine_step_ps * 1e-12)
+                         fitted.fine_step_ps * 1e-12, lag)
     return found, minutes
 
 
 def reference_run(corner, fitted: Line, fin_mhz: float, coarse: int, fine: int, fine_step: float,
-                  bias: list[str]) -> dict[str, float]:
+                  bias: list[str], lag: float) -> dict[str, float]:
     """REFERENCE_CYCLES controller cycles of the transistor loop started at the top level's lock code,
     then a phase step loaded by the bench host, compared with the RTL closed around the model."""
     period = 1e-6 / fin_mhz
@@ -537,7 +579,8 @@ def reference_run(corner, fitted: Line, fin_mhz: float, coarse: int, fine: int, 
                                f"{REFERENCE_CYCLES} needed")
     if codes["time"][REFERENCE_CYCLES + 2] > when:
         raise MeasurementError("the phase step was loaded before the reference cycles ended")
-    error = loop_step.cycle_errors(cycles, errors["time"], errors["error"], period, EDGE_SKIP)
+    error = loop_step.cycle_errors(load_starts(cycles, errors["time"], period), errors["time"], errors["error"],
+                                   period, EDGE_SKIP)
     counts = loop_step.divider_counts(tap0, cycles)
     checked, wrong = loop_step.corrections(error, codes["fine"][:REFERENCE_CYCLES + 3], fine_step)
     print("reference cycles: tap 0 edges a cycle " + " ".join(f"{count:d}" for count in counts)
@@ -551,10 +594,10 @@ def reference_run(corner, fitted: Line, fin_mhz: float, coarse: int, fine: int, 
     settled = float(np.mean(codes["fine"][:REFERENCE_CYCLES]) - np.mean(error) / (fitted.fine_step_ps * 1e-12))
     print(f"reference cycles hold zero error at fine {settled:.2f}; phase step from fine {preset}")
     step_codes, step_errors = step_record(*records, coarse, preset, period, load=1)
-    simulated = loop_step.cycle_errors(step_codes["time"], step_errors["time"], step_errors["error"], period,
-                                       EDGE_SKIP)
+    simulated = loop_step.cycle_errors(load_starts(step_codes["time"], step_errors["time"], period),
+                                       step_errors["time"], step_errors["error"], period, EDGE_SKIP)
     modelled = modelled_step(anchored(fitted, coarse, settled, period), fin_mhz, coarse, preset, corner.vdd,
-                             corner.folder / "rtl_loop")
+                             corner.folder / "rtl_loop", lag)
     found["model_error_pct"], compared = loop_step.model_error_pct(simulated, modelled)
     found["model_compared_cycles"] = compared + 1
     found["step_initial_error_steps"] = abs(simulated[0]) / fine_step
@@ -593,7 +636,7 @@ def main() -> int:
         coarse, fine = loop_step.table_codes(corner_table(corner), period * 1e12)
         print(f"line sweep codes coarse {coarse} fine {fine}")
         bias = receiver_bias(corner, fin_mhz, coarse, fine)
-        coarse, fine, fine_step = lock_code(corner, fin_mhz, coarse, fine, fitted.coarse_in_fine, bias)
+        coarse, fine, fine_step, lag = lock_code(corner, fin_mhz, coarse, fine, fitted.coarse_in_fine, bias)
         print(f"top-level lock code coarse {coarse} fine {fine}, {fine_step * 1e12:.3f} ps a fine code")
         searched = cpu_minutes(start)
 
@@ -605,7 +648,7 @@ def main() -> int:
             run_deck(deck(corner, fin_mhz, coarse, preset, stop, "loop.vcd", "loop.txt", bias), folder, "loop")
             loop_minutes = cpu_minutes(before)
             found = step_figures(folder, transistor_edges(folder, corner.vdd), fitted, fin_mhz, coarse, preset,
-                                 corner.vdd, fine_step)
+                                 corner.vdd, fine_step, lag)
             found["loop_cpu_minutes"] = loop_minutes
             origin = ("locked, lock_cycles, phase_error_ps, dither_pp_ps and initial_error_steps come from this "
                       "transistor settling run (schematic); model_error_pct compares its phase step with the RTL "
@@ -616,10 +659,10 @@ def main() -> int:
             # say nothing about the transistors. They carry the settling_ prefix. The model agreement
             # comes from the phase step that follows the reference cycles, and the dither stays
             # unmeasured in this mode.
-            settled, settling_minutes = settling_run(corner, fitted, fin_mhz)
+            settled, settling_minutes = settling_run(corner, fitted, fin_mhz, lag)
             found = {f"settling_{name}": value for name, value in settled.items()}
             before = resource.getrusage(resource.RUSAGE_CHILDREN)
-            found.update(reference_run(corner, fitted, fin_mhz, coarse, fine, fine_step, bias))
+            found.update(reference_run(corner, fitted, fin_mhz, coarse, fine, fine_step, bias, lag))
             found["reference_cpu_minutes"] = cpu_minutes(before)
             found["settling_cpu_minutes"] = settling_minutes
             found["locked"] = float(found["settling_locked"] == 1 and found["reference_count_errors"] == 0
@@ -638,6 +681,8 @@ def main() -> int:
     except (SimulationError, LineError, ModelError, MeasurementError) as error:
         print(f"simulation failed: {error}", file=sys.stderr)
         return 1
+    found["register_lag_ps"] = lag * 1e12
+    found["register_share"] = register_share(lag * 1e12, period * 1e12)
     found["search_cpu_minutes"] = searched
     found["cpu_minutes"] = cpu_minutes(start)
     for name, value in found.items():

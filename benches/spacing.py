@@ -9,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from touqgen import line, measure, spacing, spice  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = ["rx_dcc", "delay_stage", "code_driver", "out_buffer", "sense_buffer", "bbpd", "averager"]
+CELLS = ["rx_dcc", "delay_stage", "code_register", "code_driver", "out_buffer", "sense_buffer", "bbpd", "averager"]
 PHASES = ["clk_0", "clk_90", "clk_180", "clk_270"]
 SAVED = ["tap0", "tap4", *PHASES, "up"]
 
@@ -25,6 +25,7 @@ NEAR_CYCLES = 4  # input cycles at a fine code one or two steps from the last
 MEASURED_CYCLES = 2.5  # last input cycles of a segment that give its figures
 MAX_STEP = 5e-12
 MAX_TRIALS = 12
+LOAD_DELAY = 0.1e-9  # falling clk_ctl edge after a segment boundary
 STEP_GUESS = 1.0e-12  # line delay of one fine step, refined by the search itself
 OUTPUT_LOAD = "40f"
 
@@ -68,6 +69,18 @@ def gate_loads():
 def code_sources(coarse, fine, vdd):
     levels = line.bits(line.Point(coarse, fine))
     return [f"v{port} {port} 0 pwl(0 0 {RAMP:.4g} {vdd * level:g})" for port, level in zip(line.CODE_PORTS, levels)]
+
+
+def register_clock(vdd):
+    """clk_ctl edges that load the first code and then every code set at a segment boundary.
+
+    Segments last four or six input cycles, so every boundary lies an even number of periods
+    after the first, and a clk_ctl of two periods loads each new code just after its boundary.
+    """
+    first = CLOCK_START + (START_CYCLES + 0.125) * PERIOD
+    count = (MAX_TRIALS * SEGMENT_CYCLES) // 2 + 2
+    falls = [first + LOAD_DELAY + 2 * k * PERIOD for k in range(count)]
+    return line.register_sources(vdd, [line.FIRST_LOAD] + falls, [fall - PERIOD for fall in falls])
 
 
 def search_control(fine, vdd):
@@ -206,12 +219,13 @@ def build_deck(corner, coarse, fine):
         "",
         "* CODES",
         *code_sources(coarse, fine, vdd),
+        *register_clock(vdd),
         *[f"v{side}_{bit} {side}_{bit} 0 0" for side in ("dcc_pu", "dcc_pd") for bit in range(7)],
         "",
         "* RECEIVER AND LINE",
         "xreceiver clk_in rx_out " + " ".join(f"{side}_{bit}" for side in ("dcc_pu", "dcc_pd") for bit in range(7))
         + " vdd_rx 0 rx_dcc",
-        "xline rx_out tap0 tap1 tap2 tap3 tap4 " + " ".join(line.CODE_PORTS) + " vdd 0 delay_line",
+        "xline rx_out tap0 tap1 tap2 tap3 tap4 " + " ".join(line.CODE_PORTS) + " clk_ctl rst_n vdd 0 delay_line",
         "",
         "* OUTPUT BUFFERS",
     ]

@@ -1,4 +1,3 @@
-import os
 import re
 from dataclasses import dataclass
 from pathlib import Path
@@ -51,8 +50,54 @@ def stage_guess_ns(point, corner):
     return bottom + (top - bottom) * share
 
 
-def stdcell_library():
-    return Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+stdcell_library = spice.stdcell_library
+
+
+# CODE REGISTER
+# Benches that hold the line's codes stand in for the divider's clk_ctl output and the chip's reset.
+REGISTER_OHMS = 600  # output inverter of the divider
+REGISTER_EDGE = 60e-12
+RESET_RELEASE = 0.25e-9  # just after the supply ramp
+FIRST_LOAD = 0.45e-9  # falling clk_ctl edge that loads a bench's first code
+FLOP_STATE = {"db": 0, "net6": 0, "net4": 1, "net5": 1, "net1": 0, "net2": 0}  # level for a stored 1
+
+
+def register_sources(vdd, falls=(FIRST_LOAD,), rises=(), reset=True, clock="clk_ctl", reset_node="rst_n"):
+    """clk_ctl through the divider's output resistance and rst_n, for the line's code register.
+
+    clk_ctl rises with the supply, then falls at each time in `falls` and rises at each in
+    `rises`, which must alternate, starting with a fall. The register loads on every fall.
+    With `reset` the flops are cleared through the supply ramp, otherwise rst_n is held high
+    (a deck that starts from an operating point then sets the flops with register_nodesets).
+    """
+    edges = sorted([(time, 0) for time in falls] + [(time, 1) for time in rises])
+    if not edges or edges[0][1] != 0 or edges[0][0] < RAMP_NS * 1e-9:
+        raise LineError("clk_ctl must start with a fall after the supply ramp")
+    if any(a[1] == b[1] or b[0] - a[0] < 2 * REGISTER_EDGE for a, b in zip(edges, edges[1:])):
+        raise LineError("clk_ctl edges must alternate and lie at least two edge times apart")
+    points = [(0.0, 0.0), (RAMP_NS * 1e-9, vdd)]
+    for time, level in edges:
+        points += [(time, vdd * (1 - level)), (time + REGISTER_EDGE, vdd * level)]
+    wave = " ".join(f"{time:.6g} {level:g}" for time, level in points)
+    release = (f"pwl(0 0 {RESET_RELEASE:.6g} 0 {RESET_RELEASE + REGISTER_EDGE:.6g} {vdd:g})" if reset
+               else f"dc {vdd:g}")
+    return [f"vregister_clock {clock}_source 0 pwl({wave})",
+            f"rregister_clock {clock}_source {clock} {REGISTER_OHMS}",
+            f"vregister_reset {reset_node} 0 {release}"]
+
+
+def register_nodesets(point, vdd, path="xline"):
+    """.nodeset lines that start the register's flops holding a point's code in an operating point.
+
+    Each flop is a pair of latches, so an operating point alone may settle either way.
+    """
+    lines = []
+    for port, level in zip(CODE_PORTS, bits(point)):
+        flop = f"{path}.xregister.xflop_{port}"
+        for node, one in FLOP_STATE.items():
+            lines.append(f".nodeset v({flop}.{node})={vdd * (one if level else 1 - one):g}")
+        lines.append(f".nodeset v({path}.held_{port})={vdd * level:g}")
+    return lines
 
 
 # TAP LOADS OF THE TOP LEVEL
@@ -222,9 +267,10 @@ def top_level_loads(vdd_node="vdd", prefix=""):
 # NETLIST
 
 def loaded_line(vdd_node="vdd", prefix=""):
-    """The line with every tap loaded as in the top level; `in` and the code nets come from outside."""
+    """The line with every tap loaded as in the top level; `in`, the codes, clk_ctl and rst_n come from outside."""
     codes = " ".join(CODE_PORTS)
-    lines = [f"x{prefix}line {prefix}in " + " ".join(f"{prefix}tap{k}" for k in range(5)) + f" {codes} {vdd_node} 0 {LINE_CELL}"]
+    lines = [f"x{prefix}line {prefix}in " + " ".join(f"{prefix}tap{k}" for k in range(5))
+             + f" {codes} {prefix}clk_ctl {prefix}rst_n {vdd_node} 0 {LINE_CELL}"]
     lines.append("* TAP LOADS")
     lines += top_level_loads(vdd_node, prefix)
     return "\n".join(lines)
@@ -252,6 +298,7 @@ def sweep_deck(corner, points, title="delay line code sweep"):
         "vclock clock 0 pulse({vdd} 0 1n 30p 30p 1n 200n)",
         "xinv1 clock_b clock vdd 0 sg13g2_inv_4",
         "xinv2 in clock_b vdd 0 sg13g2_inv_8",
+        *register_sources(vdd),
     ]
     lines += [f"v{port} {port} 0 pwl(0 0 {RAMP_NS}n 0)" for port in CODE_PORTS]
     lines += [loaded_line(), "", ".control", "set noaskquit"]
@@ -359,6 +406,7 @@ def duty_deck(corner, point, fin_mhz=DUTY_MHZ, title="duty through the loaded li
         f"vclock clock 0 pulse({corner.vdd:g} 0 {start:.4g}n {DUTY_EDGE_PS}p {DUTY_EDGE_PS}p {high:.6g}n {period:.6g}n)",
         "xinv1 clock_b clock vdd 0 sg13g2_inv_4",
         "xinv2 in clock_b vdd 0 sg13g2_inv_8",
+        *register_sources(corner.vdd),
     ]
     lines += [f"v{port} {port} 0 pwl(0 0 {RAMP_NS}n {corner.vdd * level:g})" for port, level in zip(CODE_PORTS, bits(point))]
     lines += [

@@ -7,7 +7,7 @@ from touqgen import line as line_bench
 from touqgen import measure, model, rtl_loop, spice
 from touqgen.model import Averager, Comparator, Line, LoopParameters, ModelError, Receiver
 
-CELLS = ["rx_dcc", "delay_stage", "code_driver", "out_buffer", "sense_buffer", "averager", "comparator"]
+CELLS = ["rx_dcc", "delay_stage", "code_register", "code_driver", "out_buffer", "sense_buffer", "averager", "comparator"]
 FREQUENCY_HZ = 450e6
 DUTIES_IN = (0.50, 0.45, 0.55)
 FAST_STARTS = ((600e6, 0.45), (600e6, 0.35))  # top of the input range, with a short high pulse

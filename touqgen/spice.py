@@ -55,6 +55,11 @@ def pdk_root() -> Path:
     return kit
 
 
+def stdcell_library() -> Path:
+    """The kit's standard cell netlist. signoff adds the cells that a listed cell uses to its own netlist."""
+    return pdk_root() / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+
+
 def header_text(name: str) -> str:
     """Model header for a hand run, as signoff writes it for its own runs."""
     if name not in CORNERS:
@@ -70,6 +75,7 @@ def header_text(name: str) -> str:
         f".lib {models}/cornerCAP.lib cap_{corner['cap']}",
         f".lib {models}/cornerHBT.lib hbt_{corner['hbt']}",
         f".lib {models}/cornerDIO.lib {dio}",
+        f".include {stdcell_library()}",
         f".temp {corner['temp']}",
         f".param vdd={corner['vdd']}",
     ]
