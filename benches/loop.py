@@ -281,29 +281,18 @@ def register_probe(fine: int) -> str:
 
 
 def register_lag(path: Path, vdd: float, fine: int, period: float) -> float:
-    """Time from the tap 0 edge that makes the first falling clk_ctl edge after reset to the
-    register's code on the bank line of `fine`'s highest bit, from a fixed-code run."""
+    """Code register lag from a fixed-code run: the first load after reset sets `fine`'s highest bit."""
     probe = register_probe(fine)
     if not probe:
         raise MeasurementError("a fixed-code run at fine 0 sets no fine bank line")
     table = measure.read_wrdata(path, required=("time", "v(xtop.tap0)", "v(clk_ctl)", probe))
     band = 0.1 * vdd
-    falls = measure.edge_times(table["time"], table["v(clk_ctl)"], vdd / 2, "fall", hysteresis=band)
-    falls = falls[falls > RESET_NS * 1e-9]
-    if falls.size == 0:
-        raise MeasurementError(f"clk_ctl never fell after reset in {path}")
-    tap0 = measure.edge_times(table["time"], table["v(xtop.tap0)"], vdd / 2, "rise", hysteresis=band)
-    bank = measure.edge_times(table["time"], table[probe], vdd / 2, "rise", hysteresis=band)
-    before, after = tap0[tap0 < falls[0]], bank[bank > falls[0]]
-    if before.size == 0 or after.size == 0 or not 0 < after[0] - before[-1] < period:
-        raise MeasurementError(f"no register load after the clk_ctl edge at {falls[0] * 1e9:.3f} ns in {path}")
-    return float(after[0] - before[-1])
 
+    def crossings(name, direction):
+        return measure.edge_times(table["time"], table[name], vdd / 2, direction, hysteresis=band)
 
-def load_starts(cycle_starts: np.ndarray, edge_times: np.ndarray, period: float) -> np.ndarray:
-    """Controller cycle starts moved to the code register's load, half a cycle later, within the record."""
-    starts = np.asarray(cycle_starts, dtype=float) + LOAD_PERIODS * period
-    return starts[starts <= edge_times[-1]] if edge_times.size else starts
+    return loop_step.register_lag(crossings("v(xtop.tap0)", "rise"), crossings("v(clk_ctl)", "fall"),
+                                  crossings(probe, "rise"), RESET_NS * 1e-9, period)
 
 
 def fine_pair(fine: int) -> list[int]:
@@ -518,8 +507,8 @@ def step_figures(folder: Path, records: tuple, fitted: Line, fin_mhz: float, coa
     """Figures of a settling run and its model agreement, with the records saved for plotting."""
     period = 1e-6 / fin_mhz
     codes, errors = step_record(*records, coarse, preset, period)
-    simulated = loop_step.cycle_errors(load_starts(codes["time"], errors["time"], period), errors["time"],
-                                       errors["error"], period, EDGE_SKIP)
+    simulated = loop_step.cycle_errors(loop_step.load_starts(codes["time"], errors["time"], LOAD_PERIODS, period),
+                                       errors["time"], errors["error"], period, EDGE_SKIP)
     settled = equilibrium_code(codes, simulated, fitted.fine_step_ps * 1e-12)
     modelled = modelled_step(anchored(fitted, coarse, settled, period), fin_mhz, coarse, preset, vdd,
                              folder / "rtl_loop", lag)
@@ -579,8 +568,8 @@ def reference_run(corner, fitted: Line, fin_mhz: float, coarse: int, fine: int, 
                                f"{REFERENCE_CYCLES} needed")
     if codes["time"][REFERENCE_CYCLES + 2] > when:
         raise MeasurementError("the phase step was loaded before the reference cycles ended")
-    error = loop_step.cycle_errors(load_starts(cycles, errors["time"], period), errors["time"], errors["error"],
-                                   period, EDGE_SKIP)
+    error = loop_step.cycle_errors(loop_step.load_starts(cycles, errors["time"], LOAD_PERIODS, period),
+                                   errors["time"], errors["error"], period, EDGE_SKIP)
     counts = loop_step.divider_counts(tap0, cycles)
     checked, wrong = loop_step.corrections(error, codes["fine"][:REFERENCE_CYCLES + 3], fine_step)
     print("reference cycles: tap 0 edges a cycle " + " ".join(f"{count:d}" for count in counts)
@@ -594,7 +583,8 @@ def reference_run(corner, fitted: Line, fin_mhz: float, coarse: int, fine: int, 
     settled = float(np.mean(codes["fine"][:REFERENCE_CYCLES]) - np.mean(error) / (fitted.fine_step_ps * 1e-12))
     print(f"reference cycles hold zero error at fine {settled:.2f}; phase step from fine {preset}")
     step_codes, step_errors = step_record(*records, coarse, preset, period, load=1)
-    simulated = loop_step.cycle_errors(load_starts(step_codes["time"], step_errors["time"], period),
+    simulated = loop_step.cycle_errors(loop_step.load_starts(step_codes["time"], step_errors["time"], LOAD_PERIODS,
+                                                             period),
                                        step_errors["time"], step_errors["error"], period, EDGE_SKIP)
     modelled = modelled_step(anchored(fitted, coarse, settled, period), fin_mhz, coarse, preset, corner.vdd,
                              corner.folder / "rtl_loop", lag)

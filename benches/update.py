@@ -24,11 +24,12 @@ BUS_WIRE = "10f"
 
 # CONTROLLER BUS SKEW
 # Earliest and latest arrival of the coarse and fine outputs after the controller's clk_ctl
-# edge, over slow and fast, from the routed controller's final timing (flow/run.sh of commit
-# f397767, the RTL of 0377f5a). The bits arrive spread evenly over that interval in CODE_PORTS
-# order, so the fine MSB comes last and a change of all eight fine bits passes through 0 and 255.
-BUS_EARLIEST = None
-BUS_LATEST = None
+# edge at the slow corner, whose 1.32 ns spread is the wider of slow and fast (0.52 ns), from
+# the routed controller's final timing (flow/run.sh of commit f397767). The bits arrive spread
+# evenly over that interval in CODE_PORTS order, so the fine MSB comes last and a change of all
+# eight fine bits passes through 0 and 255.
+BUS_EARLIEST = 1.5502e-9
+BUS_LATEST = 2.8719e-9
 STEPS_PER_CYCLE = 100
 START_CYCLES = 8  # input periods before the first update
 UPDATE_CYCLES = 4  # input periods from one update to the next
@@ -182,17 +183,10 @@ def register_delay(path, vdd, loads):
     """Mean time from each falling clk_ctl edge to the next crossing of the fine MSB's bank line."""
     table = measure.read_wrdata(path, required=["time"] + [f"v({node})" for node in REGISTER_NODES])
     falls = measure.edge_times(table["time"], table["v(clk_ctl)"], vdd / 2, "fall", hysteresis=0.1 * vdd)
-    lines = np.sort(np.concatenate([
+    crossings = np.concatenate([
         measure.edge_times(table["time"], table["v(xline.bank_fine_7)"], vdd / 2, direction, hysteresis=0.1 * vdd)
-        for direction in ("rise", "fall")]))
-    delays = []
-    for load in loads:
-        fall = falls[(falls > load) & (falls < load + 2 * line.REGISTER_EDGE)]
-        after = lines[lines > load]
-        if fall.size != 1 or after.size == 0 or after[0] > load + PERIOD:
-            raise BenchError(f"the fine MSB's bank line did not follow the load at {load * 1e9:.3f} ns")
-        delays.append(after[0] - fall[0])
-    return float(np.mean(delays))
+        for direction in ("rise", "fall")])
+    return float(np.mean(update.load_delays(falls, crossings, loads, PERIOD)))
 
 
 def case_hits(path, vdd, updates):

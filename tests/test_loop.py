@@ -180,3 +180,39 @@ def test_table_codes_refuse_an_unreachable_delay_or_a_thin_table():
         loop_step.table_codes(table, 900.0)
     with pytest.raises(MeasurementError):
         loop_step.table_codes([(0, 0, 1000.0), (0, 255, 1100.0)], 1050.0)
+
+
+# CODE REGISTER
+
+PERIOD_600 = 1 / 600e6
+
+
+def test_register_lag_from_the_tap0_edge_before_the_clock_fall():
+    tap0 = np.arange(10) * PERIOD_600
+    falls = [0.5e-9, 3 * PERIOD_600 + 0.2e-9]
+    bank = [3 * PERIOD_600 + 0.45e-9]
+    # the first fall after 1 ns follows the tap 0 edge at 3 periods
+    lag = loop_step.register_lag(tap0, falls, bank, 1e-9, PERIOD_600)
+    assert lag == pytest.approx(0.45e-9, abs=1e-15)
+
+
+def test_register_lag_of_a_line_that_moved_first_or_not_at_all_fails():
+    tap0 = np.arange(10) * PERIOD_600
+    falls = [3 * PERIOD_600 + 0.2e-9]
+    with pytest.raises(MeasurementError):
+        loop_step.register_lag(tap0, falls, [3 * PERIOD_600 + 0.1e-9], 1e-9, PERIOD_600)
+    with pytest.raises(MeasurementError):
+        loop_step.register_lag(tap0, falls, [], 1e-9, PERIOD_600)
+    with pytest.raises(MeasurementError):
+        loop_step.register_lag(tap0, [], [6e-9], 1e-9, PERIOD_600)
+    with pytest.raises(MeasurementError, match="outside one input period"):
+        loop_step.register_lag(tap0, falls, [3 * PERIOD_600 + 2.5e-9], 1e-9, PERIOD_600)
+
+
+def test_load_starts_move_half_a_cycle_and_stay_in_the_record():
+    starts = np.arange(5) * 4 * PERIOD_600
+    edges = np.arange(1, 18) * PERIOD_600
+    moved = loop_step.load_starts(starts, edges, 2, PERIOD_600)
+    assert moved / PERIOD_600 == pytest.approx([2, 6, 10, 14])
+    with pytest.raises(MeasurementError):
+        loop_step.load_starts(starts, [], 2, PERIOD_600)

@@ -34,6 +34,32 @@ def cycle_errors(cycle_starts, edge_times, errors, period, skip=1):
     return np.array(means)
 
 
+def load_starts(cycle_starts, edge_times, periods, period):
+    """Controller cycle starts moved on by `periods` input periods to where a code register loads
+    their codes, keeping those that the edge record reaches."""
+    starts = np.asarray(cycle_starts, dtype=float) + periods * period
+    edge_times = np.asarray(edge_times, dtype=float)
+    if edge_times.size == 0:
+        raise MeasurementError("no tap 4 edges to place the cycles against")
+    return starts[starts <= edge_times[-1]]
+
+
+def register_lag(tap0, falls, bank, after, period):
+    """Time from the tap 0 rising edge that makes the first falling clk_ctl edge after `after`
+    to the next crossing of a bank line, in s. It must lie within one input period."""
+    tap0, falls, bank = (np.asarray(times, dtype=float) for times in (tap0, falls, bank))
+    falls = falls[falls > after]
+    if falls.size == 0:
+        raise MeasurementError(f"clk_ctl never falls after {after:.6e} s")
+    before, later = tap0[tap0 < falls[0]], bank[bank > falls[0]]
+    if before.size == 0 or later.size == 0:
+        raise MeasurementError(f"no tap 0 edge before, or no bank line crossing after, the clk_ctl edge at {falls[0]:.6e} s")
+    lag = float(later[0] - before[-1])
+    if not 0 < lag < period:
+        raise MeasurementError(f"a register lag of {lag:.3e} s is outside one input period")
+    return lag
+
+
 def first_crossing(error):
     """First cycle at which the error has reached zero or changed sign from its start."""
     error = np.asarray(error, dtype=float)
