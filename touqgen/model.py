@@ -146,7 +146,7 @@ def range_verdict(rise, fall, active=True):
 # The register loads on the falling clk_ctl edge, which the divider makes from a tap 0 edge, and
 # the controller's next decision compares exactly the edge that left tap 0 then. The lag is from
 # that tap 0 edge to the code on the bank lines: divider, local clock, flop and driver.
-REGISTER_LAG_PS = 480.0  # typical, 600 MHz
+REGISTER_LAG_PS = 1210.0  # typical, 600 MHz, from the loop bench's fixed-code run
 
 
 def register_share(lag_ps, period_ps):
