@@ -563,7 +563,7 @@ def reference_run(corner, fitted: Line, fin_mhz: float, coarse: int, fine: int, 
     # REFERENCE CYCLES
     codes, errors = step_record(*records, coarse, fine, period)
     cycles = codes["time"][:REFERENCE_CYCLES + 1]
-    if cycles.size < REFERENCE_CYCLES + 1 or codes["fine"].size < REFERENCE_CYCLES + 3:
+    if cycles.size < REFERENCE_CYCLES + 1 or codes["fine"].size < REFERENCE_CYCLES + 4:
         raise MeasurementError(f"the reference run holds {cycles.size - 1} cycles after the preset, "
                                f"{REFERENCE_CYCLES} needed")
     if codes["time"][REFERENCE_CYCLES + 2] > when:
@@ -571,10 +571,10 @@ def reference_run(corner, fitted: Line, fin_mhz: float, coarse: int, fine: int, 
     error = loop_step.cycle_errors(loop_step.load_starts(cycles, errors["time"], LOAD_PERIODS, period),
                                    errors["time"], errors["error"], period, EDGE_SKIP)
     counts = loop_step.divider_counts(tap0, cycles)
-    checked, wrong = loop_step.corrections(error, codes["fine"][:REFERENCE_CYCLES + 3], fine_step)
+    checked, wrong = loop_step.corrections(error, codes["fine"][:REFERENCE_CYCLES + 4], fine_step)
     print("reference cycles: tap 0 edges a cycle " + " ".join(f"{count:d}" for count in counts)
           + "; phase error ps " + " ".join(f"{value * 1e12:.1f}" for value in error)
-          + "; fine codes " + " ".join(f"{value:.0f}" for value in codes["fine"][:REFERENCE_CYCLES + 3]))
+          + "; fine codes " + " ".join(f"{value:.0f}" for value in codes["fine"][:REFERENCE_CYCLES + 4]))
     found = dict(reference_count_errors=float(np.count_nonzero(counts != 4)),
                  reference_corrections=float(checked), reference_wrong_corrections=float(wrong))
 

@@ -141,12 +141,13 @@ def divider_counts(tap0, cycle_starts):
     return np.diff(np.searchsorted(tap0, starts))
 
 
-def corrections(error, fine, step):
+def corrections(error, fine, step, delay=4):
     """Cycles whose phase error exceeds one fine step, and how many of them were corrected the wrong way.
 
-    The error of cycle k decides the fine code change from cycle k+2 to k+3, the loop delay of
-    three cycles. That change must be nonzero and of the opposite sign, since the code steps once
-    a cycle until lock.
+    The error of cycle k decides the fine code change from cycle k+delay-1 to k+delay, the loop
+    delay. That change must be nonzero and of the opposite sign, since the code steps once a
+    cycle until lock. The code register's load comes too late for the next decision to see its
+    step, which makes the delay four cycles, three in the controller and one in the register.
     """
     error = np.asarray(error, dtype=float)
     fine = np.asarray(fine, dtype=float)
@@ -154,7 +155,9 @@ def corrections(error, fine, step):
         raise MeasurementError(f"fine step {step} is not positive")
     if not (np.all(np.isfinite(error)) and np.all(np.isfinite(fine))):
         raise MeasurementError("errors or codes hold NaN or infinite entries")
-    count = min(error.size, fine.size - 3)
+    if delay < 1:
+        raise MeasurementError(f"a loop delay of {delay} cycles is not possible")
+    count = min(error.size, fine.size - delay)
     if count < 1:
         raise MeasurementError("too few cycles to see a correction")
     checked = wrong = 0
@@ -162,7 +165,7 @@ def corrections(error, fine, step):
         if abs(error[k]) < step:
             continue
         checked += 1
-        move = fine[k + 3] - fine[k + 2]
+        move = fine[k + delay] - fine[k + delay - 1]
         wrong += int(move == 0 or np.sign(move) == np.sign(error[k]))
     return checked, wrong
 
