@@ -132,7 +132,7 @@ def deck(corner, case_codes, start):
     times = update_times(start)
     loads = load_times(start)
     arrivals = bit_arrivals()
-    stop = times[-1] + UPDATE_CYCLES * PERIOD
+    stop = loads[-1] + UPDATE_CYCLES * PERIOD
     step = PERIOD / STEPS_PER_CYCLE
     lines = [
         f"* code updates on the loaded line at {FIN_MHZ:g} MHz",
