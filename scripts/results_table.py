@@ -13,7 +13,7 @@ CORNERS = ("typ", "slow", "fast")
 RUNS = {
     "line": "line bench, schematic",
     "spacing": "spacing bench, schematic",
-    "duty": "duty bench (make duty, outside the sign-off), schematic at the code that the model's correction gives",
+    "duty": "duty bench, schematic at both ends of the bracket that the detector's settled decisions show (see below)",
     "detector": "detector bench, schematic",
     "jitter": "jitter bench, estimate from device noise, schematic",
     "model": "RTL controller around the model fitted at the corner",
@@ -59,7 +59,7 @@ def read_values(path):
                     value = float(line["value"])
                 except (TypeError, ValueError):
                     raise TableError(f"{path}: value {line['value']!r} of row {line['row']} is not a number") from None
-                corner = line["where"].split()[0] if line["where"] else ""
+                corner = line["where"].split()[0].rstrip(",") if line["where"] else ""
                 values[line["row"]][corner].append(value)
     except OSError as error:
         raise TableError(f"cannot read {path}: {error}") from None
@@ -113,9 +113,11 @@ def table(rows, values, sampled=None):
         found = values.get(name, {})
         cells = []
         for corner in CORNERS:
-            if "samples" in row and row.get("about") in sampled and sampled[row["about"]][0] == corner:
+            if corner in found:
+                cells.append(f"{worst(row, found[corner]):.4g}")
+            elif "samples" in row and row.get("about") in sampled and sampled[row["about"]][0] == corner:
                 cells.append(f"{sampled[row['about']][1]:.4g}")
-            elif "samples" in row and corner != "typ":
+            elif "samples" in row and "corners" not in row and corner != "typ":
                 cells.append("")
             elif corner in found:
                 cells.append(f"{worst(row, found[corner]):.4g}")

@@ -69,3 +69,15 @@ def test_garbled_mismatch_figure_fails(tmp_path):
     table_md.write_text("| spacing under mismatch | at most 2 | lots | deg | typ, 3sigma of 30 samples | a | b | met |\n")
     with pytest.raises(results_table.TableError):
         results_table.read_sampled(table_md)
+
+
+def test_sampled_rows_at_every_corner_come_from_the_values(tmp_path):
+    path = write(tmp_path, "row,where,value,unit,netlist\n"
+                           'spacing_mismatch,"typ, 3sigma of 30 samples",-0.29,deg,schematic\n'
+                           'spacing_mismatch,"typ, 3sigma of 30 samples",1.47,deg,schematic\n'
+                           'spacing_mismatch,"slow, 3sigma of 30 samples",1.84,deg,schematic\n'
+                           'spacing_mismatch,"slow, 3sigma of 30 samples",-0.38,deg,schematic\n')
+    rows = [{"name": "spacing_mismatch", "figure": "spacing.error_deg", "max": 2.0, "unit": "deg",
+             "samples": 30, "statistic": "3sigma", "corners": ["typ", "slow", "fast"]}]
+    line = results_table.table(rows, results_table.read_values(path)).splitlines()[-1]
+    assert "| 1.47 | 1.84 | no figure |" in line

@@ -52,6 +52,12 @@ Each note is a design failure that we met on the way, with its cause and the fix
 - **An averager preset by .ic had no effect.** The kit's cap_cmim has a small resistor in front of its plate, and the plate node kept the first run's charge. The averager's inner nodes are left to the operating point and the preset goes on the outer nodes.
 - **The receiver's carries defeat the bracket at 7 of 12 points.** Across the DAC's major carry (-64 to -63, typical, 450 MHz) the output duty swings by about 1 % for more than eight input cycles, and at slow a carry on bits 0 to 3 (-24 to -23) dips it by 0.4 % for about six cycles, with 0.1 % still moving after three controller cycles. The presets are then 1 to 3 mV off, the model moves by a code with every branch, and the bench runs out of branches or cannot show settled decisions. At the other 5 points the phases read 49.97 to 50.24 %. The bench needs a receiver whose code changes settle within a few input cycles, or holds longer than the sign-off allows.
 - **With the steered receiver DAC the bracket shows at 8 of 12 points** (hand runs of commit 409b41a, 3.5 to 5.6 CPU minutes each), and every phase reads 49.73 to 50.51 %. The 4 left are all at 450 MHz, where the corrected code sits 0.01 to 0.35 mV from the detector's threshold while the averager still settles by 0.17 to 0.35 mV in the branch runs, so the bench cannot show a settled decision. Longer branch runs or a preset from a longer first run would show them, at more CPU time. The duty rows stay outside the sign-off.
+- **At 450 MHz one code moves the averager by only 0.25 to 0.35 mV near the corrected code** (typical, 55 %, codes -62 and -63), about as much as a branch still has to settle (0.2 to 0.5 mV, up to 1 mV across the DAC's major carry). The bench now widens the bracket over further checked codes, up to three beyond the corrected code and one below, until each chop state reads low at one checked code and high at another, and takes the worst phase at both ends. In the duty runs of commit bf40a22 it widened 7 of 12 points, at most to 71 to 73 (fast, 45 %, 450 MHz), where the two chop states' flip codes lie three codes apart.
+- **Branch states carried the comparator's charge.** The hold capacitors and half-switched chop gates from the first run moved the preset averager's output by about 2 mV within a nanosecond, in a direction set by the chop phase at the saved state. Two runs of slow, 45 %, 600 MHz read settled decisions of opposite sign at the same code (-1.98 and +1.45 mV). The branches now leave the comparator's nodes to the operating point. Starting the settling check half a period into the branch was tried and dropped, because it took the comparator's ordinary reset kick (about 2.5 mV, common to both inputs) for settling still to come.
+- **Branches started from a neighbouring code's branch settled worse**, leaving 0.75 to 1.4 mV against 0.2 to 0.4 mV from the first run's state (typical, 55 %, 450 MHz), and each restart from `.ic` disturbs the receiver's first cycle by about 0.1 %. Every branch starts from the first run's state.
+- **KLU stopped the duty bench's first run.** With `.option klu` the operating point reported a singular matrix at a transistor's internal noise node and fell back to gmin stepping, which the bench treats as a failure. The default solver stays, although a branch ran 6 % faster with identical phases.
+- **The duty bench in the sign-off costs more than planned.** A point took 4.9 to 11.4 CPU minutes on a machine loaded with about ten processes on eight cores (88 minutes for the twelve, duty runs of commit bf40a22), against 2.5 aimed at. The first run takes 2.0 to 3.8 minutes and each branch about one, and the 450 MHz and fast points need three to six branches to show a bracket.
+
 
 ## Phase detector, sampler, divider and loss detector
 
@@ -78,6 +84,13 @@ Each note is a design failure that we met on the way, with its cause and the fix
 - **A retune without a gap crawled.** A lock drop while tracking, a range restart, a failed or stalled relock and a gap with `codes_valid` clear now start the warm search, which reruns the coarse, fine, N and duty searches from the kept duty code. `calibrated` is cleared only by a cold start.
 - **Relock could not pass one coarse code either side.** When the three checked codes read the same side, the check now walks one code at a time with two-decision trials until the verdict flips. The time-out restarts at each walk step, and a failed relock runs the warm search. The logic bench relocks after 4.2 coarse steps of drift at the fast corner's figures in 1.66 µs.
 - **Two old relock cases expected the cold sequence as the fallback.** The fallback is now the warm search, and with the walk those drifts simply relock. The cases set the walk limit to 2, so the relock still fails, and check that the warm search follows.
+- **A run check alone fired on detector noise.** With one step per four-decision vote, the locked loop makes noise runs of up to 15 decisions with 0.7 ps and 17 with 1.51 ps of detector noise over 20,000 cycles, while dropping `locked` within 16 cycles allows only 13 decisions after the three-cycle lag. A run longer than the noise-free limit cycle of 8 now takes a probe of 4 codes. Noise ends such a run by its 13th decision, and a step that the loop cannot absorb does not. The logic bench's 1.51 ps is the slow corner's jitter estimate times the square root of two, an upper bound, since no decision noise has been measured.
+- **Hurried steps widened the phase excursions in lock.** A step every cycle on long runs overshot by the decision lag and kept an oscillation going. Three-code steps with a take-back shortened the runs to 12 decisions but took the worst locked line error under noise to 11 ps. Only the 13th decision can see any of those steps, so a single probe gives the same discrimination with a worst error of 5 to 6 ps (2 to 3 ps before the fast check, logic bench model over 20,000 cycles). The dither on transistors with the new fine loop has not been run.
+- **Carries during hurried steps biased N.** A carry taken while steps were still in the decision lag read N as 102 against 97.4. A run at a fine end now carries once the decisions show the end code, and runs near an end or in a carry's lag do not count towards a lost lock. The N measurement now waits through a lock drop instead of being dropped with it, which gives N of 97 to 98.
+- **One coarse step of tracking would send a supply step to the warm search.** A 5 % line step is 111 fine steps at 450 MHz against N = 81, so the warm search starts after 2N fine steps without a turn, or after four short or long readings in a row. The run that dropped lock moves two codes a cycle, and a retune still locks in 4.3 µs.
+- **The receiver drifts more than the line's share suggested.** The model bench's receiver fits at ±40 K give 7.8 ps at typical and 12.4 ps at slow. With the kept duty code, lock rose with 0.43 % of duty error at typical. After a gap the duty loop now waits 64 cycles for the averager, then steps every 16 cycles until the chop readings disagree or reverse, and crosses the offset band by half its width. The error when lock rises is 0.16 % or less at every corner. Making `locked` wait for the last duty step pushed the typical relock to 1.96 µs, so it waits for the averager only.
+- **Decisions between the clock's return and the synchronised `lost` could take a probe**, and the kept codes came out 4 codes off. The kept codes and the codes that a relock starts from now leave out a probe still in the decision lag.
+
 
 ## Co-simulation and behavioural loop
 
@@ -100,6 +113,9 @@ Each note is a design failure that we met on the way, with its cause and the fix
 - **The closed loop's zero sits above the fixed-code lock code.** In the reference cycles the error crosses zero at fine 165.4, 112, 122.1 and 161.5 at typical 600 and 450 MHz and fast 600 and 450 MHz, where the fixed-code runs interpolate 164.1, 110.5, 118 and 158.2. At slow the two agree within 0.8 codes. A 24-cycle fixed-code run at fast, 450 MHz, fine 160 (hand run of the top level) shows two causes. The line still settles by 1.5 ps over the first ten input cycles after the ramped start, which the six-cycle runs do not wait for. When the error crosses zero the phase detector's `up` turns high and the error drops by another 1.5 ps within two cycles, and then holds at -1.87 ps. So the detector's input load depends on its decision, which is a hysteresis of about 1.5 ps in the loop and the kink that the reference cycles show across the crossing. The fixed-code runs now take twelve cycles (next note but one). In the sign-off run of commit 871feaa the reference cycles' zero lies within 0.7 to 1.7 codes of the fixed-code lock code at every corner, inside the limit cycle of 7 codes, and the detector's decision-dependent load is listed.
 - **The fixed-code top-level runs misplaced the lock code at slow.** At slow, 600 MHz they put it at fine 85 with 1.70 ps a code, while the closed loop walks through 85 to 129 at 1.33 ps a code, so the reference cycles started 38 fine steps from lock. The runs started from an operating point at full supply, which leaves every switched-off coarse plate at vss under a high node, and at coarse 0 all 31 units a half are off. Six input cycles from that start read the line 41 ps long at fine 61 and 63 ps long at fine 109 against a ramped start, and forty cycles still read 3 ps long (hand runs of the top level at slow, 600 MHz). Both loop decks now ramp the supply up from zero as the line bench does, and the fixed-code runs gave fine 125 at 1.38 ps a code, with the reference cycles starting 0.7 ps from lock (loop bench at slow, commit ae45cda).
 - **A ramped supply stopped the receiver's output for the first 23 ns at slow.** Its bias nodes charge their hold caps from the 8 µA base currents, so the output starts toggling 23, 13 and 8 ns after a 0.2 ns ramp at slow, typical and fast, and its duty is within 0.1 % of its final value after 45, 26 and 18 ns (receiver alone, 300 ns runs). The loop decks preset the receiver's bias nodes to an operating point at full supply. For the product, reset must be held for at least 100 ns after the supply is up. The own row `receiver_start` holds the receiver's duty at 100 ns within 0.1 % of its value at 280 ns. With the steered DAC the output starts toggling after 4.7, 8.2 and 2.9 ns at typical, slow and fast, and the row reads 0.064, 0.011 and 0.065 % (rx_start bench of this tree).
+- **KLU fails the loop's operating point at fast.** On the top level KLU took the same time points in 12 % less CPU, but at fast, 450 MHz the receiver's operating point warned of a singular matrix before gmin stepping converged, which fails the run. The loop decks keep the default solver.
+- **The loop's reference run had idle cycles.** The bench host now writes N, the duty preset and the window between its two track commands, so the preset loads three cycles earlier. The step's preset is taken at the edge that ends the tenth reference cycle, so its codes go live just after cycle 12, the last that the corrections check reads. The step runs 19 cycles, three past the latest zero crossing seen (cycle 15 at fast, 450 MHz). A run simulates about 14 % fewer time points with the same reference codes and errors, and model_error_pct moved from 11.90 to 11.79 % at typical, 600 MHz and from 16.44 to 16.30 % at fast, 450 MHz. The reference run is now close to its floor at a hundredth of a period.
+
 
 ## Code path
 
@@ -111,12 +127,18 @@ Each note is a design failure that we met on the way, with its cause and the fix
 - **The first driver size doubled the static spacing error at typical** (0.215 to 0.579 degrees), because the bank lines bounce with the channel charge of every node edge and each stage meets a different part of that pattern. The output stage was doubled, which gives 0.480 degrees at typical (0.290 static), 0.583 at slow and 0.306 at fast, and 1.886 degrees under mismatch against 1.841 before the drivers (sign-off run of commit 322dd4b), close to the row's 2 degrees.
 - **The carry moves an edge by 14 to 58 ps with any code driver.** A switched-off coarse cap's bottom plate floats up with its node, and when its switch closes under a high node the plate is pulled to vss and drags the node's next falling edge early. A probe showed a plate falling from about 1.1 to 0.1 V as its tap began to fall. Only switching each bank half while its node is low can remove it, which is what the line-clocked registers did. This is open.
 - **The locked dither at 450 MHz came from the time step.** The top level at fixed codes, with no controller and no code change, reads 6.9 ps of tap 4 less tap 0 spread at fast, 450 MHz with a 50th of a period as its largest step (44 ps), and 0.02 ps with a 100th. At typical, 450 MHz the same is 5.9 against 0.16 ps. The code update hit is not the cause, since the locked runs dithered over codes with no many-bit change (1.25 ps on the worst output edge for a single step). The loop bench now steps at a 100th of a period, and the README's whole runs at typical and fast were made that way.
+- **A holding register of kit flops doubled the line's simulation time.** We built it: thirteen `sg13g2_dfrbpq_1` flops between the line's code ports and the code drivers, loading on the falling `clk_ctl` edge from a local three-inverter copy of the clock and cleared to the shortest code by `rst_n`. The routed controller's code outputs arrive 1.55 to 2.87 ns after `clk_ctl` at slow (1.32 ns of spread, 0.52 ns at fast, flow run of commit f397767), and through the register the update bench read 1.16 ps for a fine step, 3.48 ps for 127 to 128 and 15.8 ps for the carry at typical, 600 MHz. The register's load lands 1.21 ns after the tap 0 edge that the controller compares next, so the loop delay becomes four cycles, and the RTL model, the behavioural loop and the loop bench's corrections check were changed to match (model agreement 18.3 % at typical, 600 MHz). But the 416 flop devices took the line bench at typical from 7.4 to 20.3 CPU minutes and one loop run to 44.6, past the bench's 35-minute limit, which the sign-off cannot afford at six loop runs. The register is kept in the history (branch merged as commit a8b1c37 without its tree) and not in the circuits. A register of kit latches that load only on a code change, with fewer devices, is the next try. The constraints' output delay of 0.3 of a cycle also let the code outputs arrive after the falling `clk_ctl` edge at 600 MHz, and must be tightened to half a cycle with the register.
+
 
 ## Output and sense buffers under mismatch
 
 - **Spacing under mismatch missed the row with 3.17 degrees** (30 samples at typical, mean plus three sigma). In the worst sample the taps were within -2.2 to +1.6 ps of a quarter period, but the outputs were up to 8.2 ps off. The buffers' first inverter (2/0.13 µm nmos) sees tap edges of about 330 ps, so its threshold mismatch becomes picoseconds. The first nmos is now 6/0.39 µm (nine times the area) and the pmos 10.5/0.13 µm, with the sense buffer scaled alike. The sign-off run's 30 samples then gave 1.71 degrees (mean 0.81, sigma 0.30). A longer pmos as well split the rise and fall delays by 60 ps, so the pmos keeps the short channel.
 - **The heavier taps make the reset code long at slow.** Each tap now carries about 6.5 µm² of buffer gate instead of 1.2 µm². At slow, 600 MHz, the line bench's lock moves from (0, 131) to (0, 67), so the reset code (0, 128) is about 80 ps longer than one period and the stage bottom delay is above its 370 ps budget. The whole top level carries more tap load than the line bench, and at slow it reaches a 600 MHz period only near fine code 17 of coarse 0, about 1 % of margin, while the line bench reports 656 MHz. The coarse search does not rely on a short start, but the range margin at slow is gone, and the line bench's tap loads must follow the top level's. This is open.
 - **The detector offset sigma is 1.5 to 1.9 ps against its 1.0 ps budget** in the spacing samples, with real tap edges. Its own bench gave 0.97 ps with 200 ps edges. This is open.
+- **The code at the detector's balance reads the way the search came from.** When the balance lies within about 0.2 ps of a fine code, the detector's decision-dependent load makes that code read like the decision before it. In an open-loop run held at that code the line delay moved by ±0.2 ps with a period of about six input cycles, following `up` (typical, 10 ps step). The bracket then lands one code either side, and same-seed samples moved by -0.20 and -0.04 degrees between the old search, which came from the short side, and the new one, which comes from the long side.
+- **The spacing bench's search spent most of its time on settled cycles.** It now sweeps only the two grid coarse codes that bracket the target, starts from the sweep's code plus the 11 ps by which the running line is shorter than an isolated edge, bounds the detector's balance from both sides at every segment and aims at the middle, with a secant only between segments that read alike. Segments run 5, 4 or 3 input cycles, and the time step is capped at 10 ps, which moves the line delay by 0.3 ps against 2.5 ps (typical, fixed code). A sample takes about half the CPU of the old bench measured alongside it. The 30 samples at typical split between coarse 6 and 7, with alike spreads.
+- **An ngspice `let` line with `>` redirected its output.** The search's side test used it, so the secant almost never updated. The comparison uses `gt`.
+
 
 ## Corner crossings
 
@@ -132,6 +154,9 @@ Each note is a design failure that we met on the way, with its cause and the fix
 - **The Python controller of the model differed from the RTL.** Its duty search, choice of N and lock start did not follow the RTL, and cold lock read 2.93 µs at every corner. The rows now run the RTL in Icarus around a cycle model of the analog blocks with the parameters fitted at the corner, and the Python controller is gone.
 - **Icarus picked the wrong branch of a case on a string**, and an asynchronous reset that started low saw no edge, so the codes were unknown. The testbench uses plain comparisons and drops the reset after one period.
 - **The model bench took 5 to 7 CPU minutes a corner with the code registers in the line.** Each line transient cost about 17 s, and relock needs the line at both drift temperatures, with two probe codes each so that N follows temperature. Without the registers it takes 1.3 to 1.6 CPU minutes (sign-off run).
+- **The line sweep's stop conditions failed at coarse 0 at first.** There tap 4 still rises from the supply ramp and dips below mid-supply once the first edge starts, so a plain crossing condition stopped the run early. Each point now pauses when the first edge starts, again when it pulls tap 4 low, and ends when the measured edge raises it. Twelve points at every corner gave the same delays to the femtosecond in 17 to 20 % less CPU.
+- **The duty detector bench's ramp ran far past its crossings.** The run now pauses after each decision, turns the ramp 2.5 guessed lags above the later rising crossing and ends two decisions after the last falling one. It fails where a falling crossing comes within 4 measured lags of the turn. ngspice takes fewer than 1000 words in an `alter`, so the source is given 16 cycles at each pause. A sample takes about 15 % fewer input cycles, and five same-seed samples moved by -0.018 % on average, the re-rounding of the falling thresholds.
+
 
 ## Jitter estimate
 
@@ -139,6 +164,10 @@ Each note is a design failure that we met on the way, with its cause and the fix
 - **Windows cut at a node's own transition lost sensitivity**, because a weakly held node still sets the drive of the next ramp. Each window now runs from the upstream node's 10 % point to the downstream node's 90 % point.
 - **Every `.noise` point went through gmin stepping** while stages off the path sat in their high-gain region. Every node is now held at its value of the same instant.
 - **The receiver dominates the added jitter** (1.0 to 1.1 ps of the 1.05 to 1.11 ps total at slow, against its 0.8 ps share). Its starved ramps are ten to twenty times as sensitive as the line's nodes, and the starving mirrors copy their bias noise into the ramp current.
+- **The receiver's DAC legs raise the added jitter at 45 % input.** The bench used to tie every DAC bit to 0 V and drive a 50 % clock, so the DAC current that the starving mirrors copy into the ramps brought none of its noise. At slow, 450 MHz a 45 % input needs duty code 43 and a 55 % input code -31, and the estimate rises from 1.04 ps at code 0 to 1.23 and 1.02 ps. The bench now runs both duties at their corrected codes, with the input at that duty, and prints the worse. Shorting the starving gates for noise removes 0.84 ps of the receiver's 1.21 ps, nearly all of it flicker and low-frequency noise, so the starving bias is now the largest single share.
+- **Two input duties doubled the jitter bench's cost.** The `.noise` analyses now take 32 bias points a period, which moved the 450 MHz figure by under 2 %, every operating point starts from one bias point's node voltages, and the receiver table stops at ±64 codes unless a search leaves that span. Eight kicks a window instead of ten moved the 55 % figure by 8 %, so ten stay. A call still takes about 20 CPU minutes on a loaded machine, three quarters of it in the kick transients, because the four receiver nodes in a row need four kick groups at every offset.
+- **The corrected codes come from the receiver table alone.** The duty bench's refinement on the top level's detector costs 3.5 to 5.6 CPU minutes a duty and is not run, so the jitter bench's codes may differ from the duty bench's by a few codes.
+
 
 ## Power
 
