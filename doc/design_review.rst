@@ -463,6 +463,30 @@ The status below is for this tree, from the runs named in the README's results t
    * - R30
      - Logic cases ``retune_*`` at 45 % and 55 % input duty and ``warm_search_gap``.
      - passes
+   * - R31
+     - Rows ``jitter`` and ``jitter_stretch``: the jitter bench at slow, 450 and 600 MHz, at the corrected codes of 45 % and 55 % input, with the DAC legs and their bias noise.
+     - passes: 1.233 ps at 450 MHz and 1.215 ps at 600 MHz (45 % input is the worse), against 1.04 ps at code 0 with a 50 % input; the bench takes about 20 CPU minutes a call
+   * - R32
+     - ``spacing_mismatch`` with 30 samples at each of typical, slow and fast; the figure is the static spacing, with the dither on its own row.
+     - passes: 1.47, 1.84 and 1.36 degrees at three sigma (spacing runs of commit 0168f8c); with three quarters of half the loop's dither added the slow figure would pass 2 degrees, an estimate not run
+   * - R33
+     - A holding register of thirteen kit flops loading on the falling ``clk_ctl`` edge; the ``update`` bench through a bus with the routed controller's skew (1.32 ns at slow, 0.52 ns at fast, from the flow's new ``code_skew_ns``).
+     - built and measured at typical, 600 MHz (fine step 1.16 ps, 127 to 128 3.48 ps, carry 15.8 ps), but not in the circuits, because it took one loop run to 44.6 CPU minutes (``code_register`` and ``update_skewed_bus`` in the pending list)
+   * - R34
+     - Logic cases ``retune_*`` without a gap at 45 % and 55 % input, there and back, ``line_step`` of plus and minus 5 % at 450 and 600 MHz, and 20,000 locked cycles with 1.51 ps of detector noise.
+     - passes: ``locked`` high for at most 16 cycles with the line off (at the limit, 450 to 600 MHz at 45 %), line steps relock in 0.52 to 1.28 µs without a warm search, no fast drop on noise
+   * - R35
+     - Logic case of four short bursts, each ended by a seen gap, then a long burst.
+     - passes: the kept codes are unchanged and the last burst relocks in 1.48 µs
+   * - R36
+     - Logic cases with the input stopped high and low and the receiver's drift; the ``relock`` row at both stop levels with the receiver fitted at the drift temperatures.
+     - passes: relock 1.54 to 1.64 µs at the corners, duty within 0.16 % when ``locked`` rises
+   * - R37
+     - ``duty_low`` and ``duty_high`` at every corner in the sign-off, with the widened bracket.
+     - passes at all twelve points in the duty runs of commit bf40a22 (49.60 to 50.57 %); a point takes 4.9 to 11.4 CPU minutes on a loaded machine
+   * - R38
+     - The ``update`` row.
+     - missed, pending after three recorded attempts
 
 Measured run times
 ------------------

@@ -56,9 +56,47 @@ The table gives the worst figure of each row at each corner, from the sign-off r
 | stage_duty_distortion | at most 0.3 % | 0.03479 | 0.06736 | 0.03982 | line bench, schematic |
 | duty_detector_mismatch | at most 0.3 % | 0.5262 |  |  | detector bench, schematic, 30 mismatch samples, 3sigma |
 
-Units are those of the limit. The own rows at the end are the project's: the receiver's duty 100 ns after a supply ramp, the divider's restart pulse, the largest edge move of a code update beyond its step, a stage's overlap across the coarse MSB, the line's range with 8 % margin on the top level's tap loads, each stage's duty distortion on those loads, and the duty detector under mismatch. Spacing under mismatch reads 1.60 degrees in this run, against 1.89 in the run of commit 322dd4b before the steered receiver and the shared output buffer stage. Which of the two moved it was not run apart.
+Units are those of the limit. The own rows at the end are the project's: the receiver's duty 100 ns after a supply ramp, the divider's restart pulse, the largest edge move of a code update beyond its step, a stage's overlap across the coarse MSB, the line's range with 8 % margin on the top level's tap loads, each stage's duty distortion on those loads, and the duty detector under mismatch.
 
-The spacing rows give the static spacing. The spacing bench holds the line open at the two fine codes across which the phase detector's decision flips, and the figure is the worst adjacent gap of the clock outputs averaged between those two codes. The locked dither is not added to it and is left to its own row, `dither` on the loop bench, which is a stretch row without a figure in the sign-off. The loop runs below show 4.1 to 4.4 ps peak to peak at 600 MHz. Three quarters of half of that would land on the worst gap, about 0.35 degrees on top of these figures.
+### Duty after correction
+
+The duty rows come from the duty bench in the sign-off, one run for each corner, input frequency and input duty. The figure is made on the schematic top level at fixed line codes, with the duty code set as the controller sets it.
+
+- Short line runs from the stage delay guess give the lock code, and a receiver table at three duty codes gives the shape of the sense level against the code.
+- A first run from reset holds the table's code and then the code that a model, fitted to the top level's own sense levels, asks for.
+- Its state there starts branch runs. Each branch holds one duty code with the averager preset to its settled value and takes one decision in each chop state. A decision counts only where an ideal ladder fitted to the averager shows that its remaining settling cannot reverse it.
+- When the settled decisions at the corrected code and one below show the duty loop's search ending at that code, the figures are the lowest and highest phase duty there.
+- Otherwise further codes are run, up to three beyond that pair, until each chop state reads low at one checked code and high at another. The loop's code then lies between the nearest checked codes outside the range that these readings allow. Each phase is read at both of those codes, and since a phase's duty moves monotonically with the code, the figures are the worst of those readings.
+- A point where no such bracket shows prints no figure and fails.
+
+In the duty runs of commit bf40a22 (the circuits of this tree, `signoff sim` one point at a time) the bracket widened at 7 of the 12 points, at most to codes 71 to 73 at fast, 45 %, 450 MHz, and every phase read 49.60 to 50.57 %.
+
+### Spacing
+
+The spacing rows give the static spacing. The spacing bench holds the line open at the two fine codes across which the phase detector's decision flips, and the figure is the worst adjacent gap of the clock outputs averaged between those two codes. The locked dither is not added to it and is left to its own row, `dither` on the loop bench, which is a stretch row without a figure in the sign-off. The loop runs below show 4.1 to 4.4 ps peak to peak at 600 MHz. Three quarters of half of that would land on the worst gap, about 0.35 degrees, which would take the slow corner's figure under mismatch past 2 degrees. That sum is an estimate, not a run.
+
+### Jitter
+
+The jitter bench runs at slow, at 450 and 600 MHz, each time for a 45 % and a 55 % input at the duty codes that correct them, with the receiver's DAC legs and their bias noise in the deck, and prints the worse of the two. The codes come from the duty bench's receiver table in the same run (43 and -31 at 450 MHz, 28 and -23 at 600 MHz), not from its refinement on the top level's detector. The budget by source below is from the jitter runs of commit 516aa5d (450 MHz) and b41a3ec (600 MHz), an estimate from device noise on the schematic, in ps rms, worst edge of each input duty.
+
+| Source | 450 MHz, 45 % | 450 MHz, 55 % | 600 MHz, 45 % | 600 MHz, 55 % |
+|---|---|---|---|---|
+| Receiver | 1.208 | 0.991 | 1.195 | 0.951 |
+| of which the starving bias (DAC legs, reference, mirrors) | 0.836 | 0.722 | 0.840 | 0.696 |
+| Stages 0 to 4 | 0.234 | 0.223 | 0.197 | 0.184 |
+| Output buffer | 0.089 | 0.069 | 0.097 | 0.071 |
+| Total | 1.233 | 1.018 | 1.215 | 0.972 |
+
+The bias share is what the receiver loses when its starving gates are shorted for noise by a large capacitor, which leaves the operating point unchanged, and it adds in quadrature. At code 0 with a 50 % input the same bench read 1.04 ps at 450 MHz. The 55 % figure at 600 MHz is probably a few percent low, because the window of the receiver's first ramp is cut where its falling-edge window ends, with the sensitivity there at 96 % of its peak.
+
+### Lock flag and relock
+
+- `locked` falls within 16 controller cycles of a step that the loop cannot absorb. Beside the window's 15 to 85 % and 5 to 95 % rule, a run of nine same-sign decisions, one more than the noise-free locked limit cycle makes, moves the fine code by a probe of four codes, and the thirteenth drops `locked`. Detector noise ends such a run by its thirteenth decision.
+- After the drop the fine loop tracks at two codes a cycle, and the warm search starts only after 2N fine steps without a turn or four short or long readings in a row, so a supply step within the ±5 % range is tracked, not searched.
+- The last locked codes are kept apart from the trial codes. A gap during a relock, or during the tracking after a loss, restarts the relock from them.
+- After a gap the duty loop waits for the averager and then steps until its chop readings part, so that a clock stopped high or low and the receiver's own drift (7.8 ps at typical and 12.4 ps at slow over 40 K, model bench) are corrected before `locked` rises. The relock row runs with the input stopped high and low and the receiver's drift.
+
+The logic bench's cases (Icarus, controller around the analog model) give the figures. After a retune without a gap, `locked` stays high for at most 16 controller cycles with the line more than 10 % of a period off (450 to 600 MHz at 45 % input, counted at clock edges including the one where it falls), and the new lock comes within 4.3 µs. A 5 % line step in lock relocks in 0.52 to 1.28 µs without a warm search. Over 20,000 locked cycles with 1.51 ps of detector noise the fast check never fires (longest run 11 decisions). That noise is the slow corner's jitter estimate times the square root of two, an upper bound, since no decision noise has been measured. Four short bursts each ended by a seen gap leave the kept codes unchanged, and the last burst relocks in 1.48 µs. Stopped high or low, relock takes 1.53 µs and the duty is within 0.07 % when `locked` rises. The registers are in `doc/registers.md`.
 
 ### The closed loop
 
@@ -88,29 +126,13 @@ Every run locks. These runs started from an operating point at full supply, exce
 
 ### Not met yet
 
-- The duty rows. The duty bench (`make duty`) corrects the duty code with the model fitted at the corner and checks on transistors that the chopped detector's decisions bracket the corrected code. It runs outside the sign-off, because its twelve runs took 56 CPU minutes in their last set. That set, hand runs of commit 409b41a (the circuits of this tree, with the steered receiver DAC and the shared output buffer stage), shows the bracket at 8 of the 12 points, and every phase at every point reads 49.73 to 50.51 %. The 4 points without a bracket are all at 450 MHz. There the corrected code sits within 0.01 to 0.35 mV of the detector's threshold, less than what the averager still settles in the branch runs, so a settled decision cannot be shown. Before the steered DAC the receiver's own transients decided 7 of the 12 points.
-
-| Corner | Input duty, % | MHz | Lowest phase, % | Highest phase, % | Bracket shown | CPU minutes |
-|---|---|---|---|---|---|---|
-| typ | 45 | 450 | 49.91 | 50.18 | yes | 5.2 |
-| typ | 45 | 600 | 49.98 | 50.24 | yes | 3.5 |
-| typ | 55 | 450 | 50.02 | 50.11 | no, decision margin 0.01 mV against 0.20 mV still settling | 4.5 |
-| typ | 55 | 600 | 50.09 | 50.32 | yes | 4.5 |
-| slow | 45 | 450 | 49.79 | 50.01 | no, decision margin 0.09 mV against 0.17 mV still settling | 3.7 |
-| slow | 45 | 600 | 49.82 | 50.09 | yes | 4.3 |
-| slow | 55 | 450 | 49.73 | 50.18 | no, decision margin 0.02 mV against 0.22 mV still settling | 4.7 |
-| slow | 55 | 600 | 49.74 | 50.02 | yes | 4.1 |
-| fast | 45 | 450 | 50.35 | 50.51 | no, decision margin 0.35 mV against 0.35 mV still settling | 5.6 |
-| fast | 45 | 600 | 50.11 | 50.32 | yes | 5.5 |
-| fast | 55 | 450 | 50.10 | 50.45 | yes | 5.3 |
-| fast | 55 | 600 | 50.06 | 50.17 | yes | 5.1 |
-
-The phases are read on the schematic top level at the corrected code. Where the bracket is not shown the bench exits without a figure, and the phases printed before it stopped are given here only as a record.
-- The duty detector under mismatch reads 0.53 % at three sigma against its 0.3 % share of the duty budget, after three attempts. The sense buffer now hangs on the output buffer's first stage, so that stage's mismatch is common to the clock and the detector, and the largest share left is the comparator.
+- The code holding register. A register of thirteen kit flops between the controller's code outputs and the code drivers, loading on the falling `clk_ctl` edge, was built and measured: with the routed controller's 1.32 ns of code skew at slow it gave 1.16 ps for a fine step, 3.48 ps for 127 to 128 and 15.8 ps for a carry at typical, 600 MHz. Its 416 devices took one loop run to 44.6 CPU minutes, past the loop bench's limit, so it is not in the circuits yet, and the update bench still switches every bit at one instant. The flow's report now gives the code outputs' spread (`code_skew_ns`).
 - The update row. The code drivers switch the banks whenever the controller changes a code, and a coarse carry moves an edge by 14 to 58 ps. The row needs each bank half to switch while its node is low.
+- The duty detector under mismatch reads 0.53 % at three sigma against its 0.3 % share of the duty budget, after three attempts. The sense buffer now hangs on the output buffer's first stage, so that stage's mismatch is common to the clock and the detector, and the largest share left is the comparator.
+- The locked dither on transistors with the new fine loop has not been measured. In the logic bench's model the probe takes the worst locked line error under detector noise from 2 to 3 ps to 5 to 6 ps.
 - The phase monitor and the drawn phase detector, with their rows and faults.
 
-The design notes (`doc/design_notes.md`) keep each design failure met on the way, the design review table (`doc/design_review.rst`) keeps the review's findings with their covering tests and the measured run times, and `doc/corner_crossings.md` gives the line and block benches at the corner crossings. The plots in `doc/plots/` are titled with the run that made each. The tuning curves come from the line bench before the code drivers, which move its figures by under 0.6 %, and the lock transient from `make loop-full CORNER=typ FIN=600` on this tree at a hundredth of a period, with the model's phase step beside the schematic's. The jitter estimate by source and the controller's layout come from earlier runs. CI remakes none of them.
+The design notes (`doc/design_notes.md`) keep each design failure met on the way, the design review table (`doc/design_review.rst`) keeps the review's findings with their covering tests and the measured run times, and `doc/corner_crossings.md` gives the line and block benches at the corner crossings. The plots in `doc/plots/` are titled with the run that made each. The tuning curves come from the line bench before the code drivers, which move its figures by under 0.6 %, and the lock transient from `make loop-full CORNER=typ FIN=600` on this tree at a hundredth of a period, with the model's phase step beside the schematic's. The phase noise by source comes from the jitter run at slow, 450 MHz, 45 % input of commit b41a3ec, and the controller's layout from an earlier flow run. CI remakes none of them.
 
 ## Commands
 
@@ -118,7 +140,7 @@ The main job sets up, builds the Verilated controller and runs the sign-off's lo
 
     make setup loop
 
-`make loop FIN=450` runs it at 450 MHz, `make loop-full CORNER=slow FIN=600` runs the whole transistor settling run, and `make behavioural-loop` runs the controller around Verilog-A ramp-and-threshold stages fitted to the line bench's code table. `make duty CORNER=typ FIN=600 DUTY=45` runs the duty bench, `make update CORNER=typ FIN=600` the code update bench and `make detector` the duty detector's bench without mismatch.
+`make loop FIN=450` runs it at 450 MHz, `make loop-full CORNER=slow FIN=600` runs the whole transistor settling run, and `make behavioural-loop` runs the controller around Verilog-A ramp-and-threshold stages fitted to the line bench's code table. `make duty CORNER=typ FIN=600 DUTY=45` runs one point of the duty bench, `make update CORNER=typ FIN=600` the code update bench and `make detector` the duty detector's bench without mismatch.
 
 The tests, as CI runs them (build, unit tests, the pending list and the whole sign-off of both configurations):
 
