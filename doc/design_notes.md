@@ -114,7 +114,7 @@ Each note is a design failure that we met on the way, with its cause and the fix
 - **The fixed-code top-level runs misplaced the lock code at slow.** At slow, 600 MHz they put it at fine 85 with 1.70 ps a code, while the closed loop walks through 85 to 129 at 1.33 ps a code, so the reference cycles started 38 fine steps from lock. The runs started from an operating point at full supply, which leaves every switched-off coarse plate at vss under a high node, and at coarse 0 all 31 units a half are off. Six input cycles from that start read the line 41 ps long at fine 61 and 63 ps long at fine 109 against a ramped start, and forty cycles still read 3 ps long (hand runs of the top level at slow, 600 MHz). Both loop decks now ramp the supply up from zero as the line bench does, and the fixed-code runs gave fine 125 at 1.38 ps a code, with the reference cycles starting 0.7 ps from lock (loop bench at slow, commit ae45cda).
 - **A ramped supply stopped the receiver's output for the first 23 ns at slow.** Its bias nodes charge their hold caps from the 8 µA base currents, so the output starts toggling 23, 13 and 8 ns after a 0.2 ns ramp at slow, typical and fast, and its duty is within 0.1 % of its final value after 45, 26 and 18 ns (receiver alone, 300 ns runs). The loop decks preset the receiver's bias nodes to an operating point at full supply. For the product, reset must be held for at least 100 ns after the supply is up. The own row `receiver_start` holds the receiver's duty at 100 ns within 0.1 % of its value at 280 ns. With the steered DAC the output starts toggling after 4.7, 8.2 and 2.9 ns at typical, slow and fast, and the row reads 0.064, 0.011 and 0.065 % (rx_start bench of this tree).
 - **KLU fails the loop's operating point at fast.** On the top level KLU took the same time points in 12 % less CPU, but at fast, 450 MHz the receiver's operating point warned of a singular matrix before gmin stepping converged, which fails the run. The loop decks keep the default solver.
-- **The loop's reference run had idle cycles.** The bench host now writes N, the duty preset and the window between its two track commands, so the preset loads three cycles earlier. The step's preset is taken at the edge that ends the tenth reference cycle, so its codes go live just after cycle 12, the last that the corrections check reads. The step runs 19 cycles, three past the latest zero crossing seen (cycle 15 at fast, 450 MHz). A run simulates about 14 % fewer time points with the same reference codes and errors, and model_error_pct moved from 11.90 to 11.79 % at typical, 600 MHz and from 16.44 to 16.30 % at fast, 450 MHz. The reference run is now close to its floor at a hundredth of a period.
+- **A shorter host sequence restarted the search with the new fine loop.** We moved the bench host's writes of N, the duty preset and the window between its two track commands, so that the preset loaded three cycles earlier and the reference run simulated about 14 % fewer time points (the reference codes and errors were the same with the earlier controller at typical, 600 MHz and fast, 450 MHz). With the controller's new tracking, the first track command now came while the decision pipeline still held the cold search's range readings from its first trial (coarse 16), which read long, and four of them in a row start the warm search. Every behavioural settling run went back to coarse 16 for a cycle until the second command reloaded the preset, and at slow, 450 MHz the run's first anchor then matched an edge at 0.486 of a period and failed. The host keeps its earlier order, where the first command comes after five more cycles of the cold search, and the settling runs of all six points then load the preset once and lock (behavioural decks of the clean-clone run, rerun with that host).
 
 
 ## Code path
