@@ -473,14 +473,14 @@ The status below is for this tree, from the runs named in the README's results t
      - A holding register of thirteen kit flops loading on the falling ``clk_ctl`` edge; the ``update`` bench through a bus with the routed controller's skew (1.32 ns at slow, 0.52 ns at fast, from the flow's new ``code_skew_ns``).
      - built and measured at typical, 600 MHz (fine step 1.16 ps, 127 to 128 3.48 ps, carry 15.8 ps), but not in the circuits, because it took one loop run to 44.6 CPU minutes (``code_register`` and ``update_skewed_bus`` in the pending list)
    * - R34
-     - Logic cases ``retune_*`` without a gap at 45 % and 55 % input, there and back, ``line_step`` of plus and minus 5 % at 450 and 600 MHz, and 20,000 locked cycles with 1.51 ps of detector noise.
-     - passes: ``locked`` high for at most 16 cycles with the line off (at the limit, 450 to 600 MHz at 45 %), line steps relock in 0.52 to 1.28 µs without a warm search, no fast drop on noise
+     - To come with the repair: logic cases ``retune_*`` without a gap at 45 % and 55 % input, there and back, ``line_step`` of plus and minus 5 % at 450 and 600 MHz, and 20,000 locked cycles with 1.51 ps of detector noise.
+     - not in the tree: built and passing the logic bench (``locked`` high for at most 16 cycles after a retune, 5 % line steps tracked, no fast drop in 20,000 noisy cycles), taken out after its loop bench run failed at slow, 600 MHz (``fast_lock_loss`` in the pending list)
    * - R35
-     - Logic case of four short bursts, each ended by a seen gap, then a long burst.
-     - passes: the kept codes are unchanged and the last burst relocks in 1.48 µs
+     - To come with the repair: a logic case of four short bursts, each ended by a seen gap, then a long burst.
+     - not in the tree: the burst case passed (relock 1.48 µs from the kept codes) with the repair that was taken out (``kept_codes_gap`` in the pending list)
    * - R36
-     - Logic cases with the input stopped high and low and the receiver's drift; the ``relock`` row at both stop levels with the receiver fitted at the drift temperatures.
-     - passes: relock 1.54 to 1.64 µs at the corners, duty within 0.16 % when ``locked`` rises
+     - To come with the repair: logic cases with the input stopped high and low and the receiver's drift; the ``relock`` row at both stop levels with the receiver fitted at the drift temperatures.
+     - not in the tree: relock 1.54 to 1.64 µs and duty within 0.16 % as ``locked`` rose, with the repair that was taken out (``relock_stopped_input`` in the pending list)
    * - R37
      - ``duty_low`` and ``duty_high`` at every corner in the sign-off, with the widened bracket.
      - passes at all twelve points in the duty runs of commit bf40a22 (49.60 to 50.57 %); a point takes 4.9 to 11.4 CPU minutes on a loaded machine

@@ -89,15 +89,6 @@ The jitter bench runs at slow, at 450 and 600 MHz, each time for a 45 % and a 55
 
 The bias share is what the receiver loses when its starving gates are shorted for noise by a large capacitor, which leaves the operating point unchanged, and it adds in quadrature. At code 0 with a 50 % input the same bench read 1.04 ps at 450 MHz. The 55 % figure at 600 MHz is probably a few percent low, because the window of the receiver's first ramp is cut where its falling-edge window ends, with the sensitivity there at 96 % of its peak.
 
-### Lock flag and relock
-
-- `locked` falls within 16 controller cycles of a step that the loop cannot absorb. Beside the window's 15 to 85 % and 5 to 95 % rule, a run of nine same-sign decisions, one more than the noise-free locked limit cycle makes, moves the fine code by a probe of four codes, and the thirteenth drops `locked`. Detector noise ends such a run by its thirteenth decision.
-- After the drop the fine loop tracks at two codes a cycle, and the warm search starts only after 2N fine steps without a turn or four short or long readings in a row, so a supply step within the ±5 % range is tracked, not searched.
-- The last locked codes are kept apart from the trial codes. A gap during a relock, or during the tracking after a loss, restarts the relock from them.
-- After a gap the duty loop waits for the averager and then steps until its chop readings part, so that a clock stopped high or low and the receiver's own drift (7.8 ps at typical and 12.4 ps at slow over 40 K, model bench) are corrected before `locked` rises. The relock row runs with the input stopped high and low and the receiver's drift.
-
-The logic bench's cases (Icarus, controller around the analog model) give the figures. After a retune without a gap, `locked` stays high for at most 16 controller cycles with the line more than 10 % of a period off (450 to 600 MHz at 45 % input, counted at clock edges including the one where it falls), and the new lock comes within 4.3 µs. A 5 % line step in lock relocks in 0.52 to 1.28 µs without a warm search. Over 20,000 locked cycles with 1.51 ps of detector noise the fast check never fires (longest run 11 decisions). That noise is the slow corner's jitter estimate times the square root of two, an upper bound, since no decision noise has been measured. Four short bursts each ended by a seen gap leave the kept codes unchanged, and the last burst relocks in 1.48 µs. Stopped high or low, relock takes 1.53 µs and the duty is within 0.07 % when `locked` rises. The registers are in `doc/registers.md`.
-
 ### The closed loop
 
 The loop bench starts from a preset at least ten fine steps from lock. Its transistor runs step at most a hundredth of an input period, because a fiftieth leaves up to 6.9 ps of numerical spread on tap 4 at 450 MHz, and they start from a supply that ramps up from zero, with the receiver's bias nodes preset, so that the line's switched-off coarse plates start where they run. At that step a whole transistor settling run with the Verilated controller took 17.4 to 21.0 CPU minutes with its search, 37.0 minutes for the two runs of the typical corner and 40.5 for the fast one (table below). Every corner is therefore over the 30 minutes past which the specification lets two runs serve in place of the whole run, and the sign-off runs that substitute.
@@ -129,7 +120,7 @@ Every run locks. These runs started from an operating point at full supply, exce
 - The code holding register. A register of thirteen kit flops between the controller's code outputs and the code drivers, loading on the falling `clk_ctl` edge, was built and measured: with the routed controller's 1.32 ns of code skew at slow it gave 1.16 ps for a fine step, 3.48 ps for 127 to 128 and 15.8 ps for a carry at typical, 600 MHz. Its 416 devices took one loop run to 44.6 CPU minutes, past the loop bench's limit, so it is not in the circuits yet, and the update bench still switches every bit at one instant. The flow's report now gives the code outputs' spread (`code_skew_ns`).
 - The update row. The code drivers switch the banks whenever the controller changes a code, and a coarse carry moves an edge by 14 to 58 ps. The row needs each bank half to switch while its node is low.
 - The duty detector under mismatch reads 0.53 % at three sigma against its 0.3 % share of the duty budget, after three attempts. The sense buffer now hangs on the output buffer's first stage, so that stage's mismatch is common to the clock and the detector, and the largest share left is the comparator.
-- The locked dither on transistors with the new fine loop has not been measured. In the logic bench's model the probe takes the worst locked line error under detector noise from 2 to 3 ps to 5 to 6 ps.
+- The lock flag and relock repairs. A fast loss check that drops `locked` within 16 controller cycles of a step the loop cannot absorb, tracking before the warm search, kept codes across gaps during relock, and relock with the input stopped high or low with the receiver's drift were built and passed the logic bench and the model's relock rows, but with the loop bench's host sequence the transistor reference run at slow, 600 MHz failed, so the controller in the tree is still the earlier one. After an input retune that the loss detector does not see, its `locked` stays high for about 80 controller cycles.
 - The phase monitor and the drawn phase detector, with their rows and faults.
 
 The design notes (`doc/design_notes.md`) keep each design failure met on the way, the design review table (`doc/design_review.rst`) keeps the review's findings with their covering tests and the measured run times, and `doc/corner_crossings.md` gives the line and block benches at the corner crossings. The plots in `doc/plots/` are titled with the run that made each. The tuning curves come from the line bench before the code drivers, which move its figures by under 0.6 %, and the lock transient from `make loop-full CORNER=typ FIN=600` on this tree at a hundredth of a period, with the model's phase step beside the schematic's. The phase noise by source comes from the jitter run at slow, 450 MHz, 45 % input of commit b41a3ec, and the controller's layout from an earlier flow run. CI remakes none of them.

@@ -84,12 +84,7 @@ Each note is a design failure that we met on the way, with its cause and the fix
 - **A retune without a gap crawled.** A lock drop while tracking, a range restart, a failed or stalled relock and a gap with `codes_valid` clear now start the warm search, which reruns the coarse, fine, N and duty searches from the kept duty code. `calibrated` is cleared only by a cold start.
 - **Relock could not pass one coarse code either side.** When the three checked codes read the same side, the check now walks one code at a time with two-decision trials until the verdict flips. The time-out restarts at each walk step, and a failed relock runs the warm search. The logic bench relocks after 4.2 coarse steps of drift at the fast corner's figures in 1.66 µs.
 - **Two old relock cases expected the cold sequence as the fallback.** The fallback is now the warm search, and with the walk those drifts simply relock. The cases set the walk limit to 2, so the relock still fails, and check that the warm search follows.
-- **A run check alone fired on detector noise.** With one step per four-decision vote, the locked loop makes noise runs of up to 15 decisions with 0.7 ps and 17 with 1.51 ps of detector noise over 20,000 cycles, while dropping `locked` within 16 cycles allows only 13 decisions after the three-cycle lag. A run longer than the noise-free limit cycle of 8 now takes a probe of 4 codes. Noise ends such a run by its 13th decision, and a step that the loop cannot absorb does not. The logic bench's 1.51 ps is the slow corner's jitter estimate times the square root of two, an upper bound, since no decision noise has been measured.
-- **Hurried steps widened the phase excursions in lock.** A step every cycle on long runs overshot by the decision lag and kept an oscillation going. Three-code steps with a take-back shortened the runs to 12 decisions but took the worst locked line error under noise to 11 ps. Only the 13th decision can see any of those steps, so a single probe gives the same discrimination with a worst error of 5 to 6 ps (2 to 3 ps before the fast check, logic bench model over 20,000 cycles). The dither on transistors with the new fine loop has not been run.
-- **Carries during hurried steps biased N.** A carry taken while steps were still in the decision lag read N as 102 against 97.4. A run at a fine end now carries once the decisions show the end code, and runs near an end or in a carry's lag do not count towards a lost lock. The N measurement now waits through a lock drop instead of being dropped with it, which gives N of 97 to 98.
-- **One coarse step of tracking would send a supply step to the warm search.** A 5 % line step is 111 fine steps at 450 MHz against N = 81, so the warm search starts after 2N fine steps without a turn, or after four short or long readings in a row. The run that dropped lock moves two codes a cycle, and a retune still locks in 4.3 µs.
-- **The receiver drifts more than the line's share suggested.** The model bench's receiver fits at ±40 K give 7.8 ps at typical and 12.4 ps at slow. With the kept duty code, lock rose with 0.43 % of duty error at typical. After a gap the duty loop now waits 64 cycles for the averager, then steps every 16 cycles until the chop readings disagree or reverse, and crosses the offset band by half its width. The error when lock rises is 0.16 % or less at every corner. Making `locked` wait for the last duty step pushed the typical relock to 1.96 µs, so it waits for the averager only.
-- **Decisions between the clock's return and the synchronised `lost` could take a probe**, and the kept codes came out 4 codes off. The kept codes and the codes that a relock starts from now leave out a probe still in the decision lag.
+- **The lock-flag and relock repairs are built but not in the tree.** A fast loss check (a probe of four codes on the ninth same-sign decision, `locked` dropped on the thirteenth), tracking at two codes a cycle before any warm search, kept codes apart from the trial codes across gaps, and a duty wait after a gap passed every case of the logic bench (`locked` high for at most 16 cycles after a retune, line steps of 5 % tracked without a warm search, no fast drop in 20,000 noisy locked cycles, short bursts relocking from the kept codes in 1.48 µs), and the model's relock rows held at every corner. On the loop bench the first track command of the bench host met the cold search's stale range readings, four long readings in a row started the warm search, and at slow, 600 MHz the transistor reference run started 100 ps off and its phase step could not be compared with the model. The design is kept in the history (merge commit 4005555, reverted by e86c470) until the bench host and the controller agree on the preset sequence. Two findings of that work stand: the receiver drifts 7.8 ps at typical and 12.4 ps at slow over 40 K (model bench fits at the drift temperatures), more than the line's share suggested, and the detector noise used for the noise case (1.51 ps, the slow jitter estimate times the square root of two) is an upper bound, since no decision noise has been measured.
 
 
 ## Co-simulation and behavioural loop
