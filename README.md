@@ -56,6 +56,8 @@ The table gives the worst figure of each row at each corner, from the sign-off r
 | stage_duty_distortion | at most 0.3 % | 0.03479 | 0.06736 | 0.03982 | line bench, schematic |
 | duty_detector_mismatch | at most 0.3 % | 0.5262 |  |  | detector bench, schematic, 30 mismatch samples, 3sigma |
 
+The duty, jitter and spacing rows changed after that run. The duty rows are now judged in the sign-off, the jitter bench runs at the corrected codes, and spacing under mismatch takes 30 samples at each corner. Their figures in the sections below come from hand runs of the same benches (`signoff sim`, one bench a call) named there, so the cells of those rows in the table are the earlier run's. A clean-clone `.ci/run` of commit e86c470 was started, and its figures are not in this README.
+
 Units are those of the limit. The own rows at the end are the project's: the receiver's duty 100 ns after a supply ramp, the divider's restart pulse, the largest edge move of a code update beyond its step, a stage's overlap across the coarse MSB, the line's range with 8 % margin on the top level's tap loads, each stage's duty distortion on those loads, and the duty detector under mismatch.
 
 ### Duty after correction
