@@ -508,7 +508,7 @@ CPU time of one run on one core, schematic, from the clean-clone sign-off run of
      - 17.4 to 21.0 minutes with the search at a hundredth of a period (typical and fast)
    * - line
      - 3
-     - 3.9 to 5.9 minutes
+     - 6.9 minutes at typical on a loaded machine, 8.5 before the sweep's stop conditions (commit 129b0f3)
    * - delay_stage (own row ``stage_msb_overlap``)
      - 3, and 3 more for a planted fault
      - 44 to 55 s, measured outside the sign-off
@@ -516,11 +516,11 @@ CPU time of one run on one core, schematic, from the clean-clone sign-off run of
      - 3
      - 1.6 to 2.2 minutes
    * - spacing
-     - 3, and 30 mismatch samples
-     - 1.6 to 1.7 minutes a run or sample
+     - 3, and 30 mismatch samples at each of typical, slow and fast
+     - 1.2 to 3.7 minutes a sample, about 1.8 at typical and slow and 2.5 at fast on average (spacing runs of commit 0168f8c on a machine loaded with about nine processes; the earlier bench took 3.9 a sample under the same load)
    * - jitter
      - 2 (slow corner)
-     - 5.2 minutes
+     - about 20 minutes, for both input duties (jitter runs of commits 516aa5d and b41a3ec, loaded machine; the single-duty bench took 11.6 under the same load)
    * - power
      - 1
      - 8.5 minutes of ngspice, and seconds for the controller's gate-level activity run
@@ -529,16 +529,16 @@ CPU time of one run on one core, schematic, from the clean-clone sign-off run of
      - 3.2 to 3.6 minutes
    * - detector
      - 30 mismatch samples
-     - 2.1 to 2.8 minutes
+     - 3.6 to 4.2 minutes (detector runs of commit 129b0f3, loaded machine, 6 to 15 % less than the earlier ramp on the same seeds)
    * - flow
      - 1
-     - 33 minutes of CPU on 4 threads (16 minutes wall), measured in a flow run of this RTL outside the sign-off
+     - 55 minutes of CPU on 4 threads (29 minutes wall) in a flow run of this RTL outside the sign-off on a loaded machine (commit f397767); 33 and 16 on an idle one earlier
    * - logic, reset
      - 1 each, and 1 more for a planted fault
      - seconds
-   * - duty (``make duty``, outside the sign-off)
-     - none
-     - 3.5 to 5.6 minutes, about 56 for the twelve points of the duty rows (hand runs of commit 409b41a)
+   * - duty
+     - 12 (3 corners, 450 and 600 MHz, 45 and 55 % input)
+     - 4.9 to 11.4 minutes, 88 for the twelve (duty runs of commit bf40a22, two at a time on a loaded machine)
    * - block benches (rx_dcc, tap_sampler, div4, bbpd, comparator, averager, loss_detector, buffers)
      - div4 (3 runs) and the phase detector's own configuration (3 runs)
      - 8 minutes (rx_dcc) down to 4 s (buffers)
