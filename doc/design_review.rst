@@ -502,7 +502,7 @@ CPU time of one run on one core, schematic, from the clean-clone sign-off run of
      - CPU time a run
    * - loop, two-run substitute
      - 6 (3 corners, 450 and 600 MHz)
-     - 12.8 to 13.6 minutes, of which the ten transistor reference cycles and the phase step at a hundredth of a period take 11.0 to 11.9 (clean-clone run of commit bfcb649)
+     - 12.8 to 13.6 minutes, of which the ten transistor reference cycles and the phase step at a hundredth of a period take 11.0 to 11.9 (clean-clone run of commit bfcb649); 24.4 at typical, 600 MHz and 31.5 at fast, 450 MHz on a machine loaded with about nine processes, and in the clean-clone run of commit e86c470, with eight runs at a time, three of the six were still in their reference cycles after 35 minutes of wall time, so the bench's time-out is now 60 minutes
    * - loop, whole transistor settling run (``make loop-full``, outside the sign-off)
      - none
      - 17.4 to 21.0 minutes with the search at a hundredth of a period (typical and fast)
@@ -543,4 +543,4 @@ CPU time of one run on one core, schematic, from the clean-clone sign-off run of
      - div4 (3 runs) and the phase detector's own configuration (3 runs)
      - 8 minutes (rx_dcc) down to 4 s (buffers)
 
-The flow is the longest single run. It starts when the benches of every row ahead of the logic rows have been dispatched, which is why the duty bench's hour of CPU would push the end of the sign-off past 45 minutes.
+The sign-off dispatches the benches in the order of the locked rows, so the six loop runs start first and hold six cores for 35 to 40 minutes, and the flow starts when the benches of every row ahead of the logic rows have been dispatched. With the duty rows in the sign-off and 90 spacing samples, the whole of `.ci/run` is expected to take well over the 60 minutes aimed at on 8 cores. The clean-clone run of commit e86c470 had not finished when these notes were written, so no measured total is given here.
