@@ -543,4 +543,4 @@ CPU time of one run on one core, schematic, from the clean-clone sign-off run of
      - div4 (3 runs) and the phase detector's own configuration (3 runs)
      - 8 minutes (rx_dcc) down to 4 s (buffers)
 
-The sign-off dispatches the benches in the order of the locked rows, so the six loop runs start first and hold six cores for 35 to 40 minutes, and the flow starts when the benches of every row ahead of the logic rows have been dispatched. With the duty rows in the sign-off and 90 spacing samples, the whole of `.ci/run` is expected to take well over the 60 minutes aimed at on 8 cores. The clean-clone run of commit e86c470 had not finished when these notes were written, so no measured total is given here.
+The sign-off dispatches the benches in the order of the locked rows, so the six loop runs start first and hold six cores for 35 to 40 minutes, and the flow starts when the benches of every row ahead of the logic rows have been dispatched. With the duty rows in the sign-off and 90 spacing samples, the whole of ``.ci/run`` is expected to take well over the 60 minutes aimed at on 8 cores. The clean-clone run of commit e86c470 had not finished when these notes were written, so no measured total is given here.
