@@ -75,7 +75,7 @@ In the duty runs of commit bf40a22 (the circuits of this tree, `signoff sim` one
 
 ### Spacing
 
-The spacing rows give the static spacing. The spacing bench holds the line open at the two fine codes across which the phase detector's decision flips, and the figure is the worst adjacent gap of the clock outputs averaged between those two codes. The locked dither is not added to it and is left to its own row, `dither` on the loop bench, which is a stretch row without a figure in the sign-off. The loop runs below show 4.1 to 4.4 ps peak to peak at 600 MHz. Three quarters of half of that would land on the worst gap, about 0.35 degrees, which would take the slow corner's figure under mismatch past 2 degrees. That sum is an estimate, not a run.
+The spacing rows give the static spacing. The spacing bench holds the line open at the two fine codes across which the phase detector's decision flips, and the figure is the worst adjacent gap of the clock outputs averaged between those two codes. The locked dither is not added to it and is left to its own row, `dither` on the loop bench, which is a stretch row without a figure in the sign-off. The loop runs below show 4.1 to 4.4 ps peak to peak at 600 MHz. Three quarters of half of that would land on the worst gap, about 0.35 degrees, which would take the slow corner's figure under mismatch past 2 degrees. That sum is an estimate, not a run. Under mismatch the spacing runs of commit 0168f8c gave 1.471, 1.843 and 1.356 degrees at three sigma (30 samples each at typical, slow and fast), and the clean-clone run of commit e86c470 gave the same 1.471 and 1.843 at typical and slow from the same seeds (mean 0.587 and 0.733, sigma 0.295 and 0.370, about 1.6 to 2.2 CPU minutes a sample).
 
 ### Jitter
 
