@@ -71,7 +71,7 @@ The duty rows come from the duty bench in the sign-off, one run for each corner,
 - Otherwise further codes are run, up to three beyond that pair, until each chop state reads low at one checked code and high at another. The loop's code then lies between the nearest checked codes outside the range that these readings allow. Each phase is read at both of those codes, and since a phase's duty moves monotonically with the code, the figures are the worst of those readings.
 - A point where no such bracket shows prints no figure and fails.
 
-In the duty runs of commit bf40a22 (the circuits of this tree, `signoff sim` one point at a time) the bracket widened at 7 of the 12 points, at most to codes 71 to 73 at fast, 45 %, 450 MHz, and every phase read 49.60 to 50.57 %.
+In the duty runs of commit bf40a22 (the circuits of this tree, `signoff sim` one point at a time) the bracket widened at 7 of the 12 points, at most to codes 71 to 73 at fast, 45 %, 450 MHz, and every phase read 49.60 to 50.57 %. The clean-clone run of commit e86c470 gave the same figures at the eight typical and slow points (49.60 to 50.25 %) before this was written, and its fast points had not finished.
 
 ### Spacing
 
