@@ -29,10 +29,10 @@ TOP_CYCLES = 12            # input cycles of each fixed-code run; the receiver s
 TOP_SPAN = 48              # fine codes between the two fixed-code runs
 RESET_NS = 2.0
 MODEL_CYCLES = 80          # controller cycles of the modelled step
-HOST_CYCLES = 14           # controller cycles from reset to the load of the step's preset
+HOST_CYCLES = 11           # controller cycles from the start to the load of the preset
 REFERENCE_CYCLES = 10
 RELOAD_CYCLES = 8          # controller cycles from a change of the preset fine code to the phase step
-STEP_CYCLES = 20           # controller cycles of the reference run's phase step
+STEP_CYCLES = 19           # controller cycles of the reference run's phase step; the later crossing came by cycle 15
 STEP_OFFSET = 12           # fine codes of the reference run's phase step, from the lock code
 
 # With a largest time step of a 50th of a period the top level at fixed codes reads a tap 4
@@ -276,30 +276,41 @@ def fine_pair(fine: int) -> list[int]:
     return [low, low + TOP_SPAN]
 
 
+def top_level_delays(corner, fin_mhz: float, coarse: int, fines: list[int], bias: list[str], name: str) -> list[float]:
+    """Settled top-level line delay in s at each fine code, from one deck of fixed-code runs."""
+    target = 1e-6 / fin_mhz
+    run_deck(top_level_deck(corner, fin_mhz, coarse, fines, bias), corner.folder, name)
+    return [target + settled_error(corner.folder / f"top_line{index}.txt", corner.vdd) for index in range(len(fines))]
+
+
 def lock_code(corner, fin_mhz: float, coarse: int, fine: int, coarse_in_fine: float,
               bias: list[str]) -> tuple[int, int, float]:
     """The top level's lock code and its fine step in s, refined from a guess by fixed-code runs.
 
     The top level's taps carry more load than the line bench's, so the guess is refined on the
     whole top level. Two fine codes are simulated at a coarse code and the lock code is
-    interpolated between them.
+    interpolated between them. A lock code beyond their reach is refined by one fixed-code run
+    at a time, on the fine step of the pair.
     """
     target = 1e-6 / fin_mhz
-    for attempt in range(4):
-        fines = fine_pair(fine)
-        run_deck(top_level_deck(corner, fin_mhz, coarse, fines, bias), corner.folder, f"top_codes{attempt}")
-        delays = [target + settled_error(corner.folder / f"top_line{index}.txt", corner.vdd)
-                  for index in range(len(fines))]
-        (low, low_delay), (high, high_delay) = zip(fines, delays)
-        if not high_delay > low_delay:
-            raise SimulationError(f"fine code does not lengthen the top-level line at coarse {coarse}")
-        step = (high_delay - low_delay) / (high - low)
-        found = low + (target - low_delay) / step
-        print(f"top level at coarse {coarse}: line {low_delay * 1e12:.1f} ps at fine {low}, "
-              f"{high_delay * 1e12:.1f} ps at fine {high}, lock near fine {found:.1f}")
-        done, coarse, fine = loop_step.next_trial(coarse, found, low, high, coarse_in_fine)
+    low, high = fine_pair(fine)
+    low_delay, high_delay = top_level_delays(corner, fin_mhz, coarse, [low, high], bias, "top_codes0")
+    if not high_delay > low_delay:
+        raise SimulationError(f"fine code does not lengthen the top-level line at coarse {coarse}")
+    step = (high_delay - low_delay) / (high - low)
+    found = low + (target - low_delay) / step
+    print(f"top level at coarse {coarse}: line {low_delay * 1e12:.1f} ps at fine {low}, "
+          f"{high_delay * 1e12:.1f} ps at fine {high}, lock near fine {found:.1f}")
+    done, coarse, fine = loop_step.next_trial(coarse, found, low, high, coarse_in_fine)
+    for attempt in range(1, 4):
         if done:
             return coarse, fine, step
+        delay, = top_level_delays(corner, fin_mhz, coarse, [fine], bias, f"top_codes{attempt}")
+        found = fine + (target - delay) / step
+        print(f"top level at coarse {coarse}: line {delay * 1e12:.1f} ps at fine {fine}, lock near fine {found:.1f}")
+        done, coarse, fine = loop_step.next_trial(coarse, found, fine, fine, coarse_in_fine)
+    if done:
+        return coarse, fine, step
     raise SimulationError(f"no top-level lock code found in four tries, last near coarse {coarse}, fine {fine}")
 
 
@@ -521,7 +532,11 @@ def reference_run(corner, fitted: Line, fin_mhz: float, coarse: int, fine: int, 
     then a phase step loaded by the bench host, compared with the RTL closed around the model."""
     period = 1e-6 / fin_mhz
     cycle = 4 * period
-    when = RESET_NS * 1e-9 + (HOST_CYCLES + REFERENCE_CYCLES + 3) * cycle
+
+    # The host takes the step's preset at the first clk_ctl edge after `when`, the one that ends
+    # the tenth reference cycle, and the new codes go live three edges later. That is after
+    # cycle 12, the last one whose code the reference cycles' corrections are checked on.
+    when = (HOST_CYCLES + REFERENCE_CYCLES - 0.5) * cycle
     preset = loop_step.preset_fine(fine, STEP_OFFSET)
     stop = when + (RELOAD_CYCLES + STEP_CYCLES) * cycle
     run_deck(deck(corner, fin_mhz, coarse, fine, stop, "loop.vcd", "loop.txt", bias, step=(when, preset)),
@@ -535,7 +550,7 @@ def reference_run(corner, fitted: Line, fin_mhz: float, coarse: int, fine: int, 
     if cycles.size < REFERENCE_CYCLES + 1 or codes["fine"].size < REFERENCE_CYCLES + 3:
         raise MeasurementError(f"the reference run holds {cycles.size - 1} cycles after the preset, "
                                f"{REFERENCE_CYCLES} needed")
-    if codes["time"][REFERENCE_CYCLES + 2] > when:
+    if codes["time"][REFERENCE_CYCLES - 1] > when:
         raise MeasurementError("the phase step was loaded before the reference cycles ended")
     error = loop_step.cycle_errors(cycles, errors["time"], errors["error"], period, EDGE_SKIP)
     counts = loop_step.divider_counts(tap0, cycles)

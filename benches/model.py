@@ -16,10 +16,10 @@ def child_seconds():
 def main():
     try:
         corner = spice.corner_from_env(cells=model_bench.CELLS)
-        parameters, drifted, figures = model_bench.fit_blocks(corner)
+        parameters, drifted, receivers, figures = model_bench.fit_blocks(corner)
         fitted = child_seconds()
         loop = rtl_loop.RtlLoop(corner.folder / "rtl_loop")
-        figures.update(model_bench.lock_times(loop, parameters, drifted, corner.temp))
+        figures.update(model_bench.lock_times(loop, parameters, drifted, corner.temp, receivers))
         figures.update(model_bench.fast_starts(loop, parameters))
     except (spice.SimulationError, ModelError, line.LineError, measure.MeasurementError, OSError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)

@@ -14,7 +14,10 @@
 // shorten the transistor runs. The lock criterion itself is the controller's own.
 // The track command is issued twice, four cycles apart. The second one starts the phase
 // step with the decision pipeline full of decisions taken at the preset side, not of
-// stale ones from the cold search that runs until the first command.
+// stale ones from the cold search that runs until the first command. The host writes
+// N, the duty preset and the window in the wait between the two commands, so the first
+// command follows the codes directly. It loads N and the duty preset at their reset
+// values (80 and 0), and the second one loads the written ones.
 // held rises once locked has stayed high for HOLD_CYCLES controller cycles after the
 // second command, and the bench stops its transient there.
 // A change of the preset fine code after preset_done writes the new fine code and issues
@@ -60,7 +63,7 @@ module touqgen_cosim #(
   reg         reg_wr;
   reg  [15:0] reg_wdata;
   reg  [7:0]  loaded_fine;
-  wire        preset_done = (step == 4'd13);
+  wire        preset_done = (step == 4'd10);
 
   always @(posedge clk_ctl or negedge rst_n) begin
     if (!rst_n) begin
@@ -72,7 +75,7 @@ module touqgen_cosim #(
     end else if (cold) begin
       reg_wr <= 1'b0;
     end else if (preset_done && (preset_fine != loaded_fine)) begin
-      step <= 4'd7;
+      step <= 4'd4;
       reg_wr <= 1'b1;
       reg_addr <= ADDR_FINE;
       reg_wdata <= {8'd0, preset_fine};
@@ -81,15 +84,15 @@ module touqgen_cosim #(
       reg_wr <= 1'b0;
     end else begin
       step <= step + 4'd1;
-      reg_wr <= ((step >= 4'd2) && (step <= 4'd7)) || (step == 4'd11);
+      reg_wr <= (step >= 4'd2) && (step <= 4'd8);
       case (step)
         4'd2: begin reg_addr <= ADDR_COARSE;  reg_wdata <= {11'd0, preset_coarse}; end
         4'd3: begin reg_addr <= ADDR_FINE;    reg_wdata <= {8'd0, preset_fine}; loaded_fine <= preset_fine; end
-        4'd4: begin reg_addr <= ADDR_N;       reg_wdata <= {8'd0, PRESET_N}; end
-        4'd5: begin reg_addr <= ADDR_DUTY;    reg_wdata <= {{10{preset_duty[5]}}, preset_duty}; end
-        4'd6: begin reg_addr <= ADDR_WINDOW;  reg_wdata <= {6'd0, LOCK_WINDOW}; end
-        4'd7: begin reg_addr <= ADDR_COMMAND; reg_wdata <= TRACK_FROM_PRESET; end
-        4'd11: begin reg_addr <= ADDR_COMMAND; reg_wdata <= TRACK_FROM_PRESET; end
+        4'd4: begin reg_addr <= ADDR_COMMAND; reg_wdata <= TRACK_FROM_PRESET; end
+        4'd5: begin reg_addr <= ADDR_N;       reg_wdata <= {8'd0, PRESET_N}; end
+        4'd6: begin reg_addr <= ADDR_DUTY;    reg_wdata <= {{10{preset_duty[5]}}, preset_duty}; end
+        4'd7: begin reg_addr <= ADDR_WINDOW;  reg_wdata <= {6'd0, LOCK_WINDOW}; end
+        4'd8: begin reg_addr <= ADDR_COMMAND; reg_wdata <= TRACK_FROM_PRESET; end
         default: begin reg_addr <= 4'd0; reg_wdata <= 16'd0; end
       endcase
     end

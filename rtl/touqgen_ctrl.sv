@@ -134,8 +134,10 @@ module touqgen_ctrl (
     logic       fine_sar_start, fine_sar_short, fine_center, fine_load, step_load;
     logic [7:0] fine_load_value, step_value;
     logic       convert, track, trial_abort;
-    logic       duty_search_start, duty_rerun_start, duty_rerun_settle, duty_preset, duty_done;
-    logic       lock_enable, lock_dropped;
+    logic       duty_search_start, duty_rerun_start, duty_rerun_settle, duty_preset, duty_restart, duty_done;
+    logic       duty_ready;
+    logic       lock_enable, lock_dropped, run_lost, unreachable;
+    logic [7:0] held_fine;
     logic       coarse_done, coarse_picked_more, walk_start, walk_step, check_fail;
     logic       fine_done, convert_done, step_corrected;
     logic [7:0] fine_result;
@@ -153,6 +155,7 @@ module touqgen_ctrl (
         .too_short          (too_short),
         .too_long           (too_long),
         .coarse             (coarse),
+        .fine               (held_fine),
         .coarse_done        (coarse_done),
         .walk_start         (walk_start),
         .walk_step          (walk_step),
@@ -164,6 +167,7 @@ module touqgen_ctrl (
         .convert_done       (convert_done),
         .locked             (locked_q),
         .lock_dropped       (lock_dropped),
+        .unreachable        (unreachable),
         .duty_done          (duty_done),
         .state              (state),
         .calibrated         (calibrated),
@@ -188,6 +192,7 @@ module touqgen_ctrl (
         .duty_rerun_start   (duty_rerun_start),
         .duty_rerun_settle  (duty_rerun_settle),
         .duty_preset        (duty_preset),
+        .duty_restart       (duty_restart),
         .lock_enable        (lock_enable)
     );
 
@@ -267,7 +272,10 @@ module touqgen_ctrl (
         .convert_done    (convert_done),
         .carry_up        (carry_up),
         .carry_down      (carry_down),
-        .step_corrected  (step_corrected)
+        .step_corrected  (step_corrected),
+        .held_fine       (held_fine),
+        .run_lost        (run_lost),
+        .unreachable     (unreachable)
     );
 
     // DUTY LOOP
@@ -278,6 +286,7 @@ module touqgen_ctrl (
         .rerun_start  (duty_rerun_start),
         .rerun_settle (duty_rerun_settle),
         .preset       (duty_preset),
+        .restart      (duty_restart),
         .preset_code  (preset_duty),
         .track_period (duty_period),
         .duty_hi      (duty_hi_d),
@@ -286,7 +295,8 @@ module touqgen_ctrl (
         .dcc_pd       (dcc_pd),
         .chop         (chop),
         .fault        (duty_fault),
-        .done         (duty_done)
+        .done         (duty_done),
+        .ready        (duty_ready)
     );
 
     // LOCK
@@ -295,6 +305,8 @@ module touqgen_ctrl (
         .rst_n   (reset_n),
         .enable  (lock_enable),
         .up      (up_d),
+        .run_lost (run_lost),
+        .ready   (duty_ready),
         .window  (window),
         .locked  (locked_q),
         .dropped (lock_dropped)

@@ -18,7 +18,8 @@ module touqgen_duty_loop #(
     parameter int WAIT_1       = 12,
     parameter int CHOP_WAIT_16 = 36,
     parameter int CHOP_WAIT_8  = 30,
-    parameter int WAIT_CHOP    = 4
+    parameter int WAIT_CHOP    = 4,
+    parameter int WAIT_RESTART = 64    // a rail to half a code at the slow corner's 61 ns, also at 600 MHz
 ) (
     input  logic              clk,
     input  logic              rst_n,
@@ -26,6 +27,7 @@ module touqgen_duty_loop #(
     input  logic              rerun_start,    // from the kept code
     input  logic              rerun_settle,   // the averager was disturbed, so the rerun waits as long as a search
     input  logic              preset,
+    input  logic              restart,        // the input is back after a gap
     input  logic signed [7:0] preset_code,
     input  logic [7:0]        track_period,
     input  logic              duty_hi,
@@ -34,7 +36,8 @@ module touqgen_duty_loop #(
     output logic [6:0]        dcc_pd,
     output logic              chop,
     output logic              fault,
-    output logic              done
+    output logic              done,
+    output logic              ready           // done, and the averager settled after a gap
 );
 
     typedef enum logic [1:0] {
@@ -56,6 +59,10 @@ module touqgen_duty_loop #(
     logic signed [8:0] target;         // code that tracking walks to
     logic [7:0]        band;           // half the distance of the two flip codes
     logic [1:0]        agreed;         // last period: both chop states agreed, and their reading
+    logic              quick;          // back from a gap: a step every short period until the balance
+    logic              quick_known;
+    logic              quick_high;     // reading of the first quick period
+    logic              quick_walk;     // the chop states parted, so the code walks past the band
 
     logic signed [7:0] code_next;
     logic              chop_next;
@@ -71,6 +78,11 @@ module touqgen_duty_loop #(
     logic signed [8:0] target_next;
     logic [7:0]        band_next;
     logic [1:0]        agreed_next;
+    logic              quick_next;
+    logic              quick_known_next;
+    logic              quick_high_next;
+    logic              quick_walk_next;
+    logic              quick_step;
 
     // STEP SCHEDULE
     // Steps 0 to 8 are the search with chop low (redundant steps of 8 and 4), step 9 rounds it.
@@ -114,7 +126,7 @@ module touqgen_duty_loop #(
 
     // Periods under 16 cycles are widened so that both chop decisions fit.
     logic [7:0] period;
-    assign period = (track_period < 8'd16) ? 8'd16 : track_period;
+    assign period = (quick || track_period < 8'd16) ? 8'd16 : track_period;
 
     // CODE ARITHMETIC
     logic signed [8:0] wide;
@@ -173,9 +185,15 @@ module touqgen_duty_loop #(
         target_next      = target;
         band_next        = band;
         agreed_next      = agreed;
+        quick_next       = quick;
+        quick_known_next = quick_known;
+        quick_high_next  = quick_high;
+        quick_walk_next  = quick_walk;
+        quick_step       = 1'b0;
 
         if (preset) begin
             mode_next        = TRACK;
+            wait_next        = '0;
             code_next        = (preset_code == -8'sd128) ? -8'sd127 : preset_code;
             chop_next        = 1'b0;
             fault_next       = 1'b0;
@@ -184,6 +202,8 @@ module touqgen_duty_loop #(
             target_next      = (preset_code == -8'sd128) ? BOTTOM : 9'(preset_code);
             band_next        = '0;
             agreed_next      = '0;
+            quick_next       = 1'b0;
+            quick_walk_next  = 1'b0;
         end else if (search_start) begin
             mode_next        = SEARCH;
             code_next        = '0;
@@ -193,6 +213,8 @@ module touqgen_duty_loop #(
             step_index_next  = '0;
             wait_next        = 7'(WAIT_START);
             first_fault_next = 1'b0;
+            quick_next       = 1'b0;
+            quick_walk_next  = 1'b0;
         end else if (rerun_start) begin
             mode_next        = SEARCH;
             chop_next        = 1'b0;
@@ -201,6 +223,8 @@ module touqgen_duty_loop #(
             step_index_next  = 4'd1;
             wait_next        = rerun_settle ? 7'(WAIT_START) : 7'(WAIT_1);
             first_fault_next = 1'b0;
+            quick_next       = 1'b0;
+            quick_walk_next  = 1'b0;
         end else if (mode == SEARCH) begin
             if (wait_count != 7'd0) begin
                 wait_next = wait_count - 7'd1;
@@ -227,6 +251,21 @@ module touqgen_duty_loop #(
                 step_index_next = step_index + 4'd1;
                 wait_next       = step_wait;
             end
+        end else if (mode == TRACK && restart) begin
+            // RESTART AFTER A GAP
+            // A stopped input leaves the averager near a rail, high or low as the clock stopped,
+            // so tracking waits for it and forgets the periods before the gap. The receiver drifts
+            // with the line, so the code then steps once a short period while both chop states
+            // read the same side, until they part or turn, and walks on past the band once they part.
+            wait_next        = 7'(WAIT_RESTART);
+            track_count_next = '0;
+            chop_next        = 1'b0;
+            agreed_next      = '0;
+            quick_next       = 1'b1;
+            quick_known_next = 1'b0;
+            quick_walk_next  = 1'b0;
+        end else if (mode == TRACK && wait_count != 7'd0) begin
+            wait_next = wait_count - 7'd1;
         end else if (mode == TRACK) begin
             // TRACKING
             // When both chop states agree in two periods running, the code has left the band
@@ -240,6 +279,32 @@ module touqgen_duty_loop #(
             end else if (track_count == 8'(WAIT_CHOP)) begin
                 track_high_next = duty_hi;
                 chop_next       = 1'b1;
+            end else if (track_count == 8'(2 * WAIT_CHOP) && quick_walk) begin
+                // As in tracking, the mean of the flip codes lies past the band's edge by its half width.
+                chop_next = 1'b0;
+                if (target < wide) begin
+                    code_next = code - 8'sd1;
+                end else if (target > wide) begin
+                    code_next = code + 8'sd1;
+                end
+                quick_walk_next = (9'(code_next) != target);
+                quick_next      = quick_walk_next;
+            end else if (track_count == 8'(2 * WAIT_CHOP) && quick) begin
+                chop_next  = 1'b0;
+                quick_step = (track_high == duty_hi) && (!quick_known || duty_hi == quick_high) &&
+                             !(duty_hi ? at_bottom : at_top);
+                if (quick_step) begin
+                    code_next        = duty_hi ? code - 8'sd1 : code + 8'sd1;
+                    quick_known_next = 1'b1;
+                    quick_high_next  = duty_hi;
+                    target_next      = 9'(code_next);
+                end else if (quick_known && track_high != duty_hi && band != 8'd0) begin
+                    target_next     = quick_high ? retarget_low : retarget_high;
+                    quick_walk_next = 1'b1;
+                end else begin
+                    target_next = wide;
+                end
+                quick_next = quick_step || quick_walk_next;
             end else if (track_count == 8'(2 * WAIT_CHOP)) begin
                 chop_next = 1'b0;
                 agreed_next = {track_high == duty_hi, duty_hi};
@@ -261,6 +326,8 @@ module touqgen_duty_loop #(
         end
     end
 
+    assign ready = done && !(mode == TRACK && wait_count != 7'd0);
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             mode        <= IDLE;
@@ -279,6 +346,10 @@ module touqgen_duty_loop #(
             target      <= '0;
             band        <= '0;
             agreed      <= '0;
+            quick       <= 1'b0;
+            quick_known <= 1'b0;
+            quick_high  <= 1'b0;
+            quick_walk  <= 1'b0;
         end else begin
             mode        <= mode_next;
             code        <= code_next;
@@ -296,6 +367,10 @@ module touqgen_duty_loop #(
             target      <= target_next;
             band        <= band_next;
             agreed      <= agreed_next;
+            quick       <= quick_next;
+            quick_known <= quick_known_next;
+            quick_high  <= quick_high_next;
+            quick_walk  <= quick_walk_next;
         end
     end
 

@@ -1,4 +1,4 @@
-// Fine code and coarse-step register with the fine search, tracking, carries, N correction and relock centring.
+// Fine code and coarse-step register with the fine search, tracking and its decision runs, carries, N correction and relock centring.
 module touqgen_fine_loop (
     input  logic       clk,
     input  logic       rst_n,
@@ -27,8 +27,20 @@ module touqgen_fine_loop (
     output logic       convert_done,
     output logic       carry_up,
     output logic       carry_down,
-    output logic       step_corrected
+    output logic       step_corrected,
+    output logic [7:0] held_fine,       // the fine code without a probe still in the decision lag
+    output logic       run_lost,        // a run of same-sign decisions that lock cannot make
+    output logic       unreachable      // two coarse steps of tracking without the decisions turning
 );
+
+    // Runs of same-sign decisions. The locked limit cycle makes runs of up to LIMIT_RUN, so the
+    // next decision of a run steps the code by PROBE codes at once, and a run that goes on to
+    // LOST_RUN, where the decisions show the probe, drops the lock. Noise ends a run soon after the
+    // probe, which is then taken back. The run that dropped the lock goes on at two codes a cycle
+    // until the decisions turn.
+    localparam logic [3:0] LIMIT_RUN = 4'd8;
+    localparam logic [3:0] LOST_RUN  = 4'd13;
+    localparam logic [3:0] PROBE     = 4'd4;
 
     logic       searching;
     logic [2:0] bit_index;
@@ -43,6 +55,20 @@ module touqgen_fine_loop (
     logic [2:0] vote_total;
     logic       step_valid;
     logic       step_more;
+    logic [3:0] step_size;
+    logic [2:0] probe_lag;      // cycles of the decision lag that took the probe
+    logic       probed;         // this run took the probe
+    logic [2:0] carry_lag;      // cycles of the decision lag that carried at an end
+    logic       probe;
+    logic       pinned;
+    logic       near_end;
+    logic       end_carry;
+    logic       take_back;
+    logic       sprinting;
+    logic [3:0] run;
+    logic       run_up;
+    logic [3:0] run_next;
+    logic [8:0] unturned;       // fine steps since the decisions last turned
     logic [8:0] half_step;
     logic       convert_down;
     logic       convert_up;
@@ -56,16 +82,41 @@ module touqgen_fine_loop (
     assign sar_value   = (last_bit == 3'd0) ? kept : (kept | 8'd1);
     assign trial_start = sar_start || sar_short || (sar_next && !sar_end);
 
+    // RUNS
+    assign run_next    = (run != 4'd0 && up == run_up) ? ((run == 4'd15) ? run : run + 4'd1) : 4'd1;
+    assign run_lost    = track && !searching && (run_next >= LOST_RUN) &&
+                         !(slow && (near_end || carry_lag != 3'd0));
+    assign unreachable = track && !searching && (unturned >= {coarse_step, 1'b0});
+
     // TRACKING STEP
     // Once locked, one step is taken per four cycles on a vote of four, and a tie holds the code.
     assign vote_total = {1'b0, votes} + {2'b0, up};
+
+    // A long run that meets an end of the fine range waits there until the decisions show the end
+    // code and then carries at once, so that N can be measured from where the carry happened. The
+    // wait and the carry's own lag do not count towards a lost lock. No probe is taken that the
+    // end would cut short, so a run within a probe of the end does not count either.
+    assign pinned    = up ? (fine == 8'd255 && !coarse_top) : (fine == 8'd0 && !coarse_bottom);
+    assign near_end  = up ? (fine > 8'd255 - {4'd0, PROBE} && !coarse_top) :
+                            (fine < {4'd0, PROBE} && !coarse_bottom);
+    assign probe     = slow && (run_next == LIMIT_RUN + 4'd1) && !near_end;
+    assign end_carry = slow && (run_next > LIMIT_RUN) && pinned && (probe_lag == 3'd0);
+    assign take_back = slow && (run_next == 4'd1) && probed;
+    assign held_fine = !probed ? fine : (run_up ? fine - {4'd0, PROBE} : fine + {4'd0, PROBE});
     always_comb begin
         step_valid = 1'b0;
         step_more  = up;
+        step_size  = 4'd1;
         if (track && !searching) begin
             if (!slow) begin
                 step_valid = 1'b1;
-            end else if (phase == 2'd3) begin
+                step_size  = (sprinting && run_next != 4'd1) ? 4'd2 : 4'd1;
+            end else if (take_back || probe) begin
+                step_valid = 1'b1;
+                step_size  = PROBE;
+            end else if (end_carry) begin
+                step_valid = 1'b1;
+            end else if (phase == 2'd3 && probe_lag == 3'd0) begin
                 step_valid = (vote_total != 3'd2);
                 step_more  = (vote_total > 3'd2);
             end
@@ -94,8 +145,8 @@ module touqgen_fine_loop (
     // N AFTER A CARRY
     // A carry in lock stands for one fine step past the end, so the settled fine code after it gives
     // N directly: 255.5 less the code after a carry up, the code plus 0.5 after a carry down. The
-    // code is first let walk until it turns back, then averaged over 64 cycles, and the average is
-    // taken only when the code stayed within four steps, which puts N within half a code.
+    // code is first let walk until it turns back in lock, then averaged over 64 locked cycles, and
+    // the average is taken only when the code stayed within four steps, which puts N within half a code.
     typedef enum logic [1:0] {
         MEASURE_IDLE,
         MEASURE_SETTLE,
@@ -127,9 +178,9 @@ module touqgen_fine_loop (
     assign tracking_carry = step_valid && !convert && (carry_up || carry_down) && slow;
     assign fine_step_up   = step_valid && !carry_up && !carry_down && step_more && fine != 8'd255;
     assign fine_step_down = step_valid && !carry_up && !carry_down && !step_more && fine != 8'd0;
-    assign measure_abort  = !track || !slow || searching || load || sar_start || sar_short || center;
+    assign measure_abort  = !track || searching || load || sar_start || sar_short || center;
     assign turned_back    = walk_known && (walk_rising ? fine_step_down : fine_step_up);
-    assign settle_over    = turned_back || (settle_count == 8'd255);
+    assign settle_over    = slow && (turned_back || (settle_count == 8'd255));
     assign average_end    = (measure == MEASURE_AVERAGE) && (average_count == 6'd63);
     assign sum_total      = fine_sum + {6'd0, fine};
     assign step_new       = measure_after_up ? 9'((15'd16384 - {1'b0, sum_total}) >> 6) :
@@ -137,7 +188,7 @@ module touqgen_fine_loop (
     assign low_total      = (fine < fine_low) ? fine : fine_low;
     assign high_total     = (fine > fine_high) ? fine : fine_high;
     assign average_tight  = (high_total - low_total <= 8'd4);
-    assign step_corrected = average_end && !measure_abort && average_tight && !tracking_carry &&
+    assign step_corrected = average_end && slow && !measure_abort && average_tight && !tracking_carry &&
                             (step_new != 9'd0) && !step_new[8];
 
     // The measurement is clocked only from a carry until it ends.
@@ -166,8 +217,15 @@ module touqgen_fine_loop (
             settle_count     <= '0;
         end else if (measure_abort) begin
             measure <= MEASURE_IDLE;
+        end else if (measure == MEASURE_AVERAGE && !slow) begin
+            // A carry that jumps far enough to drop the lock is measured once lock is back.
+            measure      <= MEASURE_SETTLE;
+            walk_known   <= 1'b0;
+            settle_count <= '0;
         end else if (measure == MEASURE_SETTLE) begin
-            settle_count <= settle_count + 8'd1;
+            if (settle_count != 8'd255) begin
+                settle_count <= settle_count + 8'd1;
+            end
             if (!walk_known && (fine_step_up || fine_step_down)) begin
                 walk_known  <= 1'b1;
                 walk_rising <= fine_step_up;
@@ -255,9 +313,9 @@ module touqgen_fine_loop (
                 end else if (carry_down) begin
                     fine <= coarse_step - 8'd1;
                 end else if (fine_step_up) begin
-                    fine <= fine + 8'd1;
+                    fine <= (fine > 8'd255 - {4'd0, step_size}) ? 8'd255 : fine + {4'd0, step_size};
                 end else if (fine_step_down) begin
-                    fine <= fine - 8'd1;
+                    fine <= (fine < {4'd0, step_size}) ? 8'd0 : fine - {4'd0, step_size};
                 end
             end
 
@@ -268,6 +326,27 @@ module touqgen_fine_loop (
             end else begin
                 phase <= '0;
                 votes <= '0;
+            end
+        end
+    end
+
+    // RUN AND DISTANCE
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            {run, run_up, probe_lag, carry_lag, probed, sprinting, unturned} <= '0;
+        end else if (!track || searching) begin
+            {run, run_up, probe_lag, carry_lag, probed, sprinting, unturned} <= '0;
+        end else begin
+            run       <= run_next;
+            run_up    <= up;
+            probe_lag <= {probe_lag[1:0], probe};
+            carry_lag <= {carry_lag[1:0], end_carry};
+            probed    <= (probed || probe) && (run_next != 4'd1);
+            sprinting <= (sprinting || (slow && run_lost)) && (run_next != 4'd1);
+            if (run_next == 4'd1) begin
+                unturned <= '0;
+            end else if (step_valid && unturned < 9'd508) begin
+                unturned <= unturned + {5'd0, step_size};
             end
         end
     end

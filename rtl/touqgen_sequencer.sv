@@ -12,6 +12,7 @@ module touqgen_sequencer (
     input  logic       too_short,
     input  logic       too_long,
     input  logic [4:0] coarse,
+    input  logic [7:0] fine,            // live fine code less a probe in flight
     input  logic       coarse_done,
     input  logic       walk_start,
     input  logic       walk_step,
@@ -23,6 +24,7 @@ module touqgen_sequencer (
     input  logic       convert_done,
     input  logic       locked,
     input  logic       lock_dropped,
+    input  logic       unreachable,
     input  logic       duty_done,
     output logic [3:0] state,
     output logic       calibrated,
@@ -47,6 +49,7 @@ module touqgen_sequencer (
     output logic       duty_rerun_start,
     output logic       duty_rerun_settle,
     output logic       duty_preset,
+    output logic       duty_restart,
     output logic       lock_enable
 );
 
@@ -74,6 +77,8 @@ module touqgen_sequencer (
     logic       step_found;
     logic [2:0] short_run;
     logic [2:0] long_run;
+    logic [4:0] kept_coarse;        // last locked codes, apart from the trial codes
+    logic [7:0] kept_fine;
 
     logic       lost_rise;
     logic       go_cold;
@@ -81,6 +86,7 @@ module touqgen_sequencer (
     logic       go_warm;
     logic       gap_warm;
     logic       range_restart;
+    logic       restore;
     logic       relock_timeout;
     logic       relock_progress;
     logic       result_at_end;
@@ -93,19 +99,20 @@ module touqgen_sequencer (
     logic [7:0] step_measured;
 
     // ENTRY TO EACH SEQUENCE
-    // A gap before the first complete cold sequence runs the cold sequence again, a gap in lock
-    // relocks from the kept codes, and a gap during any search runs the warm search, because the
-    // codes of an unfinished search are trial codes.
+    // A gap before the first complete cold sequence runs the cold sequence again, and a gap while
+    // codes are kept relocks from them, also during a relock. Only a search started with the input
+    // running discards the kept codes, so a gap during a search with none kept runs the warm search.
     assign lost_rise      = lost && !lost_seen;
     assign go_cold        = !cmd_preset && ((state == START) || cmd_cold || (lost_rise && !calibrated));
     assign go_relock      = !cmd_preset && !go_cold && lost_rise && codes_valid;
+    assign restore        = go_relock && !locked;
     assign gap_warm       = lost_rise && calibrated && !codes_valid;
     assign relock_timeout = relocking && !locked && (relock_count >= relock_limit);
     assign range_restart  = (state == TRACK) && ((too_short && short_run == 3'd3) ||
                                                  (too_long && long_run == 3'd3));
     assign go_warm        = !cmd_preset && !go_cold && !go_relock &&
                             (gap_warm || range_restart || relock_timeout ||
-                             ((state == TRACK) && lock_dropped) ||
+                             ((state == TRACK) && unreachable) ||
                              (((state == CHECK) || (state == WALK)) && check_fail));
     assign relock_progress = walk_start || walk_step ||
                              (((state == CHECK) || (state == WALK)) && coarse_done);
@@ -153,7 +160,12 @@ module touqgen_sequencer (
             fine_center       = 1'b1;
             duty_search_start = 1'b1;
         end else if (go_relock) begin
-            trial_abort = 1'b1;
+            // A relock from lock starts from the live codes less a probe still in flight.
+            trial_abort       = 1'b1;
+            coarse_load       = 1'b1;
+            coarse_load_value = restore ? kept_coarse : coarse;
+            fine_load         = 1'b1;
+            fine_load_value   = restore ? kept_fine : fine;
         end else if (go_warm) begin
             // A duty search still running from the cold sequence goes on, unless a gap upset it.
             // After a gap the averager needs the full start wait.
@@ -210,7 +222,8 @@ module touqgen_sequencer (
 
     assign convert     = (state == CENTER);
     assign track       = (state == TRACK);
-    assign lock_enable = (state == TRACK) && duty_done && !lost && !cmd_preset;
+    assign lock_enable  = (state == TRACK) && duty_done && !lost && !cmd_preset;
+    assign duty_restart = go_relock;
 
     // STATE
     always_ff @(posedge clk or negedge rst_n) begin
@@ -246,7 +259,7 @@ module touqgen_sequencer (
             // The host vouches for preset codes, so a gap before their first lock relocks from them.
             if (cmd_preset) begin
                 codes_valid <= 1'b1;
-            end else if (go_cold || go_relock || go_warm) begin
+            end else if (go_cold || go_warm) begin
                 codes_valid <= 1'b0;
             end else if (locked) begin
                 codes_valid <= 1'b1;
@@ -321,6 +334,31 @@ module touqgen_sequencer (
             relock_count <= '0;
         end else if (relocking && relock_count != 10'h3ff) begin
             relock_count <= relock_count + 10'd1;
+        end
+    end
+
+    // KEPT CODES
+    // Taken from the live codes as lock falls, on a gap or a drop, and from a preset.
+    logic kept_clk;
+    logic keep_live;
+    assign keep_live = locked && (lost || lock_dropped);
+
+    touqgen_clock_gate kept_gate (
+        .clk       (clk),
+        .enable    (cmd_preset || keep_live),
+        .gated_clk (kept_clk)
+    );
+
+    always_ff @(posedge kept_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            kept_coarse <= '0;
+            kept_fine   <= 8'd128;
+        end else if (cmd_preset) begin
+            kept_coarse <= preset_coarse;
+            kept_fine   <= preset_fine;
+        end else if (keep_live) begin
+            kept_coarse <= coarse;
+            kept_fine   <= fine;
         end
     end
 

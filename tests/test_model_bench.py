@@ -309,9 +309,9 @@ def cold_figures(ns, duty_code=0, fault=0):
             "lock_duty_pct": 50.1, "lock_duty_fault": fault}
 
 
-def relock_figures(ns, states=0b111100000, fault=0):
+def relock_figures(ns, states=0b111100000, fault=0, rise_duty=50.1):
     return {"relock_ns": ns, "relock_cycles": ns / 8.9, "relock_states": states, "relock_coarse": 16.0,
-            "kept_coarse": 17.0, "relock_duty_fault": fault}
+            "kept_coarse": 17.0, "relock_duty_fault": fault, "relock_rise_duty_pct": rise_duty}
 
 
 @pytest.mark.parametrize("order", [0, 1])
@@ -319,22 +319,25 @@ def test_lock_times_take_the_worst(monkeypatch, order):
     cold = {0.50: 3000.0, 0.45: 3400.0, 0.55: 3200.0}
     if order:
         cold = {0.50: 3600.0, 0.45: 3400.0, 0.55: 3200.0}
-    worst_relock = ("relock_45_003" if order else "relock_55_010")
+    worst_relock = ("relock_45_003_high" if order else "relock_55_010_low")
+    worst_duty = ("relock_55_001_low" if order else "relock_45_002_high")
+    receivers = {+1: model.Receiver(2.5, 1.5, 3.0), -1: model.Receiver(2.5, 1.5, -2.0)}
     calls = []
 
-    def relock(loop, parameters, frequency, duty, preset, before, after, name):
-        calls.append((duty, preset, before, after))
+    def relock(loop, parameters, frequency, duty, preset, before, after, name, receiver_after, stop_high):
+        calls.append((duty, preset, before, after, receiver_after, stop_high, name))
         return relock_figures(1900.0 if name == worst_relock else 1000.0 + len(calls),
-                              states=0b10 if name == "relock_50_000" else 0b111100000)
+                              states=0b10 if name == "relock_50_000_low" else 0b111100000,
+                              rise_duty=49.6 if name == worst_duty else 50.1 + 0.001 * len(calls))
 
     monkeypatch.setattr(model_bench.rtl_loop, "cold_lock",
                         lambda loop, parameters, frequency, duty, name: cold_figures(cold[duty], round(100 * (0.5 - duty))))
     monkeypatch.setattr(model_bench.rtl_loop, "relock", relock)
 
     drifted = drifted_lines([+1, -1])
-    figures = model_bench.lock_times(None, model.LoopParameters(), drifted, 25.0)
+    figures = model_bench.lock_times(None, model.LoopParameters(), drifted, 25.0, receivers)
     cases = model_bench.relock_cases(model.LoopParameters().line, drifted, 25.0, PERIOD_PS)
-    index = int(worst_relock[-3:])
+    index = int(worst_relock.split("_")[2])
     assert figures["cold_lock_us"] == pytest.approx(max(cold.values()) / 1e3)
     assert figures["cold_lock_duty_in_pct"] == pytest.approx(50.0 if order else 45.0)
     assert figures["relock_us"] == pytest.approx(1.9)
@@ -342,11 +345,19 @@ def test_lock_times_take_the_worst(monkeypatch, order):
     assert (figures["relock_kept_coarse"], figures["relock_kept_fine"]) == (cases[index].coarse, cases[index].fine)
     assert figures["relock_drift_k"] == cases[index].sign * 40.0
     assert figures["relock_position"] == cases[index].position
-    assert figures["relock_cases"] == 3 * len(cases)
+    assert figures["relock_cases"] == 6 * len(cases)
     assert figures["relock_fallbacks"] == 1
+    assert figures["relock_stopped_high"] == order
+    assert figures["relock_rx_skew_drift_ps"] == (3.0 if cases[index].sign > 0 else -2.0)
+    assert figures["relock_rise_duty_error_pct"] == pytest.approx(0.4)
 
-    # each relock starts from its own duty's cold-lock code
-    assert {(duty, preset[3]) for duty, preset, _, _ in calls} == {(0.5, 0), (0.45, 5), (0.55, -5)}
+    # each relock starts from its own duty's cold-lock code, stops both ways and takes the receiver
+    # of its drift
+    assert {(duty, preset[3]) for duty, preset, *_ in calls} == {(0.5, 0), (0.45, 5), (0.55, -5)}
+    assert {stop_high for *_, stop_high, _ in calls} == {False, True}
+    for _, _, _, after, receiver, _, name in calls:
+        sign = cases[int(name.split("_")[2])].sign
+        assert receiver == receivers[sign]
 
 
 def test_lock_times_report_any_duty_fault(monkeypatch):
@@ -354,7 +365,7 @@ def test_lock_times_report_any_duty_fault(monkeypatch):
                         lambda loop, parameters, frequency, duty, name: cold_figures(3000.0))
     faults = iter([0] * 10 + [1] + [0] * 1000)
     monkeypatch.setattr(model_bench.rtl_loop, "relock",
-                        lambda *args: relock_figures(1000.0, fault=next(faults)))
+                        lambda *args, **kwargs: relock_figures(1000.0, fault=next(faults)))
     figures = model_bench.lock_times(None, model.LoopParameters(), drifted_lines([+1]), -40.0)
     assert figures["duty_fault"] == 1
 

@@ -137,6 +137,18 @@ def test_relock_follows_the_line_after_standby(loop, scale):
     assert np.sign(figures["relock_coarse"] - 23) == -np.sign(scale - 1.0)
 
 
+@pytest.mark.parametrize("stop_high", [True, False])
+@pytest.mark.parametrize("skew", [6.0, -6.0])
+def test_relock_reports_the_duty_as_it_locks(loop, stop_high, skew):
+    # The receiver's skew drifts during standby and moves tap 0's duty by 0.27 %, which the kept
+    # code still carries when lock rises, whichever rail the averager was left at.
+    after = Receiver(2.5, 1.5, skew)
+    figures = rtl_loop.relock(loop, KNOWN, 450e6, 0.5, (23, 144, 100, 0), KNOWN.line, KNOWN.line,
+                              receiver_after=after, stop_high=stop_high)
+    assert figures["relock_rise_duty_pct"] == pytest.approx(50.0 + 100 * skew / PERIOD_PS, abs=0.12)
+    assert figures["preset_lock_rise_duty_pct"] == pytest.approx(50.0, abs=0.01)
+
+
 # DECISIONS
 
 def test_recorded_decisions_follow_the_decode(loop):
@@ -209,17 +221,24 @@ def full_settings():
             | rtl_loop.preset_settings(23, 144, 100, 0) | {"step_cycles": 4})
 
 
-@pytest.mark.parametrize("change", ["missing", "unknown", "preset missing"])
+@pytest.mark.parametrize("change", ["missing", "unknown", "preset missing", "receiver missing"])
 def test_run_fails_on_bad_parameters(loop, change):
     settings = full_settings()
+    scenario = "step"
     if change == "missing":
         del settings["fine_step_ps"]
     elif change == "unknown":
         settings["fine_stepps"] = 0.5
-    else:
+    elif change == "preset missing":
         del settings["preset_step"]
+    else:
+        # a relock without the receiver after standby
+        scenario = "relock"
+        settings |= {"standby_ns": 100.0, "offset_after_ps": 1000.0, "coarse_step_after_ps": 50.0,
+                     "fine_step_after_ps": 0.5, "rx_shift_up_after_ps": 2.5, "rx_shift_down_after_ps": 1.5,
+                     "stop_high": 1}
     with pytest.raises(ModelError):
-        loop.run("bad", "step", settings)
+        loop.run("bad", scenario, settings)
 
 
 def test_run_fails_on_garbled_file(loop):

@@ -22,6 +22,8 @@ NOMINAL_POINTS = ([(coarse, fine) for coarse in COARSE_GRID for fine in (0, 255)
                   + [(16, fine) for fine in FINE_SWEEP])
 
 RX_CODES = (0, 1, 16, 64, 127, -1, -16, -64, -127)
+RX_DRIFT_CODES = (0, 127, -127)  # the fit takes its shifts from the ends and its skew from code 0
+STOP_LEVELS = (False, True)  # input stopped low, high
 CLK_CTL_HZ = 150e6
 COMPARATOR_RAMP_V = 10e-3  # either side of vmid
 COMPARATOR_DECISIONS = 50  # each way
@@ -306,16 +308,22 @@ def high_time_ps(time, wave, vdd, skip_s):
         raise ModelError(f"clock high time: {error}") from None
 
 
-def measure_receiver(corner, frequency_hz=FREQUENCY_HZ, codes=RX_CODES):
-    folder = corner.folder / "receiver"
-    spice.run_deck(receiver_deck(corner, frequency_hz, codes), folder, "receiver")
+def receiver_high_times(corner, frequency_hz, codes, name):
+    """Input and output high times in ps at each duty code, from one receiver deck in its own folder."""
+    folder = corner.folder / name
+    spice.run_deck(receiver_deck(corner, frequency_hz, codes), folder, name)
     skip = 2 / frequency_hz
     reference, high = [], []
     for index in range(len(codes)):
         table = spice.read_wrdata(folder / f"rx_{index:02d}.dat", ("time", "v(clk_in)", "v(out)"))
         reference.append(high_time_ps(table["time"], table["v(clk_in)"], corner.vdd, skip))
         high.append(high_time_ps(table["time"], table["v(out)"], corner.vdd, skip))
-    receiver = fit_receiver(codes, high, float(np.mean(reference)), 1e12 / frequency_hz)
+    return float(np.mean(reference)), high
+
+
+def measure_receiver(corner, frequency_hz=FREQUENCY_HZ, codes=RX_CODES):
+    reference, high = receiver_high_times(corner, frequency_hz, codes, "receiver")
+    receiver = fit_receiver(codes, high, reference, 1e12 / frequency_hz)
     steps = {code: value for code, value in zip(codes, high)}
     return receiver, {
         "rx_shift_up_ps": receiver.shift_up_ps,
@@ -326,6 +334,19 @@ def measure_receiver(corner, frequency_hz=FREQUENCY_HZ, codes=RX_CODES):
         "rx_step_up_ps": steps[1] - steps[0],
         "rx_step_down_ps": steps[0] - steps[-1],
     }
+
+
+def measure_receiver_drift(corner, nominal, frequency_hz=FREQUENCY_HZ, drift_k=DRIFT_K):
+    """Receiver fitted at each drift temperature that the range allows, by drift sign, and its skew's move."""
+    receivers, figures = {}, {}
+    for sign, name, temp in drift_temperatures(corner.temp, drift_k):
+        header = corner.folder / f"receiver_{name}_header.spice"
+        header.write_text(f".include {corner.header}\n.temp {temp:g}\n")
+        reference, high = receiver_high_times(replace(corner, header=header), frequency_hz, RX_DRIFT_CODES,
+                                              f"receiver_{name}")
+        receivers[sign] = fit_receiver(RX_DRIFT_CODES, high, reference, 1e12 / frequency_hz)
+        figures[f"rx_skew_drift_{name}_ps"] = receivers[sign].skew_ps - nominal.skew_ps
+    return receivers, figures
 
 
 def measure_detector(corner):
@@ -516,8 +537,15 @@ def relock_cases(nominal, drifted, temp, period_ps, drift_k=DRIFT_K, positions=P
 
 # LOCK TIMES FROM THE RTL
 
-def lock_times(loop, parameters, drifted, temp, frequency_hz=FREQUENCY_HZ, duties=DUTIES_IN, drift_k=DRIFT_K):
-    """Worst cold lock over the input duties and worst relock over duties, drifts and kept codes, from the RTL loop."""
+def lock_times(loop, parameters, drifted, temp, receivers=None, frequency_hz=FREQUENCY_HZ, duties=DUTIES_IN,
+               drift_k=DRIFT_K, stop_levels=STOP_LEVELS):
+    """Worst cold lock over the input duties and worst relock over duties, drifts, kept codes and the
+    level at which the input stopped, from the RTL loop.
+
+    During standby the receiver moves to receivers[sign] for a drift of that sign, or stays as it
+    is when none is given. The duty error as lock rises is the worst over every relock.
+    """
+    receivers = receivers or {}
     period_ps = 1e12 / frequency_hz
     cold = {duty: rtl_loop.cold_lock(loop, parameters, frequency_hz, duty, f"cold_{duty * 100:.0f}")
             for duty in duties}
@@ -527,14 +555,19 @@ def lock_times(loop, parameters, drifted, temp, frequency_hz=FREQUENCY_HZ, dutie
     for duty in duties:
         preset = (int(cold[duty]["lock_step"]), int(cold[duty]["lock_duty_code"]))
         for index, case in enumerate(cases):
-            found = rtl_loop.relock(loop, parameters, frequency_hz, duty, (case.coarse, case.fine) + preset,
-                                    case.before, case.after, f"relock_{duty * 100:.0f}_{index:03d}")
-            relocks.append((found["relock_ns"], duty, case, found))
+            for stop_high in stop_levels:
+                name = f"relock_{duty * 100:.0f}_{index:03d}_{'high' if stop_high else 'low'}"
+                found = rtl_loop.relock(loop, parameters, frequency_hz, duty, (case.coarse, case.fine) + preset,
+                                        case.before, case.after, name, receiver_after=receivers.get(case.sign),
+                                        stop_high=stop_high)
+                relocks.append((found["relock_ns"], duty, case, stop_high, found))
 
     worst_cold = max(duties, key=lambda duty: cold[duty]["lock_ns"])
-    relock_ns, relock_duty, case, found = max(relocks, key=lambda item: item[0])
-    faults = [cold[duty]["lock_duty_fault"] for duty in duties] + [item[3]["relock_duty_fault"] for item in relocks]
-    fallbacks = [item for item in relocks if int(item[3]["relock_states"]) & (1 << COARSE_STATE)]
+    relock_ns, relock_duty, case, stop_high, found = max(relocks, key=lambda item: item[0])
+    faults = [cold[duty]["lock_duty_fault"] for duty in duties] + [item[4]["relock_duty_fault"] for item in relocks]
+    fallbacks = [item for item in relocks if int(item[4]["relock_states"]) & (1 << COARSE_STATE)]
+    rise_error = max(abs(item[4]["relock_rise_duty_pct"] - 50.0) for item in relocks)
+    receiver = receivers.get(case.sign, parameters.receiver)
     return {
         "cold_lock_us": cold[worst_cold]["lock_ns"] / 1e3,
         "cold_lock_cycles": cold[worst_cold]["lock_cycles"],
@@ -550,6 +583,9 @@ def lock_times(loop, parameters, drifted, temp, frequency_hz=FREQUENCY_HZ, dutie
         "relock_kept_fine": case.fine,
         "relock_coarse_moved": found["relock_coarse"] - found["kept_coarse"],
         "relock_duty_in_pct": 100 * relock_duty,
+        "relock_stopped_high": int(stop_high),
+        "relock_rx_skew_drift_ps": receiver.skew_ps - parameters.receiver.skew_ps,
+        "relock_rise_duty_error_pct": rise_error,
         "relock_cases": len(relocks),
         "relock_fallbacks": len(fallbacks),
         "duty_fault": int(any(faults)),
@@ -572,13 +608,16 @@ def fast_starts(loop, parameters, starts=FAST_STARTS):
 # BENCH
 
 def fit_blocks(corner):
-    """Measure the blocks at a corner in its run folder: fitted loop parameters, drifted lines each way, figures."""
+    """Measure the blocks at a corner in its run folder: fitted loop parameters, drifted lines and
+    receivers by drift sign, figures."""
     line, drifted, figures = measure_line(corner)
     receiver, found = measure_receiver(corner)
+    figures.update(found)
+    receivers, found = measure_receiver_drift(corner, receiver)
     figures.update(found)
     averager, comparator, found = measure_detector(corner)
     figures.update(found)
     parameters = LoopParameters(line=line, receiver=receiver, averager=averager, comparator=comparator,
                                 vdd=corner.vdd)
-    return parameters, drifted, figures
+    return parameters, drifted, receivers, figures
 

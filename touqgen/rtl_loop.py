@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from touqgen import cosim
-from touqgen.model import COARSE_TOP, DUTY_TOP, FINE_TOP, Line, LoopParameters, ModelError
+from touqgen.model import COARSE_TOP, DUTY_TOP, FINE_TOP, Line, LoopParameters, ModelError, Receiver
 from touqgen.spice import ROOT
 
 BENCH = ROOT / "benches" / "rtl_loop"
@@ -174,16 +174,22 @@ def cold_lock(loop: RtlLoop, parameters: LoopParameters, fin_hz: float, duty_in:
 
 
 def relock(loop: RtlLoop, parameters: LoopParameters, fin_hz: float, duty_in: float, preset: tuple,
-           before: Line, after: Line, name: str = "relock") -> dict:
+           before: Line, after: Line, name: str = "relock", receiver_after: Receiver | None = None,
+           stop_high: bool = False) -> dict:
     """Lock from a preset with the line `before`, standby, and relock with the line `after`.
 
-    The preset is (coarse, fine, N, duty code). The figures include relock_ns, relock_cycles,
-    the kept codes (kept_coarse, kept_fine) and the states visited during the relock.
+    The preset is (coarse, fine, N, duty code). The receiver changes to `receiver_after` during
+    standby (unchanged when None), and the input stops high or low. The figures include relock_ns,
+    relock_cycles, relock_rise_duty_pct, the kept codes (kept_coarse, kept_fine) and the states
+    visited during the relock.
     """
+    receiver = parameters.receiver if receiver_after is None else receiver_after
     settings = (analog_settings(replace(parameters, line=before), fin_hz, duty_in) | scenario_settings()
                 | preset_settings(*preset)
                 | {"standby_ns": STANDBY_NS, "offset_after_ps": after.offset_ps,
-                   "coarse_step_after_ps": after.coarse_step_ps, "fine_step_after_ps": after.fine_step_ps})
+                   "coarse_step_after_ps": after.coarse_step_ps, "fine_step_after_ps": after.fine_step_ps,
+                   "rx_shift_up_after_ps": receiver.shift_up_ps, "rx_shift_down_after_ps": receiver.shift_down_ps,
+                   "rx_skew_after_ps": receiver.skew_ps, "stop_high": int(stop_high)})
     figures, _ = loop.run(name, "relock", settings)
     return figures
 

@@ -38,6 +38,7 @@ module touqgen_cycle_model (
     real    pd_noise_ps;
     real    swallow_ratio;
     integer seed;
+    logic   stopped_high = 1'b0;   // level of a stopped input, set by the testbench
 
     task automatic set(input string name, input real value, output bit found);
         found = 1'b1;
@@ -169,12 +170,13 @@ module touqgen_cycle_model (
     end
 
     // LOSS DETECTOR
-    // With the input stopped the averager drains to ground and `lost` holds until cleared.
+    // With the input stopped the averager settles to the rail at which tap 0 stopped, and `lost`
+    // holds until cleared.
     initial lost = 1'b0;
     always @(input_on or lost_clear) begin
         if (!input_on) begin
             lost = 1'b1;
-            for (int i = 0; i < 3; i++) average[i] = 0.0;
+            for (int i = 0; i < 3; i++) average[i] = stopped_high ? vdd : 0.0;
         end else if (lost_clear) begin
             lost = 1'b0;
         end

@@ -32,6 +32,10 @@ module rtl_loop_tb;
     real    offset_after_ps;     // line after standby
     real    coarse_step_after_ps;
     real    fine_step_after_ps;
+    real    rx_shift_up_after_ps;  // receiver after standby
+    real    rx_shift_down_after_ps;
+    real    rx_skew_after_ps;
+    integer stop_high;           // the input stops high rather than low
     integer preset_coarse;
     integer preset_fine;
     integer preset_step;
@@ -57,6 +61,10 @@ module rtl_loop_tb;
         else if (name == "offset_after_ps") offset_after_ps = value;
         else if (name == "coarse_step_after_ps") coarse_step_after_ps = value;
         else if (name == "fine_step_after_ps") fine_step_after_ps = value;
+        else if (name == "rx_shift_up_after_ps") rx_shift_up_after_ps = value;
+        else if (name == "rx_shift_down_after_ps") rx_shift_down_after_ps = value;
+        else if (name == "rx_skew_after_ps") rx_skew_after_ps = value;
+        else if (name == "stop_high") stop_high = $rtoi(value);
         else if (name == "preset_coarse") preset_coarse = $rtoi(value);
         else if (name == "preset_fine") preset_fine = $rtoi(value);
         else if (name == "preset_step") preset_step = $rtoi(value);
@@ -98,6 +106,10 @@ module rtl_loop_tb;
             need("offset_after_ps");
             need("coarse_step_after_ps");
             need("fine_step_after_ps");
+            need("rx_shift_up_after_ps");
+            need("rx_shift_down_after_ps");
+            need("rx_skew_after_ps");
+            need("stop_high");
         end
         if (scenario == "relock" || scenario == "step") begin
             need("preset_coarse");
@@ -213,7 +225,8 @@ module rtl_loop_tb;
 
     // LOCK WAIT
     // Counts from `origin` until `locked` has held for hold_cycles. The lock time is the
-    // clk_ctl edge at which it last rose.
+    // clk_ctl edge at which it last rose, and rise_duty the tap 0 duty live as it rose.
+    real rise_duty = 0.0;
     task automatic lock_wait(input string what, input real origin, output real taken_ps);
         integer run, held;
         real    rose;
@@ -224,7 +237,10 @@ module rtl_loop_tb;
             @(negedge clk_ctl);
             run = run + 1;
             if (locked) begin
-                if (held == 0) rose = last_edge;
+                if (held == 0) begin
+                    rose      = last_edge;
+                    rise_duty = model.live_duty();
+                end
                 held = held + 1;
             end else begin
                 held = 0;
@@ -263,6 +279,7 @@ module rtl_loop_tb;
     task automatic report_lock(input string prefix, input real taken_ps);
         $display("%s_ns = %.4f", prefix, taken_ps / 1000.0);
         $display("%s_cycles = %0d", prefix, $rtoi(taken_ps / (4.0 * model.period_ps) + 0.5));
+        $display("%s_rise_duty_pct = %.4f", prefix, 100.0 * rise_duty);
     endtask
 
     // SCENARIOS
@@ -299,12 +316,16 @@ module rtl_loop_tb;
         report_lock("preset_lock", taken);
         print_codes("kept");
 
-        // standby with drift
+        // standby with drift of the line and the receiver
         stop_clock();
-        input_on = 1'b0;
-        model.line_offset_ps = offset_after_ps;
-        model.coarse_step_ps = coarse_step_after_ps;
-        model.fine_step_ps   = fine_step_after_ps;
+        model.stopped_high     = (stop_high != 0);
+        input_on               = 1'b0;
+        model.line_offset_ps   = offset_after_ps;
+        model.coarse_step_ps   = coarse_step_after_ps;
+        model.fine_step_ps     = fine_step_after_ps;
+        model.rx_shift_up_ps   = rx_shift_up_after_ps;
+        model.rx_shift_down_ps = rx_shift_down_after_ps;
+        model.rx_skew_ps       = rx_skew_after_ps;
         #(standby_ns * 1000.0);
         input_on    = 1'b1;
         back        = $realtime;

@@ -23,8 +23,10 @@ module touqgen_analog_model (
     real    period         = 2222.2;
     real    duty_in        = 0.50;
     logic   gate           = 1'b1;
+    logic   stop_level     = 1'b0;     // level at which a gated input stops
     real    rx_delay       = 300.0;    // above the largest edge shift, so every delay stays positive
     real    dcc_step       = 2.0;      // edge shift per duty code
+    real    rx_skew        = 0.0;      // receiver's own falling-edge shift, its drift with temperature
     real    stage_base     = 300.0;    // stage delay at coarse 0, fine 0
     real    coarse_step    = 20.3;     // per stage, 81.2 fine steps
     real    fine_step      = 0.25;     // per stage, 1 ps on the line
@@ -54,7 +56,7 @@ module touqgen_analog_model (
                 clk_in = 1'b0;
                 #((1.0 - duty_in) * period);
             end else begin
-                clk_in = 1'b0;
+                clk_in = stop_level;
                 @(posedge gate);
             end
         end
@@ -66,7 +68,7 @@ module touqgen_analog_model (
     end
 
     always @(posedge clk_in) rx_out <= #(rx_delay) 1'b1;
-    always @(negedge clk_in) rx_out <= #(rx_delay + duty_shift) 1'b0;
+    always @(negedge clk_in) rx_out <= #(rx_delay + duty_shift + rx_skew) 1'b0;
 
     // LINE
     real  stage_delay;
@@ -77,7 +79,7 @@ module touqgen_analog_model (
 
     always @* begin
         stage_delay = stage_base + stage_drift + $itor(coarse) * coarse_step + $itor(fine) * fine_step;
-        high_width  = duty_in * period + duty_shift;
+        high_width  = duty_in * period + duty_shift + rx_skew;
         low_width   = period - high_width;
         alive       = (stage_delay < swallow_ratio * ((high_width < low_width) ? high_width : low_width));
     end

@@ -81,6 +81,17 @@ module logic_tb;
         if (rst_n) locked_dropped = 1'b1;
     end
 
+    // Cycles with `locked` high while the line is more than a tenth of a period off.
+    integer locked_off = 0;
+    always @(posedge clk_ctl) begin
+        if (locked === 1'b1 && (line_error() > 0.1 * model.period || line_error() < -0.1 * model.period)) begin
+            locked_off = locked_off + 1;
+        end
+    end
+
+    real rise_duty_error = 0.0;
+    always @(posedge locked) rise_duty_error = duty_error();
+
     logic calibrated_dropped = 1'b0;
     logic duty_rerun_seen = 1'b0;
     always @(negedge dut.calibrated) begin
@@ -153,6 +164,9 @@ module logic_tb;
         model.fine_step      = 0.25;
         model.cmp_offset     = 0.004;
         model.pd_offset      = 0.0;
+        model.pd_noise       = 0.7;
+        model.rx_skew        = 0.0;
+        model.stop_level     = 1'b0;
         reg_addr             = 4'h0;
         reg_wr               = 1'b0;
         $display("-- %s at %0.0f MHz, %0.0f %% input duty", name, fin_mhz, 100.0 * duty);
@@ -500,8 +514,11 @@ module logic_tb;
     logic [7:0] centered_fine;
     logic [4:0] relock_coarse;
     logic [7:0] relock_fine;
+    logic       relock_started = 1'b0;
     always @(posedge clk_ctl) begin
-        if (dut.sequencer.go_relock) begin
+        // the codes that the relock starts from, one cycle after it begins
+        relock_started <= dut.sequencer.go_relock;
+        if (relock_started) begin
             relock_coarse <= coarse;
             relock_fine   <= fine;
         end
@@ -610,18 +627,18 @@ module logic_tb;
     endtask
 
     // RETUNE WITHOUT A GAP
-    task automatic case_retune(input real from_mhz, input real to_mhz, input real duty);
+    localparam integer FAST_LOSS_CYCLES = 16;
+
+    task automatic retune(input real to_mhz);
         real    taken;
         real    start;
         logic   fell;
-        setup($sformatf("retune_%0.0f_to_%0.0f_%0.0f", from_mhz, to_mhz, 100.0 * duty), from_mhz, duty);
-        lock_wait(5000.0, taken);
-        time_wait(1000.0);
         states_seen        = '0;
         locked_dropped     = 1'b0;
         calibrated_dropped = 1'b0;
         duty_rerun_seen    = 1'b0;
         start              = $realtime;
+        locked_off         = 0;
         model.period       = 1.0e6 / to_mhz;
         fell = 1'b0;
         while ($realtime - start < 3000000.0 && !fell) begin
@@ -629,6 +646,8 @@ module logic_tb;
             fell = (locked === 1'b0);
         end
         check("lock_dropped", fell);
+        check("locked_while_off", locked_off <= FAST_LOSS_CYCLES,
+              $sformatf("%0d cycles, at most %0d", locked_off, FAST_LOSS_CYCLES));
         lock_wait(5000.0 - ($realtime - start) / 1000.0, taken);
         taken = (locked === 1'b1) ? ($realtime - start) / 1000.0 : -1.0;
         check("lock_time", taken > 0.0 && taken < 5000.0, {fmt(taken), " ns from the retune"});
@@ -640,6 +659,25 @@ module logic_tb;
         time_wait(1000.0);
         check_lock_quality(1'b1);
         check("lock_held", locked === 1'b1 && !calibrated_dropped);
+    endtask
+
+    task automatic case_retune(input real from_mhz, input real to_mhz, input real duty);
+        real taken;
+        setup($sformatf("retune_%0.0f_to_%0.0f_%0.0f", from_mhz, to_mhz, 100.0 * duty), from_mhz, duty);
+        lock_wait(5000.0, taken);
+        time_wait(1000.0);
+        retune(to_mhz);
+    endtask
+
+    // There and back, so that the second retune starts from codes that a warm search found.
+    task automatic case_retune_back(input real duty);
+        real taken;
+        setup($sformatf("retune_450_to_600_and_back_%0.0f", 100.0 * duty), 450.0, duty);
+        lock_wait(5000.0, taken);
+        time_wait(1000.0);
+        retune(600.0);
+        case_name = {case_name, ".back"};
+        retune(450.0);
     endtask
 
     // GAP DURING A WARM SEARCH
@@ -740,9 +778,135 @@ module logic_tb;
         check("lock_held", !locked_dropped);
     endtask
 
+    // LINE STEP IN LOCK
+    // A supply step within the +-5 % range moves the line by several percent, which tracking
+    // must absorb without a search.
+    task automatic case_line_step(input real fin_mhz, input real share);
+        real    taken;
+        real    start;
+        logic   fell;
+        setup($sformatf("line_step_%0.0f_%0.0fpct", fin_mhz, 100.0 * share), fin_mhz, 0.5);
+        lock_wait(5000.0, taken);
+        time_wait(1000.0);
+        states_seen        = '0;
+        locked_dropped     = 1'b0;
+        calibrated_dropped = 1'b0;
+        start              = $realtime;
+        model.stage_drift  = model.stage_drift + share * model.stage_delay;
+        time_wait(5.0);
+        check("step_size", line_error() > 0.9 * share * model.period || line_error() < 0.9 * share * model.period * -1.0,
+              {fmt(line_error()), " ps"});
+        fell = 1'b0;
+        while ($realtime - start < 3000000.0 && !(fell && locked === 1'b1)) begin
+            @(posedge clk_ctl);
+            fell = fell || (locked === 1'b0);
+        end
+        taken = (locked === 1'b1) ? ($realtime - start) / 1000.0 : -1.0;
+        check("relocked", taken > 0.0, {fmt(taken), " ns from the step", fell ? "" : ", never dropped"});
+        check("tracked", !states_seen[COARSE] && !states_seen[CENTER] && !calibrated_dropped);
+        time_wait(1000.0);
+        check_lock_quality(1'b1);
+    endtask
+
+    // DETECTOR NOISE IN LOCK
+    // The noise is the jitter row's 1.07 ps at slow on both edges that the detector compares,
+    // taken as uncorrelated (1.51 ps rms), so the fast check must ride out the longest runs it makes.
+    localparam real MEASURED_NOISE_PS = 1.51;
+    localparam integer NOISE_CYCLES = 20000;
+
+    task automatic case_noise(input real fin_mhz);
+        real    taken;
+        integer run, longest, fast_drops;
+        logic   previous;
+        setup($sformatf("noise_%0.0f", fin_mhz), fin_mhz, 0.5);
+        model.pd_noise = MEASURED_NOISE_PS;
+        lock_wait(5000.0, taken);
+        time_wait(1000.0);
+        locked_dropped = 1'b0;
+        run        = 0;
+        longest    = 0;
+        fast_drops = 0;
+        previous   = dut.up_d;
+        repeat (NOISE_CYCLES) begin
+            @(posedge clk_ctl);
+            run      = (dut.up_d === previous) ? run + 1 : 1;
+            previous = dut.up_d;
+            if (run > longest) longest = run;
+            if (dut.run_lost && dut.locked_q) fast_drops = fast_drops + 1;
+        end
+        check("no_fast_loss", fast_drops == 0 && !locked_dropped,
+              $sformatf("%0d fast drops in %0d cycles, longest run %0d", fast_drops, NOISE_CYCLES, longest));
+        check_lock_quality(1'b1);
+    endtask
+
+    // GAPS DURING A RELOCK
+    // Bursts shorter than a relock, each ended by a gap that the loss detector sees, must restart
+    // the relock from the kept codes, so the last burst relocks in the relock time.
+    task automatic case_bursts();
+        real        taken;
+        logic [4:0] coarse_kept;
+        logic [7:0] fine_kept;
+        real        bursts [4] = '{300.0, 700.0, 150.0, 1100.0};
+        setup("relock_bursts", 450.0, 0.45);
+        lock_wait(5000.0, taken);
+        time_wait(1000.0);
+        coarse_kept = coarse;
+        fine_kept   = dut.fine_loop.held_fine;
+        model.gate  = 1'b0;
+        time_wait(500.0);
+        model.stage_drift = 60.0 / 4.0;
+        states_seen = '0;
+        calibrated_dropped = 1'b0;
+        foreach (bursts[i]) begin
+            model.gate = 1'b1;
+            time_wait(bursts[i]);
+            model.gate = 1'b0;
+            time_wait(200.0);
+            check($sformatf("gap_%0d_seen", i), lost === 1'b1 && locked === 1'b0);
+        end
+        check("codes_kept", dut.sequencer.kept_coarse == coarse_kept && dut.sequencer.kept_fine == fine_kept,
+              $sformatf("kept %0d/%0d, locked at %0d/%0d", dut.sequencer.kept_coarse, dut.sequencer.kept_fine,
+                        coarse_kept, fine_kept));
+        model.gate = 1'b1;
+        lock_wait(3000.0, taken);
+        check("relock_time", taken > 0.0 && taken < 2000.0, {fmt(taken), " ns after the last gap"});
+        check("relock_path", states_seen[CHECK] && states_seen[REFINE] && !states_seen[COARSE] && !calibrated_dropped);
+        time_wait(1000.0);
+        check_lock_quality(1'b1);
+    endtask
+
+    // RELOCK AFTER AN INPUT STOPPED HIGH OR LOW
+    // A stopped input leaves the duty averager near a rail, and the receiver drifts with the line.
+    // Its skew moves by up to 12.4 ps over 40 K in the model bench's receiver runs (slow corner).
+    localparam real RECEIVER_DRIFT_PS = 12.4;
+
+    task automatic case_relock_stopped(input logic level, input real receiver_ps, input real duty);
+        real   taken;
+        string stopped;
+        stopped = level ? "high" : "low";
+        setup($sformatf("relock_stopped_%s_rx%0.0fps_%0.0f", stopped, receiver_ps, 100.0 * duty), 450.0, duty);
+        lock_wait(5000.0, taken);
+        time_wait(1000.0);
+        model.stop_level = level;
+        model.gate       = 1'b0;
+        time_wait(500.0);
+        model.stage_drift = 100.0 / 4.0;
+        model.rx_skew     = receiver_ps;
+        time_wait(1500.0);
+        states_seen     = '0;
+        rise_duty_error = 99.0;
+        model.gate      = 1'b1;
+        lock_wait(3000.0, taken);
+        check("relock_time", taken > 0.0 && taken < 2000.0, {fmt(taken), " ns"});
+        check("relock_path", states_seen[CHECK] && !states_seen[COARSE]);
+        check("duty_as_locked", rise_duty_error > -0.3 && rise_duty_error < 0.3, {fmt(rise_duty_error), " %"});
+        time_wait(1000.0);
+        check_lock_quality(1'b1);
+    endtask
+
     // WATCHDOG
     // A case that hangs ends the run with the cases so far and one more failure.
-    localparam real RUN_LIMIT_NS = 600000.0;
+    localparam real RUN_LIMIT_NS = 1000000.0;
     initial begin
         #(RUN_LIMIT_NS * 1000.0);
         check("finished_in_time", 1'b0);
@@ -817,10 +981,22 @@ module logic_tb;
         if (selected("retune")) case_retune(600.0, 450.0, 0.55);
         if (selected("retune")) case_retune(450.0, 600.0, 0.45);
         if (selected("retune")) case_retune(450.0, 600.0, 0.55);
+        if (selected("retune")) case_retune_back(0.45);
+        if (selected("retune")) case_retune_back(0.55);
         if (selected("warm_gap")) case_warm_gap();
         if (selected("relock_walk")) case_relock_walk(4.2);
         if (selected("relock_walk")) case_relock_walk(-4.2);
         if (selected("step_error")) case_step_error();
+        if (selected("line_step")) case_line_step(450.0, 0.05);
+        if (selected("line_step")) case_line_step(450.0, -0.05);
+        if (selected("line_step")) case_line_step(600.0, 0.05);
+        if (selected("line_step")) case_line_step(600.0, -0.05);
+        if (selected("noise")) case_noise(450.0);
+        if (selected("bursts")) case_bursts();
+        if (selected("relock_stopped")) case_relock_stopped(1'b1, RECEIVER_DRIFT_PS, 0.45);
+        if (selected("relock_stopped")) case_relock_stopped(1'b1, -RECEIVER_DRIFT_PS, 0.55);
+        if (selected("relock_stopped")) case_relock_stopped(1'b0, RECEIVER_DRIFT_PS, 0.55);
+        if (selected("relock_stopped")) case_relock_stopped(1'b0, -RECEIVER_DRIFT_PS, 0.45);
         report();
     end
 

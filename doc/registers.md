@@ -6,12 +6,12 @@ The controller `touqgen_ctrl` has sixteen 16-bit addresses on a port synchronous
 |---|---|---|---|---|---|
 | 0x0 | track_from_preset | 0 | 0 | write | Loads the preset coarse, fine, N and duty codes as live codes, marks the controller calibrated and its codes valid, and enters fine tracking (acquisition, one fine step a cycle) with the lock window open. |
 | 0x0 | cold_start | 1 | 0 | write | Starts the cold sequence (coarse, fine, N and duty searches). Ignored when bit 0 is set in the same write. |
-| 0x1 | locked | 0 | 0 | read | Lock flag, the same as the `locked` pin. |
+| 0x1 | locked | 0 | 0 | read | Lock flag, the same as the `locked` pin (section Lock below). |
 | 0x1 | duty_fault | 1 | 0 | read | The duty code is at an end with the comparator still asking for more. |
 | 0x1 | calibrated | 2 | 0 | read | A cold sequence (coarse, fine, N and duty searches) has completed since the last cold start, or a preset was loaded. A warm search or a relock leaves it set. |
 | 0x1 | lost | 3 | 0 | read | Synchronized `lost` input. |
 | 0x1 | state | 7:4 | 0 | read | Sequencer state (table below). |
-| 0x1 | codes_valid | 8 | 0 | read | The live codes have locked since the last search started, or a preset was loaded. A gap while it is set relocks from the kept codes, and a gap while it is clear in a calibrated controller runs the warm search. |
+| 0x1 | codes_valid | 8 | 0 | read | Codes are kept: the codes at which lock last fell, or the preset codes. Set by a lock or a preset, cleared when a cold sequence or a warm search starts. A gap while it is set relocks from the kept codes, also during a relock, and a gap while it is clear in a calibrated controller runs the warm search. |
 | 0x1 | step_kept | 9 | 0 | read | The last search could not measure N, because no neighbouring coarse code keeps its fine code off both ends, so the previous N was kept. Cleared by a measured N, by a correction after a carry and by a preset. |
 | 0x2 | window | 9:0 | 64 | read/write | Lock window length in decisions. Values below 8 act as 8. |
 | 0x3 | preset_coarse | 4:0 | 0 | read/write | Coarse code loaded by track_from_preset. |
@@ -46,7 +46,20 @@ The controller `touqgen_ctrl` has sixteen 16-bit addresses on a port synchronous
 The sequencer picks one of three sequences whenever it restarts.
 
 - The cold sequence runs after reset, on cold_start and on a gap before the controller is calibrated. It runs the coarse, fine and N searches and the duty search from code 0.
-- The warm search runs on a loss of lock with the input running (for example a retune without a gap), on three short or long verdicts in a row during tracking, on a gap while codes_valid is clear, and when a relock fails or makes no progress for relock_limit cycles. It repeats the coarse, fine and N searches and reruns the duty search from the kept duty code. A duty search still running from the cold sequence goes on instead. `locked` waits for both.
-- A relock runs on a gap while codes_valid is set. It centres the kept codes with N, checks three coarse codes, walks on when they all read the same side, and ends with a short fine search.
+- The warm search runs when tracking cannot reach the lock: the fine code has moved by two coarse steps (2N fine steps) without the decisions turning, or four short or long verdicts come in a row during tracking. It also runs on a gap while codes_valid is clear, and when a relock fails or makes no progress for relock_limit cycles. It repeats the coarse, fine and N searches and reruns the duty search from the kept duty code. A duty search still running from the cold sequence goes on instead. `locked` waits for both. A warm search started with the input running discards the kept codes.
+- A relock runs on a gap while codes_valid is set. It centres the kept codes with N, checks three coarse codes, walks on when they all read the same side, and ends with a short fine search. A gap during a relock, or during tracking after a loss of lock, loads the kept codes again and restarts the relock from them.
+
+## Lock
+
+The window's rule decides lock: `locked` rises at the end of a window whose share of up decisions lies within 15 to 85 %, and falls at the end of one outside 5 to 95 %. A faster check runs beside it.
+
+- The locked limit cycle makes runs of at most 8 decisions of the same sign. The ninth decision of a run moves the fine code by a probe of 4 codes in the run's direction. The decisions lag the code by three cycles, so the thirteenth decision is the first to show the probe.
+- Detector noise ends a run soon after the probe, and the probe is taken back when the run turns.
+- A run of 13 drops `locked` at once, within 16 controller cycles of a step that the loop cannot absorb, and the window starts again.
+- The run that dropped the lock then steps two fine codes a cycle until the decisions turn. Out of lock every other run steps one code a cycle. A step that tracking can reach, such as a supply step within the ±5 % range, is tracked and locks again without a search.
+
+A carry in lock comes from the four-decision vote or from a long run that has reached an end of the fine range, and only once the decisions show the end code, so that N can be measured from where the carry happened. No probe is taken within 4 codes of an end, and a run there, or in the lag of a carry, does not drop the lock. When a carry's jump drops the lock, the N measurement waits until lock is back. The kept codes and the start of a relock leave out a probe still in the decision lag.
+
+After a gap the duty loop waits 64 cycles for its averager, which a stopped input leaves near vdd or ground, and `locked` waits for it without holding up the lock window. The receiver drifts with the line during the gap, so the duty code then steps once every 16 cycles while both chop states read the same side, until they part or turn. Once they part, the code walks on past the band by its half width, as slow tracking does, and slow tracking takes over. Most of that correction is done by the time the relock ends.
 
 After a carry in lock, N is taken from the fine code's settled move. The fine code walks until it turns back, is averaged over 64 cycles, and the average is used when the code stayed within four steps. N is then 255.5 less that average after a carry up, or the average plus 0.5 after a carry down. A carry that N cannot make clean is not spread over the stages, because the code bus is shared by all stages.
