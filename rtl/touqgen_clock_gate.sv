@@ -5,6 +5,9 @@ module touqgen_clock_gate (
     output logic gated_clk
 );
 
+    // Every instance also opens its gate while reset is asserted. A reset held low from power-up
+    // has no falling edge, and a simulator that acts only on the edge (Verilator in the
+    // co-simulation) then resets only the registers that see a clock edge during reset.
 `ifdef SYNTHESIS
     // The kit marks the cell dont_use, so it is placed here by hand and never by the mapper.
     sg13g2_lgcp_1 gate (

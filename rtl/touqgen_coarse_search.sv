@@ -112,7 +112,7 @@ module touqgen_coarse_search (
     logic search_clk;
     touqgen_clock_gate search_gate (
         .clk       (clk),
-        .enable    (load || sar_start || check_start || abort || (mode != IDLE) || step_up || step_down),
+        .enable    (load || sar_start || check_start || abort || (mode != IDLE) || step_up || step_down || !rst_n),
         .gated_clk (search_clk)
     );
 

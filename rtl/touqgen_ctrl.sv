@@ -1,5 +1,9 @@
 // Controller of the touqgen delay-locked loop and its duty-cycle loop.
-module touqgen_ctrl (
+module touqgen_ctrl #(
+    // Controller cycles from a code update to the first range reading taken under it: 3 with the
+    // code drivers fed straight from the controller, 4 with a holding register in between.
+    parameter int LOOP_DELAY = 3
+) (
     input  logic        clk_ctl,
     input  logic        rst_n,
     input  logic        up,
@@ -79,6 +83,25 @@ module touqgen_ctrl (
         .too_long  (too_long)
     );
 
+    // STALE READINGS
+    // Every code load (a preset, a relock start, a search trial or its result) leaves LOOP_DELAY
+    // readings in the pipeline that were taken under the codes before it. They must not count
+    // towards the range restart or the fast loss check, so those wait until fresh is set.
+    localparam int STALE_WIDTH = $clog2(LOOP_DELAY + 1);
+    logic                   code_load;
+    logic [STALE_WIDTH-1:0] stale_count;
+    logic                   fresh;
+    always_ff @(posedge clk_ctl or negedge reset_n) begin
+        if (!reset_n) begin
+            stale_count <= STALE_WIDTH'(LOOP_DELAY);
+        end else if (code_load) begin
+            stale_count <= STALE_WIDTH'(LOOP_DELAY);
+        end else if (stale_count != '0) begin
+            stale_count <= stale_count - 1'b1;
+        end
+    end
+    assign fresh = (stale_count == '0);
+
     // REGISTERS
     logic [9:0] window;
     logic [4:0] preset_coarse;
@@ -154,6 +177,7 @@ module touqgen_ctrl (
         .relock_limit       (relock_limit),
         .too_short          (too_short),
         .too_long           (too_long),
+        .fresh              (fresh),
         .coarse             (coarse),
         .fine               (held_fine),
         .coarse_done        (coarse_done),
@@ -202,7 +226,9 @@ module touqgen_ctrl (
     assign trial_start = coarse_trial_start || fine_trial_start;
     assign trial_brief = coarse_trial_brief;
 
-    touqgen_trial trial (
+    touqgen_trial #(
+        .WAIT (LOOP_DELAY)
+    ) trial (
         .clk          (clk_ctl),
         .rst_n        (reset_n),
         .start        (trial_start),
@@ -244,7 +270,9 @@ module touqgen_ctrl (
         .check_fail     (check_fail)
     );
 
-    touqgen_fine_loop fine_loop (
+    touqgen_fine_loop #(
+        .LOOP_DELAY (LOOP_DELAY)
+    ) fine_loop (
         .clk             (clk_ctl),
         .rst_n           (reset_n),
         .sar_start       (fine_sar_start),
@@ -259,6 +287,7 @@ module touqgen_ctrl (
         .convert         (convert),
         .track           (track),
         .slow            (locked_q),
+        .fresh           (fresh),
         .up              (up_d),
         .coarse_top      (coarse == 5'd31),
         .coarse_bottom   (coarse == 5'd0),
@@ -277,6 +306,8 @@ module touqgen_ctrl (
         .run_lost        (run_lost),
         .unreachable     (unreachable)
     );
+
+    assign code_load = coarse_load || fine_load || trial_start || fine_done || fine_center || convert;
 
     // DUTY LOOP
     touqgen_duty_loop duty_loop (

@@ -1,5 +1,7 @@
 // Fine code and coarse-step register with the fine search, tracking and its decision runs, carries, N correction and relock centring.
-module touqgen_fine_loop (
+module touqgen_fine_loop #(
+    parameter int LOOP_DELAY = 3    // controller cycles from a code update to the first decision taken under it
+) (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       sar_start,
@@ -14,6 +16,7 @@ module touqgen_fine_loop (
     input  logic       convert,
     input  logic       track,
     input  logic       slow,
+    input  logic       fresh,           // the decision was taken under the codes of the last load
     input  logic       up,
     input  logic       coarse_top,
     input  logic       coarse_bottom,
@@ -33,19 +36,25 @@ module touqgen_fine_loop (
     output logic       unreachable      // two coarse steps of tracking without the decisions turning
 );
 
-    // Runs of same-sign decisions. The locked limit cycle makes runs of up to LIMIT_RUN, so the
-    // next decision of a run steps the code by PROBE codes at once, and a run that goes on to
-    // LOST_RUN, where the decisions show the probe, drops the lock. Noise ends a run soon after the
-    // probe, which is then taken back. The run that dropped the lock goes on at two codes a cycle
-    // until the decisions turn.
-    localparam logic [3:0] LIMIT_RUN = 4'd8;
-    localparam logic [3:0] LOST_RUN  = 4'd13;
+    // Locked steps come once every LOOP_DELAY + 1 cycles, on a vote of the last four decisions, so
+    // that two of them were taken after the previous step whatever the loop delay.
+    localparam logic [2:0] LAST_PHASE = 3'(LOOP_DELAY);
+    localparam logic [2:0] FIRST_VOTE = 3'(LOOP_DELAY - 3);
+
+    // Runs of same-sign decisions. The locked limit cycle makes runs of up to two vote periods
+    // (LIMIT_RUN), so the next decision of a run steps the code by PROBE codes at once, and a run
+    // that goes on to LOST_RUN, where the decisions have shown the probe twice, drops the lock.
+    // Noise ends a run soon after the probe, which is then taken back. The run that dropped the
+    // lock goes on at two codes a cycle until the decisions turn. Runs start with the first fresh
+    // decision after a code load.
+    localparam logic [4:0] LIMIT_RUN = 5'(2 * LOOP_DELAY + 2);
+    localparam logic [4:0] LOST_RUN  = LIMIT_RUN + 5'(LOOP_DELAY) + 5'd2;
     localparam logic [3:0] PROBE     = 4'd4;
 
     logic       searching;
     logic [2:0] bit_index;
     logic [2:0] last_bit;
-    logic [1:0] phase;          // position in the four-cycle vote
+    logic [2:0] phase;          // position in the vote period
     logic [1:0] votes;
 
     logic       sar_next;
@@ -56,18 +65,18 @@ module touqgen_fine_loop (
     logic       step_valid;
     logic       step_more;
     logic [3:0] step_size;
-    logic [2:0] probe_lag;      // cycles of the decision lag that took the probe
+    logic [LOOP_DELAY-1:0] probe_lag;  // cycles of the decision lag that took the probe
     logic       probed;         // this run took the probe
-    logic [2:0] carry_lag;      // cycles of the decision lag that carried at an end
+    logic [LOOP_DELAY-1:0] carry_lag;  // cycles of the decision lag that carried at an end
     logic       probe;
     logic       pinned;
     logic       near_end;
     logic       end_carry;
     logic       take_back;
     logic       sprinting;
-    logic [3:0] run;
+    logic [4:0] run;
     logic       run_up;
-    logic [3:0] run_next;
+    logic [4:0] run_next;
     logic [8:0] unturned;       // fine steps since the decisions last turned
     logic [8:0] half_step;
     logic       convert_down;
@@ -83,13 +92,13 @@ module touqgen_fine_loop (
     assign trial_start = sar_start || sar_short || (sar_next && !sar_end);
 
     // RUNS
-    assign run_next    = (run != 4'd0 && up == run_up) ? ((run == 4'd15) ? run : run + 4'd1) : 4'd1;
-    assign run_lost    = track && !searching && (run_next >= LOST_RUN) &&
-                         !(slow && (near_end || carry_lag != 3'd0));
-    assign unreachable = track && !searching && (unturned >= {coarse_step, 1'b0});
+    assign run_next    = (run != 5'd0 && up == run_up) ? ((run == 5'd31) ? run : run + 5'd1) : 5'd1;
+    assign run_lost    = track && !searching && fresh && (run_next >= LOST_RUN) &&
+                         !(slow && (near_end || carry_lag != '0));
+    assign unreachable = track && !searching && fresh && (unturned >= {coarse_step, 1'b0});
 
     // TRACKING STEP
-    // Once locked, one step is taken per four cycles on a vote of four, and a tie holds the code.
+    // Once locked, one step is taken per vote period on a vote of four, and a tie holds the code.
     assign vote_total = {1'b0, votes} + {2'b0, up};
 
     // A long run that meets an end of the fine range waits there until the decisions show the end
@@ -99,9 +108,9 @@ module touqgen_fine_loop (
     assign pinned    = up ? (fine == 8'd255 && !coarse_top) : (fine == 8'd0 && !coarse_bottom);
     assign near_end  = up ? (fine > 8'd255 - {4'd0, PROBE} && !coarse_top) :
                             (fine < {4'd0, PROBE} && !coarse_bottom);
-    assign probe     = slow && (run_next == LIMIT_RUN + 4'd1) && !near_end;
-    assign end_carry = slow && (run_next > LIMIT_RUN) && pinned && (probe_lag == 3'd0);
-    assign take_back = slow && (run_next == 4'd1) && probed;
+    assign probe     = slow && (run_next == LIMIT_RUN + 5'd1) && !near_end;
+    assign end_carry = slow && (run_next > LIMIT_RUN) && pinned && (probe_lag == '0);
+    assign take_back = slow && (run_next == 5'd1) && probed;
     assign held_fine = !probed ? fine : (run_up ? fine - {4'd0, PROBE} : fine + {4'd0, PROBE});
     always_comb begin
         step_valid = 1'b0;
@@ -110,13 +119,13 @@ module touqgen_fine_loop (
         if (track && !searching) begin
             if (!slow) begin
                 step_valid = 1'b1;
-                step_size  = (sprinting && run_next != 4'd1) ? 4'd2 : 4'd1;
+                step_size  = (sprinting && run_next != 5'd1) ? 4'd2 : 4'd1;
             end else if (take_back || probe) begin
                 step_valid = 1'b1;
                 step_size  = PROBE;
             end else if (end_carry) begin
                 step_valid = 1'b1;
-            end else if (phase == 2'd3 && probe_lag == 3'd0) begin
+            end else if (phase == LAST_PHASE && probe_lag == '0) begin
                 step_valid = (vote_total != 3'd2);
                 step_more  = (vote_total > 3'd2);
             end
@@ -195,7 +204,7 @@ module touqgen_fine_loop (
     logic measure_clk;
     touqgen_clock_gate measure_gate (
         .clk       (clk),
-        .enable    (tracking_carry || (measure != MEASURE_IDLE)),
+        .enable    (tracking_carry || (measure != MEASURE_IDLE) || !rst_n),
         .gated_clk (measure_clk)
     );
 
@@ -268,8 +277,9 @@ module touqgen_fine_loop (
             phase       <= '0;
             votes       <= '0;
         end else begin
+            // An N of 0 would make every tracking step count as unreachable, so it loads as 1.
             if (load_step) begin
-                coarse_step <= load_step_value;
+                coarse_step <= (load_step_value == 8'd0) ? 8'd1 : load_step_value;
             end else if (step_corrected) begin
                 coarse_step <= step_new[7:0];
             end
@@ -321,8 +331,12 @@ module touqgen_fine_loop (
 
             // VOTE
             if (track && slow && !searching) begin
-                phase <= phase + 2'd1;
-                votes <= (phase == 2'd3) ? 2'd0 : votes + {1'b0, up};
+                phase <= (phase == LAST_PHASE) ? 3'd0 : phase + 3'd1;
+                if (phase == LAST_PHASE) begin
+                    votes <= 2'd0;
+                end else if (phase + 3'd1 > FIRST_VOTE) begin  // phase >= FIRST_VOTE, also when that is 0
+                    votes <= votes + {1'b0, up};
+                end
             end else begin
                 phase <= '0;
                 votes <= '0;
@@ -334,16 +348,16 @@ module touqgen_fine_loop (
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             {run, run_up, probe_lag, carry_lag, probed, sprinting, unturned} <= '0;
-        end else if (!track || searching) begin
+        end else if (!track || searching || !fresh) begin
             {run, run_up, probe_lag, carry_lag, probed, sprinting, unturned} <= '0;
         end else begin
             run       <= run_next;
             run_up    <= up;
-            probe_lag <= {probe_lag[1:0], probe};
-            carry_lag <= {carry_lag[1:0], end_carry};
-            probed    <= (probed || probe) && (run_next != 4'd1);
-            sprinting <= (sprinting || (slow && run_lost)) && (run_next != 4'd1);
-            if (run_next == 4'd1) begin
+            probe_lag <= {probe_lag[LOOP_DELAY-2:0], probe};
+            carry_lag <= {carry_lag[LOOP_DELAY-2:0], end_carry};
+            probed    <= (probed || probe) && (run_next != 5'd1);
+            sprinting <= (sprinting || (slow && run_lost)) && (run_next != 5'd1);
+            if (run_next == 5'd1) begin
                 unturned <= '0;
             end else if (step_valid && unturned < 9'd508) begin
                 unturned <= unturned + {5'd0, step_size};

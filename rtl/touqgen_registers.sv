@@ -73,13 +73,13 @@ module touqgen_registers (
 
     touqgen_clock_gate line_gate (
         .clk       (clk),
-        .enable    (line_write),
+        .enable    (line_write || !rst_n),
         .gated_clk (line_clk)
     );
 
     touqgen_clock_gate loop_gate (
         .clk       (clk),
-        .enable    (loop_write),
+        .enable    (loop_write || !rst_n),
         .gated_clk (loop_clk)
     );
 

@@ -11,6 +11,7 @@ module touqgen_sequencer (
     input  logic [9:0] relock_limit,
     input  logic       too_short,
     input  logic       too_long,
+    input  logic       fresh,           // the range reading was taken under the live codes
     input  logic [4:0] coarse,
     input  logic [7:0] fine,            // live fine code less a probe in flight
     input  logic       coarse_done,
@@ -108,8 +109,8 @@ module touqgen_sequencer (
     assign restore        = go_relock && !locked;
     assign gap_warm       = lost_rise && calibrated && !codes_valid;
     assign relock_timeout = relocking && !locked && (relock_count >= relock_limit);
-    assign range_restart  = (state == TRACK) && ((too_short && short_run == 3'd3) ||
-                                                 (too_long && long_run == 3'd3));
+    assign range_restart  = (state == TRACK) && fresh && ((too_short && short_run == 3'd3) ||
+                                                          (too_long && long_run == 3'd3));
     assign go_warm        = !cmd_preset && !go_cold && !go_relock &&
                             (gap_warm || range_restart || relock_timeout ||
                              ((state == TRACK) && unreachable) ||
@@ -271,12 +272,13 @@ module touqgen_sequencer (
                 step_kept <= !step_found;
             end
 
-            if (state == TRACK && too_short) begin
+            // Only fresh readings count towards a range restart.
+            if (state == TRACK && fresh && too_short) begin
                 short_run <= (short_run == 3'd7) ? short_run : short_run + 3'd1;
             end else begin
                 short_run <= '0;
             end
-            if (state == TRACK && too_long) begin
+            if (state == TRACK && fresh && too_long) begin
                 long_run <= (long_run == 3'd7) ? long_run : long_run + 3'd1;
             end else begin
                 long_run <= '0;
@@ -315,7 +317,7 @@ module touqgen_sequencer (
     logic relock_clk;
     touqgen_clock_gate relock_gate (
         .clk       (clk),
-        .enable    (go_relock || relocking),
+        .enable    (go_relock || relocking || !rst_n),
         .gated_clk (relock_clk)
     );
 
@@ -345,7 +347,7 @@ module touqgen_sequencer (
 
     touqgen_clock_gate kept_gate (
         .clk       (clk),
-        .enable    (cmd_preset || keep_live),
+        .enable    (cmd_preset || keep_live || !rst_n),
         .gated_clk (kept_clk)
     );
 
@@ -370,7 +372,7 @@ module touqgen_sequencer (
 
     touqgen_clock_gate results_gate (
         .clk       (clk),
-        .enable    (fine_done && ((state == FINE) || (state == STEP))),
+        .enable    ((fine_done && ((state == FINE) || (state == STEP))) || !rst_n),
         .gated_clk (results_clk)
     );
 

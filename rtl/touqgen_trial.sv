@@ -60,7 +60,7 @@ module touqgen_trial #(
     logic trial_clk;
     touqgen_clock_gate trial_gate (
         .clk       (clk),
-        .enable    (start || busy),
+        .enable    (start || busy || !rst_n),
         .gated_clk (trial_clk)
     );
 

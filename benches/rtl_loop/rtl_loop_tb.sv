@@ -149,9 +149,10 @@ module rtl_loop_tb;
 
     // BENCH HOST
     // Writes the presets, the lock window and track_from_preset on the same cycles as the
-    // co-simulation wrapper. The command is written twice, so that the decisions in the
-    // controller's pipeline at the second load come from the preset codes, not from the
-    // cold search that runs before the first.
+    // co-simulation wrapper. The command follows the codes at once and is written again after
+    // N, the duty preset and the window, so that the decisions in the controller's pipeline at
+    // the second load come from the preset codes, not from the cold search that runs before
+    // the first.
     localparam logic [3:0] ADDR_COMMAND = 4'h0;
     localparam logic [3:0] ADDR_STATUS  = 4'h1;
     localparam logic [3:0] ADDR_WINDOW  = 4'h2;
@@ -165,7 +166,7 @@ module rtl_loop_tb;
     logic       host_on = 1'b0;
     logic [3:0] host_step;
     logic [3:0] read_addr = ADDR_STATUS;
-    wire        preset_done = host_on && (host_step == 4'd12);
+    wire        preset_done = host_on && (host_step == 4'd9);
 
     always @(posedge clk_ctl or negedge rst_n) begin
         if (!rst_n) begin
@@ -178,15 +179,15 @@ module rtl_loop_tb;
             reg_wr   <= 1'b0;
         end else begin
             host_step <= host_step + 4'd1;
-            reg_wr    <= ((host_step >= 4'd2) && (host_step <= 4'd7)) || (host_step == 4'd11);
+            reg_wr    <= (host_step >= 4'd2) && (host_step <= 4'd8);
             case (host_step)
                 4'd2: begin reg_addr <= ADDR_COARSE;  reg_wdata <= 16'(preset_coarse); end
                 4'd3: begin reg_addr <= ADDR_FINE;    reg_wdata <= 16'(preset_fine); end
-                4'd4: begin reg_addr <= ADDR_N;       reg_wdata <= 16'(preset_step); end
-                4'd5: begin reg_addr <= ADDR_DUTY;    reg_wdata <= 16'(preset_duty); end
-                4'd6: begin reg_addr <= ADDR_WINDOW;  reg_wdata <= 16'(lock_window); end
-                4'd7: begin reg_addr <= ADDR_COMMAND; reg_wdata <= 16'h0001; end
-                4'd11: begin reg_addr <= ADDR_COMMAND; reg_wdata <= 16'h0001; end
+                4'd4: begin reg_addr <= ADDR_COMMAND; reg_wdata <= 16'h0001; end
+                4'd5: begin reg_addr <= ADDR_N;       reg_wdata <= 16'(preset_step); end
+                4'd6: begin reg_addr <= ADDR_DUTY;    reg_wdata <= 16'(preset_duty); end
+                4'd7: begin reg_addr <= ADDR_WINDOW;  reg_wdata <= 16'(lock_window); end
+                4'd8: begin reg_addr <= ADDR_COMMAND; reg_wdata <= 16'h0001; end
                 default: begin reg_addr <= ADDR_STATUS; reg_wdata <= 16'd0; end
             endcase
         end

@@ -39,6 +39,7 @@ module touqgen_analog_model (
     real    average_tau3   = 3700.0;
     real    cmp_offset     = 0.004;    // comparator offset as a share of duty
     real    idle_time      = 30000.0;
+    logic   code_register  = 1'b0;     // the line takes its codes through a holding register
     integer seed           = 7;
 
     // A run may set another fixed seed with +seed=N.
@@ -70,6 +71,24 @@ module touqgen_analog_model (
     always @(posedge clk_in) rx_out <= #(rx_delay) 1'b1;
     always @(negedge clk_in) rx_out <= #(rx_delay + duty_shift + rx_skew) 1'b0;
 
+    // CODE REGISTER
+    // Loaded at every clk_ctl edge, so the line sees a code one controller cycle after the controller.
+    logic [4:0] held_coarse;
+    logic [7:0] held_fine;
+    logic [4:0] line_coarse;
+    logic [7:0] line_fine;
+    always @(posedge clk_ctl or negedge rst_n) begin
+        if (!rst_n) begin
+            held_coarse <= 5'd0;
+            held_fine   <= 8'd128;
+        end else begin
+            held_coarse <= coarse;
+            held_fine   <= fine;
+        end
+    end
+    assign line_coarse = code_register ? held_coarse : coarse;
+    assign line_fine   = code_register ? held_fine : fine;
+
     // LINE
     real  stage_delay;
     real  high_width;
@@ -78,7 +97,7 @@ module touqgen_analog_model (
     logic tap0 = 1'b0, tap1 = 1'b0, tap2 = 1'b0, tap3 = 1'b0, tap4 = 1'b0;
 
     always @* begin
-        stage_delay = stage_base + stage_drift + $itor(coarse) * coarse_step + $itor(fine) * fine_step;
+        stage_delay = stage_base + stage_drift + $itor(line_coarse) * coarse_step + $itor(line_fine) * fine_step;
         high_width  = duty_in * period + duty_shift + rx_skew;
         low_width   = period - high_width;
         alive       = (stage_delay < swallow_ratio * ((high_width < low_width) ? high_width : low_width));

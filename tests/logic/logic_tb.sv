@@ -1,7 +1,9 @@
 `timescale 1ps / 1fs
 
 // Self-checking testbench of touqgen_ctrl closed around the behavioural analog model.
-module logic_tb;
+module logic_tb #(
+    parameter int LOOP_DELAY = 3   // 4 puts the holding register between the controller and the line
+);
 
     // DUT AND MODEL
     logic        rst_n = 1'b1;
@@ -17,9 +19,16 @@ module logic_tb;
     logic        lost_clear, chop, locked, duty_fault;
     logic [15:0] reg_rdata;
 
-    touqgen_ctrl dut (.*);
+    touqgen_ctrl #(
+        .LOOP_DELAY (LOOP_DELAY)
+    ) dut (.*);
 
     touqgen_analog_model model (.*);
+
+    initial begin
+        if (LOOP_DELAY != 3 && LOOP_DELAY != 4) $fatal(1, "LOOP_DELAY %0d: the model has 3 or 4", LOOP_DELAY);
+        model.code_register = (LOOP_DELAY == 4);
+    end
 
     // STATE CODES
     localparam int COARSE = 1;
@@ -389,16 +398,17 @@ module logic_tb;
     endtask
 
     // COARSE CARRY
+    // Judged on the codes that the line sees, which the holding register delays by a cycle.
     real        line_previous = 0.0;
     real        carry_jump = 0.0;
     logic [4:0] coarse_previous = 5'd0;
     always @(posedge clk_ctl) begin
         #1;
-        if (coarse != coarse_previous) begin
+        if (model.line_coarse != coarse_previous) begin
             carry_jump = 4.0 * model.stage_delay - line_previous;
         end
         line_previous   = 4.0 * model.stage_delay;
-        coarse_previous = coarse;
+        coarse_previous = model.line_coarse;
     end
 
     task automatic case_carry();
@@ -549,7 +559,8 @@ module logic_tb;
         model.gate = 1'b1;
         lock_wait(3000.0, taken);
         expected = relock_fine - dut.coarse_step;
-        check("codes_kept", relock_coarse == coarse_kept && relock_fine - fine_kept <= 2 && fine_kept - relock_fine <= 2,
+        check("codes_kept", relock_coarse == coarse_kept && $signed({1'b0, relock_fine}) - $signed({1'b0, fine_kept}) <= 2 &&
+                            $signed({1'b0, fine_kept}) - $signed({1'b0, relock_fine}) <= 2,
               $sformatf("kept %0d/%0d, at relock %0d/%0d", coarse_kept, fine_kept, relock_coarse, relock_fine));
         check("centred_codes", centered_coarse == relock_coarse + 5'd1 && centered_fine == 8'(expected),
               $sformatf("at relock %0d/%0d, centred %0d/%0d", relock_coarse, relock_fine, centered_coarse, centered_fine));
@@ -904,6 +915,56 @@ module logic_tb;
         check_lock_quality(1'b1);
     endtask
 
+    // TRACK COMMAND OVER STALE READINGS
+    // The host writes the codes and the track command while the cold search's first trial (coarse
+    // 16, a line of 1.58 periods at 600 MHz) still fills the pipeline with long readings, then N,
+    // the duty preset and the window, and the command again, as the loop bench's host does. Only
+    // the readings of the loop delay may read long, and they must not start the warm search.
+    integer stale_long = 0;
+    integer fresh_long = 0;
+    integer since_load = -1;
+    always @(posedge clk_ctl) begin
+        if (dut.cmd_preset) begin
+            since_load <= 0;
+        end else if (since_load >= 0) begin
+            since_load <= since_load + 1;
+        end
+        if (since_load >= 0 && dut.state == TRACK && dut.too_long) begin
+            if (since_load < LOOP_DELAY) stale_long = stale_long + 1;
+            else fresh_long = fresh_long + 1;
+        end
+    end
+
+    task automatic case_stale_track();
+        real    taken;
+        real    codes;
+        integer coarse_code, fine_code;
+        setup("track_over_stale_readings", 600.0, 0.5);
+        codes       = (model.period / 4.0 - model.stage_base) / model.fine_step;
+        coarse_code = $rtoi((codes - 128.0) / (model.coarse_step / model.fine_step) + 0.5);
+        fine_code   = $rtoi(codes - coarse_code * model.coarse_step / model.fine_step + 0.5) + 12;
+        while (!(dut.state == COARSE && coarse == 5'd16)) @(posedge clk_ctl);
+        since_load = -1;
+        reg_write(4'h3, 16'(coarse_code));
+        reg_write(4'h4, 16'(fine_code));
+        stale_long = 0;
+        fresh_long = 0;
+        reg_write(4'h0, 16'h0001);
+        reg_write(4'h5, 16'd81);
+        states_seen = '0;
+        reg_write(4'h6, 16'd0);
+        reg_write(4'h2, 16'd48);
+        check("stale_long_readings", stale_long == LOOP_DELAY,
+              $sformatf("%0d long readings in the loop delay after the first command, %0d expected", stale_long, LOOP_DELAY));
+        reg_write(4'h0, 16'h0001);
+        lock_wait(2000.0, taken);
+        check("no_warm_search", !states_seen[COARSE] && fresh_long == 0,
+              $sformatf("%0d long readings after the loop delay", fresh_long));
+        check("lock_time", taken > 0.0, {fmt(taken), " ns"});
+        time_wait(1000.0);
+        check_lock_quality(1'b1);
+    endtask
+
     // WATCHDOG
     // A case that hangs ends the run with the cases so far and one more failure.
     localparam real RUN_LIMIT_NS = 1000000.0;
@@ -997,6 +1058,7 @@ module logic_tb;
         if (selected("relock_stopped")) case_relock_stopped(1'b1, -RECEIVER_DRIFT_PS, 0.55);
         if (selected("relock_stopped")) case_relock_stopped(1'b0, RECEIVER_DRIFT_PS, 0.55);
         if (selected("relock_stopped")) case_relock_stopped(1'b0, -RECEIVER_DRIFT_PS, 0.45);
+        if (selected("stale_track")) case_stale_track();
         report();
     end
 

@@ -24,7 +24,10 @@ def main():
     parser = argparse.ArgumentParser(description="Run a controller testbench in Icarus Verilog.")
     parser.add_argument("bench", choices=sorted(BENCHES))
     parser.add_argument("plusargs", nargs="*", help="plusargs for the simulation, e.g. +case=cold")
-    args = parser.parse_args()
+    parser.add_argument("--loop-delay", type=int, choices=(3, 4), default=3,
+                        help="controller cycles from a code update to the first range reading under it; "
+                             "4 puts the holding register between the controller and the line (logic bench)")
+    args = parser.parse_intermixed_args()
 
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
@@ -46,8 +49,9 @@ def main():
 
 def simulate(args, sources, figure, rtl, folder):
     image = folder / f"{args.bench}.vvp"
+    options = [f"-Plogic_tb.LOOP_DELAY={args.loop_delay}"] if args.bench == "logic" else []
     build = subprocess.run(
-        ["iverilog", "-g2012", "-o", str(image)] + [str(ROOT / source) for source in sources] + rtl,
+        ["iverilog", "-g2012", "-o", str(image)] + options + [str(ROOT / source) for source in sources] + rtl,
         capture_output=True, text=True)
     if build.returncode != 0:
         fail(f"iverilog failed:\n{build.stderr}")
