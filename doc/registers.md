@@ -2,6 +2,12 @@
 
 The controller `touqgen_ctrl` has sixteen 16-bit addresses on a port synchronous to `clk_ctl`. A write takes effect on the rising edge of `clk_ctl` with `reg_wr` high, and `reg_rdata` follows `reg_addr` combinationally. Unused bits read as zero and addresses 0xC to 0xF read as zero. Codes are written as unsigned binary except the duty code, which is two's complement (a positive code drives `dcc_pu`, a negative one `dcc_pd`).
 
+Every register holds its reset value while `rst_n` is low and `clk_ctl` runs, also when `rst_n` has been low since power-up. The clock gates of the register groups are open during reset for that reason.
+
+| Parameter | Default | Meaning |
+|---|---|---|
+| LOOP_DELAY | 3 | Controller cycles from a code update to the first range reading taken under it. It is 3 with the code drivers fed straight from the controller and 4 with the holding register between them. The search trials wait this long, and the readings of this many cycles after a code load are left out of the range restart and the fast loss check. |
+
 | Address | Field | Bits | Reset value | Access | Meaning |
 |---|---|---|---|---|---|
 | 0x0 | track_from_preset | 0 | 0 | write | Loads the preset coarse, fine, N and duty codes as live codes, marks the controller calibrated and its codes valid, and enters fine tracking (acquisition, one fine step a cycle) with the lock window open. |
@@ -16,7 +22,7 @@ The controller `touqgen_ctrl` has sixteen 16-bit addresses on a port synchronous
 | 0x2 | window | 9:0 | 64 | read/write | Lock window length in decisions. Values below 8 act as 8. |
 | 0x3 | preset_coarse | 4:0 | 0 | read/write | Coarse code loaded by track_from_preset. |
 | 0x4 | preset_fine | 7:0 | 128 | read/write | Fine code loaded by track_from_preset. |
-| 0x5 | preset_step | 7:0 | 80 | read/write | Coarse step in fine steps (N) loaded by track_from_preset. |
+| 0x5 | preset_step | 7:0 | 80 | read/write | Coarse step in fine steps (N) loaded by track_from_preset. 0 is loaded as 1. |
 | 0x6 | preset_duty | 7:0 | 0 | read/write | Signed duty code loaded by track_from_preset; -128 is loaded as -127. |
 | 0x7 | live_fine | 7:0 | 128 | read | Live fine code. |
 | 0x7 | live_coarse | 12:8 | 0 | read | Live coarse code. |
@@ -46,19 +52,21 @@ The controller `touqgen_ctrl` has sixteen 16-bit addresses on a port synchronous
 The sequencer picks one of three sequences whenever it restarts.
 
 - The cold sequence runs after reset, on cold_start and on a gap before the controller is calibrated. It runs the coarse, fine and N searches and the duty search from code 0.
-- The warm search runs when tracking cannot reach the lock: the fine code has moved by two coarse steps (2N fine steps) without the decisions turning, or four short or long verdicts come in a row during tracking. It also runs on a gap while codes_valid is clear, and when a relock fails or makes no progress for relock_limit cycles. It repeats the coarse, fine and N searches and reruns the duty search from the kept duty code. A duty search still running from the cold sequence goes on instead. `locked` waits for both. A warm search started with the input running discards the kept codes.
+- The warm search runs when tracking cannot reach the lock: the fine code has moved by two coarse steps (2N fine steps) without the decisions turning, or four short or long verdicts come in a row during tracking. Only readings taken under the codes of the last load count (parameter LOOP_DELAY above). It also runs on a gap while codes_valid is clear, and when a relock fails or makes no progress for relock_limit cycles. It repeats the coarse, fine and N searches and reruns the duty search from the kept duty code. A duty search still running from the cold sequence goes on instead. `locked` waits for both. A warm search started with the input running discards the kept codes.
 - A relock runs on a gap while codes_valid is set. It centres the kept codes with N, checks three coarse codes, walks on when they all read the same side, and ends with a short fine search. A gap during a relock, or during tracking after a loss of lock, loads the kept codes again and restarts the relock from them.
 
 ## Lock
 
 The window's rule decides lock: `locked` rises at the end of a window whose share of up decisions lies within 15 to 85 %, and falls at the end of one outside 5 to 95 %. A faster check runs beside it.
 
-- The locked limit cycle makes runs of at most 8 decisions of the same sign. The ninth decision of a run moves the fine code by a probe of 4 codes in the run's direction. The decisions lag the code by three cycles, so the thirteenth decision is the first to show the probe.
+- Once locked, the fine code takes one step per vote period of LOOP_DELAY + 1 cycles, on a vote of the last four decisions of the period. A tie holds the code.
+- The locked limit cycle makes runs of at most two vote periods of decisions of the same sign (8 at a loop delay of 3). The next decision of a run moves the fine code by a probe of 4 codes in the run's direction.
 - Detector noise ends a run soon after the probe, and the probe is taken back when the run turns.
-- A run of 13 drops `locked` at once, within 16 controller cycles of a step that the loop cannot absorb, and the window starts again.
+- A run that goes on until the decisions have shown the probe twice (13 decisions at a loop delay of 3) drops `locked` at once, within 16 controller cycles of a step that the loop cannot absorb, and the window starts again.
+- Runs start with the first decision taken under the codes of the last load.
 - The run that dropped the lock then steps two fine codes a cycle until the decisions turn. Out of lock every other run steps one code a cycle. A step that tracking can reach, such as a supply step within the ±5 % range, is tracked and locks again without a search.
 
-A carry in lock comes from the four-decision vote or from a long run that has reached an end of the fine range, and only once the decisions show the end code, so that N can be measured from where the carry happened. No probe is taken within 4 codes of an end, and a run there, or in the lag of a carry, does not drop the lock. When a carry's jump drops the lock, the N measurement waits until lock is back. The kept codes and the start of a relock leave out a probe still in the decision lag.
+A carry in lock comes from the vote or from a long run that has reached an end of the fine range, and only once the decisions show the end code, so that N can be measured from where the carry happened. No probe is taken within 4 codes of an end, and a run there, or in the lag of a carry, does not drop the lock. When a carry's jump drops the lock, the N measurement waits until lock is back. The kept codes and the start of a relock leave out a probe still in the decision lag.
 
 After a gap the duty loop waits 64 cycles for its averager, which a stopped input leaves near vdd or ground, and `locked` waits for it without holding up the lock window. The receiver drifts with the line during the gap, so the duty code then steps once every 16 cycles while both chop states read the same side, until they part or turn. Once they part, the code walks on past the band by its half width, as slow tracking does, and slow tracking takes over. Most of that correction is done by the time the relock ends.
 
