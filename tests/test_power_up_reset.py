@@ -13,14 +13,14 @@ RESET_VALUES = {0x2: 64, 0x3: 0, 0x4: 128, 0x5: 80, 0x6: 0, 0x9: 200, 0xA: 32, 0
 
 @pytest.fixture(scope="module")
 def registers(tmp_path_factory):
-    # Verilator, as in the co-simulation, because it starts every variable at zero and acts on a
-    # reset only at an edge, where Icarus sees the reset's first value from x as one.
+    # Verilator as in the co-simulation, because Icarus takes the reset's first value, from x, as an edge.
     if shutil.which("verilator") is None:
         pytest.fail("verilator not found")
     folder = tmp_path_factory.mktemp("power_up")
-    sources = [ROOT / "tests" / "logic" / "power_up_tb.sv"] + sorted((ROOT / "rtl").glob("*.sv"))
-    build = subprocess.run(["verilator", "--binary", "--timing", "-Wno-fatal", "-Wno-lint", "-Wno-style",
-                            "--Mdir", str(folder / "obj"), "-o", "power_up"] + [str(path) for path in sources],
+    sources = [ROOT / "tests" / "logic" / "reset_tb.sv"] + sorted((ROOT / "rtl").glob("*.sv"))
+    build = subprocess.run(["verilator", "--binary", "--timing", "-Wno-fatal", "-Wno-lint", "-Wno-style", "+define+POWER_UP",
+                            "--top-module", "reset_tb", "--Mdir", str(folder / "obj"), "-o", "power_up"]
+                           + [str(path) for path in sources],
                            capture_output=True, text=True)
     assert build.returncode == 0, build.stderr[-2000:]
     run = subprocess.run([str(folder / "obj" / "power_up")], capture_output=True, text=True)

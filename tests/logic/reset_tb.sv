@@ -4,7 +4,11 @@
 module reset_tb;
 
     logic        clk_ctl = 1'b0;
+`ifdef POWER_UP
+    logic        rst_n = 1'b0;   // low from time zero, so it has no falling edge
+`else
     logic        rst_n = 1'b1;
+`endif
     logic        up = 1'b0;
     logic [2:0]  rise = 3'b000;
     logic [2:0]  fall = 3'b000;
@@ -23,6 +27,26 @@ module reset_tb;
 
     touqgen_ctrl dut (.*);
 
+    initial begin
+        #30;
+        forever #4 clk_ctl = ~clk_ctl;
+    end
+
+`ifdef POWER_UP
+    // REGISTER DUMP
+    // Built in Verilator, which starts every variable at zero and resets only at an edge of rst_n,
+    // as the co-simulation does. Every address is read back after the release.
+    initial begin
+        repeat (4) @(negedge clk_ctl);
+        rst_n = 1'b1;
+        repeat (3) @(negedge clk_ctl);
+        for (int address = 0; address < 16; address++) begin
+            reg_addr = 4'(address);
+            #1 $display("register %0d = %0d", address, reg_rdata);
+        end
+        $finish;
+    end
+`else
     // OUTPUT CHECK
     localparam int OUTPUTS = 9;
     logic [OUTPUTS-1:0] unknown = '0;
@@ -52,11 +76,6 @@ module reset_tb;
     logic [3:0] probe_known = 4'b0110;
 
     initial begin
-        #30;
-        forever #4 clk_ctl = ~clk_ctl;
-    end
-
-    initial begin
         if (!$isunknown(probe_x) || !$isunknown(probe_z) || $isunknown(probe_known)) begin
             $display("reset test cannot run: the unknown check does not work");
             $fatal(1);
@@ -81,5 +100,6 @@ module reset_tb;
         $display("unknown_outputs = %0d", count_unknown());
         $finish;
     end
+`endif
 
 endmodule
