@@ -334,7 +334,7 @@ module touqgen_fine_loop #(
                 phase <= (phase == LAST_PHASE) ? 3'd0 : phase + 3'd1;
                 if (phase == LAST_PHASE) begin
                     votes <= 2'd0;
-                end else if (phase + 3'd1 > FIRST_VOTE) begin  // phase >= FIRST_VOTE, also when that is 0
+                end else if (phase + 3'd1 > FIRST_VOTE) begin  // phase >= FIRST_VOTE, which lint calls constant at 0
                     votes <= votes + {1'b0, up};
                 end
             end else begin
