@@ -37,18 +37,24 @@ module touqgen_fine_loop #(
 );
 
     // Locked steps come once every LOOP_DELAY + 1 cycles, on a vote of the last four decisions, so
-    // that two of them were taken after the previous step whatever the loop delay.
-    localparam logic [2:0] LAST_PHASE = 3'(LOOP_DELAY);
-    localparam logic [2:0] FIRST_VOTE = 3'(LOOP_DELAY - 3);
+    // that two of them were taken after the previous step whatever the loop delay. A tie holds the
+    // code at a loop delay of 3. At 4 a held tie would keep each code of the limit cycle for two
+    // periods of five cycles, too long for the fast loss check, so there a tie whose two decisions
+    // under the current code agree follows them.
+    localparam logic [2:0] LAST_PHASE        = 3'(LOOP_DELAY);
+    localparam logic [2:0] FIRST_VOTE        = 3'(LOOP_DELAY - 3);
+    localparam bit         TIE_FOLLOWS_FRESH = (LOOP_DELAY > 3);
 
-    // Runs of same-sign decisions. The locked limit cycle makes runs of up to two vote periods
-    // (LIMIT_RUN), so the next decision of a run steps the code by PROBE codes at once, and a run
-    // that goes on to LOST_RUN, where the decisions have shown the probe twice, drops the lock.
-    // Noise ends a run soon after the probe, which is then taken back. The run that dropped the
-    // lock goes on at two codes a cycle until the decisions turn. Runs start with the first fresh
-    // decision after a code load.
-    localparam logic [4:0] LIMIT_RUN = 5'(2 * LOOP_DELAY + 2);
-    localparam logic [4:0] LOST_RUN  = LIMIT_RUN + 5'(LOOP_DELAY) + 5'd2;
+    // Runs of same-sign decisions. The locked limit cycle makes runs of up to LIMIT_RUN decisions.
+    // A run that reaches PROBE_RUN steps the code by PROBE codes at once, and one that goes on to
+    // LOST_RUN, where the decisions have shown the probe twice, drops the lock. LOST_RUN keeps the
+    // drop within 16 cycles of a step, of which the detector's retiming, the synchronizer and the
+    // lock flag take 3. Noise ends a run soon after the probe, which is then taken back. The run
+    // that dropped the lock goes on at two codes a cycle until the decisions turn. Runs start with
+    // the first fresh decision after a code load.
+    localparam logic [4:0] LIMIT_RUN = TIE_FOLLOWS_FRESH ? 5'(LOOP_DELAY + 1) : 5'(2 * LOOP_DELAY + 2);
+    localparam logic [4:0] LOST_RUN  = 5'd13;
+    localparam logic [4:0] PROBE_RUN = LOST_RUN - 5'(LOOP_DELAY) - 5'd1;
     localparam logic [3:0] PROBE     = 4'd4;
 
     logic       searching;
@@ -56,16 +62,18 @@ module touqgen_fine_loop #(
     logic [2:0] last_bit;
     logic [2:0] phase;          // position in the vote period
     logic [1:0] votes;
+    logic       last_up;        // the decision of the cycle before
 
     logic       sar_next;
     logic       sar_end;
     logic [7:0] cleared;
     logic [7:0] kept;
     logic [2:0] vote_total;
+    logic       fresh_tie;
     logic       step_valid;
     logic       step_more;
     logic [3:0] step_size;
-    logic [LOOP_DELAY-1:0] probe_lag;  // cycles of the decision lag that took the probe
+    logic [LOOP_DELAY-1:0] probe_lag;  // cycles of the decision lag that took or gave back the probe
     logic       probed;         // this run took the probe
     logic [LOOP_DELAY-1:0] carry_lag;  // cycles of the decision lag that carried at an end
     logic       probe;
@@ -98,8 +106,9 @@ module touqgen_fine_loop #(
     assign unreachable = track && !searching && fresh && (unturned >= {coarse_step, 1'b0});
 
     // TRACKING STEP
-    // Once locked, one step is taken per vote period on a vote of four, and a tie holds the code.
+    // Once locked, one step is taken per vote period on a vote of four.
     assign vote_total = {1'b0, votes} + {2'b0, up};
+    assign fresh_tie  = TIE_FOLLOWS_FRESH && (vote_total == 3'd2) && (up == last_up);
 
     // A long run that meets an end of the fine range waits there until the decisions show the end
     // code and then carries at once, so that N can be measured from where the carry happened. The
@@ -108,7 +117,7 @@ module touqgen_fine_loop #(
     assign pinned    = up ? (fine == 8'd255 && !coarse_top) : (fine == 8'd0 && !coarse_bottom);
     assign near_end  = up ? (fine > 8'd255 - {4'd0, PROBE} && !coarse_top) :
                             (fine < {4'd0, PROBE} && !coarse_bottom);
-    assign probe     = slow && (run_next == LIMIT_RUN + 5'd1) && !near_end;
+    assign probe     = slow && (run_next == PROBE_RUN) && !near_end;
     assign end_carry = slow && (run_next > LIMIT_RUN) && pinned && (probe_lag == '0);
     assign take_back = slow && (run_next == 5'd1) && probed;
     assign held_fine = !probed ? fine : (run_up ? fine - {4'd0, PROBE} : fine + {4'd0, PROBE});
@@ -126,8 +135,8 @@ module touqgen_fine_loop #(
             end else if (end_carry) begin
                 step_valid = 1'b1;
             end else if (phase == LAST_PHASE && probe_lag == '0) begin
-                step_valid = (vote_total != 3'd2);
-                step_more  = (vote_total > 3'd2);
+                step_valid = (vote_total != 3'd2) || fresh_tie;
+                step_more  = fresh_tie ? up : (vote_total > 3'd2);
             end
         end
     end
@@ -276,7 +285,10 @@ module touqgen_fine_loop #(
             last_bit    <= '0;
             phase       <= '0;
             votes       <= '0;
+            last_up     <= 1'b0;
         end else begin
+            last_up <= up;
+
             // An N of 0 would make every tracking step count as unreachable, so it loads as 1.
             if (load_step) begin
                 coarse_step <= (load_step_value == 8'd0) ? 8'd1 : load_step_value;
@@ -353,7 +365,9 @@ module touqgen_fine_loop #(
         end else begin
             run       <= run_next;
             run_up    <= up;
-            probe_lag <= {probe_lag[LOOP_DELAY-2:0], probe};
+            // The decisions in the lag of a probe given back were taken under the probe, and the
+            // vote counting them would step away from the lock.
+            probe_lag <= {probe_lag[LOOP_DELAY-2:0], probe || take_back};
             carry_lag <= {carry_lag[LOOP_DELAY-2:0], end_carry};
             probed    <= (probed || probe) && (run_next != 5'd1);
             sprinting <= (sprinting || (slow && run_lost)) && (run_next != 5'd1);

@@ -59,10 +59,10 @@ The sequencer picks one of three sequences whenever it restarts.
 
 The window's rule decides lock: `locked` rises at the end of a window whose share of up decisions lies within 15 to 85 %, and falls at the end of one outside 5 to 95 %. A faster check runs beside it.
 
-- Once locked, the fine code takes one step per vote period of LOOP_DELAY + 1 cycles, on a vote of the last four decisions of the period. A tie holds the code.
-- The locked limit cycle makes runs of at most two vote periods of decisions of the same sign (8 at a loop delay of 3). The next decision of a run moves the fine code by a probe of 4 codes in the run's direction.
-- Detector noise ends a run soon after the probe, and the probe is taken back when the run turns.
-- A run that goes on until the decisions have shown the probe twice (13 decisions at a loop delay of 3) drops `locked` at once, within 16 controller cycles of a step that the loop cannot absorb, and the window starts again.
+- Once locked, the fine code takes one step per vote period of LOOP_DELAY + 1 cycles, on a vote of the last four decisions of the period. At a loop delay of 3 a tie holds the code. At 4 a tie follows the last two decisions when they agree, because they are the ones taken under the current code.
+- The locked limit cycle makes runs of at most 8 decisions of the same sign at a loop delay of 3 (two vote periods) and 5 at 4 (one vote period).
+- A run's 13th decision drops `locked` at once, and the window starts again. By then the decisions have shown a probe twice, which moves the fine code by 4 codes in the run's direction at the 9th decision at a loop delay of 3 and at the 8th at 4. Together with 3 cycles for the detector's retiming, the synchronizer and the lock flag, this drops `locked` within 16 controller cycles of a step that the loop cannot absorb.
+- Detector noise ends a run soon after the probe, and the probe is taken back when the run turns. The vote waits out the loop delay after the probe is taken back, because those decisions were taken under the probe.
 - Runs start with the first decision taken under the codes of the last load.
 - The run that dropped the lock then steps two fine codes a cycle until the decisions turn. Out of lock every other run steps one code a cycle. A step that tracking can reach, such as a supply step within the ±5 % range, is tracked and locks again without a search.
 
