@@ -22,11 +22,15 @@ setup:
 build: $(COSIM) $(MODELS)
 
 # ngspice's vlnggen names the library after the first .v file and builds in the current folder.
+# It exits 0 when Verilator or the compiler fails, so the old library is removed first and the
+# log is searched for errors.
 $(COSIM): cosim/touqgen_cosim.v $(RTL)
 	mkdir -p build/cosim
+	rm -f $@
 	cd build/cosim && rm -rf touqgen_cosim_obj_dir && \
 	  ngspice vlnggen $(abspath cosim/touqgen_cosim.v) $(abspath $(RTL)) > vlnggen.log 2>&1 || \
 	  { tail -20 vlnggen.log; exit 1; }
+	! grep -E '%Error|error:|\*\*\*' build/cosim/vlnggen.log
 	test -f $@
 
 build/models/%.osdi: models/%.va
