@@ -565,13 +565,12 @@ def main():
         codes = [side * code for code in range(0, duty.DUTY_TOP, TABLE_STEP)] + [side * duty.DUTY_TOP]
         table = receiver_table(corner, fin_mhz, codes)
         path = table["path"]
-        estimate = lambda code: duty_in_pct / 100 + path.share(code) - table["reference"]  # noqa: E731
-        first = duty.rtl_search(lambda code: estimate(code) > 0.5, lambda code: estimate(code) > 0.5).code
+        first = duty.table_search(path, table["reference"], duty_in_pct).result.code
         print(f"line code ({coarse}, {fine}); receiver table at {len(codes)} codes, code {first} from the table alone; "
               f"{cpu_minutes():.2f} CPU minutes so far")
 
         # FIRST RUN
-        preset = (estimate(first) * vdd,) * 3
+        preset = (duty.table_duty(path, table["reference"], duty_in_pct, first) * vdd,) * 3
         stop = RESET_NS * 1e-9 + 200 * period
         session = Session(deck(corner, parents, fin_mhz, duty_in_pct, coarse, fine, first, stop, preset),
                           corner.folder, "first")

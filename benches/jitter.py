@@ -433,22 +433,12 @@ def run_deck(text, corner, name):
 
 
 def corrected_code(path, reference, duty_pct):
-    """Code at which the controller's duty search ends for an input duty, on a receiver table,
-    and the lowest and highest code that the search visited.
-
-    path is the table's duty.SensePath (output high time as a share of the period against the
-    code) and reference the input's own share in the table's runs.
-    """
-    visited = []
-
-    def high(code):
-        visited.append(code)
-        return duty_pct / 100 + path.share(code) - reference > 0.5
-
-    search = duty.rtl_search(high, high)
-    if search.fault:
-        raise BenchError(f"the duty search for {duty_pct:g} % input ends at a range end ({search.code})")
-    return search.code, (min(visited), max(visited))
+    """Code at which the controller's duty search ends for an input duty on a receiver table,
+    and the lowest and highest code that the search visited."""
+    search = duty.table_search(path, reference, duty_pct)
+    if search.result.fault:
+        raise BenchError(f"the duty search for {duty_pct:g} % input ends at a range end ({search.result.code})")
+    return search.result.code, (search.lowest, search.highest)
 
 
 def corrected_codes(corner, fin):

@@ -267,6 +267,36 @@ def test_garbled_sense_path_fails(codes, shares):
         duty.SensePath.fit(codes, shares)
 
 
+# SEARCH ON A RECEIVER TABLE
+
+# Output share rising 0.1 % a code from 50 % at code 0, as a 50 % input reads.
+RISING_TABLE = duty.SensePath.fit([-127, -64, 0, 64, 127], [0.5 + 0.001 * code for code in (-127, -64, 0, 64, 127)])
+
+
+def test_table_duty_adds_the_input_offset():
+    assert duty.table_duty(RISING_TABLE, 0.5, 45, 50) == pytest.approx(0.5)
+    assert duty.table_duty(RISING_TABLE, 0.49, 45, 50) == pytest.approx(0.51)
+
+
+def test_table_search_moves_against_the_input_duty_in_both_directions():
+    short = duty.table_search(RISING_TABLE, 0.5, 45)
+    long = duty.table_search(RISING_TABLE, 0.5, 55)
+    assert (short.result.code, short.lowest, short.highest) == (51, 0, 64)
+    assert (long.result.code, long.lowest, long.highest) == (-49, -65, 0)
+    assert not short.result.fault and not long.result.fault
+
+
+def test_table_search_flags_an_input_beyond_the_range():
+    assert duty.table_search(RISING_TABLE, 0.5, 30).result.fault
+    assert duty.table_search(RISING_TABLE, 0.5, 70).result.fault
+
+
+@pytest.mark.parametrize("reference, duty_pct", [(float("nan"), 45), (0.5, float("inf"))])
+def test_table_search_refuses_a_garbled_reference_or_duty(reference, duty_pct):
+    with pytest.raises(DutyError):
+        duty.table_search(RISING_TABLE, reference, duty_pct)
+
+
 # AVERAGER PRESET
 
 def ladder_run(rc, start, source, stop, points=4000):

@@ -331,6 +331,39 @@ class SensePath:
         return float(np.interp(code, codes, shares))
 
 
+# SEARCH ON A RECEIVER TABLE
+
+@dataclass(frozen=True)
+class TableSearch:
+    result: SearchResult
+    lowest: int  # lowest code that the search visited
+    highest: int  # highest code that the search visited
+
+
+def table_duty(path, reference, duty_pct, code):
+    """Output duty as a share of the period that a receiver table gives for an input duty at a code.
+
+    path is the table's SensePath (output high time as a share of the period against the code),
+    and reference the input's own share in the table's runs.
+    """
+    share = duty_pct / 100 + path.share(code) - reference
+    if not np.isfinite(share):
+        raise DutyError(f"the receiver table gives no output duty at code {code} for {duty_pct} % input")
+    return share
+
+
+def table_search(path, reference, duty_pct):
+    """The duty loop's search on a receiver table for an input duty, with the span of codes it visited."""
+    visited = []
+
+    def high(code):
+        visited.append(code)
+        return table_duty(path, reference, duty_pct, code) > 0.5
+
+    result = rtl_search(high, high)
+    return TableSearch(result, min(visited), max(visited))
+
+
 # AVERAGER LADDER
 # The averager is a ladder of equal rsil and cap_cmim sections. Its slowest mode (about
 # 35 ns at typical) is far longer than a short transistor run, so a run's decisions are
