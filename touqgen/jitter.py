@@ -113,7 +113,7 @@ def _fine_grid(source):
     blend = np.zeros((FINE_POINTS, source.offsets.size))
     blend[np.arange(FINE_POINTS), index] = 1 - share
     blend[np.arange(FINE_POINTS), index + 1] = share
-    return grid, weights, blend
+    return grid, weights, blend, (index, share)
 
 
 def _density_at(freq, density, wanted):
@@ -140,7 +140,7 @@ def white_psd(source, fin, plateau):
     period = 1 / fin
     if source.offsets[-1] - source.offsets[0] > period:
         raise JitterError(f"a window of {(source.offsets[-1] - source.offsets[0]) * 1e12:.0f} ps is longer than the period")
-    grid, weights, blend = _fine_grid(source)
+    grid, weights, blend, _ = _fine_grid(source)
     isf = blend @ source.isf
     level = blend @ np.asarray(plateau, dtype=float)
     return period * np.sum(weights * isf ** 2 * level)
@@ -157,18 +157,22 @@ def coloured_psd(source, fin, density, analysis_freq):
     analysis_freq = np.asarray(analysis_freq, dtype=float)
     if np.any(analysis_freq <= 0) or np.any(analysis_freq > fin / 2 * (1 + 1e-9)):
         raise JitterError("analysis frequencies must lie in (0, fin/2]")
-    grid, weights, blend = _fine_grid(source)
+    grid, weights, blend, (index, share) = _fine_grid(source)
     isf = blend @ source.isf
     top = int(np.ceil(source.freq[-1] / fin)) + 1
-    folds = np.arange(-top, top + 1)
+    folds = np.arange(-top, top + 1) * fin
+    amplitude = np.sqrt(_density_at(source.freq, density, analysis_freq[:, None] + folds))
+    # The phase at f + m*fin splits into a factor of f and a factor of the fold.
+    by_freq = np.exp(-2j * np.pi * np.outer(grid, analysis_freq)) * (weights * isf)[:, None]
+    by_fold = np.exp(-2j * np.pi * np.outer(grid, folds))
+    # Each fine point blends two offsets. Plain products keep this off the threaded BLAS, which
+    # spins on small products on a shared machine.
+    weight = share[:, None]
     psd = np.zeros(analysis_freq.size)
-    for index, freq in enumerate(analysis_freq):
-        nu = freq + folds * fin
-        amplitude = np.sqrt(_density_at(source.freq, density, nu))
-        amplitude_fine = blend @ amplitude
-        phase = np.exp(-2j * np.pi * np.outer(grid, nu))
-        spectrum = np.sum((weights * isf)[:, None] * amplitude_fine * phase, axis=0)
-        psd[index] = np.sum(np.abs(spectrum) ** 2)
+    for point, rows in enumerate(np.moveaxis(amplitude, 1, 0)):
+        amplitude_fine = (1 - weight) * rows[index] + weight * rows[index + 1]
+        spectrum = np.sum(by_freq[:, point, None] * amplitude_fine * by_fold, axis=0)
+        psd[point] = np.sum(np.abs(spectrum) ** 2)
     return psd
 
 
