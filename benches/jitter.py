@@ -35,6 +35,8 @@ CLEAN_CYCLES = 4            # short clean run that places the windows
 SETTLE_CYCLES = 8           # kicked run, before the first kick
 CLEAN_EVERY = 4             # every fourth kicked-run cycle carries no kick
 OFFSETS = 10                # kicks a node and edge direction, 8 moved the figure by up to 8 %
+SPARSE = ("line", "buffer")  # kicked at every other offset, which moved the figure by under 0.001 ps
+SHARED = ("line", "buffer")  # noise of the first input duty serves the second, 0.0003 ps apart
 GROUPS = 4                  # nodes kicked on one edge are four path nodes apart
 KICK_PS = 3                 # half width of the triangular kick
 WINDOW_BEFORE = 2.0         # window start, in 10-to-50% times before the crossing
@@ -240,11 +242,19 @@ def schedule():
     return kicked, clean, cycle + 3
 
 
+def kicked_at(index, offset):
+    """Whether path node `index` is kicked at an offset; the line's and buffer's sensitivities
+    are smooth enough to take every other offset and interpolate between them."""
+    return PATH[index][1] not in SPARSE or offset % 2 == 0
+
+
 def kick_sources(edges, period, kicked):
     pulses = {index: [] for index in range(1, len(PATH))}
     width = KICK_PS * 1e-12
     for cycle, group, offset in kicked:
         for index in range(1 + group, len(PATH), GROUPS):
+            if not kicked_at(index, offset):
+                continue
             charge = PATH[index][2]
             for edge in DIRECTIONS:
                 window = edges[edge]["nodes"][index]
@@ -289,12 +299,15 @@ def sensitivities(wave, edges, corner, period, kicked, clean):
             group = (index - 1) % GROUPS
             values = np.full(OFFSETS, np.nan)
             for cycle, (kick_group, offset) in kicked_cycles.items():
-                if kick_group != group:
+                if kick_group != group or not kicked_at(index, offset):
                     continue
                 try:
                     values[offset] = (relative[measured][cycle] - relative[upstream][cycle]) / PATH[index][2]
                 except KeyError as missing:
                     raise BenchError(f"cycle {missing} of {NODES[index]} was not simulated far enough") from None
+            kicks = np.array([kicked_at(index, offset) for offset in range(OFFSETS)])
+            positions = np.arange(OFFSETS)
+            values[~kicks] = np.interp(positions[~kicks], positions[kicks], values[kicks])
             shifts[(index, edge)] = values
     return shifts
 
@@ -498,14 +511,27 @@ def noise_grid(edges, period, cycle):
     return origin, step, grid
 
 
-def noise_run(corner, case, wave, edges, cycle):
+def noise_run(corner, case, wave, edges, cycle, earlier=None):
     """Noise densities at the bias points of every window, keyed by (node index, edge).
 
     Returns the frequencies, {key: (offsets from the edge's input crossing in s, densities, a
     row an offset)}, and the same for the ramps of BIAS_TARGETS with the starving bias shorted.
+    earlier is (edges, frequencies, densities) of another input duty, from which the line's and
+    buffer's nodes take theirs, moved by the shift of each node's crossing. Past the receiver's
+    output both duties run the same waveform, so every bias point holds the same voltages.
     """
     period = 1 / case.fin
     origin, step, grid = noise_grid(edges, period, cycle)
+    found, shorted = {}, {}
+    if earlier is not None:
+        earlier_edges, earlier_freq, earlier_found = earlier
+        for (index, edge) in [key for key in grid if PATH[key[0]][1] in SHARED]:
+            shift = edges[edge]["nodes"][index]["crossing"] - earlier_edges[edge]["nodes"][index]["crossing"]
+            offsets, density = earlier_found[(index, edge)]
+            window = edges[edge]["nodes"][index]
+            inside = (offsets + shift > window["low"]) & (offsets + shift < window["high"])
+            found[(index, edge)] = (offsets[inside] + shift, density[inside])
+            del grid[(index, edge)]
     wanted = sorted({(point, index, edge) for (index, edge), points in grid.items() for point in points})
     wanted += [(point, index, edge, "shorted") for point, index, edge in wanted if index in BIAS_TARGETS]
     states = []
@@ -520,7 +546,8 @@ def noise_run(corner, case, wave, edges, cycle):
     spectra.unlink(missing_ok=True)
     run_deck(noise_deck(corner, case, states, preset), corner, "jitter_noise")
     freq, density = read_spectra(spectra, len(states))
-    found, shorted = {}, {}
+    if earlier is not None and not np.array_equal(freq, earlier_freq):
+        raise BenchError("the two input duties' noise runs have different frequency grids")
     for (index, edge), points in grid.items():
         start = edges[edge]["input"] + cycle * period
         offsets = origin + np.array(points) * step - start
@@ -603,6 +630,7 @@ class Result:
     rows: list
     peak: float
     edge_ratio: float
+    noise: tuple            # edges, frequencies and densities of the noise run
 
     def rms_ps(self, edge, sources, parts=("white", "flicker")):
         total = sum(self.psd[edge][(source, part)] for source in sources for part in parts)
@@ -617,13 +645,13 @@ class Result:
         return jitter.removed_share(self.rms_ps(edge, ["receiver"]), self.rms_ps(edge, ["receiver_shorted"]))
 
 
-def measure_case(corner, case):
+def measure_case(corner, case, earlier=None):
     edges = clean_run(corner, case)
     shifts, wave, cycle = kicked_run(corner, case, edges)
-    freq, densities, shorted = noise_run(corner, case, wave, edges, cycle)
+    freq, densities, shorted = noise_run(corner, case, wave, edges, cycle, earlier)
     analysis, psd, rows = combine(case.fin, edges, shifts, freq, densities, shorted)
     peak = peak_current(wave, edges, 1 / case.fin, cycle)
-    return Result(case, edges, analysis, psd, rows, peak, window_edge_ratio(shifts))
+    return Result(case, edges, analysis, psd, rows, peak, window_edge_ratio(shifts), (edges, freq, densities))
 
 
 def main():
@@ -636,7 +664,8 @@ def main():
         for duty_pct in DUTIES:
             case = Case(fin, coarse, fine, duty_pct, codes[duty_pct])
             print(f"{duty_pct:g} % input: duty code {case.code}, line code ({coarse}, {fine})", file=sys.stderr)
-            results[duty_pct] = measure_case(replace(corner, folder=corner.folder / f"duty_{duty_pct:g}"), case)
+            earlier = results[DUTIES[0]].noise if results else None
+            results[duty_pct] = measure_case(replace(corner, folder=corner.folder / f"duty_{duty_pct:g}"), case, earlier)
         worst, _ = jitter.worst({duty_pct: result.rms_ps(result.worst_edge, SOURCES)
                                  for duty_pct, result in results.items()}, DUTIES)
         report(corner, results, worst)
