@@ -35,7 +35,6 @@ CLEAN_CYCLES = 4            # short clean run that places the windows
 SETTLE_CYCLES = 8           # kicked run, before the first kick
 CLEAN_EVERY = 4             # every fourth kicked-run cycle carries no kick
 OFFSETS = 10                # kicks a node and edge direction, 8 moved the figure by up to 8 %
-SPARSE = ("line", "buffer")  # kicked at every other offset, which moved the figure by under 0.001 ps
 SHARED = ("line", "buffer")  # noise of the first input duty serves the second, 0.0003 ps apart
 GROUPS = 4                  # nodes kicked on one edge are four path nodes apart
 KICK_PS = 3                 # half width of the triangular kick
@@ -242,19 +241,11 @@ def schedule():
     return kicked, clean, cycle + 3
 
 
-def kicked_at(index, offset):
-    """Whether path node `index` is kicked at an offset; the line's and buffer's sensitivities
-    are smooth enough to take every other offset and interpolate between them."""
-    return PATH[index][1] not in SPARSE or offset % 2 == 0
-
-
 def kick_sources(edges, period, kicked):
     pulses = {index: [] for index in range(1, len(PATH))}
     width = KICK_PS * 1e-12
     for cycle, group, offset in kicked:
         for index in range(1 + group, len(PATH), GROUPS):
-            if not kicked_at(index, offset):
-                continue
             charge = PATH[index][2]
             for edge in DIRECTIONS:
                 window = edges[edge]["nodes"][index]
@@ -299,15 +290,12 @@ def sensitivities(wave, edges, corner, period, kicked, clean):
             group = (index - 1) % GROUPS
             values = np.full(OFFSETS, np.nan)
             for cycle, (kick_group, offset) in kicked_cycles.items():
-                if kick_group != group or not kicked_at(index, offset):
+                if kick_group != group:
                     continue
                 try:
                     values[offset] = (relative[measured][cycle] - relative[upstream][cycle]) / PATH[index][2]
                 except KeyError as missing:
                     raise BenchError(f"cycle {missing} of {NODES[index]} was not simulated far enough") from None
-            kicks = np.array([kicked_at(index, offset) for offset in range(OFFSETS)])
-            positions = np.arange(OFFSETS)
-            values[~kicks] = np.interp(positions[~kicks], positions[kicks], values[kicks])
             shifts[(index, edge)] = values
     return shifts
 
