@@ -13,7 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from loop import initial_conditions  # noqa: E402
 from touqgen import measure  # noqa: E402
-from touqgen.line import LineError, find_codes, stdcell_library  # noqa: E402
+from touqgen.line import LineError, Point, find_codes, register_nodesets, stdcell_library  # noqa: E402
 from touqgen.spice import ROOT, SimulationError, corner_from_env, figures_from_log, read_wrdata, run_deck  # noqa: E402
 
 CELLS = ["rx_dcc", "delay_stage", "code_driver", "out_buffer", "sense_buffer", "bbpd", "tap_sampler", "averager",
@@ -62,7 +62,8 @@ def deck(corner, fin_mhz, coarse, fine):
     sources = "\n".join(f"v{name} {name} 0 {'{vdd}' if level else 0}" for name, level in levels.items())
     loads = "\n".join(f"xload_{name} load_{name} {name} vcontroller 0 sg13g2_buf_1" for name in DECISIONS)
     includes = "\n".join(f".include {ROOT / 'circuits' / f'{name}.spice'}" for name in PARENTS)
-    conditions = "\n".join(initial_conditions(corner.vdd))
+    held = register_nodesets(Point(coarse, fine), corner.vdd, "xtop.xline.xcodes")
+    conditions = "\n".join(initial_conditions(corner.vdd) + held)
 
     return f"""touqgen supply power at the lock codes, {corner.name}, {fin_mhz:g} MHz
 .include {corner.header}
@@ -91,7 +92,7 @@ cload270 clk_270 0 40f
 {loads}
 xload_clk_ctl load_clk_ctl clk_ctl vcontroller 0 sg13g2_buf_4 ; clock tree root
 
-* PRESET AVERAGERS
+* PRESET AVERAGERS AND CODE REGISTER
 {conditions}
 
 .option method=trap

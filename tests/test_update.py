@@ -175,3 +175,35 @@ def test_bus_wave_alternates_with_real_edges():
     assert pairs[-1] == pytest.approx((3e-9 + bench.BUS_EDGE, 1.2))
     steady = bench.bus_pwl([1, 1, 1, 1], times, 1.2).split()
     assert [float(value) for value in steady[1::2]] == [1.2, 1.2]
+
+
+# CODE REGISTER LOAD
+
+def test_load_delays_from_each_falling_clock_edge():
+    loads = [10e-9, 20e-9]
+    falls = [10.03e-9, 20.03e-9]
+    crossings = [10.5e-9, 20.43e-9, 25e-9]
+    delays = update.load_delays(falls, crossings, loads, PERIOD)
+    assert delays / PS == pytest.approx([470.0, 400.0], abs=1e-6)
+
+
+def test_load_delay_of_a_line_that_moved_before_its_clock_fails():
+    with pytest.raises(MeasurementError, match="did not follow"):
+        update.load_delays([10.03e-9], [10.0e-9], [10e-9], PERIOD)
+
+
+def test_load_delay_with_a_missing_or_doubled_clock_edge_fails():
+    with pytest.raises(MeasurementError, match="one expected"):
+        update.load_delays([], [10.5e-9], [10e-9], PERIOD)
+    with pytest.raises(MeasurementError, match="one expected"):
+        update.load_delays([10.03e-9, 10.2e-9], [10.5e-9], [10e-9], PERIOD)
+    with pytest.raises(MeasurementError):
+        update.load_delays([10.03e-9], [10.5e-9], [], PERIOD)
+
+
+def test_bus_bits_spread_over_the_flow_arrivals():
+    arrivals = bench.bit_arrivals()
+    assert arrivals[0] == pytest.approx(bench.BUS_EARLIEST)
+    assert arrivals[-1] == pytest.approx(bench.BUS_LATEST)
+    assert np.all(np.diff(arrivals) >= 0)
+    assert bench.line.CODE_PORTS[-1] == "fine_7"

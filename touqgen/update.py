@@ -97,3 +97,25 @@ def worst_hit(hits):
         raise MeasurementError("no nodes to take the worst hit from")
     name = max(hits, key=lambda key: hits[key].hit)
     return name, hits[name]
+
+
+def load_delays(falls, crossings, loads, window):
+    """Time from the falling clk_ctl edge of each load to the next crossing of a bank line.
+
+    Each load must have exactly one clk_ctl fall within `window` after its nominal time, and a
+    crossing within `window` after that fall.
+    """
+    falls = np.asarray(falls, dtype=float)
+    crossings = np.sort(np.asarray(crossings, dtype=float))
+    if np.size(loads) == 0:
+        raise MeasurementError("no loads to time")
+    delays = []
+    for load in loads:
+        fall = falls[(falls >= load) & (falls < load + window)]
+        if fall.size != 1:
+            raise MeasurementError(f"{fall.size} clk_ctl falls follow the load at {load:.6e} s, one expected")
+        later = crossings[(crossings > fall[0]) & (crossings < fall[0] + window)]
+        if later.size == 0:
+            raise MeasurementError(f"the bank line did not follow the load at {load:.6e} s")
+        delays.append(later[0] - fall[0])
+    return np.array(delays)
