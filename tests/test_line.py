@@ -340,7 +340,8 @@ def test_register_clock_refuses_edges_out_of_order(rises, falls):
 
 def test_register_nodesets_hold_the_code():
     lines = line.register_nodesets(line.Point(1, 128), 1.2, "xtop.xline.xcodes")
-    assert ".nodeset v(xtop.xline.xcodes.held_coarse_0)=1.2" in lines
-    assert ".nodeset v(xtop.xline.xcodes.held_fine_7)=1.2" in lines
-    assert ".nodeset v(xtop.xline.xcodes.held_fine_6)=0" in lines
+    # the register holds each bit inverted, on its driver's input
+    assert ".nodeset v(xtop.xline.xcodes.pre_coarse_0)=0" in lines
+    assert ".nodeset v(xtop.xline.xcodes.pre_fine_7)=0" in lines
+    assert ".nodeset v(xtop.xline.xcodes.pre_fine_6)=1.2" in lines
     assert len(lines) == len(line.CODE_PORTS)

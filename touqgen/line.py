@@ -89,7 +89,7 @@ def register_nodesets(point, vdd, path="xline.xcodes"):
     A deck whose operating point finds clk_ctl high has the latches closed, and each may then
     settle either way.
     """
-    return [f".nodeset v({path}.held_{port})={vdd * level:g}" for port, level in zip(CODE_PORTS, bits(point))]
+    return [f".nodeset v({path}.pre_{port})={vdd * (1 - level):g}" for port, level in zip(CODE_PORTS, bits(point))]
 
 
 # TAP LOADS OF THE TOP LEVEL
