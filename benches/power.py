@@ -12,7 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from loop import initial_conditions  # noqa: E402
-from touqgen import measure  # noqa: E402
+from touqgen import measure, update  # noqa: E402
 from touqgen.line import LineError, Point, find_codes, register_nodesets, stdcell_library  # noqa: E402
 from touqgen.spice import ROOT, SimulationError, corner_from_env, figures_from_log, read_wrdata, run_deck  # noqa: E402
 
@@ -136,8 +136,12 @@ def analog_power(corner, fin_mhz, coarse, fine):
     if abs(line_delay - period) > period / 8:
         raise BenchError(f"line delay {line_delay * 1e12:.1f} ps is far from the period at the lock codes")
     drift = (found["second_half"] - found["first_half"]) / current * 100
+
+    # divider delay, the first part of the code register's lag in the loop model
+    falls = measure.edge_times(waves["time"], waves["v(clk_ctl)"], corner.vdd / 2, "fall", 0.1 * corner.vdd)
+    lags = update.clock_lags(rises[0], falls[falls > late], period)
     return dict(analog_mw=-current * corner.vdd * 1e3, line_error_ps=(line_delay - period) * 1e12,
-                window_drift_pct=drift)
+                window_drift_pct=drift, divider_delay_ps=float(np.mean(lags)) * 1e12)
 
 
 # CONTROLLER

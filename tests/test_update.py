@@ -207,3 +207,20 @@ def test_bus_bits_spread_over_the_flow_arrivals():
     assert arrivals[-1] == pytest.approx(bench.BUS_LATEST)
     assert np.all(np.diff(arrivals) >= 0)
     assert bench.line.CODE_PORTS[-1] == "fine_7"
+
+
+def test_clock_lags_from_the_last_edge_before_each_fall():
+    edges = [1e-9, 2e-9, 3e-9, 4e-9]
+    lags = update.clock_lags(edges, [2.4e-9, 4.7e-9], 1e-9)
+    assert lags / PS == pytest.approx([400.0, 700.0], abs=1e-6)
+
+
+def test_clock_lags_of_a_stopped_or_missing_edge_fail():
+    with pytest.raises(MeasurementError):
+        update.clock_lags([1e-9], [3e-9], 1e-9)
+    with pytest.raises(MeasurementError):
+        update.clock_lags([2e-9], [1.5e-9], 1e-9)
+    with pytest.raises(MeasurementError):
+        update.clock_lags([], [1.5e-9], 1e-9)
+    with pytest.raises(MeasurementError):
+        update.clock_lags([1e-9], [], 1e-9)

@@ -119,3 +119,21 @@ def load_delays(falls, crossings, loads, window):
             raise MeasurementError(f"the bank line did not follow the load at {load:.6e} s")
         delays.append(later[0] - fall[0])
     return np.array(delays)
+
+
+def clock_lags(edges, falls, period):
+    """Time from the last of `edges` before each of `falls` to that fall, in s.
+
+    Every fall must have an edge within one period before it, so a stopped or missing edge fails.
+    """
+    edges = np.sort(np.asarray(edges, dtype=float))
+    falls = np.asarray(falls, dtype=float)
+    if falls.size == 0 or edges.size == 0:
+        raise MeasurementError("no edges or no falls to time")
+    lags = []
+    for fall in falls:
+        before = edges[edges < fall]
+        if before.size == 0 or fall - before[-1] >= period:
+            raise MeasurementError(f"no edge within a period before the fall at {fall:.6e} s")
+        lags.append(fall - before[-1])
+    return np.array(lags)
