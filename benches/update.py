@@ -25,7 +25,7 @@ BUS_WIRE = "10f"
 # CONTROLLER BUS SKEW
 # Earliest and latest arrival of the coarse and fine outputs after the controller's clk_ctl
 # edge at the slow corner, whose 1.32 ns spread is the wider of slow and fast (0.52 ns), from
-# the routed controller's timing report (code_skew_ns of the flow at commit f397767). Every
+# the routed controller's timing report (code_skew_ns, flow run of commit f397767). Every
 # corner of this bench takes them. The bits arrive spread evenly over that interval in
 # CODE_PORTS order, so the fine MSB comes last and a change of all eight fine bits passes
 # through 0 and 255 unless the register holds them.
@@ -99,7 +99,7 @@ def update_times(start):
 
 
 def load_times(start):
-    """Falling clk_ctl edges, half a controller cycle after each update, on which the register loads."""
+    """Falling clk_ctl edges, half a controller cycle after each update, at which the register opens."""
     return [time + UPDATE_CYCLES / 2 * PERIOD for time in update_times(start)]
 
 
@@ -109,7 +109,7 @@ def bit_arrivals():
         raise BenchError(f"code arrivals {BUS_EARLIEST} to {BUS_LATEST} s are not an interval after the edge")
     if BUS_LATEST + BUS_EDGE >= UPDATE_CYCLES / 2 * PERIOD:
         raise BenchError(f"the last code bit arrives {BUS_LATEST * 1e9:.3f} ns after clk_ctl, "
-                         f"after the register loads at {UPDATE_CYCLES / 2 * PERIOD * 1e9:.3f} ns")
+                         f"after the register opens at {UPDATE_CYCLES / 2 * PERIOD * 1e9:.3f} ns")
     count = len(line.CODE_PORTS)
     return [BUS_EARLIEST + (BUS_LATEST - BUS_EARLIEST) * index / (count - 1) for index in range(count)]
 
@@ -218,7 +218,7 @@ def main():
         for name, (a, b) in case_codes.items():
             print(f"case {name}: {a} to {b}")
         print(f"controller bus: bits arrive {BUS_EARLIEST * 1e9:.3f} to {BUS_LATEST * 1e9:.3f} ns after clk_ctl, "
-              f"a spread of {(BUS_LATEST - BUS_EARLIEST) * 1e12:.0f} ps; the register loads "
+              f"a spread of {(BUS_LATEST - BUS_EARLIEST) * 1e12:.0f} ps; the register opens "
               f"{UPDATE_CYCLES / 2 * PERIOD * 1e9:.3f} ns after it")
         spice.run_deck(deck(corner, case_codes, start), folder, "update")
         loads = load_times(start)
