@@ -146,7 +146,9 @@ def range_verdict(rise, fall, active=True):
 # The register opens on the falling clk_ctl edge, which the divider makes from a tap 0 edge, and
 # the controller's next decision compares exactly the edge that left tap 0 then. The lag is from
 # that tap 0 edge to the code on the bank lines: divider, local clock, latch and driver.
-REGISTER_LAG_PS = 1210.0  # typical, 600 MHz, divider delay from the power bench and register delay from the update bench
+# At typical, 600 MHz the divider takes 555 ps (power bench) and the register and drivers 602 ps
+# (update bench, falling clk_ctl to the fine MSB's bank line), both at commit 24ed17b.
+REGISTER_LAG_PS = 1157.0
 
 
 def register_share(lag_ps, period_ps):
