@@ -145,9 +145,9 @@ def range_verdict(rise, fall, active=True):
 # CODE REGISTER
 # The register opens on the falling clk_ctl edge, which the divider makes from a tap 0 edge, and
 # the controller's next decision compares exactly the edge that left tap 0 then. The lag is from
-# that tap 0 edge to the code on the bank lines: divider, local clock, latch and driver.
-# At typical, 600 MHz the divider takes 555 ps (power bench) and the register and drivers 602 ps
-# (update bench, falling clk_ctl to the fine MSB's bank line), both at commit 24ed17b.
+# that tap 0 edge to the code on the bank lines: divider, local clock, clocked input stage and driver.
+# At typical, 600 MHz the divider takes 555 ps (power bench, commit 559ea53) and the register and
+# drivers 602 ps (update bench, falling clk_ctl to the fine MSB's bank line, commit 24ed17b).
 REGISTER_LAG_PS = 1157.0
 
 
