@@ -196,7 +196,7 @@ def search_control(fine, step, vdd):
         ]
     # the code register opens just after the boundary and holds the new code from a period on
     lines += [
-        "let clock_fall = $boundary + 10p",
+        "let clock_fall = $boundary + 1e-11",
         f"let clock_low = clock_fall + {line.REGISTER_EDGE:.4g}",
         f"let clock_rise = clock_fall + {PERIOD:.6g}",
         f"let clock_high = clock_rise + {line.REGISTER_EDGE:.4g}",
