@@ -12,7 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from touqgen import duty, measure, model_bench  # noqa: E402
-from touqgen.line import LineError, find_codes_near, stdcell_library  # noqa: E402
+from touqgen.line import LineError, nearby_codes, stdcell_library  # noqa: E402
 from touqgen.model import ModelError  # noqa: E402
 from touqgen.spice import (ERROR_PATTERNS, ROOT, SimulationError, corner_from_env, read_wrdata,  # noqa: E402
                            run_deck, spiceinit_text)
@@ -560,7 +560,7 @@ def main():
     try:
         # LINE AND RECEIVER
         parents = parents_snapshot(corner.folder)
-        coarse, fine = find_codes_near(period * 1e12, corner, name="duty_codes")
+        coarse, fine, _ = nearby_codes(period * 1e12, corner, name="duty_codes", refine=True)
         side = 1 if duty_in_pct <= 50 else -1
         codes = [side * code for code in range(0, duty.DUTY_TOP, TABLE_STEP)] + [side * duty.DUTY_TOP]
         table = receiver_table(corner, fin_mhz, codes)

@@ -30,9 +30,19 @@ MAX_TRIALS = 10
 # The running line at its lock codes is about 11 ps shorter than the sweep's isolated edge at
 # typical. The first code allows for it, which only saves a segment of the search.
 SWEEP_EXCESS = 11e-12
-# Detector offsets of the spacing samples at typical centred near 1.5 ps, where the detector's
-# decision load adds to its own. The search aims there first, which only steers it.
-OFFSET_GUESS = 1.5e-12
+# Detector offsets of the 90 spacing samples of commit e86c470 averaged -0.38, -0.31 and
+# -0.30 ps at typical, slow and fast, with a sigma of 1.7 to 1.9 ps. The search aims there
+# first, which only steers it.
+OFFSET_GUESS = -0.3e-12
+
+# START OF THE SEARCH
+# The code sweep's decks draw other mismatch than the sample's own deck, so a sweep tells a
+# sample no more than the nominal run does. At its own supply and temperature, 600 MHz, a
+# run starts from the short-side code of its corner's nominal run (spacing runs of commit
+# e86c470) with the step of that run's sweep. A stale code only costs segments.
+NOMINAL_MHZ = 600
+NOMINAL_CODES = {"typ": (7, 100), "slow": (0, 138), "fast": (17, 131)}
+NOMINAL_STEP = {"typ": 0.97e-12, "slow": 1.31e-12, "fast": 0.765e-12}
 OUTPUT_LOAD = "40f"
 
 # Detector, sampler and divider inputs that hang on the taps and the receiver output in the
@@ -266,6 +276,14 @@ def build_deck(corner, coarse, fine, step):
     return "\n".join(lines)
 
 
+def start_codes(corner):
+    """Coarse code, first fine code and fine step in s of the search."""
+    if FIN_MHZ == NOMINAL_MHZ and corner.name in NOMINAL_CODES and line.at_own_point(corner):
+        return (*NOMINAL_CODES[corner.name], NOMINAL_STEP[corner.name])
+    coarse, fine, step = line.nearby_codes(PERIOD * 1e12, corner, "spacing_codes")
+    return coarse, min(line.FINE_TOP, fine + round(SWEEP_EXCESS / step)), step
+
+
 # FIGURES
 
 def run_edges(folder, vdd):
@@ -302,10 +320,7 @@ def measure_run(log, corner):
 def main():
     corner = spice.corner_from_env(cells=CELLS)
     try:
-        # The code sweep comes from decks of its own, which draw other mismatch than this
-        # deck, so its fine code and step only start the search.
-        coarse, fine, step = line.nearby_codes(PERIOD * 1e12, corner, "spacing_codes")
-        fine = min(line.FINE_TOP, fine + round(SWEEP_EXCESS / step))
+        coarse, fine, step = start_codes(corner)
         log = spice.run_deck(build_deck(corner, coarse, fine, step), corner.folder, "spacing")
         lock_fine, result = measure_run(log, corner)
     except (spice.SimulationError, line.LineError, measure.MeasurementError, BenchError, OSError) as error:

@@ -182,6 +182,52 @@ def test_nearby_codes_move_the_segment_either_way(tmp_path, monkeypatch, scale, 
     assert len(points) == swept
 
 
+@pytest.mark.parametrize("target_ps", [1405.0, 1667.0, 3100.0])
+def test_refined_codes_hit_the_target_with_one_more_run(tmp_path, monkeypatch, target_ps):
+    calls = simulated_line(tmp_path, monkeypatch)
+    coarse, fine, step = line.nearby_codes(target_ps, fake_corner(tmp_path), refine=True)
+    assert calls[-1] == "line_near_refine" and calls.count("line_near_refine") == 1
+    assert abs(straight(coarse, fine) * 1e12 - target_ps) <= 0.5
+    assert (coarse, fine) == line.find_codes(target_ps, fake_corner(tmp_path))
+    assert step == pytest.approx(FINE, rel=1e-9)
+
+
+def test_refine_finds_the_fine_code_that_the_grid_misses(tmp_path, monkeypatch):
+    # inside the fine range the line is twice as steep as its ends say
+    def sweep(points, corner, name="line_sweep"):
+        bent = {}
+        for point in points:
+            delay = straight(point.coarse, point.fine)
+            if point.fine not in (0, 255):
+                delay += (point.fine - 128) * FINE
+            bent[point] = delay
+        return bent
+
+    monkeypatch.setattr(line, "sweep", sweep)
+    target_ps = 1000 + 7 * 80 + 60.0
+    rough = line.nearby_codes(target_ps, fake_corner(tmp_path))
+    coarse, fine, step = line.nearby_codes(target_ps, fake_corner(tmp_path), refine=True)
+    assert rough[:2] == (6, 140)
+    assert (coarse, fine) == (6, 134)
+    assert step == pytest.approx(2 * FINE, rel=1e-9)
+
+
+def test_refine_fails_on_a_fine_code_that_lowers_the_delay(tmp_path, monkeypatch):
+    def sweep(points, corner, name="line_sweep"):
+        return {p: straight(p.coarse, p.fine if p.fine in (0, 255) else 255 - p.fine) for p in points}
+
+    monkeypatch.setattr(line, "sweep", sweep)
+    with pytest.raises(line.LineError):
+        line.nearby_codes(1667.0, fake_corner(tmp_path), refine=True)
+
+
+def test_own_point_needs_the_named_supply_and_temperature():
+    assert line.at_own_point(SimpleNamespace(name="slow", vdd=1.14, temp=125.0))
+    assert not line.at_own_point(SimpleNamespace(name="slow", vdd=1.2, temp=125.0))
+    assert not line.at_own_point(SimpleNamespace(name="slow", vdd=1.14, temp=25.0))
+    assert not line.at_own_point(SimpleNamespace(name="nokit", vdd=1.2, temp=25.0))
+
+
 # LOCK-LIKE CODE
 
 def test_lock_point_takes_fine_near_mid_range():

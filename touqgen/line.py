@@ -41,10 +41,15 @@ def bits(point):
     return [(point.coarse >> k) & 1 for k in range(COARSE_BITS)] + [(point.fine >> k) & 1 for k in range(FINE_BITS)]
 
 
+def at_own_point(corner):
+    """True for a named corner at its own supply and temperature."""
+    own = spice.CORNERS.get(corner.name)
+    return bool(own) and (own["vdd"], own["temp"]) == (corner.vdd, getattr(corner, "temp", None))
+
+
 def stage_guess_ns(point, corner):
     """Stage delay guess at a point. A corner moved off its own supply or temperature takes the slow guess."""
-    own = spice.CORNERS.get(corner.name)
-    if own and corner.name in DELAY_GUESS_NS and (own["vdd"], own["temp"]) == (corner.vdd, getattr(corner, "temp", None)):
+    if corner.name in DELAY_GUESS_NS and at_own_point(corner):
         bottom, top = DELAY_GUESS_NS[corner.name]
     else:
         bottom, top = DELAY_GUESS_NS["slow"]
@@ -483,55 +488,27 @@ def find_codes(target_ps, corner, name="line_find"):
         raise LineError(f"{target_ps:.1f} ps is outside the line's range {lows[0] * 1e12:.1f} to {highs[-1] * 1e12:.1f} ps")
 
     coarse, fine = _choose(target, [(_interpolate(c, grid, lows), _interpolate(c, grid, highs)) for c in range(COARSE_TOP + 1)])
-    return coarse, _refine(target, coarse, fine, corner, name)
-
-
-def find_codes_near(target_ps, corner, name="line_near", tries=3):
-    """(coarse, fine) whose line delay is nearest target_ps, from the stage delay guess and a few short runs.
-
-    Each try runs one coarse code at both fine ends and moves to the coarse code at which the
-    fine code would lie nearest mid-range, as find_codes chooses. A last run refines the fine
-    code at three codes.
-    """
-    target = target_ps * 1e-12
-    total = COARSE_TOP * COARSE_STEP + FINE_TOP
-    bottom, top = (stage_guess_ns(Point(*end), corner) for end in ((0, 0), (COARSE_TOP, FINE_TOP)))
-    share = (target_ps / 4e3 - bottom) / (top - bottom)
-    coarse = min(COARSE_TOP, max(0, round((share * total - FINE_TOP / 2) / COARSE_STEP)))
-    visited = set()
-    for attempt in range(tries):
-        visited.add(coarse)
-        ends = sweep([Point(coarse, 0), Point(coarse, FINE_TOP)], corner, f"{name}_coarse{coarse}")
-        low, high = ends[Point(coarse, 0)], ends[Point(coarse, FINE_TOP)]
-        if high <= low:
-            raise LineError(f"fine code does not raise the delay at coarse {coarse}")
-        fine = (target - low) / (high - low) * FINE_TOP
-        step = min(COARSE_TOP, max(0, coarse + round((fine - FINE_TOP / 2) / COARSE_STEP))) - coarse
-        if step == 0 or attempt == tries - 1 or coarse + step in visited:
-            break
-        coarse += step
-    if not 0 <= fine <= FINE_TOP:
-        raise LineError(f"{target_ps:.1f} ps is outside coarse code {coarse}'s range {low * 1e12:.1f} to {high * 1e12:.1f} ps")
-    return coarse, _refine(target, coarse, _fine_for(target, low, high), corner, name)
+    return coarse, _refine(target, coarse, fine, corner, name)[0]
 
 
 def _refine(target, coarse, fine, corner, name):
-    """Fine code at a coarse code nearest the target delay, from a run at three fine codes around `fine`."""
+    """Fine code at a coarse code nearest the target delay, and the fine step in s there, from a run at three fine codes around `fine`."""
     trial = sorted({max(0, fine - 16), fine, min(FINE_TOP, fine + 16)})
     second = sweep([Point(coarse, f) for f in trial], corner, name + "_refine")
     delays = [second[Point(coarse, f)] for f in trial]
     slope = (delays[-1] - delays[0]) / (trial[-1] - trial[0])
     if slope <= 0:
         raise LineError(f"fine code does not raise the delay at coarse {coarse}")
-    return min(FINE_TOP, max(0, round(fine + (target - _interpolate(fine, trial, delays)) / slope)))
+    return min(FINE_TOP, max(0, round(fine + (target - _interpolate(fine, trial, delays)) / slope))), slope
 
 
-def nearby_codes(target_ps, corner, name="line_near"):
+def nearby_codes(target_ps, corner, name="line_near", refine=False):
     """(coarse, fine, fine step in s) for a target delay, from one segment of the preset grid.
 
     The choice is find_codes' own, but only the two grid codes whose mid-range delays bracket
-    the target are swept, and the fine code is not refined. The segment starts from the
-    corner's stage delay guess and moves until it brackets the target or reaches an end.
+    the target are swept. The segment starts from the corner's stage delay guess and moves
+    until it brackets the target or reaches an end. With refine, one more run at three fine
+    codes of the chosen coarse code sets the fine code and the step.
     """
     target = target_ps * 1e-12
     if not target > 0:
@@ -563,4 +540,7 @@ def nearby_codes(target_ps, corner, name="line_near"):
     bottom, top = ends[offset]
     if not top > bottom:
         raise LineError(f"fine code does not raise the delay at coarse {pair[0] + offset}")
+    if refine:
+        fine, slope = _refine(target, pair[0] + offset, fine, corner, name)
+        return pair[0] + offset, fine, slope
     return pair[0] + offset, fine, (top - bottom) / FINE_TOP
