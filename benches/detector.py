@@ -32,9 +32,11 @@ TAP_LOAD_FF = 120
 # the averager's lag (0.8 % at typical, 2 % at slow) plus the comparator's own offset (about 1 % of
 # duty, one sigma) away from the balance. A detector outside the span fails the run. A chop
 # state decides once in eight input cycles, so one decision steps the duty by about 0.33 %.
-# Decisions during the hold are left out, because the averager is still leaving its preset.
+# The averager is preset within about 0.2 % of its level at LOW_PCT, and the rest decays over
+# the hundred or more ramp cycles before the first crossing, so the hold only covers the
+# comparator's first two clocks, whose decisions are left out.
 LOW_PCT, HIGH_PCT = 46.5, 55.5
-HOLD_CYCLES = 24
+HOLD_CYCLES = 8
 RAMP_CYCLES = 220
 TAIL_CYCLES = 8
 WAVES = ["tap", "sense", "clk_0", "clk_ctl", "chop", "duty_hi", "xdetector.average", "xdetector.vmid"]
@@ -48,12 +50,14 @@ WAVES = ["tap", "sense", "clk_0", "clk_ctl", "chop", "duty_hi", "xdetector.avera
 # later crossing is sized from a lag guess for the corner, and the run fails when the measured
 # lag shows that the falling crossings came too soon.
 LAG_GUESS_PCT = {"typ": 1.0, "fast": 1.0, "slow": 2.4}
-TURN_LAGS = 2.5            # rise past the later rising crossing before the turn, in lag guesses
+TURN_LAGS = 2.2            # rise past the later rising crossing before the turn, in lag guesses
 SETTLED_LAGS = 4.0         # least fall from the turn to either falling crossing, in measured lags
 END_DECISIONS = 2          # low decisions of each chop state after the turn that end the run
 TAIL_EDGES = 2             # comparator clock edges recorded after the last decision
 AHEAD_CYCLES = 16          # input cycles given to the source at each pause after the turn
 PROMPT = re.compile(r"^ngspice \d+ -> ")  # the echo of each command in pipe mode
+SYNC_FLOP = "sg13g2_dfrbp_1"
+SYNC_PORTS = {"D": "duty_hi", "CLK": "clk_ctl"}
 
 
 def clock_points(duties, period, edge, vdd, first=0):
@@ -133,6 +137,27 @@ class PausedRun:
         self.log.close()
 
 
+def flop_inputs(cell, ports, name, supply, library=None):
+    """Gate-only copies of a kit cell's devices on the given ports ({port: net}), drains and sources on their rail."""
+    text = Path(library or stdcell_library()).read_text()
+    found = re.search(rf"^\.subckt {cell} (.*?)$(.*?)^\.ends", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not found:
+        raise SimulationError(f"the kit's cell library holds no {cell}")
+    missing = set(ports) - set(found[1].split())
+    if missing:
+        raise SimulationError(f"{cell} has no port {', '.join(sorted(missing))}")
+    lines = []
+    for words in (text_line.split() for text_line in found[2].splitlines()):
+        if len(words) < 6 or words[5] not in ("sg13_lv_nmos", "sg13_lv_pmos") or words[2] not in ports:
+            continue
+        rail = "0" if words[5] == "sg13_lv_nmos" else supply
+        sizes = [word for word in words[6:] if not word.lower().startswith("m=")]
+        lines.append(f"x{name}_{words[0][1:].lower()} {rail} {ports[words[2]]} {rail} {rail} {words[5]} {' '.join(sizes)}")
+    if {line.split()[2] for line in lines} != set(ports.values()):
+        raise SimulationError(f"{cell} has no device gate on every one of {', '.join(ports)}")
+    return lines
+
+
 def deck(corner, duties):
     vdd = corner.vdd
     period = 1e-6 / FIN_MHZ
@@ -186,7 +211,12 @@ xcontrol clk_ctl control vlogic 0 sg13g2_buf_4
 vreset reset_level 0 pwl(0 0 {RESET_NS}n 0 {RESET_NS + 0.05}n {{vdd}})
 xreset rst_n reset_level vlogic 0 sg13g2_buf_1
 xchop chop chop_b clk_ctl chop_b rst_n vlogic 0 sg13g2_dfrbp_1
-xsync sync sync_b clk_ctl duty_hi rst_n vlogic 0 sg13g2_dfrbp_1
+
+* SYNCHRONIZER INPUTS
+* The synchronizer flop's output goes nowhere in the bench, so only the devices on its data
+* and clock inputs are kept, as gate-only copies. rst_n is static after reset. The whole flop
+* was a fifth of the deck's devices.
+{chr(10).join(flop_inputs(SYNC_FLOP, SYNC_PORTS, "sync", "vlogic"))}
 
 * PRESET AVERAGER
 * vmid is left to the operating point, which is its settled value.

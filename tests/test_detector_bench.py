@@ -52,3 +52,25 @@ def test_turn_margin_counts_lags_to_the_nearer_falling_crossing_in_both_orders()
 def test_turn_margin_refuses_a_ramp_without_lag():
     with pytest.raises(MeasurementError):
         detector.turn_margin_lags(1.0, np.arange(3.0), np.full(3, 50.0), RampThresholds(up=(50.0, 50.0), down=(50.0, 50.0)))
+
+
+# SYNCHRONIZER INPUTS
+CELLS = Path(__file__).resolve().parent / "cases" / "flop_cell.spice"
+
+
+def test_flop_inputs_copy_the_gates_on_the_named_ports_only():
+    lines = detector.flop_inputs("flop_cell", {"D": "duty_hi", "CLK": "clk_ctl"}, "sync", "vlogic", CELLS)
+    assert sorted(line.split()[0] for line in lines) == ["xsync_n0", "xsync_n2", "xsync_p1", "xsync_p2"]
+    n2 = next(line for line in lines if line.startswith("xsync_n2 ")).split()
+    assert n2[1:6] == ["0", "clk_ctl", "0", "0", "sg13_lv_nmos"]
+    assert "w=740.00n" in n2 and not any(word.startswith("m=") for word in n2)
+    p1 = next(line for line in lines if line.startswith("xsync_p1 ")).split()
+    assert p1[1:5] == ["vlogic", "duty_hi", "vlogic", "vlogic"]
+
+
+@pytest.mark.parametrize("cell, ports", [("missing_cell", {"D": "duty_hi"}),
+                                         ("flop_cell", {"SET_B": "duty_hi"}),
+                                         ("flop_cell", {"Q": "duty_hi"})])
+def test_flop_inputs_fail_on_a_missing_cell_port_or_gate(cell, ports):
+    with pytest.raises(detector.SimulationError):
+        detector.flop_inputs(cell, ports, "sync", "vlogic", CELLS)
