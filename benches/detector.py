@@ -21,8 +21,8 @@ FIN_MHZ = 600
 EDGE_PS = 50
 SOURCE_OHMS = 50
 STEPS_PER_CYCLE = 50
-RESET_NS = 1.0
 CONTROL_DELAY_PS = 300      # clk_ctl after the input's rising edge, about the divider's delay
+CHOP_DELAY_PS = 250         # chop source after the clk_ctl source, for a chop edge about 190 ps after clk_ctl
 TAP_LOAD_FF = 120
 
 # DUTY RAMP
@@ -56,7 +56,8 @@ END_DECISIONS = 2          # low decisions of each chop state after the turn tha
 TAIL_EDGES = 2             # comparator clock edges recorded after the last decision
 AHEAD_CYCLES = 16          # input cycles given to the source at each pause after the turn
 PROMPT = re.compile(r"^ngspice \d+ -> ")  # the echo of each command in pipe mode
-SYNC_FLOP = "sg13g2_dfrbp_1"
+FLOP = "sg13g2_dfrbp_1"
+CHOP_PORTS = {"CLK": "clk_ctl"}
 SYNC_PORTS = {"D": "duty_hi", "CLK": "clk_ctl"}
 
 
@@ -164,6 +165,7 @@ def deck(corner, duties):
     edge = EDGE_PS * 1e-12
     stop = (len(duties) + 0.5) * period
     control = period / 4 + edge / 2 + CONTROL_DELAY_PS * 1e-12
+    chop = control + 4 * period + CHOP_DELAY_PS * 1e-12
     netlist = f".include {corner.netlist}" if corner.netlist else ""
     preset = (LOW_PCT - 1.0) / 100 * vdd
     return f"""duty detector against the duty of its input, {FIN_MHZ} MHz
@@ -203,20 +205,20 @@ xsense buffer_mid sense vdd 0 sense_buffer
 xdetector sense clk_ctl chop en duty_hi vdd 0 duty_detector
 
 * CONTROLLER SIDE
-* clk_ctl runs at a quarter of the input, as the divider gives it; chop toggles on every
-* clk_ctl edge and duty_hi goes to the controller's first synchronizer flop.
+* clk_ctl runs at a quarter of the input, as the divider gives it. chop toggles from the
+* second clk_ctl edge on, about 190 ps after each, as a reset kit flop toggling on clk_ctl
+* gave it, and reaches the comparator through a kit buffer. duty_hi goes to the controller's
+* first synchronizer flop.
 xtie en vlogic 0 sg13g2_tiehi
 vcontrol control 0 pulse(0 {{vdd}} {control:.6e} {edge:.4g} {edge:.4g} {2 * period - edge:.6e} {4 * period:.6e})
 xcontrol clk_ctl control vlogic 0 sg13g2_buf_4
-vreset reset_level 0 pwl(0 0 {RESET_NS}n 0 {RESET_NS + 0.05}n {{vdd}})
-xreset rst_n reset_level vlogic 0 sg13g2_buf_1
-xchop chop chop_b clk_ctl chop_b rst_n vlogic 0 sg13g2_dfrbp_1
+vchop chop_source 0 pulse(0 {{vdd}} {chop:.6e} {edge:.4g} {edge:.4g} {4 * period - edge:.6e} {8 * period:.6e})
+xchop chop chop_source vlogic 0 sg13g2_buf_1
 
-* SYNCHRONIZER INPUTS
-* The synchronizer flop's output goes nowhere in the bench, so only the devices on its data
-* and clock inputs are kept, as gate-only copies. rst_n is static after reset. The whole flop
-* was a fifth of the deck's devices.
-{chr(10).join(flop_inputs(SYNC_FLOP, SYNC_PORTS, "sync", "vlogic"))}
+* FLOP INPUTS
+* Neither flop's own switching reaches the detector, so only the devices on their clock and
+* data inputs are kept, as gate-only copies. The two flops were two fifths of the deck's devices.
+{chr(10).join(flop_inputs(FLOP, CHOP_PORTS, "chop", "vlogic") + flop_inputs(FLOP, SYNC_PORTS, "sync", "vlogic"))}
 
 * PRESET AVERAGER
 * vmid is left to the operating point, which is its settled value.
