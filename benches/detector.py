@@ -22,7 +22,8 @@ EDGE_PS = 50
 SOURCE_OHMS = 50
 STEPS_PER_CYCLE = 50
 CONTROL_DELAY_PS = 300      # clk_ctl after the input's rising edge, about the divider's delay
-CHOP_DELAY_PS = 250         # chop source after the clk_ctl source, for a chop edge about 190 ps after clk_ctl
+CHOP_DELAY_PS = 220         # chop source after the clk_ctl source, so chop rises about 190 ps after clk_ctl
+CHOP_SHORTEN_PS = 25        # and falls about 170 ps after it, as the flop's output did
 TAP_LOAD_FF = 120
 
 # DUTY RAMP
@@ -206,13 +207,13 @@ xdetector sense clk_ctl chop en duty_hi vdd 0 duty_detector
 
 * CONTROLLER SIDE
 * clk_ctl runs at a quarter of the input, as the divider gives it. chop toggles from the
-* second clk_ctl edge on, about 190 ps after each, as a reset kit flop toggling on clk_ctl
-* gave it, and reaches the comparator through a kit buffer. duty_hi goes to the controller's
-* first synchronizer flop.
+* second clk_ctl edge on, with the timing that a reset kit flop toggling on clk_ctl gave it,
+* and reaches the comparator through a kit buffer. duty_hi goes to the controller's first
+* synchronizer flop.
 xtie en vlogic 0 sg13g2_tiehi
 vcontrol control 0 pulse(0 {{vdd}} {control:.6e} {edge:.4g} {edge:.4g} {2 * period - edge:.6e} {4 * period:.6e})
 xcontrol clk_ctl control vlogic 0 sg13g2_buf_4
-vchop chop_source 0 pulse(0 {{vdd}} {chop:.6e} {edge:.4g} {edge:.4g} {4 * period - edge:.6e} {8 * period:.6e})
+vchop chop_source 0 pulse(0 {{vdd}} {chop:.6e} {edge:.4g} {edge:.4g} {4 * period - edge - CHOP_SHORTEN_PS * 1e-12:.6e} {8 * period:.6e})
 xchop chop chop_source vlogic 0 sg13g2_buf_1
 
 * FLOP INPUTS
