@@ -39,12 +39,14 @@ OFFSET_GUESS = -0.3e-12
 # The code sweep's decks draw other mismatch than the sample's own deck, so a sweep tells a
 # sample no more than the nominal run does. At its own supply and temperature, 600 MHz, a
 # run starts from the long-side code of its corner's nominal run (spacing runs of commit
-# e86c470) with the step of that run's sweep. The detector's decision load makes the code at
-# the balance read the way the search came from, so another start can put a sample's bracket
-# a code away. A stale code only costs segments.
+# e86c470). Its first slope is the running line's fine step in those runs' samples, the median
+# of the secants between segments that read alike, which is a fifth above the sweep's step of
+# isolated edges (0.97, 1.31 and 0.77 ps). The detector's decision load makes the code at the
+# balance read the way the search came from, so another start can put a sample's bracket a
+# code away. A stale code only costs segments.
 NOMINAL_MHZ = 600
 NOMINAL_CODES = {"typ": (7, 101), "slow": (0, 139), "fast": (17, 132)}
-NOMINAL_STEP = {"typ": 0.97e-12, "slow": 1.31e-12, "fast": 0.765e-12}
+NOMINAL_STEP = {"typ": 1.17e-12, "slow": 1.52e-12, "fast": 0.87e-12}
 OUTPUT_LOAD = "40f"
 
 # Detector, sampler and divider inputs that hang on the taps and the receiver output in the
