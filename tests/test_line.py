@@ -163,23 +163,31 @@ def swept_points(tmp_path, monkeypatch, scale=1.0):
     return points
 
 
-def test_nearby_codes_sweep_one_segment_when_the_guess_holds(tmp_path, monkeypatch):
-    # the slow guess puts 1667 ps between coarse 0 and 8, as the straight line does
+def test_nearby_codes_sweep_both_fine_ends_of_one_coarse_code_a_run(tmp_path, monkeypatch):
     points = swept_points(tmp_path, monkeypatch)
     line.nearby_codes(1667.0, fake_corner(tmp_path))
-    assert sorted(points, key=lambda p: (p.coarse, p.fine)) == [line.Point(c, f) for c in (0, 8) for f in (0, 255)]
+    coarse = [point.coarse for point in points]
+    assert [point.fine for point in points] == [0, 255] * (len(points) // 2)
+    assert coarse[0::2] == coarse[1::2] and coarse[-1] == 7
 
 
-@pytest.mark.parametrize("scale, target_ps, swept", [(1.0, 3100.0, 8), (3.0, 3500.0, 6)])
-def test_nearby_codes_move_the_segment_either_way(tmp_path, monkeypatch, scale, target_ps, swept):
-    # The guess starts between coarse 8 and 16. The straight line needs 24 to 31 for 3100 ps,
-    # and one three times as slow needs 0 to 8 for 3500 ps.
+@pytest.mark.parametrize("scale, target_ps, coarse, runs", [(1.0, 3100.0, 25, 3), (3.0, 3500.0, 1, 2)])
+def test_nearby_codes_move_either_way(tmp_path, monkeypatch, scale, target_ps, coarse, runs):
+    # The slow guess starts at coarse 9 for 3100 ps, below the straight line's 25, and at
+    # coarse 12 for 3500 ps, above the 1 that a line three times as slow needs.
     points = swept_points(tmp_path, monkeypatch, scale)
-    coarse, fine, step = line.nearby_codes(target_ps, fake_corner(tmp_path))
-    assert scale * straight(coarse, fine) * 1e12 == pytest.approx(target_ps, abs=2 * scale)
-    assert 64 <= fine <= 192
-    assert step == pytest.approx(scale * FINE, rel=1e-9)
-    assert len(points) == swept
+    found = line.nearby_codes(target_ps, fake_corner(tmp_path))
+    assert found[0] == coarse
+    assert scale * straight(*found[:2]) * 1e12 == pytest.approx(target_ps, abs=scale / 2)
+    assert 64 <= found[1] <= 192
+    assert found[2] == pytest.approx(scale * FINE, rel=1e-9)
+    assert len(points) == 2 * runs
+
+
+def test_nearby_codes_stop_after_their_tries(tmp_path, monkeypatch):
+    points = swept_points(tmp_path, monkeypatch)
+    line.nearby_codes(3100.0, fake_corner(tmp_path), tries=2)
+    assert len(points) == 4
 
 
 @pytest.mark.parametrize("target_ps", [1405.0, 1667.0, 3100.0])
@@ -192,7 +200,7 @@ def test_refined_codes_hit_the_target_with_one_more_run(tmp_path, monkeypatch, t
     assert step == pytest.approx(FINE, rel=1e-9)
 
 
-def test_refine_finds_the_fine_code_that_the_grid_misses(tmp_path, monkeypatch):
+def test_refine_finds_the_fine_code_that_the_ends_miss(tmp_path, monkeypatch):
     # inside the fine range the line is twice as steep as its ends say
     def sweep(points, corner, name="line_sweep"):
         bent = {}

@@ -502,45 +502,35 @@ def _refine(target, coarse, fine, corner, name):
     return min(FINE_TOP, max(0, round(fine + (target - _interpolate(fine, trial, delays)) / slope))), slope
 
 
-def nearby_codes(target_ps, corner, name="line_near", refine=False):
-    """(coarse, fine, fine step in s) for a target delay, from one segment of the preset grid.
+def nearby_codes(target_ps, corner, name="line_near", refine=False, tries=3):
+    """(coarse, fine, fine step in s) whose line delay is nearest target_ps, from the stage delay guess and a few short runs.
 
-    The choice is find_codes' own, but only the two grid codes whose mid-range delays bracket
-    the target are swept. The segment starts from the corner's stage delay guess and moves
-    until it brackets the target or reaches an end. With refine, one more run at three fine
-    codes of the chosen coarse code sets the fine code and the step.
+    Each try runs one coarse code at both fine ends and moves to the coarse code at which the
+    fine code would lie nearest mid-range, as find_codes chooses. With refine, a last run at
+    three fine codes of that coarse code sets the fine code and the step.
     """
     target = target_ps * 1e-12
     if not target > 0:
         raise LineError(f"{target_ps} ps is no line delay")
-    guesses = [4e-9 * stage_guess_ns(Point(coarse, FINE_TOP // 2), corner) for coarse in GRID]
-    index = min(len(GRID) - 2, max(0, sum(guess <= target for guess in guesses) - 1))
-    table, moves = {}, []
-
-    def mid(coarse):
-        return (table[Point(coarse, 0)] + table[Point(coarse, FINE_TOP)]) / 2
-
-    while True:
-        pair = GRID[index:index + 2]
-        wanted = [Point(coarse, fine) for coarse in pair for fine in (0, FINE_TOP) if Point(coarse, fine) not in table]
-        if wanted:
-            table.update(sweep(wanted, corner, f"{name}_{len(moves)}"))
-        step = -1 if target < mid(pair[0]) and index > 0 else 1 if target > mid(pair[1]) and index < len(GRID) - 2 else 0
-        if not step:
+    total = COARSE_TOP * COARSE_STEP + FINE_TOP
+    bottom, top = (stage_guess_ns(Point(*end), corner) for end in ((0, 0), (COARSE_TOP, FINE_TOP)))
+    share = (target_ps / 4e3 - bottom) / (top - bottom)
+    coarse = min(COARSE_TOP, max(0, round((share * total - FINE_TOP / 2) / COARSE_STEP)))
+    visited = set()
+    for attempt in range(tries):
+        visited.add(coarse)
+        ends = sweep([Point(coarse, 0), Point(coarse, FINE_TOP)], corner, f"{name}_coarse{coarse}")
+        low, high = ends[Point(coarse, 0)], ends[Point(coarse, FINE_TOP)]
+        if high <= low:
+            raise LineError(f"fine code does not raise the delay at coarse {coarse}")
+        fine = (target - low) / (high - low) * FINE_TOP
+        step = min(COARSE_TOP, max(0, coarse + round((fine - FINE_TOP / 2) / COARSE_STEP))) - coarse
+        if step == 0 or attempt == tries - 1 or coarse + step in visited:
             break
-        moves.append(step)
-        index += step
-
-    lows = [table[Point(coarse, 0)] for coarse in pair]
-    highs = [table[Point(coarse, FINE_TOP)] for coarse in pair]
-    if not lows[0] <= target <= highs[-1]:
-        raise LineError(f"{target_ps:.1f} ps is outside the swept codes' range {lows[0] * 1e12:.1f} to {highs[-1] * 1e12:.1f} ps")
-    ends = [(_interpolate(coarse, pair, lows), _interpolate(coarse, pair, highs)) for coarse in range(pair[0], pair[1] + 1)]
-    offset, fine = _choose(target, ends)
-    bottom, top = ends[offset]
-    if not top > bottom:
-        raise LineError(f"fine code does not raise the delay at coarse {pair[0] + offset}")
+        coarse += step
+    if not 0 <= fine <= FINE_TOP:
+        raise LineError(f"{target_ps:.1f} ps is outside coarse code {coarse}'s range {low * 1e12:.1f} to {high * 1e12:.1f} ps")
+    fine = _fine_for(target, low, high)
     if refine:
-        fine, slope = _refine(target, pair[0] + offset, fine, corner, name)
-        return pair[0] + offset, fine, slope
-    return pair[0] + offset, fine, (top - bottom) / FINE_TOP
+        return coarse, *_refine(target, coarse, fine, corner, name)
+    return coarse, fine, (high - low) / FINE_TOP
