@@ -40,7 +40,7 @@ OFFSET_GUESS = -0.3e-12
 # sample no more than the nominal run does. At its own supply and temperature, 600 MHz, a
 # run starts from the long-side code of its corner's nominal run (spacing runs of commit
 # e86c470). Its first slope is the running line's fine step in those runs' samples, the median
-# of the secants between segments that read alike, which is a fifth above the sweep's step of
+# of the secants between segments that read alike, which is 14 to 21 % above the sweep's step of
 # isolated edges (0.97, 1.31 and 0.77 ps). The detector's decision load makes the code at the
 # balance read the way the search came from, so another start can put a sample's bracket a
 # code away. A stale code only costs segments.
