@@ -41,10 +41,15 @@ def bits(point):
     return [(point.coarse >> k) & 1 for k in range(COARSE_BITS)] + [(point.fine >> k) & 1 for k in range(FINE_BITS)]
 
 
+def at_own_point(corner):
+    """True for a named corner at its own supply and temperature."""
+    own = spice.CORNERS.get(corner.name)
+    return bool(own) and (own["vdd"], own["temp"]) == (corner.vdd, getattr(corner, "temp", None))
+
+
 def stage_guess_ns(point, corner):
     """Stage delay guess at a point. A corner moved off its own supply or temperature takes the slow guess."""
-    own = spice.CORNERS.get(corner.name)
-    if own and corner.name in DELAY_GUESS_NS and (own["vdd"], own["temp"]) == (corner.vdd, getattr(corner, "temp", None)):
+    if corner.name in DELAY_GUESS_NS and at_own_point(corner):
         bottom, top = DELAY_GUESS_NS[corner.name]
     else:
         bottom, top = DELAY_GUESS_NS["slow"]
@@ -522,17 +527,30 @@ def find_codes(target_ps, corner, name="line_find"):
         raise LineError(f"{target_ps:.1f} ps is outside the line's range {lows[0] * 1e12:.1f} to {highs[-1] * 1e12:.1f} ps")
 
     coarse, fine = _choose(target, [(_interpolate(c, grid, lows), _interpolate(c, grid, highs)) for c in range(COARSE_TOP + 1)])
-    return coarse, _refine(target, coarse, fine, corner, name)
+    return coarse, _refine(target, coarse, fine, corner, name)[0]
 
 
-def find_codes_near(target_ps, corner, name="line_near", tries=3):
-    """(coarse, fine) whose line delay is nearest target_ps, from the stage delay guess and a few short runs.
+def _refine(target, coarse, fine, corner, name):
+    """Fine code at a coarse code nearest the target delay, and the fine step in s there, from a run at three fine codes around `fine`."""
+    trial = sorted({max(0, fine - 16), fine, min(FINE_TOP, fine + 16)})
+    second = sweep([Point(coarse, f) for f in trial], corner, name + "_refine")
+    delays = [second[Point(coarse, f)] for f in trial]
+    slope = (delays[-1] - delays[0]) / (trial[-1] - trial[0])
+    if slope <= 0:
+        raise LineError(f"fine code does not raise the delay at coarse {coarse}")
+    return min(FINE_TOP, max(0, round(fine + (target - _interpolate(fine, trial, delays)) / slope))), slope
+
+
+def nearby_codes(target_ps, corner, name="line_near", refine=False, tries=3):
+    """(coarse, fine, fine step in s) whose line delay is nearest target_ps, from the stage delay guess and a few short runs.
 
     Each try runs one coarse code at both fine ends and moves to the coarse code at which the
-    fine code would lie nearest mid-range, as find_codes chooses. A last run refines the fine
-    code at three codes.
+    fine code would lie nearest mid-range, as find_codes chooses. With refine, a last run at
+    three fine codes of that coarse code sets the fine code and the step.
     """
     target = target_ps * 1e-12
+    if not target > 0:
+        raise LineError(f"{target_ps} ps is no line delay")
     total = COARSE_TOP * COARSE_STEP + FINE_TOP
     bottom, top = (stage_guess_ns(Point(*end), corner) for end in ((0, 0), (COARSE_TOP, FINE_TOP)))
     share = (target_ps / 4e3 - bottom) / (top - bottom)
@@ -551,55 +569,7 @@ def find_codes_near(target_ps, corner, name="line_near", tries=3):
         coarse += step
     if not 0 <= fine <= FINE_TOP:
         raise LineError(f"{target_ps:.1f} ps is outside coarse code {coarse}'s range {low * 1e12:.1f} to {high * 1e12:.1f} ps")
-    return coarse, _refine(target, coarse, _fine_for(target, low, high), corner, name)
-
-
-def _refine(target, coarse, fine, corner, name):
-    """Fine code at a coarse code nearest the target delay, from a run at three fine codes around `fine`."""
-    trial = sorted({max(0, fine - 16), fine, min(FINE_TOP, fine + 16)})
-    second = sweep([Point(coarse, f) for f in trial], corner, name + "_refine")
-    delays = [second[Point(coarse, f)] for f in trial]
-    slope = (delays[-1] - delays[0]) / (trial[-1] - trial[0])
-    if slope <= 0:
-        raise LineError(f"fine code does not raise the delay at coarse {coarse}")
-    return min(FINE_TOP, max(0, round(fine + (target - _interpolate(fine, trial, delays)) / slope)))
-
-
-def nearby_codes(target_ps, corner, name="line_near"):
-    """(coarse, fine, fine step in s) for a target delay, from one segment of the preset grid.
-
-    The choice is find_codes' own, but only the two grid codes whose mid-range delays bracket
-    the target are swept, and the fine code is not refined. The segment starts from the
-    corner's stage delay guess and moves until it brackets the target or reaches an end.
-    """
-    target = target_ps * 1e-12
-    if not target > 0:
-        raise LineError(f"{target_ps} ps is no line delay")
-    guesses = [4e-9 * stage_guess_ns(Point(coarse, FINE_TOP // 2), corner) for coarse in GRID]
-    index = min(len(GRID) - 2, max(0, sum(guess <= target for guess in guesses) - 1))
-    table, moves = {}, []
-
-    def mid(coarse):
-        return (table[Point(coarse, 0)] + table[Point(coarse, FINE_TOP)]) / 2
-
-    while True:
-        pair = GRID[index:index + 2]
-        wanted = [Point(coarse, fine) for coarse in pair for fine in (0, FINE_TOP) if Point(coarse, fine) not in table]
-        if wanted:
-            table.update(sweep(wanted, corner, f"{name}_{len(moves)}"))
-        step = -1 if target < mid(pair[0]) and index > 0 else 1 if target > mid(pair[1]) and index < len(GRID) - 2 else 0
-        if not step:
-            break
-        moves.append(step)
-        index += step
-
-    lows = [table[Point(coarse, 0)] for coarse in pair]
-    highs = [table[Point(coarse, FINE_TOP)] for coarse in pair]
-    if not lows[0] <= target <= highs[-1]:
-        raise LineError(f"{target_ps:.1f} ps is outside the swept codes' range {lows[0] * 1e12:.1f} to {highs[-1] * 1e12:.1f} ps")
-    ends = [(_interpolate(coarse, pair, lows), _interpolate(coarse, pair, highs)) for coarse in range(pair[0], pair[1] + 1)]
-    offset, fine = _choose(target, ends)
-    bottom, top = ends[offset]
-    if not top > bottom:
-        raise LineError(f"fine code does not raise the delay at coarse {pair[0] + offset}")
-    return pair[0] + offset, fine, (top - bottom) / FINE_TOP
+    fine = _fine_for(target, low, high)
+    if refine:
+        return coarse, *_refine(target, coarse, fine, corner, name)
+    return coarse, fine, (high - low) / FINE_TOP
