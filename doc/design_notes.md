@@ -57,6 +57,8 @@ Each note is a design failure that we met on the way, with its cause and the fix
 - **Branches started from a neighbouring code's branch settled worse**, leaving 0.75 to 1.4 mV against 0.2 to 0.4 mV from the first run's state (typical, 55 %, 450 MHz), and each restart from `.ic` disturbs the receiver's first cycle by about 0.1 %. Every branch starts from the first run's state.
 - **KLU stopped the duty bench's first run.** With `.option klu` the operating point reported a singular matrix at a transistor's internal noise node and fell back to gmin stepping, which the bench treats as a failure. The default solver stays, although a branch ran 6 % faster with identical phases.
 - **The duty bench in the sign-off costs more than planned.** A point took 4.9 to 11.4 CPU minutes on a machine loaded with about ten processes on eight cores (88 minutes for the twelve, duty runs of commit bf40a22), against 2.5 aimed at. The first run takes 2.0 to 3.8 minutes and each branch about one, and the 450 MHz and fast points need three to six branches to show a bracket.
+- **Early branch states read the line before it has settled.** Taking the first run's state at the table's code two controller cycles after start instead of five (slow, 450 MHz, 45 % input) cut a point from 6.6 to 5.7 CPU minutes with the same bracket, but every phase read 0.02 to 0.09 % lower, because a line started from an operating point at full supply keeps drifting for tens of input cycles. The first run keeps its timing, and the duty figures carry a start-up error of about that size. A ramped start, as in the loop bench, would remove the drift, but the receiver's bias nodes, vmid and the plate behind each cap_cmim's resistor must then be preset: a `.ic` on vmid alone left it at 47.6 to 48.3 % of the supply.
+- **The line with its top-level loads cannot stand in for the top level's sense level.** With the same codes (typical, 600 MHz, code 43) it read 49.55 % against the top level's 50.49 %, and it cost 0.8 CPU minutes. The first code stays the receiver table's, corrected on the top level. A point still costs 4.2 to 6.6 CPU minutes, and the duty and jitter benches now share one duty search on the receiver table.
 
 
 ## Phase detector, sampler, divider and loss detector
@@ -84,7 +86,11 @@ Each note is a design failure that we met on the way, with its cause and the fix
 - **A retune without a gap crawled.** A lock drop while tracking, a range restart, a failed or stalled relock and a gap with `codes_valid` clear now start the warm search, which reruns the coarse, fine, N and duty searches from the kept duty code. `calibrated` is cleared only by a cold start.
 - **Relock could not pass one coarse code either side.** When the three checked codes read the same side, the check now walks one code at a time with two-decision trials until the verdict flips. The time-out restarts at each walk step, and a failed relock runs the warm search. The logic bench relocks after 4.2 coarse steps of drift at the fast corner's figures in 1.66 µs.
 - **Two old relock cases expected the cold sequence as the fallback.** The fallback is now the warm search, and with the walk those drifts simply relock. The cases set the walk limit to 2, so the relock still fails, and check that the warm search follows.
-- **The lock-flag and relock repairs are built but not in the tree.** A fast loss check (a probe of four codes on the ninth same-sign decision, `locked` dropped on the thirteenth), tracking at two codes a cycle before any warm search, kept codes apart from the trial codes across gaps, and a duty wait after a gap passed every case of the logic bench (`locked` high for at most 16 cycles after a retune, line steps of 5 % tracked without a warm search, no fast drop in 20,000 noisy locked cycles, short bursts relocking from the kept codes in 1.48 µs), and the model's relock rows held at every corner. On the loop bench the first track command of the bench host met the cold search's stale range readings, four long readings in a row started the warm search, and at slow, 600 MHz the transistor reference run started 100 ps off and its phase step could not be compared with the model. The design is kept in the history (merge commit 4005555, reverted by e86c470) until the bench host and the controller agree on the preset sequence. Two findings of that work stand: the receiver drifts 7.8 ps at typical and 12.4 ps at slow over 40 K (model bench fits at the drift temperatures), more than the line's share suggested, and the detector noise used for the noise case (1.51 ps, the slow jitter estimate times the square root of two) is an upper bound, since no decision noise has been measured.
+- **The lock-flag and relock repairs were built before the bench host agreed with them.** A fast loss check (a probe of four codes on a long run of same-sign decisions, `locked` dropped on the thirteenth), tracking at two codes a cycle before any warm search, kept codes apart from the trial codes across gaps, and a duty wait after a gap passed every case of the logic bench and the model's relock rows, but their first loop bench runs failed at slow (co-simulation notes, the shorter host sequence and the reset of the clock-gated registers). They were taken out once (merge 4005555, reverted by e86c470) and are back with the fixes below. Two findings of that work stand: the receiver drifts 7.8 ps at typical and 12.4 ps at slow over 40 K (model bench fits at the drift temperatures), more than the line's share suggested, and the detector noise used for the noise case (1.51 ps, the slow jitter estimate times the square root of two) is an upper bound, since no decision noise has been measured.
+- **Readings taken before a code load counted toward the warm search.** After a preset, a relock start or the end of a search, the range and phase readings still in the pipeline were taken under the codes before the load, and the range restart, the fast-loss run and the unreachable distance all counted them. With the code drivers fed straight from the controller three readings are stale and the fourth is fresh. With the holding register a fourth is stale too, and a track command during the cold search's first trial started the warm search in the logic bench. The controller now leaves out as many readings as its loop delay after every load. The loop delay is a parameter of the controller, four with the register. The trial wait, the probe and carry lags, the vote period and the run limits follow it. The logic case `track_over_stale_readings` issues a track command during the coarse-16 trial.
+- **At a loop delay of four the fast loss check dropped `locked` 18 to 19 cycles after a retune.** The detector's retiming, the synchronizer and the lock flag take 3 cycles, so a run must drop the lock by its 13th decision. With a five-cycle vote period and ties held, each code of the locked limit cycle lasted two periods, which gives runs of 10, and a retune that started in step with such a run could only be probed at its 11th decision and confirmed at its 16th. A tie now follows the two decisions taken under the current code when they agree, which halves the runs to 5, and the probe is placed so that the run drops the lock at its 13th decision at either delay. In the logic bench the worst retune now keeps `locked` high for exactly 16 cycles at both delays (19 before at four), with no margin, and seven seeds gave the same worst case. The cost is more probes in noise: 290 per 20,000 locked cycles against 138 at a delay of three, each moving the line by four codes for about five cycles. No transistor run has measured what that does to the dither.
+- **A probe given back pulled the locked code away from the lock.** The decisions in the loop delay after a take-back were taken under the probe, so they read the other side, and the vote counted them. Without noise, at a loop delay of four the loop settled into a cycle two codes off the lock, through 139, 140 and the probe at 144. The vote now waits out the loop delay after a take-back, as it already did after the probe itself.
+- **The relock centring check accepted only equal codes.** Its comparison of the kept codes was unsigned and read a code two below as far off. It is now signed and accepts the intended two codes either way.
 
 
 ## Co-simulation and behavioural loop
@@ -109,7 +115,8 @@ Each note is a design failure that we met on the way, with its cause and the fix
 - **The fixed-code top-level runs misplaced the lock code at slow.** At slow, 600 MHz they put it at fine 85 with 1.70 ps a code, while the closed loop walks through 85 to 129 at 1.33 ps a code, so the reference cycles started 38 fine steps from lock. The runs started from an operating point at full supply, which leaves every switched-off coarse plate at vss under a high node, and at coarse 0 all 31 units a half are off. Six input cycles from that start read the line 41 ps long at fine 61 and 63 ps long at fine 109 against a ramped start, and forty cycles still read 3 ps long (hand runs of the top level at slow, 600 MHz). Both loop decks now ramp the supply up from zero as the line bench does, and the fixed-code runs gave fine 125 at 1.38 ps a code, with the reference cycles starting 0.7 ps from lock (loop bench at slow, commit ae45cda).
 - **A ramped supply stopped the receiver's output for the first 23 ns at slow.** Its bias nodes charge their hold caps from the 8 µA base currents, so the output starts toggling 23, 13 and 8 ns after a 0.2 ns ramp at slow, typical and fast, and its duty is within 0.1 % of its final value after 45, 26 and 18 ns (receiver alone, 300 ns runs). The loop decks preset the receiver's bias nodes to an operating point at full supply. For the product, reset must be held for at least 100 ns after the supply is up. The own row `receiver_start` holds the receiver's duty at 100 ns within 0.1 % of its value at 280 ns. With the steered DAC the output starts toggling after 4.7, 8.2 and 2.9 ns at typical, slow and fast, and the row reads 0.064, 0.011 and 0.065 % (rx_start bench of this tree).
 - **KLU fails the loop's operating point at fast.** On the top level KLU took the same time points in 12 % less CPU, but at fast, 450 MHz the receiver's operating point warned of a singular matrix before gmin stepping converged, which fails the run. The loop decks keep the default solver.
-- **A shorter host sequence restarted the search with the new fine loop.** We moved the bench host's writes of N, the duty preset and the window between its two track commands, so that the preset loaded three cycles earlier and the reference run simulated about 14 % fewer time points (the reference codes and errors were the same with the earlier controller at typical, 600 MHz and fast, 450 MHz). With the controller's new tracking, the first track command now came while the decision pipeline still held the cold search's range readings from its first trial (coarse 16), which read long, and four of them in a row start the warm search. Every behavioural settling run went back to coarse 16 for a cycle until the second command reloaded the preset, and at slow, 450 MHz the run's first anchor then matched an edge at 0.486 of a period and failed. The host keeps its earlier order, where the first command comes after five more cycles of the cold search, and the settling runs of all six points then load the preset once and lock (behavioural decks of the clean-clone run, rerun with that host).
+- **The co-simulation never reset the clock-gated registers.** The decks hold `rst_n` low from time zero, so it has no falling edge. Verilator starts every variable at zero and resets a flop only at a reset edge or at a clock edge during reset, and the register file and the kept codes sit behind clock gates that stayed shut during reset. They kept zeros: preset N 0, window 0, relock limit 0, duty period 0 and walk limit 0. With the new fine loop and a host that writes N after its first track command, that command loaded N = 0, every tracking step counted as unreachable, and the warm search started one cycle after the load. Every behavioural settling run went back to coarse 16 for a cycle, and at slow, 450 MHz the first anchor matched an edge at 0.486 of a period and failed. We replayed the recorded inputs of that run in Icarus: with the reset values nothing restarted, and with the register file at zero the restart matched the co-simulation cycle for cycle. Every clock gate now opens while reset is held, a preset N of 0 loads as 1, and a Verilator build of the reset testbench reads every register back after a reset held from power-up (`tests/test_power_up_reset.py`). Earlier co-simulation runs therefore ran with a duty period of 16 and with the walk and relock limits at 0. The bench host's shorter order (its writes of N, the duty preset and the window between its two track commands, about 14 % fewer time points) is back.
+- **`ngspice vlnggen` exits 0 when Verilator fails**, and the build then kept the old library. The co-simulation build removes the old library first and fails when the log holds an error.
 
 
 ## Code path
@@ -122,7 +129,10 @@ Each note is a design failure that we met on the way, with its cause and the fix
 - **The first driver size doubled the static spacing error at typical** (0.215 to 0.579 degrees), because the bank lines bounce with the channel charge of every node edge and each stage meets a different part of that pattern. The output stage was doubled, which gives 0.480 degrees at typical (0.290 static), 0.583 at slow and 0.306 at fast, and 1.886 degrees under mismatch against 1.841 before the drivers (sign-off run of commit 322dd4b), close to the row's 2 degrees.
 - **The carry moves an edge by 14 to 58 ps with any code driver.** A switched-off coarse cap's bottom plate floats up with its node, and when its switch closes under a high node the plate is pulled to vss and drags the node's next falling edge early. A probe showed a plate falling from about 1.1 to 0.1 V as its tap began to fall. Only switching each bank half while its node is low can remove it, which is what the line-clocked registers did. This is open.
 - **The locked dither at 450 MHz came from the time step.** The top level at fixed codes, with no controller and no code change, reads 6.9 ps of tap 4 less tap 0 spread at fast, 450 MHz with a 50th of a period as its largest step (44 ps), and 0.02 ps with a 100th. At typical, 450 MHz the same is 5.9 against 0.16 ps. The code update hit is not the cause, since the locked runs dithered over codes with no many-bit change (1.25 ps on the worst output edge for a single step). The loop bench now steps at a 100th of a period, and the README's whole runs at typical and fast were made that way.
-- **A holding register of kit flops doubled the line's simulation time.** We built it: thirteen `sg13g2_dfrbpq_1` flops between the line's code ports and the code drivers, loading on the falling `clk_ctl` edge from a local three-inverter copy of the clock and cleared to the shortest code by `rst_n`. The routed controller's code outputs arrive 1.55 to 2.87 ns after `clk_ctl` at slow (1.32 ns of spread, 0.52 ns at fast, flow run of commit f397767), and through the register the update bench read 1.16 ps for a fine step, 3.48 ps for 127 to 128 and 15.8 ps for the carry at typical, 600 MHz. The register's load lands 1.21 ns after the tap 0 edge that the controller compares next, so the loop delay becomes four cycles, and the RTL model, the behavioural loop and the loop bench's corrections check were changed to match (model agreement 18.3 % at typical, 600 MHz). But the 416 flop devices took the line bench at typical from 7.4 to 20.3 CPU minutes and one loop run to 44.6, past the bench's 35-minute limit, which the sign-off cannot afford at six loop runs. The register is kept in the history (branch merged as commit a8b1c37 without its tree) and not in the circuits. A register of kit latches that load only on a code change, with fewer devices, is the next try. The constraints' output delay of 0.3 of a cycle also let the code outputs arrive after the falling `clk_ctl` edge at 600 MHz, and must be tightened to half a cycle with the register.
+- **A holding register of kit flops doubled the line's simulation time.** We built it: thirteen `sg13g2_dfrbpq_1` flops between the line's code ports and the code drivers, loading on the falling `clk_ctl` edge from a local three-inverter copy of the clock. Through it the update bench read 1.16 ps for a fine step, 3.48 ps for 127 to 128 and 15.8 ps for the carry at typical, 600 MHz. But the 416 flop devices took the line bench at typical from 7.4 to 20.3 CPU minutes and one loop run to 44.6, because these decks cost about in proportion to their transistors. The kit's smallest latches would still add 18 to 20 devices a bit (about 240 in all). The register is therefore built into the code drivers (next notes), and the flop build is kept in the history (merge commit a8b1c37).
+- **A pass-gate register turned its held node round too slowly.** We first put a pass gate and a weak keeper in front of each driver's input stage. At the opening edge the held node had to be turned round by the controller's output through the minimum pass gate against the keeper, the fine MSB reached its bank line 250 ps after the small bits, and 127 to 128 read 29.7 ps at typical, 600 MHz. Each input stage is now a clocked inverter with a weak keeper back from its output, open while `clk_ctl` is low. The bus only drives gates, the local clock sets when every bit moves, and the register adds 58 devices to the line (line bench at typical 7.1 against 6.2 CPU minutes, the same range and distortion figures). `clk_ctl` rests low in reset and while the input is lost, so the register then passes the controller's own codes and needs no reset. The latest code output arrives 2.87 ns after `clk_ctl` at slow, before the register opens 3.33 ns after it at 600 MHz, and the constraints now require the code outputs by half a cycle less 0.15 ns.
+- **Clocked input stages made the falling fine lines trail by 290 to 400 ps.** With clock devices two to three times the input devices in series with the weak fine pull-ups, the late fall that keeps the fine caps from all letting go at once grew far past the 83 to 126 ps of the bus-driven drivers. The pmos clocks are six times their input device, the fine nmos clocks 3, 2 and 1.6 times, and the fine pull-ups 1.55 times their old size (1.1 times at the MSB), so the falling lines trail by 80 to 130 ps at typical and slow (hand decks of the update bench's 127 to 128 case).
+- **The register makes the loop delay four cycles.** It opens half a controller cycle after the controller's edge, so a code reaches the line after the next decision has been taken. The model takes the share of a step that the next decision still sees from the register lag (1157 ps at typical, 600 MHz: the divider's 555 ps from tap 0 to the falling `clk_ctl` edge, from the power bench, and the register's 602 ps, from the update bench), and the loop bench checks each correction four cycles after its error.
 
 
 ## Output and sense buffers under mismatch
@@ -133,6 +143,8 @@ Each note is a design failure that we met on the way, with its cause and the fix
 - **The code at the detector's balance reads the way the search came from.** When the balance lies within about 0.2 ps of a fine code, the detector's decision-dependent load makes that code read like the decision before it. In an open-loop run held at that code the line delay moved by ±0.2 ps with a period of about six input cycles, following `up` (typical, 10 ps step). The bracket then lands one code either side, and same-seed samples moved by -0.20 and -0.04 degrees between the old search, which came from the short side, and the new one, which comes from the long side.
 - **The spacing bench's search spent most of its time on settled cycles.** It now sweeps only the two grid coarse codes that bracket the target, starts from the sweep's code plus the 11 ps by which the running line is shorter than an isolated edge, bounds the detector's balance from both sides at every segment and aims at the middle, with a secant only between segments that read alike. Segments run 5, 4 or 3 input cycles, and the time step is capped at 10 ps, which moves the line delay by 0.3 ps against 2.5 ps (typical, fixed code). A sample takes about half the CPU of the old bench measured alongside it. The 30 samples at typical split between coarse 6 and 7, with alike spreads.
 - **An ngspice `let` line with `>` redirected its output.** The search's side test used it, so the secant almost never updated. The comparison uses `gt`.
+- **Each spacing sample swept the line in decks that told it nothing.** The sweep decks draw other mismatch than the sample's own spacing deck, so their start code was no better than the nominal run's, and at typical 9 of 30 samples ended at coarse 6 for that reason alone. The sweep cost about 15 CPU seconds and its first aim was 1.5 ps where the samples average -0.3 ps. A sample at its corner's own supply and temperature now starts from the nominal run's long-side code, (7, 101) at typical, (0, 139) at slow and (17, 132) at fast, with the running line's fine step as its first slope (spacing runs of commit e86c470). Samples take 3.8 segments where they took 4.5 and about 1.1 CPU minutes each. Any other frequency or supply still sweeps.
+- **The code at the balance depends on the side from which the search comes.** At typical, nominal, code 101 reads long when the run starts there and short when it is entered from code 100, where `up` is high and the line is about 0.8 ps shorter, so the bracket is (100, 101) or (101, 102) and the static spacing 0.186 or 0.395 degrees on one circuit. On the same seeds, samples whose bracket stayed moved by at most 0.024 degrees, and those whose bracket moved a code by 0.04 to 0.22 degrees. The three-sigma figure at typical went from 1.471 to 1.483 degrees. This is the phase detector's decision-dependent load (``bbpd_decision_load`` in the pending list), and a single sample's figure is good to about one code until the drawn detector removes it.
 
 
 ## Corner crossings
@@ -151,6 +163,7 @@ Each note is a design failure that we met on the way, with its cause and the fix
 - **The model bench took 5 to 7 CPU minutes a corner with the code registers in the line.** Each line transient cost about 17 s, and relock needs the line at both drift temperatures, with two probe codes each so that N follows temperature. Without the registers it takes 1.3 to 1.6 CPU minutes (sign-off run).
 - **The line sweep's stop conditions failed at coarse 0 at first.** There tap 4 still rises from the supply ramp and dips below mid-supply once the first edge starts, so a plain crossing condition stopped the run early. Each point now pauses when the first edge starts, again when it pulls tap 4 low, and ends when the measured edge raises it. Twelve points at every corner gave the same delays to the femtosecond in 17 to 20 % less CPU.
 - **The duty detector bench's ramp ran far past its crossings.** The run now pauses after each decision, turns the ramp 2.5 guessed lags above the later rising crossing and ends two decisions after the last falling one. It fails where a falling crossing comes within 4 measured lags of the turn. ngspice takes fewer than 1000 words in an `alter`, so the source is given 16 cycles at each pause. A sample takes about 15 % fewer input cycles, and five same-seed samples moved by -0.018 % on average, the re-rounding of the falling thresholds.
+- **The detector bench spent two fifths of its devices on flops that fed nothing.** The chop and synchronizer flops were 68 of about 153 devices, and a run's cost follows its device count. Only their input gates are kept as the comparator's and the chop line's load, and chop comes from a kit buffer driven with the flop's timing (rising 192 ps and falling 170 ps after `clk_ctl`, against 191 and 170 ps from the flop). The hold went from 24 to 8 cycles, because the preset averager starts within about 0.2 % of its level, and the ramp turns after 2.2 lags, which leaves 4.6 lags before a falling crossing. Seeds 1 and 2 moved by +0.0066 % and -0.0024 %, and a sample takes 1.6 to 1.7 CPU minutes where it took 2.7 on the same machine load. The ramp's length is set by the averager's slowest time constant (about 19 input cycles at typical for each lag), so 345 to 376 input cycles remain.
 
 
 ## Jitter estimate
@@ -162,6 +175,9 @@ Each note is a design failure that we met on the way, with its cause and the fix
 - **The receiver's DAC legs raise the added jitter at 45 % input.** The bench used to tie every DAC bit to 0 V and drive a 50 % clock, so the DAC current that the starving mirrors copy into the ramps brought none of its noise. At slow, 450 MHz a 45 % input needs duty code 43 and a 55 % input code -31, and the estimate rises from 1.04 ps at code 0 to 1.23 and 1.02 ps. The bench now runs both duties at their corrected codes, with the input at that duty, and prints the worse. Shorting the starving gates for noise removes 0.84 ps of the receiver's 1.21 ps, nearly all of it flicker and low-frequency noise, so the starving bias is now the largest single share.
 - **Two input duties doubled the jitter bench's cost.** The `.noise` analyses now take 32 bias points a period, which moved the 450 MHz figure by under 2 %, every operating point starts from one bias point's node voltages, and the receiver table stops at ±64 codes unless a search leaves that span. Eight kicks a window instead of ten moved the 55 % figure by 8 %, so ten stay. A call still takes about 20 CPU minutes on a loaded machine, three quarters of it in the kick transients, because the four receiver nodes in a row need four kick groups at every offset.
 - **The corrected codes come from the receiver table alone.** The duty bench's refinement on the top level's detector costs 3.5 to 5.6 CPU minutes a duty and is not run, so the jitter bench's codes may differ from the duty bench's by a few codes.
+- **The jitter estimate moves with the kicked run's time steps.** At 100 steps a period the figure read 1.357 against 1.238 ps. Dropping the line's and buffer's kicks at every other offset read 1.215 and 1.049 ps against 1.238 and 1.019, although thinning a whole run's readings had predicted under 0.001 ps, so the receiver's readings follow the steps that the other kicks force. Reading fewer clean reference cycles moved the figure by up to 0.04 ps. The kick schedule is unchanged.
+- **The folded noise spectrum took 27 s of Python a duty.** Splitting the phase at f + m·fin into a factor of f and a factor of the fold gives the same figures in 5.7 s. A version built on small matrix products took 390 s of CPU, because the threaded BLAS spins on a shared machine.
+- **The second input duty shares the line's and buffer's noise.** Past the receiver's output both duties run the same waveform, so the 55 % run takes those densities from the 45 % run, shifted by each node's crossing: 144 instead of 356 `.noise` analyses, and the figure moved by 0.0003 ps. A call takes about 16 CPU minutes (slow, 450 MHz, against 17.6 before on the same loaded machine), and three quarters of it is still the kick transients.
 
 
 ## Power
