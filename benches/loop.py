@@ -536,9 +536,10 @@ def reference_run(corner, fitted: Line, fin_mhz: float, coarse: int, fine: int, 
     cycle = 4 * period
 
     # The host takes the step's preset at the first clk_ctl edge after `when`, the one that ends
-    # the tenth reference cycle, and the new codes go live three edges later. That is after
-    # cycle 12, the last one whose code the reference cycles' corrections are checked on.
-    when = (HOST_CYCLES + REFERENCE_CYCLES - 0.5) * cycle
+    # the eleventh reference cycle, and the new codes go live three edges later. That is after
+    # cycle 13, the last one whose code the reference cycles' corrections are checked on with
+    # the loop delay of four cycles.
+    when = (HOST_CYCLES + REFERENCE_CYCLES + 0.5) * cycle
     preset = loop_step.preset_fine(fine, STEP_OFFSET)
     stop = when + (RELOAD_CYCLES + STEP_CYCLES) * cycle
     run_deck(deck(corner, fin_mhz, coarse, fine, stop, "loop.vcd", "loop.txt", bias, step=(when, preset)),
