@@ -25,8 +25,9 @@ PARENTS = ["delay_line", "duty_detector", "touqgen"]
 
 MINIMUM_STEPS = 10         # initial phase error the run must carry, in top-level fine steps
 MAX_CYCLES = 130           # controller cycles at most; a run stops once lock has been held
-TOP_CYCLES = 12            # input cycles of each fixed-code run; the receiver settles within eight
-TOP_SPAN = 48              # fine codes between the two fixed-code runs
+TOP_CYCLES = 12            # input cycles at the first fixed code; the receiver settles within eight
+SWITCH_CYCLES = 8          # input cycles at each further fixed code; 48 fine codes settle within four
+TOP_SPAN = 48              # fine codes between the two fixed codes
 RESET_NS = 2.0
 MODEL_CYCLES = 80          # controller cycles of the modelled step
 HOST_CYCLES = 14           # controller cycles from reset to the load of the step's preset
@@ -228,15 +229,20 @@ def top_level_deck(corner, fin_mhz: float, coarse: int, fines: list[int], bias: 
                  + " lost 0 0 vdd " + " ".join(codes) + " vdd 0")
     netlist = f".include {corner.netlist}" if corner.netlist else ""
     includes = "\n".join(f".include {ROOT / 'circuits' / f'{name}.spice'}" for name in PARENTS)
-    sources = "\n".join(f"v{pin} {pin} 0 0" for pin in codes)
-    steps = ["op", "print all"] if bias is None else []
-    supply = "{vdd}" if bias is None else f"pwl(0 0 {RAMP_NS}n {{vdd}})"
-    for index, fine in enumerate(fines if bias is not None else []):
-        levels = [(coarse >> k) & 1 for k in range(5)] + [(fine >> k) & 1 for k in range(8)]
-        steps += [f"alter v{pin} dc = {vdd * level:g}" for pin, level in zip(codes, levels)]
-        steps += [f"tran {period / STEPS_PER_PERIOD:.4g} {TOP_CYCLES * period:.6g} 0 {period / STEPS_PER_PERIOD:.4g}",
-                  f"wrdata top_line{index}.txt v(xtop.tap0) v(xtop.tap4)",
-                  "destroy all"]
+    if bias is None:
+        sources = "\n".join(f"v{pin} {pin} 0 0" for pin in codes)
+        steps = ["op", "print all"]
+        supply = "{vdd}"
+    else:
+        ends = segment_ends(period, len(fines))
+        levels = [[vdd * ((coarse >> k) & 1) for k in range(5)] + [vdd * ((fine >> k) & 1) for k in range(8)]
+                  for fine in fines]
+        sources = "\n".join(f"v{pin} {pin} 0 {code_wave([row[bit] for row in levels], ends)}"
+                             for bit, pin in enumerate(codes[:13]))
+        sources += "\n" + "\n".join(f"v{pin} {pin} 0 0" for pin in codes[13:])
+        steps = [f"tran {period / STEPS_PER_PERIOD:.4g} {ends[-1]:.6g} 0 {period / STEPS_PER_PERIOD:.4g}",
+                 "wrdata top_line.txt v(xtop.tap0) v(xtop.tap4)"]
+        supply = f"pwl(0 0 {RAMP_NS}n {{vdd}})"
     return f"""touqgen top level with fixed codes, {corner.name}, {fin_mhz:g} MHz
 .include {corner.header}
 {netlist}
@@ -261,13 +267,25 @@ set wr_vecnames
 """
 
 
-def settled_error(path: Path, vdd: float) -> float:
-    """Mean tap4 less tap0 rising-edge error over the last three cycles of a fixed-code run."""
+def segment_ends(period: float, count: int) -> list[float]:
+    """End times of the fixed codes of one top-level run."""
+    return [(TOP_CYCLES + index * SWITCH_CYCLES) * period for index in range(count)]
+
+
+def code_wave(levels: list[float], ends: list[float]) -> str:
+    """A code source that holds each level until its segment ends, with 50 ps edges."""
+    points = [f"0 {levels[0]:g}"]
+    for before, after, end in zip(levels, levels[1:], ends):
+        points.append(f"{end:.6g} {before:g} {end + 50e-12:.6g} {after:g}")
+    return f"pwl({' '.join(points)})"
+
+
+def settled_errors(path: Path, vdd: float, ends: list[float]) -> list[float]:
+    """Mean tap4 less tap0 rising-edge error over the last three cycles of each fixed code."""
     table = measure.read_wrdata(path, required=("time", "v(xtop.tap0)", "v(xtop.tap4)"))
     tap0 = measure.edge_times(table["time"], table["v(xtop.tap0)"], vdd / 2, "rise", hysteresis=0.1 * vdd)
     tap4 = measure.edge_times(table["time"], table["v(xtop.tap4)"], vdd / 2, "rise", hysteresis=0.1 * vdd)
-    _, errors = measure.phase_errors(tap0, tap4[-3:])
-    return float(np.mean(errors))
+    return list(loop_step.segment_errors(tap0, tap4, ends))
 
 
 def fine_pair(fine: int) -> list[int]:
@@ -288,8 +306,8 @@ def lock_code(corner, fin_mhz: float, coarse: int, fine: int, coarse_in_fine: fl
     for attempt in range(4):
         fines = fine_pair(fine)
         run_deck(top_level_deck(corner, fin_mhz, coarse, fines, bias), corner.folder, f"top_codes{attempt}")
-        delays = [target + settled_error(corner.folder / f"top_line{index}.txt", corner.vdd)
-                  for index in range(len(fines))]
+        delays = [target + error for error in
+                  settled_errors(corner.folder / "top_line.txt", corner.vdd, segment_ends(target, len(fines)))]
         (low, low_delay), (high, high_delay) = zip(fines, delays)
         if not high_delay > low_delay:
             raise SimulationError(f"fine code does not lengthen the top-level line at coarse {coarse}")

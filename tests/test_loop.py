@@ -93,6 +93,40 @@ def test_model_error_refuses_what_it_cannot_compare():
 
 
 # PRESET SEARCH
+# FIXED-CODE SEGMENTS
+def segment_edges(errors_ps):
+    """tap 0 rising every period, tap 4 one period later with the given error of each edge."""
+    tap0 = np.arange(len(errors_ps) + 2) * PERIOD
+    tap4 = (np.arange(len(errors_ps)) + 1) * PERIOD + np.array(errors_ps) * 1e-12
+    return tap0, tap4
+
+
+def test_segment_errors_average_the_last_edges_before_each_end():
+    tap0, tap4 = segment_edges([40.0, 6, 6, 6, 30, -90, -12, -10, -8])
+    ends = np.array([5.5, 10.5]) * PERIOD
+    means = loop_step.segment_errors(tap0, tap4, ends)
+    assert means * 1e12 == pytest.approx([14.0, -10.0])
+    assert loop_step.segment_errors(tap0, tap4, ends, count=2)[1] * 1e12 == pytest.approx(-9.0)
+
+
+def test_segment_errors_leave_out_the_edge_at_the_switch():
+    tap0, tap4 = segment_edges([3.0, 3, 3, 3, -50, -4, -4, -4])
+    ends = np.array([4.9, 8.5]) * PERIOD
+    assert loop_step.segment_errors(tap0, tap4, ends) * 1e12 == pytest.approx([3.0, -4.0])
+
+
+def test_segment_errors_refuse_a_short_segment_or_garbled_input():
+    tap0, tap4 = segment_edges([3.0, 3, 3, 3, -4, -4])
+    with pytest.raises(MeasurementError):
+        loop_step.segment_errors(tap0, tap4, np.array([4.5, 6.5]) * PERIOD)
+    with pytest.raises(MeasurementError):
+        loop_step.segment_errors(tap0, tap4, np.array([6.5, 4.5]) * PERIOD)
+    with pytest.raises(MeasurementError):
+        loop_step.segment_errors(tap0, tap4, np.array([]))
+    with pytest.raises(MeasurementError):
+        loop_step.segment_errors(tap0, np.where(tap4 > 3 * PERIOD, np.nan, tap4), np.array([6.5]) * PERIOD)
+
+
 def test_lock_code_low_in_the_fine_range_is_accepted_at_coarse_zero():
     assert loop_step.next_trial(0, 17.3, 0, 48, 80) == (True, 0, 17)
     assert loop_step.next_trial(31, 250.4, 207, 255, 80) == (True, 31, 250)

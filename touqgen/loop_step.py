@@ -1,5 +1,6 @@
 import numpy as np
 
+from touqgen import measure
 from touqgen.measure import MeasurementError
 
 COARSE_TOP, FINE_TOP = 31, 255
@@ -68,6 +69,31 @@ def model_error_pct(simulated, modelled):
 
 
 # PRESET SEARCH
+def segment_errors(tap0, tap4, ends, count=3):
+    """Mean tap 4 less tap 0 error of the last `count` tap 4 edges before each segment end.
+
+    A fixed-code run holds one code a segment, and an edge counts for a segment only when it
+    has left the line before the segment ends, since the next code starts switching there.
+    """
+    tap0 = np.asarray(tap0, dtype=float)
+    tap4 = np.asarray(tap4, dtype=float)
+    ends = np.asarray(ends, dtype=float)
+    if tap0.ndim != 1 or tap4.ndim != 1 or not (np.all(np.isfinite(tap0)) and np.all(np.isfinite(tap4))):
+        raise MeasurementError("tap edges must be finite times")
+    if ends.ndim != 1 or ends.size == 0 or np.any(np.diff(ends) <= 0):
+        raise MeasurementError("segment ends must be increasing")
+    means = []
+    for begin, end in zip(np.concatenate(([-np.inf], ends[:-1])), ends):
+        chosen = tap4[(tap4 > begin) & (tap4 < end)][-count:]
+        if chosen.size < count:
+            raise MeasurementError(f"{chosen.size} tap 4 edges before {end:.6e} s, {count} needed")
+        _, errors = measure.phase_errors(tap0, chosen)
+        if errors.size < count:
+            raise MeasurementError(f"tap 0 has no edge near {errors.size - count} of the tap 4 edges before {end:.6e} s")
+        means.append(float(np.mean(errors)))
+    return np.array(means)
+
+
 def next_trial(coarse, found, low, high, coarse_in_fine, reach=8):
     """Decision of the preset search after a lock code `found` was interpolated between fine codes low and high.
 
