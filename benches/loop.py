@@ -33,7 +33,8 @@ MODEL_CYCLES = 80          # controller cycles of the modelled step
 HOST_CYCLES = 14           # controller cycles from reset to the load of the step's preset
 REFERENCE_CYCLES = 10
 RELOAD_CYCLES = 8          # controller cycles from a change of the preset fine code to the phase step
-STEP_CYCLES = 20           # controller cycles of the reference run's phase step
+STEP_CYCLES = 20           # controller cycles of the reference run's phase step at most
+CROSSED_CYCLES = 2         # controller cycles run on once the phase detector turns in the phase step
 STEP_OFFSET = 12           # fine codes of the reference run's phase step, from the lock code
 
 # With a largest time step of a 50th of a period the top level at fixed codes reads a tap 4
@@ -148,6 +149,8 @@ def deck(corner, fin_mhz: float, coarse: int, fine: int, stop: float, vcd: str, 
     inputs = dict(cosim.preset_pins(coarse, fine), clk_ctl="d_clk_ctl", rst_n="d_rst_n")
     inputs.update({pin: f"d_{pin}" for pin in decisions})
     step_lines = ""
+    saved = "v(held)"
+    stops = f"stop when v(held) > {vdd / 2:.4g}\nrun"
     if step is not None:
         when, later = step
         for k in range(8):
@@ -157,6 +160,22 @@ def deck(corner, fin_mhz: float, coarse: int, fine: int, stop: float, vcd: str, 
         step_lines = (f"vstep_rise step_rise 0 pwl(0 0 {when:.6g} 0 {when + 50e-12:.6g} {vdd:.4g})\n"
                       f"vstep_fall step_fall 0 pwl(0 {vdd:.4g} {when:.6g} {vdd:.4g} {when + 50e-12:.6g} 0)\n"
                       "astep [step_rise step_fall] [d_step_rise d_step_fall] decision")
+
+        # The transient pauses once the detector turns after the phase step's slew, and runs on
+        # CROSSED_CYCLES controller cycles so that the crossing cycle and the next one are complete.
+        turned = "<" if later < fine else ">"
+        slewing = when + RELOAD_CYCLES * 4 * period
+        saved = "v(held) v(up)"
+        stops = f"""stop when v(held) > {vdd / 2:.4g}
+stop when v(up) {turned} {vdd / 2:.4g} when time > {slewing:.6g}
+run
+let paused = time[length(time) - 1]
+if paused < {stop - period:.6g}
+  delete all
+  let finish = paused + {CROSSED_CYCLES * 4 * period:.6g}
+  stop when time > $&finish
+  resume
+end"""
     outputs = {pin: f"d_{pin}" for pin in codes + ["lost_clear", "chop", "locked", "held", "preset_done"]}
     analog = codes + ["lost_clear", "chop"]
     recorded = ["d_clk_ctl", "d_rst_n", "d_up", "d_locked", "d_preset_done", "d_held"] \
@@ -195,14 +214,13 @@ aheld [d_held] [held] driver
 {chr(10).join(initial_conditions(vdd) + bias)}
 
 .option method=trap
-.save v(xtop.tap0) v(xtop.tap4) v(clk_0) v(clk_90) v(clk_180) v(clk_270) v(held)
+.save v(xtop.tap0) v(xtop.tap4) v(clk_0) v(clk_90) v(clk_180) v(clk_270) {saved}
 .tran {period / STEPS_PER_PERIOD:.4g} {stop:.6g} 0 {period / STEPS_PER_PERIOD:.4g}
 .control
 * ngspice lowers trtol from 7 to 1 for the whole circuit once an XSPICE device is present,
 * which more than doubles the time points. xtrtol keeps the analog benches' default.
 set xtrtol=7
-stop when v(held) > {vdd / 2:.4g}
-run
+{stops}
 set wr_singlescale
 set wr_vecnames
 wrdata {data} v(xtop.tap0) v(xtop.tap4) v(clk_0) v(clk_90) v(clk_180) v(clk_270)
@@ -539,7 +557,7 @@ def reference_run(corner, fitted: Line, fin_mhz: float, coarse: int, fine: int, 
     then a phase step loaded by the bench host, compared with the RTL closed around the model."""
     period = 1e-6 / fin_mhz
     cycle = 4 * period
-    when = RESET_NS * 1e-9 + (HOST_CYCLES + REFERENCE_CYCLES + 3) * cycle
+    when = RESET_NS * 1e-9 + (HOST_CYCLES + REFERENCE_CYCLES + 1) * cycle
     preset = loop_step.preset_fine(fine, STEP_OFFSET)
     stop = when + (RELOAD_CYCLES + STEP_CYCLES) * cycle
     run_deck(deck(corner, fin_mhz, coarse, fine, stop, "loop.vcd", "loop.txt", bias, step=(when, preset)),
@@ -553,7 +571,11 @@ def reference_run(corner, fitted: Line, fin_mhz: float, coarse: int, fine: int, 
     if cycles.size < REFERENCE_CYCLES + 1 or codes["fine"].size < REFERENCE_CYCLES + 3:
         raise MeasurementError(f"the reference run holds {cycles.size - 1} cycles after the preset, "
                                f"{REFERENCE_CYCLES} needed")
-    if codes["time"][REFERENCE_CYCLES + 2] > when:
+    # The host writes the step's preset on the clk_ctl edge after the pin change, and the
+    # controller cannot act on it before the next edge, so codes up to that edge are the loop's own.
+    rewrite = cosim.edges(wires["preset_done"], rising=False)
+    rewrite = rewrite[rewrite > cycles[0]]
+    if rewrite.size == 0 or rewrite[0] < codes["time"][REFERENCE_CYCLES + 2]:
         raise MeasurementError("the phase step was loaded before the reference cycles ended")
     error = loop_step.cycle_errors(cycles, errors["time"], errors["error"], period, EDGE_SKIP)
     counts = loop_step.divider_counts(tap0, cycles)
