@@ -34,7 +34,7 @@ HOST_CYCLES = 14           # controller cycles from reset to the load of the ste
 REFERENCE_CYCLES = 10
 RELOAD_CYCLES = 8          # controller cycles from a change of the preset fine code to the phase step
 STEP_CYCLES = 20           # controller cycles of the reference run's phase step at most
-CROSSED_CYCLES = 2         # controller cycles run on once the phase detector turns in the phase step
+CROSSED_CYCLES = 3         # controller cycles run on once the phase detector turns in the phase step
 STEP_OFFSET = 12           # fine codes of the reference run's phase step, from the lock code
 
 # With a largest time step of a 50th of a period the top level at fixed codes reads a tap 4
@@ -162,7 +162,8 @@ def deck(corner, fin_mhz: float, coarse: int, fine: int, stop: float, vcd: str, 
                       "astep [step_rise step_fall] [d_step_rise d_step_fall] decision")
 
         # The transient pauses once the detector turns after the phase step's slew, and runs on
-        # CROSSED_CYCLES controller cycles so that the crossing cycle and the next one are complete.
+        # CROSSED_CYCLES controller cycles. The detector can turn a cycle before the mean error
+        # of a cycle changes sign (typical, 600 MHz), so the run keeps a cycle past that one.
         turned = "<" if later < fine else ">"
         slewing = when + RELOAD_CYCLES * 4 * period
         saved = "v(held) v(up)"
