@@ -232,7 +232,8 @@ eprvcd {" ".join(recorded)} > {vcd}
 
 
 # PRESET CODES ON THE TOP LEVEL
-def top_level_deck(corner, fin_mhz: float, coarse: int, fines: list[int], bias: list[str] | None) -> str:
+def top_level_deck(corner, fin_mhz: float, coarse: int, fines: list[int], bias: list[str] | None,
+                   data: str = "top_line.txt") -> str:
     """Line delay of the whole top level, codes held by sources, at each of the given fine codes.
 
     With no bias lines the deck only prints an operating point at full supply, from which
@@ -256,11 +257,12 @@ def top_level_deck(corner, fin_mhz: float, coarse: int, fines: list[int], bias: 
         ends = segment_ends(period, len(fines))
         levels = [[vdd * ((coarse >> k) & 1) for k in range(5)] + [vdd * ((fine >> k) & 1) for k in range(8)]
                   for fine in fines]
+        line_bits = len(levels[0])
         sources = "\n".join(f"v{pin} {pin} 0 {code_wave([row[bit] for row in levels], ends)}"
-                             for bit, pin in enumerate(codes[:13]))
-        sources += "\n" + "\n".join(f"v{pin} {pin} 0 0" for pin in codes[13:])
+                             for bit, pin in enumerate(codes[:line_bits]))
+        sources += "\n" + "\n".join(f"v{pin} {pin} 0 0" for pin in codes[line_bits:])
         steps = [f"tran {period / STEPS_PER_PERIOD:.4g} {ends[-1]:.6g} 0 {period / STEPS_PER_PERIOD:.4g}",
-                 "wrdata top_line.txt v(xtop.tap0) v(xtop.tap4)"]
+                 f"wrdata {data} v(xtop.tap0) v(xtop.tap4)"]
         supply = f"pwl(0 0 {RAMP_NS}n {{vdd}})"
     return f"""touqgen top level with fixed codes, {corner.name}, {fin_mhz:g} MHz
 .include {corner.header}
@@ -324,9 +326,10 @@ def lock_code(corner, fin_mhz: float, coarse: int, fine: int, coarse_in_fine: fl
     target = 1e-6 / fin_mhz
     for attempt in range(4):
         fines = fine_pair(fine)
-        run_deck(top_level_deck(corner, fin_mhz, coarse, fines, bias), corner.folder, f"top_codes{attempt}")
+        data = f"top_line{attempt}.txt"
+        run_deck(top_level_deck(corner, fin_mhz, coarse, fines, bias, data), corner.folder, f"top_codes{attempt}")
         delays = [target + error for error in
-                  settled_errors(corner.folder / "top_line.txt", corner.vdd, segment_ends(target, len(fines)))]
+                  settled_errors(corner.folder / data, corner.vdd, segment_ends(target, len(fines)))]
         (low, low_delay), (high, high_delay) = zip(fines, delays)
         if not high_delay > low_delay:
             raise SimulationError(f"fine code does not lengthen the top-level line at coarse {coarse}")
