@@ -309,7 +309,7 @@ The landed corner work was read as a design review: the netlists, the update, ji
    * - R33
      - The code bits reached the banks with the routed controller's skew. A many-bit fine change with a few hundred picoseconds of skew passes through transient codes (127 to 128 read as 0 or 255 moves a stage by about 31 ps).
      - major
-     - A holding register of kit flops beside the code drivers, clocked from a local copy of ``clk_ctl``, so every bit changes within the flops' own spread.
+     - A holding register beside the code drivers, clocked from a local copy of ``clk_ctl``, so every bit changes within the register's own spread. It is built as a clocked input stage with a keeper in each bit's driver rather than of kit flops, because kit flops cost three times the line's simulation time (design notes, Code path).
      - The ``update`` bench driven through a bus with the flow's skew.
      - below
    * - R34
@@ -470,17 +470,17 @@ The status below is for this tree, from the runs named in the README's results t
      - ``spacing_mismatch`` with 30 samples at each of typical, slow and fast; the figure is the static spacing, with the dither on its own row.
      - passes: 1.47, 1.84 and 1.36 degrees at three sigma (spacing runs of commit 0168f8c); with three quarters of half the loop's dither added the slow figure would pass 2 degrees, an estimate not run
    * - R33
-     - A holding register of thirteen kit flops loading on the falling ``clk_ctl`` edge; the ``update`` bench through a bus with the routed controller's skew (1.32 ns at slow, 0.52 ns at fast, from the flow's new ``code_skew_ns``).
-     - built and measured at typical, 600 MHz (fine step 1.16 ps, 127 to 128 3.48 ps, carry 15.8 ps), but not in the circuits, because it took one loop run to 44.6 CPU minutes (``code_register`` and ``update_skewed_bus`` in the pending list)
+     - The holding register in ``code_driver``, open while ``clk_ctl`` is low, in every deck that drives codes; the ``update`` bench through a bus with the routed controller's per-bit arrivals (1.55 to 2.87 ns, 1.32 ns of spread at slow, flow run of commit f397767) at every corner.
+     - in the circuits; a fine step moves an edge by at most 1.67 ps, 127 to 128 by 3.4 to 9.2 ps and the carry by 11.7 to 51.7 ps (update runs of commit 24ed17b), so the ``update`` row stays missed; the register adds 58 devices and about 15 % to the line bench
    * - R34
-     - To come with the repair: logic cases ``retune_*`` without a gap at 45 % and 55 % input, there and back, ``line_step`` of plus and minus 5 % at 450 and 600 MHz, and 20,000 locked cycles with 1.51 ps of detector noise.
-     - not in the tree: built and passing the logic bench (``locked`` high for at most 16 cycles after a retune, 5 % line steps tracked, no fast drop in 20,000 noisy cycles), taken out after its loop bench run failed at slow, 600 MHz (``fast_lock_loss`` in the pending list)
+     - Logic cases ``retune_*`` without a gap at 45 % and 55 % input, there and back, ``line_step`` of plus and minus 5 % at 450 and 600 MHz, 20,000 locked cycles with 1.51 ps of detector noise, and ``track_over_stale_readings``, at the loop delay of four that the register makes.
+     - passes: ``locked`` high for at most 16 cycles after a retune (no margin), 5 % line steps tracked without a warm search, no fast drop in 20,000 noisy cycles (logic bench of commit 105f397); the loop bench runs with this controller
    * - R35
-     - To come with the repair: a logic case of four short bursts, each ended by a seen gap, then a long burst.
-     - not in the tree: the burst case passed (relock 1.48 µs from the kept codes) with the repair that was taken out (``kept_codes_gap`` in the pending list)
+     - A logic case of four short bursts, each ended by a seen gap, then a long burst.
+     - passes: relock 1.48 µs from the kept codes
    * - R36
-     - To come with the repair: logic cases with the input stopped high and low and the receiver's drift; the ``relock`` row at both stop levels with the receiver fitted at the drift temperatures.
-     - not in the tree: relock 1.54 to 1.64 µs and duty within 0.16 % as ``locked`` rose, with the repair that was taken out (``relock_stopped_input`` in the pending list)
+     - Logic cases with the input stopped high and low and the receiver's drift; the ``relock`` row at both stop levels with the receiver fitted at the drift temperatures.
+     - passes: relock 1.54, 1.59 and 1.64 µs at slow, typical and fast (model bench of commit 6596244) and duty within 0.16 % as ``locked`` rose
    * - R37
      - ``duty_low`` and ``duty_high`` at every corner in the sign-off, with the widened bracket.
      - passes at all twelve points in the duty runs of commit bf40a22 (49.60 to 50.57 %); a point takes 4.9 to 11.4 CPU minutes on a loaded machine
