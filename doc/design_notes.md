@@ -117,6 +117,8 @@ Each note is a design failure that we met on the way, with its cause and the fix
 - **KLU fails the loop's operating point at fast.** On the top level KLU took the same time points in 12 % less CPU, but at fast, 450 MHz the receiver's operating point warned of a singular matrix before gmin stepping converged, which fails the run. The loop decks keep the default solver.
 - **The co-simulation never reset the clock-gated registers.** The decks hold `rst_n` low from time zero, so it has no falling edge. Verilator starts every variable at zero and resets a flop only at a reset edge or at a clock edge during reset, and the register file and the kept codes sit behind clock gates that stayed shut during reset. They kept zeros: preset N 0, window 0, relock limit 0, duty period 0 and walk limit 0. With the new fine loop and a host that writes N after its first track command, that command loaded N = 0, every tracking step counted as unreachable, and the warm search started one cycle after the load. Every behavioural settling run went back to coarse 16 for a cycle, and at slow, 450 MHz the first anchor matched an edge at 0.486 of a period and failed. We replayed the recorded inputs of that run in Icarus: with the reset values nothing restarted, and with the register file at zero the restart matched the co-simulation cycle for cycle. Every clock gate now opens while reset is held, a preset N of 0 loads as 1, and a Verilator build of the reset testbench reads every register back after a reset held from power-up (`tests/test_power_up_reset.py`). Earlier co-simulation runs therefore ran with a duty period of 16 and with the walk and relock limits at 0. The bench host's shorter order (its writes of N, the duty preset and the window between its two track commands, about 14 % fewer time points) is back.
 - **`ngspice vlnggen` exits 0 when Verilator fails**, and the build then kept the old library. The co-simulation build removes the old library first and fails when the log holds an error.
+- **With a loop delay of four the phase step's preset fell in the last checked cycle.** The reference cycles' corrections read the fine code four cycles after each error, so the thirteenth code must still be the loop's own, but the host's step preset went live there, and at typical, 600 MHz a jump of eight codes toward the preset was counted as a wrong correction. The host now takes the step's preset one cycle later. The locked limit cycle is wider at this delay: the reference cycles at fast, 450 MHz walked over six codes (about 5 ps), and the behavioural settling run at typical, 600 MHz read 4.8 ps peak to peak.
+- **Nearly all of a loop run's cost is the transistor reference run.** At typical and fast, 450 MHz it took 22.6 and 24.5 of 27.1 and 29.1 CPU minutes, at about 48 ms a time point and 23 % above the floor of 100 points a period that the edge breakpoints set. Running both fixed codes of the lock-code search in one transient (a 48-code change settles within four input cycles) and ending the phase step three cycles after the detector turns cut 13 to 16 % with every figure within 0.15 percentage points, but those cuts were made on the earlier host order and loop delay and are kept in the history (merge commit 5cb492e) until they are run with this controller.
 
 
 ## Code path
