@@ -10,7 +10,6 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from touqgen import cosim  # noqa: E402
-from touqgen.model import REGISTER_LAG_PS  # noqa: E402
 from touqgen.spice import ROOT, SimulationError, run_deck  # noqa: E402
 
 MODELS = ROOT / "build" / "models"
@@ -61,8 +60,7 @@ def lock_codes(stage: dict[str, float], period: float) -> tuple[int, int]:
 
 # DECK
 def deck(stage: dict[str, float], fin_mhz: float, duty_pct: float, pins: dict[str, str],
-         stop: float, max_step: float, vdd: float = 1.2, stop_when_held: bool = False,
-         register_lag: float = REGISTER_LAG_PS * 1e-12) -> str:
+         stop: float, max_step: float, vdd: float = 1.2, stop_when_held: bool = False) -> str:
     period = 1e-6 / fin_mhz
     edge = 50e-12
     high = period * duty_pct / 100 - edge
@@ -81,13 +79,6 @@ def deck(stage: dict[str, float], fin_mhz: float, duty_pct: float, pins: dict[st
                  + [f"dcc_pu_{k}" for k in range(7)] + [f"dcc_pd_{k}" for k in range(7)])
     code_nodes = [f"c{k}" for k in range(5)] + [f"f{k}" for k in range(8)] \
         + [f"pu{k}" for k in range(7)] + [f"pd{k}" for k in range(7)]
-    line_bits = code_bits[:13]
-    held_bits = [f"held_{bit}" for bit in line_bits]
-    registers = "\n".join(f"aregister_{bit} {bit} d_ctl_n null null held_{bit} null register" for bit in line_bits)
-    # The divider's flops and the code DAC's half edge already take part of the lag.
-    register_delay = register_lag - 10e-12 - 10e-12
-    if register_delay <= 0:
-        raise SimulationError(f"a code register lag of {register_lag * 1e12:.0f} ps is shorter than the divider and DAC")
     recorded = ["d_ctl", "d_rstn", "d_t0", "d_t4", "up", "duty_hi", "active"] + cosim.OUTPUTS
     held = f"aheld [held] [held_level] code_dac\n" if stop_when_held else ""
     stop_line = f"stop when v(held_level) > {vdd / 2}\n" if stop_when_held else ""
@@ -163,14 +154,7 @@ aduty_retime duty_early d_ctl null null duty_hi null flop
 
 * CONTROLLER
 {cosim.controller_lines(inputs, outputs, delay="100p")}
-
-* CODE REGISTER
-* The line's codes load on the falling clk_ctl edge and reach the stages the register's lag
-* after the tap 0 edge that made it.
-.model register d_dff(clk_delay={register_delay:.6g} set_delay=10p reset_delay=10p rise_delay=1p fall_delay=1p ic=0)
-ainvert_ctl d_ctl d_ctl_n inverter
-{registers}
-acodes [{" ".join(held_bits + code_bits[13:])}] [{" ".join(code_nodes)}] code_dac
+acodes [{" ".join(code_bits)}] [{" ".join(code_nodes)}] code_dac
 {held}
 .option method=trap
 .save {saved}

@@ -116,7 +116,6 @@ def circuit(corner, coarse, fine, code):
 * SUPPLY AND CODES
 vsupply vdd 0 {{vdd}}
 {codes}
-{chr(10).join(line.register_clock(corner.vdd))}
 
 * INPUT
 rsource source clk_in {SOURCE_OHMS}

@@ -47,7 +47,6 @@ SUBSTITUTED: set[tuple[str, int]] = {(corner, fin) for corner in ("typ", "slow",
 
 SWEEPS: dict[Path, list] = {}  # line sweep of each run folder
 EDGE_SKIP = 1.25           # input periods left out after each code update
-LOAD_PERIODS = 2           # the line's code register opens on the falling clk_ctl edge
 
 
 # HIERARCHY FOR .IC
@@ -489,8 +488,7 @@ def step_figures(folder: Path, records: tuple, fitted: Line, fin_mhz: float, coa
     """Figures of a settling run and its model agreement, with the records saved for plotting."""
     period = 1e-6 / fin_mhz
     codes, errors = step_record(*records, coarse, preset, period)
-    simulated = loop_step.cycle_errors(loop_step.load_starts(codes["time"], errors["time"], LOAD_PERIODS, period),
-                                       errors["time"], errors["error"], period, EDGE_SKIP)
+    simulated = loop_step.cycle_errors(codes["time"], errors["time"], errors["error"], period, EDGE_SKIP)
     settled = equilibrium_code(codes, simulated, fitted.fine_step_ps * 1e-12)
     modelled = modelled_step(anchored(fitted, coarse, settled, period), fin_mhz, coarse, preset, vdd,
                              folder / "rtl_loop")
@@ -536,10 +534,9 @@ def reference_run(corner, fitted: Line, fin_mhz: float, coarse: int, fine: int, 
     cycle = 4 * period
 
     # The host takes the step's preset at the first clk_ctl edge after `when`, the one that ends
-    # the eleventh reference cycle, and the new codes go live three edges later. That is after
-    # cycle 13, the last one whose code the reference cycles' corrections are checked on with
-    # the loop delay of four cycles.
-    when = (HOST_CYCLES + REFERENCE_CYCLES + 0.5) * cycle
+    # the tenth reference cycle, and the new codes go live three edges later. That is after
+    # cycle 12, the last one whose code the reference cycles' corrections are checked on.
+    when = (HOST_CYCLES + REFERENCE_CYCLES - 0.5) * cycle
     preset = loop_step.preset_fine(fine, STEP_OFFSET)
     stop = when + (RELOAD_CYCLES + STEP_CYCLES) * cycle
     run_deck(deck(corner, fin_mhz, coarse, fine, stop, "loop.vcd", "loop.txt", bias, step=(when, preset)),
@@ -550,18 +547,17 @@ def reference_run(corner, fitted: Line, fin_mhz: float, coarse: int, fine: int, 
     # REFERENCE CYCLES
     codes, errors = step_record(*records, coarse, fine, period)
     cycles = codes["time"][:REFERENCE_CYCLES + 1]
-    if cycles.size < REFERENCE_CYCLES + 1 or codes["fine"].size < REFERENCE_CYCLES + 4:
+    if cycles.size < REFERENCE_CYCLES + 1 or codes["fine"].size < REFERENCE_CYCLES + 3:
         raise MeasurementError(f"the reference run holds {cycles.size - 1} cycles after the preset, "
                                f"{REFERENCE_CYCLES} needed")
     if codes["time"][REFERENCE_CYCLES - 1] > when:
         raise MeasurementError("the phase step was loaded before the reference cycles ended")
-    error = loop_step.cycle_errors(loop_step.load_starts(cycles, errors["time"], LOAD_PERIODS, period),
-                                   errors["time"], errors["error"], period, EDGE_SKIP)
+    error = loop_step.cycle_errors(cycles, errors["time"], errors["error"], period, EDGE_SKIP)
     counts = loop_step.divider_counts(tap0, cycles)
-    checked, wrong = loop_step.corrections(error, codes["fine"][:REFERENCE_CYCLES + 4], fine_step)
+    checked, wrong = loop_step.corrections(error, codes["fine"][:REFERENCE_CYCLES + 3], fine_step)
     print("reference cycles: tap 0 edges a cycle " + " ".join(f"{count:d}" for count in counts)
           + "; phase error ps " + " ".join(f"{value * 1e12:.1f}" for value in error)
-          + "; fine codes " + " ".join(f"{value:.0f}" for value in codes["fine"][:REFERENCE_CYCLES + 4]))
+          + "; fine codes " + " ".join(f"{value:.0f}" for value in codes["fine"][:REFERENCE_CYCLES + 3]))
     found = dict(reference_count_errors=float(np.count_nonzero(counts != 4)),
                  reference_corrections=float(checked), reference_wrong_corrections=float(wrong))
 
@@ -570,9 +566,8 @@ def reference_run(corner, fitted: Line, fin_mhz: float, coarse: int, fine: int, 
     settled = float(np.mean(codes["fine"][:REFERENCE_CYCLES]) - np.mean(error) / (fitted.fine_step_ps * 1e-12))
     print(f"reference cycles hold zero error at fine {settled:.2f}; phase step from fine {preset}")
     step_codes, step_errors = step_record(*records, coarse, preset, period, load=1)
-    simulated = loop_step.cycle_errors(loop_step.load_starts(step_codes["time"], step_errors["time"], LOAD_PERIODS,
-                                                             period),
-                                       step_errors["time"], step_errors["error"], period, EDGE_SKIP)
+    simulated = loop_step.cycle_errors(step_codes["time"], step_errors["time"], step_errors["error"], period,
+                                       EDGE_SKIP)
     modelled = modelled_step(anchored(fitted, coarse, settled, period), fin_mhz, coarse, preset, corner.vdd,
                              corner.folder / "rtl_loop")
     found["model_error_pct"], compared = loop_step.model_error_pct(simulated, modelled)

@@ -12,8 +12,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from loop import initial_conditions  # noqa: E402
-from touqgen import measure, update  # noqa: E402
-from touqgen.line import LineError, Point, find_codes, register_nodesets, stdcell_library  # noqa: E402
+from touqgen import measure  # noqa: E402
+from touqgen.line import LineError, find_codes, stdcell_library  # noqa: E402
 from touqgen.spice import ROOT, SimulationError, corner_from_env, figures_from_log, read_wrdata, run_deck  # noqa: E402
 
 CELLS = ["rx_dcc", "delay_stage", "code_driver", "out_buffer", "sense_buffer", "bbpd", "tap_sampler", "averager",
@@ -62,8 +62,7 @@ def deck(corner, fin_mhz, coarse, fine):
     sources = "\n".join(f"v{name} {name} 0 {'{vdd}' if level else 0}" for name, level in levels.items())
     loads = "\n".join(f"xload_{name} load_{name} {name} vcontroller 0 sg13g2_buf_1" for name in DECISIONS)
     includes = "\n".join(f".include {ROOT / 'circuits' / f'{name}.spice'}" for name in PARENTS)
-    held = register_nodesets(Point(coarse, fine), corner.vdd, "xtop.xline.xcodes")
-    conditions = "\n".join(initial_conditions(corner.vdd) + held)
+    conditions = "\n".join(initial_conditions(corner.vdd))
 
     return f"""touqgen supply power at the lock codes, {corner.name}, {fin_mhz:g} MHz
 .include {corner.header}
@@ -92,7 +91,7 @@ cload270 clk_270 0 40f
 {loads}
 xload_clk_ctl load_clk_ctl clk_ctl vcontroller 0 sg13g2_buf_4 ; clock tree root
 
-* PRESET AVERAGERS AND CODE REGISTER
+* PRESET AVERAGERS
 {conditions}
 
 .option method=trap
@@ -136,12 +135,8 @@ def analog_power(corner, fin_mhz, coarse, fine):
     if abs(line_delay - period) > period / 8:
         raise BenchError(f"line delay {line_delay * 1e12:.1f} ps is far from the period at the lock codes")
     drift = (found["second_half"] - found["first_half"]) / current * 100
-
-    # divider delay, the first part of the code register's lag in the loop model
-    falls = measure.edge_times(waves["time"], waves["v(clk_ctl)"], corner.vdd / 2, "fall", 0.1 * corner.vdd)
-    lags = update.clock_lags(rises[0], falls[falls > late], period)
     return dict(analog_mw=-current * corner.vdd * 1e3, line_error_ps=(line_delay - period) * 1e12,
-                window_drift_pct=drift, divider_delay_ps=float(np.mean(lags)) * 1e12)
+                window_drift_pct=drift)
 
 
 # CONTROLLER

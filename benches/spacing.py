@@ -208,14 +208,6 @@ def search_control(fine, step, vdd):
             f"let level = {vdd:g} * (floor(next / {2 ** bit}) - 2 * floor(next / {2 ** (bit + 1)}))",
             f"alter @vfine_{bit}[pwl] = [ 0 0 {RAMP:.4g} $&level ]",
         ]
-    # the code register opens just after the boundary and holds the new code from a period on
-    lines += [
-        "let clock_fall = $boundary + 1e-11",
-        f"let clock_low = clock_fall + {line.REGISTER_EDGE:.4g}",
-        f"let clock_rise = clock_fall + {PERIOD:.6g}",
-        f"let clock_high = clock_rise + {line.REGISTER_EDGE:.4g}",
-        f"alter @vregister_clock[pwl] = [ 0 {vdd:g} $&clock_fall {vdd:g} $&clock_low 0 $&clock_rise 0 $&clock_high {vdd:g} ]",
-    ]
     lines += [
         "let jump = abs(next - code)",
         f"let after = $boundary + {SEGMENT_CYCLES * PERIOD:.6g}",
@@ -258,13 +250,12 @@ def build_deck(corner, coarse, fine, step):
         "",
         "* CODES",
         *code_sources(coarse, fine, vdd),
-        *line.register_clock(vdd),
         *[f"v{side}_{bit} {side}_{bit} 0 0" for side in ("dcc_pu", "dcc_pd") for bit in range(7)],
         "",
         "* RECEIVER AND LINE",
         "xreceiver clk_in rx_out " + " ".join(f"{side}_{bit}" for side in ("dcc_pu", "dcc_pd") for bit in range(7))
         + " vdd_rx 0 rx_dcc",
-        "xline rx_out tap0 tap1 tap2 tap3 tap4 " + " ".join(line.CODE_PORTS) + " clk_ctl vdd 0 delay_line",
+        "xline rx_out tap0 tap1 tap2 tap3 tap4 " + " ".join(line.CODE_PORTS) + " vdd 0 delay_line",
         "",
         "* OUTPUT BUFFERS",
     ]

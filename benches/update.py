@@ -13,7 +13,6 @@ from touqgen import line, measure, spice, update  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ["delay_stage", "code_driver", "out_buffer", "sense_buffer", "averager"]
 NODES = [f"tap{k}" for k in range(5)] + ["clk_0", "clk_90", "clk_180", "clk_270"]
-REGISTER_NODES = ["clk_ctl", "xline.bank_fine_7"]
 
 FIN_MHZ = float(os.environ.get("SIGNOFF_FIN_MHZ", 600))
 PERIOD = 1e-6 / FIN_MHZ
@@ -21,16 +20,6 @@ EDGE = 30e-12
 BUS_EDGE = 100e-12  # controller output edge
 BUS_OHMS = 2000  # controller output resistance, a small kit flop
 BUS_WIRE = "10f"
-
-# CONTROLLER BUS SKEW
-# Earliest and latest arrival of the coarse and fine outputs after the controller's clk_ctl
-# edge at the slow corner, whose 1.32 ns spread is the wider of slow and fast (0.52 ns), from
-# the routed controller's timing report (code_skew_ns, flow run of commit f397767). Every
-# corner of this bench takes them. The bits arrive spread evenly over that interval in
-# CODE_PORTS order, so the fine MSB comes last and a change of all eight fine bits passes
-# through 0 and 255 unless the register holds them.
-BUS_EARLIEST = 1.5502e-9
-BUS_LATEST = 2.8719e-9
 STEPS_PER_CYCLE = 100
 START_CYCLES = 8  # input periods before the first update
 UPDATE_CYCLES = 4  # input periods from one update to the next
@@ -94,24 +83,8 @@ def cases(delay, period):
 
 
 def update_times(start):
-    """Controller clk_ctl edges: every UPDATE_CYCLES periods, each 1/POSITIONS of a period later than the last."""
+    """Bus change times: every UPDATE_CYCLES periods, each 1/POSITIONS of a period later than the last."""
     return [start + (START_CYCLES + index * UPDATE_CYCLES + index / POSITIONS) * PERIOD for index in range(POSITIONS)]
-
-
-def load_times(start):
-    """Falling clk_ctl edges, half a controller cycle after each update, at which the register opens."""
-    return [time + UPDATE_CYCLES / 2 * PERIOD for time in update_times(start)]
-
-
-def bit_arrivals():
-    """Arrival of each code bit after the controller's clk_ctl edge, in CODE_PORTS order."""
-    if BUS_LATEST - BUS_EARLIEST < 0 or BUS_EARLIEST < 0:
-        raise BenchError(f"code arrivals {BUS_EARLIEST} to {BUS_LATEST} s are not an interval after the edge")
-    if BUS_LATEST + BUS_EDGE >= UPDATE_CYCLES / 2 * PERIOD:
-        raise BenchError(f"the last code bit arrives {BUS_LATEST * 1e9:.3f} ns after clk_ctl, "
-                         f"after the register opens at {UPDATE_CYCLES / 2 * PERIOD * 1e9:.3f} ns")
-    count = len(line.CODE_PORTS)
-    return [BUS_EARLIEST + (BUS_LATEST - BUS_EARLIEST) * index / (count - 1) for index in range(count)]
 
 
 def bus_pwl(levels, times, vdd):
@@ -131,9 +104,7 @@ def deck(corner, case_codes, start):
     vdd = corner.vdd
     width = PERIOD / 2 - EDGE
     times = update_times(start)
-    loads = load_times(start)
-    arrivals = bit_arrivals()
-    stop = loads[-1] + UPDATE_CYCLES * PERIOD
+    stop = times[-1] + UPDATE_CYCLES * PERIOD
     step = PERIOD / STEPS_PER_CYCLE
     lines = [
         f"* code updates on the loaded line at {FIN_MHZ:g} MHz",
@@ -149,9 +120,6 @@ def deck(corner, case_codes, start):
         "xinv1 clock_b clock vdd 0 sg13g2_inv_4",
         "xinv2 in clock_b vdd 0 sg13g2_inv_8",
         "",
-        "* CONTROLLER CLOCK",
-        *line.register_clock(vdd, rises=times, falls=loads),
-        "",
         "* CONTROLLER OUTPUTS",
     ]
     first = next(iter(case_codes.values()))[0]
@@ -164,14 +132,12 @@ def deck(corner, case_codes, start):
 
     # one transient a case, the code alternating at each update
     for name, (a, b) in case_codes.items():
-        for port, level_a, level_b, arrival in zip(line.CODE_PORTS, line.bits(line.Point(*a)), line.bits(line.Point(*b)),
-                                                  arrivals):
+        for port, level_a, level_b in zip(line.CODE_PORTS, line.bits(line.Point(*a)), line.bits(line.Point(*b))):
             levels = [level_a if index % 2 == 0 else level_b for index in range(POSITIONS + 1)]
-            changes = [time + arrival for time in times]
-            lines.append(f"alter @v{port}[pwl] = [ {bus_pwl(levels, changes, vdd)} ]")
+            lines.append(f"alter @v{port}[pwl] = [ {bus_pwl(levels, times, vdd)} ]")
         lines += [
             f"tran {step:.4g} {stop:.6g} 0 {step:.4g}",
-            f"wrdata update_{name}.txt " + " ".join(f"v({node})" for node in NODES + REGISTER_NODES),
+            f"wrdata update_{name}.txt " + " ".join(f"v({node})" for node in NODES),
             "destroy all",
         ]
     lines += [".endc", ".end", ""]
@@ -179,16 +145,6 @@ def deck(corner, case_codes, start):
 
 
 # FIGURES
-
-def register_delay(path, vdd, loads):
-    """Mean time from each falling clk_ctl edge to the next crossing of the fine MSB's bank line."""
-    table = measure.read_wrdata(path, required=["time"] + [f"v({node})" for node in REGISTER_NODES])
-    falls = measure.edge_times(table["time"], table["v(clk_ctl)"], vdd / 2, "fall", hysteresis=0.1 * vdd)
-    crossings = np.concatenate([
-        measure.edge_times(table["time"], table["v(xline.bank_fine_7)"], vdd / 2, direction, hysteresis=0.1 * vdd)
-        for direction in ("rise", "fall")])
-    return float(np.mean(update.load_delays(falls, crossings, loads, PERIOD)))
-
 
 def case_hits(path, vdd, updates):
     """Hit of every node's rising and falling edges, and of tap 4 less tap 0, in one case's record."""
@@ -217,16 +173,12 @@ def main():
         case_codes = cases(table_estimate(table), PERIOD)
         for name, (a, b) in case_codes.items():
             print(f"case {name}: {a} to {b}")
-        print(f"controller bus: bits arrive {BUS_EARLIEST * 1e9:.3f} to {BUS_LATEST * 1e9:.3f} ns after clk_ctl, "
-              f"a spread of {(BUS_LATEST - BUS_EARLIEST) * 1e12:.0f} ps; the register opens "
-              f"{UPDATE_CYCLES / 2 * PERIOD * 1e9:.3f} ns after it")
         spice.run_deck(deck(corner, case_codes, start), folder, "update")
-        loads = load_times(start)
+        updates = update_times(start)
         hits, error_hits = {}, {}
         for name in case_codes:
-            found, error_hits[name] = case_hits(folder / f"update_{name}.txt", corner.vdd, loads)
+            found, error_hits[name] = case_hits(folder / f"update_{name}.txt", corner.vdd, updates)
             hits.update({f"{name}.{node}": hit for node, hit in found.items()})
-        delay = register_delay(folder / "update_middle.txt", corner.vdd, loads)
     except (spice.SimulationError, line.LineError, measure.MeasurementError, BenchError) as error:
         print(f"update bench failed: {error}", file=sys.stderr)
         return 1
@@ -242,8 +194,6 @@ def main():
         print(f"hit_{name}_ps = {hit.hit * 1e12:.4g}")
         print(f"error_hit_{name}_ps = {error.hit * 1e12:.4g}")
     worst, hit = update.worst_hit(hits)
-    print(f"bus_spread_ps = {(BUS_LATEST - BUS_EARLIEST) * 1e12:.4g}")
-    print(f"register_delay_ps = {delay * 1e12:.4g}")
     print(f"hit_ps = {hit.hit * 1e12:.4g}")
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"ngspice cpu time {used.ru_utime + used.ru_stime:.0f} s at {corner.name}, {FIN_MHZ:g} MHz", file=sys.stderr)

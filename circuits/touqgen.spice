@@ -2,7 +2,7 @@
 
 * RECEIVER AND LINE
 xreceiver clk_in rx_out dcc_pu_0 dcc_pu_1 dcc_pu_2 dcc_pu_3 dcc_pu_4 dcc_pu_5 dcc_pu_6 dcc_pd_0 dcc_pd_1 dcc_pd_2 dcc_pd_3 dcc_pd_4 dcc_pd_5 dcc_pd_6 vdd vss rx_dcc
-xline rx_out tap0 tap1 tap2 tap3 tap4 coarse_0 coarse_1 coarse_2 coarse_3 coarse_4 fine_0 fine_1 fine_2 fine_3 fine_4 fine_5 fine_6 fine_7 clk_ctl vdd vss delay_line
+xline rx_out tap0 tap1 tap2 tap3 tap4 coarse_0 coarse_1 coarse_2 coarse_3 coarse_4 fine_0 fine_1 fine_2 fine_3 fine_4 fine_5 fine_6 fine_7 vdd vss delay_line
 
 * OUTPUT BUFFERS
 xout0 tap0 clk_0 buffer_mid0 vdd vss out_buffer

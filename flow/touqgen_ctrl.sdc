@@ -34,12 +34,6 @@ set_input_delay -clock clk_ctl -min 0.0 $register_inputs
 set_output_delay -clock clk_ctl -max [expr 0.30 * $clk_period] [all_outputs]
 set_output_delay -clock clk_ctl -min 0.0 [all_outputs]
 
-# The line's code register opens on the falling clk_ctl edge and passes whatever it sees while
-# open, so coarse and fine must have settled half a cycle after the rising edge, less their
-# own edge time and the skew of the register's local clock copy (0.15 ns).
-set code_outputs [get_ports {coarse[*] fine[*]}]
-set_output_delay -clock clk_ctl -max [expr 0.5 * $clk_period + 0.15] $code_outputs
-
 # ASYNCHRONOUS INPUTS
 # rst_n and lost come from no clock and each enter a two-flop synchronizer, so only their
 # wire delay is bounded and no hold or removal check applies. lost also gates locked directly.

@@ -1,8 +1,8 @@
 // Controller of the touqgen delay-locked loop and its duty-cycle loop.
 module touqgen_ctrl #(
-    // Controller cycles from a code update to the first range reading taken under it: 4 with the
-    // holding register between the controller and the code drivers, 3 with the drivers fed straight.
-    parameter int LOOP_DELAY = 4
+    // Controller cycles from a code update to the first range reading taken under it: 3 with the
+    // code drivers fed straight from the controller, 4 with a holding register in between.
+    parameter int LOOP_DELAY = 3
 ) (
     input  logic        clk_ctl,
     input  logic        rst_n,

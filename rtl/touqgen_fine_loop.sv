@@ -1,6 +1,6 @@
 // Fine code and coarse-step register with the fine search, tracking and its decision runs, carries, N correction and relock centring.
 module touqgen_fine_loop #(
-    parameter int LOOP_DELAY = 4    // controller cycles from a code update to the first decision taken under it
+    parameter int LOOP_DELAY = 3    // controller cycles from a code update to the first decision taken under it
 ) (
     input  logic       clk,
     input  logic       rst_n,

@@ -371,31 +371,3 @@ def test_spice_numbers_and_a_garbled_one():
     assert line.spice_number("6") == 6
     with pytest.raises(line.LineError):
         line.spice_number("two")
-
-
-# CODE REGISTER CLOCK
-
-def test_register_clock_starts_low_and_alternates():
-    lines = line.register_clock(1.2, rises=[1e-9, 3e-9], falls=[2e-9])
-    wave = [float(value) for value in lines[0].split("pwl(")[1].rstrip(")").split()]
-    times, levels = wave[0::2], wave[1::2]
-    assert levels[:3] == [0.0, 0.0, 1.2]
-    assert times[1:3] == pytest.approx([1e-9, 1e-9 + line.REGISTER_EDGE])
-    assert levels[-1] == 1.2
-    assert lines[1].split()[-1] == str(line.REGISTER_OHMS)
-
-
-@pytest.mark.parametrize("rises, falls", [([], []), ([1e-9], [0.5e-9]), ([1e-9, 2e-9], []),
-                                          ([1e-9], [1.05e-9]), ([0.1e-9], [])])
-def test_register_clock_refuses_edges_out_of_order(rises, falls):
-    with pytest.raises(line.LineError):
-        line.register_clock(1.2, rises=rises, falls=falls)
-
-
-def test_register_nodesets_hold_the_code():
-    lines = line.register_nodesets(line.Point(1, 128), 1.2, "xtop.xline.xcodes")
-    # the register holds each bit inverted, on its driver's input
-    assert ".nodeset v(xtop.xline.xcodes.pre_coarse_0)=0" in lines
-    assert ".nodeset v(xtop.xline.xcodes.pre_fine_7)=0" in lines
-    assert ".nodeset v(xtop.xline.xcodes.pre_fine_6)=1.2" in lines
-    assert len(lines) == len(line.CODE_PORTS)

@@ -140,22 +140,22 @@ def test_corrections_of_the_right_sign():
     step = 1.01e-12
     error = np.array([-1.3, 2.2, 3.9, 5.0, 5.0, 4.3, 3.1, 2.0, 0.2, -1.0]) * 1e-12
     fine = np.array([171, 172, 173, 174, 173, 172, 171, 170, 169, 168, 167, 166])
-    assert loop_step.corrections(error, fine, step, delay=3) == (8, 0)
+    assert loop_step.corrections(error, fine, step) == (8, 0)
 
 
 def test_corrections_one_cycle_early_or_late_are_wrong():
     step = 1e-12
     error = np.array([-5, 4, -3]) * step
-    assert loop_step.corrections(error, np.array([50, 50, 50, 51, 50, 51]), step, delay=3) == (3, 0)
-    assert loop_step.corrections(error, np.array([50, 50, 51, 50, 51, 51]), step, delay=3) == (3, 3)
-    assert loop_step.corrections(error, np.array([50, 50, 50, 50, 51, 50]), step, delay=3) == (3, 3)
+    assert loop_step.corrections(error, np.array([50, 50, 50, 51, 50, 51]), step) == (3, 0)
+    assert loop_step.corrections(error, np.array([50, 50, 51, 50, 51, 51]), step) == (3, 3)
+    assert loop_step.corrections(error, np.array([50, 50, 50, 50, 51, 50]), step) == (3, 3)
 
 
 def test_corrections_of_the_wrong_sign_are_counted_in_both_directions():
     step = 1e-12
     error = np.array([5, -5]) * step
-    assert loop_step.corrections(error, np.array([10, 10, 10, 11, 12]), step, delay=3) == (2, 1)
-    assert loop_step.corrections(-error, np.array([10, 10, 10, 11, 12]), step, delay=3) == (2, 1)
+    assert loop_step.corrections(error, np.array([10, 10, 10, 11, 12]), step) == (2, 1)
+    assert loop_step.corrections(-error, np.array([10, 10, 10, 11, 12]), step) == (2, 1)
 
 
 def test_corrections_refuse_garbled_input():
@@ -165,16 +165,6 @@ def test_corrections_refuse_garbled_input():
         loop_step.corrections(np.array([1.0, np.nan]), np.array([1, 2, 3, 4, 5]), 1e-12)
     with pytest.raises(MeasurementError):
         loop_step.corrections(np.array([1.0]), np.array([1, 2, 3, 4]), 0)
-    with pytest.raises(MeasurementError):
-        loop_step.corrections(np.array([1.0]), np.array([1, 2, 3, 4]), 1e-12, delay=0)
-
-
-def test_corrections_with_the_code_register_take_four_cycles():
-    step = 1e-12
-    error = np.array([2.0, 0.0, 0.0]) * step
-    # the change from cycle 3 to 4 answers cycle 0; the one from 2 to 3 no longer does
-    assert loop_step.corrections(error, np.array([50, 50, 51, 52, 51, 51, 51]), step) == (1, 0)
-    assert loop_step.corrections(error, np.array([50, 50, 50, 49, 50, 50, 50]), step) == (1, 1)
 
 
 def test_table_codes_interpolate_between_coarse_codes():
@@ -190,17 +180,3 @@ def test_table_codes_refuse_an_unreachable_delay_or_a_thin_table():
         loop_step.table_codes(table, 900.0)
     with pytest.raises(MeasurementError):
         loop_step.table_codes([(0, 0, 1000.0), (0, 255, 1100.0)], 1050.0)
-
-
-# CODE REGISTER
-
-PERIOD_600 = 1 / 600e6
-
-
-def test_load_starts_move_half_a_cycle_and_stay_in_the_record():
-    starts = np.arange(5) * 4 * PERIOD_600
-    edges = np.arange(1, 18) * PERIOD_600
-    moved = loop_step.load_starts(starts, edges, 2, PERIOD_600)
-    assert moved / PERIOD_600 == pytest.approx([2, 6, 10, 14])
-    with pytest.raises(MeasurementError):
-        loop_step.load_starts(starts, [], 2, PERIOD_600)

@@ -49,11 +49,9 @@ def test_phase_step_takes_the_wrapper_window(loop, monkeypatch):
 
 
 def test_loop_delay_is_three_cycles(loop):
-    # Without detector noise, and with a code register that loads right at the tap 0 edge
-    # (three quarters of a step seen), the walk turns three cycles after the first early
-    # decision, so it overshoots zero by two more steps.
-    quiet = LoopParameters(line=KNOWN.line, receiver=KNOWN.receiver, detector=PhaseDetector(noise_ps=0.0),
-                           register_lag_ps=0.0)
+    # Without detector noise the walk turns three cycles after the first early decision, so it
+    # overshoots zero by two more steps.
+    quiet = LoopParameters(line=KNOWN.line, receiver=KNOWN.receiver, detector=PhaseDetector(noise_ps=0.0))
     _, error = rtl_loop.phase_step(quiet, 450e6, 23, 164, 100, 0, 40, folder=loop.folder)
     error = error * 1e12
     first = int(np.argmax(error < 0))
@@ -61,31 +59,6 @@ def test_loop_delay_is_three_cycles(loop):
     assert error[first + 2] == pytest.approx(error[first] - 1.0, abs=1e-3)
     assert error.min() == pytest.approx(error[first + 2], abs=1e-3)
     assert error[first + 3] == pytest.approx(error[first + 2] + 0.5, abs=1e-3)
-
-
-def test_a_late_register_load_turns_the_walk_a_cycle_later(loop):
-    # Two stages late (1111 ps at 450 MHz) the decision sees a quarter of the 0.5 ps step, so the
-    # first code past zero still reads 0.153 ps long and the walk overshoots by a third step.
-    quiet = LoopParameters(line=KNOWN.line, receiver=KNOWN.receiver, detector=PhaseDetector(noise_ps=0.0),
-                           register_lag_ps=PERIOD_PS / 2)
-    _, error = rtl_loop.phase_step(quiet, 450e6, 23, 164, 100, 0, 40, folder=loop.folder)
-    error = error * 1e12
-    first = int(np.argmax(error < 0))
-    assert error[first] == pytest.approx(-0.2222, abs=1e-3)
-    assert error.min() == pytest.approx(error[first] - 1.5, abs=1e-3)
-    assert error[first + 4] == pytest.approx(error[first + 3] + 0.5, abs=1e-3)
-
-
-def test_register_share_of_a_step():
-    period = 2000.0
-    assert model.register_share(0.0, period) == pytest.approx(0.75)
-    assert model.register_share(500.0, period) == pytest.approx(0.5)
-    assert model.register_share(1500.0, period) == pytest.approx(0.0)
-    assert model.register_share(1900.0, period) == pytest.approx(0.0)
-    with pytest.raises(ModelError):
-        model.register_share(-1.0, period)
-    with pytest.raises(ModelError):
-        model.register_share(100.0, 0.0)
 
 
 def test_short_preset_walks_up(loop):
@@ -181,7 +154,7 @@ def test_relock_reports_the_duty_as_it_locks(loop, stop_high, skew):
 def test_recorded_decisions_follow_the_decode(loop):
     # A preset far too long restarts the search, which visits short, long and in-range codes.
     # Each edge's sampler bits come from the codes of the cycle before the one that it ends,
-    # and up from the cycle that it ends, of which the code register lets a share through.
+    # and up from the cycle that it ends.
     line = Line(1000.0, 80.0, 0.5)
     parameters = LoopParameters(line=line, receiver=KNOWN.receiver, detector=PhaseDetector(noise_ps=0.0))
     settings = (rtl_loop.analog_settings(parameters, 450e6, 0.45) | rtl_loop.scenario_settings()
@@ -192,15 +165,12 @@ def test_recorded_decisions_follow_the_decode(loop):
     cycle_s = 4 / 450e6
     edge = {round(time / cycle_s): k for k, time in enumerate(record["time_s"])}
 
-    share = model.register_share(parameters.register_lag_ps, PERIOD_PS)
     verdicts, checked = set(), 0
     for row in range(1, trace["time_s"].size - 1):
         delay = line.delay_ps(trace["coarse"][row], trace["fine"][row])
-        before = line.delay_ps(trace["coarse"][row - 1], trace["fine"][row - 1])
         duty = KNOWN.receiver.duty(0.45, int(trace["duty_code"][row]), PERIOD_PS)
         end = edge[round(trace["time_s"][row] / cycle_s) + 1]
-        seen = before + share * (delay - before)
-        assert record["up"][end] == (model.wrapped_error_ps(seen, PERIOD_PS) < 0)
+        assert record["up"][end] == (model.wrapped_error_ps(delay, PERIOD_PS) < 0)
 
         # A sample that falls on an edge of tap 0 within rounding can read either way.
         times = [shift - k * delay / 4 for shift in (0.0, duty * PERIOD_PS) for k in (1, 2, 3)]

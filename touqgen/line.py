@@ -61,42 +61,6 @@ def stdcell_library():
     return Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
 
 
-# CODE REGISTER CLOCK
-# Decks that hold the line's codes stand in for the divider's clk_ctl output. clk_ctl rests low
-# through the supply ramp, as it does in reset, so the latches pass the codes from the start.
-REGISTER_OHMS = 600  # output inverter of the divider
-REGISTER_EDGE = 60e-12
-REGISTER_CLOSE = 0.4e-9  # first rising clk_ctl edge, after the bank lines have followed the ramp
-
-
-def register_clock(vdd, rises=(REGISTER_CLOSE,), falls=(), node="clk_ctl"):
-    """clk_ctl through the divider's output resistance, low from the start.
-
-    It rises at each time in `rises` and falls at each in `falls`, which must alternate,
-    starting with a rise. The code register holds while clk_ctl is high.
-    """
-    edges = sorted([(time, 1) for time in rises] + [(time, 0) for time in falls])
-    if not edges or edges[0][1] != 1 or edges[0][0] < RAMP_NS * 1e-9:
-        raise LineError("clk_ctl must start with a rise after the supply ramp")
-    if any(a[1] == b[1] or b[0] - a[0] < 2 * REGISTER_EDGE for a, b in zip(edges, edges[1:])):
-        raise LineError("clk_ctl edges must alternate and lie at least two edge times apart")
-    points = [(0.0, 0.0)]
-    for time, level in edges:
-        points += [(time, vdd * (1 - level)), (time + REGISTER_EDGE, vdd * level)]
-    wave = " ".join(f"{time:.6g} {level:g}" for time, level in points)
-    return [f"vregister_clock {node}_source 0 pwl({wave})",
-            f"rregister_clock {node}_source {node} {REGISTER_OHMS}"]
-
-
-def register_nodesets(point, vdd, path="xline.xcodes"):
-    """.nodeset lines that start the code register holding a point's code.
-
-    A deck whose operating point finds clk_ctl high has the latches closed, and each may then
-    settle either way.
-    """
-    return [f".nodeset v({path}.pre_{port})={vdd * (1 - level):g}" for port, level in zip(CODE_PORTS, bits(point))]
-
-
 # TAP LOADS OF THE TOP LEVEL
 
 KIT_MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
@@ -264,10 +228,9 @@ def top_level_loads(vdd_node="vdd", prefix=""):
 # NETLIST
 
 def loaded_line(vdd_node="vdd", prefix=""):
-    """The line with every tap loaded as in the top level; `in`, the code nets and clk_ctl come from outside."""
+    """The line with every tap loaded as in the top level; `in` and the code nets come from outside."""
     codes = " ".join(CODE_PORTS)
-    lines = [f"x{prefix}line {prefix}in " + " ".join(f"{prefix}tap{k}" for k in range(5))
-             + f" {codes} {prefix}clk_ctl {vdd_node} 0 {LINE_CELL}"]
+    lines = [f"x{prefix}line {prefix}in " + " ".join(f"{prefix}tap{k}" for k in range(5)) + f" {codes} {vdd_node} 0 {LINE_CELL}"]
     lines.append("* TAP LOADS")
     lines += top_level_loads(vdd_node, prefix)
     return "\n".join(lines)
@@ -295,7 +258,6 @@ def sweep_deck(corner, points, title="delay line code sweep"):
         "vclock clock 0 pulse({vdd} 0 1n 30p 30p 1n 200n)",
         "xinv1 clock_b clock vdd 0 sg13g2_inv_4",
         "xinv2 in clock_b vdd 0 sg13g2_inv_8",
-        *register_clock(vdd),
     ]
     lines += [f"v{port} {port} 0 pwl(0 0 {RAMP_NS}n 0)" for port in CODE_PORTS]
     lines += [loaded_line(), "", ".control", "set noaskquit"]
@@ -415,7 +377,6 @@ def duty_deck(corner, point, fin_mhz=DUTY_MHZ, title="duty through the loaded li
         f"vclock clock 0 pulse({corner.vdd:g} 0 {start:.4g}n {DUTY_EDGE_PS}p {DUTY_EDGE_PS}p {high:.6g}n {period:.6g}n)",
         "xinv1 clock_b clock vdd 0 sg13g2_inv_4",
         "xinv2 in clock_b vdd 0 sg13g2_inv_8",
-        *register_clock(corner.vdd),
     ]
     lines += [f"v{port} {port} 0 pwl(0 0 {RAMP_NS}n {corner.vdd * level:g})" for port, level in zip(CODE_PORTS, bits(point))]
     lines += [

@@ -34,16 +34,6 @@ def cycle_errors(cycle_starts, edge_times, errors, period, skip=1):
     return np.array(means)
 
 
-def load_starts(cycle_starts, edge_times, periods, period):
-    """Controller cycle starts moved on by `periods` input periods to where a code register loads
-    their codes, keeping those that the edge record reaches."""
-    starts = np.asarray(cycle_starts, dtype=float) + periods * period
-    edge_times = np.asarray(edge_times, dtype=float)
-    if edge_times.size == 0:
-        raise MeasurementError("no tap 4 edges to place the cycles against")
-    return starts[starts <= edge_times[-1]]
-
-
 def first_crossing(error):
     """First cycle at which the error has reached zero or changed sign from its start."""
     error = np.asarray(error, dtype=float)
@@ -125,13 +115,12 @@ def divider_counts(tap0, cycle_starts):
     return np.diff(np.searchsorted(tap0, starts))
 
 
-def corrections(error, fine, step, delay=4):
+def corrections(error, fine, step):
     """Cycles whose phase error exceeds one fine step, and how many of them were corrected the wrong way.
 
-    The error of cycle k decides the fine code change from cycle k+delay-1 to k+delay, the loop
-    delay. That change must be nonzero and of the opposite sign, since the code steps once a
-    cycle until lock. The code register's load comes too late for the next decision to see its
-    step, which makes the delay four cycles, three in the controller and one in the register.
+    The error of cycle k decides the fine code change from cycle k+2 to k+3, the loop delay of
+    three cycles. That change must be nonzero and of the opposite sign, since the code steps once
+    a cycle until lock.
     """
     error = np.asarray(error, dtype=float)
     fine = np.asarray(fine, dtype=float)
@@ -139,9 +128,7 @@ def corrections(error, fine, step, delay=4):
         raise MeasurementError(f"fine step {step} is not positive")
     if not (np.all(np.isfinite(error)) and np.all(np.isfinite(fine))):
         raise MeasurementError("errors or codes hold NaN or infinite entries")
-    if delay < 1:
-        raise MeasurementError(f"a loop delay of {delay} cycles is not possible")
-    count = min(error.size, fine.size - delay)
+    count = min(error.size, fine.size - 3)
     if count < 1:
         raise MeasurementError("too few cycles to see a correction")
     checked = wrong = 0
@@ -149,7 +136,7 @@ def corrections(error, fine, step, delay=4):
         if abs(error[k]) < step:
             continue
         checked += 1
-        move = fine[k + delay] - fine[k + delay - 1]
+        move = fine[k + 3] - fine[k + 2]
         wrong += int(move == 0 or np.sign(move) == np.sign(error[k]))
     return checked, wrong
 

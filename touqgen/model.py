@@ -142,28 +142,6 @@ def range_verdict(rise, fall, active=True):
     return LONG
 
 
-# CODE REGISTER
-# The register opens on the falling clk_ctl edge, which the divider makes from a tap 0 edge, and
-# the controller's next decision compares exactly the edge that left tap 0 then. The lag is from
-# that tap 0 edge to the code on the bank lines: divider, local clock, clocked input stage and driver.
-# At typical, 600 MHz the divider takes 555 ps (power bench, commit 559ea53) and the register and
-# drivers 602 ps (update bench, falling clk_ctl to the fine MSB's bank line, commit 24ed17b).
-REGISTER_LAG_PS = 1157.0
-
-
-def register_share(lag_ps, period_ps):
-    """Share of a code step that the decision after its load sees.
-
-    Stages 1 to 4 that the compared edge has not yet entered take the new code, and so does
-    stage 0 for the tap 0 edge it is compared with, which takes one stage back. A line at lock
-    has stages of a quarter period.
-    """
-    if not (lag_ps >= 0 and period_ps > 0):
-        raise ModelError(f"register lag {lag_ps} ps or period {period_ps} ps out of range")
-    stages = lag_ps / (period_ps / 4)
-    return float(np.clip((3.0 - stages) / 4.0, 0.0, 1.0))
-
-
 # LOOP PARAMETERS
 
 # The defaults lie inside the line, receiver and averager budgets and stand in only
@@ -177,5 +155,4 @@ class LoopParameters:
     detector: PhaseDetector = PhaseDetector()
     vdd: float = 1.2
     swallow_ratio: float = 1.0  # a stage swallows pulses once its delay exceeds this share of the narrower half period
-    register_lag_ps: float = REGISTER_LAG_PS
     seed: int = 1

@@ -8,9 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from touqgen import cosim
-from touqgen.model import (
-    COARSE_TOP, DUTY_TOP, FINE_TOP, Line, LoopParameters, ModelError, Receiver, register_share,
-)
+from touqgen.model import COARSE_TOP, DUTY_TOP, FINE_TOP, Line, LoopParameters, ModelError, Receiver
 from touqgen.spice import ROOT
 
 BENCH = ROOT / "benches" / "rtl_loop"
@@ -54,7 +52,6 @@ def analog_settings(parameters: LoopParameters, fin_hz: float, duty_in: float) -
         "pd_offset_ps": detector.offset_ps,
         "pd_noise_ps": detector.noise_ps,
         "swallow_ratio": parameters.swallow_ratio,
-        "register_share": register_share(parameters.register_lag_ps, 1e12 / fin_hz),
         "seed": parameters.seed,
     }
     for i in range(3):

@@ -37,7 +37,6 @@ module touqgen_cycle_model (
     real    pd_offset_ps;
     real    pd_noise_ps;
     real    swallow_ratio;
-    real    register_share;        // share of a code change that the next decision sees
     integer seed;
     logic   stopped_high = 1'b0;   // level of a stopped input, set by the testbench
 
@@ -70,7 +69,6 @@ module touqgen_cycle_model (
         else if (name == "pd_offset_ps") pd_offset_ps = value;
         else if (name == "pd_noise_ps") pd_noise_ps = value;
         else if (name == "swallow_ratio") swallow_ratio = value;
-        else if (name == "register_share") register_share = value;
         else if (name == "seed") seed = $rtoi(value);
         else found = 1'b0;
     endtask
@@ -162,21 +160,11 @@ module touqgen_cycle_model (
     end
 
     // PHASE DETECTOR
-    // Retimed on tap 2, so a decision is ready before the next clk_ctl edge. The line's code
-    // register loads on the falling clk_ctl edge, while the edge whose comparison the controller
-    // takes next is already in the line, so that decision sees only register_share of the step
-    // from the code loaded half a cycle before.
-    real  loaded_delay;
-    logic loaded = 1'b0;
-
+    // Retimed on tap 2, so its decision from the live codes is ready before the next clk_ctl edge.
     always @(negedge clk_ctl) begin : detector
-        real error, delay, seen;
-        delay = line_delay(coarse, fine);
-        seen  = loaded ? loaded_delay + register_share * (delay - loaded_delay) : delay;
-        loaded_delay = delay;
-        loaded       = 1'b1;
-        if (line_alive(delay, tap0_duty(dcc_pu, dcc_pd))) begin
-            error = wrapped_error(seen) - pd_offset_ps + pd_noise_ps * $itor($dist_normal(seed, 0, 1000000)) / 1.0e6;
+        real error;
+        if (line_alive(line_delay(coarse, fine), tap0_duty(dcc_pu, dcc_pd))) begin
+            error = live_error() - pd_offset_ps + pd_noise_ps * $itor($dist_normal(seed, 0, 1000000)) / 1.0e6;
             up <= (error < 0.0);
         end
     end

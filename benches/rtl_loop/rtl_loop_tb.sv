@@ -256,30 +256,24 @@ module rtl_loop_tb;
     endtask
 
     // FIGURES
-    // The line's figures are taken with the codes that they belong to, because the limit cycle
-    // can step the fine code between the two reads.
     task automatic print_codes(input string prefix);
         logic [15:0] line_word, live_word;
-        real         error_ps, line_periods, duty;
         read_addr = ADDR_LINE;
         @(negedge clk_ctl);
         @(negedge clk_ctl);
-        line_word    = reg_rdata;
-        error_ps     = model.live_error();
-        line_periods = model.line_delay(coarse, fine) / model.period_ps;
+        line_word = reg_rdata;
         read_addr = ADDR_LIVE;
         @(negedge clk_ctl);
         @(negedge clk_ctl);
         live_word = reg_rdata;
-        duty      = model.live_duty();
         read_addr = ADDR_STATUS;
         $display("%s_coarse = %0d", prefix, line_word[12:8]);
         $display("%s_fine = %0d", prefix, line_word[7:0]);
         $display("%s_step = %0d", prefix, live_word[7:0]);
         $display("%s_duty_code = %0d", prefix, $signed(live_word[15:8]));
-        $display("%s_duty_pct = %.4f", prefix, 100.0 * duty);
-        $display("%s_error_ps = %.4f", prefix, error_ps);
-        $display("%s_line_periods = %.4f", prefix, line_periods);
+        $display("%s_duty_pct = %.4f", prefix, 100.0 * model.live_duty());
+        $display("%s_error_ps = %.4f", prefix, model.live_error());
+        $display("%s_line_periods = %.4f", prefix, model.line_delay(coarse, fine) / model.period_ps);
         $display("%s_duty_fault = %0d", prefix, duty_fault);
     endtask
 

@@ -39,7 +39,7 @@ module touqgen_analog_model (
     real    average_tau3   = 3700.0;
     real    cmp_offset     = 0.004;    // comparator offset as a share of duty
     real    idle_time      = 30000.0;
-    logic   code_register  = 1'b1;     // the line takes its codes through a holding register
+    logic   code_register  = 1'b0;     // the line takes its codes through a holding register
     integer seed           = 7;
 
     // A run may set another fixed seed with +seed=N.

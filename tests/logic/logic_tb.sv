@@ -2,7 +2,7 @@
 
 // Self-checking testbench of touqgen_ctrl closed around the behavioural analog model.
 module logic_tb #(
-    parameter int LOOP_DELAY = 4   // 3 takes the holding register out from between the controller and the line
+    parameter int LOOP_DELAY = 3   // 4 puts the holding register between the controller and the line
 );
 
     // DUT AND MODEL

@@ -24,9 +24,9 @@ def main():
     parser = argparse.ArgumentParser(description="Run a controller testbench in Icarus Verilog.")
     parser.add_argument("bench", choices=sorted(BENCHES))
     parser.add_argument("plusargs", nargs="*", help="plusargs for the simulation, e.g. +case=cold")
-    parser.add_argument("--loop-delay", type=int, choices=(3, 4), default=4,
+    parser.add_argument("--loop-delay", type=int, choices=(3, 4), default=3,
                         help="controller cycles from a code update to the first range reading under it; "
-                             "3 takes the holding register out from between the controller and the line (logic bench)")
+                             "4 puts the holding register between the controller and the line (logic bench)")
     args = parser.parse_intermixed_args()
 
     for tool in ("iverilog", "vvp"):

@@ -6,7 +6,7 @@ Every register holds its reset value while `rst_n` is low and `clk_ctl` runs, al
 
 | Parameter | Default | Meaning |
 |---|---|---|
-| LOOP_DELAY | 4 | Controller cycles from a code update to the first range reading taken under it. It is 4 with the holding register between the controller and the code drivers and 3 with the drivers fed straight from the controller. The search trials wait this long, and the readings of this many cycles after a code load are left out of the range restart and the fast loss check. |
+| LOOP_DELAY | 3 | Controller cycles from a code update to the first range reading taken under it. It is 3 with the code drivers fed straight from the controller and 4 with the holding register between them. The search trials wait this long, and the readings of this many cycles after a code load are left out of the range restart and the fast loss check. |
 
 | Address | Field | Bits | Reset value | Access | Meaning |
 |---|---|---|---|---|---|
