@@ -309,7 +309,7 @@ The landed corner work was read as a design review: the netlists, the update, ji
    * - R33
      - The code bits reached the banks with the routed controller's skew. A many-bit fine change with a few hundred picoseconds of skew passes through transient codes (127 to 128 read as 0 or 255 moves a stage by about 31 ps).
      - major
-     - A holding register beside the code drivers, clocked from a local copy of ``clk_ctl``, so every bit changes within the register's own spread. It is built as a clocked input stage with a keeper in each bit's driver rather than of kit flops, because kit flops cost three times the line's simulation time (design notes, Code path).
+     - A holding register beside the code drivers, clocked from a local copy of ``clk_ctl``, so every bit changes within the register's own spread.
      - The ``update`` bench driven through a bus with the flow's skew.
      - below
    * - R34
@@ -471,10 +471,10 @@ The status below is for this tree, from the runs named in the README's results t
      - passes: 1.47, 1.84 and 1.36 degrees at three sigma (spacing runs of commit 0168f8c); with three quarters of half the loop's dither added the slow figure would pass 2 degrees, an estimate not run
    * - R33
      - The holding register in ``code_driver``, open while ``clk_ctl`` is low, in every deck that drives codes; the ``update`` bench through a bus with the routed controller's per-bit arrivals (1.55 to 2.87 ns, 1.32 ns of spread at slow, flow run of commit f397767) at every corner.
-     - in the circuits; a fine step moves an edge by at most 1.67 ps, 127 to 128 by 3.4 to 9.2 ps and the carry by 11.7 to 51.7 ps (update runs of commit 24ed17b), so the ``update`` row stays missed; the register adds 58 devices and about 15 % to the line bench
+     - built as clocked driver input stages (58 devices, about 15 % on the line bench): a fine step moves an edge by at most 1.67 ps, 127 to 128 by 3.4 to 9.2 ps and the carry by 11.7 to 51.7 ps (update runs of commit 24ed17b); taken out again, because in the clean-clone sign-off of commit bc7b6be its 127 to 128 hit at slow, 600 MHz took the loop bench's model agreement to 26.5 % (``code_register`` and ``update_skewed_bus`` in the pending list)
    * - R34
-     - Logic cases ``retune_*`` without a gap at 45 % and 55 % input, there and back, ``line_step`` of plus and minus 5 % at 450 and 600 MHz, 20,000 locked cycles with 1.51 ps of detector noise, and ``track_over_stale_readings``, at the loop delay of four that the register makes.
-     - passes: ``locked`` high for at most 16 cycles after a retune (no margin), 5 % line steps tracked without a warm search, no fast drop in 20,000 noisy cycles (logic bench of commit 105f397); the loop bench runs with this controller
+     - Logic cases ``retune_*`` without a gap at 45 % and 55 % input, there and back, ``line_step`` of plus and minus 5 % at 450 and 600 MHz, 20,000 locked cycles with 1.51 ps of detector noise, and ``track_over_stale_readings``, at the loop delay of three and, with the logic bench's register option, of four.
+     - passes: ``locked`` high for at most 16 cycles after a retune (no margin), 5 % line steps tracked without a warm search, no fast drop in 20,000 noisy cycles at both loop delays (logic bench of commit 105f397); the loop bench runs with this controller at a loop delay of three
    * - R35
      - A logic case of four short bursts, each ended by a seen gap, then a long burst.
      - passes: relock 1.48 µs from the kept codes

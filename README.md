@@ -16,7 +16,7 @@ touqgen is a delay-locked quadrature clock generator for the transmit side of a 
  up, rise, fall, active, duty_hi, lost --> [touqgen_ctrl, SystemVerilog] --> codes, chop, lost_clear, locked, duty_fault
 ```
 
-Stage 0 is a replica outside the loop, so tap 0 has the same slew and load as taps 1 to 4. The receiver's bias holds its starving gates on 0.22 pF each and needs up to 8.2 ns after the supply comes up to start toggling, so `rst_n` must stay low for at least 100 ns after power-up (own row `receiver_start`). The controller's code outputs reach the banks through transistor code drivers inside the line, two inverters a bank line with equal fanout across the bits and 20 pF of local decoupling, so every bench that drives codes drives those drivers. Each driver's first inverter is clocked by a local copy of `clk_ctl` and held by a weak keeper, which makes the thirteen drivers a holding register. It is open while `clk_ctl` is low, after the routed controller's outputs have settled (the latest arrives 2.87 ns after the rising edge at slow, and half a controller cycle is 3.33 ns at 600 MHz), so every bit leaves at the falling edge and the bus skew never reaches the banks. `clk_ctl` rests low in reset and while the input is lost, so the register then passes the controller's own codes. A code reaches the line one controller cycle later than without it, and the loop delay is four cycles. The loop holds the delay from tap 0 to tap 4 at one input period, so each stage is a quarter period. Each stage is two equal inverters, and each inverter drives half of the stage's 5-bit cap_cmim coarse bank and 8-bit switched MOS-capacitor fine bank, so a P/N imbalance moves both edges alike.
+Stage 0 is a replica outside the loop, so tap 0 has the same slew and load as taps 1 to 4. The receiver's bias holds its starving gates on 0.22 pF each and needs up to 8.2 ns after the supply comes up to start toggling, so `rst_n` must stay low for at least 100 ns after power-up (own row `receiver_start`). The controller's code outputs reach the banks through transistor code drivers inside the line, two inverters a bank line with equal fanout across the bits and 20 pF of local decoupling, so every bench that drives codes drives those drivers. The loop holds the delay from tap 0 to tap 4 at one input period, so each stage is a quarter period. Each stage is two equal inverters, and each inverter drives half of the stage's 5-bit cap_cmim coarse bank and 8-bit switched MOS-capacitor fine bank, so a P/N imbalance moves both edges alike.
 
 ## Results
 
@@ -101,7 +101,7 @@ The loop bench starts from a preset at least ten fine steps from lock. Its trans
 
 The bench host writes a lock window of 48 decisions (64 after reset). The lock criterion, a share of ones within 15 to 85 %, is the controller's own.
 
-Beside that window, the controller drops `locked` when a long run of same-sign decisions shows a step that the loop cannot absorb. On the ninth decision of such a run (the eighth at the loop delay of four) it probes four codes ahead, and if the decisions do not turn, `locked` falls on the thirteenth. In the logic bench `locked` stays high for at most 16 controller cycles after a retune without a gap, and 20,000 locked cycles with the detector's noise never fire the check. The fine loop then tracks at up to two codes a cycle, and the warm search starts only when tracking cannot reach the lock. Readings taken under codes older than the last code load are left out of both decisions. The last locked codes are kept apart from the trial codes, so a gap during relock starts the relock again from them.
+Beside that window, the controller drops `locked` when a long run of same-sign decisions shows a step that the loop cannot absorb. On the ninth decision of such a run it probes four codes ahead, and if the decisions do not turn, `locked` falls on the thirteenth. In the logic bench `locked` stays high for at most 16 controller cycles after a retune without a gap, and 20,000 locked cycles with the detector's noise never fire the check. The fine loop then tracks at up to two codes a cycle, and the warm search starts only when tracking cannot reach the lock. Readings taken under codes older than the last code load are left out of both decisions. The last locked codes are kept apart from the trial codes, so a gap during relock starts the relock again from them.
 
 `model_error_pct` compares the transistor run's phase step with the RTL closed around the cycle model fitted at the same corner, from the same preset. Both give one phase error a controller cycle (tap 4's rising edge less the nearest tap 0 edge, the mean over the cycle, leaving out the first 1.25 input periods after the `clk_ctl` edge). The figure is the largest difference between the two over the step's slew (up to the later of their first zero crossings), as a percentage of the initial error. The model's line offset is set so that it locks where the run holds zero error, which the substitute takes from its reference cycles and the whole run from its locked hold. The model's fine step is the line bench's, and the top level's is 5 to 10 % larger at the lock codes, which accounts for most of the figure.
 
@@ -121,7 +121,8 @@ Every run locks. These runs started from an operating point at full supply, exce
 
 ### Not met yet
 
-- The update row. The update bench drives the holding register through a bus with the routed controller's per-bit arrivals (1.32 ns of spread at slow, flow run of commit f397767) and sweeps the register's opening over an input period. A fine step moves an edge by at most 1.67 ps, but 127 to 128 moves one by 3.4 to 9.2 ps and a coarse carry by 11.7 to 51.7 ps over the six points (update runs of commit 24ed17b, schematic), because a switched-off coarse plate floats up with its node and is pulled down when its switch closes under a high node. The row needs each bank half to switch while its node is low. The holding register is not made of kit flops, as the architecture first planned, because thirteen kit flops took the line bench from 7.4 to 20.3 CPU minutes, and the clocked driver stages add 58 devices and about 15 %.
+- The code holding register. A register between the controller's code outputs and the code drivers, open while `clk_ctl` is low, was built twice. Thirteen kit flops took the line bench from 7.4 to 20.3 CPU minutes. Clocked input stages with keepers in the drivers added only 58 devices, and with the routed controller's 1.32 ns of code skew they gave at most 1.67 ps for a fine step, 3.4 to 9.2 ps for 127 to 128 and 11.7 to 51.7 ps for a carry (update runs of commit 24ed17b, schematic). In the clean-clone sign-off of commit bc7b6be, however, the loop bench's phase step at slow, 600 MHz crossed 127 to 128 with a 4 ps kink, and the model agreement read 26.5 % against 20 %, so the register is out of the circuits again and the update bench still switches every bit at one instant.
+- The update row. The code drivers switch the banks whenever the controller changes a code, and a coarse carry moves an edge by 14 to 58 ps. The row needs each bank half to switch while its node is low.
 - The duty detector under mismatch reads 0.53 % at three sigma against its 0.3 % share of the duty budget, after three attempts. The sense buffer now hangs on the output buffer's first stage, so that stage's mismatch is common to the clock and the detector, and the largest share left is the comparator.
 - The phase monitor and the drawn phase detector, with their rows and faults.
 

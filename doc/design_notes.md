@@ -117,7 +117,7 @@ Each note is a design failure that we met on the way, with its cause and the fix
 - **KLU fails the loop's operating point at fast.** On the top level KLU took the same time points in 12 % less CPU, but at fast, 450 MHz the receiver's operating point warned of a singular matrix before gmin stepping converged, which fails the run. The loop decks keep the default solver.
 - **The co-simulation never reset the clock-gated registers.** The decks hold `rst_n` low from time zero, so it has no falling edge. Verilator starts every variable at zero and resets a flop only at a reset edge or at a clock edge during reset, and the register file and the kept codes sit behind clock gates that stayed shut during reset. They kept zeros: preset N 0, window 0, relock limit 0, duty period 0 and walk limit 0. With the new fine loop and a host that writes N after its first track command, that command loaded N = 0, every tracking step counted as unreachable, and the warm search started one cycle after the load. Every behavioural settling run went back to coarse 16 for a cycle, and at slow, 450 MHz the first anchor matched an edge at 0.486 of a period and failed. We replayed the recorded inputs of that run in Icarus: with the reset values nothing restarted, and with the register file at zero the restart matched the co-simulation cycle for cycle. Every clock gate now opens while reset is held, a preset N of 0 loads as 1, and a Verilator build of the reset testbench reads every register back after a reset held from power-up (`tests/test_power_up_reset.py`). Earlier co-simulation runs therefore ran with a duty period of 16 and with the walk and relock limits at 0. The bench host's shorter order (its writes of N, the duty preset and the window between its two track commands, about 14 % fewer time points) is back.
 - **`ngspice vlnggen` exits 0 when Verilator fails**, and the build then kept the old library. The co-simulation build removes the old library first and fails when the log holds an error.
-- **With a loop delay of four the phase step's preset fell in the last checked cycle.** The reference cycles' corrections read the fine code four cycles after each error, so the thirteenth code must still be the loop's own, but the host's step preset went live there, and at typical, 600 MHz a jump of eight codes toward the preset was counted as a wrong correction. The host now takes the step's preset one cycle later. The locked limit cycle is wider at this delay: the reference cycles at fast, 450 MHz walked over six codes (about 5 ps), and the behavioural settling run at typical, 600 MHz read 4.8 ps peak to peak.
+- **With a loop delay of four the phase step's preset fell in the last checked cycle.** The reference cycles' corrections read the fine code four cycles after each error, so the thirteenth code must still be the loop's own, but the host's step preset went live there, and at typical, 600 MHz a jump of eight codes toward the preset was counted as a wrong correction. With the register the host took the step's preset one cycle later. The locked limit cycle was wider at that delay: the reference cycles at fast, 450 MHz walked over six codes (about 5 ps), and the behavioural settling run at typical, 600 MHz read 4.8 ps peak to peak.
 - **Nearly all of a loop run's cost is the transistor reference run.** At typical and fast, 450 MHz it took 22.6 and 24.5 of 27.1 and 29.1 CPU minutes, at about 48 ms a time point and 23 % above the floor of 100 points a period that the edge breakpoints set. Running both fixed codes of the lock-code search in one transient (a 48-code change settles within four input cycles) and ending the phase step three cycles after the detector turns cut 13 to 16 % with every figure within 0.15 percentage points, but those cuts were made on the earlier host order and loop delay and are kept in the history (merge commit 5cb492e) until they are run with this controller.
 
 
@@ -131,10 +131,11 @@ Each note is a design failure that we met on the way, with its cause and the fix
 - **The first driver size doubled the static spacing error at typical** (0.215 to 0.579 degrees), because the bank lines bounce with the channel charge of every node edge and each stage meets a different part of that pattern. The output stage was doubled, which gives 0.480 degrees at typical (0.290 static), 0.583 at slow and 0.306 at fast, and 1.886 degrees under mismatch against 1.841 before the drivers (sign-off run of commit 322dd4b), close to the row's 2 degrees.
 - **The carry moves an edge by 14 to 58 ps with any code driver.** A switched-off coarse cap's bottom plate floats up with its node, and when its switch closes under a high node the plate is pulled to vss and drags the node's next falling edge early. A probe showed a plate falling from about 1.1 to 0.1 V as its tap began to fall. Only switching each bank half while its node is low can remove it, which is what the line-clocked registers did. This is open.
 - **The locked dither at 450 MHz came from the time step.** The top level at fixed codes, with no controller and no code change, reads 6.9 ps of tap 4 less tap 0 spread at fast, 450 MHz with a 50th of a period as its largest step (44 ps), and 0.02 ps with a 100th. At typical, 450 MHz the same is 5.9 against 0.16 ps. The code update hit is not the cause, since the locked runs dithered over codes with no many-bit change (1.25 ps on the worst output edge for a single step). The loop bench now steps at a 100th of a period, and the README's whole runs at typical and fast were made that way.
-- **A holding register of kit flops doubled the line's simulation time.** We built it: thirteen `sg13g2_dfrbpq_1` flops between the line's code ports and the code drivers, loading on the falling `clk_ctl` edge from a local three-inverter copy of the clock. Through it the update bench read 1.16 ps for a fine step, 3.48 ps for 127 to 128 and 15.8 ps for the carry at typical, 600 MHz. But the 416 flop devices took the line bench at typical from 7.4 to 20.3 CPU minutes and one loop run to 44.6, because these decks cost about in proportion to their transistors. The kit's smallest latches would still add 18 to 20 devices a bit (about 240 in all). The register is therefore built into the code drivers (next notes), and the flop build is kept in the history (merge commit a8b1c37).
-- **A pass-gate register turned its held node round too slowly.** We first put a pass gate and a weak keeper in front of each driver's input stage. At the opening edge the held node had to be turned round by the controller's output through the minimum pass gate against the keeper, the fine MSB reached its bank line 250 ps after the small bits, and 127 to 128 read 29.7 ps at typical, 600 MHz. Each input stage is now a clocked inverter with a weak keeper back from its output, open while `clk_ctl` is low. The bus only drives gates, the local clock sets when every bit moves, and the register adds 58 devices to the line (line bench at typical 7.1 against 6.2 CPU minutes, the same range and distortion figures). `clk_ctl` rests low in reset and while the input is lost, so the register then passes the controller's own codes and needs no reset. The latest code output arrives 2.87 ns after `clk_ctl` at slow, before the register opens 3.33 ns after it at 600 MHz, and the constraints now require the code outputs by half a cycle less 0.15 ns.
-- **Clocked input stages made the falling fine lines trail by 290 to 400 ps.** With clock devices two to three times the input devices in series with the weak fine pull-ups, the late fall that keeps the fine caps from all letting go at once grew far past the 83 to 126 ps of the bus-driven drivers. The pmos clocks are six times their input device, the fine nmos clocks 3, 2 and 1.6 times, and the fine pull-ups 1.55 times their old size (1.1 times at the MSB), so the falling lines trail by 80 to 130 ps at typical and slow (hand decks of the update bench's 127 to 128 case).
-- **The register makes the loop delay four cycles.** It opens half a controller cycle after the controller's edge, so a code reaches the line after the next decision has been taken. The model takes the share of a step that the next decision still sees from the register lag (1157 ps at typical, 600 MHz: the divider's 555 ps from tap 0 to the falling `clk_ctl` edge, from the power bench, and the register's 602 ps, from the update bench), and the loop bench checks each correction four cycles after its error.
+- **A holding register of kit flops doubled the line's simulation time.** We built it: thirteen `sg13g2_dfrbpq_1` flops between the line's code ports and the code drivers, loading on the falling `clk_ctl` edge from a local three-inverter copy of the clock. Through it the update bench read 1.16 ps for a fine step, 3.48 ps for 127 to 128 and 15.8 ps for the carry at typical, 600 MHz. But the 416 flop devices took the line bench at typical from 7.4 to 20.3 CPU minutes and one loop run to 44.6, because these decks cost about in proportion to their transistors. The kit's smallest latches would still add 18 to 20 devices a bit (about 240 in all). The register was therefore built into the code drivers (next notes), and the flop build is kept in the history (merge commit a8b1c37).
+- **A pass-gate register turned its held node round too slowly.** We first put a pass gate and a weak keeper in front of each driver's input stage. At the opening edge the held node had to be turned round by the controller's output through the minimum pass gate against the keeper, the fine MSB reached its bank line 250 ps after the small bits, and 127 to 128 read 29.7 ps at typical, 600 MHz. Each input stage became a clocked inverter with a weak keeper back from its output, open while `clk_ctl` is low. The bus only drives gates, the local clock sets when every bit moves, and the register added 58 devices to the line (line bench at typical 7.1 against 6.2 CPU minutes, the same range and distortion figures). `clk_ctl` rests low in reset and while the input is lost, so the register then passes the controller's own codes and needs no reset. The latest code output arrives 2.87 ns after `clk_ctl` at slow, before the register opens 3.33 ns after it at 600 MHz, and the constraints required the code outputs by half a cycle less 0.15 ns.
+- **Clocked input stages made the falling fine lines trail by 290 to 400 ps.** With clock devices two to three times the input devices in series with the weak fine pull-ups, the late fall that keeps the fine caps from all letting go at once grew far past the 83 to 126 ps of the bus-driven drivers. With the pmos clocks six times their input device, the fine nmos clocks 3, 2 and 1.6 times, and the fine pull-ups 1.55 times their old size (1.1 times at the MSB), the falling lines trailed by 80 to 130 ps at typical and slow (hand decks of the update bench's 127 to 128 case).
+- **The register makes the loop delay four cycles.** It opens half a controller cycle after the controller's edge, so a code reaches the line after the next decision has been taken. The model took the share of a step that the next decision still sees from the register lag (1157 ps at typical, 600 MHz: the divider's 555 ps from tap 0 to the falling `clk_ctl` edge, from the power bench, and the register's 602 ps, from the update bench), and the loop bench checked each correction four cycles after its error. Through the update bench the register read a fine step at most 1.67 ps, 127 to 128 3.4 to 9.2 ps and the carry 11.7 to 51.7 ps over the six points with the routed controller's arrivals (update runs of commit 24ed17b).
+- **The clocked-stage register broke the model agreement at slow, 600 MHz.** In the clean-clone sign-off of commit bc7b6be the loop bench's phase step there runs from fine 122 to the lock near 134, across 127 to 128, where the update bench reads 9.15 ps for the register against at most 6.3 ps for the drivers before it. The cycle error went -8.0, -9.8, -5.2 ps where the model went -7.1, -5.8, -4.5, and the agreement read 26.5 % against the row's 20 % (13.5 % in the sign-off run of commit 871feaa, before the register). The other five points passed, and typical, 600 MHz read 15.2 %. The register is out of the circuits again, with the controller at a loop delay of three, and is kept in the history. In the loop the register opens at a fixed delay after tap 0, while the update bench sweeps its opening over a whole period, so the next try times the opening to the phase of the line where a many-bit fine change moves the least, and judges it at that phase as well as over the sweep.
 
 
 ## Output and sense buffers under mismatch
