@@ -55,7 +55,7 @@ TURN_LAGS = 2.2            # rise past the later rising crossing before the turn
 SETTLED_LAGS = 4.0         # least fall from the turn to either falling crossing, in measured lags
 END_DECISIONS = 2          # low decisions of each chop state after the turn that end the run
 TAIL_EDGES = 2             # comparator clock edges recorded after the last decision
-AHEAD_CYCLES = 16          # input cycles given to the source at each pause after the turn
+AHEAD_CYCLES = 12          # input cycles given to the source at each pause after the turn
 PROMPT = re.compile(r"^ngspice \d+ -> ")  # the echo of each command in pipe mode
 FLOP = "sg13g2_dfrbp_1"
 CHOP_PORTS = {"CLK": "clk_ctl"}
@@ -259,8 +259,8 @@ def ramp_run(corner, duties):
                 turn, turned_at = {chop: len(highs) for chop, highs in decided.items()}, read
                 falling = np.concatenate((duties[:following], turned_duties(duties, following)))
             if turned_at is not None:
-                # ngspice takes fewer than a thousand words in an alter, so the source gets the
-                # next few cycles at every pause.
+                # ngspice reads at most 1024 characters of a command, and sixteen cycles of points
+                # ran past that, so the source gets the next twelve cycles at every pause.
                 points = clock_points(falling[following:following + AHEAD_CYCLES], period, edge, vdd, following)
                 reply = run.ask("alter @vclock[pwl] = [ " + " ".join(f"{time:.6e} {volts:.4g}" for time, volts in points) + " ]")
                 said = [line for line in reply.splitlines() if line.strip() and not PROMPT.match(line)]
