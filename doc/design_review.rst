@@ -465,10 +465,10 @@ The status below is for this tree, from the runs named in the README's results t
      - passes
    * - R31
      - Rows ``jitter`` and ``jitter_stretch``: the jitter bench at slow, 450 and 600 MHz, at the corrected codes of 45 % and 55 % input, with the DAC legs and their bias noise.
-     - passes: 1.233 ps at 450 MHz and 1.215 ps at 600 MHz (45 % input is the worse), against 1.04 ps at code 0 with a 50 % input; the bench takes about 20 CPU minutes a call
+     - passes: 1.238 ps at 450 MHz and 1.229 ps at 600 MHz (clean-clone sign-off of commit 7a956d5), against 1.04 ps at code 0 with a 50 % input; a call takes about 17 minutes
    * - R32
      - ``spacing_mismatch`` with 30 samples at each of typical, slow and fast; the figure is the static spacing, with the dither on its own row.
-     - passes: 1.47, 1.84 and 1.36 degrees at three sigma (spacing runs of commit 0168f8c); with three quarters of half the loop's dither added the slow figure would pass 2 degrees, an estimate not run
+     - passes: 1.483, 1.876 and 1.351 degrees at three sigma (clean-clone sign-off of commit 7a956d5); with three quarters of half the loop's dither added the slow figure would pass 2 degrees, an estimate not run
    * - R33
      - The holding register in ``code_driver``, open while ``clk_ctl`` is low, in every deck that drives codes; the ``update`` bench through a bus with the routed controller's per-bit arrivals (1.55 to 2.87 ns, 1.32 ns of spread at slow, flow run of commit f397767) at every corner.
      - built as clocked driver input stages (58 devices, about 15 % on the line bench): a fine step moves an edge by at most 1.67 ps, 127 to 128 by 3.4 to 9.2 ps and the carry by 11.7 to 51.7 ps (update runs of commit 24ed17b); taken out again, because in the clean-clone sign-off of commit bc7b6be its 127 to 128 hit at slow, 600 MHz took the loop bench's model agreement to 26.5 % (``code_register`` and ``update_skewed_bus`` in the pending list)
@@ -483,7 +483,7 @@ The status below is for this tree, from the runs named in the README's results t
      - passes: relock 1.54, 1.59 and 1.64 µs at slow, typical and fast (model bench of commit 6596244) and duty within 0.16 % as ``locked`` rose
    * - R37
      - ``duty_low`` and ``duty_high`` at every corner in the sign-off, with the widened bracket.
-     - passes at all twelve points in the duty runs of commit bf40a22 (49.60 to 50.57 %); a point takes 4.9 to 11.4 CPU minutes on a loaded machine
+     - passes at all twelve points in the clean-clone sign-off of commit 7a956d5 (49.60 to 50.57 %); a point takes 4.4 to 9.9 minutes with eight runs at a time
    * - R38
      - The ``update`` row.
      - missed, pending after three recorded attempts
@@ -491,7 +491,7 @@ The status below is for this tree, from the runs named in the README's results t
 Measured run times
 ------------------
 
-CPU time of one run on one core, schematic, from the clean-clone sign-off run of commit cb73a5e, which held the duty bench and shared the machine with four whole transistor loop runs (59 minutes in all), unless a row says otherwise. The figures are therefore on the high side.
+Wall time of each run in the clean-clone sign-off of commit 7a956d5, schematic, taken from the times of each run's command and log files. Eight runs went at a time on 8 cores, so a run's wall time is close to its CPU time on a loaded machine. ``.ci/run`` took 76 minutes of wall time and 555 CPU minutes in all, against the 60 and 400 aimed at (``ci_time`` in the pending list).
 
 .. list-table::
    :header-rows: 1
@@ -499,48 +499,42 @@ CPU time of one run on one core, schematic, from the clean-clone sign-off run of
 
    * - Bench
      - Runs in a sign-off
-     - CPU time a run
+     - Minutes a run
    * - loop, two-run substitute
      - 6 (3 corners, 450 and 600 MHz)
-     - 12.8 to 13.6 minutes, of which the ten transistor reference cycles and the phase step at a hundredth of a period take 11.0 to 11.9 (clean-clone run of commit bfcb649); 24.4 at typical, 600 MHz and 31.5 at fast, 450 MHz on a machine loaded with about nine processes, and in the clean-clone run of commit e86c470, with eight runs at a time, three of the six were still in their reference cycles after 35 minutes of wall time, so the bench's time-out is now 60 minutes
-   * - loop, whole transistor settling run (``make loop-full``, outside the sign-off)
-     - none
-     - 17.4 to 21.0 minutes with the search at a hundredth of a period (typical and fast)
+     - 22.8 to 26.6 (the bench's own count is 22.5 to 26.3 CPU minutes, of which the transistor reference cycles and phase step take about four fifths), 148 in all
    * - line
      - 3
-     - 6.9 minutes at typical on a loaded machine, 8.5 before the sweep's stop conditions (commit 129b0f3)
-   * - delay_stage (own row ``stage_msb_overlap``)
-     - 3, and 3 more for a planted fault
-     - 44 to 55 s, measured outside the sign-off
-   * - model
-     - 3
-     - 1.6 to 2.2 minutes
+     - 5.9 to 7.9
    * - spacing
      - 3, and 30 mismatch samples at each of typical, slow and fast
-     - 1.2 to 3.7 minutes a sample, about 1.8 at typical and slow and 2.5 at fast on average (spacing runs of commit 0168f8c on a machine loaded with about nine processes; the earlier bench took 3.9 a sample under the same load)
-   * - jitter
-     - 2 (slow corner)
-     - about 20 minutes, for both input duties (jitter runs of commits 516aa5d and b41a3ec, loaded machine; the single-duty bench took 11.6 under the same load)
-   * - power
-     - 1
-     - 8.5 minutes of ngspice, and seconds for the controller's gate-level activity run
-   * - update
-     - 6
-     - 3.2 to 3.6 minutes
-   * - detector
-     - 30 mismatch samples
-     - 3.6 to 4.2 minutes (detector runs of commit 129b0f3, loaded machine, 6 to 15 % less than the earlier ramp on the same seeds)
-   * - flow
-     - 1
-     - 55 minutes of CPU on 4 threads (29 minutes wall) in a flow run of this RTL outside the sign-off on a loaded machine (commit f397767); 33 and 16 on an idle one earlier
-   * - logic, reset
-     - 1 each, and 1 more for a planted fault
-     - seconds
+     - 0.6 to 2.1, 1.2 on average, 113 in all
    * - duty
      - 12 (3 corners, 450 and 600 MHz, 45 and 55 % input)
-     - 4.9 to 11.4 minutes, 88 for the twelve (duty runs of commit bf40a22, two at a time on a loaded machine)
-   * - block benches (rx_dcc, tap_sampler, div4, bbpd, comparator, averager, loss_detector, buffers)
-     - div4 (3 runs) and the phase detector's own configuration (3 runs)
-     - 8 minutes (rx_dcc) down to 4 s (buffers)
+     - 4.4 to 9.9, 78 in all
+   * - detector
+     - 30 mismatch samples
+     - 0.9 to 2.6 in that run, where 26 samples stopped at the ramp's turn; 1.0 to 1.6 CPU minutes a whole sample in the rerun of commit ce85ffd after the fix (design notes, Model and measurements)
+   * - jitter
+     - 2 (slow corner)
+     - 17.4 and 17.5
+   * - update
+     - 6
+     - 5.1 to 5.7
+   * - power
+     - 1
+     - 15.0
+   * - model
+     - 3
+     - 4.1 to 5.2
+   * - flow
+     - 1
+     - 25.6 minutes of wall time and 58 CPU minutes on 4 threads
+   * - logic, reset, planted faults
+     - 1 each, and the faults' reruns
+     - under a minute
+   * - phase detector's own configuration
+     - 3
+     - about one minute in all
 
-The sign-off dispatches the benches in the order of the locked rows, so the six loop runs start first and hold six cores for 35 to 40 minutes, and the flow starts when the benches of every row ahead of the logic rows have been dispatched. With the duty rows in the sign-off and 90 spacing samples, the whole of ``.ci/run`` is expected to take well over the 60 minutes aimed at on 8 cores. The clean-clone run of commit e86c470 had not finished when these notes were written, so no measured total is given here.
+The sign-off dispatches the benches in the order of the locked rows, so the six loop runs start first and hold six cores for about 25 minutes, and the flow starts only when the benches of every row ahead of the logic rows have been dispatched, which put its 26 minutes at the end of the run.

@@ -167,6 +167,7 @@ Each note is a design failure that we met on the way, with its cause and the fix
 - **The line sweep's stop conditions failed at coarse 0 at first.** There tap 4 still rises from the supply ramp and dips below mid-supply once the first edge starts, so a plain crossing condition stopped the run early. Each point now pauses when the first edge starts, again when it pulls tap 4 low, and ends when the measured edge raises it. Twelve points at every corner gave the same delays to the femtosecond in 17 to 20 % less CPU.
 - **The duty detector bench's ramp ran far past its crossings.** The run now pauses after each decision, turns the ramp 2.5 guessed lags above the later rising crossing and ends two decisions after the last falling one. It fails where a falling crossing comes within 4 measured lags of the turn. ngspice takes fewer than 1000 words in an `alter`, so the source is given 16 cycles at each pause. A sample takes about 15 % fewer input cycles, and five same-seed samples moved by -0.018 % on average, the re-rounding of the falling thresholds.
 - **The detector bench spent two fifths of its devices on flops that fed nothing.** The chop and synchronizer flops were 68 of about 153 devices, and a run's cost follows its device count. Only their input gates are kept as the comparator's and the chop line's load, and chop comes from a kit buffer driven with the flop's timing (rising 192 ps and falling 170 ps after `clk_ctl`, against 191 and 170 ps from the flop). The hold went from 24 to 8 cycles, because the preset averager starts within about 0.2 % of its level, and the ramp turns after 2.2 lags, which leaves 4.6 lags before a falling crossing. Seeds 1 and 2 moved by +0.0066 % and -0.0024 %, and a sample takes 1.6 to 1.7 CPU minutes where it took 2.7 on the same machine load. The ramp's length is set by the averager's slowest time constant (about 19 input cycles at typical for each lag), so 345 to 376 input cycles remain.
+- **The shorter hold made the detector bench's source update too long for ngspice.** After the ramp's turn the bench gives the source the next sixteen input cycles at every pause, about 1050 characters in one `alter`, and ngspice reads at most 1024 characters of a command. With the old 24-cycle hold the turn came late enough that the ramp's end cut the update short. With the 8-cycle hold it came earlier, and in the clean-clone sign-off of commit 7a956d5 26 of the 30 samples stopped with the garbled command, which the bench caught. The source now gets twelve cycles at a pause, which still covers the tail after the last decision, and the 30 samples read 0.508 % at three sigma in 1.0 to 1.6 CPU minutes each (detector run of commit ce85ffd), against 0.526 % with the earlier bench.
 
 
 ## Jitter estimate
