@@ -75,7 +75,7 @@ In the clean-clone sign-off of commit 7a956d5 every phase read 49.60 to 50.57 % 
 
 ### Spacing
 
-The spacing rows give the static spacing. The spacing bench holds the line open at the two fine codes across which the phase detector's decision flips, and the figure is the worst adjacent gap of the clock outputs averaged between those two codes. The locked dither is not added to it and is left to its own row, `dither` on the loop bench, which is a stretch row without a figure in the sign-off. The loop runs below show 4.1 to 4.4 ps peak to peak at 600 MHz. Three quarters of half of that would land on the worst gap, about 0.35 degrees, which would take the slow corner's figure under mismatch past 2 degrees. That sum is an estimate, not a run. Under mismatch the clean-clone sign-off of commit 7a956d5 gave 1.483, 1.876 and 1.351 degrees at three sigma (30 samples each at typical, slow and fast). A sample now starts its search from the nominal run's lock code at its corner, and the code at the balance depends on the side from which the search comes by up to one code, because the phase detector's load depends on its decision (design notes, Output and sense buffers under mismatch). The same seeds read 1.471, 1.843 and 1.356 degrees with the earlier search.
+The spacing rows give the static spacing. The spacing bench holds the line open at the two fine codes across which the phase detector's decision flips, and the figure is the worst adjacent gap of the clock outputs averaged between those two codes. The locked dither is not added to it and is left to its own row, `dither` on the loop bench, which is a stretch row without a figure in the sign-off. The loop runs below show 4.1 to 4.4 ps peak to peak at 600 MHz. Three quarters of half of that would land on the worst gap, about 0.35 degrees, which would take the slow corner's figure under mismatch past 2 degrees. That sum is an estimate, not a run. Under mismatch the clean-clone sign-off of commit 7a956d5 gave 1.483, 1.876 and 1.351 degrees at three sigma (30 samples each at typical, slow and fast), where three sigma is the mean plus three standard deviations of each sample's worst gap error, not of any one gap. A sample now starts its search from the nominal run's lock code at its corner, and the code at the balance depends on the side from which the search comes by up to one code, because the phase detector's load depends on its decision (design notes, Output and sense buffers under mismatch). The same seeds read 1.471, 1.843 and 1.356 degrees with the earlier search.
 
 ### Jitter
 
