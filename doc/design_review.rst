@@ -465,7 +465,7 @@ The status below is for this tree, from the runs named in the README's results t
      - passes
    * - R31
      - Rows ``jitter`` and ``jitter_stretch``: the jitter bench at slow, 450 and 600 MHz, at the corrected codes of 45 % and 55 % input, with the DAC legs and their bias noise.
-     - passes: 1.238 ps at 450 MHz and 1.229 ps at 600 MHz (clean-clone sign-off of commit 7a956d5), against 1.04 ps at code 0 with a 50 % input; a call takes about 17 minutes
+     - passes: 1.238 ps at 450 MHz and 1.229 ps at 600 MHz (clean-clone sign-off of commit 7a956d5), against 1.04 ps at code 0 with a 50 % input; a call took about 7.5 minutes in the sign-off of commit f41eac1
    * - R32
      - ``spacing_mismatch`` with 30 samples at each of typical, slow and fast; the figure is the static spacing, with the dither on its own row.
      - passes: 1.483, 1.876 and 1.351 degrees at three sigma (clean-clone sign-off of commit 7a956d5); with three quarters of half the loop's dither added the slow figure would pass 2 degrees, an estimate not run
@@ -483,7 +483,7 @@ The status below is for this tree, from the runs named in the README's results t
      - passes: relock 1.54, 1.59 and 1.64 µs at slow, typical and fast (model bench of commit 6596244) and duty within 0.16 % as ``locked`` rose
    * - R37
      - ``duty_low`` and ``duty_high`` at every corner in the sign-off, with the widened bracket.
-     - passes at all twelve points in the clean-clone sign-off of commit 7a956d5 (49.60 to 50.57 %); a point takes 4.4 to 9.9 minutes with eight runs at a time
+     - passes at all twelve points in the clean-clone sign-off of commit 7a956d5 (49.60 to 50.57 %); a point took 2.1 to 4.1 minutes with eight runs at a time in the sign-off of commit f41eac1
    * - R38
      - The ``update`` row.
      - missed, pending after three recorded attempts
@@ -491,7 +491,7 @@ The status below is for this tree, from the runs named in the README's results t
 Measured run times
 ------------------
 
-Wall time of each run in the clean-clone sign-off of commit 7a956d5, schematic, taken from the times of each run's command and log files. Eight runs went at a time on 8 cores, so a run's wall time is close to its CPU time on a loaded machine. ``.ci/run`` took 76 minutes of wall time and 555 CPU minutes in all, against the 60 and 400 aimed at (``ci_time`` in the pending list).
+Wall time of each run in the clean-clone sign-off of commit f41eac1, schematic, taken from the times of each run's command and log files. Eight runs went at a time on 8 cores, so a run's wall time is close to its CPU time on a loaded machine. ``.ci/run`` took 34 minutes of wall time and 245 CPU minutes in all, against the 60 and 400 aimed at. The clean-clone sign-off of commit 7a956d5, with the same circuits and the same figures, took 76 minutes and 555 CPU minutes on another machine, and its runs took about two to three times as long as those below. The margin to the 60 minutes therefore depends on the machine.
 
 .. list-table::
    :header-rows: 1
@@ -502,34 +502,37 @@ Wall time of each run in the clean-clone sign-off of commit 7a956d5, schematic, 
      - Minutes a run
    * - loop, two-run substitute
      - 6 (3 corners, 450 and 600 MHz)
-     - 22.8 to 26.6 (the bench's own count is 22.5 to 26.3 CPU minutes, of which the transistor reference cycles and phase step take about four fifths), 148 in all
+     - 8.2 to 10.2 (the bench's own count is 8.2 to 10.1 CPU minutes, of which the transistor reference cycles and phase step take about four fifths), 56 in all
    * - line
      - 3
-     - 5.9 to 7.9
+     - 1.8 to 2.9
    * - spacing
      - 3, and 30 mismatch samples at each of typical, slow and fast
-     - 0.6 to 2.1, 1.2 on average, 113 in all
+     - 0.2 to 0.9, 0.5 on average, 44 in all
    * - duty
      - 12 (3 corners, 450 and 600 MHz, 45 and 55 % input)
-     - 4.4 to 9.9, 78 in all
+     - 2.1 to 4.1, 35 in all
    * - detector
      - 30 mismatch samples
-     - 0.9 to 2.6 in that run, where 26 samples stopped at the ramp's turn; 1.0 to 1.6 CPU minutes a whole sample in the rerun of commit ce85ffd after the fix (design notes, Model and measurements)
+     - 0.7 to 1.3, 32 in all
    * - jitter
      - 2 (slow corner)
-     - 17.4 and 17.5
+     - 7.4 and 7.6
    * - update
      - 6
-     - 5.1 to 5.7
+     - 2.3 to 2.6
    * - power
      - 1
-     - 15.0
+     - 7.5
    * - model
      - 3
-     - 4.1 to 5.2
+     - 1.7 to 2.0
+   * - div4, stage and receiver start-up
+     - 3 each
+     - 0.5 to 1.3
    * - flow
      - 1
-     - 25.6 minutes of wall time and 58 CPU minutes on 4 threads
+     - 12.6 minutes of wall time and 28 CPU minutes on 4 threads (the flow's own count)
    * - logic, reset, planted faults
      - 1 each, and the faults' reruns
      - under a minute
@@ -537,4 +540,4 @@ Wall time of each run in the clean-clone sign-off of commit 7a956d5, schematic, 
      - 3
      - about one minute in all
 
-The sign-off dispatches the benches in the order of the locked rows, so the six loop runs start first and hold six cores for about 25 minutes, and the flow starts only when the benches of every row ahead of the logic rows have been dispatched, which put its 26 minutes at the end of the run.
+The sign-off dispatches the benches in the order of the locked rows, so the six loop runs start first and hold six cores for about 10 minutes, and the flow starts only when the benches of every row ahead of the logic rows have been dispatched, which put its 13 minutes at the end of the run.
